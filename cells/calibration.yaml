@@ -1,0 +1,14 @@
+# ------------------------------------------------------------------
+# calibration.yaml  kit cells characterised against the hd tables
+# ------------------------------------------------------------------
+kit: sky130_fd_sc_hd
+kit_cell: true
+
+corners:
+  - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
+
+cells:
+  - {name: sky130_fd_sc_hd__inv_1,    inputs: [A],    output: Y, function: "!A"}
+  - {name: sky130_fd_sc_hd__clkinv_4, inputs: [A],    output: Y, function: "!A"}
+  - {name: sky130_fd_sc_hd__buf_8,    inputs: [A],    output: X, function: "A"}
+  - {name: sky130_fd_sc_hd__nand2_2,  inputs: [A, B], output: Y, function: "!(A&B)"}

@@ -1,0 +1,162 @@
+.. ------------------------------------------------------------------
+.. design_review.rst  findings of the plan reviews and their cover
+.. ------------------------------------------------------------------
+
+=====================
+Design review findings
+=====================
+
+1 First review of the plan
+==========================
+
+Each finding of the design review is listed below with its severity, the
+fix taken or the reason for none, and the test or run that covers it. Where
+the part is not built yet, the cover is its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The crosstalk check (peak at or below the charge-sharing bound) cannot
+       fail: coupling read 1000 times too large still passes.
+     - The hand figure is the released victim (0.286 of the swing within 5 %)
+       from constants typed in the test; coupling is written in fF.
+     - pending ``crosstalk:flags`` and ``faults:coupling_ff_as_pf``
+   * - R2
+     - high
+     - Immunity bisection returns a made-up flip height where even a
+       full-rail glitch does not flip the output.
+     - The top of the range is simulated first; immune points are not written.
+     - pending ``noise:immunity``
+   * - R3
+     - high
+     - Propagation heights share one axis for all widths; linear tables miss
+       by 96 mV to 198 mV.
+     - The height axis is bounded and grids are sized from measured curves;
+       see also case 8.1 below, which reopens the bound.
+     - pending ``noise:propagation`` and ``noise:propagation_height_axis``
+   * - R4
+     - high
+     - ebufn_2 disable arc has no 50 % crossing into a capacitive load.
+     - Disable arcs are measured into a resistive pull and played back by
+       the project.
+     - pending ``kitcells:ebufn_2``
+   * - R5
+     - high
+     - The lvt-for-hvt fault binds pfet_01v8_lvt at L = 0.15 um, where the
+       models have no bin; ngspice stops and a crash is no catch.
+     - The fault is caught by a binding test on the rebuilt netlists without
+       simulation.
+     - pending ``faults:lvt_for_hvt`` and ``owncells:library``
+   * - R6
+     - high
+     - A cache keyed on the deck returns old figures after the measuring code
+       changes.
+     - Only ngspice's output is cached, keyed by deck, included files and
+       ngspice version; every measure is taken again on each run.
+     - ``tests/test_spice.py::test_cached_output_is_measured_again`` and
+       ``test_key_follows_deck_and_included_file``
+   * - R7
+     - high
+     - Refinement in CI costs about 72 minutes on two cores.
+     - Refinement runs in ``make grids`` outside CI and its grids are
+       committed (cells/grids.yaml).
+     - measured run in doc/budget.rst
+   * - R8
+     - high
+     - The kit's 7x7 index misses 5 % between points (inv_1 fall, 6.6 ps).
+     - Calibration grids hold the kit's index points and the refined
+       midpoints; inv_1 fall grew to 16x19 in two passes.
+     - signoff arcs check of ``signoff/calibration.toml``, run named in
+       reports/calibration.md
+   * - R9
+     - high
+     - The noise budget counted one table per cell; playback re-bisects every
+       point.
+     - Noise runs in CI for one cell per flavour at two corners, with 10
+       bisection steps.
+     - pending ``noise:playback``
+   * - R10
+     - medium
+     - Margins keyed by supply only, and a numerical gain of -1.5 at the rail
+       at ff -40 C.
+     - A sweep at every corner, 1 mV step, reltol 1e-6, unity-gain points
+       that bracket the switching point.
+     - pending ``noise:margins``
+   * - R11
+     - medium
+     - Axes end short of the transitions that the library's own tables hold
+       at reduced supply; OpenSTA extrapolates silently.
+     - Axes follow the corner; ``max_transition`` and ``max_capacitance`` are
+       written at the ends of the axes.
+     - ``tests/test_liberty.py::test_written_cell_reads_back`` for the
+       limits; pending ``corners:prelay_tt_025C_1v20`` for the axis rule
+   * - S1
+     - small
+     - The line energy hand check used C*vdd^2 for an energy halved per
+       transition.
+     - Half of C*vdd^2 within 25 %.
+     - pending ``energy:per_transition``
+   * - S2
+     - small
+     - Yosys cannot map onto a library of inverters and buffers alone.
+     - prelay_hv holds an hv NAND2.
+     - pending ``corners:prelay_hv_tt_025C_3v30`` and ``mapping:check``
+   * - S3
+     - small
+     - Error histograms per arc class were asked for and not planned.
+     - reports/errors.md per arc class from each sign-off run.
+     - pending ``reports:error_histograms``
+
+2 Second review of the plan
+===========================
+
+The cases below were found by reading the plan. Each was shown with a short
+ngspice run of sky130_fd_sc_hd__inv_1 at tt, 1.8 V and 25 C
+(doc/review_glitch.sp, triangular glitches on a low input). All four held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - What was seen
+     - Fix
+     - Covered by
+   * - 8.1
+     - A propagation table that stops at V_IL hides glitches that do not flip
+       the cell. V_IL is 0.696 V; a 1 ns glitch of 0.70 V gives a 32 mV output
+       peak and one of 0.84 V gives 542 mV, where the last interval
+       extrapolates to about 70 mV.
+     - The height axis runs through the flip height, with playback there
+       (doc/method.rst, section 7).
+     - pending ``noise:propagation_height_axis``
+   * - 8.2
+     - The energy check against C*vdd^2 cannot see a factor of 2 or swapped
+       edges in the small internal share.
+     - rise_power and fall_power are read back from the written Liberty at a
+       small load and each compared within 10 % with a separate deck that
+       subtracts the load's ammeter charge and leakage. At 53 ps and 1.34 fF
+       they agree within 0.3 %, and the two edges differ by far more than
+       the limit.
+     - ``tests/test_second_simulation.py::test_internal_energy_per_edge_against_load_ammeter``
+   * - 8.3
+     - The propagated glitch width is not written. Into 150 fF a 20 ps glitch
+       leaves an output pulse 449 ps wide at half its peak.
+     - ``propagated_noise_width_high`` and ``_low`` are measured at half
+       height, written and played back.
+     - pending ``noise:propagated_width``
+   * - 8.4
+     - The immunity width axis starts beyond the knee of small loads. At 2 fF
+       the flip height is about 1.72 V at 20 ps and 1.14 V at 0.1 ns, and a
+       1.0 V glitch of 0.1 ns gives a 0.39 V peak, which does not flip.
+     - The width axis starts at the smallest load's knee, with vdd written
+       as a documented one-sided bound where nothing flips.
+     - pending ``noise:immunity_width_start``

@@ -1,0 +1,149 @@
+.. ------------------------------------------------------------------
+.. method.rst  measurement and fitting method
+.. ------------------------------------------------------------------
+
+======================
+Characterisation method
+======================
+
+1 Flow
+======
+
+A cell list (cells/*.yaml) names the cells and corners. For each cell and
+corner the delay, capacitance and leakage decks under decks/ are rendered
+with Jinja2, run in ngspice through the run pool, measured in Python and
+written as Liberty. Each deck loads sky130.lib.spice from libs.tech/combined
+once with ``.lib ... PROCESS`` and loops over its points in ``.control`` with
+``foreach``, ``alterparam`` and ``reset``. A deck holds at most 100 points, so
+that the work spreads over the workers.
+
+Only ngspice's own output is cached (build/cache/KEY/output). The key is the
+SHA-256 of the rendered deck, of every file that it includes (netlist, model
+library and the library's own includes) and of ``ngspice -v``. Every measure
+is taken again from the cached output on each run. A run that exits non-zero,
+prints an error line, misses a measure or ends early raises an error that
+names the deck, the point and the measure, and nothing of it is cached.
+
+2 Thresholds and units
+======================
+
+Thresholds, slew derate and units are read with liberty-parser from the
+header of the kit's sky130_fd_sc_hd tt_025C_1v80 Liberty at every run and
+written unchanged into every library. A run fails if any of them is missing
+or unreadable. The header gives the values below at present.
+
+=====================================  ============
+Attribute                              Value
+=====================================  ============
+input and output threshold             50 %
+slew lower and upper threshold         20 % and 80 %
+slew_derate_from_library               1.0
+time, voltage, current units           1ns, 1V, 1mA
+capacitive_load_unit                   1 pf
+leakage_power_unit                     1nW
+=====================================  ============
+
+Internal energy is written in the unit of capacitance times voltage squared
+(1 pJ).
+
+3 Input edge and timing
+=======================
+
+The input is a straight ramp from rail to rail starting 0.1 ns after the
+initial operating point. Its 20 % to 80 % time is the index slew divided by
+the slew derate, so the whole ramp lasts the slew divided by 0.6. signoff
+re-simulates with the same straight ramp, because the written library holds
+no driver waveform.
+
+Delay is the time from the input's 50 % crossing to the output's first 50 %
+crossing in the output's direction. Transition is the time between the
+output's 20 % and 80 % crossings times the derate. A side input is held in
+every state that lets the output follow the related pin; each state is
+simulated and, at every point, the state with the largest delay gives the
+delay, transition and internal energy.
+
+The transient runs to the end of the ramp plus a settling time of
+``settle_ns + settle_ns_per_pf * load`` (cells/grids.yaml). The output must
+lie within 1 % of vdd of its rail at the end, or the point fails. The
+largest time step is the ramp over 25, at least 1 ps and at most 10 ps or the
+settling time over 400 where that is longer. The decks set ``reltol=1e-4``
+and ``trtol=1``, because at the default step control a buf_8 falling output
+of 16.7 ps (223.6 ps slew, 2.32 fF) read 18.9 ps with 10 ps steps, 13 % off a
+fine-step run. All decks set ``gmin=1e-15``, as signoff does from
+``[spice] options``.
+
+4 Capacitance, leakage and internal power
+=========================================
+
+Pin capacitance is the charge drawn by the pin over a full-swing ramp (0.1 ns
+slew, 1 fF load), integrated until the output has settled, divided by vdd,
+for the rising and the falling ramp. Integrated to the settled state it is
+the change of the pin's charge between two operating points, so the rising
+and falling figures agree within 0.5 % and do not depend on slew or load. The
+largest figure over the sensitising side states is written.
+
+Leakage is the power delivered by the VPWR and VPB sources at the operating
+point of each input state (``gmin=1e-15``), written as ``leakage_power``
+with its ``when``; ``cell_leakage_power`` is the mean over the states. At
+the default gmin of 1e-12 S the gmin current is of the order of the leakage
+itself.
+
+Internal energy (``rise_power`` and ``fall_power``) is the energy delivered
+by the VPWR and VPB sources over the window, less the leakage of the initial
+state up to the input crossing and of the final state after it, and less
+``C_load * vdd^2`` on a rising output. A falling output of a small inverter
+gives a negative figure: the input driver's charge flows back into VPWR
+through the pfet's gate capacitance.
+
+5 Grids
+=======
+
+cells/grids.yaml holds the axes of every arc and output edge per corner and
+cell. ``make grids`` starts from the kit's index points and adds the
+arithmetic midpoint of an interval wherever a direct run at an axis midpoint
+or a cell centre differs from the linear or bilinear value of its neighbours
+by more than 2.5 % and more than 1 ps, in delay or transition, for at most
+three passes. A pass tests only the intervals that the previous pass made.
+The settling times come from a probe at the ends of the axes: six times the
+largest output transition at the least load (at least 1 ns), and six times
+the transition per pF at the largest load. CI characterises on the committed
+grids and does not refine.
+
+6 Checks against second simulations
+===================================
+
+Each figure that signoff does not re-simulate is compared at one point of
+inv_1 with an analysis of another kind (tests/test_second_simulation.py).
+
+=================  =========================================================  ======
+Figure             Second simulation                                          Limit
+=================  =========================================================  ======
+rise and fall      ac input admittance at 1 MHz over a dc sweep of the input  3 %
+capacitance        bias (5 mV steps), integrated over the swing
+leakage per        transient that switches the input into the state and       10 %
+``when``           averages the supply current from 150 ns to 200 ns
+rise_power and     separate deck with the load behind an ammeter: supply      10 %
+fall_power         charge less the load's own charge and less leakage from
+                   an operating point, each edge in its own window
+=================  =========================================================  ======
+
+The two leakage states of inv_1 differ by a factor of 12 and its rising and
+falling internal energies by more than 20 %, so a swapped ``when`` or a
+swapped edge fails the check, as does a factor of 2.
+
+7 Rules for parts not built yet
+===============================
+
+The noise tables follow the rules below when they are built.
+
+* The propagation height axis runs up to and through the flip height of the
+  immunity table at each width, with points refined near the knee from
+  measured peaks, and playback samples points there. A propagation table
+  that misses the 15 mV playback limit there is left out and listed.
+* ``propagated_noise_width_high`` and ``propagated_noise_width_low`` are
+  measured at half the output peak, written on the same axes as the height
+  tables and played back at the same points.
+* The immunity width axis starts at the knee of the smallest load. Where a
+  full-rail glitch does not flip the output, vdd is written as a lower bound
+  of the flip height, the reason is documented, and playback checks that
+  point one-sided.

@@ -1,0 +1,109 @@
+# ------------------------------------------------------------------
+# liberty.py  Liberty writer and per-cell merge
+# ------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import jinja2
+
+from prelay import kit
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+TIMING_TABLES = (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "transition"),
+                 ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "transition"))
+POWER_TABLES = (("rise_power", "rise"), ("fall_power", "fall"))
+INDENT = " " * 20
+
+
+class LibertyError(Exception):
+    pass
+
+
+def fmt(value):
+    value = float(value)
+    if value != 0 and abs(value) < 1e-4:
+        return f"{value:.6e}"
+    return f"{value:.10f}"
+
+
+def placeholder(count):
+    return ", ".join(str(index + 1) for index in range(count))
+
+
+def table(data, figure):
+    rows = data[figure]
+    lines = [f'{INDENT}index_1 ("{", ".join(fmt(x) for x in data["slews"])}");',
+             f'{INDENT}index_2 ("{", ".join(fmt(x) for x in data["loads"])}");']
+    quoted = ['"' + ", ".join(fmt(x) for x in row) + '"' for row in rows]
+    separator = ", \\\n" + INDENT + "        "
+    lines.append(f"{INDENT}values ({separator.join(quoted)});")
+    return "\n".join(lines)
+
+
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                  undefined=jinja2.StrictUndefined,
+                                  keep_trailing_newline=True)
+
+
+def limits(model):
+    """max_transition per input and max_capacitance at the ends of the axes."""
+    transition = {}
+    capacitance = 0.0
+    for arc in model["arcs"]:
+        for edge in ("rise", "fall"):
+            transition[arc["related"]] = max(transition.get(arc["related"], 0.0),
+                                             arc[edge]["slews"][-1])
+            capacitance = max(capacitance, arc[edge]["loads"][-1])
+    return transition, capacitance
+
+
+def render(library, description, header, corner, models, generator):
+    shapes = sorted({(len(arc[edge]["slews"]), len(arc[edge]["loads"]))
+                     for model in models for arc in model["arcs"] for edge in ("rise", "fall")})
+    cells = []
+    for model in models:
+        transition, capacitance = limits(model)
+        cells.append(dict(model, max_transition=transition, max_capacitance=capacitance))
+    return _environment.get_template("library.lib.j2").render(
+        library=library, description=description, header=header, corner=corner,
+        thresholds=kit.THRESHOLDS, shapes=shapes, cells=cells, generator=generator,
+        fmt=fmt, placeholder=placeholder, table=table,
+        timing_tables=TIMING_TABLES, power_tables=POWER_TABLES)
+
+
+# ---- merge ----------------------------------------------------------
+
+CELL_START = re.compile(r"^    cell \(", re.M)
+TEMPLATE = re.compile(r"^    (lu_table_template|power_lut_template) \(\"([^\"]+)\"\) \{\n"
+                      r"(?:        .*\n)*?    \}\n", re.M)
+
+
+def _split(path):
+    text = Path(path).read_text()
+    start = CELL_START.search(text)
+    end = text.rstrip().rfind("}")
+    if start is None or end < start.start():
+        raise LibertyError(f"{path}: no cell group found")
+    header = text[:start.start()]
+    templates = {match.group(2): match.group(0) for match in TEMPLATE.finditer(header)}
+    return TEMPLATE.sub("", header), templates, text[start.start():end]
+
+
+def merge(paths, output):
+    paths = sorted(Path(path) for path in paths)
+    if not paths:
+        raise LibertyError("no per-cell Liberty files to merge")
+    base, templates, bodies = None, {}, []
+    for path in paths:
+        header, found, body = _split(path)
+        if base is None:
+            base = header
+        elif header != base:
+            raise LibertyError(f"{path}: header differs from {paths[0]}")
+        for name, text in found.items():
+            if templates.setdefault(name, text) != text:
+                raise LibertyError(f"{path}: template {name} differs from an earlier file")
+        bodies.append(body.rstrip("\n") + "\n")
+    insert = base.rstrip("\n") + "\n" + "".join(templates[name] for name in sorted(templates))
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(insert + "\n" + "\n".join(bodies) + "}\n")

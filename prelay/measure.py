@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------
+# measure.py  delay, slew, charge and energy from ngspice output
+# ------------------------------------------------------------------
+import re
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+VALUE = re.compile(r"^(\w+)_(\d+) = (.*)$")
+POINT = re.compile(r"^point = (\d+)\s*$")
+DONE = "prelay points done"
+ERRORS = re.compile(r"^\s*error\b|timestep too small|aborted|failed!|singular matrix"
+                    r"|no such vector|stepping failed|too many iterations|fatal",
+                    re.I)
+
+
+def first_error(text):
+    for line in text.splitlines():
+        if ERRORS.search(line):
+            return line.strip()
+    return "no error line printed"
+
+
+def _label(deck, index):
+    if 0 <= index < len(deck.points):
+        return ", ".join(f"{key}={value}" for key, value in deck.points[index].items())
+    return f"point {index}"
+
+
+# ---- raw output -----------------------------------------------------
+
+def parse(text, deck):
+    """Measures of every point, checked for errors, gaps and garbling."""
+    count = len(deck.points)
+    values = [dict() for _ in range(count)]
+    current = None
+    finished = False
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.rstrip()
+        if ERRORS.search(line):
+            where = "before the first point" if current is None else _label(deck, current)
+            raise MeasureError(f"{deck.name}: ngspice error at {where}: {line.strip()}")
+        marker = POINT.match(line)
+        if marker:
+            current = int(marker.group(1))
+            if current >= count:
+                raise MeasureError(f"{deck.name}: line {number} names point {current} "
+                                   f"of a deck with {count} points")
+            continue
+        if line.strip() == DONE:
+            finished = True
+            continue
+        match = VALUE.match(line)
+        if not match:
+            continue
+        name, index, raw = match.group(1), int(match.group(2)), match.group(3).strip()
+        if name not in deck.measures:
+            continue
+        if index >= count:
+            raise MeasureError(f"{deck.name}: line {number} gives {name} for point {index} "
+                               f"of a deck with {count} points")
+        if not raw:
+            raise MeasureError(f"{deck.name}: measure {name} missing at {_label(deck, index)}")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise MeasureError(f"{deck.name}: measure {name} garbled at "
+                               f"{_label(deck, index)}: {raw!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{deck.name}: measure {name} is {raw} at {_label(deck, index)}")
+        if name in values[index]:
+            raise MeasureError(f"{deck.name}: measure {name} printed twice at "
+                               f"{_label(deck, index)}")
+        values[index][name] = value
+
+    if not finished:
+        raise MeasureError(f"{deck.name}: output ends before the last point")
+    for index, found in enumerate(values):
+        for name in deck.measures:
+            if name not in found:
+                raise MeasureError(f"{deck.name}: measure {name} missing at "
+                                   f"{_label(deck, index)}")
+    return values
+
+
+# ---- timing point ---------------------------------------------------
+
+def timing(point, values, output_edge, vdd, derate, settle_pct=1.0):
+    """Delay, transition and internal energy of one delay-deck point (SI units)."""
+    delay = values["tout"] - values["tin"]
+    if output_edge == "rise":
+        transition = (values["thi"] - values["tlo"]) * derate
+        rail = vdd
+    else:
+        transition = (values["tlo"] - values["thi"]) * derate
+        rail = 0.0
+    if transition <= 0:
+        raise MeasureError(f"output {output_edge} transition is {transition:.4g} s at {point}")
+    if abs(values["vend"] - rail) > settle_pct / 100 * vdd:
+        raise MeasureError(f"output not settled at {point}: {values['vend']:.4g} V at the "
+                           f"end of the window, rail {rail} V")
+
+    supplied = -vdd * (values["qpwr"] + values["qpb"])
+    start_current = -(values["ipwr0"] + values["ipb0"])
+    end_current = -(values["ipwr1"] + values["ipb1"])
+    leakage = vdd * (start_current * values["tin"]
+                     + end_current * (point["tstop"] - values["tin"]))
+    load = point["load"] * vdd ** 2 if output_edge == "rise" else 0.0
+    return {"delay": delay, "transition": transition,
+            "energy": supplied - leakage - load}
+
+
+def slowest(states):
+    """Pointwise slowest side state: states maps a state name to arrays of
+    delay, transition and energy of equal shape."""
+    if not states:
+        raise MeasureError("no side state to choose from")
+    names = sorted(states)
+    delays = np.stack([states[name]["delay"] for name in names])
+    pick = np.argmax(delays, axis=0)
+    chosen = {}
+    for figure in ("delay", "transition", "energy"):
+        stack = np.stack([states[name][figure] for name in names])
+        chosen[figure] = np.take_along_axis(stack, pick[None, ...], axis=0)[0]
+    chosen["state"] = np.array(names, dtype=object)[pick]
+    return chosen
+
+
+# ---- capacitance and leakage ----------------------------------------
+
+def capacitance(point, values, vdd):
+    rise = -values["qrise"] / vdd
+    fall = values["qfall"] / vdd
+    for name, value in (("rise", rise), ("fall", fall)):
+        if value <= 0:
+            raise MeasureError(f"{name} capacitance is {value:.4g} F at {point}")
+    return {"rise": rise, "fall": fall}
+
+
+def leakage(point, values, vdd):
+    power = -vdd * (values["ipwr"] + values["ipb"])
+    if power <= 0:
+        raise MeasureError(f"leakage is {power:.4g} W at {point}")
+    return power

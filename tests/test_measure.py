@@ -1,0 +1,168 @@
+# ------------------------------------------------------------------
+# test_measure.py  output parsing, timing figures and state choice
+# ------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from prelay import measure
+from prelay.spice import Deck
+
+NAMES = ("tin", "tout")
+
+
+def deck(points=2):
+    return Deck("test deck", "", [{"slew": 1e-11 * (k + 1)} for k in range(points)], NAMES)
+
+
+def output(points=2):
+    lines = ["Circuit: * test deck", ""]
+    for k in range(points):
+        lines += [f"point = {k}", "No. of Data Rows : 214",
+                  f"tin_{k} = {1e-10 * (k + 1):.6E}", f"tout_{k} = {2e-10 * (k + 1):.6E}"]
+    lines.append(measure.DONE)
+    return "\n".join(lines) + "\n"
+
+
+# ---- parsing ----------------------------------------------------------
+
+def test_parse_reads_every_point():
+    values = measure.parse(output(), deck())
+    assert values[1]["tout"] == pytest.approx(4e-10)
+    assert values[0]["tin"] == pytest.approx(1e-10)
+
+
+def test_truncated_output_fails():
+    text = output()
+    cut = text[:text.index("tout_1")]
+    with pytest.raises(measure.MeasureError, match="ends before the last point"):
+        measure.parse(cut, deck())
+
+
+def test_truncated_output_with_marker_but_missing_point_fails():
+    text = output().replace("tout_1 = 4.000000E-10\n", "")
+    with pytest.raises(measure.MeasureError, match="tout missing at slew=2e-11"):
+        measure.parse(text, deck())
+
+
+def test_garbled_value_fails():
+    text = output().replace("tin_1 = 2.000000E-10", "tin_1 = 2.0000#0E-10")
+    with pytest.raises(measure.MeasureError, match="tin garbled"):
+        measure.parse(text, deck())
+
+
+def test_empty_measure_fails():
+    text = output().replace("tout_0 = 2.000000E-10", "tout_0 = ")
+    with pytest.raises(measure.MeasureError, match="tout missing at slew=1e-11"):
+        measure.parse(text, deck())
+
+
+def test_error_line_names_point():
+    text = output().replace("point = 1\n", "point = 1\nError: measure  tout  when(WHEN) : out of interval\n")
+    with pytest.raises(measure.MeasureError, match="error at slew=2e-11"):
+        measure.parse(text, deck())
+
+
+def test_point_beyond_deck_fails():
+    text = output().replace("tin_1 =", "tin_7 =")
+    with pytest.raises(measure.MeasureError, match="point 7"):
+        measure.parse(text, deck())
+
+
+def test_value_printed_twice_fails():
+    text = output().replace("tout_1 = 4.000000E-10", "tout_1 = 4.000000E-10\ntout_1 = 4.1E-10")
+    with pytest.raises(measure.MeasureError, match="printed twice"):
+        measure.parse(text, deck())
+
+
+def test_non_finite_value_fails():
+    text = output().replace("tin_0 = 1.000000E-10", "tin_0 = nan")
+    with pytest.raises(measure.MeasureError, match="is nan"):
+        measure.parse(text, deck())
+
+
+# ---- timing point -------------------------------------------------------
+
+def timing_values(**changes):
+    values = {"tin": 1.0e-10, "tout": 1.5e-10, "tlo": 1.3e-10, "thi": 1.7e-10,
+              "qpwr": -2.0e-13, "qpb": 0.0, "ipwr0": -1e-12, "ipb0": 0.0,
+              "ipwr1": -2e-12, "ipb1": 0.0, "vend": 1.8}
+    values.update(changes)
+    return values
+
+
+POINT = {"slew": 1e-11, "load": 1e-14, "tstop": 1.1e-9}
+
+
+def test_rise_figures_by_hand():
+    figures = measure.timing(POINT, timing_values(), "rise", 1.8, 1.0)
+    assert figures["delay"] == pytest.approx(5e-11)
+    assert figures["transition"] == pytest.approx(4e-11)
+    leakage = 1.8 * (1e-12 * 1e-10 + 2e-12 * 1.0e-9)
+    assert figures["energy"] == pytest.approx(1.8 * 2e-13 - leakage - 1e-14 * 1.8 ** 2)
+
+
+def test_fall_keeps_the_load_energy_in():
+    values = timing_values(tlo=1.7e-10, thi=1.3e-10, vend=0.0)
+    figures = measure.timing(POINT, values, "fall", 1.8, 1.0)
+    leakage = 1.8 * (1e-12 * 1e-10 + 2e-12 * 1.0e-9)
+    assert figures["energy"] == pytest.approx(1.8 * 2e-13 - leakage)
+
+
+def test_derate_scales_transition():
+    figures = measure.timing(POINT, timing_values(), "rise", 1.8, 0.5)
+    assert figures["transition"] == pytest.approx(2e-11)
+
+
+def test_transition_with_swapped_edge_fails():
+    with pytest.raises(measure.MeasureError, match="transition"):
+        measure.timing(POINT, timing_values(), "fall", 1.8, 1.0)
+
+
+def test_unsettled_output_just_past_one_percent_fails():
+    measure.timing(POINT, timing_values(vend=1.8 - 0.0179), "rise", 1.8, 1.0)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.timing(POINT, timing_values(vend=1.8 - 0.0181), "rise", 1.8, 1.0)
+
+
+# ---- slowest side state -------------------------------------------------
+
+def states(first, second):
+    return {"A": {"delay": np.array(first), "transition": np.array([1.0, 2.0]),
+                  "energy": np.array([5.0, 6.0])},
+            "B": {"delay": np.array(second), "transition": np.array([3.0, 4.0]),
+                  "energy": np.array([7.0, 8.0])}}
+
+
+def test_slowest_picks_larger_delay_in_both_orders():
+    chosen = measure.slowest(states([1.0, 9.0], [2.0, 3.0]))
+    assert chosen["delay"].tolist() == [2.0, 9.0]
+    assert chosen["transition"].tolist() == [3.0, 2.0]
+    assert chosen["state"].tolist() == ["B", "A"]
+    chosen = measure.slowest(states([2.0, 3.0], [1.0, 9.0]))
+    assert chosen["delay"].tolist() == [2.0, 9.0]
+    assert chosen["energy"].tolist() == [5.0, 8.0]
+    assert chosen["state"].tolist() == ["A", "B"]
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.slowest({})
+
+
+# ---- capacitance and leakage --------------------------------------------
+
+def test_capacitance_by_hand():
+    figures = measure.capacitance({}, {"qrise": -3.6e-15, "qfall": 3.4e-15}, 1.8)
+    assert figures["rise"] == pytest.approx(2e-15)
+    assert figures["fall"] == pytest.approx(3.4e-15 / 1.8)
+
+
+def test_capacitance_of_wrong_sign_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.capacitance({}, {"qrise": 3.6e-15, "qfall": 3.4e-15}, 1.8)
+
+
+def test_leakage_by_hand_and_sign():
+    assert measure.leakage({}, {"ipwr": -2e-12, "ipb": 1e-13}, 1.8) == pytest.approx(3.42e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.leakage({}, {"ipwr": 2e-12, "ipb": 0.0}, 1.8)

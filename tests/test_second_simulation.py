@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------
+# test_second_simulation.py  inv_1 figures against other analyses
+# ------------------------------------------------------------------
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from prelay import characterise, decks, liberty, measure
+from prelay.decks import number
+from prelay.spice import Deck, Engine
+
+CELL = "sky130_fd_sc_hd__inv_1"
+SLEWS = [0.0531329, 0.122474]
+LOADS = [0.00133517, 0.00356533]
+SETTLE = (1.0, 64.0)
+TOLERANCE = 0.10
+
+
+@pytest.fixture(scope="module")
+def setting(tmp_path_factory, calibration, header, models):
+    """inv_1 characterised on a 2x2 grid, written as Liberty and read back."""
+    cell = next(c for c in calibration.cells if c.name == CELL)
+    corner = calibration.corners[0]
+    grid = {"A": {"rise": (SLEWS, LOADS), "fall": (SLEWS, LOADS)}}
+    engine = Engine(tmp_path_factory.mktemp("build"), jobs=2)
+    jobs = characterise.jobs_for(cell, corner, header, models, grid, SETTLE)
+    outputs = engine.run_all([job.deck for job in jobs])
+    model = characterise.tables(cell, corner, header, grid, jobs, outputs)
+    model.update(area=1.0, area_note="")
+    text = liberty.render("check", "check", header, corner, [model], "test")
+    library = parse_liberty(text)
+    written = library.get_groups("cell")[0]
+    return {"cell": cell, "corner": corner, "engine": engine, "written": written,
+            "models": models, "header": header}
+
+
+def common(setting):
+    cell = setting["cell"]
+    return {"models": str(setting["models"]), "netlist": str(cell.netlist),
+            "corner": setting["corner"], "cell": cell.name, "ports": cell.ports,
+            "output": cell.output}
+
+
+def pin(written, name):
+    return next(p for p in written.get_groups("pin") if p.args[0] == name)
+
+
+def test_capacitance_against_ac_admittance(setting):
+    """Charge over swing equals the integral of the small-signal input
+    capacitance along the dc transfer path, Miller share included."""
+    vdd = setting["corner"].vdd
+    biases = np.linspace(0.0, vdd, 361)
+    measures = ("cin",)
+    text = decks.render("admittance.sp.j2", title="admittance inv_1 A", **common(setting),
+                        gmin=number(characterise.GMIN), pin="A", side_pins=[], side_levels={},
+                        load=number(characterise.CAP_LOAD), frequency="1e6",
+                        biases=[number(b) for b in biases], indices=range(len(biases)),
+                        measures=measures)
+    output = setting["engine"].run(Deck("admittance", text, [{"bias": b} for b in biases], measures))
+    cin = np.array([point["cin"] for point in output.values])
+    second = np.trapezoid(cin, biases) / vdd / setting["header"].scale["capacitance"]
+
+    written = pin(setting["written"], "A")
+    print(f"capacitance rise {float(written['rise_capacitance']):.5g} pF, "
+          f"fall {float(written['fall_capacitance']):.5g} pF, ac {second:.5g} pF")
+    for name in ("rise_capacitance", "fall_capacitance"):
+        assert float(written[name]) == pytest.approx(second, rel=0.03), name
+
+
+def test_leakage_against_held_transient(setting):
+    vdd = setting["corner"].vdd
+    written = {str(group["when"]).strip('"'): float(group["value"])
+               for group in setting["written"].get_groups("leakage_power")}
+    assert set(written) == {"A", "!A"}
+    for when, levels in (("A", ["0", number(vdd)]), ("!A", [number(vdd), "0"])):
+        text = decks.render("leakage_transient.sp.j2", title=f"leakage transient {when}",
+                            **common(setting), gmin=number(characterise.GMIN),
+                            inputs={"A": levels}, hold="150n", stop="200n")
+        deck = Deck(f"leakage {when}", text, [{"when": when}], ("ipwr", "ipb"))
+        values = setting["engine"].run(deck).values[0]
+        second = measure.leakage({}, values, vdd) / setting["header"].scale["power"]
+        print(f"leakage {when}: {written[when]:.5g} nW, transient {second:.5g} nW")
+        assert written[when] == pytest.approx(second, rel=TOLERANCE), when
+    assert written["A"] > 3 * written["!A"]
+
+
+def test_internal_energy_per_edge_against_load_ammeter(setting):
+    """rise_power and fall_power read back each against supply charge less
+    the charge that went into the load and less leakage."""
+    vdd = setting["corner"].vdd
+    scale = setting["header"].scale
+    slew, load = SLEWS[0], LOADS[0]
+    ramp = slew * scale["time"] / 0.6
+    t0, settle = 0.1e-9, 2e-9
+    t1, t2 = t0 + ramp, t0 + ramp + settle
+    t3, stop = t2 + ramp, t2 + ramp + settle
+    measures = ("ileak", "qsupply1", "qbody1", "qload1", "qsupply2", "qbody2", "qload2",
+                "isecond", "ibodysecond")
+    text = decks.render("supply_energy.sp.j2", title="supply energy inv_1", **common(setting),
+                        options=characterise.TRANSIENT_OPTIONS, pin="A", side_levels={},
+                        first=number(vdd), second="0", t0=number(t0), t1=number(t1),
+                        t2=number(t2), t3=number(t3), stop=number(stop), step="1e-12",
+                        held=number(t2 - 0.1e-9),
+                        load=number(load * scale["capacitance"]), measures=measures)
+    values = setting["engine"].run(Deck("supply energy", text, [{}], measures)).values[0]
+
+    leak_first = values["ileak"]
+    leak_second = -(values["isecond"] + values["ibodysecond"])
+    assert values["qload1"] == pytest.approx(load * scale["capacitance"] * vdd, rel=0.01)
+    rise = (-vdd * (values["qsupply1"] + values["qbody1"]) - vdd * values["qload1"]
+            - vdd * (leak_first * t0 + leak_second * (t2 - t0)))
+    fall = (-vdd * (values["qsupply2"] + values["qbody2"])
+            - vdd * (leak_second * (t3 - t2) + leak_first * (stop - t3)))
+
+    power = pin(setting["written"], "Y").get_groups("internal_power")[0]
+    written = {}
+    for group in ("rise_power", "fall_power"):
+        table = power.get_groups(group)[0]
+        written[group] = float(table.get_array("values")[0][0]) * scale["energy"]
+        assert float(table.get_array("index_1")[0][0]) == pytest.approx(slew)
+        assert float(table.get_array("index_2")[0][0]) == pytest.approx(load)
+
+    print(f"rise_power {written['rise_power']:.4g} J, second {rise:.4g} J; "
+          f"fall_power {written['fall_power']:.4g} J, second {fall:.4g} J")
+    assert written["rise_power"] == pytest.approx(rise, rel=TOLERANCE)
+    assert written["fall_power"] == pytest.approx(fall, rel=TOLERANCE)
+    # the two edges differ by more than twice the tolerance, so a swap fails
+    assert abs(rise - fall) > 2 * TOLERANCE * max(abs(rise), abs(fall))

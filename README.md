@@ -1,0 +1,58 @@
+# Prelay
+
+Prelay characterises low-swing repeater, buffer and NAND2 cells built from
+sky130_fd_pr devices and writes Liberty that OpenSTA and Yosys read. Every
+number in a written library comes from the project's own ngspice runs
+against the combined sky130 device models. The calibration set
+(sky130_fd_sc_hd inv_1, clkinv_4, buf_8 and nand2_2) is characterised
+afresh from the kit's own SPICE netlists and judged against the kit's tables.
+
+## 1 Use
+
+On a fresh machine two commands set up and run the project.
+
+    make lib     # set-up, then the library of cells/calibration.yaml
+    make test    # set-up, library, pytest, then signoff run on every configuration
+
+`make lib` writes one Liberty file per cell and corner under
+build/lib/LIBRARY/CORNER/ and merges them into build/lib/LIBRARY__CORNER.lib.
+Another cell list is given as `make lib CELLS=path.yaml`, and `JOBS=N` sets the
+number of parallel ngspice runs (one per core by default).
+
+## 2 Needed tools
+
+The tools below must be on PATH; `.ci/run` stops with a message when one is
+missing. `PDK_ROOT` must point at the folder holding sky130A.
+
+| Tool    | Used for                                              |
+|---------|-------------------------------------------------------|
+| ngspice | every simulation (ngspice 45)                         |
+| signoff | the sign-off of every configuration in signoff/       |
+| sta     | OpenSTA, run by signoff to read every Liberty file    |
+| yosys   | run by signoff to read every Liberty file             |
+
+`signoff run signoff/calibration.toml` is the sign-off. Only a run whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
+stands on signoff/pending, which lists every unmet figure and every part of
+the plan not built yet.
+
+## 3 Python packages
+
+`make setup` (called by both commands) makes a virtual environment in .venv
+and installs numpy, scipy, pandas, liberty-parser, jinja2, matplotlib, pytest
+and pyyaml at the versions in requirements.txt, then the prelay package
+itself. All named packages are served by PyPI.
+
+## 4 Other targets
+
+| Target      | Does                                                             |
+|-------------|------------------------------------------------------------------|
+| make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
+| make report | writes reports/calibration.md from the last calibration sign-off |
+| make bench  | times inv_1 through prelay against bare ngspice on the same decks |
+| make pytest | the tests alone                                                  |
+| make signoff | signoff run on every configuration                              |
+
+The method (thresholds, input ramp, energy and capacitance definitions) is in
+doc/method.rst, the measured run times in doc/budget.rst and the findings of
+the design review with their covering tests in doc/design_review.rst.
