@@ -103,17 +103,19 @@ def calibration(report_path, output):
         lines += ["", f"## 2 Kit median error at {corner}", "",
                   "The error of a table entry is |own - kit| / |kit| of the kit's own "
                   "table at that corner, from plain netlists.", "",
-                  "| Arc class | Entries | Median (%) | Worst (%) |",
-                  "|-----------|--------:|-----------:|----------:|"]
-        for name in CLASSES:
-            errors = table[table.table == name].error_pct
-            if errors.empty:
+                  "| Arc class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |",
+                  "|-----------|--------:|-----------:|----------:|------------|"]
+        for name in CLASSES + ("all",):
+            group = table if name == "all" else table[table.table == name]
+            if group.empty:
                 raise ReportError(f"reference.{corner}.csv has no {name} entries")
-            lines.append(f"| {name} | {len(errors)} | {np.median(errors):.1f} | "
-                         f"{errors.max():.1f} |")
-        lines.append(f"| all | {len(table)} | {np.median(table.error_pct):.1f} | "
-                     f"{table.error_pct.max():.1f} |")
-        lines += ["", f"signoff's own figure for the whole table set is {figure:.2f}%.", ""]
+            worst = group.loc[group.error_pct.idxmax()]
+            lines.append(f"| {name} | {len(group)} | {np.median(group.error_pct):.1f} | "
+                         f"{worst.error_pct:.1f} | {worst.cell} {worst.table}, "
+                         f"{worst.own_ps:.2f} / {worst.kit_ps:.2f} |")
+        lines += ["", f"signoff's own figure for the whole table set is {figure:.2f}%. The "
+                  "largest relative errors lie where the kit's figure is a few ps "
+                  "(slow input, light load), so the median is the measure of fit.", ""]
         lines += ["The median per cell and class is given below.", "",
                   "| Cell | " + " | ".join(CLASSES) + " |",
                   "|------|" + "|".join("------:" for _ in CLASSES) + "|"]

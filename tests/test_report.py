@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------
+# test_report.py  calibration report from a sign-off run
+# ------------------------------------------------------------------
+import json
+
+import pytest
+
+from prelay import report
+
+CSV_HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
+
+
+def arcs_item(table, edge, table_ps, ngspice_ps, status="pass"):
+    kind = "delay" if table == "cell" else "slew"
+    return {"name": f"cell_1/tt_025C_1v80/{kind}/A-Y/{edge}", "status": status,
+            "text": "", "table_ps": table_ps, "ngspice_ps": [ngspice_ps, ngspice_ps]}
+
+
+def write_run(tmp_path, rows, items=None, drop=None):
+    models = tmp_path / "models"
+    models.mkdir(exist_ok=True)
+    lines = [CSV_HEADER] + [f"cell_1,A-Y,combinational,{t},0 {n},{own},{kit}"
+                            for n, (t, own, kit) in enumerate(rows)]
+    if drop:
+        columns = CSV_HEADER.split(",")
+        keep = [i for i, c in enumerate(columns) if c != drop]
+        lines = [",".join(line.split(",")[i] for i in keep) for line in lines]
+    (models / "reference.tt_025C_1v80.csv").write_text("\n".join(lines) + "\n")
+    if items is None:
+        items = [arcs_item("cell", "rise", 100, 101), arcs_item("cell", "fall", 50, 49),
+                 arcs_item("slew", "rise", 30, 30.5), arcs_item("slew", "fall", 20, 20)]
+    data = {"version": "test", "name": "calibration", "verdict": "PASS",
+            "inputs": {"build/lib/x.lib": "0" * 64},
+            "figures": {"kit_median_error_tt_025C_1v80_plain_pct": 10.0},
+            "checks": {"arcs": {"items": items}, "reference": {"items": []}}}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+ROWS = [(t, own, 100.0) for t in report.CLASSES for own in (101.0, 130.0, 95.0)]
+
+
+def line(text, name, last=False):
+    rows = [row for row in text.splitlines() if row.startswith(f"| {name} |")]
+    return rows[-1] if last else rows[0]
+
+
+def test_median_and_worst_per_class(tmp_path):
+    path = write_run(tmp_path, ROWS)
+    report.calibration(path, tmp_path / "out.md")
+    text = (tmp_path / "out.md").read_text()
+    assert line(text, "cell_rise").startswith("| cell_rise | 3 | 5.0 | 30.0 | cell_1 cell_rise, 130.00 / 100.00 |")
+    assert "| Verdict | PASS |" in text
+
+
+def test_worst_and_median_in_either_order(tmp_path):
+    rows = [(t, own, 100.0) for t in report.CLASSES for own in (130.0, 95.0, 101.0)]
+    report.calibration(write_run(tmp_path, rows), tmp_path / "out.md")
+    assert line((tmp_path / "out.md").read_text(), "cell_fall").startswith("| cell_fall | 3 | 5.0 | 30.0 |")
+
+
+def test_arc_worst_in_both_orders(tmp_path):
+    items = [arcs_item("cell", "rise", 100, 103), arcs_item("cell", "rise", 100, 101),
+             arcs_item("cell", "fall", 50, 49), arcs_item("slew", "rise", 30, 30.5),
+             arcs_item("slew", "fall", 20, 20)]
+    for order in (items, items[1::-1] + items[2:]):
+        report.calibration(write_run(tmp_path, ROWS, order), tmp_path / "out.md")
+        assert line((tmp_path / "out.md").read_text(), "cell_rise", last=True).startswith(
+            "| cell_rise | 2 | 0 | 3.00 |")
+
+
+def test_missing_column_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="kit_ps"):
+        report.calibration(write_run(tmp_path, ROWS, drop="kit_ps"), tmp_path / "out.md")
+
+
+def test_empty_class_fails(tmp_path):
+    rows = [row for row in ROWS if row[0] != "fall_transition"]
+    with pytest.raises(report.ReportError, match="fall_transition"):
+        report.calibration(write_run(tmp_path, rows), tmp_path / "out.md")
+
+
+def test_missing_section_or_file_fails(tmp_path):
+    path = write_run(tmp_path, ROWS)
+    data = json.loads(path.read_text())
+    del data["checks"]["arcs"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(report.ReportError, match="arcs"):
+        report.calibration(path, tmp_path / "out.md")
+    with pytest.raises(report.ReportError):
+        report.calibration(tmp_path / "absent.json", tmp_path / "out.md")
+
+
+def test_arcs_item_without_figures_fails(tmp_path):
+    items = [{"name": "cell_1/tt_025C_1v80/delay/A-Y/rise", "status": "pass", "text": ""}]
+    with pytest.raises(report.ReportError, match="table_ps"):
+        report.calibration(write_run(tmp_path, ROWS, items), tmp_path / "out.md")
