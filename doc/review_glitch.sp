@@ -1,7 +1,7 @@
 * review_glitch.sp  glitch cases of the second plan review on inv_1
 * ------------------------------------------------------------------
-* Run: sed "s|{PDK_ROOT}|$PDK_ROOT|" doc/review_glitch.sp > /tmp/review_glitch.sp
-*      ngspice -b /tmp/review_glitch.sp
+* Run: sed "s|{PDK_ROOT}|$PDK_ROOT|" doc/review_glitch.sp > build/review_glitch.sp
+*      ngspice -b build/review_glitch.sp
 * ------------------------------------------------------------------
 .lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

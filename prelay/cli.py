@@ -124,32 +124,28 @@ def main(argv=None):
                         help="parallel ngspice runs (default: one per core)")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    lib = commands.add_parser("lib", help="characterise a cell list into Liberty")
-    lib.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
-    lib.add_argument("--grids", default=DEFAULT_GRIDS)
-    lib.add_argument("--corner")
-    lib.set_defaults(handler=command_lib)
+    def cell_list_command(name, text, handler, corner=True):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
+        command.add_argument("--grids", default=DEFAULT_GRIDS)
+        if corner:
+            command.add_argument("--corner")
+        command.set_defaults(handler=handler)
+
+    cell_list_command("lib", "characterise a cell list into Liberty", command_lib)
+    cell_list_command("grids", "refine the grids of a cell list", command_grids)
+    cell_list_command("bench", "engine against bare ngspice on inv_1", command_bench,
+                      corner=False)
 
     merge = commands.add_parser("merge", help="merge per-cell Liberty files")
     merge.add_argument("folder")
     merge.add_argument("output")
     merge.set_defaults(handler=command_merge)
 
-    grid = commands.add_parser("grids", help="refine the grids of a cell list")
-    grid.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
-    grid.add_argument("--grids", default=DEFAULT_GRIDS)
-    grid.add_argument("--corner")
-    grid.set_defaults(handler=command_grids)
-
     summary = commands.add_parser("report", help="calibration report from a sign-off run")
     summary.add_argument("report", help="report.json of the run")
     summary.add_argument("output")
     summary.set_defaults(handler=command_report)
-
-    timing = commands.add_parser("bench", help="engine against bare ngspice on inv_1")
-    timing.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
-    timing.add_argument("--grids", default=DEFAULT_GRIDS)
-    timing.set_defaults(handler=command_bench)
 
     arguments = parser.parse_args(argv)
     if arguments.jobs is not None and arguments.jobs < 1:
@@ -157,10 +153,8 @@ def main(argv=None):
     try:
         arguments.handler(arguments)
     except (cells.CellListError, kit.KitError, grids.GridError, spice.RunError,
-            characterise.CharacteriseError, liberty.LibertyError, report.ReportError) as error:
-        print(f"prelay: {error}", file=sys.stderr)
-        return 1
-    except characterise.measure.MeasureError as error:
+            characterise.CharacteriseError, liberty.LibertyError, report.ReportError,
+            characterise.measure.MeasureError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,24 @@
+# ------------------------------------------------------------------
+# test_cli.py  the prelay command on bad input
+# ------------------------------------------------------------------
+import pytest
+
+from prelay.cli import main
+
+
+def test_missing_cell_list_fails(tmp_path, capsys):
+    assert main(["--build", str(tmp_path), "lib", str(tmp_path / "absent.yaml")]) == 1
+    assert "absent.yaml" in capsys.readouterr().err
+
+
+def test_missing_grid_fails(tmp_path, capsys):
+    grid = tmp_path / "grids.yaml"
+    grid.write_text("{}\n")
+    assert main(["--build", str(tmp_path), "lib", "cells/calibration.yaml",
+                 "--grids", str(grid)]) == 1
+    assert "no grid for sky130_fd_sc_hd__inv_1" in capsys.readouterr().err
+
+
+def test_zero_jobs_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["--jobs", "0", "lib"])
