@@ -22,12 +22,14 @@ Stage           Command                         8 cores   2 cores    Note
 ==============  ==============================  ========  =========  ==============================
 set-up          ``make setup``                  37 s      34 s       venv and PyPI packages
 library         ``make lib`` (``JOBS=2``)       49 s      150 s      empty cache
-tests           ``make pytest``                 39 s      36 s       95 tests
+tests           ``make pytest``                 39 s      36 s       95 tests then
 sign-off        ``make signoff``                3.5 s     4.1 s      signoff/calibration.toml
-whole CI        ``bash .ci/run``                117 s                clean clone, empty HOME
+whole CI        ``bash .ci/run``                115 s                110 tests, empty HOME
 ==============  ==============================  ========  =========  ==============================
 
-The whole run therefore takes about two minutes on eight cores and about
+The stage rows were measured when the suite held 95 tests; the whole-CI row
+is the last clean-clone run, with 110 tests (pytest took 30 s there). The
+whole run therefore takes about two minutes on eight cores and about
 four minutes on two, well inside the 60-minute limit. Grid refinement is not
 part of CI: ``make grids`` on the calibration list took 175 s on eight cores
 (1,034 s of CPU time) for three passes of 1,690, 3,412 and 2,178 points.
