@@ -120,7 +120,13 @@ def calibration(report_path, output):
                   "| Cell | " + " | ".join(CLASSES) + " |",
                   "|------|" + "|".join("------:" for _ in CLASSES) + "|"]
         for cell, group in table.groupby("cell"):
-            medians = [np.median(group[group.table == name].error_pct) for name in CLASSES]
+            medians = []
+            for name in CLASSES:
+                errors = group[group.table == name].error_pct
+                if errors.empty:
+                    raise ReportError(f"reference.{corner}.csv has no {name} entries "
+                                      f"for {cell}")
+                medians.append(np.median(errors))
             lines.append(f"| {cell} | " + " | ".join(f"{m:.1f}" for m in medians) + " |")
 
     arcs = arc_errors(report)

@@ -96,3 +96,14 @@ def test_arcs_item_without_figures_fails(tmp_path):
     items = [{"name": "cell_1/tt_025C_1v80/delay/A-Y/rise", "status": "pass", "text": ""}]
     with pytest.raises(report.ReportError, match="table_ps"):
         report.calibration(write_run(tmp_path, ROWS, items), tmp_path / "out.md")
+
+
+def test_cell_without_a_class_fails(tmp_path):
+    rows = ROWS + [("cell_rise", 101.0, 100.0)]
+    path = write_run(tmp_path, rows)
+    models = tmp_path / "models" / "reference.tt_025C_1v80.csv"
+    lines = models.read_text().splitlines()
+    lines[-1] = lines[-1].replace("cell_1,", "cell_2,", 1)
+    models.write_text("\n".join(lines) + "\n")
+    with pytest.raises(report.ReportError, match="for cell_2"):
+        report.calibration(path, tmp_path / "out.md")
