@@ -9,12 +9,13 @@ CELLS   ?= cells/calibration.yaml
 LIBRARY := $(basename $(notdir $(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DISABLE_LIB ?= build/lib/calibration__tt_025C_1v80.lib
 
 export TMPDIR := /tmp
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup lib test pytest signoff grids bench report clean
+.PHONY: setup lib test pytest signoff check-map check-disable grids bench report clean
 
 # ---- set-up ---------------------------------------------------------
 
@@ -41,7 +42,7 @@ grids: setup
 # ---- tests and sign-off ---------------------------------------------
 
 test: lib
-	$(MAKE) pytest signoff
+	$(MAKE) pytest signoff check-map check-disable report
 
 pytest: setup
 	$(BIN)/pytest -q
@@ -53,8 +54,15 @@ signoff:
 	done; \
 	exit $$status
 
+check-map: setup
+	$(BIN)/prelay check-map
+
+check-disable: setup
+	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) cells/calibration.yaml
+
 report: setup
-	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md
+	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md \
+	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports
 
 bench: setup
 	$(BIN)/prelay --jobs $(JOBS) bench

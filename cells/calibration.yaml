@@ -12,3 +12,4 @@ cells:
   - {name: sky130_fd_sc_hd__clkinv_4, inputs: [A],    output: Y, function: "!A"}
   - {name: sky130_fd_sc_hd__buf_8,    inputs: [A],    output: X, function: "A"}
   - {name: sky130_fd_sc_hd__nand2_2,  inputs: [A, B], output: Y, function: "!(A&B)"}
+  - {name: sky130_fd_sc_hd__ebufn_2,  inputs: [A, TE_B], output: Z, function: "A", three_state: "TE_B"}

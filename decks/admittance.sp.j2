@@ -21,7 +21,8 @@ v{{ pin }} {{ pin }} 0 dc {bias} ac 1
 {% for side in side_pins %}v{{ side }} {{ side }} 0 {level_{{ side }}}
 {% endfor -%}
 xdut {{ ports | join(" ") }} {{ cell }}
-cload {{ output }} 0 {{ load }}
+{% if load is not none %}cload {{ output }} 0 {{ load }}
+{% endif %}
 
 .control
 set num_threads=1

@@ -16,13 +16,13 @@ vvpb  vpb  0 {vdd}
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
 
-* ---- inputs and load ----
+* ---- pin under test, held pins and load ----
 v{{ pin }} {{ pin }} 0 pwl(0 0 {t0} 0 {t0+ramp} {vdd} {t1} {vdd} {t1+ramp} 0)
 {% for side in side_pins %}v{{ side }} {{ side }} 0 {level_{{ side }}}
 {% endfor -%}
 xdut {{ ports | join(" ") }} {{ cell }}
-cload {{ output }} 0 {{ load }}
-
+{% if load is not none %}cload {{ output }} 0 {{ load }}
+{% endif %}
 .control
 set num_threads=1
 {% for side in side_pins %}set levels_{{ side }} = ( {{ side_levels[side] | join(" ") }} )

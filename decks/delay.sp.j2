@@ -27,7 +27,10 @@ v{{ pin }} {{ pin }} 0 {{ level }}
 {% endfor -%}
 xdut {{ ports | join(" ") }} {{ cell }}
 cload {{ output }} 0 {load}
-
+{% if initial is not none %}
+* ---- released output starts at the other rail ----
+.ic v({{ output }})={{ initial }}
+{% endif %}
 .control
 set num_threads=1
 set slews = ( {{ slews | join(" ") }} )

@@ -45,9 +45,12 @@ the part is not built yet, the cover is its row in signoff/pending.
    * - R4
      - high
      - ebufn_2 disable arc has no 50 % crossing into a capacitive load.
-     - Disable arcs are measured into a resistive pull and played back by
-       the project.
-     - pending ``kitcells:ebufn_2``
+     - Disable arcs are measured into a 50 kohm pull to the opposite rail
+       and end at a move of 10 % of vdd (doc/method.rst, section 5); enable
+       arcs start at the other rail. The project plays the disable tables
+       back against direct ngspice runs at five points of each table.
+     - ``make check-disable`` in CI (``tests/test_disable.py``), and the
+       enable arcs in signoff's arcs check of ``signoff/calibration.toml``
    * - R5
      - high
      - The lvt-for-hvt fault binds pfet_01v8_lvt at L = 0.15 um, where the
@@ -108,12 +111,15 @@ the part is not built yet, the cover is its row in signoff/pending.
      - small
      - Yosys cannot map onto a library of inverters and buffers alone.
      - prelay_hv holds an hv NAND2.
-     - pending ``corners:prelay_hv_tt_025C_3v30`` and ``mapping:check``
+     - pending ``corners:prelay_hv_tt_025C_3v30``; ``make check-map``
+       (``tests/test_mapping.py::test_library_without_nand2_fails``) shows
+       abc refusing a library of inverters and a buffer
    * - S3
      - small
      - Error histograms per arc class were asked for and not planned.
      - reports/errors.md per arc class from each sign-off run.
-     - pending ``reports:error_histograms``
+     - ``make report`` in CI (``tests/test_errors.py``), run named in
+       reports/errors.md
 
 2 Second review of the plan
 ===========================

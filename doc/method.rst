@@ -95,7 +95,66 @@ state up to the input crossing and of the final state after it, and less
 gives a negative figure: the input driver's charge flows back into VPWR
 through the pfet's gate capacitance.
 
-5 Grids
+5 Three-state outputs
+=====================
+
+A three-state cell (sky130_fd_sc_hd__ebufn_2) is listed with a ``three_state``
+condition beside its function. The data arcs (A to Z) are timed with the
+driver enabled. The enable arcs (``three_state_enable``, TE_B falling) start
+with Z at the other rail, set with ``.ic`` in the delay deck, and are
+measured as ordinary delay, transition and internal energy tables. signoff
+re-simulates them in the same way.
+
+Into a capacitive load a released output keeps its level (ebufn_2 holds Z
+near 1.87 V after TE_B rises), so a disable arc has no 50 % crossing. The
+disable arcs (``three_state_disable``, TE_B rising) are therefore measured
+into a resistive pull to the opposite rail, with the definition below.
+
+==========================  ===================================================
+Item                        Definition
+==========================  ===================================================
+pull                        50 kohm from Z to the opposite rail, beside the
+                            load capacitor of the table point
+held level                  Z at 0.1 ns, before the TE_B ramp; it must lie
+                            within 20 % of vdd of its driven rail
+end of the delay            Z has moved by 10 % of vdd from the held level
+                            toward the pull
+start of the delay          TE_B crosses 50 % of vdd
+``cell_rise``               the output leaves a driven 0 (0 to Z), pull to vdd
+``cell_fall``               the output leaves a driven 1 (1 to Z), pull to 0
+transition                  written as a scalar 0, because a released output
+                            has no driven edge
+==========================  ===================================================
+
+The pull must be weak against the driver and strong enough to move the
+released node in a window of a few ns. The ebufn_2 pull-up is weak: at
+tt_025C_1v80 a 10 kohm pull holds Z at 1.03 V and a 50 kohm pull at
+1.65 V, and at ss, 100 C and 1.6 V the 50 kohm pull still holds it at 1.41 V
+(88 % of vdd). A fixed crossing at 50 % of vdd would measure the pull's RC
+time rather than the release, so the delay ends after a move of 10 % of vdd.
+The delay still grows with load (about 0.12 R C), and at slow TE_B ramps the
+1-to-Z figure is negative, because the pfet weakens before TE_B reaches 50 %.
+OpenSTA reads a disable arc without transition tables with a warning; the
+scalar 0 lets the other arcs into Z set its slew. The kit's own disable
+tables follow another definition and are not compared.
+
+signoff does not simulate disable tables, so ``make check-disable`` plays
+them back. The written table is read from the Liberty file, interpolated
+bilinearly and compared with a separate ngspice deck (decks/disable_check.sp.j2)
+that measures the same definition with one ``meas ... trig ... targ``. Each
+table is played back at five points: a grid point (the corner of the middle
+cell with the least delay, where the percentage limit is tightest), a point
+between grid points in slew only, in load only, in both axes, and the centre
+of the last cell. A point passes within 5 % or 2 ps. The figures of a run go
+to build/check/disable.csv, which reports/errors.md reads.
+
+The pin capacitance of Z is taken with the driver off (TE_B high) in both
+states of A, with Z driven by the ramp source and no load capacitor. Inside
+the released driver the stack nodes float, so the rising and falling
+figures of Z differ by about 7 %, where those of an input agree within
+0.5 %. The capacitance of TE_B is taken in both states of A.
+
+6 Grids
 =======
 
 cells/grids.yaml holds the axes of every arc and output edge per corner and
@@ -109,11 +168,12 @@ largest output transition at the least load (at least 1 ns), and six times
 the transition per pF at the largest load. CI characterises on the committed
 grids and does not refine.
 
-6 Checks against second simulations
+7 Checks against second simulations
 ===================================
 
 Each figure that signoff does not re-simulate is compared at one point of
-inv_1 with an analysis of another kind (tests/test_second_simulation.py).
+inv_1, or of ebufn_2 for the released output, with an analysis of another
+kind (tests/test_second_simulation.py).
 
 =================  =========================================================  ======
 Figure             Second simulation                                          Limit
@@ -125,13 +185,18 @@ leakage per        transient that switches the input into the state and       10
 rise_power and     separate deck with the load behind an ammeter: supply      10 %
 fall_power         charge less the load's own charge and less leakage from
                    an operating point, each edge in its own window
+Z capacitance,     ac admittance of Z at 1 MHz over a dc sweep of Z (10 mV    5 %
+driver off         steps) with TE_B high, the larger of the two states of A
 =================  =========================================================  ======
 
 The two leakage states of inv_1 differ by a factor of 12 and its rising and
 falling internal energies by more than 20 %, so a swapped ``when`` or a
-swapped edge fails the check, as does a factor of 2.
+swapped edge fails the check, as does a factor of 2. The Z capacitance of
+ebufn_2 with the driver on (TE_B low) is 2.61 fF by the same ac method,
+16 % under the 3.12 fF with the driver off, so a capacitance taken with the
+driver enabled fails the check.
 
-7 Rules for parts not built yet
+8 Rules for parts not built yet
 ===============================
 
 The noise tables follow the rules below when they are built.

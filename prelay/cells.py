@@ -8,6 +8,7 @@ from pathlib import Path
 import yaml
 
 from prelay import kit as kits
+from prelay import logic
 from prelay.logic import Function, LogicError
 
 
@@ -21,7 +22,8 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 LIST_KEYS = {"kit": True, "kit_cell": True, "corners": True, "cells": True}
 CORNER_KEYS = {"name": True, "process": True, "vdd": True, "temp": True}
-KIT_CELL_KEYS = {"name": True, "inputs": True, "output": True, "function": True}
+KIT_CELL_KEYS = {"name": True, "inputs": True, "output": True, "function": True,
+                 "three_state": False}
 
 
 @dataclass
@@ -41,6 +43,10 @@ class Cell:
     netlist: Path
     ports: list
     kit_cell: bool
+    three_state: Function = None
+
+    def drive(self, levels):
+        return logic.drive(self.function, self.three_state, levels)
 
 
 @dataclass
@@ -104,6 +110,13 @@ def subckt_ports(netlist, cell):
     return match.group(1).split()
 
 
+def _function(record, key, where):
+    try:
+        return Function(str(record[key]))
+    except LogicError as error:
+        raise CellListError(f"{where}: key {key!r}: {error}") from None
+
+
 def read_kit_cell(record, where, kit):
     _keys(record, KIT_CELL_KEYS, where)
     name = str(record["name"])
@@ -113,12 +126,12 @@ def read_kit_cell(record, where, kit):
         raise CellListError(f"{where}: key 'inputs' must be a list of pin names")
     if not isinstance(output, str):
         raise CellListError(f"{where}: key 'output' must be a pin name")
-    try:
-        function = Function(str(record["function"]))
-    except LogicError as error:
-        raise CellListError(f"{where}: key 'function': {error}") from None
-    if sorted(function.pins) != sorted(inputs):
-        raise CellListError(f"{where}: key 'function' uses pins {function.pins}, "
+    function = _function(record, "function", where)
+    three_state = _function(record, "three_state", where) if "three_state" in record else None
+    used = set(function.pins) | set(three_state.pins if three_state else [])
+    if sorted(used) != sorted(inputs):
+        key = "function" if three_state is None else "function' and 'three_state"
+        raise CellListError(f"{where}: key '{key}' uses pins {sorted(used)}, "
                             f"inputs are {sorted(inputs)}")
 
     netlist = kits.spice(kit)
@@ -130,7 +143,7 @@ def read_kit_cell(record, where, kit):
     if ports != expected:
         raise CellListError(f"{where}: kit ports {ports} differ from inputs, supplies and "
                             f"output {expected}")
-    return Cell(name, list(inputs), output, function, netlist, ports, True)
+    return Cell(name, list(inputs), output, function, netlist, ports, True, three_state)
 
 
 def read(path):

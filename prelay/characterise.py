@@ -21,10 +21,14 @@ WINDOW_STEPS = 400
 CAP_SLEW = 0.1e-9        # 20-80% time of the capacitance ramp
 CAP_LOAD = 1e-15
 GMIN = 1e-15
+R_PULL = 50e3            # disable arcs: pull to the opposite rail, ohm
+DISABLE_MOVE = 0.1       # disable arcs: output move that ends the delay, share of vdd
+DISABLE_HELD = 0.2       # disable arcs: held level must lie this near its rail, share of vdd
 TRANSIENT_OPTIONS = f"gmin={GMIN:g} reltol=1e-4 trtol=1"
 
 DELAY_MEASURES = ("tin", "tout", "tlo", "thi", "qpwr", "qpb", "ipwr0", "ipb0",
                   "ipwr1", "ipb1", "vend")
+DISABLE_MEASURES = ("tin", "held", "tout")
 CAP_MEASURES = ("qrise", "qfall", "vmid", "vend")
 LEAKAGE_MEASURES = ("ipwr", "ipb", "vout")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
@@ -61,6 +65,68 @@ def input_edge(sense, output_edge):
     return output_edge if sense == "positive_unate" else OPPOSITE[output_edge]
 
 
+# ---- arcs -----------------------------------------------------------
+
+@dataclass
+class Arc:
+    related: str
+    type: str
+    sense: str
+    tables: dict          # grid key to output edge
+
+
+def cell_arcs(cell):
+    """Timing arcs of a cell: combinational arcs from the function's pins,
+    enable and disable arcs from the three-state condition's pins."""
+    arcs = []
+    enable_pins = cell.three_state.pins if cell.three_state is not None else []
+    for related in cell.inputs:
+        if related in cell.function.pins and related in enable_pins:
+            raise CharacteriseError(f"{cell.name}: {related} is both a data and an enable pin, "
+                                    "which this characteriser does not time")
+        if related in cell.function.pins:
+            sense = logic.timing_sense(cell.function, related, cell.inputs, cell.three_state)
+            if sense == "non_unate":
+                raise CharacteriseError(f"{cell.name}: arc from {related} is non-unate, "
+                                        "which this characteriser does not time yet")
+            arcs.append(Arc(related, "combinational", sense, {"rise": "rise", "fall": "fall"}))
+        elif related in enable_pins:
+            enabling = {level for _, _, level in
+                        logic.enable_states(cell.function, cell.three_state, related, cell.inputs)}
+            if len(enabling) != 1:
+                raise CharacteriseError(f"{cell.name}: {related} does not enable {cell.output} "
+                                        "at one level")
+            high = enabling.pop() == 1
+            arcs.append(Arc(related, "three_state_enable",
+                            "positive_unate" if high else "negative_unate",
+                            {"rise": "rise", "fall": "fall"}))
+            arcs.append(Arc(related, "three_state_disable",
+                            "negative_unate" if high else "positive_unate",
+                            {"disable_rise": "rise", "disable_fall": "fall"}))
+    return arcs
+
+
+def arc_states(cell, arc, edge):
+    """Input edge and side states of one arc and output edge.
+
+    A disable arc's rise is the output leaving a driven 0 and its fall the
+    output leaving a driven 1, as Liberty reads cell_rise and cell_fall of a
+    three_state_disable arc."""
+    if arc.type == "combinational":
+        sides = logic.side_states(cell.function, arc.related, cell.inputs, cell.three_state)
+        return input_edge(arc.sense, edge), sides
+    driven = 1 if edge == "rise" else 0
+    if arc.type == "three_state_disable":
+        driven = 1 - driven
+    found = logic.enable_states(cell.function, cell.three_state, arc.related, cell.inputs)
+    sides = [side for side, level, _ in found if level == driven]
+    if not sides:
+        raise CharacteriseError(f"{cell.name}: no state drives {cell.output} to {driven} "
+                                f"from {arc.related}")
+    enabling = "rise" if found[0][2] == 1 else "fall"
+    return (enabling if arc.type == "three_state_enable" else OPPOSITE[enabling]), sides
+
+
 # ---- delay decks ----------------------------------------------------
 
 def window(settle, load):
@@ -69,46 +135,46 @@ def window(settle, load):
 
 
 def delay_jobs(cell, corner, header, models, points, settle):
-    """Decks for the (slew, load) points of every arc and output edge, in
-    library units, with every sensitising side state."""
+    """Decks for the (slew, load) points of every arc and table, in library
+    units, with every sensitising side state."""
     scale = header.scale
+    vdd = corner.vdd
     jobs = []
-    for related in cell.inputs:
-        sense = logic.timing_sense(cell.function, related, cell.inputs)
-        if sense == "non_unate":
-            raise CharacteriseError(f"{cell.name}: arc from {related} is non-unate, "
-                                    "which this characteriser does not time yet")
-        for edge in ("rise", "fall"):
-            pairs = list(points[related].get(edge, []))
+    for arc in cell_arcs(cell):
+        for table, edge in arc.tables.items():
+            pairs = list(points.get(arc.related, {}).get(table, []))
             if not pairs:
                 continue
-            in_edge = input_edge(sense, edge)
+            in_edge, sides = arc_states(cell, arc, edge)
             share = _ramp_share(header, in_edge)
-            for side in logic.side_states(cell.function, related, cell.inputs):
+            disable = arc.type == "three_state_disable"
+            measures = DISABLE_MEASURES if disable else DELAY_MEASURES
+            for side in sides:
                 state = logic.state_name(side)
-                levels = {pin: number(corner.vdd * side.get(pin, 0)) for pin in cell.inputs}
+                levels = {pin: number(vdd * side.get(pin, 0)) for pin in cell.inputs}
                 for start in range(0, len(pairs), MAX_POINTS):
                     chunk = pairs[start:start + MAX_POINTS]
                     deck_points, steps, stops, ends = [], [], [], []
                     for slew, load in chunk:
                         ramp = slew * scale["time"] / share
+                        capacitance = load * scale["capacitance"]
                         settle_time = window(settle, load) * scale["time"]
+                        if disable:
+                            settle_time += R_PULL * capacitance
                         stop = T0 + ramp + settle_time
                         step = time_step(ramp, settle_time)
-                        deck_points.append({"slew": slew * scale["time"],
-                                            "load": load * scale["capacitance"],
+                        deck_points.append({"slew": slew * scale["time"], "load": capacitance,
                                             "tstop": stop})
                         steps.append(step)
                         stops.append(stop)
                         ends.append(stop - step / 2)
-                    name = (f"{cell.name} {related} {in_edge} to {cell.output} {edge} "
+                    name = (f"{cell.name} {arc.related} {in_edge} to {cell.output} {table} "
                             f"{state} {start // MAX_POINTS}")
-                    vdd = corner.vdd
-                    text = decks.render(
-                        "delay.sp.j2", title=f"delay {name}", **_common(cell, corner, models),
-                        options=TRANSIENT_OPTIONS,
+                    values = dict(
+                        title=f"{'disable' if disable else 'delay'} {name}",
+                        **_common(cell, corner, models), options=TRANSIENT_OPTIONS,
                         t0=number(T0), ramp_share=number(share), levels=levels,
-                        related=related,
+                        related=arc.related,
                         start=number(0 if in_edge == "rise" else vdd),
                         end=number(vdd if in_edge == "rise" else 0),
                         slews=[number(p["slew"]) for p in deck_points],
@@ -117,53 +183,86 @@ def delay_jobs(cell, corner, header, models, points, settle):
                         ends=[number(s) for s in ends],
                         indices=range(len(deck_points)),
                         input_level=number(header.level("input_threshold", in_edge, vdd)),
-                        input_edge=in_edge,
-                        output_level=number(header.level("output_threshold", edge, vdd)),
-                        output_edge=edge,
-                        lower_level=number(header.level("slew_lower_threshold", edge, vdd)),
-                        upper_level=number(header.level("slew_upper_threshold", edge, vdd)),
-                        measures=DELAY_MEASURES)
-                    deck = Deck(name, text, deck_points, DELAY_MEASURES)
-                    jobs.append(Job(deck, "delay", (related, edge, state), chunk))
+                        input_edge=in_edge, measures=measures)
+                    if disable:
+                        text = decks.render(
+                            "disable.sp.j2", **values, pull=number(R_PULL),
+                            pull_level=number(vdd if edge == "rise" else 0),
+                            move=number((1 if edge == "rise" else -1) * DISABLE_MOVE * vdd),
+                            output_edge=edge)
+                    else:
+                        initial = None
+                        if arc.type == "three_state_enable":
+                            initial = number(0 if edge == "rise" else vdd)
+                        text = decks.render(
+                            "delay.sp.j2", **values, initial=initial,
+                            output_level=number(header.level("output_threshold", edge, vdd)),
+                            output_edge=edge,
+                            lower_level=number(header.level("slew_lower_threshold", edge, vdd)),
+                            upper_level=number(header.level("slew_upper_threshold", edge, vdd)))
+                    deck = Deck(name, text, deck_points, measures)
+                    jobs.append(Job(deck, "disable" if disable else "delay",
+                                    (arc.related, table, state), chunk))
     return jobs
 
 
 def delay_values(corner, header, jobs, outputs):
-    """Slowest side state at every point: (related, edge) to {(slew, load): figures}."""
+    """Slowest side state at every point: (related, table) to {(slew, load): figures}."""
     scale = header.scale
     found = {}
     for job, output in zip(jobs, outputs):
-        if job.kind != "delay":
+        if job.kind not in ("delay", "disable"):
             continue
-        related, edge, state = job.key
-        store = found.setdefault((related, edge), {}).setdefault(state, {})
+        related, table, state = job.key
+        edge = table.removeprefix("disable_")
+        store = found.setdefault((related, table), {}).setdefault(state, {})
         for pair, point, values in zip(job.indices, job.deck.points, output.values):
             try:
-                figures = measure.timing(point, values, edge, corner.vdd, header.derate)
+                if job.kind == "disable":
+                    figures = measure.disable(point, values, edge, corner.vdd, DISABLE_HELD)
+                else:
+                    figures = measure.timing(point, values, edge, corner.vdd, header.derate)
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"{job.deck.name}: {error}") from None
-            store[pair] = (figures["delay"] / scale["time"],
-                           figures["transition"] / scale["time"],
-                           figures["energy"] / scale["energy"])
+            store[pair] = {"delay": figures["delay"] / scale["time"]}
+            if job.kind == "delay":
+                store[pair]["transition"] = figures["transition"] / scale["time"]
+                store[pair]["energy"] = figures["energy"] / scale["energy"]
 
     chosen = {}
     for arc, states in found.items():
         pairs = sorted(next(iter(states.values())))
+        names = list(next(iter(states.values()))[pairs[0]])
         arrays = {}
         for state, store in states.items():
             if sorted(store) != pairs:
                 raise CharacteriseError(f"side states of {arc} were run on different points")
-            arrays[state] = {figure: np.array([store[pair][index] for pair in pairs])
-                             for index, figure in enumerate(("delay", "transition", "energy"))}
+            arrays[state] = {figure: np.array([store[pair][figure] for pair in pairs])
+                             for figure in names}
         slowest = measure.slowest(arrays)
-        chosen[arc] = {pair: {figure: float(slowest[figure][n])
-                              for figure in ("delay", "transition", "energy")}
+        chosen[arc] = {pair: {figure: float(slowest[figure][n]) for figure in names}
                        | {"state": slowest["state"][n]}
                        for n, pair in enumerate(pairs)}
     return chosen
 
 
 # ---- capacitance and leakage decks ----------------------------------
+
+def capacitance_states(cell, pin):
+    """Levels of the other inputs at which a pin's capacitance is taken: the
+    sensitising states of a data pin, every state of an enable pin, and the
+    released states of a three-state output."""
+    if pin == cell.output:
+        return [state for state in leakage_states(cell) if cell.drive(state) is None]
+    if pin in cell.function.pins:
+        return logic.side_states(cell.function, pin, cell.inputs, cell.three_state)
+    return [side for side, _, _ in
+            logic.enable_states(cell.function, cell.three_state, pin, cell.inputs)]
+
+
+def capacitance_pins(cell):
+    return list(cell.inputs) + ([cell.output] if cell.three_state is not None else [])
+
 
 def capacitance_jobs(cell, corner, header, models, settle):
     share = _ramp_share(header, "rise")
@@ -173,9 +272,9 @@ def capacitance_jobs(cell, corner, header, models, settle):
     stop = t1 + ramp + settle_time
     step = time_step(ramp, settle_time)
     jobs = []
-    for pin in cell.inputs:
+    for pin in capacitance_pins(cell):
         sides = [name for name in cell.inputs if name != pin]
-        states = logic.side_states(cell.function, pin, cell.inputs)
+        states = capacitance_states(cell, pin)
         points = [{"pin": pin, "state": logic.state_name(side)} for side in states]
         side_levels = {name: [number(corner.vdd * side[name]) for side in states]
                        for name in sides}
@@ -185,8 +284,8 @@ def capacitance_jobs(cell, corner, header, models, settle):
             options=TRANSIENT_OPTIONS,
             pin=pin, side_pins=sides, side_levels=side_levels, t0=number(T0),
             ramp=number(ramp), t1=number(t1), stop=number(stop), end=number(stop - step / 2),
-            step=number(step), load=number(CAP_LOAD), indices=range(len(points)),
-            measures=CAP_MEASURES)
+            step=number(step), load=None if pin == cell.output else number(CAP_LOAD),
+            indices=range(len(points)), measures=CAP_MEASURES)
         jobs.append(Job(Deck(name, text, points, CAP_MEASURES), "capacitance", (pin,), states))
     return jobs
 
@@ -213,8 +312,8 @@ def leakage_job(cell, corner, models):
 
 
 def grid_points(grid):
-    return {related: {edge: list(itertools.product(*grid[related][edge]))
-                      for edge in ("rise", "fall")} for related in grid}
+    return {related: {table: list(itertools.product(*axes))
+                      for table, axes in grid[related].items()} for related in grid}
 
 
 def jobs_for(cell, corner, header, models, grid, settle):
@@ -235,7 +334,7 @@ def tables(cell, corner, header, grid, jobs, outputs):
     scale = header.scale
     vdd = corner.vdd
     timing = delay_values(corner, header, jobs, outputs)
-    capacitance = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    capacitance = {pin: {"rise": [], "fall": []} for pin in capacitance_pins(cell)}
     leakage = []
 
     for job, output in zip(jobs, outputs):
@@ -243,37 +342,41 @@ def tables(cell, corner, header, grid, jobs, outputs):
         if job.kind == "capacitance":
             (pin,) = job.key
             for side, point, values in zip(job.indices, deck.points, output.values):
-                level_high = cell.function({**side, pin: 1}) * vdd
-                level_low = vdd - level_high
-                _settled(vdd, values["vmid"], level_high, f"{deck.name} {point['state']}")
-                _settled(vdd, values["vend"], level_low, f"{deck.name} {point['state']}")
+                if pin != cell.output:
+                    where = f"{deck.name} {point['state']}"
+                    for name, level in (("vmid", 1), ("vend", 0)):
+                        driven = cell.drive({**side, pin: level})
+                        if driven is not None:
+                            _settled(vdd, values[name], driven * vdd, where)
                 figures = measure.capacitance(point, values, vdd)
                 for edge in ("rise", "fall"):
                     capacitance[pin][edge].append(figures[edge] / scale["capacitance"])
         elif job.kind == "leakage":
             for state, point, values in zip(leakage_states(cell), deck.points, output.values):
-                _settled(vdd, values["vout"], cell.function(state) * vdd,
-                         f"{deck.name} {point['when']}")
+                driven = cell.drive(state)
+                if driven is not None:
+                    _settled(vdd, values["vout"], driven * vdd, f"{deck.name} {point['when']}")
                 power = measure.leakage(point, values, vdd) / scale["power"]
                 leakage.append({"when": point["when"], "value": power})
 
     arcs = []
-    for related in cell.inputs:
-        arc = {"related": related,
-               "sense": logic.timing_sense(cell.function, related, cell.inputs)}
-        for edge in ("rise", "fall"):
-            slews, loads = grid[related][edge]
-            values = timing[(related, edge)]
-            arc[edge] = {"slews": list(slews), "loads": list(loads),
-                         "states": sorted({values[pair]["state"] for pair in values})}
-            for figure in ("delay", "transition", "energy"):
-                arc[edge][figure] = [[values[(slew, load)][figure] for load in loads]
-                                     for slew in slews]
-        arcs.append(arc)
+    for arc in cell_arcs(cell):
+        entry = {"related": arc.related, "sense": arc.sense, "type": arc.type}
+        for table, edge in arc.tables.items():
+            slews, loads = grid[arc.related][table]
+            values = timing[(arc.related, table)]
+            figures = [name for name in ("delay", "transition", "energy")
+                       if name in next(iter(values.values()))]
+            entry[edge] = {"slews": list(slews), "loads": list(loads),
+                           "states": sorted({values[pair]["state"] for pair in values})}
+            for figure in figures:
+                entry[edge][figure] = [[values[(slew, load)][figure] for load in loads]
+                                       for slew in slews]
+        arcs.append(entry)
 
     pins = {pin: {edge: max(values) for edge, values in capacitance[pin].items()}
-            for pin in cell.inputs}
+            for pin in capacitance_pins(cell)}
     return {"cell": cell.name, "output": cell.output, "function": cell.function.text,
+            "three_state": cell.three_state.text if cell.three_state is not None else None,
             "inputs": cell.inputs, "pins": pins, "arcs": arcs, "leakage": leakage,
             "cell_leakage": float(np.mean([entry["value"] for entry in leakage]))}
-

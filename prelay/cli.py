@@ -8,7 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from prelay import bench, cells, characterise, grids, kit, liberty, report, spice
+from prelay import (bench, cells, characterise, disable, errors, grids, kit, liberty, mapping,
+                    report, spice)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 DEFAULT_GRIDS = "cells/grids.yaml"
@@ -95,10 +96,9 @@ def command_grids(arguments):
         for cell in cell_list.cells:
             entry = {"settle_ns": settle[cell.name][0],
                      "settle_ns_per_pf": settle[cell.name][1]}
-            for pin in cell.inputs:
-                entry[pin] = {edge: {"slew_ns": axes[cell.name][pin][edge][0],
-                                     "load_pf": axes[cell.name][pin][edge][1]}
-                              for edge in ("rise", "fall")}
+            for pin, table in grids.tables(cell):
+                slews, loads = axes[cell.name][pin][table]
+                entry.setdefault(pin, {})[table] = {"slew_ns": slews, "load_pf": loads}
             data.setdefault(corner.name, {})[cell.name] = entry
     grids.write(path, data, f"prelay grids {arguments.cells}")
     _log(f"wrote {path}")
@@ -109,10 +109,24 @@ def command_grids(arguments):
 def command_report(arguments):
     report.calibration(arguments.report, arguments.output)
     _log(f"wrote {arguments.output}")
+    if arguments.errors:
+        errors.write(arguments.report, arguments.disable, arguments.errors, arguments.plots)
+        _log(f"wrote {arguments.errors}, plots in {arguments.plots}")
 
 
 def command_bench(arguments):
     bench.run(arguments.cells, arguments.grids, arguments.build, arguments.jobs, log=_log)
+
+
+# ---- checks -----------------------------------------------------------
+
+def command_check_disable(arguments):
+    disable.run(arguments.liberty, arguments.cells, arguments.grids, arguments.build,
+                arguments.jobs, log=_log)
+
+
+def command_check_map(arguments):
+    mapping.check_all(Path(arguments.build), log=_log)
 
 
 # ---- entry --------------------------------------------------------------
@@ -137,6 +151,12 @@ def main(argv=None):
     cell_list_command("bench", "engine against bare ngspice on inv_1", command_bench,
                       corner=False)
 
+    check = commands.add_parser("check-disable", help="disable tables against direct ngspice")
+    check.add_argument("liberty")
+    check.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
+    check.add_argument("--grids", default=DEFAULT_GRIDS)
+    check.set_defaults(handler=command_check_disable)
+
     merge = commands.add_parser("merge", help="merge per-cell Liberty files")
     merge.add_argument("folder")
     merge.add_argument("output")
@@ -145,7 +165,15 @@ def main(argv=None):
     summary = commands.add_parser("report", help="calibration report from a sign-off run")
     summary.add_argument("report", help="report.json of the run")
     summary.add_argument("output")
+    summary.add_argument("--errors", help="also write the error histograms to this file")
+    summary.add_argument("--disable", default="build/check/disable.csv",
+                         help="three-state disable playback of the run")
+    summary.add_argument("--plots", default="build/reports", help="folder for the plots")
     summary.set_defaults(handler=command_report)
+
+    check_map = commands.add_parser("check-map",
+                                    help="map a test design onto every library in build/lib")
+    check_map.set_defaults(handler=command_check_map)
 
     arguments = parser.parse_args(argv)
     if arguments.jobs is not None and arguments.jobs < 1:
@@ -154,7 +182,8 @@ def main(argv=None):
         arguments.handler(arguments)
     except (cells.CellListError, kit.KitError, grids.GridError, spice.RunError,
             characterise.CharacteriseError, liberty.LibertyError, report.ReportError,
-            characterise.measure.MeasureError) as error:
+            characterise.measure.MeasureError, mapping.MappingError,
+            errors.ErrorsError, disable.DisableError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

@@ -55,20 +55,23 @@ def cell_grid(data, corner, cell):
         raise GridError(f"{cell.name} at {corner}: settle_ns and settle_ns_per_pf must be "
                         "positive numbers")
     grid = {}
-    for pin in cell.inputs:
-        grid[pin] = {}
-        for edge in ("rise", "fall"):
-            try:
-                axes = entry[pin][edge]
-                slews, loads = list(axes["slew_ns"]), list(axes["load_pf"])
-            except (KeyError, TypeError):
-                raise GridError(f"{cell.name} at {corner}: no {pin} {edge} axes") from None
-            for name, axis in (("slew_ns", slews), ("load_pf", loads)):
-                if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
-                    raise GridError(f"{cell.name} at {corner}: {pin} {edge} {name} must "
-                                    "rise strictly from a positive value")
-            grid[pin][edge] = (slews, loads)
+    for pin, table in tables(cell):
+        try:
+            axes = entry[pin][table]
+            slews, loads = list(axes["slew_ns"]), list(axes["load_pf"])
+        except (KeyError, TypeError):
+            raise GridError(f"{cell.name} at {corner}: no {pin} {table} axes") from None
+        for name, axis in (("slew_ns", slews), ("load_pf", loads)):
+            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
+                raise GridError(f"{cell.name} at {corner}: {pin} {table} {name} must "
+                                "rise strictly from a positive value")
+        grid.setdefault(pin, {})[table] = (slews, loads)
     return grid, settle
+
+
+def tables(cell):
+    """(related pin, grid key) of every table of a cell."""
+    return [(arc.related, table) for arc in characterise.cell_arcs(cell) for table in arc.tables]
 
 
 def write(path, data, command):
@@ -132,7 +135,7 @@ def split(slews, loads, known, tested):
     """Intervals to split, from direct values at the tested midpoints."""
     slew_split, load_split = set(), set()
     for point, (kind, i, j) in tested.items():
-        for figure in FIGURES:
+        for figure in (name for name in FIGURES if name in known[point]):
             grid = [[known[(s, l)][figure] for l in loads] for s in slews]
             if misses(known[point][figure], bilinear(slews, loads, grid, *point)):
                 if kind in ("slew", "centre"):
@@ -144,27 +147,29 @@ def split(slews, loads, known, tested):
 
 def refine_cells(engine, cell_list, corner, header, models, start, settle, log=print):
     """Refine the axes of every arc and edge of every cell together."""
-    axes = {cell.name: {pin: {edge: list(start[cell.name][pin]) for edge in ("rise", "fall")}
-                        for pin in cell.inputs} for cell in cell_list}
+    axes = {}
+    for cell in cell_list:
+        for pin, table in tables(cell):
+            axes.setdefault(cell.name, {}).setdefault(pin, {})[table] = \
+                list(start[cell.name][pin])
     open_intervals = {
-        (cell.name, pin, edge): (range(len(axes[cell.name][pin][edge][0]) - 1),
-                                 range(len(axes[cell.name][pin][edge][1]) - 1))
-        for cell in cell_list for pin in cell.inputs for edge in ("rise", "fall")}
+        (cell.name, pin, table): (range(len(axes[cell.name][pin][table][0]) - 1),
+                                  range(len(axes[cell.name][pin][table][1]) - 1))
+        for cell in cell_list for pin, table in tables(cell)}
     known = {}
 
     for number in range(1, REFINE_PASSES + 1):
         wanted, tests = {}, {}
         for cell in cell_list:
             wanted[cell.name] = {pin: {} for pin in cell.inputs}
-            for pin in cell.inputs:
-                for edge in ("rise", "fall"):
-                    slews, loads = axes[cell.name][pin][edge]
-                    slew_open, load_open = open_intervals[(cell.name, pin, edge)]
-                    tested = candidates(slews, loads, slew_open, load_open)
-                    tests[(cell.name, pin, edge)] = tested
-                    points = {(s, l) for s in slews for l in loads} | set(tested)
-                    have = known.setdefault((cell.name, pin, edge), {})
-                    wanted[cell.name][pin][edge] = sorted(points - set(have))
+            for pin, table in tables(cell):
+                slews, loads = axes[cell.name][pin][table]
+                slew_open, load_open = open_intervals[(cell.name, pin, table)]
+                tested = candidates(slews, loads, slew_open, load_open)
+                tests[(cell.name, pin, table)] = tested
+                points = {(s, l) for s in slews for l in loads} | set(tested)
+                have = known.setdefault((cell.name, pin, table), {})
+                wanted[cell.name][pin][table] = sorted(points - set(have))
         jobs = []
         for cell in cell_list:
             points = wanted[cell.name]
@@ -177,23 +182,23 @@ def refine_cells(engine, cell_list, corner, header, models, start, settle, log=p
         for cell, cell_jobs in jobs:
             cell_outputs = [next(outputs) for _ in cell_jobs]
             found = characterise.delay_values(corner, header, cell_jobs, cell_outputs)
-            for (pin, edge), values in found.items():
-                known[(cell.name, pin, edge)].update(values)
+            for (pin, table), values in found.items():
+                known[(cell.name, pin, table)].update(values)
 
         grown = False
-        for (name, pin, edge), tested in tests.items():
-            slews, loads = axes[name][pin][edge]
-            have = known[(name, pin, edge)]
+        for (name, pin, table), tested in tests.items():
+            slews, loads = axes[name][pin][table]
+            have = known[(name, pin, table)]
             slew_split, load_split = split(slews, loads, have, tested)
             new_slews = sorted(set(slews) | {midpoint(slews[i], slews[i + 1]) for i in slew_split})
             new_loads = sorted(set(loads) | {midpoint(loads[j], loads[j + 1]) for j in load_split})
-            open_intervals[(name, pin, edge)] = (
+            open_intervals[(name, pin, table)] = (
                 _new_intervals(new_slews, slews), _new_intervals(new_loads, loads))
             if slew_split or load_split:
                 grown = True
-                log(f"  {name} {pin} {edge}: {len(slews)}x{len(loads)} to "
+                log(f"  {name} {pin} {table}: {len(slews)}x{len(loads)} to "
                     f"{len(new_slews)}x{len(new_loads)}")
-            axes[name][pin][edge] = [new_slews, new_loads]
+            axes[name][pin][table] = [new_slews, new_loads]
         if not grown:
             break
     return axes
@@ -210,10 +215,12 @@ def probe_settle(engine, cell_list, corner, header, models, start):
     jobs = {}
     for cell in cell_list:
         points = {}
-        for pin in cell.inputs:
+        for pin, table in tables(cell):
+            if table.startswith("disable_"):
+                continue
             slews, loads = start[cell.name][pin]
             corners = [(slews[-1], loads[0]), (slews[0], loads[0]), (slews[-1], loads[-1])]
-            points[pin] = {edge: corners for edge in ("rise", "fall")}
+            points.setdefault(pin, {})[table] = corners
         jobs[cell.name] = characterise.delay_jobs(cell, corner, header, models, points,
                                                   PROBE_SETTLE)
     decks = [job.deck for cell_jobs in jobs.values() for job in cell_jobs]

@@ -117,26 +117,50 @@ class Function:
         return left ^ right
 
 
-def side_states(function, pin, inputs):
-    """Levels of the other inputs for which the output follows pin."""
+def drive(function, three_state, levels):
+    """Output level, or None where the three-state condition releases it."""
+    if three_state is not None and three_state(levels):
+        return None
+    return function(levels)
+
+
+def _others(pin, inputs):
     others = [name for name in inputs if name != pin]
-    states = []
     for levels in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, levels))
-        low = function({**side, pin: 0})
-        high = function({**side, pin: 1})
-        if low != high:
+        yield dict(zip(others, levels))
+
+
+def side_states(function, pin, inputs, three_state=None):
+    """Levels of the other inputs for which the driven output follows pin."""
+    states = []
+    for side in _others(pin, inputs):
+        low = drive(function, three_state, {**side, pin: 0})
+        high = drive(function, three_state, {**side, pin: 1})
+        if low is not None and high is not None and low != high:
             states.append(side)
     if not states:
         raise LogicError(f"output of {function.text!r} never depends on {pin}")
     return states
 
 
-def timing_sense(function, pin, inputs):
+def timing_sense(function, pin, inputs, three_state=None):
     senses = set()
-    for side in side_states(function, pin, inputs):
+    for side in side_states(function, pin, inputs, three_state):
         senses.add("positive_unate" if function({**side, pin: 1}) else "negative_unate")
     return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def enable_states(function, three_state, pin, inputs):
+    """Other-input levels for which pin alone switches the output between
+    released and driven: a list of (side, driven level, enabling level of pin)."""
+    states = []
+    for side in _others(pin, inputs):
+        low = drive(function, three_state, {**side, pin: 0})
+        high = drive(function, three_state, {**side, pin: 1})
+        if (low is None) != (high is None):
+            enabling = 0 if high is None else 1
+            states.append((side, low if high is None else high, enabling))
+    return states
 
 
 def state_name(side):

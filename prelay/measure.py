@@ -114,16 +114,26 @@ def timing(point, values, output_edge, vdd, derate, settle_pct=1.0):
             "energy": supplied - leakage - load}
 
 
+def disable(point, values, output_edge, vdd, held_share):
+    """Delay of a disable point: the output, held near its driven rail against
+    the pull, moves by the deck's share of vdd toward the pull (SI units)."""
+    rail = 0.0 if output_edge == "rise" else vdd
+    if abs(values["held"] - rail) > held_share * vdd:
+        raise MeasureError(f"held level {values['held']:.4g} V lies more than "
+                           f"{held_share:g} vdd from the {rail} V rail at {point}")
+    return {"delay": values["tout"] - values["tin"]}
+
+
 def slowest(states):
     """Pointwise slowest side state: states maps a state name to arrays of
-    delay, transition and energy of equal shape."""
+    figures of equal shape, delay among them."""
     if not states:
         raise MeasureError("no side state to choose from")
     names = sorted(states)
     delays = np.stack([states[name]["delay"] for name in names])
     pick = np.argmax(delays, axis=0)
     chosen = {}
-    for figure in ("delay", "transition", "energy"):
+    for figure in states[names[0]]:
         stack = np.stack([states[name][figure] for name in names])
         chosen[figure] = np.take_along_axis(stack, pick[None, ...], axis=0)[0]
     chosen["state"] = np.array(names, dtype=object)[pick]

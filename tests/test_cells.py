@@ -87,3 +87,31 @@ def test_corner_names():
     assert cells.corner_name("tt", 1.8, 25) == "tt_025C_1v80"
     assert cells.corner_name("ff", 1.95, -40) == "ff_n40C_1v95"
     assert cells.corner_name("ss", 1.6, 100) == "ss_100C_1v60"
+
+
+# ---- three-state cells -------------------------------------------------
+
+EBUFN = {"name": "sky130_fd_sc_hd__ebufn_2", "inputs": ["A", "TE_B"], "output": "Z",
+         "function": "A", "three_state": "TE_B"}
+
+
+def test_three_state_cell_is_read(tmp_path):
+    data = dict(GOOD, cells=[EBUFN])
+    cell = cells.read(write(tmp_path, data)).cells[0]
+    assert cell.three_state.text == "TE_B"
+    assert cell.drive({"A": 1, "TE_B": 1}) is None
+    assert cell.drive({"A": 1, "TE_B": 0}) == 1
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("three_state", "EN", "uses pins"),
+    ("three_state", "TE_B &", "key 'three_state'"),
+    ("function", "A&TE_B", "kit ports|uses pins"),
+])
+def test_three_state_errors_name_the_key(tmp_path, key, value, words):
+    data = dict(GOOD, cells=[dict(EBUFN, **{key: value})])
+    if key == "function":
+        data["cells"][0]["inputs"] = ["A"]
+    with pytest.raises(cells.CellListError, match=words) as error:
+        cells.read(write(tmp_path, data))
+    assert "list.yaml" in str(error.value) and "ebufn_2" in str(error.value)

@@ -40,3 +40,57 @@ def test_delay_decks_cover_every_arc_edge_and_state(calibration, header, models)
 
 def test_ramp_share_follows_thresholds_and_derate(header):
     assert characterise._ramp_share(header, "rise") == pytest.approx(0.6)
+
+
+# ---- three-state arcs ---------------------------------------------------
+
+@pytest.fixture(scope="module")
+def ebufn(calibration):
+    return next(c for c in calibration.cells if c.name.endswith("ebufn_2"))
+
+
+def test_three_state_arcs_and_senses(ebufn):
+    arcs = [(arc.related, arc.type, arc.sense, sorted(arc.tables))
+            for arc in characterise.cell_arcs(ebufn)]
+    assert arcs == [
+        ("A", "combinational", "positive_unate", ["fall", "rise"]),
+        ("TE_B", "three_state_enable", "negative_unate", ["fall", "rise"]),
+        ("TE_B", "three_state_disable", "positive_unate", ["disable_fall", "disable_rise"])]
+
+
+def test_disable_rise_releases_a_driven_low(ebufn):
+    arcs = {arc.type: arc for arc in characterise.cell_arcs(ebufn)}
+    assert characterise.arc_states(ebufn, arcs["three_state_disable"], "rise") == ("rise", [{"A": 0}])
+    assert characterise.arc_states(ebufn, arcs["three_state_disable"], "fall") == ("rise", [{"A": 1}])
+    assert characterise.arc_states(ebufn, arcs["three_state_enable"], "rise") == ("fall", [{"A": 1}])
+    assert characterise.arc_states(ebufn, arcs["combinational"], "fall") == ("fall", [{"TE_B": 0}])
+
+
+def test_three_state_decks(ebufn, calibration, header, models):
+    points = {"A": {"rise": [(0.01, 0.004)]},
+              "TE_B": {"rise": [(0.01, 0.004)], "disable_rise": [(0.01, 0.004)],
+                       "disable_fall": [(0.01, 0.004)]}}
+    jobs = characterise.delay_jobs(ebufn, calibration.corners[0], header, models, points,
+                                   (1.0, 10.0))
+    texts = {job.key: job.deck.text for job in jobs}
+    assert sorted(texts) == [("A", "rise", "!TE_B"), ("TE_B", "disable_fall", "A"),
+                             ("TE_B", "disable_rise", "!A"), ("TE_B", "rise", "A")]
+    assert ".ic v(Z)=0\n" in texts[("TE_B", "rise", "A")]
+    assert ".ic" not in texts[("A", "rise", "!TE_B")]
+    low = texts[("TE_B", "disable_rise", "!A")]
+    assert "rpull Z pull 50000\nvpull pull 0 1.8\n" in low
+    assert "let level = held + 0.18\n" in low
+    assert "meas tran tout when v(Z)=level rise=1" in low
+    high = texts[("TE_B", "disable_fall", "A")]
+    assert "vpull pull 0 0\n" in high and "let level = held + -0.18\n" in high
+    assert "meas tran tout when v(Z)=level fall=1" in high
+
+
+def test_released_output_capacitance_deck_has_no_load(ebufn, calibration, header, models):
+    jobs = characterise.capacitance_jobs(ebufn, calibration.corners[0], header, models,
+                                         (1.0, 10.0))
+    decks = {job.key: job for job in jobs}
+    assert sorted(decks) == [("A",), ("TE_B",), ("Z",)]
+    assert decks[("Z",)].indices == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
+    assert "cload" not in decks[("Z",)].deck.text
+    assert "cload Z 0 1e-15" in decks[("A",)].deck.text

@@ -5,6 +5,7 @@ import pytest
 import yaml
 
 from prelay import grids
+from prelay.logic import Function
 
 SLEWS = [0.01, 0.05, 0.2, 1.0]
 LOADS = [0.001, 0.01, 0.1]
@@ -76,6 +77,9 @@ def write(tmp_path, data):
 class Cell:
     name = "cell_1"
     inputs = ["A"]
+    output = "Y"
+    function = Function("!A")
+    three_state = None
 
 
 def entry(**changes):

@@ -166,3 +166,25 @@ def test_leakage_by_hand_and_sign():
     assert measure.leakage({}, {"ipwr": -2e-12, "ipb": 1e-13}, 1.8) == pytest.approx(3.42e-12)
     with pytest.raises(measure.MeasureError):
         measure.leakage({}, {"ipwr": 2e-12, "ipb": 0.0}, 1.8)
+
+
+# ---- disable arcs -------------------------------------------------------
+
+def test_disable_delay_and_held_level_just_past_limit():
+    values = {"tin": 1.0e-10, "tout": 1.8e-10, "held": 1.8 - 0.359}
+    assert measure.disable({}, values, "fall", 1.8, 0.2)["delay"] == pytest.approx(0.8e-10)
+    with pytest.raises(measure.MeasureError, match="held level"):
+        measure.disable({}, dict(values, held=1.8 - 0.361), "fall", 1.8, 0.2)
+    assert measure.disable({}, dict(values, held=0.359), "rise", 1.8, 0.2)["delay"] > 0
+    with pytest.raises(measure.MeasureError, match="held level"):
+        measure.disable({}, dict(values, held=0.361), "rise", 1.8, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.disable({}, dict(values, held=1.8), "rise", 1.8, 0.2)
+
+
+def test_slowest_of_delay_alone():
+    chosen = measure.slowest({"A": {"delay": np.array([1.0, 4.0])},
+                              "B": {"delay": np.array([2.0, 3.0])}})
+    assert list(chosen["delay"]) == [2.0, 4.0]
+    assert list(chosen["state"]) == ["B", "A"]
+    assert set(chosen) == {"delay", "state"}

@@ -126,3 +126,61 @@ def test_internal_energy_per_edge_against_load_ammeter(setting):
     assert written["fall_power"] == pytest.approx(fall, rel=TOLERANCE)
     # the two edges differ by more than twice the tolerance, so a swap fails
     assert abs(rise - fall) > 2 * TOLERANCE * max(abs(rise), abs(fall))
+
+
+# ---- released three-state output ----------------------------------------
+
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+Z_TOLERANCE = 0.05
+
+
+@pytest.fixture(scope="module")
+def ebufn_written(tmp_path_factory, calibration, header, models):
+    """ebufn_2 characterised on a 2x2 grid, written as Liberty and read back."""
+    cell = next(c for c in calibration.cells if c.name == EBUFN)
+    corner = calibration.corners[0]
+    axes = ([0.0531329, 0.122474], [0.0040093800, 0.0106732])
+    grid = {"A": {"rise": axes, "fall": axes},
+            "TE_B": {table: axes for table in ("rise", "fall", "disable_rise", "disable_fall")}}
+    engine = Engine(tmp_path_factory.mktemp("build"), jobs=2)
+    jobs = characterise.jobs_for(cell, corner, header, models, grid, (2.0, 67.0))
+    outputs = engine.run_all([job.deck for job in jobs])
+    model = characterise.tables(cell, corner, header, grid, jobs, outputs)
+    model.update(area=1.0, area_note="")
+    written = parse_liberty(liberty.render("check", "check", header, corner, [model], "test"))
+    return cell, corner, engine, written.get_groups("cell")[0]
+
+
+def ac_capacitance(cell, corner, engine, models, levels):
+    """Charge over swing of Z from the small-signal capacitance along a dc
+    sweep of Z, the other pins held at levels."""
+    vdd = corner.vdd
+    biases = np.linspace(0.0, vdd, 181)
+    text = decks.render("admittance.sp.j2", title=f"admittance Z {levels}",
+                        models=str(models), netlist=str(cell.netlist), corner=corner,
+                        cell=cell.name, ports=cell.ports, output=cell.output,
+                        gmin=number(characterise.GMIN), pin="Z", side_pins=list(levels),
+                        side_levels={pin: number(vdd * level) for pin, level in levels.items()},
+                        load=None, frequency="1e6", biases=[number(b) for b in biases],
+                        indices=range(len(biases)), measures=("cin",))
+    output = engine.run(Deck(f"admittance Z {levels}", text, [{"bias": b} for b in biases],
+                             ("cin",)))
+    cin = np.array([point["cin"] for point in output.values])
+    return np.trapezoid(cin, biases) / vdd / 1e-12
+
+
+def test_released_output_capacitance_against_ac_admittance(ebufn_written, models):
+    """Z is written with the driver off, the largest of the released states,
+    and differs from the value with the driver on by more than the limit."""
+    cell, corner, engine, written = ebufn_written
+    released = max(ac_capacitance(cell, corner, engine, models, {"A": a, "TE_B": 1})
+                   for a in (0, 1))
+    driven = max(ac_capacitance(cell, corner, engine, models, {"A": a, "TE_B": 0})
+                 for a in (0, 1))
+    z = pin(written, "Z")
+    print(f"Z rise {float(z['rise_capacitance']):.5g} pF, fall {float(z['fall_capacitance']):.5g} pF, "
+          f"ac released {released:.5g} pF, ac driven {driven:.5g} pF")
+    for name in ("rise_capacitance", "fall_capacitance"):
+        assert float(z[name]) == pytest.approx(released, rel=Z_TOLERANCE), name
+    assert abs(driven - released) > 2 * Z_TOLERANCE * released
+    assert str(z["three_state"]).strip('"') == "TE_B"

@@ -1,0 +1,343 @@
+# ------------------------------------------------------------------
+# disable.py  three-state disable tables against direct ngspice
+# ------------------------------------------------------------------
+import csv
+import itertools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from prelay import cells, characterise, decks, grids, kit, logic, measure, spice
+from prelay.decks import number
+
+
+class DisableError(Exception):
+    pass
+
+
+LIMIT_PCT = 5.0
+LIMIT_PS = 2.0
+TABLES = {"cell_rise": "rise", "cell_fall": "fall"}
+MEASURES = ("held", "delay")
+COLUMNS = ("cell", "corner", "table", "where", "slew_ns", "load_pf", "table_ps",
+           "ngspice_ps", "error_ps", "error_pct", "status")
+CSV_PATH = Path("check") / "disable.csv"
+
+
+@dataclass
+class Table:
+    cell: str
+    output: str
+    related: str
+    name: str
+    slews: list
+    loads: list
+    values: list
+
+
+@dataclass
+class Playback:
+    deck: spice.Deck
+    table: Table
+
+
+def passes(table_ps, ngspice_ps):
+    error = abs(table_ps - ngspice_ps)
+    return error <= LIMIT_PCT / 100 * abs(ngspice_ps) or error <= LIMIT_PS
+
+
+# ---- Liberty --------------------------------------------------------
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+def _axis(group, name, where):
+    try:
+        axis = [float(value) for value in group.get_array(name)[0]]
+    except Exception as error:
+        raise DisableError(f"{where}: cannot read {name}: {error}") from None
+    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+        raise DisableError(f"{where}: {name} must rise strictly")
+    return axis
+
+
+def _table(group, cell, output, related, name, where):
+    slews = _axis(group, "index_1", where)
+    loads = _axis(group, "index_2", where)
+    try:
+        values = [[float(value) for value in row] for row in group.get_array("values")]
+    except Exception as error:
+        raise DisableError(f"{where}: cannot read values: {error}") from None
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise DisableError(f"{where}: values are not {len(slews)} by {len(loads)}")
+    return Table(cell, output, related, name, slews, loads, values)
+
+
+def read_tables(path):
+    """Library name and the disable tables of every cell that has them."""
+    path = Path(path)
+    if not path.is_file():
+        raise DisableError(f"Liberty file {path} does not exist")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise DisableError(f"cannot parse {path}: {error}") from None
+
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = _text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            output = _text(pin.args[0])
+            for timing in pin.get_groups("timing"):
+                if _text(timing["timing_type"]) != "three_state_disable":
+                    continue
+                related = _text(timing["related_pin"])
+                for table in TABLES:
+                    where = f"{path}: {name} {output} disable {table} from {related}"
+                    groups = timing.get_groups(table)
+                    if len(groups) != 1:
+                        raise DisableError(f"{where}: {len(groups)} tables, expected one")
+                    found.setdefault(name, []).append(
+                        _table(groups[0], name, output, related, table, where))
+    return _text(library.args[0]), found
+
+
+# ---- playback points ------------------------------------------------
+
+def spots(table):
+    """(where, slew, load) of the points played back in one table."""
+    slews, loads = table.slews, table.loads
+    if len(slews) < 4 or len(loads) < 4:
+        raise DisableError(f"{table.cell} {table.name}: {len(slews)} by {len(loads)} is too "
+                           "small for interior intervals")
+    a, b = (len(slews) - 1) // 2, (len(loads) - 1) // 2
+    slew = grids.midpoint(slews[a], slews[a + 1])
+    load = grids.midpoint(loads[b], loads[b + 1])
+
+    # The grid point is the corner of the middle cell with the smallest
+    # delay, because the 5 % limit is tightest there.
+    corners = [(i, j) for i in (a, a + 1) for j in (b, b + 1)]
+    i, j = min(corners, key=lambda corner: abs(table.values[corner[0]][corner[1]]))
+
+    return [("grid", slews[i], loads[j]),
+            ("slew", slew, loads[b]),
+            ("load", slews[a], load),
+            ("both", slew, load),
+            ("last", grids.midpoint(slews[-2], slews[-1]), grids.midpoint(loads[-2], loads[-1]))]
+
+
+def released_states(cell, related, level):
+    """Side states with the enabling level of related at which the output is
+    driven to level, and released when related leaves that level."""
+    others = [pin for pin in cell.inputs if pin != related]
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, levels))
+        for enabling in (0, 1):
+            if (cell.drive({**side, related: enabling}) == level
+                    and cell.drive({**side, related: 1 - enabling}) is None):
+                found.append((side, enabling))
+    return found
+
+
+# ---- decks ----------------------------------------------------------
+
+def playback_jobs(cell, corner, header, models, table, settle):
+    """One deck per released state of a table, a point per spot."""
+    if table.related not in cell.inputs or table.output != cell.output:
+        raise DisableError(f"{cell.name}: disable arc {table.related} to {table.output} is not "
+                           "in the cell list")
+    scale = header.scale
+    vdd = corner.vdd
+    edge = TABLES[table.name]
+    held = 0 if edge == "rise" else 1
+    states = released_states(cell, table.related, held)
+    if not states:
+        raise DisableError(f"{cell.name}: no state drives {cell.output} to {held} and releases "
+                           f"it from {table.related}")
+
+    places = spots(table)
+    jobs = []
+    for side, enabling in states:
+        in_edge = "rise" if enabling == 0 else "fall"
+        share = characterise._ramp_share(header, in_edge)
+        slews, loads, steps, stops = [], [], [], []
+        for _, slew, load in places:
+            ramp = slew * scale["time"] / share
+            capacitance = load * scale["capacitance"]
+            settle_time = (characterise.window(settle, load) * scale["time"]
+                           + characterise.R_PULL * capacitance)
+            step = characterise.time_step(ramp, settle_time)
+            slews.append(number(slew * scale["time"]))
+            loads.append(number(capacitance))
+            steps.append(number(step))
+            stops.append(number(characterise.T0 + ramp + settle_time))
+
+        state = logic.state_name(side)
+        name = f"{cell.name} {table.related} {in_edge} to {cell.output} {table.name} {state}"
+        text = decks.render(
+            "disable_check.sp.j2", title=f"disable check {name}", models=str(models),
+            netlist=str(cell.netlist), corner=corner, cell=cell.name, ports=cell.ports,
+            output=cell.output, options=characterise.TRANSIENT_OPTIONS,
+            t0=number(characterise.T0), ramp_share=number(share),
+            levels={pin: number(vdd * side.get(pin, 0)) for pin in cell.inputs},
+            related=table.related,
+            start=number(0 if in_edge == "rise" else vdd),
+            end=number(vdd if in_edge == "rise" else 0),
+            pull=number(characterise.R_PULL), pull_level=number(vdd if edge == "rise" else 0),
+            slews=slews, loads=loads, steps=steps, stops=stops, indices=range(len(places)),
+            input_level=number(header.level("input_threshold", in_edge, vdd)),
+            input_edge=in_edge,
+            move=number((1 if edge == "rise" else -1) * characterise.DISABLE_MOVE * vdd),
+            output_edge=edge)
+        points = [{"where": where, "slew_ns": slew, "load_pf": load}
+                  for where, slew, load in places]
+        jobs.append(Playback(spice.Deck(name, text, points, MEASURES), table))
+    return jobs
+
+
+def measured(job, text, vdd):
+    """Delays in seconds from the output of one playback deck."""
+    try:
+        values = measure.parse(text, job.deck)
+    except measure.MeasureError as error:
+        raise DisableError(str(error)) from None
+    rail = 0.0 if TABLES[job.table.name] == "rise" else vdd
+    for point, found in zip(job.deck.points, values):
+        if abs(found["held"] - rail) > characterise.DISABLE_HELD * vdd:
+            raise DisableError(f"{job.deck.name}: held level {found['held']:.4g} V lies more "
+                               f"than {characterise.DISABLE_HELD:g} vdd from the {rail} V rail "
+                               f"at {point['where']}")
+    return [found["delay"] for found in values]
+
+
+# ---- check ----------------------------------------------------------
+
+def _corner(cell_list, library, path):
+    for corner in cell_list.corners:
+        if library.endswith(f"__{corner.name}"):
+            return corner
+    raise DisableError(f"{path}: library {library} names none of the corners of "
+                       f"{cell_list.path}")
+
+
+def _tables_to_play(cell_list, found, path):
+    by_name = {cell.name: cell for cell in cell_list.cells}
+    for name in found:
+        if name not in by_name:
+            raise DisableError(f"{path}: {name} has disable tables but is not in "
+                               f"{cell_list.path}")
+        if by_name[name].three_state is None:
+            raise DisableError(f"{path}: {name} has disable tables but {cell_list.path} does "
+                               "not mark it three-state")
+    for cell in cell_list.cells:
+        if cell.three_state is not None and cell.name not in found:
+            raise DisableError(f"{path}: no three_state_disable tables for {cell.name}")
+    if not found:
+        raise DisableError(f"{path}: no three_state_disable tables to play back")
+    return [(by_name[name], table) for name, tables in found.items() for table in tables]
+
+
+def _row(table, corner, where, slew, load, table_ps, ngspice_ps):
+    error = abs(table_ps - ngspice_ps)
+    share = error / abs(ngspice_ps) * 100 if ngspice_ps else float("inf")
+    return {"cell": table.cell, "corner": corner.name, "table": table.name, "where": where,
+            "slew_ns": slew, "load_pf": load, "table_ps": table_ps, "ngspice_ps": ngspice_ps,
+            "error_ps": error, "error_pct": share,
+            "status": "pass" if passes(table_ps, ngspice_ps) else "fail"}
+
+
+def write_csv(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if key in ("slew_ns", "load_pf")
+                             else f"{value:.4f}" if isinstance(value, float) else value
+                             for key, value in row.items()})
+
+
+def run(liberty_path, cells_path, grids_path, build, jobs, log=print):
+    """Play back every disable table of a Liberty file; rows of the CSV."""
+    output = Path(build) / CSV_PATH
+
+    # Removed first, so that a run that stops early leaves no figures of an
+    # earlier run behind.
+    output.unlink(missing_ok=True)
+
+    library, found = read_tables(liberty_path)
+    try:
+        header = kit.read_header(liberty_path)
+        cell_list = cells.read(cells_path)
+        grid_data = grids.load(grids_path)
+        models = kit.models(cell_list.kit)
+    except (kit.KitError, cells.CellListError, grids.GridError) as error:
+        raise DisableError(str(error)) from None
+    if not (math.isclose(header.scale["time"], 1e-9)
+            and math.isclose(header.scale["capacitance"], 1e-12)):
+        raise DisableError(f"{liberty_path}: units are {header.units['time_unit']} and "
+                           f"{header.units['capacitive_load_unit']}, expected 1ns and 1pf")
+    corner = _corner(cell_list, library, liberty_path)
+
+    # decks
+    pairs = _tables_to_play(cell_list, found, liberty_path)
+    plays = []
+    for cell, table in pairs:
+        try:
+            _, settle = grids.cell_grid(grid_data, corner.name, cell)
+        except grids.GridError as error:
+            raise DisableError(str(error)) from None
+        plays += playback_jobs(cell, corner, header, models, table, settle)
+
+    # runs
+    engine = spice.Engine(Path(build), jobs)
+    log(f"disable playback {library}: {len(plays)} decks, "
+        f"{sum(len(job.deck.points) for job in plays)} points")
+    try:
+        outputs = engine.run_all([job.deck for job in plays])
+    except (spice.RunError, measure.MeasureError) as error:
+        raise DisableError(str(error)) from None
+
+    # slowest released state per point
+    slowest = {}
+    for job, result in zip(plays, outputs):
+        delays = measured(job, result.text, corner.vdd)
+        log(f"  {job.deck.name}: {len(delays)} points "
+            f"({'cache' if result.cached else 'ngspice'})")
+        key = (job.table.cell, job.table.related, job.table.name)
+        store = slowest.setdefault(key, [None] * len(delays))
+        slowest[key] = [delay if known is None else max(known, delay)
+                        for known, delay in zip(store, delays)]
+
+    # comparison
+    rows, misses = [], []
+    for _, table in pairs:
+        delays = slowest[(table.cell, table.related, table.name)]
+        group = []
+        for (where, slew, load), delay in zip(spots(table), delays):
+            written = grids.bilinear(table.slews, table.loads, table.values, slew, load) * 1e3
+            row = _row(table, corner, where, slew, load, written, delay / 1e-12)
+            group.append(row)
+            if row["status"] == "fail":
+                misses.append(f"{table.cell} {table.name} from {table.related} at {where} "
+                              f"(slew {slew:g} ns, load {load:g} pF): table "
+                              f"{row['table_ps']:.2f} ps, ngspice {row['ngspice_ps']:.2f} ps, "
+                              f"error {row['error_ps']:.2f} ps ({row['error_pct']:.2f} %)")
+        worst_ps = max(group, key=lambda row: row["error_ps"])
+        worst_pct = max(group, key=lambda row: row["error_pct"])
+        failed = sum(row["status"] == "fail" for row in group)
+        log(f"{table.cell} {table.name} from {table.related}: worst error "
+            f"{worst_ps['error_ps']:.3f} ps at {worst_ps['where']}, "
+            f"{worst_pct['error_pct']:.3f} % at {worst_pct['where']}, "
+            f"{failed} of {len(group)} points fail")
+        rows += group
+
+    write_csv(output, rows)
+    log(f"wrote {output}")
+    if misses:
+        raise DisableError("disable table misses 5 % or 2 ps:\n  " + "\n  ".join(misses))
+    return rows

@@ -1,0 +1,140 @@
+# ------------------------------------------------------------------
+# test_disable.py  disable-table playback on ebufn_2
+# ------------------------------------------------------------------
+import csv
+import re
+from pathlib import Path
+
+import pytest
+
+from prelay import disable, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "liberty" / "calibration__tt_025C_1v80.lib"
+CELLS = ROOT / "cells" / "calibration.yaml"
+GRIDS = ROOT / "cells" / "grids.yaml"
+CELL = "sky130_fd_sc_hd__ebufn_2"
+WHERE = ("grid", "slew", "load", "both", "last")
+
+
+@pytest.fixture(scope="module")
+def playback(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    rows = disable.run(LIBRARY, CELLS, GRIDS, build, jobs=2)
+    return build, rows
+
+
+def shared_build(playback, tmp_path):
+    """A fresh build folder on the cache of the first run."""
+    (tmp_path / "cache").symlink_to(playback[0] / "cache")
+    return tmp_path
+
+
+def read_csv(build):
+    with (build / disable.CSV_PATH).open() as handle:
+        reader = csv.DictReader(handle)
+        return reader.fieldnames, list(reader)
+
+
+def moved(text, row, shift):
+    """Liberty text with one disable table entry moved by shift (ns)."""
+    table = next(t for t in disable.read_tables(LIBRARY)[1][CELL] if t.name == row["table"])
+    i, j = table.slews.index(row["slew_ns"]), table.loads.index(row["load_pf"])
+    start = text.index(f'cell ("{CELL}")')
+    start = text.index('"three_state_disable"', start)
+    start = text.index(f'{row["table"]} (', start)
+    start = text.index("values (", start)
+    line = list(re.finditer(r'"([^"]*)"', text[start:]))[i]
+    entries = line.group(1).split(", ")
+    entries[j] = f"{float(entries[j]) + shift:.10f}"
+    return (text[:start + line.start(1)] + ", ".join(entries)
+            + text[start + line.end(1):])
+
+
+# ---- committed library ------------------------------------------------
+
+def test_committed_library_passes(playback):
+    build, rows = playback
+    assert sorted((row["table"], row["where"]) for row in rows) == \
+        sorted((table, where) for table in disable.TABLES for where in WHERE)
+    assert all(row["cell"] == CELL and row["status"] == "pass" for row in rows)
+
+    columns, written = read_csv(build)
+    assert tuple(columns) == disable.COLUMNS
+    assert [row["status"] for row in written] == ["pass"] * len(rows)
+
+
+def test_moved_entry_fails(playback, tmp_path):
+    row = next(r for r in playback[1] if r["table"] == "cell_fall" and r["where"] == "grid")
+    limit = max(disable.LIMIT_PCT / 100 * abs(row["ngspice_ps"]), disable.LIMIT_PS)
+    assert 3.0 - row["error_ps"] > limit
+    copy = tmp_path / "moved.lib"
+    copy.write_text(moved(LIBRARY.read_text(), row, 0.003))
+    build = shared_build(playback, tmp_path)
+
+    with pytest.raises(disable.DisableError, match=rf"{CELL} cell_fall from TE_B at grid"):
+        disable.run(copy, CELLS, GRIDS, build, jobs=2)
+    _, written = read_csv(build)
+    failed = [(r["table"], r["where"]) for r in written if r["status"] == "fail"]
+    assert failed == [("cell_fall", "grid")]
+
+
+# ---- checks that cannot run ---------------------------------------------
+
+def drop_delay(text):
+    return re.sub(r"^delay_2 = .*\n", "", text, flags=re.M)
+
+
+def cut_before_done(text):
+    return text[:text.index("prelay points done")]
+
+
+def failed_measure(text):
+    return re.sub(r"^delay_2 = .*$", " meas tran delay failed!\ndelay_2 = ", text, flags=re.M)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (drop_delay, "measure delay missing"),
+    (cut_before_done, "output ends before the last point"),
+    (failed_measure, "meas tran delay failed"),
+])
+def test_damaged_output_fails(playback, tmp_path, monkeypatch, damage, message):
+    cache = playback[0] / "cache"
+
+    def run(engine, deck):
+        text = (cache / spice.deck_key(deck.text) / "output").read_text()
+        return spice.Output(deck, damage(text), False, [])
+
+    monkeypatch.setattr(spice.Engine, "run", run)
+    with pytest.raises(disable.DisableError, match=message):
+        disable.run(LIBRARY, CELLS, GRIDS, tmp_path, jobs=1)
+    assert not (tmp_path / disable.CSV_PATH).exists()
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(disable.DisableError, match="does not exist"):
+        disable.run(tmp_path / "missing.lib", CELLS, GRIDS, tmp_path, jobs=1)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (garbled) { cell (")
+    with pytest.raises(disable.DisableError, match="cannot parse"):
+        disable.run(garbled, CELLS, GRIDS, tmp_path, jobs=1)
+
+
+def test_missing_disable_tables_fail(tmp_path):
+    copy = tmp_path / "enable_only.lib"
+    copy.write_text(LIBRARY.read_text().replace('"three_state_disable"', '"three_state_enable"'))
+    with pytest.raises(disable.DisableError, match=f"no three_state_disable tables for {CELL}"):
+        disable.run(copy, CELLS, GRIDS, tmp_path, jobs=1)
+
+
+# ---- pass rule ------------------------------------------------------------
+
+@pytest.mark.parametrize("ngspice, table, expected", [
+    (100.0, 104.99, True), (100.0, 105.01, False),
+    (100.0, 95.01, True), (100.0, 94.99, False),
+    (-100.0, -104.99, True), (-100.0, -105.01, False),
+    (10.0, 11.99, True), (10.0, 12.01, False),
+    (10.0, 8.01, True), (10.0, 7.99, False),
+])
+def test_limit_is_five_percent_or_two_ps(ngspice, table, expected):
+    assert disable.passes(table, ngspice) is expected

@@ -4,15 +4,16 @@ Prelay characterises low-swing repeater, buffer and NAND2 cells built from
 sky130_fd_pr devices and writes Liberty that OpenSTA and Yosys read. Every
 number in a written library comes from the project's own ngspice runs
 against the combined sky130 device models. The calibration set
-(sky130_fd_sc_hd inv_1, clkinv_4, buf_8 and nand2_2) is characterised
-afresh from the kit's own SPICE netlists and judged against the kit's tables.
+(sky130_fd_sc_hd inv_1, clkinv_4, buf_8, nand2_2 and the three-state
+ebufn_2) is characterised afresh from the kit's own SPICE netlists and judged
+against the kit's tables.
 
 ## 1 Use
 
 On a fresh machine two commands set up and run the project.
 
     make lib     # set-up, then the library of cells/calibration.yaml
-    make test    # set-up, library, pytest, then signoff run on every configuration
+    make test    # set-up, library, pytest, signoff run on every configuration, own checks, reports
 
 `make lib` writes one Liberty file per cell and corner under
 build/lib/LIBRARY/CORNER/ and merges them into build/lib/LIBRARY__CORNER.lib.
@@ -48,7 +49,9 @@ itself. All named packages are served by PyPI.
 | Target      | Does                                                             |
 |-------------|------------------------------------------------------------------|
 | make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
-| make report | writes reports/calibration.md from the last calibration sign-off |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports) |
+| make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
+| make check-disable | plays the three-state disable tables back against direct ngspice runs (5 % or 2 ps) |
 | make bench  | times inv_1 through prelay against bare ngspice on the same decks |
 | make pytest | the tests alone                                                  |
 | make signoff | signoff run on every configuration                              |

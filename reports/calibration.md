@@ -12,8 +12,8 @@ The figures come from one `signoff run` of the configuration below.
 | Configuration | calibration |
 | signoff version | 1.6c |
 | Verdict | PASS |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 f611b675f6609770) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 f611b675f6609770) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 7a4e795ee9defe5d) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 7a4e795ee9defe5d) |
 
 ## 2 Kit median error at tt_025C_1v80
 
@@ -21,13 +21,13 @@ The error of a table entry is |own - kit| / |kit| of the kit's own table at that
 
 | Arc class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |
 |-----------|--------:|-----------:|----------:|------------|
-| cell_rise | 825 | 12.1 | 273.4 | sky130_fd_sc_hd__buf_8 cell_rise, -28.03 / 16.17 |
-| cell_fall | 1164 | 11.0 | 1352.1 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.94 / -2.89 |
-| rise_transition | 825 | 11.0 | 43.2 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.44 / 9.57 |
-| fall_transition | 1164 | 8.7 | 46.7 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.78 / 8.97 |
-| all | 3978 | 10.1 | 1352.1 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.94 / -2.89 |
+| cell_rise | 985 | 10.5 | 273.4 | sky130_fd_sc_hd__buf_8 cell_rise, -28.03 / 16.17 |
+| cell_fall | 1269 | 10.3 | 1352.1 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.94 / -2.89 |
+| rise_transition | 985 | 10.9 | 43.2 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.44 / 9.57 |
+| fall_transition | 1269 | 8.4 | 46.7 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.78 / 8.97 |
+| all | 4508 | 9.6 | 1352.1 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.94 / -2.89 |
 
-signoff's own figure for the whole table set is 10.08%. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
+signoff's own figure for the whole table set is 9.57%. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
 
 The median per cell and class is given below.
 
@@ -35,6 +35,7 @@ The median per cell and class is given below.
 |------|------:|------:|------:|------:|
 | sky130_fd_sc_hd__buf_8 | 15.8 | 11.2 | 15.6 | 17.5 |
 | sky130_fd_sc_hd__clkinv_4 | 6.7 | 11.0 | 9.4 | 10.4 |
+| sky130_fd_sc_hd__ebufn_2 | 6.5 | 6.9 | 9.6 | 4.9 |
 | sky130_fd_sc_hd__inv_1 | 19.2 | 14.4 | 11.6 | 6.4 |
 | sky130_fd_sc_hd__nand2_2 | 4.5 | 9.3 | 5.4 | 7.2 |
 
@@ -44,7 +45,7 @@ signoff re-simulates each table at grid points, between points and at bends.
 
 | Arc class | Points | Failed | Worst (ps) | Worst (%) |
 |-----------|-------:|-------:|-----------:|----------:|
-| cell_rise | 10 | 0 | 4.18 | 1.09 |
-| cell_fall | 10 | 0 | 0.43 | 0.39 |
-| rise_transition | 10 | 0 | 5.60 | 1.68 |
-| fall_transition | 10 | 0 | 0.96 | 0.76 |
+| cell_rise | 14 | 0 | 4.18 | 1.88 |
+| cell_fall | 14 | 0 | 2.42 | 2.17 |
+| rise_transition | 14 | 0 | 5.60 | 1.78 |
+| fall_transition | 14 | 0 | 0.96 | 1.59 |
