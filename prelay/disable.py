@@ -2,7 +2,6 @@
 # disable.py  three-state disable tables against direct ngspice
 # ------------------------------------------------------------------
 import csv
-import itertools
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -132,15 +131,9 @@ def spots(table):
 def released_states(cell, related, level):
     """Side states with the enabling level of related at which the output is
     driven to level, and released when related leaves that level."""
-    others = [pin for pin in cell.inputs if pin != related]
-    found = []
-    for levels in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, levels))
-        for enabling in (0, 1):
-            if (cell.drive({**side, related: enabling}) == level
-                    and cell.drive({**side, related: 1 - enabling}) is None):
-                found.append((side, enabling))
-    return found
+    return [(side, enabling) for side, driven, enabling in
+            logic.enable_states(cell.function, cell.three_state, related, cell.inputs)
+            if driven == level]
 
 
 # ---- decks ----------------------------------------------------------
@@ -205,12 +198,12 @@ def measured(job, text, vdd):
         values = measure.parse(text, job.deck)
     except measure.MeasureError as error:
         raise DisableError(str(error)) from None
-    rail = 0.0 if TABLES[job.table.name] == "rise" else vdd
     for point, found in zip(job.deck.points, values):
-        if abs(found["held"] - rail) > characterise.DISABLE_HELD * vdd:
-            raise DisableError(f"{job.deck.name}: held level {found['held']:.4g} V lies more "
-                               f"than {characterise.DISABLE_HELD:g} vdd from the {rail} V rail "
-                               f"at {point['where']}")
+        try:
+            measure.held_level(found["held"], TABLES[job.table.name], vdd,
+                               characterise.DISABLE_HELD, point["where"])
+        except measure.MeasureError as error:
+            raise DisableError(f"{job.deck.name}: {error}") from None
     return [found["delay"] for found in values]
 
 

@@ -114,13 +114,19 @@ def timing(point, values, output_edge, vdd, derate, settle_pct=1.0):
             "energy": supplied - leakage - load}
 
 
+def held_level(held, output_edge, vdd, held_share, where):
+    """A disable point's output before the release must lie near its driven
+    rail against the pull: 0 for a rising (0 to Z) table, vdd for a falling one."""
+    rail = 0.0 if output_edge == "rise" else vdd
+    if abs(held - rail) > held_share * vdd:
+        raise MeasureError(f"held level {held:.4g} V lies more than {held_share:g} vdd "
+                           f"from the {rail} V rail at {where}")
+
+
 def disable(point, values, output_edge, vdd, held_share):
     """Delay of a disable point: the output, held near its driven rail against
     the pull, moves by the deck's share of vdd toward the pull (SI units)."""
-    rail = 0.0 if output_edge == "rise" else vdd
-    if abs(values["held"] - rail) > held_share * vdd:
-        raise MeasureError(f"held level {values['held']:.4g} V lies more than "
-                           f"{held_share:g} vdd from the {rail} V rail at {point}")
+    held_level(values["held"], output_edge, vdd, held_share, point)
     return {"delay": values["tout"] - values["tin"]}
 
 
