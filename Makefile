@@ -5,8 +5,7 @@ PYTHON  ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 JOBS    ?= $(shell nproc)
-CELLS   ?= cells/calibration.yaml
-LIBRARY := $(basename $(notdir $(CELLS)))
+CELLS   ?= cells/calibration.yaml cells/ci.yaml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DISABLE_LIB ?= build/lib/calibration__tt_025C_1v80.lib
@@ -15,7 +14,8 @@ export TMPDIR := /tmp
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup lib test pytest signoff check-map check-disable grids bench report clean
+.PHONY: setup lib netlists test pytest signoff check-map check-disable check-binding grids bench \
+        report clean
 
 # ---- set-up ---------------------------------------------------------
 
@@ -30,21 +30,30 @@ $(VENV)/installed: requirements.txt pyproject.toml
 # ---- library --------------------------------------------------------
 
 lib: setup
-	$(BIN)/prelay --jobs $(JOBS) lib $(CELLS)
-	for folder in build/lib/$(LIBRARY)/*/; do \
-	  corner=$$(basename $$folder); \
-	  $(BIN)/prelay merge $$folder build/lib/$(LIBRARY)__$$corner.lib || exit 1; \
+	for list in $(CELLS); do \
+	  $(BIN)/prelay --jobs $(JOBS) lib $$list || exit 1; \
+	done
+	for folder in build/lib/*/*/; do \
+	  library=$$(basename $$(dirname $$folder)); corner=$$(basename $$folder); \
+	  $(BIN)/prelay merge $$folder build/lib/$${library}__$$corner.lib || exit 1; \
+	done
+
+netlists: setup
+	for list in $(CELLS); do \
+	  $(BIN)/prelay netlist $$list || exit 1; \
 	done
 
 grids: setup
-	$(BIN)/prelay --jobs $(JOBS) grids $(CELLS)
+	for list in $(CELLS); do \
+	  $(BIN)/prelay --jobs $(JOBS) grids $$list || exit 1; \
+	done
 
 # ---- tests and sign-off ---------------------------------------------
 
 test: lib
 	$(MAKE) pytest signoff check-map check-disable report
 
-pytest: setup
+pytest: netlists
 	$(BIN)/pytest -q
 
 signoff:
@@ -53,6 +62,9 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+check-binding: setup
+	$(BIN)/pytest -q tests/test_binding.py
 
 check-map: setup
 	$(BIN)/prelay check-map
@@ -63,6 +75,7 @@ check-disable: setup
 report: setup
 	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md \
 	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports
+	$(BIN)/prelay report-cells build/signoff/prelay/report.json cells/ci.yaml reports/cells.md
 
 bench: setup
 	$(BIN)/prelay --jobs $(JOBS) bench

@@ -56,8 +56,12 @@ the part is not built yet, the cover is its row in signoff/pending.
      - The lvt-for-hvt fault binds pfet_01v8_lvt at L = 0.15 um, where the
        models have no bin; ngspice stops and a crash is no catch.
      - The fault is caught by a binding test on the rebuilt netlists without
-       simulation.
-     - pending ``faults:lvt_for_hvt`` and ``owncells:library``
+       simulation. The cell list reader rejects an lvt pfet below 0.35 um
+       before a netlist is written.
+     - ``tests/test_binding.py`` against a table typed in the test, run by
+       the ``lvt_for_hvt`` fault of ``signoff/prelay.toml`` (build: ``make
+       netlists``, command: ``make check-binding``);
+       ``tests/test_cells.py::test_device_ranges`` for the reader
    * - R6
      - high
      - A cache keyed on the deck returns old figures after the measuring code
@@ -142,7 +146,7 @@ ngspice run of sky130_fd_sc_hd__inv_1 at tt, 1.8 V and 25 C
        peak and one of 0.84 V gives 542 mV, where the last interval
        extrapolates to about 70 mV.
      - The height axis runs through the flip height, with playback there
-       (doc/method.rst, section 7).
+       (doc/method.rst, section 9).
      - pending ``noise:propagation_height_axis``
    * - 8.2
      - The energy check against C*vdd^2 cannot see a factor of 2 or swapped

@@ -158,9 +158,9 @@ figures of Z differ by about 7 %, where those of an input agree within
 =======
 
 cells/grids.yaml holds the axes of every arc and output edge per corner and
-cell. ``make grids`` starts from the kit's index points and adds the
-arithmetic midpoint of an interval wherever a direct run at an axis midpoint
-or a cell centre differs from the linear or bilinear value of its neighbours
+cell. For a kit cell ``make grids`` starts from the kit's index points (for
+an own cell, see section 8) and adds the arithmetic midpoint of an interval
+wherever a direct run at an axis midpoint or a cell centre differs from the linear or bilinear value of its neighbours
 by more than 2.5 % and more than 1 ps, in delay or transition, for at most
 three passes. A pass tests only the intervals that the previous pass made.
 The settling times come from a probe at the ends of the axes: six times the
@@ -196,7 +196,79 @@ ebufn_2 with the driver on (TE_B low) is 2.61 fF by the same ac method,
 16 % under the 3.12 fF with the driver off, so a capacitance taken with the
 driver enabled fails the check.
 
-8 Rules for parts not built yet
+8 Own cells
+===========
+
+An own cell list (cells/ci.yaml, cells/library.yaml) sets ``kit_cell: false``
+and describes each cell by the keys below. An unknown key, a missing
+required key, a width or length outside the device's range, a flavour or
+kind outside its table, a width off the 5 nm grid, a non-positive size,
+ratio or count and a corner temperature outside -40 to 125 C are errors
+that name the file, the cell and the key.
+
+==========  ========  ==========================================================
+Key         Required  Meaning
+==========  ========  ==========================================================
+name        yes       prelay_KIND_FLAVOUR_DRIVE, checked against kind and flavour
+kind        yes       rpt (tapered inverter chain), buf (two stages), nand2
+flavour     yes       std, lvt, hvt or hv
+unit        yes       wn_um, wp_um and l_um of the unit inverter
+stages      rpt, buf  rule (geometric or zhou), first, count, and ratio (geometric,
+                      e when absent) or a and epsilon (zhou)
+size        nand2     multiple of the unit widths for every device
+finger_um   no        largest single device width, 2.0 when absent
+==========  ========  ==========================================================
+
+The flavour table (prelay/flavours.py) is the one place where a flavour
+becomes a device name. Its ranges are the extent of the bins of the
+combined models, which cover each range without a gap, and
+tests/test_flavours.py reads the bins back from the model file.
+
+==========  ===========================  ===========================  ===============
+Flavour     nfet                         pfet                         L (um)
+==========  ===========================  ===========================  ===============
+std         nfet_01v8                    pfet_01v8                    0.15 to 20.2
+lvt         nfet_01v8_lvt                pfet_01v8_lvt                0.35 to 20.2
+hvt         nfet_01v8                    pfet_01v8_hvt                0.15 to 20.2
+hv          nfet_g5v0d10v5               pfet_g5v0d10v5               0.50 to 20.2
+==========  ===========================  ===========================  ===============
+
+Every device is 0.42 um to 1010 um wide. The lvt nfet has bins from
+0.15 um, but the cell list gives one length to both devices, so an lvt cell
+needs at least 0.35 um.
+
+Stage i of a chain (i = 0 at the input) is S_i times the unit widths, with
+S_i = first * ratio^i (geometric) or S_i = first * a^i * (1 + epsilon)^(i(i+1)/2)
+(Zhou's pseudo-fixed ratio). A chain with an odd stage count is inverting
+(output Y, function !A), and an even one is not (output X, function A). The
+NAND2 has both pfets and both nfets at size times the unit widths, with the
+nfet of A next to the output, as the kit's nand2_1 is drawn. reports/cells.md
+gives the stage count ln(C_L / C_g) beside the count used, with C_g the
+written capacitance of A and C_L the end of the load axis.
+
+The netlist (build/netlist/CELL.sp, from decks/cell.sp.j2) has the ports in
+the kit's order and one device a line. A device wider than finger_um is split
+into the fewest equal fingers that fit, each rounded to the 5 nm grid and
+written as its own instance, so a split can move the total width by a few nm.
+No line carries m=.
+
+The area is an estimate, and the Liberty says so in a comment beside it. A
+gate column of an hd row holds 0.65 um of nfet and 1.0 um of pfet width at a
+0.46 um pitch in a 2.72 um row, a cell spans one column more than its gates
+need, and three at least. Of 19 hd inverters, buffers and NAND2s up to
+drive 16, the rule gives the LEF area of 16 exactly, and of inv_16 and
+nand2_8 6.2 % high and of buf_16 4.5 % high, because the largest cells share
+more diffusion (tests/test_netlist.py).
+
+An own cell has no kit index, so its axes start from seven geometric points
+each. The slew axis runs from 0.01 ns to 1.5 ns. The load axis runs from
+0.5 fF to the load at which the largest output transition of the cell, over
+its arcs and edges at the end of the slew axis, lies between 95 % and 100 %
+of 1.5 ns. That load is found by secant steps from 50 fF and 200 fF, at most
+six, and a search that does not end there is an error. Refinement then
+proceeds as in section 6.
+
+9 Rules for parts not built yet
 ===============================
 
 The noise tables follow the rules below when they are built.

@@ -17,7 +17,7 @@ def run(cell_list_path, grid_path, build, jobs, log=print):
     cell_list = cells.read(cell_list_path)
     cell = next(c for c in cell_list.cells if c.name == CELL)
     corner = cell_list.corners[0]
-    header = kit.read_header(kit.liberty(cell_list.kit, kit.KITS[cell_list.kit]["header_corner"]))
+    header = kit.kit_header(cell_list.kit)
     models = kit.models(cell_list.kit)
     grid, settle = grids.cell_grid(grids.load(grid_path), corner.name, cell)
 

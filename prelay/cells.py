@@ -1,14 +1,16 @@
 # ------------------------------------------------------------------
 # cells.py  cell list and corner reader
 # ------------------------------------------------------------------
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
+from prelay import flavours as flavour_table
 from prelay import kit as kits
-from prelay import logic
+from prelay import logic, sizing
 from prelay.logic import Function, LogicError
 
 
@@ -24,6 +26,12 @@ LIST_KEYS = {"kit": True, "kit_cell": True, "corners": True, "cells": True}
 CORNER_KEYS = {"name": True, "process": True, "vdd": True, "temp": True}
 KIT_CELL_KEYS = {"name": True, "inputs": True, "output": True, "function": True,
                  "three_state": False}
+OWN_CELL_KEYS = {"name": True, "kind": True, "flavour": True, "unit": True, "stages": False,
+                 "size": False, "finger_um": False}
+UNIT_KEYS = {"wn_um": True, "wp_um": True, "l_um": True}
+KINDS = {"rpt": "stages", "buf": "stages", "nand2": "size"}
+FINGER_UM = 2.0
+GRID_UM = 0.005
 
 
 @dataclass
@@ -44,18 +52,42 @@ class Cell:
     ports: list
     kit_cell: bool
     three_state: Function = None
+    library: str = ""
+    design: object = None
 
     def drive(self, levels):
         return logic.drive(self.function, self.three_state, levels)
 
 
 @dataclass
+class Design:
+    kind: str
+    flavour: object
+    wn_um: float
+    wp_um: float
+    l_um: float
+    finger_um: float
+    sizes: list
+    stages: dict = None
+
+
+@dataclass
 class CellList:
     path: Path
-    library: str
     kit: str
+    kit_cell: bool
     corners: list
     cells: list
+
+    @property
+    def libraries(self):
+        return sorted({cell.library for cell in self.cells})
+
+    def select(self, name=None):
+        found = [corner for corner in self.corners if name is None or corner.name == name]
+        if not found:
+            raise CellListError(f"{self.path} has no corner {name}")
+        return found
 
 
 def corner_name(process, vdd, temp):
@@ -79,6 +111,20 @@ def _number(value, where, key):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise CellListError(f"{where}: key {key!r} must be a number, found {value!r}")
     return float(value)
+
+
+def _positive(value, where, key):
+    number = _number(value, where, key)
+    if not number > 0:
+        raise CellListError(f"{where}: key {key!r} must be positive, found {value!r}")
+    return number
+
+
+def _count(value, where, key):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise CellListError(f"{where}: key {key!r} must be a positive whole number, "
+                            f"found {value!r}")
+    return value
 
 
 def read_corner(record, where):
@@ -146,6 +192,115 @@ def read_kit_cell(record, where, kit):
     return Cell(name, list(inputs), output, function, netlist, ports, True, three_state)
 
 
+def on_grid(width):
+    """Nearest point of the 5 nm grid, in microns."""
+    return round(round(width / GRID_UM) * GRID_UM, 3)
+
+
+def fingers(width, finger_um):
+    """Equal fingers of a device, none wider than finger_um, on the grid."""
+    count = max(1, math.ceil(round(width / finger_um, 9)))
+    return [on_grid(width / count)] * count
+
+
+def _stages(record, where):
+    stages = record["stages"]
+    if not isinstance(stages, dict) or "rule" not in stages:
+        raise CellListError(f"{where}: key 'stages' must be a mapping with a 'rule'")
+    rule = stages["rule"]
+    if rule not in sizing.RULES:
+        raise CellListError(f"{where}: key 'stages.rule' must be one of "
+                            f"{sorted(sizing.RULES)}, found {rule!r}")
+    _keys(stages, {f"{key}": required for key, required in sizing.RULES[rule].items()},
+          f"{where} stages")
+    read = {"rule": rule, "count": _count(stages["count"], where, "stages.count")}
+    for key in sizing.RULES[rule]:
+        if key in ("rule", "count"):
+            continue
+        if key == "epsilon":
+            read[key] = _number(stages[key], where, "stages.epsilon")
+            if read[key] < 0:
+                raise CellListError(f"{where}: key 'stages.epsilon' must not be negative, "
+                                    f"found {stages[key]!r}")
+        elif key in stages:
+            read[key] = _positive(stages[key], where, f"stages.{key}")
+    return read
+
+
+def _check_device(device, width, length, where, key):
+    if not device.least_w_um <= width <= device.most_w_um:
+        raise CellListError(f"{where}: key {key!r} gives a {device.model} width of {width} um, "
+                            f"outside {device.least_w_um} to {device.most_w_um} um")
+    if not device.least_l_um <= length <= device.most_l_um:
+        raise CellListError(f"{where}: key 'unit.l_um' gives a {device.model} length of "
+                            f"{length} um, outside {device.least_l_um} to "
+                            f"{device.most_l_um} um")
+
+
+def read_own_cell(record, where):
+    if isinstance(record, dict) and "name" in record:
+        where = f"{where} ({record['name']})"
+    _keys(record, OWN_CELL_KEYS, where)
+    name = str(record["name"])
+    kind, flavour_name = record["kind"], record["flavour"]
+    if kind not in KINDS:
+        raise CellListError(f"{where}: key 'kind' must be one of {sorted(KINDS)}, "
+                            f"found {kind!r}")
+    if flavour_name not in flavour_table.FLAVOURS:
+        raise CellListError(f"{where}: key 'flavour' must be one of "
+                            f"{sorted(flavour_table.FLAVOURS)}, found {flavour_name!r}")
+    flavour = flavour_table.FLAVOURS[flavour_name]
+    if not re.fullmatch(rf"prelay_{kind}_{flavour_name}_\w+", name):
+        raise CellListError(f"{where}: key 'name' must read prelay_{kind}_{flavour_name}_DRIVE")
+    sizing_key = KINDS[kind]
+    for key in ("stages", "size"):
+        if key == sizing_key and key not in record:
+            raise CellListError(f"{where}: missing key {key!r}")
+        if key != sizing_key and key in record:
+            raise CellListError(f"{where}: key {key!r} does not apply to kind {kind}")
+
+    unit = record["unit"]
+    _keys(unit, UNIT_KEYS, f"{where} unit")
+    wn = _positive(unit["wn_um"], where, "unit.wn_um")
+    wp = _positive(unit["wp_um"], where, "unit.wp_um")
+    length = _positive(unit["l_um"], where, "unit.l_um")
+    finger_um = FINGER_UM
+    if "finger_um" in record:
+        finger_um = _positive(record["finger_um"], where, "finger_um")
+    for key, value in (("unit.wn_um", wn), ("unit.wp_um", wp), ("unit.l_um", length),
+                       ("finger_um", finger_um)):
+        if on_grid(value) != round(value, 9):
+            raise CellListError(f"{where}: key {key!r} {value} um is not on the 5 nm grid")
+
+    stages = None
+    if sizing_key == "stages":
+        stages = _stages(record, where)
+        if kind == "buf" and stages["count"] != 2:
+            raise CellListError(f"{where}: key 'stages.count' must be 2 for a buf, "
+                                f"found {stages['count']}")
+        sizes = sizing.sizes(stages)
+    else:
+        sizes = [_positive(record["size"], where, "size")]
+    design = Design(kind, flavour, wn, wp, length, finger_um, sizes, stages)
+
+    for device, base, key in ((flavour.nfet, wn, "unit.wn_um"), (flavour.pfet, wp, "unit.wp_um")):
+        _check_device(device, base, length, where, key)
+        _check_device(device, finger_um, length, where, "finger_um")
+        for size in sizes:
+            for width in fingers(size * base, finger_um):
+                _check_device(device, width, length, where, sizing_key)
+
+    if kind == "nand2":
+        inputs, output, function = ["A", "B"], "Y", "!(A&B)"
+    elif len(sizes) % 2:
+        inputs, output, function = ["A"], "Y", "!A"
+    else:
+        inputs, output, function = ["A"], "X", "A"
+    ports = inputs + list(SUPPLIES) + [output]
+    return Cell(name, inputs, output, Function(function), None, ports, False, None,
+                flavour.library, design)
+
+
 def read(path):
     path = Path(path)
     try:
@@ -158,8 +313,8 @@ def read(path):
         kits.kit_folder(kit)
     except kits.KitError as error:
         raise CellListError(f"{path}: key 'kit': {error}") from None
-    if data["kit_cell"] is not True:
-        raise CellListError(f"{path}: key 'kit_cell': only kit cells are read so far")
+    if not isinstance(data["kit_cell"], bool):
+        raise CellListError(f"{path}: key 'kit_cell' must be true or false")
     if not isinstance(data["corners"], list) or not data["corners"]:
         raise CellListError(f"{path}: key 'corners' must be a non-empty list")
     if not isinstance(data["cells"], list) or not data["cells"]:
@@ -167,9 +322,15 @@ def read(path):
 
     corners = [read_corner(record, f"{path}: corner {index}")
                for index, record in enumerate(data["corners"])]
-    cells = [read_kit_cell(record, f"{path}: cell {index}", kit)
-             for index, record in enumerate(data["cells"])]
+    if data["kit_cell"]:
+        cells = [read_kit_cell(record, f"{path}: cell {index}", kit)
+                 for index, record in enumerate(data["cells"])]
+        for cell in cells:
+            cell.library = path.stem
+    else:
+        cells = [read_own_cell(record, f"{path}: cell {index}")
+                 for index, record in enumerate(data["cells"])]
     names = [cell.name for cell in cells]
     if len(set(names)) != len(names):
         raise CellListError(f"{path}: a cell is listed twice")
-    return CellList(path, path.stem, kit, corners, cells)
+    return CellList(path, kit, data["kit_cell"], corners, cells)

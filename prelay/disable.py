@@ -287,7 +287,7 @@ def run(liberty_path, cells_path, grids_path, build, jobs, log=print):
         plays += playback_jobs(cell, corner, header, models, table, settle)
 
     # runs
-    engine = spice.Engine(Path(build), jobs)
+    engine = spice.Engine(Path(build), jobs, log)
     log(f"disable playback {library}: {len(plays)} decks, "
         f"{sum(len(job.deck.points) for job in plays)} points")
     try:

@@ -161,6 +161,11 @@ def read_header(path):
     return Header(Path(path), thresholds, units, scale)
 
 
+def kit_header(name):
+    """Header of the kit's Liberty at the corner whose thresholds every library takes."""
+    return read_header(liberty(name, _kit(name)["header_corner"]))
+
+
 # ---- cell views -----------------------------------------------------
 
 def cell_text(path, cell):

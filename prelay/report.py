@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# report.py  calibration report from a sign-off run
+# report.py  calibration and own-cell reports from sign-off runs
 # ------------------------------------------------------------------
 import json
 import re
@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 import pandas as pd
+from liberty.parser import parse_liberty
+
+from prelay import sizing
 
 
 class ReportError(Exception):
@@ -146,5 +149,99 @@ def calibration(report_path, output):
         if group.empty:
             raise ReportError(f"the arcs check has no {name} items")
         lines.append(f"| {name} | {len(group)} | {int((group.status != 'pass').sum())} | "
+                     f"{group.error_ps.max():.2f} | {group.error_pct.max():.2f} |")
+    Path(output).write_text("\n".join(lines) + "\n")
+
+
+# ---- own cells ----------------------------------------------------------
+
+def _number(group, name, where):
+    try:
+        return float(group[name])
+    except (KeyError, TypeError, ValueError):
+        raise ReportError(f"{where} has no number {name}") from None
+
+
+def liberty_cells(path):
+    """Area, input capacitance and output max_capacitance of each cell."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        entry = {"area": _number(cell, "area", name), "inputs": {}}
+        for pin in cell.get_groups("pin"):
+            pin_name = str(pin.args[0]).strip('"')
+            if str(pin["direction"]).strip('"') == "input":
+                entry["inputs"][pin_name] = _number(pin, "capacitance", f"{name} {pin_name}")
+            else:
+                entry["max_capacitance"] = _number(pin, "max_capacitance", f"{name} {pin_name}")
+        if not entry["inputs"] or "max_capacitance" not in entry:
+            raise ReportError(f"{path}: {name} has no input or no output pin")
+        found[name] = entry
+    return found
+
+
+def own_cells(report_path, cell_list, output):
+    """Stage sizes beside the ln(C_L / C_g) count, and the arcs check per cell."""
+    path = Path(report_path)
+    if not path.is_file():
+        raise ReportError(f"{path} does not exist; run signoff first")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+    for key in ("name", "version", "verdict", "checks", "inputs"):
+        if key not in report:
+            raise ReportError(f"{path}: no {key!r} section")
+    if "items" not in report["checks"].get("arcs", {}):
+        raise ReportError(f"{path}: no arcs check with items")
+    built = [name for name in report["inputs"] if name.startswith("build/lib/")]
+    if len(built) != 1:
+        raise ReportError(f"{path}: expected one built library among the inputs, "
+                          f"found {len(built)}")
+    written = liberty_cells(built[0])
+    arcs = arc_errors(report)
+
+    lines = run_lines("Own cells", "The figures come from one `signoff run` of the "
+                      "configuration below and from the library it judged.", report)
+    lines += [f"| Input | {built[0]} (SHA-256 {report['inputs'][built[0]][:16]}) |",
+              f"| Cell list | {cell_list.path.name} |",
+              "", "## 2 Stage sizes", "",
+              "Sizes are multiples of the unit inverter's widths. C_g is the written "
+              "capacitance of input A and C_L the end of the load axis (max_capacitance); "
+              "ln(C_L / C_g) is the stage count that a chain with stage ratio e would use "
+              "for that load. Where it exceeds the stage count, the chain is sized for a "
+              "smaller load than the end of its axis. Area is the estimate from the "
+              "device widths.", "",
+              "| Cell | Flavour | Rule | Stage sizes | Stages | C_g (fF) | C_L (pF) | "
+              "ln(C_L / C_g) | Area (um2) |",
+              "|------|---------|------|-------------|-------:|---------:|---------:|"
+              "--------------:|-----------:|"]
+    for cell in cell_list.cells:
+        if cell.name not in written:
+            raise ReportError(f"{built[0]} has no cell {cell.name}")
+        entry = written[cell.name]
+        design = cell.design
+        gate = entry["inputs"]["A"]
+        load = entry["max_capacitance"]
+        rule = design.stages["rule"] if design.stages else "single stage"
+        lines.append(f"| {cell.name} | {design.flavour.name} | {rule} | "
+                     f"{', '.join(f'{size:.3g}' for size in design.sizes)} | "
+                     f"{len(design.sizes)} | {gate * 1000:.2f} | {load:.3f} | "
+                     f"{sizing.ideal_count(load, gate):.2f} | {entry['area']:.2f} |")
+
+    lines += ["", "## 3 Liberty against fresh ngspice runs", "",
+              "signoff re-simulates each delay and slew table at a grid point, between "
+              "points and at bends, against the same netlist.", "",
+              "| Cell | Points | Failed | Worst (ps) | Worst (%) |",
+              "|------|-------:|-------:|-----------:|----------:|"]
+    for cell in cell_list.cells:
+        group = arcs[arcs.cell == cell.name]
+        if group.empty:
+            raise ReportError(f"the arcs check has no items for {cell.name}")
+        lines.append(f"| {cell.name} | {len(group)} | {int((group.status != 'pass').sum())} | "
                      f"{group.error_ps.max():.2f} | {group.error_pct.max():.2f} |")
     Path(output).write_text("\n".join(lines) + "\n")

@@ -7,6 +7,7 @@ import os
 import queue
 import re
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -92,9 +93,13 @@ def deck_key(text, base=Path(".")):
 
 # ---- single run -----------------------------------------------------
 
+PROGRESS_SECONDS = 10    # least time between two progress lines
+
+
 class Engine:
-    def __init__(self, build=Path("build"), jobs=None):
+    def __init__(self, build=Path("build"), jobs=None, log=None):
         self.build = Path(build)
+        self.log = log
         self.cache = self.build / "cache"
         self.jobs = jobs or os.cpu_count() or 1
         self.folders = queue.Queue()
@@ -138,9 +143,22 @@ class Engine:
         return Output(deck, done.stdout, False, values)
 
     def run_all(self, decks):
+        decks = list(decks)
+        total_points = sum(len(deck.points) for deck in decks)
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
             futures = [pool.submit(self.run, deck) for deck in decks]
             try:
+                done = points = 0
+                reported = time.monotonic()
+                for future in concurrent.futures.as_completed(futures):
+                    output = future.result()
+                    done += 1
+                    points += len(output.deck.points)
+                    now = time.monotonic()
+                    if self.log and (now - reported >= PROGRESS_SECONDS or done == len(decks)):
+                        reported = now
+                        self.log(f"  decks {done} of {len(decks)}, "
+                                 f"points {points} of {total_points}")
                 return [future.result() for future in futures]
             except BaseException:
                 for future in futures:

@@ -34,7 +34,7 @@ def changed(path, value):
 
 def test_good_list(tmp_path):
     read = cells.read(write(tmp_path, GOOD))
-    assert read.library == "list"
+    assert read.libraries == ["list"]
     assert read.cells[0].ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
@@ -115,3 +115,191 @@ def test_three_state_errors_name_the_key(tmp_path, key, value, words):
     with pytest.raises(cells.CellListError, match=words) as error:
         cells.read(write(tmp_path, data))
     assert "list.yaml" in str(error.value) and "ebufn_2" in str(error.value)
+
+
+# ---- own cells ----------------------------------------------------------
+
+UNIT = {"wn_um": 0.65, "wp_um": 1.0, "l_um": 0.15}
+RPT = {"name": "prelay_rpt_std_7", "kind": "rpt", "flavour": "std", "unit": UNIT,
+       "stages": {"rule": "geometric", "first": 1, "count": 3}}
+OWN = {"kit": "sky130_fd_sc_hd", "kit_cell": False, "corners": GOOD["corners"], "cells": [RPT]}
+
+
+def own(**changes):
+    """The own-cell list with the changes applied to its one cell; a key
+    path is written with dots, and None drops the key."""
+    data = yaml.safe_load(yaml.safe_dump(OWN))
+    for path, value in changes.items():
+        keys = path.split("__")
+        target = data["cells"][0]
+        for key in keys[:-1]:
+            target = target[key]
+        if value is None:
+            del target[keys[-1]]
+        else:
+            target[keys[-1]] = value
+    return data
+
+
+def read_own(tmp_path, **changes):
+    return cells.read(write(tmp_path, own(**changes)))
+
+
+def test_own_cells_are_read(tmp_path):
+    data = own()
+    data["cells"] += [
+        {"name": "prelay_buf_std_4", "kind": "buf", "flavour": "std", "unit": UNIT,
+         "stages": {"rule": "geometric", "first": 1, "ratio": 4, "count": 2}},
+        {"name": "prelay_nand2_std_2", "kind": "nand2", "flavour": "std", "unit": UNIT,
+         "size": 2}]
+    read = cells.read(write(tmp_path, data))
+    rpt, buf, nand2 = read.cells
+    assert read.libraries == ["prelay"]
+    assert (rpt.function.text, rpt.output, rpt.ports) == (
+        "!A", "Y", ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    assert (buf.function.text, buf.output, buf.design.sizes) == ("A", "X", [1, 4])
+    assert (nand2.function.text, nand2.ports) == (
+        "!(A&B)", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"])
+    assert rpt.netlist is None and not rpt.kit_cell
+    assert rpt.design.finger_um == 2.0
+
+
+def test_even_chain_does_not_invert(tmp_path):
+    cell = read_own(tmp_path, stages__count=4, name="prelay_rpt_std_20").cells[0]
+    assert (cell.function.text, cell.output) == ("A", "X")
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"drive": 4}, "unknown key 'drive'"),
+    ({"kind": None}, "missing key 'kind'"),
+    ({"flavour": None}, "missing key 'flavour'"),
+    ({"unit": None}, "missing key 'unit'"),
+    ({"unit__l_um": None}, "missing key 'l_um'"),
+    ({"unit__vt": 1}, "unknown key 'vt'"),
+    ({"stages": None}, "missing key 'stages'"),
+    ({"stages__count": None}, "missing key 'count'"),
+    ({"stages__first": None}, "missing key 'first'"),
+    ({"stages__a": 2}, "unknown key 'a'"),
+    ({"stages__rule": "binary"}, "key 'stages.rule'"),
+    ({"size": 2}, "key 'size' does not apply to kind rpt"),
+    ({"kind": "inv", "name": "prelay_inv_std_1"}, "key 'kind'"),
+    ({"flavour": "xvt", "name": "prelay_rpt_xvt_7"}, "key 'flavour'"),
+    ({"name": "prelay_rpt_hvt_7"}, "key 'name'"),
+    ({"stages__ratio": 0}, "key 'stages.ratio' must be positive"),
+    ({"stages__ratio": -2.7}, "key 'stages.ratio' must be positive"),
+    ({"stages__first": 0}, "key 'stages.first' must be positive"),
+    ({"stages__count": 0}, "key 'stages.count' must be a positive whole number"),
+    ({"stages__count": 2.5}, "key 'stages.count' must be a positive whole number"),
+    ({"unit__wn_um": 0.652}, "not on the 5 nm grid"),
+    ({"unit__wn_um": "0.65"}, "must be a number"),
+    ({"finger_um": 0}, "key 'finger_um' must be positive"),
+])
+def test_own_reader_errors_name_file_cell_and_key(tmp_path, changes, words):
+    with pytest.raises(cells.CellListError, match=words) as error:
+        read_own(tmp_path, **changes)
+    assert "list.yaml" in str(error.value) and "(prelay_" in str(error.value)
+
+
+def test_nand2_needs_size_and_takes_no_stages(tmp_path):
+    base = {"name": "prelay_nand2_std_2", "kind": "nand2", "stages": None}
+    with pytest.raises(cells.CellListError, match="missing key 'size'"):
+        read_own(tmp_path, **base)
+    with pytest.raises(cells.CellListError, match="key 'size' must be positive"):
+        read_own(tmp_path, **base, size=0)
+    with pytest.raises(cells.CellListError, match="key 'stages' does not apply"):
+        read_own(tmp_path, **dict(base, stages={"rule": "geometric", "first": 1, "count": 1}),
+                 size=1)
+
+
+def test_buf_is_two_stages(tmp_path):
+    with pytest.raises(cells.CellListError, match="must be 2 for a buf"):
+        read_own(tmp_path, name="prelay_buf_std_4", kind="buf", stages__count=3)
+
+
+def test_zhou_keys(tmp_path):
+    stages = {"rule": "zhou", "first": 1, "a": 2.5, "epsilon": 0.1, "count": 3}
+    assert len(read_own(tmp_path, stages=stages).cells[0].design.sizes) == 3
+    for key, value, words in (("a", 0, "stages.a' must be positive"),
+                              ("epsilon", -0.01, "stages.epsilon' must not be negative"),
+                              ("ratio", 2, "unknown key 'ratio'")):
+        with pytest.raises(cells.CellListError, match=words):
+            read_own(tmp_path, stages=dict(stages, **{key: value}))
+
+
+# Ranges of table 3.1: W 0.42 to 1010 um, L from 0.15 um (lvt pfet 0.35,
+# hv 0.5) to 20.2 um. Values on the 5 nm grid just past and at each limit.
+@pytest.mark.parametrize("flavour, unit, finger, fails", [
+    ("std", {"wn_um": 0.415}, None, "width of 0.415 um"),
+    ("std", {"wn_um": 0.42}, None, None),
+    ("std", {"wp_um": 0.415}, None, "pfet_01v8 width of 0.415 um"),
+    ("std", {"l_um": 0.145}, None, "length of 0.145 um"),
+    ("std", {"l_um": 20.205}, None, "length of 20.205 um"),
+    ("std", {"l_um": 20.2}, None, None),
+    ("lvt", {"l_um": 0.345}, None, "pfet_01v8_lvt length of 0.345 um"),
+    ("lvt", {"l_um": 0.15}, None, "pfet_01v8_lvt length of 0.15 um"),
+    ("lvt", {"l_um": 0.35}, None, None),
+    ("hvt", {"l_um": 0.15}, None, None),
+    ("hv", {"l_um": 0.495}, None, "nfet_g5v0d10v5 length of 0.495 um"),
+    ("hv", {"l_um": 0.5}, None, None),
+    ("std", {}, 1010.005, "width of 1010.005 um"),
+    ("std", {}, 0.415, "key 'finger_um'"),
+])
+def test_device_ranges(tmp_path, flavour, unit, finger, fails):
+    changes = {"flavour": flavour, "name": f"prelay_rpt_{flavour}_7", "unit": dict(UNIT, **unit)}
+    if finger is not None:
+        changes["finger_um"] = finger
+    if fails is None:
+        assert read_own(tmp_path, **changes).cells[0].design.flavour.name == flavour
+    else:
+        with pytest.raises(cells.CellListError, match=fails) as error:
+            read_own(tmp_path, **changes)
+        assert "list.yaml" in str(error.value) and f"prelay_rpt_{flavour}_7" in str(error.value)
+
+
+def test_stage_finger_below_least_width_fails(tmp_path):
+    # A 1.3 um stage split into fingers of at most 0.6 um gives three of 0.435 um,
+    # and a first stage of 0.6 gives a 0.39 um nfet.
+    with pytest.raises(cells.CellListError, match="key 'stages'.*width of 0.39 um"):
+        read_own(tmp_path, stages__first=0.6)
+
+
+def test_own_corner_temperature_past_limit_fails(tmp_path):
+    data = own()
+    data["corners"] = [{"name": "tt_126C_1v80", "process": "tt", "vdd": 1.8, "temp": 126}]
+    with pytest.raises(cells.CellListError, match="outside -40 to 125"):
+        cells.read(write(tmp_path, data))
+
+
+def test_kit_cell_key_must_be_boolean(tmp_path):
+    with pytest.raises(cells.CellListError, match="key 'kit_cell' must be true or false"):
+        cells.read(write(tmp_path, dict(OWN, kit_cell="no")))
+
+
+@pytest.mark.parametrize("path", ["cells/ci.yaml", "cells/library.yaml"])
+def test_committed_own_lists_are_read(path):
+    from conftest import ROOT
+    read = cells.read(ROOT / path)
+    assert all(not cell.kit_cell for cell in read.cells)
+
+
+# ---- grid and fingers ---------------------------------------------------
+
+@pytest.mark.parametrize("width, expected", [(2.0, [2.0]), (2.005, [1.0, 1.0]),
+                                             (4.0, [2.0, 2.0]), (4.005, [1.335] * 3)])
+def test_finger_split_just_past_finger_width(width, expected):
+    assert cells.fingers(width, 2.0) == expected
+
+
+def test_widths_round_to_the_grid():
+    assert cells.on_grid(1.7667) == 1.765
+    assert cells.on_grid(1.7676) == 1.77
+
+
+def test_shared_cell_names_have_the_same_record():
+    from conftest import ROOT
+    records = {}
+    for path in ("cells/ci.yaml", "cells/library.yaml"):
+        for record in yaml.safe_load((ROOT / path).read_text())["cells"]:
+            if record["name"] in records:
+                assert records[record["name"]] == record, record["name"]
+            records[record["name"]] = record

@@ -5,6 +5,7 @@ import pytest
 import yaml
 
 from prelay import grids
+from prelay.grids import GridError
 from prelay.logic import Function
 
 SLEWS = [0.01, 0.05, 0.2, 1.0]
@@ -113,3 +114,60 @@ def test_missing_grid_fails(tmp_path):
         grids.cell_grid(grids.load(write(tmp_path, entry())), "ss_100C_1v60", Cell)
     with pytest.raises(grids.GridError):
         grids.load(tmp_path / "absent.yaml")
+
+
+# ---- start axes of own cells ------------------------------------------
+
+class Named:
+    def __init__(self, name):
+        self.name = name
+
+
+def test_geometric_axis_ends_exactly():
+    axis = grids.geometric_axis(0.01, 1.5)
+    assert axis[0] == 0.01 and axis[-1] == 1.5 and len(axis) == grids.AXIS_POINTS
+    assert axis[3] == pytest.approx(0.122474, rel=1e-5)
+
+
+def test_secant_step_by_hand():
+    # transition 0.2 + 5 * load: 1.4625 is reached at 0.2525 pF
+    assert grids.next_load([(0.05, 0.45), (0.2, 1.2)], 1.4625) == pytest.approx(0.2525)
+    with pytest.raises(GridError, match="does not change"):
+        grids.next_load([(0.05, 1.0), (0.2, 1.0)], 1.4625)
+
+
+def fake_transitions(slopes):
+    def largest(engine, cells, corner, header, models, loads):
+        return {cell.name: 0.2 + slopes[cell.name] * loads[cell.name] for cell in cells}
+    return largest
+
+
+def test_load_end_for_unequal_cells(monkeypatch):
+    slopes = {"weak": 10.0, "strong": 1.0}
+    monkeypatch.setattr(grids, "largest_transition", fake_transitions(slopes))
+    ends = grids.load_end(None, [Named("weak"), Named("strong")], None, None, None,
+                          log=lambda text: None)
+    for name, slope in slopes.items():
+        share = (0.2 + slope * ends[name]) / grids.SLEW_END
+        assert grids.LOAD_END_BAND[0] <= share <= grids.LOAD_END_BAND[1] + 1e-3
+    assert ends["weak"] < ends["strong"]
+
+
+def test_load_end_not_reached_fails(monkeypatch):
+    def flat(engine, cells, corner, header, models, loads):
+        return {cell.name: 0.3 + 1e-3 * len(str(loads[cell.name])) for cell in cells}
+    monkeypatch.setattr(grids, "largest_transition", flat)
+    with pytest.raises(GridError, match="load end not found|does not change"):
+        grids.load_end(None, [Named("flat")], None, None, None, log=lambda text: None)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.9, 1.4), (1.4, 0.9)])
+def test_largest_transition_in_both_orders(rise, fall):
+    found = {("A", "rise"): {(1.5, 0.2): {"transition": rise}},
+             ("A", "fall"): {(1.5, 0.2): {"transition": fall}}}
+    assert grids.largest_figure(found, "transition") == 1.4
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(GridError, match="no transition"):
+        grids.largest_figure({}, "transition")

@@ -40,6 +40,14 @@ def test_calibration_library_maps(tmp_path):
     assert (tmp_path / "map" / summary.library / "yosys.log").is_file()
 
 
+def test_own_library_maps(tmp_path):
+    own = ROOT / "liberty" / "prelay__tt_025C_1v80.lib"
+    summary = mapping.run(own, build=tmp_path)
+    assert summary.library == "prelay__tt_025C_1v80"
+    assert "prelay_nand2_std_2" in summary.types
+    assert set(summary.types) <= mapping.library_cells(own)
+
+
 def test_library_without_nand2_fails(tmp_path):
     assert mapping.library_cells(CASES / "no_nand2.lib") == {
         "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkinv_4", "sky130_fd_sc_hd__buf_8"}

@@ -107,3 +107,62 @@ def test_cell_without_a_class_fails(tmp_path):
     models.write_text("\n".join(lines) + "\n")
     with pytest.raises(report.ReportError, match="for cell_2"):
         report.calibration(path, tmp_path / "out.md")
+
+
+# ---- own cells ----------------------------------------------------------
+
+OWN_LIBRARY = """library (own) {
+  cell ("prelay_rpt_std_7") {
+    area : 16.2656;
+    pin ("A") { direction : "input"; capacitance : 0.002; }
+    pin ("Y") { direction : "output"; max_capacitance : 1.5; }
+  }
+}
+"""
+
+
+def own_run(tmp_path, library=OWN_LIBRARY, items=None):
+    from prelay import cells
+    lib = tmp_path / "build" / "lib" / "own.lib"
+    lib.parent.mkdir(parents=True)
+    lib.write_text(library)
+    if items is None:
+        items = [arcs_item("cell", "rise", 100, 103), arcs_item("cell", "fall", 50, 49)]
+        for item in items:
+            item["name"] = item["name"].replace("cell_1", "prelay_rpt_std_7")
+    data = {"version": "test", "name": "prelay", "verdict": "PASS",
+            "inputs": {"build/lib/own.lib": "1" * 64}, "checks": {"arcs": {"items": items}}}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+    listing = tmp_path / "own.yaml"
+    listing.write_text(
+        "kit: sky130_fd_sc_hd\nkit_cell: false\n"
+        "corners: [{name: tt_025C_1v80, process: tt, vdd: 1.8, temp: 25}]\n"
+        "cells:\n  - {name: prelay_rpt_std_7, kind: rpt, flavour: std, "
+        "unit: {wn_um: 0.65, wp_um: 1.0, l_um: 0.15}, "
+        "stages: {rule: geometric, first: 1, count: 3}}\n")
+    return path, cells.read(listing)
+
+
+def test_own_cell_stage_count_by_hand(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path, listing = own_run(tmp_path)
+    report.own_cells(path, listing, tmp_path / "cells.md")
+    text = (tmp_path / "cells.md").read_text()
+    # ln(1.5 pF / 2 fF) = ln(750) = 6.62
+    assert line(text, "prelay_rpt_std_7").startswith(
+        "| prelay_rpt_std_7 | std | geometric | 1, 2.72, 7.39 | 3 | 2.00 | 1.500 | 6.62 | 16.27 |")
+    assert line(text, "prelay_rpt_std_7", last=True).startswith(
+        "| prelay_rpt_std_7 | 2 | 0 | 3.00 |")
+
+
+def test_own_cell_report_missing_parts_fail(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path, listing = own_run(tmp_path, library=OWN_LIBRARY.replace("max_capacitance", "cap"))
+    with pytest.raises(report.ReportError, match="no input or no output pin|max_capacitance"):
+        report.own_cells(path, listing, tmp_path / "cells.md")
+    path.write_text(json.dumps({"name": "prelay"}))
+    with pytest.raises(report.ReportError, match="no 'version' section"):
+        report.own_cells(path, listing, tmp_path / "cells.md")
+    with pytest.raises(report.ReportError, match="does not exist"):
+        report.own_cells(tmp_path / "absent.json", listing, tmp_path / "cells.md")

@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------
+# flavours.py  flavour to sky130_fd_pr device binding
+# ------------------------------------------------------------------
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    least_l_um: float
+    most_l_um: float
+    least_w_um: float
+    most_w_um: float
+
+    def fits(self, width, length):
+        return (self.least_w_um <= width <= self.most_w_um
+                and self.least_l_um <= length <= self.most_l_um)
+
+
+@dataclass(frozen=True)
+class Flavour:
+    name: str
+    library: str
+    nfet: Device
+    pfet: Device
+    nominal_vdd: float
+
+
+# ---- binding table --------------------------------------------------
+
+# Ranges are the extent of the model bins in libs.tech/combined, whose
+# bins cover each range without a gap. pfet_01v8_lvt has no bin below
+# L = 0.35 um, so a shorter lvt pfet would stop ngspice.
+FLAVOURS = {
+    "std": Flavour("std", "prelay",
+                   Device("sky130_fd_pr__nfet_01v8", 0.15, 20.2, 0.42, 1010.0),
+                   Device("sky130_fd_pr__pfet_01v8", 0.15, 20.2, 0.42, 1010.0), 1.80),
+    "lvt": Flavour("lvt", "prelay",
+                   Device("sky130_fd_pr__nfet_01v8_lvt", 0.15, 20.2, 0.42, 1010.0),
+                   Device("sky130_fd_pr__pfet_01v8_lvt", 0.35, 20.2, 0.42, 1010.0), 1.80),
+    "hvt": Flavour("hvt", "prelay",
+                   Device("sky130_fd_pr__nfet_01v8", 0.15, 20.2, 0.42, 1010.0),
+                   Device("sky130_fd_pr__pfet_01v8_hvt", 0.15, 20.2, 0.42, 1010.0), 1.80),
+    "hv":  Flavour("hv", "prelay_hv",
+                   Device("sky130_fd_pr__nfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0),
+                   Device("sky130_fd_pr__pfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0), 3.30),
+}

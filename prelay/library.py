@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------
+# library.py  cell list to per-cell Liberty files
+# ------------------------------------------------------------------
+import json
+import time
+from pathlib import Path
+
+from prelay import cells, characterise, grids, kit, liberty, netlist, spice
+
+
+def _area(cell_list, cell):
+    if cell.kit_cell:
+        return kit.lef_area(cell_list.kit, cell.name), ""
+    return round(netlist.area(cell), 4), netlist.area_note(cell)
+
+
+def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, log=print):
+    """Characterise every cell of a list at its corners into
+    build/lib/LIBRARY/CORNER/CELL.lib, with the tables as JSON beside."""
+    cell_list = cells.read(cell_list_path)
+    netlist.write_all(cell_list, build_folder, log)
+    library_header = kit.kit_header(cell_list.kit)
+    models = kit.models(cell_list.kit)
+    grid_data = grids.load(grid_path)
+    engine = spice.Engine(Path(build_folder), jobs, log)
+    generator = f"make lib (prelay lib {cell_list_path}, then prelay merge)"
+
+    for corner in cell_list.select(corner_name):
+        started = time.time()
+        plans = []
+        for cell in cell_list.cells:
+            grid, settle = grids.cell_grid(grid_data, corner.name, cell)
+            cell_jobs = characterise.jobs_for(cell, corner, library_header, models, grid, settle)
+            plans.append((cell, grid, cell_jobs))
+        decks = [job.deck for _, _, cell_jobs in plans for job in cell_jobs]
+        log(f"{cell_list.path.name} {corner.name}: {len(plans)} cells, {len(decks)} decks, "
+            f"{sum(len(deck.points) for deck in decks)} points, {engine.jobs} workers")
+        outputs = iter(engine.run_all(decks))
+
+        cached = 0
+        for cell, grid, cell_jobs in plans:
+            cell_outputs = [next(outputs) for _ in cell_jobs]
+            cached += sum(output.cached for output in cell_outputs)
+            model = characterise.tables(cell, corner, library_header, grid, cell_jobs,
+                                        cell_outputs)
+            model["area"], model["area_note"] = _area(cell_list, cell)
+            folder = Path(build_folder) / "lib" / cell.library / corner.name
+            tables = Path(build_folder) / "tables" / cell.library / corner.name
+            folder.mkdir(parents=True, exist_ok=True)
+            tables.mkdir(parents=True, exist_ok=True)
+            (tables / f"{cell.name}.json").write_text(json.dumps(model, indent=1))
+            text = liberty.render(f"{cell.library}__{corner.name}",
+                                  f"{cell.library} cells at {corner.name}",
+                                  library_header, corner, [model], generator)
+            (folder / f"{cell.name}.lib").write_text(text)
+        log(f"{cell_list.path.name} {corner.name}: written to {Path(build_folder) / 'lib'} in "
+            f"{time.time() - started:.1f} s ({cached} of {len(decks)} decks from the cache)")

@@ -3,22 +3,33 @@
 Prelay characterises low-swing repeater, buffer and NAND2 cells built from
 sky130_fd_pr devices and writes Liberty that OpenSTA and Yosys read. Every
 number in a written library comes from the project's own ngspice runs
-against the combined sky130 device models. The calibration set
-(sky130_fd_sc_hd inv_1, clkinv_4, buf_8, nand2_2 and the three-state
-ebufn_2) is characterised afresh from the kit's own SPICE netlists and judged
-against the kit's tables.
+against the combined sky130 device models. Own cells are described in a YAML
+cell list (flavour, unit inverter, stage sizing), written as SPICE
+subcircuits under build/netlist/ and characterised into the prelay library.
+The calibration set (sky130_fd_sc_hd inv_1, clkinv_4, buf_8, nand2_2 and the
+three-state ebufn_2) is characterised afresh from the kit's own SPICE
+netlists and judged against the kit's tables.
 
 ## 1 Use
 
 On a fresh machine two commands set up and run the project.
 
-    make lib     # set-up, then the library of cells/calibration.yaml
-    make test    # set-up, library, pytest, signoff run on every configuration, own checks, reports
+    make lib     # set-up, then the libraries of cells/calibration.yaml and cells/ci.yaml
+    make test    # set-up, libraries, pytest, signoff run on every configuration, own checks, reports
 
 `make lib` writes one Liberty file per cell and corner under
-build/lib/LIBRARY/CORNER/ and merges them into build/lib/LIBRARY__CORNER.lib.
-Another cell list is given as `make lib CELLS=path.yaml`, and `JOBS=N` sets the
-number of parallel ngspice runs (one per core by default).
+build/lib/LIBRARY/CORNER/ and merges them into build/lib/LIBRARY__CORNER.lib
+(calibration from the kit cells, prelay from the own cells of cells/ci.yaml).
+Other cell lists are given as `make lib CELLS="a.yaml b.yaml"`, and `JOBS=N`
+sets the number of parallel ngspice runs (one per core by default).
+
+cells/library.yaml is the full own library. It is not built in CI, and its
+cells are written into the same prelay library as the CI sample, so it is
+best built in a build folder of its own after its grids are refined:
+
+    make grids CELLS=cells/library.yaml
+    .venv/bin/prelay --build build/user lib cells/library.yaml
+    .venv/bin/prelay merge build/user/lib/prelay/tt_025C_1v80 build/user/lib/prelay__tt_025C_1v80.lib
 
 ## 2 Needed tools
 
@@ -32,8 +43,8 @@ missing. `PDK_ROOT` must point at the folder holding sky130A.
 | sta     | OpenSTA, run by signoff to read every Liberty file    |
 | yosys   | run by signoff to read every Liberty file             |
 
-`signoff run signoff/calibration.toml` is the sign-off. Only a run whose last
-line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
+`signoff run signoff/calibration.toml` and `signoff run signoff/prelay.toml`
+are the sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
 stands on signoff/pending, which lists every unmet figure and every part of
 the plan not built yet.
 
@@ -49,11 +60,13 @@ itself. All named packages are served by PyPI.
 | Target      | Does                                                             |
 |-------------|------------------------------------------------------------------|
 | make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
-| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports) |
+| make netlists | writes the subcircuits of the own cells into build/netlist |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), and reports/cells.md from the last prelay sign-off |
+| make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
 | make check-disable | plays the three-state disable tables back against direct ngspice runs (5 % or 2 ps) |
 | make bench  | times inv_1 through prelay against bare ngspice on the same decks |
-| make pytest | the tests alone                                                  |
+| make pytest | the netlists, then the tests alone                               |
 | make signoff | signoff run on every configuration                              |
 
 The method (thresholds, input ramp, energy and capacitance definitions) is in
