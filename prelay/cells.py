@@ -211,8 +211,7 @@ def _stages(record, where):
     if rule not in sizing.RULES:
         raise CellListError(f"{where}: key 'stages.rule' must be one of "
                             f"{sorted(sizing.RULES)}, found {rule!r}")
-    _keys(stages, {f"{key}": required for key, required in sizing.RULES[rule].items()},
-          f"{where} stages")
+    _keys(stages, sizing.RULES[rule], f"{where} stages")
     read = {"rule": rule, "count": _count(stages["count"], where, "stages.count")}
     for key in sizing.RULES[rule]:
         if key in ("rule", "count"):

@@ -22,7 +22,7 @@ ARC_NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/
                       r"(?P<arc>[^/]+)/(?P<edge>rise|fall)(/(?P<where>.+))?$")
 
 
-def _load(report_path):
+def _load(report_path, checks=("arcs", "reference")):
     path = Path(report_path)
     if not path.is_file():
         raise ReportError(f"{path} does not exist; run signoff first")
@@ -33,7 +33,7 @@ def _load(report_path):
     for key in ("name", "version", "verdict", "checks", "inputs", "figures"):
         if key not in report:
             raise ReportError(f"{path}: no {key!r} section")
-    for check in ("arcs", "reference"):
+    for check in checks:
         if check not in report["checks"] or "items" not in report["checks"][check]:
             raise ReportError(f"{path}: no {check} check with items")
     return path, report
@@ -186,18 +186,7 @@ def liberty_cells(path):
 
 def own_cells(report_path, cell_list, output):
     """Stage sizes beside the ln(C_L / C_g) count, and the arcs check per cell."""
-    path = Path(report_path)
-    if not path.is_file():
-        raise ReportError(f"{path} does not exist; run signoff first")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: {error}") from None
-    for key in ("name", "version", "verdict", "checks", "inputs"):
-        if key not in report:
-            raise ReportError(f"{path}: no {key!r} section")
-    if "items" not in report["checks"].get("arcs", {}):
-        raise ReportError(f"{path}: no arcs check with items")
+    path, report = _load(report_path, checks=("arcs",))
     built = [name for name in report["inputs"] if name.startswith("build/lib/")]
     if len(built) != 1:
         raise ReportError(f"{path}: expected one built library among the inputs, "

@@ -130,7 +130,7 @@ def own_run(tmp_path, library=OWN_LIBRARY, items=None):
         items = [arcs_item("cell", "rise", 100, 103), arcs_item("cell", "fall", 50, 49)]
         for item in items:
             item["name"] = item["name"].replace("cell_1", "prelay_rpt_std_7")
-    data = {"version": "test", "name": "prelay", "verdict": "PASS",
+    data = {"version": "test", "name": "prelay", "verdict": "PASS", "figures": {},
             "inputs": {"build/lib/own.lib": "1" * 64}, "checks": {"arcs": {"items": items}}}
     path = tmp_path / "report.json"
     path.write_text(json.dumps(data))
