@@ -117,7 +117,8 @@ the part is not built yet, the cover is its row in signoff/pending.
      - prelay_hv holds an hv NAND2.
      - pending ``corners:prelay_hv_tt_025C_3v30``; ``make check-map``
        (``tests/test_mapping.py::test_library_without_nand2_fails``) shows
-       abc refusing a library of inverters and a buffer
+       abc refusing a library of inverters and a buffer, and maps the prelay
+       library through its NAND2 (``test_own_library_maps``)
    * - S3
      - small
      - Error histograms per arc class were asked for and not planned.

@@ -32,6 +32,7 @@ UNIT_KEYS = {"wn_um": True, "wp_um": True, "l_um": True}
 KINDS = {"rpt": "stages", "buf": "stages", "nand2": "size"}
 FINGER_UM = 2.0
 GRID_UM = 0.005
+MOST_FINGERS = 200       # fingers of one device
 
 
 @dataclass
@@ -286,6 +287,10 @@ def read_own_cell(record, where):
         _check_device(device, base, length, where, key)
         _check_device(device, finger_um, length, where, "finger_um")
         for size in sizes:
+            count = math.ceil(round(size * base / finger_um, 9))
+            if count > MOST_FINGERS:
+                raise CellListError(f"{where}: key {sizing_key!r} gives a {device.model} of "
+                                    f"{count} fingers, more than {MOST_FINGERS}")
             for width in fingers(size * base, finger_um):
                 _check_device(device, width, length, where, sizing_key)
 

@@ -263,6 +263,16 @@ def test_stage_finger_below_least_width_fails(tmp_path):
         read_own(tmp_path, stages__first=0.6)
 
 
+def test_finger_count_just_past_limit_fails(tmp_path):
+    # pfet of a size-400 NAND2: 400 um in 2 um fingers is 200, 400.5 um is 201
+    base = {"name": "prelay_nand2_std_400", "kind": "nand2", "stages": None,
+            "unit": dict(UNIT, wn_um=0.5)}
+    assert len(read_own(tmp_path, **base, size=400).cells[0].design.sizes) == 1
+    with pytest.raises(cells.CellListError, match="key 'size' gives a .*pfet_01v8 of 201 "
+                                                  "fingers, more than 200"):
+        read_own(tmp_path, **base, size=400.5)
+
+
 def test_own_corner_temperature_past_limit_fails(tmp_path):
     data = own()
     data["corners"] = [{"name": "tt_126C_1v80", "process": "tt", "vdd": 1.8, "temp": 126}]

@@ -93,8 +93,10 @@ def test_ngspice_error_fails(tmp_path):
 
 
 def test_pool_runs_every_deck_in_order(tmp_path):
-    engine = spice.Engine(tmp_path / "build", jobs=2)
+    lines = []
+    engine = spice.Engine(tmp_path / "build", jobs=2, log=lines.append)
     decks = [ramp_deck(tmp_path, [stop]) for stop in ("0.6n", "0.7n", "0.8n")]
     outputs = engine.run_all(decks)
     assert [output.deck for output in outputs] == decks
+    assert lines[-1] == "  decks 3 of 3, points 3 of 3"
     assert sorted(p.name for p in (tmp_path / "build" / "runs").iterdir()) == ["w0", "w1"]
