@@ -135,10 +135,8 @@ def read_corner(record, where):
     process = record["process"]
     if process not in PROCESSES:
         raise CellListError(f"{where}: key 'process' must be one of {PROCESSES}, found {process!r}")
-    vdd = _number(record["vdd"], where, "vdd")
+    vdd = _positive(record["vdd"], where, "vdd")
     temp = _number(record["temp"], where, "temp")
-    if vdd <= 0:
-        raise CellListError(f"{where}: key 'vdd' must be positive, found {vdd}")
     if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
         raise CellListError(f"{where}: key 'temp' {temp} C is outside "
                             f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")

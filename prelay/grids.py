@@ -219,27 +219,37 @@ def _new_intervals(new_axis, old_axis):
             if new_axis[i] not in old or new_axis[i + 1] not in old]
 
 
-def probe_settle(engine, cell_list, corner, header, models, start):
-    """Settling times from the output transition at the ends of the axes."""
+def probe(engine, cells, corner, header, models, points_of):
+    """Delay and transition of every timing table of each cell (disable
+    tables left out) at the (slew, load) points that points_of gives a pin."""
     jobs = {}
-    for cell in cell_list:
+    for cell in cells:
         points = {}
         for pin, table in tables(cell):
-            if table.startswith("disable_"):
-                continue
-            slews, loads = start[cell.name][pin]
-            corners = [(slews[-1], loads[0]), (slews[0], loads[0]), (slews[-1], loads[-1])]
-            points.setdefault(pin, {})[table] = corners
+            if not table.startswith("disable_"):
+                points.setdefault(pin, {})[table] = points_of(cell, pin)
         jobs[cell.name] = characterise.delay_jobs(cell, corner, header, models, points,
                                                   PROBE_SETTLE)
-    decks = [job.deck for cell_jobs in jobs.values() for job in cell_jobs]
-    outputs = iter(engine.run_all(decks))
+    outputs = iter(engine.run_all([job.deck for cell_jobs in jobs.values() for job in cell_jobs]))
+    found = {}
+    for cell in cells:
+        cell_outputs = [next(outputs) for _ in jobs[cell.name]]
+        found[cell.name] = characterise.delay_values(corner, header, jobs[cell.name],
+                                                     cell_outputs)
+    return found
+
+
+def probe_settle(engine, cell_list, corner, header, models, start):
+    """Settling times from the output transition at the ends of the axes."""
+    def ends(cell, pin):
+        slews, loads = start[cell.name][pin]
+        return [(slews[-1], loads[0]), (slews[0], loads[0]), (slews[-1], loads[-1])]
+
+    found = probe(engine, cell_list, corner, header, models, ends)
     settle = {}
     for cell in cell_list:
-        cell_outputs = [next(outputs) for _ in jobs[cell.name]]
-        found = characterise.delay_values(corner, header, jobs[cell.name], cell_outputs)
         small = slope = 0.0
-        for (pin, edge), values in found.items():
+        for (pin, edge), values in found[cell.name].items():
             slews, loads = start[cell.name][pin]
             for (slew, load), figures in values.items():
                 if load == loads[-1]:
@@ -258,21 +268,9 @@ def geometric_axis(first, last, count=AXIS_POINTS):
 def largest_transition(engine, cells, corner, header, models, loads):
     """Largest output transition of each cell over its arcs and edges at the
     end of the slew axis, one load a cell."""
-    jobs = {}
-    for cell in cells:
-        points = {}
-        for pin, table in tables(cell):
-            if not table.startswith("disable_"):
-                points.setdefault(pin, {})[table] = [(SLEW_END, loads[cell.name])]
-        jobs[cell.name] = characterise.delay_jobs(cell, corner, header, models, points,
-                                                  PROBE_SETTLE)
-    outputs = iter(engine.run_all([job.deck for cell_jobs in jobs.values() for job in cell_jobs]))
-    largest = {}
-    for cell in cells:
-        cell_outputs = [next(outputs) for _ in jobs[cell.name]]
-        found = characterise.delay_values(corner, header, jobs[cell.name], cell_outputs)
-        largest[cell.name] = largest_figure(found, "transition")
-    return largest
+    found = probe(engine, cells, corner, header, models,
+                  lambda cell, pin: [(SLEW_END, loads[cell.name])])
+    return {cell.name: largest_figure(found[cell.name], "transition") for cell in cells}
 
 
 def largest_figure(found, figure):

@@ -49,6 +49,7 @@ def test_good_list(tmp_path):
     (("cells", 0, "name"), "sky130_fd_sc_hd__nosuchcell_1", "no subcircuit"),
     (("corners", 0, "process"), "xx", "process"),
     (("corners", 0, "vdd"), "1.8", "must be a number"),
+    (("corners", 0, "vdd"), 0, "key 'vdd' must be positive"),
     (("corners", 0, "name"), "tt_025C_1v50", "disagrees"),
 ])
 def test_reader_errors_name_file_cell_and_key(tmp_path, path, value, words):
