@@ -75,7 +75,8 @@ check-disable: setup
 report: setup
 	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md \
 	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports
-	$(BIN)/prelay report-cells build/signoff/prelay/report.json cells/ci.yaml reports/cells.md
+	$(BIN)/prelay report-cells build/signoff/prelay/report.json build/signoff/prelay_hv/report.json \
+	  --cells cells/ci.yaml --output reports/cells.md
 
 bench: setup
 	$(BIN)/prelay --jobs $(JOBS) bench

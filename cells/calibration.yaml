@@ -5,7 +5,8 @@ kit: sky130_fd_sc_hd
 kit_cell: true
 
 corners:
-  - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
+  calibration:
+    - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
 
 cells:
   - {name: sky130_fd_sc_hd__inv_1,    inputs: [A],    output: Y, function: "!A"}

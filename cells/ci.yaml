@@ -5,7 +5,16 @@ kit: sky130_fd_sc_hd
 kit_cell: false
 
 corners:
-  - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
+  prelay:
+    - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
+    - {name: tt_025C_1v50, process: tt, vdd: 1.50, temp: 25}
+    - {name: tt_025C_1v20, process: tt, vdd: 1.20, temp: 25}
+    - {name: ss_100C_1v60, process: ss, vdd: 1.60, temp: 100}
+    - {name: ff_n40C_1v95, process: ff, vdd: 1.95, temp: -40}
+  prelay_hv:
+    - {name: tt_025C_3v30, process: tt, vdd: 3.30, temp: 25}
+    - {name: tt_025C_2v50, process: tt, vdd: 2.50, temp: 25}
+    - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
 
 cells:
   - name: prelay_rpt_std_7
@@ -33,3 +42,18 @@ cells:
     flavour: hvt
     unit: {wn_um: 0.65, wp_um: 1.0, l_um: 0.15}
     stages: {rule: geometric, first: 1, count: 3}
+  - name: prelay_rpt_hv_7
+    kind: rpt
+    flavour: hv
+    unit: {wn_um: 0.75, wp_um: 1.5, l_um: 0.5}
+    stages: {rule: geometric, first: 1, count: 3}
+  - name: prelay_buf_hv_4
+    kind: buf
+    flavour: hv
+    unit: {wn_um: 0.75, wp_um: 1.5, l_um: 0.5}
+    stages: {rule: geometric, first: 1, ratio: 4, count: 2}
+  - name: prelay_nand2_hv_2
+    kind: nand2
+    flavour: hv
+    unit: {wn_um: 0.75, wp_um: 1.5, l_um: 0.5}
+    size: 2

@@ -7,7 +7,8 @@ kit: sky130_fd_sc_hd
 kit_cell: false
 
 corners:
-  - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
+  prelay:
+    - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
 
 cells:
   # std flavour

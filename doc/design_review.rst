@@ -74,8 +74,10 @@ the part is not built yet, the cover is its row in signoff/pending.
      - high
      - Refinement in CI costs about 72 minutes on two cores.
      - Refinement runs in ``make grids`` outside CI and its grids are
-       committed (cells/grids.yaml).
-     - measured run in doc/budget.rst
+       committed (cells/grids.yaml), for the eight corners of the CI sample
+       too.
+     - measured CI runs on eight cores and on two cores with ``JOBS=2``
+       (``--jobs 2``) in doc/budget.rst, section 1
    * - R8
      - high
      - The kit's 7x7 index misses 5 % between points (inv_1 fall, 6.6 ps).
@@ -101,10 +103,19 @@ the part is not built yet, the cover is its row in signoff/pending.
      - medium
      - Axes end short of the transitions that the library's own tables hold
        at reduced supply; OpenSTA extrapolates silently.
-     - Axes follow the corner; ``max_transition`` and ``max_capacitance`` are
-       written at the ends of the axes.
-     - ``tests/test_liberty.py::test_written_cell_reads_back`` for the
-       limits; pending ``corners:prelay_tt_025C_1v20`` for the axis rule
+     - Axes follow the corner. The slew end of a library is the largest
+       output transition of its cells at their reference load ends (5.3 ns
+       at tt_025C_1v20), and each load axis ends where the cell's transition
+       reaches it; ``max_transition`` and ``max_capacitance`` are written at
+       the ends of the axes, and the build fails on a transition above the
+       slew end (doc/method.rst, section 8).
+     - ``tests/test_grids.py::test_slew_end_picks_the_largest_transition``,
+       ``test_check_slew_end_finds_the_largest_in_both_orders`` and
+       ``test_committed_grids_cover_every_corner_of_the_ci_list``;
+       ``tests/test_liberty.py::test_limits_are_the_ends_of_unequal_axes``
+       and ``test_committed_limits_are_the_axis_ends``; signoff's arcs
+       check of ``signoff/prelay.toml`` at its five corners, run named in
+       reports/cells.md
    * - S1
      - small
      - The line energy hand check used C*vdd^2 for an energy halved per
@@ -114,11 +125,13 @@ the part is not built yet, the cover is its row in signoff/pending.
    * - S2
      - small
      - Yosys cannot map onto a library of inverters and buffers alone.
-     - prelay_hv holds an hv NAND2.
-     - pending ``corners:prelay_hv_tt_025C_3v30``; ``make check-map``
-       (``tests/test_mapping.py::test_library_without_nand2_fails``) shows
-       abc refusing a library of inverters and a buffer, and maps the prelay
-       library through its NAND2 (``test_own_library_maps``)
+     - prelay_hv holds an hv NAND2 (prelay_nand2_hv_2).
+     - ``make check-map`` in CI maps tests/cases/small.v onto every merged
+       library, the three prelay_hv corners among them;
+       ``tests/test_mapping.py::test_library_without_nand2_fails`` shows
+       abc refusing a library of inverters and a buffer, and
+       ``test_own_library_maps`` maps the committed prelay and prelay_hv
+       libraries through their NAND2
    * - S3
      - small
      - Error histograms per arc class were asked for and not planned.
@@ -171,3 +184,94 @@ ngspice run of sky130_fd_sc_hd__inv_1 at tt, 1.8 V and 25 C
      - The width axis starts at the smallest load's knee, with vdd written
        as a documented one-sided bound where nothing flips.
      - pending ``noise:immunity_width_start``
+
+3 Review of the corner plan
+===========================
+
+Before the low-swing corners and the thick-oxide library were built, the
+plan for them (corners per library in the cell list, a slew end that
+follows the corner, the hv cells and their area rule, and the sign-off
+configurations) was given to a reviewer with the requirements alone. The
+reviewer worked it through with ngspice runs of the CI cells at every
+corner. The faults it reported are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - The slew end away from the reference is set by the slowest cell of
+       the list (rpt_hvt_7 at 1.2 V gives 5.3 ns, the other four cells 2.6 ns
+       to 3.7 ns), so refining another list of the same library would move
+       the axes of every cell.
+     - The slew end is recorded per library and corner in cells/grids.yaml
+       and kept by later refinements; the library build fails when the axes
+       do not end at the record.
+     - ``tests/test_grids.py::test_recorded_slew_end_is_kept`` and
+       ``test_garbled_slew_end_record_fails``
+   * - F2
+     - high
+     - Taking the first corner of a list as the reference makes the axes
+       depend on the order of the corners (with ss first, the 1.2 V slew end
+       falls from 5.3 ns to 4.0 ns).
+     - The reference corner is tt, 25 C and the nominal supply of the
+       library's flavours, and a list without it is an error.
+     - ``tests/test_cells.py::test_reference_is_the_nominal_corner_in_any_order``
+       and ``test_corner_library_errors``
+   * - F3
+     - high
+     - Leaving a failing cell or corner out of a library gives corner
+       libraries with different cell sets.
+     - Not taken. The project's rule is that a cell, arc or corner whose
+       model misses is left out and listed in signoff/pending with its
+       measured error; signoff's liberty check then fails on the missing
+       cell unless the pending row names it.
+     - signoff/pending
+   * - F4
+     - medium
+     - CI would have no refined grids at the corners whose Liberty is not
+       committed, and seven-point NAND2 grids miss 5 % between points at
+       1.2 V.
+     - Already covered. cells/grids.yaml holds refined grids of every
+       corner, only the Liberty is built in CI, and a cell without a grid
+       at a corner stops the build.
+     - ``tests/test_grids.py::test_missing_grid_fails``
+   * - F5
+     - small
+     - The 95 % to 99 % band moves a load end by up to 2 % between corners,
+       and the cell that sets the slew end can end slightly below its
+       reference load end.
+     - Not taken. The band is the rule, and a 2 % move of max_capacitance
+       lies within what the tables resolve.
+     - doc/method.rst, section 8
+   * - F6
+     - small
+     - A temperature test at -40.5 C could pass on the whole-degree rule
+       without reaching the range check.
+     - Already covered. The range is checked before the name, and the tests
+       at -40.1 C and 125.1 C match the range message.
+     - ``tests/test_cells.py::test_temperature_just_past_limits_fails``
+   * - F7
+     - small
+     - Rounding the slew end up in floating point could push 2.2 ns to
+       2.3 ns, and a search that does not settle had no stated outcome.
+     - The quotient is rounded to nine places before the ceiling, and a
+       slew end or load end search that does not settle is an error.
+     - ``tests/test_grids.py::test_round_up_two_figures`` and
+       ``test_slew_end_that_does_not_settle_fails``
+
+The reviewer found sound the figure of the requirement (an hvt unit stage at
+1.2 V driving 147 fF rises in 5.27 ns), the slew end search (two probes at
+every corner, 5.3 ns at 1.2 V, 2.2 ns at 1.5 V, 2.1 ns at ss and 1.5 ns at
+ff, where the largest transition is 1.31 ns), the hv cells at 1.8 V, and a
+13-point NAND2 grid at 1.2 V with no centre over 2.5 %. It did not check the
+CI budget, the Liberty output or the calibration list. It also named an
+n-well spacing of 0.43 um for the hv row, which the kit's magic tech file on
+this machine does not hold, so the hv row keeps the rules of section 8 of
+doc/method.rst.

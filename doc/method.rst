@@ -70,7 +70,12 @@ settling time over 400 where that is longer. The decks set ``reltol=1e-4``
 and ``trtol=1``, because at the default step control a buf_8 falling output
 of 16.7 ps (223.6 ps slew, 2.32 fF) read 18.9 ps with 10 ps steps, 13 % off a
 fine-step run. All decks set ``gmin=1e-15``, as signoff does from
-``[spice] options``.
+``[spice] options``. Decks of the thick-oxide flavour keep ngspice's
+default ``trtol=7``, because with ``trtol=1`` ngspice stopped with
+"timestep too small" at the end of fast input ramps of prelay_rpt_hv_7
+(18.4 ps slew and 14.3 fF at 1.8 V, 10 ps and 0.5 fF at 3.3 V). At the
+first of these points a run with ``trtol=1`` and ``chgtol=1e-16`` gives the
+same delay and transition as one with ``trtol=7`` within 0.01 ps.
 
 4 Capacitance, leakage and internal power
 =========================================
@@ -206,6 +211,19 @@ kind outside its table, a width off the 5 nm grid, a non-positive size,
 ratio or count and a corner temperature outside -40 to 125 C are errors
 that name the file, the cell and the key.
 
+The ``corners`` key maps each library that the cells form to its list of
+corners, because the 1.8 V flavours and the thick-oxide flavour are
+characterised at different supplies. A library of the cells with no list,
+a list for a library that no cell forms and a corner named twice in one
+list are errors. A kit cell list forms one library named after its file
+(``calibration`` for cells/calibration.yaml). A corner is named as the kit
+names its libraries, and a name that disagrees with the process, supply or
+temperature is an error, as are a temperature that is not a whole number of
+degrees and a supply that is not a whole number of 10 mV. The reference
+corner of a library is tt at 25 C and the nominal supply of its flavours
+(tt_025C_1v80 for prelay, tt_025C_3v30 for prelay_hv). Its load ends set
+the axes of the other corners, and a list that lacks it is an error.
+
 ==========  ========  ==========================================================
 Key         Required  Meaning
 ==========  ========  ==========================================================
@@ -260,13 +278,44 @@ drive 16, the rule gives the LEF area of 16 exactly, and of inv_16 and
 nand2_8 6.2 % high and of buf_16 4.5 % high, because the largest cells share
 more diffusion (tests/test_netlist.py).
 
+The thick-oxide row is the hd row scaled by the kit's rules for those
+devices (magic tech file). The gate grows from 0.15 um to 0.5 um and its
+contact spacing by 5 nm a side (licon.11), the nwell overlap of the pfet
+from 0.18 um to 0.33 um (diff/tap.8 and diff/tap.17), and a column holds
+0.75 um of nfet and 1.5 um of pfet. This gives a 0.82 um pitch in a 3.47 um
+row. No thick-oxide cell layout is on this machine, so the rule is not
+compared with one. In both rows a gate longer than the rule's adds its
+extra length to the pitch.
+
 An own cell has no kit index, so its axes start from seven geometric points
-each. The slew axis runs from 0.01 ns to 1.5 ns. The load axis runs from
-0.5 fF to the load at which the largest output transition of the cell, over
-its arcs and edges at the end of the slew axis, lies between 95 % and 100 %
-of 1.5 ns. That load is found by secant steps from 50 fF and 200 fF, at most
-six, and a search that does not end there is an error. Refinement then
-proceeds as in section 6.
+each. All cells of a library share one slew axis end at each corner, and
+each load axis ends where the cell's largest output transition, over its
+arcs and edges with the input at the slew end, lies between 95 % and 99 %
+of the slew end. At the reference corner the slew end is 1.5 ns, the end
+of the kit's index. At another corner the slew end is the largest output
+transition of the cells of the library when each drives its reference load
+end, with the input at that same slew. It is found from 1.5 ns by repeated
+probes until it changes by less than 2 % (at most four), never falls below
+1.5 ns, and is rounded up to two significant figures. The slew end is
+recorded in cells/grids.yaml (``slew_end_ns`` of the corner, per library)
+and a later refinement keeps it, so that the axes do not change with the
+cells of the list being refined. Removing the record lets the next
+refinement find it again. The load end at that corner is then found toward
+the slew end, starting from the reference load end and 1.25 times it. A load end is found by secant steps, at most
+six, from 50 fF and 200 fF at the reference corner, and a search that does
+not end is an error. Refinement then proceeds as in section 6.
+
+The slew end therefore follows the corner. At a slow corner the tables of
+the reference load range reach past 1.5 ns, and the axis reaches with them;
+at a fast corner the slew end stays at 1.5 ns and the load axis grows. Each
+input pin is written with ``max_transition`` at the end of its slew axis
+and each output with ``max_capacitance`` at the end of its load axis, so
+that OpenSTA reports a load or slew past the tables instead of
+extrapolating. The library build fails, naming the cell, if the slew axes
+of a library at a corner do not share one end, if that end is not the
+recorded one, or if any output transition in its tables lies above it. The calibration cells keep the kit's index,
+whose tables reach past their own slew axis (inv_1 holds 1.91 ns on a
+1.5 ns axis), so the check does not apply to them.
 
 9 Rules for parts not built yet
 ===============================

@@ -41,6 +41,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    library: str = ""
 
 
 @dataclass
@@ -84,11 +85,33 @@ class CellList:
     def libraries(self):
         return sorted({cell.library for cell in self.cells})
 
-    def select(self, name=None):
-        found = [corner for corner in self.corners if name is None or corner.name == name]
+    def select(self, name=None, library=None):
+        """(corner, cells of its library) for each library corner, or for
+        those of the name and library given."""
+        found = [(corner, [cell for cell in self.cells if cell.library == corner.library])
+                 for corner in self.corners
+                 if name in (None, corner.name) and library in (None, corner.library)]
         if not found:
-            raise CellListError(f"{self.path} has no corner {name}")
+            raise CellListError(f"{self.path} has no corner {name or ''} of library "
+                                f"{library or 'any'}")
         return found
+
+    def reference(self, library):
+        """Nominal corner of a library, where its load ends are set."""
+        for corner in self.corners:
+            if corner.library == library and corner.name == reference_name(library):
+                return corner
+        raise CellListError(f"{self.path}: corners of {library} lack the reference corner "
+                            f"{reference_name(library)}")
+
+
+def reference_name(library):
+    """tt, 25 C and the nominal supply of the library's flavours."""
+    supplies = {flavour.nominal_vdd for flavour in flavour_table.FLAVOURS.values()
+                if flavour.library == library}
+    if len(supplies) != 1:
+        raise CellListError(f"library {library} has no single nominal supply")
+    return corner_name("tt", supplies.pop(), 25)
 
 
 def corner_name(process, vdd, temp):
@@ -128,7 +151,7 @@ def _count(value, where, key):
     return value
 
 
-def read_corner(record, where):
+def read_corner(record, where, library=""):
     _keys(record, CORNER_KEYS, where)
     name = str(record["name"])
     where = f"{where} ({name})"
@@ -144,7 +167,36 @@ def read_corner(record, where):
     if name != expected:
         raise CellListError(f"{where}: key 'name' disagrees with process, vdd and temp "
                             f"(expected {expected})")
-    return Corner(name, process, vdd, temp)
+    if temp != int(temp) or round(vdd, 2) != vdd:
+        raise CellListError(f"{where}: key 'name' disagrees with vdd {vdd:g} V and temp "
+                            f"{temp:g} C, which a name gives in whole degrees and 10 mV")
+    return Corner(name, process, vdd, temp, library)
+
+
+def read_corners(data, path, libraries):
+    """Corner records under the name of each library that the cells form."""
+    if not isinstance(data, dict) or not data:
+        raise CellListError(f"{path}: key 'corners' must be a non-empty mapping of library "
+                            "names to corner lists")
+    for library in libraries:
+        if library not in data:
+            raise CellListError(f"{path}: key 'corners' has no list for library {library}")
+    corners = []
+    for library, records in data.items():
+        where = f"{path}: corners of {library}"
+        if library not in libraries:
+            raise CellListError(f"{where}: no cell of the list belongs to library "
+                                f"{library!r} (libraries {', '.join(libraries)})")
+        if not isinstance(records, list) or not records:
+            raise CellListError(f"{where}: expected a non-empty list")
+        found = [read_corner(record, f"{where}: corner {index}", library)
+                 for index, record in enumerate(records)]
+        names = [corner.name for corner in found]
+        for name in names:
+            if names.count(name) > 1:
+                raise CellListError(f"{where}: corner {name} is listed twice")
+        corners += found
+    return corners
 
 
 def subckt_ports(netlist, cell):
@@ -317,13 +369,9 @@ def read(path):
         raise CellListError(f"{path}: key 'kit': {error}") from None
     if not isinstance(data["kit_cell"], bool):
         raise CellListError(f"{path}: key 'kit_cell' must be true or false")
-    if not isinstance(data["corners"], list) or not data["corners"]:
-        raise CellListError(f"{path}: key 'corners' must be a non-empty list")
     if not isinstance(data["cells"], list) or not data["cells"]:
         raise CellListError(f"{path}: key 'cells' must be a non-empty list")
 
-    corners = [read_corner(record, f"{path}: corner {index}")
-               for index, record in enumerate(data["corners"])]
     if data["kit_cell"]:
         cells = [read_kit_cell(record, f"{path}: cell {index}", kit)
                  for index, record in enumerate(data["cells"])]
@@ -335,4 +383,9 @@ def read(path):
     names = [cell.name for cell in cells]
     if len(set(names)) != len(names):
         raise CellListError(f"{path}: a cell is listed twice")
-    return CellList(path, kit, data["kit_cell"], corners, cells)
+    corners = read_corners(data["corners"], path, sorted({cell.library for cell in cells}))
+    found = CellList(path, kit, data["kit_cell"], corners, cells)
+    if not found.kit_cell:
+        for library in found.libraries:
+            found.reference(library)
+    return found

@@ -57,6 +57,15 @@ def _common(cell, corner, models):
             "cell": cell.name, "ports": cell.ports, "output": cell.output}
 
 
+def transient_options(cell):
+    """Transient options of every deck, with those that the cell's flavour
+    sets in their place."""
+    settings = dict(item.split("=") for item in TRANSIENT_OPTIONS.split())
+    if cell.design is not None:
+        settings.update(item.split("=") for item in cell.design.flavour.options.split())
+    return " ".join(f"{name}={value}" for name, value in settings.items())
+
+
 def time_step(ramp, window):
     return min(max(ramp / STEP_SHARE, STEP_MIN), max(STEP_LIMIT, window / WINDOW_STEPS))
 
@@ -172,7 +181,7 @@ def delay_jobs(cell, corner, header, models, points, settle):
                             f"{state} {start // MAX_POINTS}")
                     values = dict(
                         title=f"{'disable' if disable else 'delay'} {name}",
-                        **_common(cell, corner, models), options=TRANSIENT_OPTIONS,
+                        **_common(cell, corner, models), options=transient_options(cell),
                         t0=number(T0), ramp_share=number(share), levels=levels,
                         related=arc.related,
                         start=number(0 if in_edge == "rise" else vdd),
@@ -281,7 +290,7 @@ def capacitance_jobs(cell, corner, header, models, settle):
         name = f"{cell.name} {pin} capacitance"
         text = decks.render(
             "capacitance.sp.j2", title=f"capacitance {name}", **_common(cell, corner, models),
-            options=TRANSIENT_OPTIONS,
+            options=transient_options(cell),
             pin=pin, side_pins=sides, side_levels=side_levels, t0=number(T0),
             ramp=number(ramp), t1=number(t1), stop=number(stop), end=number(stop - step / 2),
             step=number(step), load=None if pin == cell.output else number(CAP_LOAD),

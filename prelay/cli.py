@@ -21,7 +21,7 @@ def _log(text):
 
 def command_lib(arguments):
     library.build(arguments.cells, arguments.grids, arguments.build, arguments.jobs,
-                  arguments.corner, log=_log)
+                  arguments.corner, arguments.library, log=_log)
 
 
 def command_netlist(arguments):
@@ -38,7 +38,7 @@ def command_merge(arguments):
 
 def command_grids(arguments):
     grids.run(arguments.cells, arguments.grids, arguments.build, arguments.jobs,
-              arguments.corner, log=_log)
+              arguments.corner, arguments.library, log=_log)
 
 
 # ---- report -----------------------------------------------------------
@@ -52,7 +52,7 @@ def command_report(arguments):
 
 
 def command_report_cells(arguments):
-    report.own_cells(arguments.report, cells.read(arguments.cells), arguments.output)
+    report.own_cells(arguments.reports, cells.read(arguments.cells), arguments.output)
     _log(f"wrote {arguments.output}")
 
 
@@ -85,7 +85,8 @@ def main(argv=None):
         command.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
         command.add_argument("--grids", default=DEFAULT_GRIDS)
         if corner:
-            command.add_argument("--corner")
+            command.add_argument("--corner", help="this corner alone")
+            command.add_argument("--library", help="the corners of this library alone")
         command.set_defaults(handler=handler)
 
     cell_list_command("lib", "characterise a cell list into Liberty", command_lib)
@@ -115,10 +116,10 @@ def main(argv=None):
     summary.add_argument("--plots", default="build/reports", help="folder for the plots")
     summary.set_defaults(handler=command_report)
 
-    own = commands.add_parser("report-cells", help="own-cell report from a sign-off run")
-    own.add_argument("report", help="report.json of the run")
-    own.add_argument("cells", help="cell list of the library")
-    own.add_argument("output")
+    own = commands.add_parser("report-cells", help="own-cell report from sign-off runs")
+    own.add_argument("reports", nargs="+", help="report.json of each run")
+    own.add_argument("--cells", required=True, help="cell list of the libraries")
+    own.add_argument("--output", required=True)
     own.set_defaults(handler=command_report_cells)
 
     check_map = commands.add_parser("check-map",

@@ -24,6 +24,7 @@ class Flavour:
     nfet: Device
     pfet: Device
     nominal_vdd: float
+    options: str = ""
 
 
 # ---- binding table --------------------------------------------------
@@ -43,5 +44,11 @@ FLAVOURS = {
                    Device("sky130_fd_pr__pfet_01v8_hvt", 0.15, 20.2, 0.42, 1010.0), 1.80),
     "hv":  Flavour("hv", "prelay_hv",
                    Device("sky130_fd_pr__nfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0),
-                   Device("sky130_fd_pr__pfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0), 3.30),
+                   Device("sky130_fd_pr__pfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0), 3.30,
+                   "trtol=7"),
 }
+
+# Thick-oxide transients keep ngspice's default trtol. With trtol=1 ngspice
+# stops with "timestep too small" at the end of a fast input ramp
+# (prelay_rpt_hv_7 at 1.8 V, 18.4 ps slew, 14.3 fF, and at 3.3 V, 10 ps
+# slew, 0.5 fF), and where both run the delays agree within 0.01 ps.

@@ -25,9 +25,13 @@ SLEW_START = 0.01        # ns
 SLEW_END = 1.5           # ns
 LOAD_START = 0.0005      # pF
 LOAD_GUESSES = (0.05, 0.2)     # pF, first two loads of the load-end search
-LOAD_END_BAND = (0.95, 1.0)    # accepted output transition at the load end, share of SLEW_END
+LOAD_END_BAND = (0.95, 0.99)   # accepted output transition at the load end, share of the slew end
 LOAD_END_STEPS = 6
+SLEW_END_STEPS = 4
+SLEW_END_SETTLED = 0.02        # slew end search stops on a change below this share
+REFERENCE_STEP = 1.25          # second load guess away from the reference corner
 FIGURES = ("delay", "transition")
+SLEW_ENDS = "slew_end_ns"      # grid file key of each corner: library to slew end
 HEADER = """\
 # ------------------------------------------------------------------
 # grids.yaml  characterisation grids per corner and cell
@@ -36,8 +40,9 @@ HEADER = """\
 # list (last run: {command}). A kit cell's axes start from the kit's
 # index points and an own cell's from geometric axes that end where its
 # output transition reaches the end of the slew axis; refinement adds
-# midpoints to both. settle_ns is the settling time after the input
-# ramp at no load and the time added per pF of load.
+# midpoints to both. slew_end_ns gives the slew end of each own library
+# at a corner, which later runs keep. settle_ns is the settling time
+# after the input ramp at no load and the time added per pF of load.
 """
 
 
@@ -265,11 +270,11 @@ def geometric_axis(first, last, count=AXIS_POINTS):
     return [float(f"{first * (last / first) ** (k / (count - 1)):.6g}") for k in range(count)]
 
 
-def largest_transition(engine, cells, corner, header, models, loads):
-    """Largest output transition of each cell over its arcs and edges at the
-    end of the slew axis, one load a cell."""
+def largest_transition(engine, cells, corner, header, models, loads, slew=SLEW_END):
+    """Largest output transition of each cell over its arcs and edges at one
+    input slew, one load a cell."""
     found = probe(engine, cells, corner, header, models,
-                  lambda cell, pin: [(SLEW_END, loads[cell.name])])
+                  lambda cell, pin: [(slew, loads[cell.name])])
     return {cell.name: largest_figure(found[cell.name], "transition") for cell in cells}
 
 
@@ -290,10 +295,11 @@ def next_load(tried, target):
     return max(load, load_b / 4)
 
 
-def load_end(engine, cells, corner, header, models, log=print):
-    """Load at which the largest output transition of each cell reaches the
-    end of the slew axis, found by secant steps."""
-    target = SLEW_END * sum(LOAD_END_BAND) / 2
+def load_end(engine, cells, corner, header, models, end=SLEW_END, guesses=None, log=print):
+    """Load at which the largest output transition of each cell, at input
+    slew end, reaches the slew end, found by secant steps from two guesses."""
+    target = end * sum(LOAD_END_BAND) / 2
+    guesses = guesses or {cell.name: LOAD_GUESSES for cell in cells}
     tried = {cell.name: [] for cell in cells}
     found = {}
     for step in range(LOAD_END_STEPS):
@@ -303,12 +309,12 @@ def load_end(engine, cells, corner, header, models, log=print):
         loads = {}
         for cell in open_cells:
             history = tried[cell.name]
-            loads[cell.name] = (LOAD_GUESSES[len(history)] if len(history) < 2
+            loads[cell.name] = (guesses[cell.name][len(history)] if len(history) < 2
                                 else next_load(history, target))
-        largest = largest_transition(engine, open_cells, corner, header, models, loads)
+        largest = largest_transition(engine, open_cells, corner, header, models, loads, end)
         for cell in open_cells:
             tried[cell.name].append((loads[cell.name], largest[cell.name]))
-            share = largest[cell.name] / SLEW_END
+            share = largest[cell.name] / end
             if LOAD_END_BAND[0] <= share <= LOAD_END_BAND[1]:
                 found[cell.name] = float(f"{loads[cell.name]:.4g}")
         log(f"load end step {step + 1}: {len(found)} of {len(cells)} cells found")
@@ -319,13 +325,80 @@ def load_end(engine, cells, corner, header, models, log=print):
     return found
 
 
-def own_start(engine, cells, corner, header, models, log=print):
-    """Start axes of own cells: slews from SLEW_START to SLEW_END and loads
-    from LOAD_START to the load end, each geometric."""
-    ends = load_end(engine, cells, corner, header, models, log)
-    slews = geometric_axis(SLEW_START, SLEW_END)
-    return {cell.name: {pin: (slews, geometric_axis(LOAD_START, ends[cell.name]))
-                        for pin in cell.inputs} for cell in cells}
+def round_up(value, digits=2):
+    """value rounded up to a number of significant figures."""
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return float(f"{math.ceil(round(value / scale, 9)) * scale:.{digits}g}")
+
+
+def slew_end(engine, cells, corner, header, models, reference_loads, log=print):
+    """End of the slew axis of a library at a corner: the largest output
+    transition of its cells at their reference load ends, with the input at
+    that same slew, and SLEW_END at least."""
+    end = SLEW_END
+    for step in range(SLEW_END_STEPS):
+        largest = largest_transition(engine, cells, corner, header, models, reference_loads,
+                                     end)
+        found = max(SLEW_END, max(largest.values()))
+        log(f"slew end step {step + 1}: {found:.4g} ns at input slew {end:.4g} ns")
+        if abs(found - end) <= SLEW_END_SETTLED * end:
+            return round_up(max(found, end))
+        end = found
+    raise GridError(f"slew end at {corner.name} did not settle within 2 % in "
+                    f"{SLEW_END_STEPS} steps (last {end:.4g} ns)")
+
+
+def check_slew_end(models, where):
+    """The slew axes of a library at a corner share one end, and no output
+    transition of its tables lies above it."""
+    ends = {arc[edge]["slews"][-1] for model in models for arc in model["arcs"]
+            for edge in ("rise", "fall")}
+    if len(ends) != 1:
+        raise GridError(f"{where}: slew axes end at {sorted(ends)} ns, not at one slew end; "
+                        "run make grids")
+    end = ends.pop()
+    worst = max(((max(max(row) for row in arc[edge]["transition"]), model["cell"])
+                 for model in models for arc in model["arcs"] for edge in ("rise", "fall")
+                 if "transition" in arc[edge]), default=None)
+    if worst is None:
+        raise GridError(f"{where}: no transition table to check against the slew end")
+    if worst[0] > end:
+        raise GridError(f"{where}: {worst[1]} has an output transition of {worst[0]:.4g} ns, "
+                        f"above the slew axis end {end:g} ns; run make grids")
+    return end, worst
+
+
+def own_start(engine, cells, corner, header, models, reference_loads=None, end=None,
+              log=print):
+    """Start axes of own cells: slews from SLEW_START to the slew end and
+    loads from LOAD_START to the load end, each geometric. Without reference
+    loads the corner is its library's reference and the slew end SLEW_END;
+    away from it a slew end not given is found from the reference loads."""
+    if reference_loads is None:
+        end = SLEW_END
+        ends = load_end(engine, cells, corner, header, models, end, log=log)
+    else:
+        if end is None:
+            end = slew_end(engine, cells, corner, header, models, reference_loads, log)
+        guesses = {cell.name: (reference_loads[cell.name],
+                               reference_loads[cell.name] * REFERENCE_STEP) for cell in cells}
+        ends = load_end(engine, cells, corner, header, models, end, guesses, log)
+    slews = geometric_axis(SLEW_START, end)
+    start = {cell.name: {pin: (slews, geometric_axis(LOAD_START, ends[cell.name]))
+                         for pin in cell.inputs} for cell in cells}
+    return start, end, ends
+
+
+def recorded_slew_end(data, corner, library):
+    """Slew end of a library at a corner as the grid file records it, or None."""
+    entry = data.get(corner, {}).get(SLEW_ENDS, {})
+    if not isinstance(entry, dict):
+        raise GridError(f"grid file: {corner} {SLEW_ENDS} must map libraries to slew ends")
+    end = entry.get(library)
+    if end is not None and not (isinstance(end, (int, float)) and end > 0):
+        raise GridError(f"grid file: {corner} {SLEW_ENDS} of {library} must be a positive "
+                        f"number, found {end!r}")
+    return end
 
 
 def kit_start(kit_name, cells, corner):
@@ -339,7 +412,7 @@ def kit_start(kit_name, cells, corner):
 
 # ---- flow -------------------------------------------------------------
 
-def run(cell_list_path, grid_path, build, jobs, corner_name=None, log=print):
+def run(cell_list_path, grid_path, build, jobs, corner_name=None, library=None, log=print):
     """Refine the grids of every cell of a list and write them into the grid file."""
     cell_list = cells.read(cell_list_path)
     netlist.write_all(cell_list, build, log)
@@ -348,21 +421,37 @@ def run(cell_list_path, grid_path, build, jobs, corner_name=None, log=print):
     engine = spice.Engine(Path(build), jobs, log)
     path = Path(grid_path)
     data = load(path) if path.is_file() else {}
+    reference_loads = {}
 
-    for corner in cell_list.select(corner_name):
+    for corner, corner_cells in cell_list.select(corner_name, library):
+        log(f"{corner.library} {corner.name}: {len(corner_cells)} cells")
         if cell_list.kit_cell:
-            start = kit_start(cell_list.kit, cell_list.cells, corner.name)
+            start = kit_start(cell_list.kit, corner_cells, corner.name)
         else:
-            start = own_start(engine, cell_list.cells, corner, header, models, log)
-        settle = probe_settle(engine, cell_list.cells, corner, header, models, start)
-        axes = refine_cells(engine, cell_list.cells, corner, header, models, start, settle,
+            reference = cell_list.reference(corner.library)
+            if corner.name == reference.name:
+                start, end, reference_loads[corner.library] = own_start(
+                    engine, corner_cells, corner, header, models, log=log)
+            else:
+                if corner.library not in reference_loads:
+                    log(f"load ends at the reference corner {reference.name}")
+                    reference_loads[corner.library] = load_end(
+                        engine, corner_cells, reference, header, models, log=log)
+                end = recorded_slew_end(data, corner.name, corner.library)
+                if end is not None:
+                    log(f"slew end {end:g} ns as {path} records it")
+                start, end, _ = own_start(engine, corner_cells, corner, header, models,
+                                          reference_loads[corner.library], end, log)
+            data.setdefault(corner.name, {}).setdefault(SLEW_ENDS, {})[corner.library] = end
+        settle = probe_settle(engine, corner_cells, corner, header, models, start)
+        axes = refine_cells(engine, corner_cells, corner, header, models, start, settle,
                             log=log)
-        for cell in cell_list.cells:
+        for cell in corner_cells:
             entry = {"settle_ns": settle[cell.name][0],
                      "settle_ns_per_pf": settle[cell.name][1]}
             for pin, table in tables(cell):
                 slews, loads = axes[cell.name][pin][table]
                 entry.setdefault(pin, {})[table] = {"slew_ns": slews, "load_pf": loads}
             data.setdefault(corner.name, {})[cell.name] = entry
-    write(path, data, f"prelay grids {cell_list_path}")
+        write(path, data, f"prelay grids {cell_list_path}")
     log(f"wrote {path}")

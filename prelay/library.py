@@ -14,7 +14,8 @@ def _area(cell_list, cell):
     return round(netlist.area(cell), 4), netlist.area_note(cell)
 
 
-def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, log=print):
+def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, library=None,
+          log=print):
     """Characterise every cell of a list at its corners into
     build/lib/LIBRARY/CORNER/CELL.lib, with the tables as JSON beside."""
     cell_list = cells.read(cell_list_path)
@@ -25,25 +26,36 @@ def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, log=p
     engine = spice.Engine(Path(build_folder), jobs, log)
     generator = f"make lib (prelay lib {cell_list_path}, then prelay merge)"
 
-    for corner in cell_list.select(corner_name):
+    for corner, corner_cells in cell_list.select(corner_name, library):
         started = time.time()
         plans = []
-        for cell in cell_list.cells:
+        for cell in corner_cells:
             grid, settle = grids.cell_grid(grid_data, corner.name, cell)
             cell_jobs = characterise.jobs_for(cell, corner, library_header, models, grid, settle)
             plans.append((cell, grid, cell_jobs))
         decks = [job.deck for _, _, cell_jobs in plans for job in cell_jobs]
-        log(f"{cell_list.path.name} {corner.name}: {len(plans)} cells, {len(decks)} decks, "
+        where = f"{cell_list.path.name} {corner.library} {corner.name}"
+        log(f"{where}: {len(plans)} cells, {len(decks)} decks, "
             f"{sum(len(deck.points) for deck in decks)} points, {engine.jobs} workers")
         outputs = iter(engine.run_all(decks))
 
         cached = 0
+        written = []
         for cell, grid, cell_jobs in plans:
             cell_outputs = [next(outputs) for _ in cell_jobs]
             cached += sum(output.cached for output in cell_outputs)
             model = characterise.tables(cell, corner, library_header, grid, cell_jobs,
                                         cell_outputs)
             model["area"], model["area_note"] = _area(cell_list, cell)
+            written.append((cell, model))
+        if not cell_list.kit_cell:
+            end, _ = grids.check_slew_end([model for _, model in written], where)
+            recorded = grids.recorded_slew_end(grid_data, corner.name, corner.library)
+            if recorded != end:
+                raise grids.GridError(f"{where}: slew axes end at {end:g} ns, the grid file "
+                                      f"records {recorded} ns; run make grids")
+
+        for cell, model in written:
             folder = Path(build_folder) / "lib" / cell.library / corner.name
             tables = Path(build_folder) / "tables" / cell.library / corner.name
             folder.mkdir(parents=True, exist_ok=True)
@@ -53,5 +65,5 @@ def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, log=p
                                   f"{cell.library} cells at {corner.name}",
                                   library_header, corner, [model], generator)
             (folder / f"{cell.name}.lib").write_text(text)
-        log(f"{cell_list.path.name} {corner.name}: written to {Path(build_folder) / 'lib'} in "
+        log(f"{where}: written to {Path(build_folder) / 'lib'} in "
             f"{time.time() - started:.1f} s ({cached} of {len(decks)} decks from the cache)")

@@ -13,9 +13,17 @@ from prelay.cells import fingers
 # One gate column of an hd row holds 0.65 um of nfet and 1.0 um of pfet
 # width at a 0.46 um pitch, and a cell spans one column more than it has
 # gates, three at least (the hd inverters, buffers and NAND2s fit this).
+# The hv row is the hd one scaled by the kit's rules for thick-oxide
+# devices (magic tech file): the gate grows by 0.35 um and its contact
+# spacing by 5 nm a side (licon.11), the nwell overlap of the pfet by
+# 0.15 um (diff/tap.17 against diff/tap.8), and the devices of a column to
+# 0.75 um and 1.5 um. No thick-oxide cell layout is on this machine to
+# compare it with. A length above the rule's adds to the pitch.
 AREA_RULES = {
-    "prelay": {"row_um": 2.72, "pitch_um": 0.46, "nfet_um": 0.65, "pfet_um": 1.0,
-               "least_columns": 3},
+    "prelay":    {"row_um": 2.72, "pitch_um": 0.46, "l_um": 0.15, "nfet_um": 0.65,
+                  "pfet_um": 1.0, "least_columns": 3},
+    "prelay_hv": {"row_um": 3.47, "pitch_um": 0.82, "l_um": 0.50, "nfet_um": 0.75,
+                  "pfet_um": 1.5, "least_columns": 3},
 }
 
 
@@ -77,7 +85,12 @@ def area_of(devices, library):
     columns = sum(max(math.ceil(round(entry["nfet"] / rule["nfet_um"], 6)),
                       math.ceil(round(entry["pfet"] / rule["pfet_um"], 6)))
                   for entry in widths.values())
-    return max(rule["least_columns"], columns + 1) * rule["pitch_um"] * rule["row_um"]
+    pitch = pitch_of(rule, max(device.length for device in devices))
+    return max(rule["least_columns"], columns + 1) * pitch * rule["row_um"]
+
+
+def pitch_of(rule, length):
+    return round(rule["pitch_um"] + max(0.0, length - rule["l_um"]), 6)
 
 
 def area(cell):
@@ -89,8 +102,9 @@ def area(cell):
 
 def area_note(cell):
     rule = AREA_RULES[cell.library]
+    pitch = pitch_of(rule, cell.design.l_um)
     return (f"area is an estimate from the device widths ({rule['nfet_um']} um nfet and "
-            f"{rule['pfet_um']} um pfet a gate column, {rule['pitch_um']} um pitch, "
+            f"{rule['pfet_um']} um pfet a gate column, {pitch:g} um pitch, "
             f"{rule['row_um']} um row), not from a layout")
 
 

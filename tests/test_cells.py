@@ -9,7 +9,7 @@ from prelay import cells
 GOOD = {
     "kit": "sky130_fd_sc_hd",
     "kit_cell": True,
-    "corners": [{"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}],
+    "corners": {"list": [{"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}]},
     "cells": [{"name": "sky130_fd_sc_hd__inv_1", "inputs": ["A"], "output": "Y", "function": "!A"}],
 }
 
@@ -41,16 +41,22 @@ def test_good_list(tmp_path):
 @pytest.mark.parametrize("path, value, words", [
     (("cells", 0, "drive"), 4, "unknown key 'drive'"),
     (("cells", 0, "function"), None, "missing key 'function'"),
-    (("corners", 0, "temp"), None, "missing key 'temp'"),
-    (("corners", 0, "speed"), 1, "unknown key 'speed'"),
+    (("corners", "list", 0, "temp"), None, "missing key 'temp'"),
+    (("corners", "list", 0, "speed"), 1, "unknown key 'speed'"),
     (("kit",), "nokit", "nokit"),
     (("cells", 0, "function"), "!B", "uses pins"),
     (("cells", 0, "output"), "Z", "kit ports"),
     (("cells", 0, "name"), "sky130_fd_sc_hd__nosuchcell_1", "no subcircuit"),
-    (("corners", 0, "process"), "xx", "process"),
-    (("corners", 0, "vdd"), "1.8", "must be a number"),
-    (("corners", 0, "vdd"), 0, "key 'vdd' must be positive"),
-    (("corners", 0, "name"), "tt_025C_1v50", "disagrees"),
+    (("corners", "list", 0, "process"), "xx", "process"),
+    (("corners", "list", 0, "vdd"), "1.8", "must be a number"),
+    (("corners", "list", 0, "vdd"), 0, "key 'vdd' must be positive"),
+    (("corners", "list", 0, "name"), "tt_025C_1v50", "disagrees"),
+    (("corners", "list", 0, "name"), "ss_025C_1v80", "disagrees"),
+    (("corners", "list", 0, "name"), "tt_100C_1v80", "disagrees"),
+    (("corners", "list", 0, "temp"), 25.4, "whole degrees"),
+    (("corners", "list", 0, "vdd"), 1.804, "whole degrees and 10 mV"),
+    (("corners", "list"), [], "non-empty list"),
+    (("corners",), [], "non-empty mapping"),
 ])
 def test_reader_errors_name_file_cell_and_key(tmp_path, path, value, words):
     with pytest.raises(cells.CellListError, match=words) as error:
@@ -60,8 +66,8 @@ def test_reader_errors_name_file_cell_and_key(tmp_path, path, value, words):
 
 @pytest.mark.parametrize("temp, name", [(-40.1, "tt_n40C_1v80"), (125.1, "tt_125C_1v80")])
 def test_temperature_just_past_limits_fails(tmp_path, temp, name):
-    data = changed(("corners", 0, "temp"), temp)
-    data["corners"][0]["name"] = name
+    data = changed(("corners", "list", 0, "temp"), temp)
+    data["corners"]["list"][0]["name"] = name
     with pytest.raises(cells.CellListError, match="outside -40 to 125"):
         cells.read(write(tmp_path, data))
 
@@ -70,7 +76,7 @@ def test_temperature_just_past_limits_fails(tmp_path, temp, name):
 def test_temperature_at_limits_is_read(tmp_path, temp, name):
     data = yaml.safe_load(yaml.safe_dump(GOOD))
     process, _, volts = name.split("_")
-    data["corners"][0] = {"name": name, "process": process, "temp": temp,
+    data["corners"]["list"][0] = {"name": name, "process": process, "temp": temp,
                           "vdd": float(volts.replace("v", "."))}
     assert cells.read(write(tmp_path, data)).corners[0].temp == temp
 
@@ -123,7 +129,8 @@ def test_three_state_errors_name_the_key(tmp_path, key, value, words):
 UNIT = {"wn_um": 0.65, "wp_um": 1.0, "l_um": 0.15}
 RPT = {"name": "prelay_rpt_std_7", "kind": "rpt", "flavour": "std", "unit": UNIT,
        "stages": {"rule": "geometric", "first": 1, "count": 3}}
-OWN = {"kit": "sky130_fd_sc_hd", "kit_cell": False, "corners": GOOD["corners"], "cells": [RPT]}
+OWN = {"kit": "sky130_fd_sc_hd", "kit_cell": False,
+       "corners": {"prelay": GOOD["corners"]["list"]}, "cells": [RPT]}
 
 
 def own(**changes):
@@ -139,6 +146,9 @@ def own(**changes):
             del target[keys[-1]]
         else:
             target[keys[-1]] = value
+    if data["cells"][0].get("flavour") == "hv":
+        data["corners"] = {"prelay_hv": [{"name": "tt_025C_3v30", "process": "tt", "vdd": 3.3,
+                                          "temp": 25}]}
     return data
 
 
@@ -276,9 +286,63 @@ def test_finger_count_just_past_limit_fails(tmp_path):
 
 def test_own_corner_temperature_past_limit_fails(tmp_path):
     data = own()
-    data["corners"] = [{"name": "tt_126C_1v80", "process": "tt", "vdd": 1.8, "temp": 126}]
+    data["corners"] = {"prelay": [{"name": "tt_126C_1v80", "process": "tt", "vdd": 1.8,
+                                   "temp": 126}]}
     with pytest.raises(cells.CellListError, match="outside -40 to 125"):
         cells.read(write(tmp_path, data))
+
+
+HV = {"name": "prelay_rpt_hv_7", "kind": "rpt", "flavour": "hv",
+      "unit": {"wn_um": 0.75, "wp_um": 1.5, "l_um": 0.5},
+      "stages": {"rule": "geometric", "first": 1, "count": 3}}
+TT = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+LOW = {"name": "tt_025C_1v20", "process": "tt", "vdd": 1.2, "temp": 25}
+HIGH = {"name": "tt_025C_3v30", "process": "tt", "vdd": 3.3, "temp": 25}
+
+
+def test_corners_by_library(tmp_path):
+    data = dict(OWN, cells=[RPT, HV], corners={"prelay": [TT, LOW], "prelay_hv": [HIGH, TT]})
+    read = cells.read(write(tmp_path, data))
+    runs = [(corner.library, corner.name, [cell.name for cell in found])
+            for corner, found in read.select()]
+    assert runs == [("prelay", "tt_025C_1v80", ["prelay_rpt_std_7"]),
+                    ("prelay", "tt_025C_1v20", ["prelay_rpt_std_7"]),
+                    ("prelay_hv", "tt_025C_3v30", ["prelay_rpt_hv_7"]),
+                    ("prelay_hv", "tt_025C_1v80", ["prelay_rpt_hv_7"])]
+    assert [corner.library for corner, _ in read.select("tt_025C_1v80")] == ["prelay",
+                                                                           "prelay_hv"]
+    assert [corner.name for corner, _ in read.select(library="prelay_hv")] == [
+        "tt_025C_3v30", "tt_025C_1v80"]
+    assert [(corner.name, corner.library) for corner, _ in
+            read.select("tt_025C_1v80", "prelay_hv")] == [("tt_025C_1v80", "prelay_hv")]
+    assert read.reference("prelay").name == "tt_025C_1v80"
+    assert read.reference("prelay_hv").name == "tt_025C_3v30"
+
+
+def test_reference_is_the_nominal_corner_in_any_order(tmp_path):
+    data = dict(OWN, cells=[RPT, HV], corners={"prelay": [LOW, TT], "prelay_hv": [TT, HIGH]})
+    read = cells.read(write(tmp_path, data))
+    assert read.reference("prelay").name == "tt_025C_1v80"
+    assert read.reference("prelay_hv").name == "tt_025C_3v30"
+    with pytest.raises(cells.CellListError, match="no corner ss_100C_1v60"):
+        read.select("ss_100C_1v60")
+    with pytest.raises(cells.CellListError, match="no corner tt_025C_1v20 of library prelay_hv"):
+        read.select("tt_025C_1v20", "prelay_hv")
+
+
+@pytest.mark.parametrize("corners, words", [
+    ({"prelay": [TT]}, "no list for library prelay_hv"),
+    ({"prelay": [TT], "prelay_hv": [HIGH], "calibration": [TT]},
+     "no cell of the list belongs to library 'calibration'"),
+    ({"prelay": [TT, LOW, TT], "prelay_hv": [HIGH]}, "tt_025C_1v80 is listed twice"),
+    ({"prelay": [LOW], "prelay_hv": [HIGH]}, "prelay lack the reference corner tt_025C_1v80"),
+    ({"prelay": [TT], "prelay_hv": [TT]}, "prelay_hv lack the reference corner tt_025C_3v30"),
+])
+def test_corner_library_errors(tmp_path, corners, words):
+    data = dict(OWN, cells=[RPT, HV], corners=corners)
+    with pytest.raises(cells.CellListError, match=words) as error:
+        cells.read(write(tmp_path, data))
+    assert "list.yaml" in str(error.value)
 
 
 def test_kit_cell_key_must_be_boolean(tmp_path):

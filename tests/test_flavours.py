@@ -49,3 +49,14 @@ def test_lvt_pfet_has_no_short_bin(bins):
 def test_flavour_libraries():
     assert {name: f.library for name, f in flavours.FLAVOURS.items()} == {
         "std": "prelay", "lvt": "prelay", "hvt": "prelay", "hv": "prelay_hv"}
+
+
+def test_thick_oxide_decks_keep_the_default_trtol():
+    from conftest import ROOT
+    from prelay import cells, characterise
+    listing = cells.read(ROOT / "cells" / "ci.yaml")
+    options = {cell.design.flavour.name: characterise.transient_options(cell)
+               for cell in listing.cells}
+    assert characterise.TRANSIENT_OPTIONS == "gmin=1e-15 reltol=1e-4 trtol=1"
+    assert options["hv"] == "gmin=1e-15 reltol=1e-4 trtol=7"
+    assert options["std"] == options["lvt"] == options["hvt"] == characterise.TRANSIENT_OPTIONS

@@ -136,9 +136,11 @@ def test_secant_step_by_hand():
         grids.next_load([(0.05, 1.0), (0.2, 1.0)], 1.4625)
 
 
-def fake_transitions(slopes):
-    def largest(engine, cells, corner, header, models, loads):
-        return {cell.name: 0.2 + slopes[cell.name] * loads[cell.name] for cell in cells}
+def fake_transitions(slopes, slew_share=0.0):
+    """Transition 0.2 + slope * load, plus a share of the input slew."""
+    def largest(engine, cells, corner, header, models, loads, slew=grids.SLEW_END):
+        return {cell.name: 0.2 + slopes[cell.name] * loads[cell.name] + slew_share * slew
+                for cell in cells}
     return largest
 
 
@@ -154,7 +156,7 @@ def test_load_end_for_unequal_cells(monkeypatch):
 
 
 def test_load_end_not_reached_fails(monkeypatch):
-    def flat(engine, cells, corner, header, models, loads):
+    def flat(engine, cells, corner, header, models, loads, slew=grids.SLEW_END):
         return {cell.name: 0.3 + 1e-3 * len(str(loads[cell.name])) for cell in cells}
     monkeypatch.setattr(grids, "largest_transition", flat)
     with pytest.raises(GridError, match="load end not found|does not change"):
@@ -171,3 +173,135 @@ def test_largest_transition_in_both_orders(rise, fall):
 def test_largest_of_nothing_fails():
     with pytest.raises(GridError, match="no transition"):
         grids.largest_figure({}, "transition")
+
+
+# ---- slew end of a library away from its reference corner ----------------
+
+class Corner:
+    name = "tt_025C_1v20"
+
+
+@pytest.mark.parametrize("slopes", [{"weak": 20.0, "strong": 2.0},
+                                    {"weak": 2.0, "strong": 20.0}])
+def test_slew_end_picks_the_largest_transition(monkeypatch, slopes):
+    # at 0.25 pF: 0.2 + 20 * 0.25 = 5.2 ns, plus 2 % of the input slew
+    monkeypatch.setattr(grids, "largest_transition", fake_transitions(slopes, 0.02))
+    loads = {"weak": 0.25, "strong": 0.25}
+    end = grids.slew_end(None, [Named("weak"), Named("strong")], Corner, None, None, loads,
+                         log=lambda text: None)
+    assert end == 5.4       # 5.2 + 0.02 * 5.304 = 5.306, rounded up to two figures
+
+
+def test_slew_end_is_never_below_the_reference_end(monkeypatch):
+    monkeypatch.setattr(grids, "largest_transition", fake_transitions({"fast": 1.0}))
+    end = grids.slew_end(None, [Named("fast")], Corner, None, None, {"fast": 0.5},
+                         log=lambda text: None)
+    assert end == grids.SLEW_END
+
+
+def test_slew_end_that_does_not_settle_fails(monkeypatch):
+    # transition grows by half of the input slew and never settles within 2 %
+    monkeypatch.setattr(grids, "largest_transition", fake_transitions({"slow": 20.0}, 0.9))
+    with pytest.raises(GridError, match="did not settle"):
+        grids.slew_end(None, [Named("slow")], Corner, None, None, {"slow": 0.25},
+                       log=lambda text: None)
+
+
+@pytest.mark.parametrize("value, expected", [(5.21, 5.3), (5.2, 5.2), (2.2, 2.2), (1.5, 1.5),
+                                             (1.501, 1.6), (0.987, 0.99), (12.01, 13.0)])
+def test_round_up_two_figures(value, expected):
+    assert grids.round_up(value) == expected
+
+
+def test_load_ends_away_from_reference_reach_the_new_end(monkeypatch):
+    slopes = {"weak": 20.0, "strong": 2.0}
+    monkeypatch.setattr(grids, "largest_transition", fake_transitions(slopes))
+    monkeypatch.setattr(grids, "geometric_axis", lambda first, last: [first, last])
+    cells = [Named("weak"), Named("strong")]
+    for cell in cells:
+        cell.inputs = ["A"]
+    start, end, ends = grids.own_start(None, cells, Corner, None, None,
+                                       {"weak": 0.25, "strong": 0.25}, log=lambda text: None)
+    assert end == start["weak"]["A"][0][-1] == start["strong"]["A"][0][-1] == 5.2
+    for name, slope in slopes.items():
+        share = (0.2 + slope * ends[name]) / end
+        assert grids.LOAD_END_BAND[0] <= share <= grids.LOAD_END_BAND[1] + 1e-3
+        assert start[name]["A"][1][-1] == ends[name]
+    assert ends["strong"] > 2.4 > ends["weak"]
+
+
+def model(name, transitions, end=5.2):
+    arc = {"related": "A"}
+    for edge, largest in zip(("rise", "fall"), transitions):
+        arc[edge] = {"slews": [0.01, end], "loads": [0.0005, 1.0],
+                     "transition": [[0.01, 0.5], [0.2, largest]]}
+    return {"cell": name, "arcs": [arc]}
+
+
+@pytest.mark.parametrize("transitions", [(5.0, 5.3), (5.3, 5.0)])
+def test_check_slew_end_finds_the_largest_in_both_orders(transitions):
+    assert grids.check_slew_end([model("a", (4.0, 5.1)), model("b", (5.0, 5.19))],
+                                "prelay at tt_025C_1v20")[1] == (5.19, "b")
+    with pytest.raises(GridError, match="b has an output transition of 5.3 ns, above the "
+                                        "slew axis end 5.2 ns"):
+        grids.check_slew_end([model("a", (4.0, 5.1)), model("b", transitions)],
+                             "prelay at tt_025C_1v20")
+
+
+def test_check_slew_end_at_the_end_passes_and_unequal_ends_fail():
+    assert grids.check_slew_end([model("a", (5.2, 5.0))], "here")[0] == 5.2
+    with pytest.raises(GridError, match="not at one slew end"):
+        grids.check_slew_end([model("a", (4.0, 5.0)), model("b", (4.0, 5.0), end=5.3)],
+                             "here")
+    delay_only = model("a", (4.0, 5.0))
+    for edge in ("rise", "fall"):
+        del delay_only["arcs"][0][edge]["transition"]
+    with pytest.raises(GridError, match="no transition table"):
+        grids.check_slew_end([delay_only], "here")
+
+
+def test_recorded_slew_end_is_kept(monkeypatch):
+    def no_search(*arguments, **keywords):
+        raise AssertionError("the slew end was searched again")
+    monkeypatch.setattr(grids, "slew_end", no_search)
+    monkeypatch.setattr(grids, "largest_transition", fake_transitions({"weak": 20.0}))
+    monkeypatch.setattr(grids, "geometric_axis", lambda first, last: [first, last])
+    cell = Named("weak")
+    cell.inputs = ["A"]
+    start, end, ends = grids.own_start(None, [cell], Corner, None, None, {"weak": 0.25},
+                                       end=6.0, log=lambda text: None)
+    assert end == 6.0 and start["weak"]["A"][0] == [grids.SLEW_START, 6.0]
+    assert 0.95 * 6.0 <= 0.2 + 20.0 * ends["weak"] <= 0.99 * 6.0 + 1e-2
+
+
+@pytest.mark.parametrize("entry, expected", [
+    ({"tt_025C_1v20": {"slew_end_ns": {"prelay": 5.3}}}, 5.3),
+    ({"tt_025C_1v20": {"slew_end_ns": {"prelay_hv": 3.8}}}, None),
+    ({"tt_025C_1v80": {}}, None),
+])
+def test_recorded_slew_end(entry, expected):
+    assert grids.recorded_slew_end(entry, "tt_025C_1v20", "prelay") == expected
+
+
+@pytest.mark.parametrize("entry", [{"prelay": "5.3"}, {"prelay": -1}, [5.3]])
+def test_garbled_slew_end_record_fails(entry):
+    with pytest.raises(GridError, match="slew_end_ns"):
+        grids.recorded_slew_end({"tt_025C_1v20": {"slew_end_ns": entry}}, "tt_025C_1v20",
+                                "prelay")
+
+
+# ---- committed grids ------------------------------------------------------
+
+def test_committed_grids_cover_every_corner_of_the_ci_list():
+    from conftest import ROOT
+    from prelay import cells
+    data = grids.load(ROOT / "cells" / "grids.yaml")
+    listing = cells.read(ROOT / "cells" / "ci.yaml")
+    for corner, found in listing.select():
+        end = grids.recorded_slew_end(data, corner.name, corner.library)
+        if corner.name == listing.reference(corner.library).name:
+            assert end == grids.SLEW_END
+        assert end >= grids.SLEW_END
+        for cell in found:
+            axes, _ = grids.cell_grid(data, corner.name, cell)
+            assert {slews[-1] for tables in axes.values() for slews, _ in tables.values()} == {end}

@@ -40,11 +40,13 @@ def test_calibration_library_maps(tmp_path):
     assert (tmp_path / "map" / summary.library / "yosys.log").is_file()
 
 
-def test_own_library_maps(tmp_path):
-    own = ROOT / "liberty" / "prelay__tt_025C_1v80.lib"
+@pytest.mark.parametrize("library, nand2", [("prelay__tt_025C_1v80", "prelay_nand2_std_2"),
+                                            ("prelay_hv__tt_025C_3v30", "prelay_nand2_hv_2")])
+def test_own_library_maps(tmp_path, library, nand2):
+    own = ROOT / "liberty" / f"{library}.lib"
     summary = mapping.run(own, build=tmp_path)
-    assert summary.library == "prelay__tt_025C_1v80"
-    assert "prelay_nand2_std_2" in summary.types
+    assert summary.library == library
+    assert nand2 in summary.types
     assert set(summary.types) <= mapping.library_cells(own)
 
 

@@ -24,7 +24,8 @@ def own_cells(tmp_path):
     path = tmp_path / "own.yaml"
     path.write_text(yaml.safe_dump({
         "kit": "sky130_fd_sc_hd", "kit_cell": False,
-        "corners": [{"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}],
+        "corners": {"prelay": [{"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8,
+                                "temp": 25}]},
         "cells": RECORDS}))
     return cells.read(path).cells
 
@@ -73,8 +74,26 @@ def test_nand2_stack_has_a_at_the_output(own_cells):
 def test_area_estimate_by_hand(own_cells):
     # gate columns: A 1, n1 ceil(1.765/0.65)=3, n2 ceil(4.8/0.65)=8; 12 + 1 columns
     assert netlist.area(own_cells[0]) == pytest.approx(13 * 0.46 * 2.72)
-    # nand2 of size 2: two gates of 2 columns each, 5 columns
-    assert netlist.area(own_cells[2]) == pytest.approx(5 * 0.46 * 2.72)
+    # nand2 of size 2: two gates of 2 columns each, 5 columns; L = 0.35 um
+    # widens the pitch by 0.2 um
+    assert netlist.area(own_cells[2]) == pytest.approx(5 * 0.66 * 2.72)
+    assert "0.66 um pitch" in netlist.area_note(own_cells[2])
+
+
+def test_hv_area_estimate_by_hand(tmp_path):
+    # nfet 0.75, 2.04 (2 fingers) and 5.535 um (3 fingers), pfet 1.5, 4.08 and
+    # 11.07 um: columns 1, 3 and 8 at 0.75 and 1.5 um a column; 12 + 1 columns
+    path = tmp_path / "hv.yaml"
+    path.write_text(yaml.safe_dump({
+        "kit": "sky130_fd_sc_hd", "kit_cell": False,
+        "corners": {"prelay_hv": [{"name": "tt_025C_3v30", "process": "tt", "vdd": 3.3,
+                                   "temp": 25}]},
+        "cells": [{"name": "prelay_rpt_hv_7", "kind": "rpt", "flavour": "hv",
+                   "unit": {"wn_um": 0.75, "wp_um": 1.5, "l_um": 0.5},
+                   "stages": {"rule": "geometric", "first": 1, "count": 3}}]}))
+    cell = cells.read(path).cells[0]
+    assert netlist.area(cell) == pytest.approx(13 * 0.82 * 3.47)
+    assert "0.82 um pitch, 3.47 um row" in netlist.area_note(cell)
 
 
 KIT_DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+)u l=(\S+)u", re.M)

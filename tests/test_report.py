@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from prelay import report
+from prelay import cells, report
 
 CSV_HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
 
@@ -114,7 +114,7 @@ def test_cell_without_a_class_fails(tmp_path):
 OWN_LIBRARY = """library (own) {
   cell ("prelay_rpt_std_7") {
     area : 16.2656;
-    pin ("A") { direction : "input"; capacitance : 0.002; }
+    pin ("A") { direction : "input"; capacitance : 0.002; max_transition : 1.5; }
     pin ("Y") { direction : "output"; max_capacitance : 1.5; }
   }
 }
@@ -123,21 +123,21 @@ OWN_LIBRARY = """library (own) {
 
 def own_run(tmp_path, library=OWN_LIBRARY, items=None):
     from prelay import cells
-    lib = tmp_path / "build" / "lib" / "own.lib"
-    lib.parent.mkdir(parents=True)
+    lib = tmp_path / "build" / "lib" / "prelay__tt_025C_1v80.lib"
+    lib.parent.mkdir(parents=True, exist_ok=True)
     lib.write_text(library)
     if items is None:
         items = [arcs_item("cell", "rise", 100, 103), arcs_item("cell", "fall", 50, 49)]
         for item in items:
             item["name"] = item["name"].replace("cell_1", "prelay_rpt_std_7")
     data = {"version": "test", "name": "prelay", "verdict": "PASS", "figures": {},
-            "inputs": {"build/lib/own.lib": "1" * 64}, "checks": {"arcs": {"items": items}}}
+            "inputs": {"build/lib/prelay__tt_025C_1v80.lib": "1" * 64}, "checks": {"arcs": {"items": items}}}
     path = tmp_path / "report.json"
     path.write_text(json.dumps(data))
     listing = tmp_path / "own.yaml"
     listing.write_text(
         "kit: sky130_fd_sc_hd\nkit_cell: false\n"
-        "corners: [{name: tt_025C_1v80, process: tt, vdd: 1.8, temp: 25}]\n"
+        "corners: {prelay: [{name: tt_025C_1v80, process: tt, vdd: 1.8, temp: 25}]}\n"
         "cells:\n  - {name: prelay_rpt_std_7, kind: rpt, flavour: std, "
         "unit: {wn_um: 0.65, wp_um: 1.0, l_um: 0.15}, "
         "stages: {rule: geometric, first: 1, count: 3}}\n")
@@ -147,22 +147,37 @@ def own_run(tmp_path, library=OWN_LIBRARY, items=None):
 def test_own_cell_stage_count_by_hand(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     path, listing = own_run(tmp_path)
-    report.own_cells(path, listing, tmp_path / "cells.md")
+    report.own_cells([path], listing, tmp_path / "cells.md")
     text = (tmp_path / "cells.md").read_text()
-    # ln(1.5 pF / 2 fF) = ln(750) = 6.62
     assert line(text, "prelay_rpt_std_7").startswith(
-        "| prelay_rpt_std_7 | std | geometric | 1, 2.72, 7.39 | 3 | 2.00 | 1.500 | 6.62 | 16.27 |")
+        "| prelay_rpt_std_7 | std | geometric | 1, 2.72, 7.39 | 3 | 16.27 |")
+    # ln(1.5 pF / 2 fF) = ln(750) = 6.62
+    assert "| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.00 | 1.500 | 6.62 |" in text
     assert line(text, "prelay_rpt_std_7", last=True).startswith(
-        "| prelay_rpt_std_7 | 2 | 0 | 3.00 |")
+        "| prelay_rpt_std_7 | tt_025C_1v80 | 2 | 0 | 3.00 |")
 
 
 def test_own_cell_report_missing_parts_fail(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     path, listing = own_run(tmp_path, library=OWN_LIBRARY.replace("max_capacitance", "cap"))
     with pytest.raises(report.ReportError, match="no input or no output pin|max_capacitance"):
-        report.own_cells(path, listing, tmp_path / "cells.md")
+        report.own_cells([path], listing, tmp_path / "cells.md")
+    path, listing = own_run(tmp_path, library=OWN_LIBRARY.replace("max_transition", "slew"))
+    with pytest.raises(report.ReportError, match="max_transition"):
+        report.own_cells([path], listing, tmp_path / "cells.md")
     path.write_text(json.dumps({"name": "prelay"}))
     with pytest.raises(report.ReportError, match="no 'version' section"):
-        report.own_cells(path, listing, tmp_path / "cells.md")
+        report.own_cells([path], listing, tmp_path / "cells.md")
     with pytest.raises(report.ReportError, match="does not exist"):
-        report.own_cells(tmp_path / "absent.json", listing, tmp_path / "cells.md")
+        report.own_cells([tmp_path / "absent.json"], listing, tmp_path / "cells.md")
+
+
+def test_own_cell_report_needs_every_corner_and_its_arcs(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path, listing = own_run(tmp_path, items=[arcs_item("cell", "rise", 100, 103)])
+    with pytest.raises(report.ReportError, match="no items for prelay_rpt_std_7"):
+        report.own_cells([path], listing, tmp_path / "cells.md")
+    path, listing = own_run(tmp_path)
+    listing.corners.append(cells.Corner("tt_025C_1v20", "tt", 1.2, 25, "prelay"))
+    with pytest.raises(report.ReportError, match="no run judged prelay at tt_025C_1v20"):
+        report.own_cells([path], listing, tmp_path / "cells.md")

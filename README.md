@@ -5,7 +5,10 @@ sky130_fd_pr devices and writes Liberty that OpenSTA and Yosys read. Every
 number in a written library comes from the project's own ngspice runs
 against the combined sky130 device models. Own cells are described in a YAML
 cell list (flavour, unit inverter, stage sizing), written as SPICE
-subcircuits under build/netlist/ and characterised into the prelay library.
+subcircuits under build/netlist/ and characterised into the prelay library
+(std, lvt and hvt flavours at 1.8 V, 1.5 V, 1.2 V and the kit's slow and fast
+corners) and the prelay_hv library (thick-oxide devices at 3.3 V, 2.5 V and
+1.8 V).
 The calibration set (sky130_fd_sc_hd inv_1, clkinv_4, buf_8, nand2_2 and the
 three-state ebufn_2) is characterised afresh from the kit's own SPICE
 netlists and judged against the kit's tables.
@@ -19,7 +22,11 @@ On a fresh machine two commands set up and run the project.
 
 `make lib` writes one Liberty file per cell and corner under
 build/lib/LIBRARY/CORNER/ and merges them into build/lib/LIBRARY__CORNER.lib
-(calibration from the kit cells, prelay from the own cells of cells/ci.yaml).
+(calibration from the kit cells, prelay and prelay_hv from the own cells of
+cells/ci.yaml, at the corners that the list gives each library). Only the
+merged library of each at its reference corner is committed under liberty/
+(calibration and prelay at tt_025C_1v80, prelay_hv at tt_025C_3v30); the
+other corners are built in CI.
 Other cell lists are given as `make lib CELLS="a.yaml b.yaml"`, and `JOBS=N`
 sets the number of parallel ngspice runs (one per core by default).
 
@@ -43,8 +50,8 @@ missing. `PDK_ROOT` must point at the folder holding sky130A.
 | sta     | OpenSTA, run by signoff to read every Liberty file    |
 | yosys   | run by signoff to read every Liberty file             |
 
-`signoff run signoff/calibration.toml` and `signoff run signoff/prelay.toml`
-are the sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
+`signoff run` of signoff/calibration.toml, signoff/prelay.toml and
+signoff/prelay_hv.toml is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
 stands on signoff/pending, which lists every unmet figure and every part of
 the plan not built yet.
 
@@ -61,7 +68,7 @@ itself. All named packages are served by PyPI.
 |-------------|------------------------------------------------------------------|
 | make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
 | make netlists | writes the subcircuits of the own cells into build/netlist |
-| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), and reports/cells.md from the last prelay sign-off |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), and reports/cells.md from the last prelay and prelay_hv sign-offs |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
 | make check-disable | plays the three-state disable tables back against direct ngspice runs (5 % or 2 ps) |
