@@ -317,6 +317,26 @@ recorded one, or if any output transition in its tables lies above it. The calib
 whose tables reach past their own slew axis (inv_1 holds 1.91 ns on a
 1.5 ns axis), so the check does not apply to them.
 
+The refinement of cells/ci.yaml (``prelay grids cells/ci.yaml``, run on
+2026-12-22) recorded the slew ends below. The cell that sets each one is
+the one whose transition at its reference load end is largest there. The
+hv repeater lies within 0.3 % of the hv buffer at both reduced supplies, and
+at ff_n40C_1v95 the largest transition (1.31 ns, the NAND2) lies below
+1.5 ns.
+
+=========  ============  ==============  ==================
+Library    Corner        Slew end (ns)   Set by
+=========  ============  ==============  ==================
+prelay     tt_025C_1v80  1.5             reference
+prelay     tt_025C_1v50  2.2             prelay_rpt_hvt_7
+prelay     tt_025C_1v20  5.3             prelay_rpt_hvt_7
+prelay     ss_100C_1v60  2.1             prelay_rpt_lvt_8
+prelay     ff_n40C_1v95  1.5             least value
+prelay_hv  tt_025C_3v30  1.5             reference
+prelay_hv  tt_025C_2v50  2.1             prelay_buf_hv_4
+prelay_hv  tt_025C_1v80  3.7             prelay_buf_hv_4
+=========  ============  ==============  ==================
+
 9 Rules for parts not built yet
 ===============================
 

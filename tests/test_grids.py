@@ -199,6 +199,20 @@ def test_slew_end_is_never_below_the_reference_end(monkeypatch):
     assert end == grids.SLEW_END
 
 
+@pytest.mark.parametrize("second, steps", [(1.0195, 2), (1.0205, 3)])
+def test_slew_end_settles_on_a_change_below_two_percent(monkeypatch, second, steps):
+    # 3.0 ns at the first probe, then that times second at every later one
+    seen = []
+
+    def largest(engine, cells, corner, header, models, loads, slew=grids.SLEW_END):
+        seen.append(slew)
+        return {"slow": 3.0 if len(seen) == 1 else 3.0 * second}
+    monkeypatch.setattr(grids, "largest_transition", largest)
+    grids.slew_end(None, [Named("slow")], Corner, None, None, {"slow": 0.25},
+                   log=lambda text: None)
+    assert len(seen) == steps
+
+
 def test_slew_end_that_does_not_settle_fails(monkeypatch):
     # transition grows by half of the input slew and never settles within 2 %
     monkeypatch.setattr(grids, "largest_transition", fake_transitions({"slow": 20.0}, 0.9))
@@ -238,12 +252,12 @@ def model(name, transitions, end=5.2):
     return {"cell": name, "arcs": [arc]}
 
 
-@pytest.mark.parametrize("transitions", [(5.0, 5.3), (5.3, 5.0)])
+@pytest.mark.parametrize("transitions", [(5.0, 5.3), (5.3, 5.0), (5.0, 5.2001)])
 def test_check_slew_end_finds_the_largest_in_both_orders(transitions):
     assert grids.check_slew_end([model("a", (4.0, 5.1)), model("b", (5.0, 5.19))],
                                 "prelay at tt_025C_1v20")[1] == (5.19, "b")
-    with pytest.raises(GridError, match="b has an output transition of 5.3 ns, above the "
-                                        "slew axis end 5.2 ns"):
+    with pytest.raises(GridError, match="b has an output transition of 5.3 ns|5.2 ns, above "
+                                        "the slew axis end 5.2 ns"):
         grids.check_slew_end([model("a", (4.0, 5.1)), model("b", transitions)],
                              "prelay at tt_025C_1v20")
 
@@ -305,3 +319,14 @@ def test_committed_grids_cover_every_corner_of_the_ci_list():
         for cell in found:
             axes, _ = grids.cell_grid(data, corner.name, cell)
             assert {slews[-1] for tables in axes.values() for slews, _ in tables.values()} == {end}
+
+
+@pytest.mark.parametrize("share, expected", [(0.989, 0.1), (0.991, 0.2), (0.951, 0.1),
+                                             (0.949, 0.2)])
+def test_load_end_band_edges(monkeypatch, share, expected):
+    def largest(engine, cells, corner, header, models, loads, slew=grids.SLEW_END):
+        return {"cell": (share if loads["cell"] == 0.1 else 0.97) * slew}
+    monkeypatch.setattr(grids, "largest_transition", largest)
+    ends = grids.load_end(None, [Named("cell")], Corner, None, None, 4.0,
+                          {"cell": (0.1, 0.2)}, log=lambda text: None)
+    assert ends == {"cell": expected}
