@@ -9,52 +9,66 @@ Run budget
 1 CI stages
 ===========
 
-CI characterises the five calibration cells (46 decks, 2,479 points) and the
-five own cells of cells/ci.yaml (29 decks, 1,237 points) at tt_025C_1v80 on
-the committed grids, runs the tests, signs off both configurations (the
-prelay one with its lvt-for-hvt fault), maps the test design with Yosys onto
-both libraries, plays back the disable tables and writes the reports. The
-times below were measured on 2026-12-22 on this machine (8 cores, AMD EPYC,
-ngspice 45), each in a fresh clone with an empty HOME. The eight-core column
-comes from one ``bash .ci/run``, whose log gives the library and pytest
-times. The two-core column was run in another clone with the same commands
-under ``taskset -c 0,1``.
+CI characterises exactly what the three sign-off configurations list: the
+five calibration cells at tt_025C_1v80 (46 decks, 2,479 points), the five
+prelay cells of cells/ci.yaml at five corners (150 decks, 6,897 points) and
+the three prelay_hv cells at three corners (59 decks, 2,820 points), on the
+committed grids. It then runs the tests, signs off the three
+configurations (the prelay one with its lvt-for-hvt fault), maps the test
+design with Yosys onto all nine merged libraries, plays back the disable
+tables and writes the reports.
 
-The command of each figure is given in the table.
+The times below were measured on 2026-12-22 on this machine (8 cores, AMD
+EPYC, ngspice 45), each in a fresh clone with an empty HOME and an empty
+cache. Each stage was timed alone with the command in the table, in the
+order given, once on all eight cores (``JOBS=8``) and once on two cores
+(``taskset -c 0,1`` with ``JOBS=2``, which gives ``prelay --jobs 2``).
 
-================  ===================================  ========  =========  ==========================
-Stage             Command                              8 cores   2 cores    Note
-================  ===================================  ========  =========  ==========================
-set-up            ``make setup``                       37 s      34 s       earlier run, 4 cells
-library           ``make lib`` (``JOBS=2`` on 2)       105 s     364 s      empty cache; calibration
-                                                                            67 s and 236 s, own
-                                                                            cells 39 s and 120 s
-tests             ``make pytest``                      124 s     135 s      291 tests
-checks, reports   ``make signoff check-map``           not       34 s       from the cache of the
-                  ``check-disable report``             timed                library run
-whole CI          ``bash .ci/run``                     311 s                empty HOME
-================  ===================================  ========  =========  ==========================
+================  ===================================  ========  =========
+Stage             Command                              8 cores   2 cores
+================  ===================================  ========  =========
+set-up            ``make setup``                       38 s      34 s
+library           ``make lib``                         372 s     1,044 s
+tests             ``make pytest``                      134 s     134 s
+sign-off          ``make signoff``                     22 s      41 s
+mapping           ``make check-map``                   3 s       3 s
+disable playback  ``make check-disable``               6 s       7 s
+reports           ``make report``                      4 s       4 s
+total                                                  579 s     1,267 s
+================  ===================================  ========  =========
 
-The whole run therefore takes about five minutes on eight cores and about
-ten on two, well inside the 60-minute limit. The set-up row was measured in
-the earlier run of the four-cell library and was not repeated. Of the test
-time, about 75 s is the second simulation of ebufn_2 (a small
-characterisation and four ac sweeps of Z), which took 74 s alone with
-``pytest -k released`` on eight cores. The prelay sign-off includes its
-fault, which patches a copy, remakes the netlists and runs the binding test
-(12 s to 13 s).
+The library stage splits by list and corner as below, from the lines that
+``prelay lib`` printed in the same runs.
 
-Grid refinement is not part of CI. ``make grids`` on the five-cell
-calibration list ran three passes of 2,704, 4,058 and 2,178 points on eight
-cores. ``prelay grids cells/ci.yaml`` took four load-end steps of 12, 12, 12
-and 8 points and three passes of 2,028, 2,000 and 392 points, and ``prelay
-grids cells/library.yaml`` (12 cells, 6 workers) three passes of 5,408,
-7,498 and 1,768 points in about six minutes. The whole of
-cells/library.yaml was then characterised once outside CI with ``prelay
---build build/user --jobs 6 lib cells/library.yaml`` (83 decks, 4,057
-points, 107 s), and ``signoff run`` with ``--only liberty,logic,arcs`` on a
-configuration of those twelve cells in build/ passed 40 liberty, 12 logic
-and 198 arcs items. That run is partial and is not the sign-off.
+==========================  ================  ========  =========
+Library                     Corners           8 cores   2 cores
+==========================  ================  ========  =========
+calibration                 tt_025C_1v80      67 s      210 s
+prelay                      five corners      206 s     579 s
+prelay_hv                   three corners     84 s      238 s
+==========================  ================  ========  =========
+
+On two cores the whole run takes about 21 minutes, inside the 60-minute
+limit, so the CI sample was not shrunk. The tests took 134 s on both. The
+slowest prelay corner is tt_025C_1v20 (145 s on two cores), where the slews
+reach 5.3 ns. The prelay sign-off includes its fault, which patches a copy,
+remakes the netlists and runs the binding test. A whole ``bash .ci/run`` on
+eight cores, in a fresh clone of 86549c7 with an empty HOME, was green in
+534 s.
+
+Grid refinement is not part of CI. Each corner of cells/ci.yaml took three
+passes, of 50 to 2,536 points. The first refinement ran the prelay corners
+on five workers (``prelay --jobs 5 grids cells/ci.yaml``) beside the
+prelay_hv corners on three, about 30 minutes in all. After the thick-oxide
+transient options changed, ``prelay --jobs 8 grids cells/ci.yaml`` wrote
+the committed file, taking the prelay runs from the cache and refining
+prelay_hv again. ``make grids`` on the five-cell calibration list ran three
+passes of 2,704, 4,058 and 2,178 points. cells/library.yaml keeps its
+tt_025C_1v80 grids from an earlier refinement of three passes of 5,408,
+7,498 and 1,768 points. ``prelay --build build/user --jobs 8 lib
+cells/library.yaml`` built it again on the present grids and code (83
+decks, 65 from the cache, 31 s) and passed the slew end check. Its other
+corners are not refined.
 
 2 Engine overhead
 =================

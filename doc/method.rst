@@ -301,9 +301,10 @@ recorded in cells/grids.yaml (``slew_end_ns`` of the corner, per library)
 and a later refinement keeps it, so that the axes do not change with the
 cells of the list being refined. Removing the record lets the next
 refinement find it again. The load end at that corner is then found toward
-the slew end, starting from the reference load end and 1.25 times it. A load end is found by secant steps, at most
-six, from 50 fF and 200 fF at the reference corner, and a search that does
-not end is an error. Refinement then proceeds as in section 6.
+the slew end, starting from the reference load end and 1.25 times it. A
+load end is found by secant steps, at most six, from 50 fF and 200 fF at
+the reference corner, and a search that does not end is an error.
+Refinement then proceeds as in section 6.
 
 The slew end therefore follows the corner. At a slow corner the tables of
 the reference load range reach past 1.5 ns, and the axis reaches with them;
@@ -313,9 +314,10 @@ and each output with ``max_capacitance`` at the end of its load axis, so
 that OpenSTA reports a load or slew past the tables instead of
 extrapolating. The library build fails, naming the cell, if the slew axes
 of a library at a corner do not share one end, if that end is not the
-recorded one, or if any output transition in its tables lies above it. The calibration cells keep the kit's index,
-whose tables reach past their own slew axis (inv_1 holds 1.91 ns on a
-1.5 ns axis), so the check does not apply to them.
+recorded one, or if any output transition in its tables lies above it.
+The calibration cells keep the kit's index, whose tables reach past their
+own slew axis (inv_1 holds 1.91 ns on a 1.5 ns axis), so the check does not
+apply to them.
 
 The refinement of cells/ci.yaml (``prelay grids cells/ci.yaml``, run on
 2026-12-22) recorded the slew ends below. The cell that sets each one is

@@ -19,15 +19,20 @@ RECORDS = [
 ]
 
 
-@pytest.fixture
-def own_cells(tmp_path):
+def read_cells(tmp_path, library, corner, records):
+    """Own cells of a list with one corner of the form (name, vdd)."""
     path = tmp_path / "own.yaml"
     path.write_text(yaml.safe_dump({
         "kit": "sky130_fd_sc_hd", "kit_cell": False,
-        "corners": {"prelay": [{"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8,
-                                "temp": 25}]},
-        "cells": RECORDS}))
+        "corners": {library: [{"name": corner[0], "process": "tt", "vdd": corner[1],
+                               "temp": 25}]},
+        "cells": records}))
     return cells.read(path).cells
+
+
+@pytest.fixture
+def own_cells(tmp_path):
+    return read_cells(tmp_path, "prelay", ("tt_025C_1v80", 1.8), RECORDS)
 
 
 def subckt(text):
@@ -83,15 +88,10 @@ def test_area_estimate_by_hand(own_cells):
 def test_hv_area_estimate_by_hand(tmp_path):
     # nfet 0.75, 2.04 (2 fingers) and 5.535 um (3 fingers), pfet 1.5, 4.08 and
     # 11.07 um: columns 1, 3 and 8 at 0.75 and 1.5 um a column; 12 + 1 columns
-    path = tmp_path / "hv.yaml"
-    path.write_text(yaml.safe_dump({
-        "kit": "sky130_fd_sc_hd", "kit_cell": False,
-        "corners": {"prelay_hv": [{"name": "tt_025C_3v30", "process": "tt", "vdd": 3.3,
-                                   "temp": 25}]},
-        "cells": [{"name": "prelay_rpt_hv_7", "kind": "rpt", "flavour": "hv",
-                   "unit": {"wn_um": 0.75, "wp_um": 1.5, "l_um": 0.5},
-                   "stages": {"rule": "geometric", "first": 1, "count": 3}}]}))
-    cell = cells.read(path).cells[0]
+    record = {"name": "prelay_rpt_hv_7", "kind": "rpt", "flavour": "hv",
+              "unit": {"wn_um": 0.75, "wp_um": 1.5, "l_um": 0.5},
+              "stages": {"rule": "geometric", "first": 1, "count": 3}}
+    cell = read_cells(tmp_path, "prelay_hv", ("tt_025C_3v30", 3.3), [record])[0]
     assert netlist.area(cell) == pytest.approx(13 * 0.82 * 3.47)
     assert "0.82 um pitch, 3.47 um row" in netlist.area_note(cell)
 
