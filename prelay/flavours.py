@@ -48,7 +48,7 @@ FLAVOURS = {
                    "trtol=7"),
 }
 
-# Thick-oxide transients keep ngspice's default trtol. With trtol=1 ngspice
-# stops with "timestep too small" at the end of a fast input ramp
+# Thick-oxide transients keep ngspice's default trtol, because with trtol=1
+# ngspice stops with "timestep too small" at the end of a fast input ramp
 # (prelay_rpt_hv_7 at 1.8 V, 18.4 ps slew, 14.3 fF, and at 3.3 V, 10 ps
-# slew, 0.5 fF), and where both run the delays agree within 0.01 ps.
+# slew, 0.5 fF).

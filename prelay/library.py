@@ -52,8 +52,9 @@ def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, libra
             end, _ = grids.check_slew_end([model for _, model in written], where)
             recorded = grids.recorded_slew_end(grid_data, corner.name, corner.library)
             if recorded != end:
+                held = "no slew end" if recorded is None else f"{recorded:g} ns"
                 raise grids.GridError(f"{where}: slew axes end at {end:g} ns, the grid file "
-                                      f"records {recorded} ns; run make grids")
+                                      f"records {held}; run make grids")
 
         for cell, model in written:
             folder = Path(build_folder) / "lib" / cell.library / corner.name

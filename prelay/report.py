@@ -67,8 +67,9 @@ def arc_errors(report):
         kind = "cell" if match["kind"] == "delay" else "transition"
         table = f"cell_{match['edge']}" if kind == "cell" else f"{match['edge']}_transition"
         error = abs(item["table_ps"] - simulated)
-        rows.append({"cell": match["cell"], "corner": match["corner"], "table": table, "error_ps": error,
-                     "error_pct": error / abs(simulated) * 100, "status": item["status"]})
+        rows.append({"cell": match["cell"], "corner": match["corner"], "table": table,
+                     "error_ps": error, "error_pct": error / abs(simulated) * 100,
+                     "status": item["status"]})
     if not rows:
         raise ReportError("the arcs check has no delay or slew items")
     return pd.DataFrame(rows)
@@ -252,9 +253,7 @@ def own_cells(report_paths, cell_list, output):
               "| Cell | Corner | Slew end (ns) | C_g (fF) | C_L (pF) | ln(C_L / C_g) |",
               "|------|--------|--------------:|---------:|---------:|--------------:|"]
     for cell in cell_list.cells:
-        for corner, _ in cell_list.select():
-            if corner.library != cell.library:
-                continue
+        for corner, _ in cell_list.select(library=cell.library):
             entry = written.get((cell.library, corner.name), {}).get(cell.name)
             if entry is None:
                 lines.append(f"| {cell.name} | {corner.name} | not in the judged library "
@@ -273,9 +272,7 @@ def own_cells(report_paths, cell_list, output):
               "|------|--------|-------:|-------:|-----------:|----------:|"]
     arcs = pd.concat([errors for _, _, errors in runs], ignore_index=True)
     for cell in cell_list.cells:
-        for corner, _ in cell_list.select():
-            if corner.library != cell.library:
-                continue
+        for corner, _ in cell_list.select(library=cell.library):
             group = arcs[(arcs.cell == cell.name) & (arcs.corner == corner.name)]
             if (cell.library, corner.name) not in written:
                 raise ReportError(f"no run judged {cell.library} at {corner.name}")

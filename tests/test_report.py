@@ -131,7 +131,8 @@ def own_run(tmp_path, library=OWN_LIBRARY, items=None):
         for item in items:
             item["name"] = item["name"].replace("cell_1", "prelay_rpt_std_7")
     data = {"version": "test", "name": "prelay", "verdict": "PASS", "figures": {},
-            "inputs": {"build/lib/prelay__tt_025C_1v80.lib": "1" * 64}, "checks": {"arcs": {"items": items}}}
+            "inputs": {"build/lib/prelay__tt_025C_1v80.lib": "1" * 64},
+            "checks": {"arcs": {"items": items}}}
     path = tmp_path / "report.json"
     path.write_text(json.dumps(data))
     listing = tmp_path / "own.yaml"
