@@ -20,8 +20,8 @@ def write(tmp_path, data):
     return path
 
 
-def changed(path, value):
-    data = yaml.safe_load(yaml.safe_dump(GOOD))
+def put(data, path, value):
+    """Set the key at a path of keys, or drop it where value is None."""
     target = data
     for key in path[:-1]:
         target = target[key]
@@ -30,6 +30,10 @@ def changed(path, value):
     else:
         target[path[-1]] = value
     return data
+
+
+def changed(path, value):
+    return put(yaml.safe_load(yaml.safe_dump(GOOD)), path, value)
 
 
 def test_good_list(tmp_path):
@@ -135,17 +139,10 @@ OWN = {"kit": "sky130_fd_sc_hd", "kit_cell": False,
 
 def own(**changes):
     """The own-cell list with the changes applied to its one cell; a key
-    path is written with dots, and None drops the key."""
+    path is written with double underscores, and None drops the key."""
     data = yaml.safe_load(yaml.safe_dump(OWN))
     for path, value in changes.items():
-        keys = path.split("__")
-        target = data["cells"][0]
-        for key in keys[:-1]:
-            target = target[key]
-        if value is None:
-            del target[keys[-1]]
-        else:
-            target[keys[-1]] = value
+        put(data, ["cells", 0] + path.split("__"), value)
     if data["cells"][0].get("flavour") == "hv":
         data["corners"] = {"prelay_hv": [{"name": "tt_025C_3v30", "process": "tt", "vdd": 3.3,
                                           "temp": 25}]}
