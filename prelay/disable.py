@@ -174,7 +174,7 @@ def playback_jobs(cell, corner, header, models, table, settle):
         text = decks.render(
             "disable_check.sp.j2", title=f"disable check {name}", models=str(models),
             netlist=str(cell.netlist), corner=corner, cell=cell.name, ports=cell.ports,
-            output=cell.output, options=characterise.TRANSIENT_OPTIONS,
+            output=cell.output, options=characterise.transient_options(cell),
             t0=number(characterise.T0), ramp_share=number(share),
             levels={pin: number(vdd * side.get(pin, 0)) for pin in cell.inputs},
             related=table.related,
