@@ -14,7 +14,8 @@ export TMPDIR := /tmp
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup lib netlists test pytest signoff check-map check-disable check-binding grids bench \
+.PHONY: setup lib netlists test pytest signoff check-map check-disable check-power check-binding \
+        grids bench \
         report clean
 
 # ---- set-up ---------------------------------------------------------
@@ -51,7 +52,7 @@ grids: setup
 # ---- tests and sign-off ---------------------------------------------
 
 test: lib
-	$(MAKE) pytest signoff check-map check-disable report
+	$(MAKE) pytest signoff check-map check-disable check-power report
 
 pytest: netlists
 	$(BIN)/pytest -q
@@ -72,11 +73,15 @@ check-map: setup
 check-disable: setup
 	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) cells/calibration.yaml
 
+check-power: setup
+	$(BIN)/prelay --jobs $(JOBS) check-power $(CELLS)
+
 report: setup
 	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md \
-	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports
+	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports \
+	  --power build/check/power.csv
 	$(BIN)/prelay report-cells build/signoff/prelay/report.json build/signoff/prelay_hv/report.json \
-	  --cells cells/ci.yaml --output reports/cells.md
+	  --cells cells/ci.yaml --output reports/cells.md --power build/check/power.csv
 
 bench: setup
 	$(BIN)/prelay --jobs $(JOBS) bench

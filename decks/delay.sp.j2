@@ -37,6 +37,7 @@ set slews = ( {{ slews | join(" ") }} )
 set loads = ( {{ loads | join(" ") }} )
 set steps = ( {{ steps | join(" ") }} )
 set stops = ( {{ stops | join(" ") }} )
+set runs  = ( {{ runs | join(" ") }} )
 set ends  = ( {{ ends | join(" ") }} )
 foreach k {{ indices | join(" ") }}
   echo "point = $k"
@@ -44,17 +45,15 @@ foreach k {{ indices | join(" ") }}
   alterparam slew = $slews[$&j]
   alterparam load = $loads[$&j]
   reset
-  tran $steps[$&j] $stops[$&j] 0 $steps[$&j]
+  tran $steps[$&j] $runs[$&j] 0 $steps[$&j]
   meas tran tin when v({{ related }})={{ input_level }} {{ input_edge }}=1
   meas tran tout when v({{ output }})={{ output_level }} {{ output_edge }}=1
   meas tran tlo when v({{ output }})={{ lower_level }} {{ output_edge }}=1
   meas tran thi when v({{ output }})={{ upper_level }} {{ output_edge }}=1
   meas tran qpwr integ i(vvpwr) from=0 to=$stops[$&j]
   meas tran qpb integ i(vvpb) from=0 to=$stops[$&j]
-  meas tran ipwr0 find i(vvpwr) at={{ t0 }}
-  meas tran ipb0 find i(vvpb) at={{ t0 }}
-  meas tran ipwr1 find i(vvpwr) at=$ends[$&j]
-  meas tran ipb1 find i(vvpb) at=$ends[$&j]
+  meas tran ipwr find i(vvpwr) at=$ends[$&j]
+  meas tran ipb find i(vvpb) at=$ends[$&j]
   meas tran vend find v({{ output }}) at=$ends[$&j]
 {% for name in measures %}  echo "{{ name }}_$k = $&{{ name }}"
 {% endfor %}  destroy all

@@ -275,3 +275,63 @@ CI budget, the Liberty output or the calibration list. It also named an
 n-well spacing of 0.43 um for the hv row, which the kit's magic tech file on
 this machine does not hold, so the hv row keeps the rules of section 8 of
 doc/method.rst.
+
+4 Review of the power, extraction and wire changes
+==================================================
+
+The plan for internal energy with dc leakage and its playback, drain and
+source geometry in own netlists, the calibration on the kit's extracted
+layouts and repeated lines on the kit's met3 was reviewed by one reviewer
+who had the requirements and the plan alone, with single ngspice runs of
+the netlists and of the extracted kit cells. The findings are listed below
+with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - A playback window that ends when the output settles stops while a
+       slow input still ramps: prelay_rpt_std_7 at tt_025C_1v80, 1.5 ns and
+       0.5 fF settles at 1.77 ns with the ramp ending at 2.60 ns, and reads
+       60.27 fJ against 63.78 fJ.
+     - One window for tables and playback, ending three settling times
+       after the ramp, with the ramp ended, the output within 0.1 % of its
+       rail and the supply current within 1 % of its dc level at its end
+       (doc/method.rst, section 4). Tables whose current condition cannot
+       be met stand in signoff/pending as ``power:window`` rows.
+     - ``tests/test_power.py::test_review_point_agrees_with_its_direct_run``
+       (the point above is the sixth review point), ``make check-power``
+       in CI at that point and at the fixed points of every table, and
+       ``tests/test_measure.py::test_window_ending_before_the_ramp_fails``
+       and ``test_output_just_past_a_tenth_of_a_percent_fails``
+   * - P2
+     - high
+     - The extracted calibration at ss_100C_1v60 gives a kit median of
+       15.7 %, so a 10 % gate at every calibration corner fails CI.
+     - The extracted configuration holds tt and each corner that meets
+       10 %; ss is left out and listed with its error.
+     - pending ``plan:calibration_extracted``
+   * - P3
+     - medium
+     - The diffusion rule fits inv_1, buf_8 and nand2_2 but not every
+       device of clkinv_4 and ebufn_2.
+     - The test covers all five extracted cells, with the differing
+       devices as listed misses.
+     - pending ``plan:device_geometry``
+   * - P4
+     - medium
+     - The budget counted the calibration at one corner and three
+       configurations, and 840 playback points with a session per cell and
+       corner exceed the 3 minutes given.
+     - Each issue measures its stage on two cores. The energy playback
+       runs a session per table and side state (98 in CI, 496 points).
+     - doc/budget.rst, section 1: ``make check-power`` and the whole run
+       timed on eight cores and on two cores (``taskset -c 0,1``,
+       ``JOBS=2``)

@@ -62,13 +62,17 @@ every state that lets the output follow the related pin; each state is
 simulated and, at every point, the state with the largest delay gives the
 delay, transition and internal energy.
 
-The transient runs to the end of the ramp plus a settling time of
-``settle_ns + settle_ns_per_pf * load`` (cells/grids.yaml). The output must
-lie within 1 % of vdd of its rail at the end, or the point fails. The
-largest time step is the ramp over 25, at least 1 ps and at most 10 ps or the
-settling time over 400 where that is longer. The decks set ``reltol=1e-4``
-and ``trtol=1``, because at the default step control a buf_8 falling output
-of 16.7 ps (223.6 ps slew, 2.32 fF) read 18.9 ps with 10 ps steps, 13 % off a
+The transient of a delay point runs over the window of section 4, which
+ends three settling times after the ramp. The settling time is
+``settle_ns + settle_ns_per_pf * load`` (cells/grids.yaml). The run goes on
+half a time step past the window end, and every figure is taken at or up to
+the window end, because a Gear run that ended exactly there stopped with
+"timestep too small" at its last time point (prelay_buf_std_4 at
+tt_025C_1v50, 1.548 ns and 0.146 pF, in a refinement pass). The largest time
+step is the ramp over 25, at least 1 ps and at most 10 ps or one settling
+time over 400 where that is longer. The decks set ``reltol=1e-4`` and
+``trtol=1``, because at the default step control a buf_8 falling output of
+16.7 ps (223.6 ps slew, 2.32 fF) read 18.9 ps with 10 ps steps, 13 % off a
 fine-step run. All decks set ``gmin=1e-15``, as signoff does from
 ``[spice] options``. Decks of the thick-oxide flavour keep ngspice's
 default ``trtol=7``, because with ``trtol=1`` ngspice stopped with
@@ -76,6 +80,17 @@ default ``trtol=7``, because with ``trtol=1`` ngspice stopped with
 (18.4 ps slew and 14.3 fF at 1.8 V, 10 ps and 0.5 fF at 3.3 V). At the
 first of these points a run with ``trtol=1`` and ``chgtol=1e-16`` gives the
 same delay and transition as one with ``trtol=7`` within 0.01 ps.
+
+Every transient deck integrates with the Gear method (``method=gear``), as
+signoff's own re-simulation does. Under the trapezoidal rule the current of
+a supply source rings from step to step long after the edge: at the end of
+the 1.2 ns window of prelay_rpt_hvt_7 at tt_025C_1v80 (0.0531 ns, 1.14 fF)
+it swung by 11 uA about a dc current of 7.4 pA, where the Gear run lies
+within 0.01 % of the operating point. The supply current at the end of a
+window can therefore be compared with its dc level only in a Gear run. The
+delay deck of prelay_rpt_std_7 with A falling at tt_025C_1v80 (49 points),
+run with both methods on 2026-12-23, gave delays within 0.11 % and
+transitions within 0.16 ps of each other.
 
 4 Capacitance, leakage and internal power
 =========================================
@@ -94,11 +109,82 @@ the default gmin of 1e-12 S the gmin current is of the order of the leakage
 itself.
 
 Internal energy (``rise_power`` and ``fall_power``) is the energy delivered
-by the VPWR and VPB sources over the window, less the leakage of the initial
-state up to the input crossing and of the final state after it, and less
-``C_load * vdd^2`` on a rising output. A falling output of a small inverter
-gives a negative figure: the input driver's charge flows back into VPWR
-through the pfet's gate capacitance.
+by the VPWR and VPB sources over the window of the point, less the dc
+leakage power of the start state times the time up to the input's 50 %
+crossing, less the dc leakage power of the end state times the rest of the
+window, and less ``C_load * vdd^2`` on a rising output. Both leakage figures
+are those of the leakage deck's operating points at the corner. A falling
+output of a small inverter gives a negative figure: the input driver's
+charge flows back into VPWR through the pfet's gate capacitance.
+
+The leakage is never a sample of the transient supply current. Earlier
+libraries took the end state's leakage as one sample of that current at
+the end of the window times the window's length. Under the trapezoidal rule
+the sample rang by 1 to 7 uA against a dc current of about 7 pA, which put
+errors of up to 30 % into the tables: the committed prelay library of
+552d615 held 0.0570 pJ for prelay_rpt_hvt_7 fall_power at tt_025C_1v80,
+0.0531 ns and 1.14 fF, where the present definition gives 0.0442 pJ
+(tests/test_power.py, from the recorded output of tests/cases).
+
+The window of a point starts at time 0 and ends three settling times after
+the input ramp. The tables and the playback below use the same window, and
+at its end three conditions must hold:
+
+* the input ramp has ended,
+* the output lies within 0.1 % of vdd of its rail,
+* the supply current (VPWR and VPB) lies within 1 % of the end state's dc
+  current.
+
+A window that stops when the output settles misses the short-circuit
+energy of the first stages while a slow input still ramps: for
+prelay_rpt_std_7 at tt_025C_1v80, 1.5 ns and 0.5 fF the output settles at
+1.77 ns while the ramp ends at 2.60 ns. The settling time (six output
+transitions) brings the output within 0.1 % of its rail, but the supply
+current approaches a leakage of picoamperes only after about 20 output
+time constants. A probe of every CI cell and corner on 2026-12-23, with
+four loads of each table run four times as long, found the current within
+1 % of its dc level after at most 2.6 settling times (prelay_rpt_hv_7 at
+tt_025C_1v80), apart from the cases below; the window therefore runs three.
+
+The first two conditions are checked at every table point and every
+playback point, and a point that fails stops the build or the check. The
+third is measured at every point, and a table whose points miss it is
+named in the build's log. Two kinds of table miss it:
+
+* NAND2 ``rise_power`` from B. When B falls with A high, the node between
+  the two nfets charges through the A nfet alone, whose current falls as
+  the node rises, so the cell reaches its dc state only after
+  milliseconds. doc/stack_tail.sp runs prelay_nand2_std_2 at tt_025C_1v80
+  (0.0531 ns, 8.79 fF) to 10 us: the supply current is 6.6 nA at the window
+  end (5.1 ns), 0.29 nA at 100 ns and 3.0 pA at 10 us against 0.33 pA dc,
+  and the supply delivers 0.40 fJ after the window against 43.9 fJ within
+  it.
+* Large loads at 1 ps steps. With a 0.39 pF load at ff_n40C_1v95 the
+  current of a settled prelay_nand2_std_2 sits 0.5 fA (1.9 %) above its
+  28 fA operating point for as long as the step is 1 ps, and within 0.1 %
+  of it at 10 ps steps. The offset does not shrink with a longer window
+  (1.65 % at three and 1.64 % at four settling times at 0.392 pF).
+
+Each such table stands in signoff/pending as a ``power:window:CELL/PIN/EDGE``
+row with its figures. ``make check-power`` fails on a table that misses
+the third condition without a row, and on a row of a checked cell under
+which no point misses.
+
+The energy tables are played back by ``make check-power``
+(decks/power_check.sp.j2), because signoff holds energy only within a
+factor of 1.35. The written table is read from each merged library of the
+cell lists and compared at its four corners and at the centre of its last
+cell with a direct run. That deck supplies VPWR and VPB through 0 V
+ammeters from one source, takes the dc current of the end state and of the
+start state from two operating points of its own, runs the edge over the
+window of the tables, integrates the ammeter currents, and forms the
+energy in ngspice's control language with the same definition. Where a
+table has several side states, the state with the largest delay is taken,
+as in the tables. A point passes within 5 % or 2 fJ, whichever is larger,
+and the check also tests the three window conditions at its points. The
+points of the review table in reports/cells.md are played back beside the
+fixed points. The figures of a run go to build/check/power.csv, which
+``make report`` reads.
 
 5 Three-state outputs
 =====================
@@ -166,8 +252,12 @@ cells/grids.yaml holds the axes of every arc and output edge per corner and
 cell. For a kit cell ``make grids`` starts from the kit's index points (for
 an own cell, see section 8) and adds the arithmetic midpoint of an interval
 wherever a direct run at an axis midpoint or a cell centre differs from the linear or bilinear value of its neighbours
-by more than 2.5 % and more than 1 ps, in delay or transition, for at most
-three passes. A pass tests only the intervals that the previous pass made.
+by more than 2.5 % and more than 1 ps in delay or transition, or by more
+than 2.5 % and more than 1 fJ in internal energy, for at most three passes.
+Energy is refined because it bends where timing does not: before it was,
+the centre of the last cell of prelay_nand2_hv_2 fall_power at
+tt_025C_3v30 (1.29 ns, 0.137 pF) read 15.5 fJ from the table against
+12.0 fJ from a direct run. A pass tests only the intervals that the previous pass made.
 The settling times come from a probe at the ends of the axes: six times the
 largest output transition at the least load (at least 1 ns), and six times
 the transition per pF at the largest load. CI characterises on the committed

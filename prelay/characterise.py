@@ -24,10 +24,10 @@ GMIN = 1e-15
 R_PULL = 50e3            # disable arcs: pull to the opposite rail, ohm
 DISABLE_MOVE = 0.1       # disable arcs: output move that ends the delay, share of vdd
 DISABLE_HELD = 0.2       # disable arcs: held level must lie this near its rail, share of vdd
-TRANSIENT_OPTIONS = f"gmin={GMIN:g} reltol=1e-4 trtol=1"
+WINDOW_SETTLES = 3       # delay decks run for this many settling times after the ramp
+TRANSIENT_OPTIONS = f"gmin={GMIN:g} reltol=1e-4 trtol=1 method=gear"
 
-DELAY_MEASURES = ("tin", "tout", "tlo", "thi", "qpwr", "qpb", "ipwr0", "ipb0",
-                  "ipwr1", "ipb1", "vend")
+DELAY_MEASURES = ("tin", "tout", "tlo", "thi", "qpwr", "qpb", "ipwr", "ipb", "vend")
 DISABLE_MEASURES = ("tin", "held", "tout")
 CAP_MEASURES = ("qrise", "qfall", "vmid", "vend")
 LEAKAGE_MEASURES = ("ipwr", "ipb", "vout")
@@ -44,6 +44,7 @@ class Job:
     kind: str
     key: tuple
     indices: list = field(default_factory=list)
+    states: tuple = ()     # input levels before and after the edge
 
 
 def _ramp_share(header, edge):
@@ -143,6 +144,16 @@ def window(settle, load):
     return settle[0] + settle[1] * load
 
 
+def delay_window(ramp, settle_time):
+    """Time step, window end and ramp end of a delay point (s).
+
+    The window runs for WINDOW_SETTLES settling times after the ramp,
+    because the supply current needs up to about three times as long as
+    the output to come within 1 % of its dc level. The step follows one
+    settling time, so that the longer window does not coarsen the edge."""
+    return time_step(ramp, settle_time), T0 + ramp + WINDOW_SETTLES * settle_time, T0 + ramp
+
+
 def delay_jobs(cell, corner, header, models, points, settle):
     """Decks for the (slew, load) points of every arc and table, in library
     units, with every sensitising side state."""
@@ -170,10 +181,12 @@ def delay_jobs(cell, corner, header, models, points, settle):
                         settle_time = window(settle, load) * scale["time"]
                         if disable:
                             settle_time += R_PULL * capacitance
-                        stop = T0 + ramp + settle_time
-                        step = time_step(ramp, settle_time)
+                            stop = T0 + ramp + settle_time
+                            step = time_step(ramp, settle_time)
+                        else:
+                            step, stop, _ = delay_window(ramp, settle_time)
                         deck_points.append({"slew": slew * scale["time"], "load": capacitance,
-                                            "tstop": stop})
+                                            "tstop": stop, "ramp_end": T0 + ramp})
                         steps.append(step)
                         stops.append(stop)
                         ends.append(stop - step / 2)
@@ -190,6 +203,7 @@ def delay_jobs(cell, corner, header, models, points, settle):
                         loads=[number(p["load"]) for p in deck_points],
                         steps=[number(s) for s in steps], stops=[number(s) for s in stops],
                         ends=[number(s) for s in ends],
+                        runs=[number(s + step / 2) for s, step in zip(stops, steps)],
                         indices=range(len(deck_points)),
                         input_level=number(header.level("input_threshold", in_edge, vdd)),
                         input_edge=in_edge, measures=measures)
@@ -210,13 +224,19 @@ def delay_jobs(cell, corner, header, models, points, settle):
                             lower_level=number(header.level("slew_lower_threshold", edge, vdd)),
                             upper_level=number(header.level("slew_upper_threshold", edge, vdd)))
                     deck = Deck(name, text, deck_points, measures)
+                    before = {pin: side.get(pin, int(in_edge == "fall")) for pin in cell.inputs}
+                    after = {pin: side.get(pin, int(in_edge == "rise")) for pin in cell.inputs}
                     jobs.append(Job(deck, "disable" if disable else "delay",
-                                    (arc.related, table, state), chunk))
+                                    (arc.related, table, state), chunk, (before, after)))
     return jobs
 
 
-def delay_values(corner, header, jobs, outputs):
-    """Slowest side state at every point: (related, table) to {(slew, load): figures}."""
+def delay_values(corner, header, jobs, outputs, dc=None):
+    """Slowest side state at every point: (related, table) to {(slew, load): figures}.
+
+    With dc, the leakage deck's figures by ``when`` (power and current in SI
+    units), the internal energy and the supply current's distance from its
+    dc level at the window end are taken too."""
     scale = header.scale
     found = {}
     for job, output in zip(jobs, outputs):
@@ -231,12 +251,23 @@ def delay_values(corner, header, jobs, outputs):
                     figures = measure.disable(point, values, edge, corner.vdd, DISABLE_HELD)
                 else:
                     figures = measure.timing(point, values, edge, corner.vdd, header.derate)
+                    measure.window(point, values, edge, corner.vdd)
+                    if dc is not None:
+                        before, after = (when(state) for state in job.states)
+                        figures["energy"] = measure.internal_energy(
+                            point, values, edge, corner.vdd,
+                            measure.state_leakage(dc, before)[0],
+                            measure.state_leakage(dc, after)[0])
+                        figures["current_share"] = measure.current_share(
+                            -(values["ipwr"] + values["ipb"]), measure.state_leakage(dc, after)[1])
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"{job.deck.name}: {error}") from None
             store[pair] = {"delay": figures["delay"] / scale["time"]}
             if job.kind == "delay":
                 store[pair]["transition"] = figures["transition"] / scale["time"]
-                store[pair]["energy"] = figures["energy"] / scale["energy"]
+                if dc is not None:
+                    store[pair]["energy"] = figures["energy"] / scale["energy"]
+                    store[pair]["current_share"] = figures["current_share"]
 
     chosen = {}
     for arc, states in found.items():
@@ -338,13 +369,39 @@ def _settled(vdd, value, level, where):
         raise measure.MeasureError(f"{where}: output at {value:.4g} V, expected {level:.4g} V")
 
 
+def leakage_figures(cell, corner, job, output):
+    """dc power and current of every input state by ``when``, and the
+    (when, power) list in the deck's order, from the leakage deck (SI units)."""
+    dc, powers = {}, []
+    for state, point, values in zip(leakage_states(cell), job.deck.points, output.values):
+        driven = cell.drive(state)
+        if driven is not None:
+            _settled(corner.vdd, values["vout"], driven * corner.vdd,
+                     f"{job.deck.name} {point['when']}")
+        power = measure.leakage(point, values, corner.vdd)
+        dc[point["when"]] = (power, power / corner.vdd)
+        powers.append((point["when"], power))
+    return dc, powers
+
+
+def window_summary(values):
+    """Worst distance of the supply current from its dc level at the window
+    end over the points of one table, and the points past CURRENT_SHARE."""
+    pair = max(values, key=lambda key: values[key]["current_share"])
+    return {"worst_current_share": values[pair]["current_share"],
+            "at": {"slew": pair[0], "load": pair[1]},
+            "points_over": sum(values[key]["current_share"] > measure.CURRENT_SHARE
+                               for key in values),
+            "points": len(values)}
+
+
 def tables(cell, corner, header, grid, jobs, outputs):
     """Model of one cell in library units from the finished runs."""
     scale = header.scale
     vdd = corner.vdd
-    timing = delay_values(corner, header, jobs, outputs)
     capacitance = {pin: {"rise": [], "fall": []} for pin in capacitance_pins(cell)}
     leakage = []
+    dc = {}
 
     for job, output in zip(jobs, outputs):
         deck = job.deck
@@ -361,12 +418,10 @@ def tables(cell, corner, header, grid, jobs, outputs):
                 for edge in ("rise", "fall"):
                     capacitance[pin][edge].append(figures[edge] / scale["capacitance"])
         elif job.kind == "leakage":
-            for state, point, values in zip(leakage_states(cell), deck.points, output.values):
-                driven = cell.drive(state)
-                if driven is not None:
-                    _settled(vdd, values["vout"], driven * vdd, f"{deck.name} {point['when']}")
-                power = measure.leakage(point, values, vdd) / scale["power"]
-                leakage.append({"when": point["when"], "value": power})
+            dc, powers = leakage_figures(cell, corner, job, output)
+            leakage += [{"when": when, "value": power / scale["power"]}
+                        for when, power in powers]
+    timing = delay_values(corner, header, jobs, outputs, dc)
 
     arcs = []
     for arc in cell_arcs(cell):
@@ -381,6 +436,8 @@ def tables(cell, corner, header, grid, jobs, outputs):
             for figure in figures:
                 entry[edge][figure] = [[values[(slew, load)][figure] for load in loads]
                                        for slew in slews]
+            if "current_share" in next(iter(values.values())):
+                entry[edge]["window"] = window_summary(values)
         arcs.append(entry)
 
     pins = {pin: {edge: max(values) for edge, values in capacitance[pin].items()}

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from prelay import (bench, cells, characterise, disable, errors, grids, kit, liberty, library,
-                    mapping, netlist, report, spice)
+                    mapping, netlist, power, report, spice)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 DEFAULT_GRIDS = "cells/grids.yaml"
@@ -44,7 +44,7 @@ def command_grids(arguments):
 # ---- report -----------------------------------------------------------
 
 def command_report(arguments):
-    report.calibration(arguments.report, arguments.output)
+    report.calibration(arguments.report, arguments.output, arguments.power)
     _log(f"wrote {arguments.output}")
     if arguments.errors:
         errors.write(arguments.report, arguments.disable, arguments.errors, arguments.plots)
@@ -52,7 +52,8 @@ def command_report(arguments):
 
 
 def command_report_cells(arguments):
-    report.own_cells(arguments.reports, cells.read(arguments.cells), arguments.output)
+    report.own_cells(arguments.reports, cells.read(arguments.cells), arguments.output,
+                     arguments.power)
     _log(f"wrote {arguments.output}")
 
 
@@ -65,6 +66,10 @@ def command_bench(arguments):
 def command_check_disable(arguments):
     disable.run(arguments.liberty, arguments.cells, arguments.grids, arguments.build,
                 arguments.jobs, log=_log)
+
+
+def command_check_power(arguments):
+    power.run(arguments.cells, arguments.grids, arguments.build, arguments.jobs, log=_log)
 
 
 def command_check_map(arguments):
@@ -102,6 +107,12 @@ def main(argv=None):
     check.add_argument("--grids", default=DEFAULT_GRIDS)
     check.set_defaults(handler=command_check_disable)
 
+    check_power = commands.add_parser("check-power",
+                                      help="energy tables against direct ammeter runs")
+    check_power.add_argument("cells", nargs="*", default=[DEFAULT_CELLS, "cells/ci.yaml"])
+    check_power.add_argument("--grids", default=DEFAULT_GRIDS)
+    check_power.set_defaults(handler=command_check_power)
+
     merge = commands.add_parser("merge", help="merge per-cell Liberty files")
     merge.add_argument("folder")
     merge.add_argument("output")
@@ -114,12 +125,14 @@ def main(argv=None):
     summary.add_argument("--disable", default="build/check/disable.csv",
                          help="three-state disable playback of the run")
     summary.add_argument("--plots", default="build/reports", help="folder for the plots")
+    summary.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
     summary.set_defaults(handler=command_report)
 
     own = commands.add_parser("report-cells", help="own-cell report from sign-off runs")
     own.add_argument("reports", nargs="+", help="report.json of each run")
     own.add_argument("--cells", required=True, help="cell list of the libraries")
     own.add_argument("--output", required=True)
+    own.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
     own.set_defaults(handler=command_report_cells)
 
     check_map = commands.add_parser("check-map",
@@ -134,7 +147,8 @@ def main(argv=None):
     except (cells.CellListError, kit.KitError, grids.GridError, spice.RunError,
             characterise.CharacteriseError, liberty.LibertyError, report.ReportError,
             characterise.measure.MeasureError, mapping.MappingError,
-            errors.ErrorsError, disable.DisableError, netlist.NetlistError) as error:
+            errors.ErrorsError, disable.DisableError, netlist.NetlistError,
+            power.PowerError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

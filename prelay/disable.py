@@ -1,14 +1,11 @@
 # ------------------------------------------------------------------
 # disable.py  three-state disable tables against direct ngspice
 # ------------------------------------------------------------------
-import csv
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from prelay import cells, characterise, decks, grids, kit, logic, measure, spice
+from prelay import (cells, characterise, decks, grids, kit, liberty, logic, measure, report,
+                    spice)
 from prelay.decks import number
 
 
@@ -49,51 +46,30 @@ def passes(table_ps, ngspice_ps):
 
 # ---- Liberty --------------------------------------------------------
 
-def _text(value):
-    return str(value).strip().strip('"')
-
-
-def _axis(group, name, where):
-    try:
-        axis = [float(value) for value in group.get_array(name)[0]]
-    except Exception as error:
-        raise DisableError(f"{where}: cannot read {name}: {error}") from None
-    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
-        raise DisableError(f"{where}: {name} must rise strictly")
-    return axis
-
-
 def _table(group, cell, output, related, name, where):
-    slews = _axis(group, "index_1", where)
-    loads = _axis(group, "index_2", where)
     try:
-        values = [[float(value) for value in row] for row in group.get_array("values")]
-    except Exception as error:
-        raise DisableError(f"{where}: cannot read values: {error}") from None
-    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
-        raise DisableError(f"{where}: values are not {len(slews)} by {len(loads)}")
+        slews, loads, values = liberty.read_table(group, where)
+    except liberty.LibertyError as error:
+        raise DisableError(str(error)) from None
     return Table(cell, output, related, name, slews, loads, values)
 
 
 def read_tables(path):
     """Library name and the disable tables of every cell that has them."""
-    path = Path(path)
-    if not path.is_file():
-        raise DisableError(f"Liberty file {path} does not exist")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise DisableError(f"cannot parse {path}: {error}") from None
+        library = liberty.parse_file(path)
+    except liberty.LibertyError as error:
+        raise DisableError(str(error)) from None
 
     found = {}
     for cell in library.get_groups("cell"):
-        name = _text(cell.args[0])
+        name = liberty.text(cell.args[0])
         for pin in cell.get_groups("pin"):
-            output = _text(pin.args[0])
+            output = liberty.text(pin.args[0])
             for timing in pin.get_groups("timing"):
-                if _text(timing["timing_type"]) != "three_state_disable":
+                if liberty.text(timing["timing_type"]) != "three_state_disable":
                     continue
-                related = _text(timing["related_pin"])
+                related = liberty.text(timing["related_pin"])
                 for table in TABLES:
                     where = f"{path}: {name} {output} disable {table} from {related}"
                     groups = timing.get_groups(table)
@@ -101,7 +77,7 @@ def read_tables(path):
                         raise DisableError(f"{where}: {len(groups)} tables, expected one")
                     found.setdefault(name, []).append(
                         _table(groups[0], name, output, related, table, where))
-    return _text(library.args[0]), found
+    return liberty.text(library.args[0]), found
 
 
 # ---- playback points ------------------------------------------------
@@ -243,17 +219,6 @@ def _row(table, corner, where, slew, load, table_ps, ngspice_ps):
             "status": "pass" if passes(table_ps, ngspice_ps) else "fail"}
 
 
-def write_csv(path, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: f"{value:.6g}" if key in ("slew_ns", "load_pf")
-                             else f"{value:.4f}" if isinstance(value, float) else value
-                             for key, value in row.items()})
-
-
 def run(liberty_path, cells_path, grids_path, build, jobs, log=print):
     """Play back every disable table of a Liberty file; rows of the CSV."""
     output = Path(build) / CSV_PATH
@@ -264,16 +229,12 @@ def run(liberty_path, cells_path, grids_path, build, jobs, log=print):
 
     library, found = read_tables(liberty_path)
     try:
-        header = kit.read_header(liberty_path)
+        header = kit.table_header(liberty_path)
         cell_list = cells.read(cells_path)
         grid_data = grids.load(grids_path)
         models = kit.models(cell_list.kit)
     except (kit.KitError, cells.CellListError, grids.GridError) as error:
         raise DisableError(str(error)) from None
-    if not (math.isclose(header.scale["time"], 1e-9)
-            and math.isclose(header.scale["capacitance"], 1e-12)):
-        raise DisableError(f"{liberty_path}: units are {header.units['time_unit']} and "
-                           f"{header.units['capacitive_load_unit']}, expected 1ns and 1pf")
     corner = _corner(cell_list, library, liberty_path)
 
     # decks
@@ -329,7 +290,7 @@ def run(liberty_path, cells_path, grids_path, build, jobs, log=print):
             f"{failed} of {len(group)} points fail")
         rows += group
 
-    write_csv(output, rows)
+    report.write_rows(output, COLUMNS, rows)
     log(f"wrote {output}")
     if misses:
         raise DisableError("disable table misses 5 % or 2 ps:\n  " + "\n  ".join(misses))

@@ -15,7 +15,7 @@ class GridError(Exception):
 
 
 REFINE_PCT = 2.5
-REFINE_ABS = 0.001       # 1 ps in ns
+REFINE_ABS = 0.001       # 1 ps in ns, and 1 fJ in pJ for energy
 REFINE_PASSES = 3
 SETTLE_SHARE = 6         # settling time as a multiple of the output transition
 SETTLE_FLOOR = 1.0       # ns
@@ -30,7 +30,7 @@ LOAD_END_STEPS = 6
 SLEW_END_STEPS = 4
 SLEW_END_SETTLED = 0.02        # slew end search stops on a change below this share
 REFERENCE_STEP = 1.25          # second load guess away from the reference corner
-FIGURES = ("delay", "transition")
+FIGURES = ("delay", "transition", "energy")
 SLEW_ENDS = "slew_end_ns"      # grid file key of each corner: library to slew end
 HEADER = """\
 # ------------------------------------------------------------------
@@ -172,6 +172,12 @@ def refine_cells(engine, cell_list, corner, header, models, start, settle, log=p
         for cell in cell_list for pin, table in tables(cell)}
     known = {}
 
+    # Energy is refined too, from the dc leakage of every input state.
+    leakage = {cell.name: characterise.leakage_job(cell, corner, models) for cell in cell_list}
+    outputs = engine.run_all([job.deck for job in leakage.values()])
+    dc = {cell.name: characterise.leakage_figures(cell, corner, leakage[cell.name], output)[0]
+          for cell, output in zip(cell_list, outputs)}
+
     for number in range(1, REFINE_PASSES + 1):
         wanted, tests = {}, {}
         for cell in cell_list:
@@ -195,7 +201,8 @@ def refine_cells(engine, cell_list, corner, header, models, start, settle, log=p
         outputs = iter(engine.run_all(decks))
         for cell, cell_jobs in jobs:
             cell_outputs = [next(outputs) for _ in cell_jobs]
-            found = characterise.delay_values(corner, header, cell_jobs, cell_outputs)
+            found = characterise.delay_values(corner, header, cell_jobs, cell_outputs,
+                                              dc[cell.name])
             for (pin, table), values in found.items():
                 known[(cell.name, pin, table)].update(values)
 

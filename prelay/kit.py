@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # kit.py  process kit paths, Liberty header and cell views
 # ------------------------------------------------------------------
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -159,6 +160,16 @@ def read_header(path):
     if thresholds["slew_derate_from_library"] <= 0:
         raise KitError(f"{path}: slew_derate_from_library is not positive")
     return Header(Path(path), thresholds, units, scale)
+
+
+def table_header(path):
+    """Header of a written library, whose tables must be in ns and pF."""
+    header = read_header(path)
+    if not (math.isclose(header.scale["time"], 1e-9)
+            and math.isclose(header.scale["capacitance"], 1e-12)):
+        raise KitError(f"{path}: units are {header.units['time_unit']} and "
+                       f"{header.units['capacitive_load_unit']}, expected 1ns and 1pf")
+    return header
 
 
 def kit_header(name):

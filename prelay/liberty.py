@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 import jinja2
+from liberty.parser import parse_liberty
 
 from prelay import kit
 
@@ -107,3 +108,43 @@ def merge(paths, output):
     insert = base.rstrip("\n") + "\n" + "".join(templates[name] for name in sorted(templates))
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(insert + "\n" + "\n".join(bodies) + "}\n")
+
+
+# ---- reading --------------------------------------------------------
+
+def parse_file(path):
+    """Library group of a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file {path} does not exist")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"cannot parse {path}: {error}") from None
+
+
+def text(value):
+    return str(value).strip().strip('"')
+
+
+def _axis(group, name, where):
+    try:
+        axis = [float(value) for value in group.get_array(name)[0]]
+    except Exception as error:
+        raise LibertyError(f"{where}: cannot read {name}: {error}") from None
+    if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+        raise LibertyError(f"{where}: {name} must rise strictly")
+    return axis
+
+
+def read_table(group, where):
+    """Slew axis, load axis and values of a two-axis table group."""
+    slews = _axis(group, "index_1", where)
+    loads = _axis(group, "index_2", where)
+    try:
+        values = [[float(value) for value in row] for row in group.get_array("values")]
+    except Exception as error:
+        raise LibertyError(f"{where}: cannot read values: {error}") from None
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise LibertyError(f"{where}: values are not {len(slews)} by {len(loads)}")
+    return slews, loads, values

@@ -14,6 +14,22 @@ def _area(cell_list, cell):
     return round(netlist.area(cell), 4), netlist.area_note(cell)
 
 
+def window_lines(model):
+    """A line for each energy table whose window ends with the supply current
+    more than 1 % from its dc level at some point."""
+    lines = []
+    for arc in model["arcs"]:
+        for edge in ("rise", "fall"):
+            summary = arc.get(edge, {}).get("window")
+            if summary and summary["points_over"]:
+                lines.append(f"{model['cell']} {arc['related']} {edge}_power: supply current "
+                             f"off its dc level by more than 1 % at the window end at "
+                             f"{summary['points_over']} of {summary['points']} points, worst "
+                             f"{summary['worst_current_share']:.3g} times dc at slew "
+                             f"{summary['at']['slew']:g} ns, load {summary['at']['load']:g} pF")
+    return lines
+
+
 def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, library=None,
           log=print):
     """Characterise every cell of a list at its corners into
@@ -48,6 +64,8 @@ def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, libra
                                         cell_outputs)
             model["area"], model["area_note"] = _area(cell_list, cell)
             written.append((cell, model))
+            for line in window_lines(model):
+                log(f"{where}: {line}")
         if not cell_list.kit_cell:
             end, _ = grids.check_slew_end([model for _, model in written], where)
             recorded = grids.recorded_slew_end(grid_data, corner.name, corner.library)

@@ -89,29 +89,60 @@ def parse(text, deck):
 
 # ---- timing point ---------------------------------------------------
 
-def timing(point, values, output_edge, vdd, derate, settle_pct=1.0):
-    """Delay, transition and internal energy of one delay-deck point (SI units)."""
+RAIL_SHARE = 0.001       # output within this share of vdd of its rail at the window end
+CURRENT_SHARE = 0.01     # supply current within this share of the end state's dc current
+
+
+def timing(point, values, output_edge, vdd, derate):
+    """Delay and transition of one delay-deck point (SI units)."""
     delay = values["tout"] - values["tin"]
     if output_edge == "rise":
         transition = (values["thi"] - values["tlo"]) * derate
-        rail = vdd
     else:
         transition = (values["tlo"] - values["thi"]) * derate
-        rail = 0.0
     if transition <= 0:
         raise MeasureError(f"output {output_edge} transition is {transition:.4g} s at {point}")
-    if abs(values["vend"] - rail) > settle_pct / 100 * vdd:
-        raise MeasureError(f"output not settled at {point}: {values['vend']:.4g} V at the "
+    return {"delay": delay, "transition": transition}
+
+
+def window(point, values, output_edge, vdd):
+    """The window of a point must end after the input ramp, with the output
+    within 0.1 % of vdd of its rail."""
+    if point["tstop"] <= point["ramp_end"]:
+        raise MeasureError(f"window ends at {point['tstop']:.4g} s, before the input ramp "
+                           f"ends at {point['ramp_end']:.4g} s at {point}")
+    rail = vdd if output_edge == "rise" else 0.0
+    if abs(values["vend"] - rail) > RAIL_SHARE * vdd:
+        raise MeasureError(f"output not settled at {point}: {values['vend']:.6g} V at the "
                            f"end of the window, rail {rail} V")
 
+
+def current_share(end_current, dc_current):
+    """Distance of the supply current at the window end from the end state's
+    dc current, as a share of that current (a window needs CURRENT_SHARE)."""
+    if dc_current <= 0:
+        raise MeasureError(f"dc supply current is {dc_current:.4g} A")
+    return abs(end_current - dc_current) / dc_current
+
+
+def state_leakage(leakage, state):
+    """dc leakage power of one input state from the leakage deck."""
+    if state not in leakage:
+        raise MeasureError(f"no dc leakage for state {state}")
+    return leakage[state]
+
+
+def internal_energy(point, values, output_edge, vdd, start_leakage, end_leakage):
+    """Supply energy over the window less the dc leakage of the start state
+    before the input's 50 % crossing and of the end state after it, and less
+    the load's C*vdd^2 on a rising output (SI units).
+
+    The leakage is never a sample of the transient supply current, which
+    still rings at the end of a window."""
     supplied = -vdd * (values["qpwr"] + values["qpb"])
-    start_current = -(values["ipwr0"] + values["ipb0"])
-    end_current = -(values["ipwr1"] + values["ipb1"])
-    leakage = vdd * (start_current * values["tin"]
-                     + end_current * (point["tstop"] - values["tin"]))
+    leakage = start_leakage * values["tin"] + end_leakage * (point["tstop"] - values["tin"])
     load = point["load"] * vdd ** 2 if output_edge == "rise" else 0.0
-    return {"delay": delay, "transition": transition,
-            "energy": supplied - leakage - load}
+    return supplied - leakage - load
 
 
 def held_level(held, output_edge, vdd, held_share, where):

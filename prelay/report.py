@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # report.py  calibration and own-cell reports from sign-off runs
 # ------------------------------------------------------------------
+import csv
 import json
 import re
 from pathlib import Path
@@ -39,16 +40,36 @@ def _load(report_path, checks=("arcs", "reference")):
     return path, report
 
 
-def reference_errors(csv_path):
+def write_rows(path, columns, rows, wide=("slew_ns", "load_pf")):
+    """Rows of a check as CSV: the columns in wide with six significant
+    figures, other floats with four places."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if key in wide
+                             else f"{value:.4f}" if isinstance(value, float) else value
+                             for key, value in row.items()})
+
+
+def read_rows(csv_path, columns, missing=""):
+    """A CSV table with every one of the columns filled."""
     path = Path(csv_path)
     if not path.is_file():
-        raise ReportError(f"{path} does not exist")
+        raise ReportError(f"{path} does not exist{missing}")
     table = pd.read_csv(path)
-    for column in COLUMNS:
+    for column in columns:
         if column not in table.columns:
             raise ReportError(f"{path}: no column {column!r}")
-    if table[list(COLUMNS)].isna().any().any():
-        raise ReportError(f"{path}: empty entries in {', '.join(COLUMNS)}")
+    if table[list(columns)].isna().any().any():
+        raise ReportError(f"{path}: empty entries in {', '.join(columns)}")
+    return table
+
+
+def reference_errors(csv_path):
+    table = read_rows(csv_path, COLUMNS)
     table["error_pct"] = (table.own_ps - table.kit_ps).abs() / table.kit_ps.abs() * 100
     return table
 
@@ -95,7 +116,7 @@ def run_lines(title, sentence, report):
     ]
 
 
-def calibration(report_path, output):
+def calibration(report_path, output, power_csv=None):
     path, report = _load(report_path)
     corners = sorted(key.split("_", 3)[3].removesuffix("_plain_pct")
                      for key in report["figures"] if key.startswith("kit_median_error_"))
@@ -151,7 +172,61 @@ def calibration(report_path, output):
             raise ReportError(f"the arcs check has no {name} items")
         lines.append(f"| {name} | {len(group)} | {int((group.status != 'pass').sum())} | "
                      f"{group.error_ps.max():.2f} | {group.error_pct.max():.2f} |")
+    if power_csv is not None:
+        cells = {item["name"].split("/")[0] for item in report["checks"]["arcs"]["items"]}
+        lines += power_lines(4, power_csv, cells)
     Path(output).write_text("\n".join(lines) + "\n")
+
+
+# ---- energy playback ------------------------------------------------------
+
+POWER_COLUMNS = ("library", "corner", "cell", "related", "table", "where", "slew_ns", "load_pf",
+                 "table_fj", "direct_fj", "error_fj", "error_pct", "status")
+
+
+def power_rows(csv_path):
+    """Rows of a `make check-power` run, checked for every column."""
+    table = read_rows(csv_path, POWER_COLUMNS, "; run make check-power first")
+    return Path(csv_path), table
+
+
+def power_lines(number, csv_path, cell_names):
+    """Section on the energy playback of the named cells, by library and
+    corner, and the review points among them."""
+    path, table = power_rows(csv_path)
+    table = table[table.cell.isin(cell_names)]
+    if table.empty:
+        raise ReportError(f"{path}: no row of {', '.join(sorted(cell_names))}")
+    lines = ["", f"## {number} Energy tables against direct ammeter runs", "",
+             f"`make check-power` ({path}) reads rise_power and fall_power back from each "
+             "merged library and compares them, at the four corners of each table and the "
+             "centre of its last cell, with a direct ngspice run that integrates the current "
+             "of ammeters in VPWR and VPB over the tables' window. A point passes within 5 % "
+             "or 2 fJ, whichever is larger.", "",
+             "| Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |",
+             "|---------|--------|-------:|-------:|-------:|-----------:|----------:|"]
+    for (library, corner), group in table.groupby(["library", "corner"], sort=True):
+        tables = group.groupby(["cell", "related", "table"]).ngroups
+        lines.append(f"| {library} | {corner} | {tables} | {len(group)} | "
+                     f"{int((group.status != 'pass').sum())} | {group.error_fj.max():.3f} | "
+                     f"{group.error_pct.max():.2f} |")
+    review = table[table["where"] == "review"]
+    if not review.empty:
+        lines += ["", "The points below are those at which the one-sample leakage of "
+                  "earlier libraries was recomputed by hand, and the slow-ramp point of "
+                  "design review finding P1. Written is the merged library's value, direct "
+                  "the check's ammeter run.", "",
+                  "| Library and corner | Cell, table | Slew / load | Written (pJ) | "
+                  "Direct (pJ) | Error (fJ) |",
+                  "|---|---|---|---:|---:|---:|"]
+        for _, row in review.iterrows():
+            load = (f"{row.load_pf * 1000:.3g} fF" if row.load_pf < 0.1
+                    else f"{row.load_pf:.3g} pF")
+            lines.append(f"| {row.library} {row.corner} | {row.cell} {row.table} | "
+                         f"{row.slew_ns:.3g} ns / {load} | "
+                         f"{row.table_fj / 1000:.4f} | {row.direct_fj / 1000:.4f} | "
+                         f"{row.error_fj:.3f} |")
+    return lines
 
 
 # ---- own cells ----------------------------------------------------------
@@ -203,7 +278,7 @@ def built_libraries(path, report):
     return found
 
 
-def own_cells(report_paths, cell_list, output):
+def own_cells(report_paths, cell_list, output, power_csv=None):
     """Stage sizes, axis ends per corner and the arcs check per cell and corner."""
     runs = []
     for report_path in report_paths:
@@ -284,4 +359,6 @@ def own_cells(report_paths, cell_list, output):
             lines.append(f"| {cell.name} | {corner.name} | {len(group)} | "
                          f"{int((group.status != 'pass').sum())} | "
                          f"{group.error_ps.max():.2f} | {group.error_pct.max():.2f} |")
+    if power_csv is not None:
+        lines += power_lines(5, power_csv, {cell.name for cell in cell_list.cells})
     Path(output).write_text("\n".join(lines) + "\n")

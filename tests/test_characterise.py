@@ -17,6 +17,27 @@ def test_window_grows_with_load():
     assert characterise.window((1.0, 10.0), 0.5) == pytest.approx(6.0)
 
 
+def test_delay_window_runs_three_settling_times_past_the_ramp():
+    step, stop, ramp_end = characterise.delay_window(2.5e-9, 4e-9)
+    assert ramp_end == pytest.approx(characterise.T0 + 2.5e-9)
+    assert stop == pytest.approx(ramp_end + 3 * 4e-9)
+    assert step == characterise.time_step(2.5e-9, 4e-9) == pytest.approx(1e-11)
+
+
+def test_delay_deck_runs_half_a_step_past_the_window(calibration, header, models):
+    inv = next(c for c in calibration.cells if c.name.endswith("inv_1"))
+    jobs = characterise.delay_jobs(inv, calibration.corners[0], header, models,
+                                   {"A": {"rise": [(0.1, 0.01)]}}, (1.0, 10.0))
+    point = jobs[0].deck.points[0]
+    text = jobs[0].deck.text
+    step = characterise.time_step(0.1e-9 / 0.6, 1.1e-9)
+    assert point["tstop"] == pytest.approx(point["ramp_end"] + 3 * 1.1e-9)
+    assert f"set runs  = ( {point['tstop'] + step / 2:.9g} )" in text
+    assert "integ i(vvpwr) from=0 to=$stops[$&j]" in text
+    assert "method=gear" in text
+    assert jobs[0].states == ({"A": 1}, {"A": 0})
+
+
 def test_settled_output_just_past_one_percent_fails():
     characterise._settled(1.8, 1.8 - 0.0179, 1.8, "here")
     with pytest.raises(measure.MeasureError, match="here"):

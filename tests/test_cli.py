@@ -22,3 +22,8 @@ def test_missing_grid_fails(tmp_path, capsys):
 def test_zero_jobs_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         main(["--jobs", "0", "lib"])
+
+
+def test_energy_playback_without_a_built_library_fails(tmp_path, capsys):
+    assert main(["--build", str(tmp_path), "check-power", "cells/calibration.yaml"]) == 1
+    assert "calibration__tt_025C_1v80.lib" in capsys.readouterr().err

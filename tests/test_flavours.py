@@ -57,6 +57,6 @@ def test_thick_oxide_decks_keep_the_default_trtol():
     listing = cells.read(ROOT / "cells" / "ci.yaml")
     options = {cell.design.flavour.name: characterise.transient_options(cell)
                for cell in listing.cells}
-    assert characterise.TRANSIENT_OPTIONS == "gmin=1e-15 reltol=1e-4 trtol=1"
-    assert options["hv"] == "gmin=1e-15 reltol=1e-4 trtol=7"
+    assert characterise.TRANSIENT_OPTIONS == "gmin=1e-15 reltol=1e-4 trtol=1 method=gear"
+    assert options["hv"] == "gmin=1e-15 reltol=1e-4 trtol=7 method=gear"
     assert options["std"] == options["lvt"] == options["hvt"] == characterise.TRANSIENT_OPTIONS

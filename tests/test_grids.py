@@ -69,6 +69,29 @@ def test_split_flags_the_axis_that_misses():
     assert grids.split(SLEWS, LOADS, known, tested) == ([2], [])
 
 
+def test_split_flags_an_energy_bend_alone():
+    # energy of about 30 fJ (in pJ), so 1 fJ is about 3.5 %
+    def figures(s, l):
+        return {"delay": exact(s, l), "transition": exact(s, l), "energy": 0.01 * exact(s, l)}
+
+    known = {(s, l): figures(s, l) for s in SLEWS for l in LOADS}
+    tested = grids.candidates(SLEWS, LOADS, range(3), range(2))
+    for point in tested:
+        known[point] = figures(*point)
+    bent = (0.05, grids.midpoint(0.01, 0.1))
+    direct = known[bent]["energy"]
+    known[bent]["energy"] = direct - 0.0011         # 1.1 fJ, 3.8 %
+    assert grids.split(SLEWS, LOADS, known, tested) == ([], [1])
+    known[bent]["energy"] = direct - 0.0009         # 0.9 fJ
+    assert grids.split(SLEWS, LOADS, known, tested) == ([], [])
+
+    # 1.1 fJ of about 290 fJ is under 2.5 %
+    for point in known:
+        known[point]["energy"] *= 10
+    known[bent]["energy"] = 10 * direct - 0.0011
+    assert grids.split(SLEWS, LOADS, known, tested) == ([], [])
+
+
 def write(tmp_path, data):
     path = tmp_path / "grids.yaml"
     path.write_text(yaml.safe_dump(data))

@@ -84,28 +84,18 @@ def test_non_finite_value_fails():
 
 def timing_values(**changes):
     values = {"tin": 1.0e-10, "tout": 1.5e-10, "tlo": 1.3e-10, "thi": 1.7e-10,
-              "qpwr": -2.0e-13, "qpb": 0.0, "ipwr0": -1e-12, "ipb0": 0.0,
-              "ipwr1": -2e-12, "ipb1": 0.0, "vend": 1.8}
+              "qpwr": -2.0e-13, "qpb": -1.0e-15, "ipwr": -1e-12, "ipb": 0.0, "vend": 1.8}
     values.update(changes)
     return values
 
 
-POINT = {"slew": 1e-11, "load": 1e-14, "tstop": 1.1e-9}
+POINT = {"slew": 1e-11, "load": 1e-14, "tstop": 1.1e-9, "ramp_end": 1.2e-10}
 
 
 def test_rise_figures_by_hand():
     figures = measure.timing(POINT, timing_values(), "rise", 1.8, 1.0)
     assert figures["delay"] == pytest.approx(5e-11)
     assert figures["transition"] == pytest.approx(4e-11)
-    leakage = 1.8 * (1e-12 * 1e-10 + 2e-12 * 1.0e-9)
-    assert figures["energy"] == pytest.approx(1.8 * 2e-13 - leakage - 1e-14 * 1.8 ** 2)
-
-
-def test_fall_keeps_the_load_energy_in():
-    values = timing_values(tlo=1.7e-10, thi=1.3e-10, vend=0.0)
-    figures = measure.timing(POINT, values, "fall", 1.8, 1.0)
-    leakage = 1.8 * (1e-12 * 1e-10 + 2e-12 * 1.0e-9)
-    assert figures["energy"] == pytest.approx(1.8 * 2e-13 - leakage)
 
 
 def test_derate_scales_transition():
@@ -118,10 +108,70 @@ def test_transition_with_swapped_edge_fails():
         measure.timing(POINT, timing_values(), "fall", 1.8, 1.0)
 
 
-def test_unsettled_output_just_past_one_percent_fails():
-    measure.timing(POINT, timing_values(vend=1.8 - 0.0179), "rise", 1.8, 1.0)
+# ---- internal energy ----------------------------------------------------
+
+def test_rise_energy_by_hand():
+    # 3 nW before the input crosses at 0.1 ns, 5 nW after it until 1.1 ns
+    energy = measure.internal_energy(POINT, timing_values(), "rise", 1.8, 3e-9, 5e-9)
+    assert energy == pytest.approx(1.8 * 2.01e-13 - (3e-9 * 1e-10 + 5e-9 * 1e-9)
+                                   - 1e-14 * 1.8 ** 2)
+
+
+def test_fall_energy_keeps_the_load_energy_in():
+    energy = measure.internal_energy(POINT, timing_values(), "fall", 1.8, 3e-9, 5e-9)
+    assert energy == pytest.approx(1.8 * 2.01e-13 - (3e-9 * 1e-10 + 5e-9 * 1e-9))
+
+
+def test_leakage_of_the_two_states_is_not_swapped():
+    first = measure.internal_energy(POINT, timing_values(), "fall", 1.8, 3e-9, 5e-9)
+    second = measure.internal_energy(POINT, timing_values(), "fall", 1.8, 5e-9, 3e-9)
+    assert second - first == pytest.approx(2e-9 * (1e-9 - 1e-10))
+
+
+def test_energy_does_not_read_the_end_sample():
+    moved = timing_values(ipwr=-1e-12 - 5e-6, ipb=2e-6)
+    assert (measure.internal_energy(POINT, moved, "rise", 1.8, 3e-9, 5e-9)
+            == measure.internal_energy(POINT, timing_values(), "rise", 1.8, 3e-9, 5e-9))
+
+
+def test_missing_leakage_names_the_state():
+    leakage = {"A&!B": (1e-9, 1e-9 / 1.8)}
+    assert measure.state_leakage(leakage, "A&!B")[0] == 1e-9
+    with pytest.raises(measure.MeasureError, match="no dc leakage for state A&B"):
+        measure.state_leakage(leakage, "A&B")
+
+
+# ---- window ---------------------------------------------------------------
+
+def test_output_just_past_a_tenth_of_a_percent_fails():
+    measure.window(POINT, timing_values(vend=1.8 - 0.00179), "rise", 1.8)
     with pytest.raises(measure.MeasureError, match="not settled"):
-        measure.timing(POINT, timing_values(vend=1.8 - 0.0181), "rise", 1.8, 1.0)
+        measure.window(POINT, timing_values(vend=1.8 - 0.00181), "rise", 1.8)
+    measure.window(POINT, timing_values(vend=0.00179), "fall", 1.8)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.window(POINT, timing_values(vend=0.00181), "fall", 1.8)
+
+
+def test_output_at_the_other_rail_fails():
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.window(POINT, timing_values(vend=1.8), "fall", 1.8)
+
+
+def test_window_ending_before_the_ramp_fails():
+    measure.window(dict(POINT, tstop=1.21e-10), timing_values(), "rise", 1.8)
+    with pytest.raises(measure.MeasureError, match="before the input ramp"):
+        measure.window(dict(POINT, tstop=1.2e-10), timing_values(), "rise", 1.8)
+
+
+def test_current_share_by_hand_and_limit():
+    assert measure.current_share(5.05e-12, 5e-12) == pytest.approx(0.01)
+    assert measure.current_share(4.9e-12, 5e-12) == pytest.approx(0.02)
+    assert measure.current_share(5.0499e-12, 5e-12) <= measure.CURRENT_SHARE
+    assert measure.current_share(5.0501e-12, 5e-12) > measure.CURRENT_SHARE
+    with pytest.raises(measure.MeasureError, match="dc supply current"):
+        measure.current_share(5e-12, -5e-12)
+    with pytest.raises(measure.MeasureError, match="dc supply current"):
+        measure.current_share(5e-12, 0.0)
 
 
 # ---- slowest side state -------------------------------------------------

@@ -182,3 +182,40 @@ def test_own_cell_report_needs_every_corner_and_its_arcs(tmp_path, monkeypatch):
     listing.corners.append(cells.Corner("tt_025C_1v20", "tt", 1.2, 25, "prelay"))
     with pytest.raises(report.ReportError, match="no run judged prelay at tt_025C_1v20"):
         report.own_cells([path], listing, tmp_path / "cells.md")
+
+
+# ---- energy playback ------------------------------------------------------
+
+POWER_HEADER = ("library,corner,cell,related,table,where,slew_ns,load_pf,state,table_fj,"
+                "direct_fj,error_fj,error_pct,current_share,status")
+
+
+def write_power(tmp_path, rows):
+    path = tmp_path / "power.csv"
+    path.write_text("\n".join([POWER_HEADER] + rows) + "\n")
+    return path
+
+
+def test_power_section_by_corner_and_review_points(tmp_path):
+    path = write_power(tmp_path, [
+        "prelay,tt_025C_1v80,cell_1,A,rise_power,corner,0.01,0.0005,-,10.0,10.1,0.1,0.99,1e-5,pass",
+        "prelay,tt_025C_1v80,cell_1,A,rise_power,review,1.5,0.0005,-,63.6,63.0,0.6,0.95,1e-5,pass",
+        "prelay,ss_100C_1v60,cell_1,A,fall_power,last,0.6,0.05,-,30.0,33.0,3.0,9.09,1e-5,fail",
+        "prelay,ss_100C_1v60,cell_2,A,fall_power,last,0.6,0.05,-,30.0,30.0,0.0,0.0,1e-5,pass"])
+    lines = report.power_lines(5, path, {"cell_1"})
+    assert "| prelay | ss_100C_1v60 | 1 | 1 | 1 | 3.000 | 9.09 |" in lines
+    assert "| prelay | tt_025C_1v80 | 1 | 2 | 0 | 0.600 | 0.99 |" in lines
+    assert ("| prelay tt_025C_1v80 | cell_1 rise_power | 1.5 ns / 0.5 fF | 0.0636 | 0.0630 "
+            "| 0.600 |") in lines
+
+
+def test_power_section_without_rows_or_column_fails(tmp_path):
+    path = write_power(tmp_path, [
+        "prelay,tt_025C_1v80,cell_2,A,rise_power,corner,0.01,0.0005,-,10.0,10.1,0.1,0.99,1e-5,pass"])
+    with pytest.raises(report.ReportError, match="no row of cell_1"):
+        report.power_lines(5, path, {"cell_1"})
+    path.write_text(POWER_HEADER.replace("direct_fj,", "") + "\n")
+    with pytest.raises(report.ReportError, match="no column 'direct_fj'"):
+        report.power_lines(5, path, {"cell_1"})
+    with pytest.raises(report.ReportError, match="run make check-power first"):
+        report.power_lines(5, tmp_path / "none.csv", {"cell_1"})

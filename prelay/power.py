@@ -1,0 +1,402 @@
+# ------------------------------------------------------------------
+# power.py  energy tables against direct ammeter runs
+# ------------------------------------------------------------------
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from prelay import (cells, characterise, decks, grids, kit, liberty, logic, measure, netlist,
+                    report, spice)
+from prelay.decks import number
+
+
+class PowerError(Exception):
+    pass
+
+
+LIMIT_PCT = 5.0
+LIMIT_FJ = 2.0
+TABLES = {"rise_power": "rise", "fall_power": "fall"}
+MEASURES = ("dcbefore", "dcafter", "tin", "delay", "qpwr", "qpb", "vend", "iend", "energy")
+COLUMNS = ("library", "corner", "cell", "related", "table", "where", "slew_ns", "load_pf",
+           "state", "table_fj", "direct_fj", "error_fj", "error_pct", "current_share", "status")
+CSV_PATH = Path("check") / "power.csv"
+PENDING = Path("signoff") / "pending"
+WINDOW_KEY = "power:window:"
+
+# Points where the one-sample leakage of earlier libraries was recomputed
+# by hand, and the point whose output settles before a slow ramp ends.
+# They are played back beside the fixed points of their tables.
+REVIEW = (
+    ("prelay", "tt_025C_1v80", "prelay_rpt_hvt_7", "A", "fall_power", 0.0531329, 0.00114205),
+    ("prelay", "tt_025C_1v20", "prelay_rpt_lvt_8", "A", "fall_power", 0.654913, 5.453),
+    ("prelay", "ff_n40C_1v95", "prelay_rpt_std_7", "A", "fall_power", 0.0531329, 0.001902),
+    ("prelay", "ff_n40C_1v95", "prelay_rpt_lvt_8", "A", "rise_power", 0.122474, 3.62),
+    ("prelay_hv", "tt_025C_3v30", "prelay_rpt_hv_7", "A", "rise_power", 0.374419, 0.99),
+    ("prelay", "tt_025C_1v80", "prelay_rpt_std_7", "A", "rise_power", 1.5, 0.0005),
+)
+
+
+@dataclass
+class Table:
+    library: str
+    corner: str
+    cell: str
+    related: str
+    name: str
+    slews: list
+    loads: list
+    values: list
+
+
+@dataclass
+class Playback:
+    deck: spice.Deck
+    table: Table
+    state: str
+
+
+def passes(table_fj, direct_fj):
+    """Within 5 % of the direct value or within 2 fJ, whichever is larger."""
+    error = abs(table_fj - direct_fj)
+    return error <= max(LIMIT_PCT / 100 * abs(direct_fj), LIMIT_FJ)
+
+
+def slowest(delays):
+    """Side state with the largest delay, as the tables choose it: delays
+    maps a state name to its delay."""
+    if not delays:
+        raise PowerError("no side state to choose from")
+    return max(sorted(delays), key=lambda state: delays[state])
+
+
+# ---- Liberty --------------------------------------------------------
+
+def read_tables(path, corner):
+    """Library name and every rise_power and fall_power table of a Liberty
+    file, by cell."""
+    try:
+        library = liberty.parse_file(path)
+    except liberty.LibertyError as error:
+        raise PowerError(str(error)) from None
+
+    name = liberty.text(library.args[0])
+    found = {}
+    for cell in library.get_groups("cell"):
+        cell_name = liberty.text(cell.args[0])
+        found.setdefault(cell_name, [])
+        for pin in cell.get_groups("pin"):
+            for power in pin.get_groups("internal_power"):
+                related = liberty.text(power["related_pin"])
+                for table in TABLES:
+                    where = f"{path}: {cell_name} {table} from {related}"
+                    for group in power.get_groups(table):
+                        try:
+                            slews, loads, values = liberty.read_table(group, where)
+                        except liberty.LibertyError as error:
+                            raise PowerError(str(error)) from None
+                        found[cell_name].append(Table(name.split("__")[0], corner, cell_name,
+                                                      related, table, slews, loads, values))
+    return name, found
+
+
+def expected(cell):
+    """(related pin, table) of every energy table a cell must have."""
+    return sorted((arc.related, group) for arc in characterise.cell_arcs(cell)
+                  if arc.type != "three_state_disable" for group in TABLES)
+
+
+def match(cell_list, library, corner, found, path):
+    """Tables of a library against the arcs of its cells in the list."""
+    listed = {cell.name: cell for cell in cell_list.cells if cell.library == library}
+    for name in found:
+        if name not in listed:
+            raise PowerError(f"{path}: {name} is not a {library} cell of {cell_list.path}")
+    pairs = []
+    for name, cell in listed.items():
+        if name not in found:
+            raise PowerError(f"{path}: {name} of {cell_list.path} is not in the library")
+        tables = {(table.related, table.name): table for table in found[name]}
+        if len(tables) != len(found[name]):
+            raise PowerError(f"{path}: {name} has an energy table twice")
+        wanted = expected(cell)
+        for key in sorted(set(tables) - set(wanted)):
+            raise PowerError(f"{path}: {name} has {key[1]} from {key[0]}, which is no arc "
+                             "of the cell list")
+        for key in wanted:
+            if key not in tables:
+                raise PowerError(f"{path}: {name} has no {key[1]} from {key[0]}")
+            pairs.append((cell, tables[key]))
+    return pairs
+
+
+# ---- playback points ------------------------------------------------
+
+def spots(table):
+    """(where, slew, load) of the points played back in one table: its four
+    corners, the centre of its last cell, and any review point."""
+    slews, loads = table.slews, table.loads
+    places = [("corner", slews[0], loads[0]), ("corner", slews[0], loads[-1]),
+              ("corner", slews[-1], loads[0]), ("corner", slews[-1], loads[-1]),
+              ("last", grids.midpoint(slews[-2], slews[-1]),
+               grids.midpoint(loads[-2], loads[-1]))]
+    for library, corner, cell, related, name, slew, load in REVIEW:
+        if (library, corner, cell, related, name) == (table.library, table.corner, table.cell,
+                                                       table.related, table.name):
+            places.append(("review", slew, load))
+    return places
+
+
+# ---- decks ----------------------------------------------------------
+
+def playback_jobs(cell, corner, header, models, table, settle, places=None):
+    """One deck per side state of a table, a point per spot (or per place
+    given as where, slew and load)."""
+    scale = header.scale
+    vdd = corner.vdd
+    edge = TABLES[table.name]
+    arc = next(arc for arc in characterise.cell_arcs(cell)
+               if arc.related == table.related and arc.type != "three_state_disable")
+    in_edge, sides = characterise.arc_states(cell, arc, edge)
+    share = characterise._ramp_share(header, in_edge)
+    initial = None
+    if arc.type == "three_state_enable":
+        initial = number(0 if edge == "rise" else vdd)
+
+    places = spots(table) if places is None else places
+    slews, loads, steps, stops, ends = [], [], [], [], []
+    points = []
+    for where, slew, load in places:
+        ramp = slew * scale["time"] / share
+        settle_time = characterise.window(settle, load) * scale["time"]
+        step, stop, ramp_end = characterise.delay_window(ramp, settle_time)
+        slews.append(number(slew * scale["time"]))
+        loads.append(number(load * scale["capacitance"]))
+        steps.append(number(step))
+        stops.append(number(stop))
+        ends.append(number(stop - step / 2))
+        points.append({"where": where, "slew_ns": slew, "load_pf": load, "tstop": stop,
+                       "ramp_end": ramp_end})
+
+    jobs = []
+    for side in sides:
+        state = logic.state_name(side)
+        name = f"{cell.name} {table.related} {in_edge} {table.name} {state} {corner.name}"
+        text = decks.render(
+            "power_check.sp.j2", title=f"power check {name}", models=str(models),
+            netlist=str(cell.netlist), corner=corner, cell=cell.name, ports=cell.ports,
+            output=cell.output, options=characterise.transient_options(cell),
+            t0=number(characterise.T0), ramp_share=number(share),
+            levels={pin: number(vdd * side.get(pin, 0)) for pin in cell.inputs},
+            related=table.related,
+            start=number(0 if in_edge == "rise" else vdd),
+            end=number(vdd if in_edge == "rise" else 0),
+            initial=initial, slews=slews, loads=loads, steps=steps, stops=stops, ends=ends,
+            runs=[number(float(stop) + float(step) / 2) for stop, step in zip(stops, steps)],
+            indices=range(len(points)),
+            input_level=number(header.level("input_threshold", in_edge, vdd)),
+            input_edge=in_edge,
+            output_level=number(header.level("output_threshold", edge, vdd)),
+            output_edge=edge, charges=1 if edge == "rise" else 0, measures=MEASURES)
+        jobs.append(Playback(spice.Deck(name, text, points, MEASURES), table, state))
+    return jobs
+
+
+def measured(job, text):
+    """Figures of every point of one playback deck, in SI units."""
+    try:
+        return measure.parse(text, job.deck)
+    except measure.MeasureError as error:
+        raise PowerError(str(error)) from None
+
+
+# ---- comparison -----------------------------------------------------
+
+def compare(table, where, slew, load, state, found, vdd, scale):
+    """Row of one point: table against direct energy, and the window."""
+    point = {"tstop": found["tstop"], "ramp_end": found["ramp_end"]}
+    edge = TABLES[table.name]
+    try:
+        measure.window(point, found, edge, vdd)
+    except measure.MeasureError as error:
+        raise PowerError(f"{table.library} {table.corner} {table.cell} {table.name} from "
+                         f"{table.related} at {where}: {error}") from None
+    share = measure.current_share(found["iend"], found["dcafter"])
+    written = grids.bilinear(table.slews, table.loads, table.values, slew, load)
+    table_fj = written * scale["energy"] / 1e-15
+    direct_fj = found["energy"] / 1e-15
+    error = abs(table_fj - direct_fj)
+    return {"library": table.library, "corner": table.corner, "cell": table.cell,
+            "related": table.related, "table": table.name, "where": where, "slew_ns": slew,
+            "load_pf": load, "state": state, "table_fj": table_fj, "direct_fj": direct_fj,
+            "error_fj": error,
+            "error_pct": error / abs(direct_fj) * 100 if direct_fj else float("inf"),
+            "current_share": share, "status": "pass" if passes(table_fj, direct_fj) else "fail"}
+
+
+def window_key(cell, related, table):
+    return f"{WINDOW_KEY}{cell}/{related}/{TABLES[table]}"
+
+
+def pending_windows(path=PENDING):
+    """Window rows of the pending list: key to reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise PowerError(f"pending list {path} does not exist")
+    rows = {}
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line.startswith(WINDOW_KEY):
+            key, _, reason = line.partition(" ")
+            if not reason.strip():
+                raise PowerError(f"{path}: row {key} gives no reason")
+            rows[key] = reason.strip()
+    return rows
+
+
+def table_windows(build, library, corner, cell):
+    """Window summaries of a cell's written tables: key to summary."""
+    path = Path(build) / "tables" / library / corner / f"{cell}.json"
+    if not path.is_file():
+        raise PowerError(f"tables of {cell} at {library} {corner} ({path}) do not exist")
+    try:
+        model = json.loads(path.read_text())
+        found = {}
+        for arc in model["arcs"]:
+            for table, edge in TABLES.items():
+                if "energy" in arc.get(edge, {}):
+                    found[window_key(cell, arc["related"], table)] = arc[edge]["window"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise PowerError(f"{path}: cannot read the window of the tables: {error}") from None
+    return found
+
+
+def window_audit(misses, listed, checked_cells):
+    """Errors for a window miss that the pending list does not name, and for
+    a row of a checked cell under which nothing missed."""
+    errors = [f"{key}: {text}, not in signoff/pending" for key, text in sorted(misses.items())
+              if key not in listed]
+    for key in sorted(listed):
+        cell = key[len(WINDOW_KEY):].split("/")[0]
+        if cell in checked_cells and key not in misses:
+            errors.append(f"{key}: listed in signoff/pending, but every window of the "
+                          "table meets 1 %")
+    return errors
+
+
+# ---- check ----------------------------------------------------------
+
+def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
+    """Play back the energy tables of every library and corner of the cell
+    lists from build/lib; rows of the CSV."""
+    output = Path(build) / CSV_PATH
+
+    # Removed first, so that a run that stops early leaves no figures of an
+    # earlier run behind.
+    output.unlink(missing_ok=True)
+
+    try:
+        grid_data = grids.load(grids_path)
+        listed = pending_windows(pending)
+    except grids.GridError as error:
+        raise PowerError(str(error)) from None
+
+    plays, corners, checked, misses = [], {}, set(), {}
+    for cell_list_path in cell_lists:
+        try:
+            cell_list = cells.read(cell_list_path)
+            models = kit.models(cell_list.kit)
+        except (kit.KitError, cells.CellListError) as error:
+            raise PowerError(str(error)) from None
+        netlist.write_all(cell_list, build, log=lambda text: None)
+        for corner, _ in cell_list.select():
+            path = Path(build) / "lib" / f"{corner.library}__{corner.name}.lib"
+            try:
+                header = kit.table_header(path)
+            except kit.KitError as error:
+                raise PowerError(str(error)) from None
+            library, found = read_tables(path, corner.name)
+            if library != f"{corner.library}__{corner.name}":
+                raise PowerError(f"{path}: library is named {library}")
+            corners[(corner.library, corner.name)] = (corner, header)
+            for cell, table in match(cell_list, corner.library, corner.name, found, path):
+                checked.add(cell.name)
+                try:
+                    _, settle = grids.cell_grid(grid_data, corner.name, cell)
+                except grids.GridError as error:
+                    raise PowerError(str(error)) from None
+                plays += playback_jobs(cell, corner, header, models, table, settle)
+                for key, summary in table_windows(build, corner.library, corner.name,
+                                                  cell.name).items():
+                    if key.endswith(f"/{table.related}/{TABLES[table.name]}") and \
+                            summary["points_over"]:
+                        misses.setdefault(key, []).append(
+                            f"{summary['points_over']} of {summary['points']} table points at "
+                            f"{corner.name}, worst {summary['worst_current_share']:.3g} times dc")
+
+    played = {(job.table.library, job.table.corner, job.table.cell, job.table.related,
+               job.table.name) for job in plays}
+    for entry in REVIEW:
+        if entry[:2] in corners and entry[:5] not in played:
+            raise PowerError(f"review point {' '.join(map(str, entry))} names no table "
+                             "of the libraries checked")
+
+    # runs
+    engine = spice.Engine(Path(build), jobs, log)
+    log(f"energy playback: {len(plays)} decks, "
+        f"{sum(len(job.deck.points) for job in plays)} points")
+    try:
+        outputs = engine.run_all([job.deck for job in plays])
+    except (spice.RunError, measure.MeasureError) as error:
+        raise PowerError(str(error)) from None
+
+    # slowest side state per point
+    states = {}
+    for job, result in zip(plays, outputs):
+        values = measured(job, result.text)
+        key = id(job.table)
+        store = states.setdefault(key, (job.table, []))[1]
+        if not store:
+            store.extend({} for _ in values)
+        for slot, point, found in zip(store, job.deck.points, values):
+            slot[job.state] = dict(found, tstop=point["tstop"], ramp_end=point["ramp_end"])
+
+    # comparison
+    rows, failures = [], []
+    for table, store in states.values():
+        corner, header = corners[(table.library, table.corner)]
+        group = []
+        for (where, slew, load), slot in zip(spots(table), store):
+            state = slowest({name: found["delay"] for name, found in slot.items()})
+            row = compare(table, where, slew, load, state, slot[state], corner.vdd,
+                          header.scale)
+            group.append(row)
+            if row["status"] == "fail":
+                failures.append(f"{table.library} {table.corner} {table.cell} {table.name} from "
+                                f"{table.related} at {where} (slew {slew:g} ns, load {load:g} "
+                                f"pF): table {row['table_fj']:.3f} fJ, direct "
+                                f"{row['direct_fj']:.3f} fJ, error {row['error_fj']:.3f} fJ "
+                                f"({row['error_pct']:.2f} %)")
+            if row["current_share"] > measure.CURRENT_SHARE:
+                misses.setdefault(window_key(table.cell, table.related, table.name), []).append(
+                    f"playback at {table.corner} {where} {row['current_share']:.3g} times dc")
+        worst = max(group, key=lambda row: row["error_fj"])
+        failed = sum(row["status"] == "fail" for row in group)
+        log(f"{table.library} {table.corner} {table.cell} {table.name} from {table.related}: "
+            f"worst {worst['error_fj']:.3f} fJ ({worst['error_pct']:.2f} %) at "
+            f"{worst['where']}, {failed} of {len(group)} points fail")
+        rows += group
+
+    report.write_rows(output, COLUMNS, rows, ("slew_ns", "load_pf", "current_share"))
+    log(f"wrote {output}")
+
+    errors = [f"energy misses 5 % or 2 fJ: {text}" for text in failures]
+    errors += [f"window: {text}" for text in
+               window_audit({key: "; ".join(texts) for key, texts in misses.items()},
+                            listed, checked)]
+    for key in sorted(misses):
+        if key in listed:
+            log(f"listed window miss {key}: {'; '.join(misses[key][:3])}")
+    if errors:
+        raise PowerError("energy playback failed:\n  " + "\n  ".join(errors))
+    return rows

@@ -72,10 +72,11 @@ itself. All named packages are served by PyPI.
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
 | make check-disable | plays the three-state disable tables back against direct ngspice runs (5 % or 2 ps) |
+| make check-power | plays the rise_power and fall_power tables of every built library back against direct ammeter runs (5 % or 2 fJ) |
 | make bench  | times inv_1 through prelay against bare ngspice on the same decks |
 | make pytest | the netlists, then the tests alone                               |
 | make signoff | signoff run on every configuration                              |
 
-The method (thresholds, input ramp, energy and capacitance definitions) is in
+The method (thresholds, input ramp, energy window and capacitance definitions) is in
 doc/method.rst, the measured run times in doc/budget.rst and the findings of
 the design review with their covering tests in doc/design_review.rst.

@@ -12,8 +12,8 @@ The figures come from one `signoff run` of the configuration below.
 | Configuration | calibration |
 | signoff version | 1.6c |
 | Verdict | PASS |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 7a4e795ee9defe5d) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 7a4e795ee9defe5d) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
 
 ## 2 Kit median error at tt_025C_1v80
 
@@ -21,23 +21,23 @@ The error of a table entry is |own - kit| / |kit| of the kit's own table at that
 
 | Arc class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |
 |-----------|--------:|-----------:|----------:|------------|
-| cell_rise | 985 | 10.5 | 273.4 | sky130_fd_sc_hd__buf_8 cell_rise, -28.03 / 16.17 |
-| cell_fall | 1269 | 10.3 | 1352.1 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.94 / -2.89 |
-| rise_transition | 985 | 10.9 | 43.2 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.44 / 9.57 |
-| fall_transition | 1269 | 8.4 | 46.7 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.78 / 8.97 |
-| all | 4508 | 9.6 | 1352.1 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.94 / -2.89 |
+| cell_rise | 985 | 10.6 | 273.0 | sky130_fd_sc_hd__buf_8 cell_rise, -27.97 / 16.17 |
+| cell_fall | 1244 | 10.5 | 1351.7 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
+| rise_transition | 985 | 10.7 | 43.1 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.44 / 9.57 |
+| fall_transition | 1244 | 8.4 | 46.3 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.82 / 8.97 |
+| all | 4458 | 9.6 | 1351.7 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
 
-signoff's own figure for the whole table set is 9.57%. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
+signoff's own figure for the whole table set is 9.58%. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
 
 The median per cell and class is given below.
 
 | Cell | cell_rise | cell_fall | rise_transition | fall_transition |
 |------|------:|------:|------:|------:|
-| sky130_fd_sc_hd__buf_8 | 15.8 | 11.2 | 15.6 | 17.5 |
-| sky130_fd_sc_hd__clkinv_4 | 6.7 | 11.0 | 9.4 | 10.4 |
-| sky130_fd_sc_hd__ebufn_2 | 6.5 | 6.9 | 9.6 | 4.9 |
-| sky130_fd_sc_hd__inv_1 | 19.2 | 14.4 | 11.6 | 6.4 |
-| sky130_fd_sc_hd__nand2_2 | 4.5 | 9.3 | 5.4 | 7.2 |
+| sky130_fd_sc_hd__buf_8 | 15.9 | 11.3 | 15.5 | 17.4 |
+| sky130_fd_sc_hd__clkinv_4 | 6.7 | 11.2 | 9.4 | 10.2 |
+| sky130_fd_sc_hd__ebufn_2 | 6.5 | 7.3 | 9.9 | 5.0 |
+| sky130_fd_sc_hd__inv_1 | 19.1 | 14.5 | 11.0 | 6.2 |
+| sky130_fd_sc_hd__nand2_2 | 4.5 | 9.4 | 5.3 | 6.9 |
 
 ## 3 Liberty against fresh ngspice runs
 
@@ -45,7 +45,15 @@ signoff re-simulates each table at grid points, between points and at bends.
 
 | Arc class | Points | Failed | Worst (ps) | Worst (%) |
 |-----------|-------:|-------:|-----------:|----------:|
-| cell_rise | 14 | 0 | 4.18 | 1.88 |
-| cell_fall | 14 | 0 | 2.42 | 2.17 |
-| rise_transition | 14 | 0 | 5.60 | 1.78 |
-| fall_transition | 14 | 0 | 0.96 | 1.59 |
+| cell_rise | 14 | 0 | 4.30 | 1.87 |
+| cell_fall | 14 | 0 | 2.21 | 1.99 |
+| rise_transition | 14 | 0 | 5.53 | 2.62 |
+| fall_transition | 14 | 0 | 1.20 | 4.12 |
+
+## 4 Energy tables against direct ammeter runs
+
+`make check-power` (build/check/power.csv) reads rise_power and fall_power back from each merged library and compares them, at the four corners of each table and the centre of its last cell, with a direct ngspice run that integrates the current of ammeters in VPWR and VPB over the tables' window. A point passes within 5 % or 2 fJ, whichever is larger.
+
+| Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |
+|---------|--------|-------:|-------:|-------:|-----------:|----------:|
+| calibration | tt_025C_1v80 | 14 | 70 | 0 | 0.370 | 0.60 |

@@ -9,14 +9,14 @@ The figures come from the `signoff run` of each configuration below and from the
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 649bfbc055016b72 |
-| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | b374f0b5b0768f00 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 8dd316cf8d9c26ba |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 3eb6719450a302cb |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 10d20c7d0051b245 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 0d9f067ea29767ef |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 4a41d57249ba9604 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 5b1b7d3ee70ef07d |
+| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 7a47c3fda3abcf34 |
+| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 7a4571c8fe3481e1 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 030ee3efc8979795 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | a085ab0025b2ecc0 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 11c20d3f6728b418 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | dd82ee97309b6fda |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | f373d4d9a9d90208 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | e73dbe02e3ceb11f |
 
 Cell list: ci.yaml.
 
@@ -41,39 +41,39 @@ The slew axis of a library ends at one slew end per corner (max_transition of ea
 
 | Cell | Corner | Slew end (ns) | C_g (fF) | C_L (pF) | ln(C_L / C_g) |
 |------|--------|--------------:|---------:|---------:|--------------:|
-| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.14 | 1.347 | 6.44 |
-| prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 2.05 | 1.416 | 6.54 |
-| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.93 | 1.857 | 6.87 |
-| prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 2.10 | 1.466 | 6.55 |
-| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.18 | 1.515 | 6.54 |
+| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.14 | 1.343 | 6.44 |
+| prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 2.05 | 1.415 | 6.54 |
+| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.93 | 1.856 | 6.87 |
+| prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 2.10 | 1.465 | 6.55 |
+| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.18 | 1.515 | 6.55 |
 | prelay_buf_std_4 | tt_025C_1v80 | 1.5 | 2.14 | 0.721 | 5.82 |
-| prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 2.06 | 0.766 | 5.92 |
+| prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 2.05 | 0.766 | 5.92 |
 | prelay_buf_std_4 | tt_025C_1v20 | 5.3 | 1.93 | 1.002 | 6.25 |
 | prelay_buf_std_4 | ss_100C_1v60 | 2.1 | 2.10 | 0.794 | 5.94 |
 | prelay_buf_std_4 | ff_n40C_1v95 | 1.5 | 2.18 | 0.824 | 5.94 |
-| prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 4.23 | 0.346 | 4.40 |
-| prelay_nand2_std_2 | tt_025C_1v50 | 2.2 | 4.07 | 0.375 | 4.53 |
-| prelay_nand2_std_2 | tt_025C_1v20 | 5.3 | 3.81 | 0.501 | 4.88 |
-| prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 4.16 | 0.384 | 4.53 |
-| prelay_nand2_std_2 | ff_n40C_1v95 | 1.5 | 4.31 | 0.392 | 4.51 |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 7.32 | 2.709 | 5.91 |
-| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 7.00 | 3.234 | 6.13 |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.51 | 5.453 | 6.73 |
-| prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 7.16 | 2.709 | 5.94 |
-| prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.49 | 3.622 | 6.18 |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 2.05 | 1.032 | 6.22 |
-| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.95 | 1.032 | 6.27 |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.81 | 1.032 | 6.35 |
-| prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 2.00 | 1.086 | 6.30 |
-| prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 2.09 | 1.159 | 6.32 |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 1.5 | 3.75 | 0.991 | 5.58 |
+| prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 4.23 | 0.345 | 4.40 |
+| prelay_nand2_std_2 | tt_025C_1v50 | 2.2 | 4.05 | 0.375 | 4.53 |
+| prelay_nand2_std_2 | tt_025C_1v20 | 5.3 | 3.80 | 0.502 | 4.88 |
+| prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 4.15 | 0.383 | 4.52 |
+| prelay_nand2_std_2 | ff_n40C_1v95 | 1.5 | 4.30 | 0.392 | 4.51 |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 7.33 | 2.708 | 5.91 |
+| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 7.00 | 3.234 | 6.14 |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.51 | 5.469 | 6.73 |
+| prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 7.15 | 2.708 | 5.94 |
+| prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.48 | 3.620 | 6.18 |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 2.05 | 1.036 | 6.22 |
+| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.95 | 1.012 | 6.25 |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.81 | 1.013 | 6.33 |
+| prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 2.00 | 1.085 | 6.29 |
+| prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 2.09 | 1.158 | 6.32 |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 1.5 | 3.74 | 0.991 | 5.58 |
 | prelay_rpt_hv_7 | tt_025C_2v50 | 2.1 | 3.60 | 0.991 | 5.62 |
 | prelay_rpt_hv_7 | tt_025C_1v80 | 3.7 | 3.38 | 0.991 | 5.68 |
 | prelay_buf_hv_4 | tt_025C_3v30 | 1.5 | 3.74 | 0.535 | 4.96 |
 | prelay_buf_hv_4 | tt_025C_2v50 | 2.1 | 3.60 | 0.535 | 5.00 |
 | prelay_buf_hv_4 | tt_025C_1v80 | 3.7 | 3.39 | 0.535 | 5.06 |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 1.5 | 7.48 | 0.200 | 3.29 |
-| prelay_nand2_hv_2 | tt_025C_2v50 | 2.1 | 7.20 | 0.212 | 3.38 |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 1.5 | 7.49 | 0.195 | 3.26 |
+| prelay_nand2_hv_2 | tt_025C_2v50 | 2.1 | 7.19 | 0.211 | 3.38 |
 | prelay_nand2_hv_2 | tt_025C_1v80 | 3.7 | 6.77 | 0.234 | 3.54 |
 
 ## 4 Liberty against fresh ngspice runs
@@ -82,37 +82,63 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 
 | Cell | Corner | Points | Failed | Worst (ps) | Worst (%) |
 |------|--------|-------:|-------:|-----------:|----------:|
-| prelay_rpt_std_7 | tt_025C_1v80 | 8 | 0 | 4.53 | 3.82 |
-| prelay_rpt_std_7 | tt_025C_1v50 | 8 | 0 | 8.60 | 1.39 |
-| prelay_rpt_std_7 | tt_025C_1v20 | 8 | 0 | 14.45 | 2.03 |
-| prelay_rpt_std_7 | ss_100C_1v60 | 8 | 0 | 2.86 | 1.64 |
-| prelay_rpt_std_7 | ff_n40C_1v95 | 8 | 0 | 3.97 | 6.70 |
-| prelay_buf_std_4 | tt_025C_1v80 | 8 | 0 | 3.14 | 1.68 |
-| prelay_buf_std_4 | tt_025C_1v50 | 8 | 0 | 3.96 | 2.21 |
-| prelay_buf_std_4 | tt_025C_1v20 | 8 | 0 | 0.53 | 1.05 |
-| prelay_buf_std_4 | ss_100C_1v60 | 8 | 0 | 4.14 | 3.04 |
-| prelay_buf_std_4 | ff_n40C_1v95 | 8 | 0 | 3.73 | 4.03 |
-| prelay_nand2_std_2 | tt_025C_1v80 | 16 | 0 | 3.67 | 0.97 |
-| prelay_nand2_std_2 | tt_025C_1v50 | 16 | 0 | 4.06 | 3.08 |
-| prelay_nand2_std_2 | tt_025C_1v20 | 16 | 0 | 7.30 | 1.49 |
-| prelay_nand2_std_2 | ss_100C_1v60 | 16 | 0 | 2.03 | 1.00 |
-| prelay_nand2_std_2 | ff_n40C_1v95 | 16 | 0 | 7.43 | 1.76 |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 8 | 0 | 3.68 | 1.48 |
-| prelay_rpt_lvt_8 | tt_025C_1v50 | 8 | 0 | 2.08 | 3.47 |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 8 | 0 | 29.48 | 2.04 |
-| prelay_rpt_lvt_8 | ss_100C_1v60 | 8 | 0 | 1.21 | 0.94 |
-| prelay_rpt_lvt_8 | ff_n40C_1v95 | 8 | 0 | 1.46 | 0.79 |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 8 | 0 | 5.12 | 1.43 |
-| prelay_rpt_hvt_7 | tt_025C_1v50 | 8 | 0 | 16.11 | 1.85 |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 8 | 0 | 1.66 | 1.43 |
-| prelay_rpt_hvt_7 | ss_100C_1v60 | 8 | 0 | 7.08 | 1.55 |
-| prelay_rpt_hvt_7 | ff_n40C_1v95 | 8 | 0 | 1.75 | 4.77 |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 8 | 0 | 4.69 | 3.77 |
-| prelay_rpt_hv_7 | tt_025C_2v50 | 8 | 0 | 3.00 | 1.53 |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 8 | 0 | 37.50 | 1.80 |
-| prelay_buf_hv_4 | tt_025C_3v30 | 8 | 0 | 3.84 | 2.40 |
-| prelay_buf_hv_4 | tt_025C_2v50 | 8 | 0 | 1.11 | 0.95 |
-| prelay_buf_hv_4 | tt_025C_1v80 | 8 | 0 | 0.99 | 0.53 |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 16 | 0 | 3.34 | 0.93 |
-| prelay_nand2_hv_2 | tt_025C_2v50 | 16 | 0 | 4.07 | 1.58 |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 16 | 0 | 18.52 | 1.11 |
+| prelay_rpt_std_7 | tt_025C_1v80 | 8 | 0 | 4.61 | 2.64 |
+| prelay_rpt_std_7 | tt_025C_1v50 | 8 | 0 | 8.65 | 1.40 |
+| prelay_rpt_std_7 | tt_025C_1v20 | 8 | 0 | 14.22 | 2.03 |
+| prelay_rpt_std_7 | ss_100C_1v60 | 8 | 0 | 0.87 | 1.70 |
+| prelay_rpt_std_7 | ff_n40C_1v95 | 8 | 0 | 3.97 | 4.77 |
+| prelay_buf_std_4 | tt_025C_1v80 | 8 | 0 | 3.16 | 2.56 |
+| prelay_buf_std_4 | tt_025C_1v50 | 8 | 0 | 4.05 | 2.26 |
+| prelay_buf_std_4 | tt_025C_1v20 | 8 | 0 | 1.04 | 2.53 |
+| prelay_buf_std_4 | ss_100C_1v60 | 8 | 0 | 6.05 | 1.46 |
+| prelay_buf_std_4 | ff_n40C_1v95 | 8 | 0 | 3.92 | 3.34 |
+| prelay_nand2_std_2 | tt_025C_1v80 | 16 | 0 | 3.49 | 0.98 |
+| prelay_nand2_std_2 | tt_025C_1v50 | 16 | 0 | 4.11 | 1.62 |
+| prelay_nand2_std_2 | tt_025C_1v20 | 16 | 0 | 5.39 | 1.97 |
+| prelay_nand2_std_2 | ss_100C_1v60 | 16 | 0 | 2.06 | 1.52 |
+| prelay_nand2_std_2 | ff_n40C_1v95 | 16 | 0 | 7.36 | 1.75 |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 8 | 0 | 3.64 | 1.13 |
+| prelay_rpt_lvt_8 | tt_025C_1v50 | 8 | 0 | 5.45 | 1.90 |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 8 | 0 | 29.46 | 2.04 |
+| prelay_rpt_lvt_8 | ss_100C_1v60 | 8 | 0 | 3.89 | 1.22 |
+| prelay_rpt_lvt_8 | ff_n40C_1v95 | 8 | 0 | 1.44 | 0.80 |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 8 | 0 | 5.21 | 1.98 |
+| prelay_rpt_hvt_7 | tt_025C_1v50 | 8 | 0 | 16.09 | 1.85 |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 8 | 0 | 1.38 | 2.44 |
+| prelay_rpt_hvt_7 | ss_100C_1v60 | 8 | 0 | 6.81 | 1.49 |
+| prelay_rpt_hvt_7 | ff_n40C_1v95 | 8 | 0 | 1.84 | 4.13 |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 8 | 0 | 5.52 | 1.31 |
+| prelay_rpt_hv_7 | tt_025C_2v50 | 8 | 0 | 2.93 | 2.61 |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 8 | 0 | 37.31 | 1.79 |
+| prelay_buf_hv_4 | tt_025C_3v30 | 8 | 0 | 3.78 | 3.32 |
+| prelay_buf_hv_4 | tt_025C_2v50 | 8 | 0 | 1.86 | 0.88 |
+| prelay_buf_hv_4 | tt_025C_1v80 | 8 | 0 | 1.00 | 0.58 |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 16 | 0 | 6.69 | 0.80 |
+| prelay_nand2_hv_2 | tt_025C_2v50 | 16 | 0 | 5.12 | 1.80 |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 16 | 0 | 18.73 | 1.12 |
+
+## 5 Energy tables against direct ammeter runs
+
+`make check-power` (build/check/power.csv) reads rise_power and fall_power back from each merged library and compares them, at the four corners of each table and the centre of its last cell, with a direct ngspice run that integrates the current of ammeters in VPWR and VPB over the tables' window. A point passes within 5 % or 2 fJ, whichever is larger.
+
+| Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |
+|---------|--------|-------:|-------:|-------:|-----------:|----------:|
+| prelay | ff_n40C_1v95 | 12 | 62 | 0 | 1.009 | 3.09 |
+| prelay | ss_100C_1v60 | 12 | 60 | 0 | 0.943 | 3.87 |
+| prelay | tt_025C_1v20 | 12 | 61 | 0 | 0.272 | 0.73 |
+| prelay | tt_025C_1v50 | 12 | 60 | 0 | 0.807 | 0.89 |
+| prelay | tt_025C_1v80 | 12 | 62 | 0 | 1.086 | 1.95 |
+| prelay_hv | tt_025C_1v80 | 8 | 40 | 0 | 0.310 | 1.75 |
+| prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.562 | 5.67 |
+| prelay_hv | tt_025C_3v30 | 8 | 41 | 0 | 2.378 | 4.48 |
+
+The points below are those at which the one-sample leakage of earlier libraries was recomputed by hand, and the slow-ramp point of design review finding P1. Written is the merged library's value, direct the check's ammeter run.
+
+| Library and corner | Cell, table | Slew / load | Written (pJ) | Direct (pJ) | Error (fJ) |
+|---|---|---|---:|---:|---:|
+| prelay tt_025C_1v80 | prelay_rpt_std_7 rise_power | 1.5 ns / 0.5 fF | 0.0636 | 0.0636 | 0.000 |
+| prelay tt_025C_1v80 | prelay_rpt_hvt_7 fall_power | 0.0531 ns / 1.14 fF | 0.0442 | 0.0442 | 0.000 |
+| prelay tt_025C_1v20 | prelay_rpt_lvt_8 fall_power | 0.655 ns / 5.45 pF | 0.0714 | 0.0714 | 0.002 |
+| prelay ff_n40C_1v95 | prelay_rpt_std_7 fall_power | 0.0531 ns / 1.9 fF | 0.0532 | 0.0532 | 0.000 |
+| prelay ff_n40C_1v95 | prelay_rpt_lvt_8 rise_power | 0.122 ns / 3.62 pF | 0.2716 | 0.2716 | 0.005 |
+| prelay_hv tt_025C_3v30 | prelay_rpt_hv_7 rise_power | 0.374 ns / 0.99 pF | 0.3697 | 0.3701 | 0.331 |

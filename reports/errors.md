@@ -13,11 +13,11 @@ The errors come from one `signoff run` of the configuration below and from the p
 | signoff version | 1.6c |
 | Verdict | PASS |
 | Corners | tt_025C_1v80 |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 7a4e795ee9defe5d) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 7a4e795ee9defe5d) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
 | Timing types read from | build/lib/calibration__tt_025C_1v80.lib |
 | Kit comparison | build/signoff/calibration/models/reference.tt_025C_1v80.csv |
-| Disable playback | build/check/disable.csv (SHA-256 d75e3a8db4b507d9) |
+| Disable playback | build/check/disable.csv (SHA-256 bc7f7bd32cea886c) |
 
 ## 2 Arc classes
 
@@ -38,11 +38,11 @@ The error of an entry is |own - kit| / |kit| against the kit's own table at that
 
 | Class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |
 |-------|--------:|-----------:|----------:|------------|
-| cell_rise | 897 | 11.8 | 273.4 | sky130_fd_sc_hd__buf_8 A-X cell_rise [14 0], -28.03 / 16.17 |
-| cell_fall | 1220 | 10.3 | 1352.1 | sky130_fd_sc_hd__nand2_2 A-Y cell_fall [13 0], -41.94 / -2.89 |
-| rise_transition | 897 | 11.0 | 43.2 | sky130_fd_sc_hd__clkinv_4 A-Y rise_transition [0 0], 5.44 / 9.57 |
-| fall_transition | 1220 | 8.5 | 46.7 | sky130_fd_sc_hd__clkinv_4 A-Y fall_transition [0 0], 4.78 / 8.97 |
-| three-state enable | 274 | 6.6 | 36.2 | sky130_fd_sc_hd__ebufn_2 TE_B-Z rise_transition [2 0], 53.76 / 39.46 |
+| cell_rise | 897 | 11.8 | 273.0 | sky130_fd_sc_hd__buf_8 A-X cell_rise [14 0], -27.97 / 16.17 |
+| cell_fall | 1195 | 10.6 | 1351.7 | sky130_fd_sc_hd__nand2_2 A-Y cell_fall [12 0], -41.93 / -2.89 |
+| rise_transition | 897 | 10.7 | 43.1 | sky130_fd_sc_hd__clkinv_4 A-Y rise_transition [0 0], 5.44 / 9.57 |
+| fall_transition | 1195 | 8.4 | 46.3 | sky130_fd_sc_hd__clkinv_4 A-Y fall_transition [0 0], 4.82 / 8.97 |
+| three-state enable | 274 | 6.6 | 36.2 | sky130_fd_sc_hd__ebufn_2 TE_B-Z rise_transition [2 0], 53.74 / 39.46 |
 | three-state disable | not compared | | | |
 
 Three-state disable tables are not compared with the kit. signoff leaves three_state_disable out of reference.csv, and the project defines the disable delay differently from the kit, so the two tables do not measure the same thing.
@@ -51,13 +51,13 @@ The entries per error bin are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable |
 |-----------|-----:|-----:|-----:|-----:|-----:|
-| 0-2 | 75 | 83 | 76 | 97 | 49 |
-| 2-5 | 144 | 231 | 96 | 215 | 50 |
-| 5-10 | 182 | 288 | 249 | 419 | 82 |
-| 10-15 | 175 | 165 | 192 | 231 | 35 |
-| 15-25 | 220 | 203 | 180 | 202 | 37 |
-| 25-50 | 78 | 158 | 104 | 56 | 21 |
-| 50-100 | 14 | 61 | 0 | 0 | 0 |
+| 0-2 | 75 | 80 | 77 | 100 | 49 |
+| 2-5 | 144 | 218 | 98 | 216 | 49 |
+| 5-10 | 180 | 283 | 246 | 399 | 82 |
+| 10-15 | 177 | 162 | 196 | 229 | 36 |
+| 15-25 | 220 | 202 | 177 | 195 | 36 |
+| 25-50 | 78 | 157 | 103 | 56 | 22 |
+| 50-100 | 14 | 62 | 0 | 0 | 0 |
 | over 100 | 9 | 31 | 0 | 0 | 0 |
 
 ## 4 Error against fresh ngspice runs
@@ -66,32 +66,32 @@ The error of a point is |Liberty - ngspice| in ps, and that difference over |ngs
 
 | Class | Points | Median (ps) | Median (%) | Worst (ps) | Worst (%) |
 |-------|-------:|------------:|-----------:|-----------:|----------:|
-| cell_rise | 12 | 0.32 | 0.18 | 4.18 | 1.38 |
-| cell_fall | 12 | 0.17 | 0.06 | 0.43 | 0.39 |
-| rise_transition | 12 | 0.38 | 0.42 | 5.60 | 1.68 |
-| fall_transition | 12 | 0.31 | 0.27 | 0.96 | 1.59 |
-| three-state enable | 8 | 1.38 | 1.08 | 3.15 | 2.17 |
-| three-state disable | 10 | 0.21 | 0.30 | 2.53 | 1.01 |
+| cell_rise | 12 | 0.42 | 0.37 | 4.30 | 1.34 |
+| cell_fall | 12 | 0.16 | 0.10 | 1.89 | 1.02 |
+| rise_transition | 12 | 0.65 | 0.81 | 5.53 | 2.62 |
+| fall_transition | 12 | 0.31 | 0.29 | 1.20 | 4.12 |
+| three-state enable | 8 | 1.11 | 0.91 | 3.13 | 1.99 |
+| three-state disable | 10 | 0.19 | 0.27 | 2.44 | 0.97 |
 
 The worst points are named below, each with Liberty / ngspice in ps.
 
 | Class | Worst in ps | Worst in % |
 |-------|-------------|------------|
-| cell_rise | sky130_fd_sc_hd__clkinv_4/tt_025C_1v80/delay/A-Y/rise, 1186.34 / 1190.51 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/rise/between, 146.98 / 149.04 |
-| cell_fall | sky130_fd_sc_hd__buf_8/tt_025C_1v80/delay/A-X/fall/between, 243.56 / 243.98 | sky130_fd_sc_hd__nand2_2/tt_025C_1v80/delay/B-Y/fall/between, 106.00 / 106.42 |
-| rise_transition | sky130_fd_sc_hd__clkinv_4/tt_025C_1v80/slew/A-Y/rise, 1372.98 / 1378.58 | sky130_fd_sc_hd__nand2_2/tt_025C_1v80/slew/A-Y/rise, 34.80 / 34.22 |
-| fall_transition | sky130_fd_sc_hd__nand2_2/tt_025C_1v80/slew/B-Y/fall, 265.67 / 266.63 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 28.95 / 28.50 |
-| three-state enable | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/rise, 170.88 / 167.73 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/fall, 113.55 / 111.13 |
-| three-state disable | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80 cell_fall last at 1.28768 ns, 0.0904463 pF, 253.59 / 251.06 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80 cell_fall last at 1.28768 ns, 0.0904463 pF, 253.59 / 251.06 |
+| cell_rise | sky130_fd_sc_hd__clkinv_4/tt_025C_1v80/delay/A-Y/rise, 1186.22 / 1190.51 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/rise/between, 147.05 / 149.04 |
+| cell_fall | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/fall/between, 183.42 / 185.31 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/fall/between, 183.42 / 185.31 |
+| rise_transition | sky130_fd_sc_hd__clkinv_4/tt_025C_1v80/slew/A-Y/rise, 1373.05 / 1378.58 | sky130_fd_sc_hd__nand2_2/tt_025C_1v80/slew/A-Y/rise, 35.12 / 34.22 |
+| fall_transition | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 30.36 / 29.16 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 30.36 / 29.16 |
+| three-state enable | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/rise, 170.86 / 167.73 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/fall, 113.35 / 111.13 |
+| three-state disable | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80 cell_fall last at 1.28768 ns, 0.0904463 pF, 253.65 / 251.21 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80 cell_fall last at 1.28768 ns, 0.0904463 pF, 253.65 / 251.21 |
 
 The points per error bin in % are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 9 | 12 | 7 | 10 | 3 | 6 |
-| 0.5-1 | 1 | 0 | 3 | 1 | 1 | 3 |
-| 1-2 | 2 | 0 | 2 | 1 | 3 | 1 |
-| 2-5 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 0-0.5 | 8 | 10 | 5 | 10 | 3 | 6 |
+| 0.5-1 | 2 | 1 | 3 | 1 | 1 | 4 |
+| 1-2 | 2 | 1 | 2 | 0 | 4 | 0 |
+| 2-5 | 0 | 0 | 2 | 1 | 0 | 0 |
 | 5-10 | 0 | 0 | 0 | 0 | 0 | 0 |
 | over 10 | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -99,10 +99,10 @@ The points per error bin in ps are given below.
 
 | Error (ps) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 9 | 12 | 7 | 8 | 3 | 7 |
-| 0.5-1 | 1 | 0 | 3 | 4 | 0 | 0 |
-| 1-2 | 0 | 0 | 1 | 0 | 2 | 2 |
-| 2-5 | 2 | 0 | 0 | 0 | 3 | 1 |
+| 0-0.5 | 6 | 10 | 5 | 9 | 3 | 7 |
+| 0.5-1 | 4 | 1 | 4 | 2 | 0 | 0 |
+| 1-2 | 1 | 1 | 2 | 1 | 3 | 2 |
+| 2-5 | 1 | 0 | 0 | 0 | 2 | 1 |
 | 5-10 | 0 | 0 | 1 | 0 | 0 | 0 |
 | over 10 | 0 | 0 | 0 | 0 | 0 | 0 |
 
