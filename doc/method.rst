@@ -120,11 +120,11 @@ charge flows back into VPWR through the pfet's gate capacitance.
 The leakage is never a sample of the transient supply current. Earlier
 libraries took the end state's leakage as one sample of that current at
 the end of the window times the window's length. Under the trapezoidal rule
-the sample rang by 1 to 7 uA against a dc current of about 7 pA, which put
-errors of up to 30 % into the tables: the committed prelay library of
-552d615 held 0.0570 pJ for prelay_rpt_hvt_7 fall_power at tt_025C_1v80,
-0.0531 ns and 1.14 fF, where the present definition gives 0.0442 pJ
-(tests/test_power.py, from the recorded output of tests/cases).
+that sample rang by microamperes against a dc current of picoamperes (see
+section 3), so the committed prelay library of 552d615 held 0.0570 pJ for
+prelay_rpt_hvt_7 fall_power at tt_025C_1v80, 0.0531 ns and 1.14 fF, where
+the present definition gives 0.0442 pJ, 22 % less (tests/test_power.py,
+from the recorded output in tests/cases).
 
 The window of a point starts at time 0 and ends three settling times after
 the input ramp. The tables and the playback below use the same window, and
@@ -163,7 +163,9 @@ named in the build's log. Two kinds of table miss it:
   current of a settled prelay_nand2_std_2 sits 0.5 fA (1.9 %) above its
   28 fA operating point for as long as the step is 1 ps, and within 0.1 %
   of it at 10 ps steps. The offset does not shrink with a longer window
-  (1.65 % at three and 1.64 % at four settling times at 0.392 pF).
+  (1.65 % at three and 1.64 % at four settling times at 0.392 pF). The
+  playback of sky130_fd_sc_hd__clkinv_4 rise_power at 0.01 ns and 0.78 pF
+  reads 1.06 % in the same way.
 
 Each such table stands in signoff/pending as a ``power:window:CELL/PIN/EDGE``
 row with its figures. ``make check-power`` fails on a table that misses
