@@ -319,20 +319,23 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
             if library != f"{corner.library}__{corner.name}":
                 raise PowerError(f"{path}: library is named {library}")
             corners[(corner.library, corner.name)] = (corner, header)
+            checked_here = set()
             for cell, table in match(cell_list, corner.library, corner.name, found, path):
-                checked.add(cell.name)
                 try:
                     _, settle = grids.cell_grid(grid_data, corner.name, cell)
                 except grids.GridError as error:
                     raise PowerError(str(error)) from None
                 plays += playback_jobs(cell, corner, header, models, table, settle)
+                if cell.name in checked_here:
+                    continue
+                checked_here.add(cell.name)
                 for key, summary in table_windows(build, corner.library, corner.name,
                                                   cell.name).items():
-                    if key.endswith(f"/{table.related}/{TABLES[table.name]}") and \
-                            summary["points_over"]:
+                    if summary["points_over"]:
                         misses.setdefault(key, []).append(
                             f"{summary['points_over']} of {summary['points']} table points at "
                             f"{corner.name}, worst {summary['worst_current_share']:.3g} times dc")
+            checked |= checked_here
 
     played = {(job.table.library, job.table.corner, job.table.cell, job.table.related,
                job.table.name) for job in plays}
