@@ -154,6 +154,12 @@ def delay_window(ramp, settle_time):
     return time_step(ramp, settle_time), T0 + ramp + WINDOW_SETTLES * settle_time, T0 + ramp
 
 
+def run_end(stop, step):
+    """End of the transient of a delay point: half a step past its window,
+    because Gear runs that ended on the window stopped at their last point."""
+    return stop + step / 2
+
+
 def delay_jobs(cell, corner, header, models, points, settle):
     """Decks for the (slew, load) points of every arc and table, in library
     units, with every sensitising side state."""
@@ -203,7 +209,7 @@ def delay_jobs(cell, corner, header, models, points, settle):
                         loads=[number(p["load"]) for p in deck_points],
                         steps=[number(s) for s in steps], stops=[number(s) for s in stops],
                         ends=[number(s) for s in ends],
-                        runs=[number(s + step / 2) for s, step in zip(stops, steps)],
+                        runs=[number(run_end(s, step)) for s, step in zip(stops, steps)],
                         indices=range(len(deck_points)),
                         input_level=number(header.level("input_threshold", in_edge, vdd)),
                         input_edge=in_edge, measures=measures)
@@ -254,12 +260,12 @@ def delay_values(corner, header, jobs, outputs, dc=None):
                     measure.window(point, values, edge, corner.vdd)
                     if dc is not None:
                         before, after = (when(state) for state in job.states)
+                        end_power, end_current = measure.state_leakage(dc, after)
                         figures["energy"] = measure.internal_energy(
                             point, values, edge, corner.vdd,
-                            measure.state_leakage(dc, before)[0],
-                            measure.state_leakage(dc, after)[0])
+                            measure.state_leakage(dc, before)[0], end_power)
                         figures["current_share"] = measure.current_share(
-                            -(values["ipwr"] + values["ipb"]), measure.state_leakage(dc, after)[1])
+                            -(values["ipwr"] + values["ipb"]), end_current)
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"{job.deck.name}: {error}") from None
             store[pair] = {"delay": figures["delay"] / scale["time"]}

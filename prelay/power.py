@@ -24,8 +24,9 @@ CSV_PATH = Path("check") / "power.csv"
 PENDING = Path("signoff") / "pending"
 WINDOW_KEY = "power:window:"
 
-# Points where the one-sample leakage of earlier libraries was recomputed
-# by hand, and the point whose output settles before a slow ramp ends.
+# Points where the review recomputed the one-sample leakage of
+# earlier libraries from raw output, and the point whose output settles
+# before a slow ramp ends.
 # They are played back beside the fixed points of their tables.
 REVIEW = (
     ("prelay", "tt_025C_1v80", "prelay_rpt_hvt_7", "A", "fall_power", 0.0531329, 0.00114205),
@@ -164,7 +165,7 @@ def playback_jobs(cell, corner, header, models, table, settle, places=None):
         initial = number(0 if edge == "rise" else vdd)
 
     places = spots(table) if places is None else places
-    slews, loads, steps, stops, ends = [], [], [], [], []
+    slews, loads, steps, stops, ends, runs = [], [], [], [], [], []
     points = []
     for where, slew, load in places:
         ramp = slew * scale["time"] / share
@@ -175,6 +176,7 @@ def playback_jobs(cell, corner, header, models, table, settle, places=None):
         steps.append(number(step))
         stops.append(number(stop))
         ends.append(number(stop - step / 2))
+        runs.append(number(characterise.run_end(stop, step)))
         points.append({"where": where, "slew_ns": slew, "load_pf": load, "tstop": stop,
                        "ramp_end": ramp_end})
 
@@ -192,7 +194,7 @@ def playback_jobs(cell, corner, header, models, table, settle, places=None):
             start=number(0 if in_edge == "rise" else vdd),
             end=number(vdd if in_edge == "rise" else 0),
             initial=initial, slews=slews, loads=loads, steps=steps, stops=stops, ends=ends,
-            runs=[number(float(stop) + float(step) / 2) for stop, step in zip(stops, steps)],
+            runs=runs,
             indices=range(len(points)),
             input_level=number(header.level("input_threshold", in_edge, vdd)),
             input_edge=in_edge,

@@ -212,9 +212,9 @@ def power_lines(number, csv_path, cell_names):
                      f"{group.error_pct.max():.2f} |")
     review = table[table["where"] == "review"]
     if not review.empty:
-        lines += ["", "The points below are those at which the one-sample leakage of "
-                  "earlier libraries was recomputed by hand, and the slow-ramp point of "
-                  "design review finding P1. Written is the merged library's value, direct "
+        lines += ["", "The points below are those at which a review recomputed the "
+                  "one-sample leakage of earlier libraries from raw output, and the slow-ramp "
+                  "point of design review finding P1. Written is the merged library's value, direct "
                   "the check's ammeter run.", "",
                   "| Library and corner | Cell, table | Slew / load | Written (pJ) | "
                   "Direct (pJ) | Error (fJ) |",

@@ -132,7 +132,7 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 | prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.562 | 5.67 |
 | prelay_hv | tt_025C_3v30 | 8 | 41 | 0 | 2.378 | 4.48 |
 
-The points below are those at which the one-sample leakage of earlier libraries was recomputed by hand, and the slow-ramp point of design review finding P1. Written is the merged library's value, direct the check's ammeter run.
+The points below are those at which a review recomputed the one-sample leakage of earlier libraries from raw output, and the slow-ramp point of design review finding P1. Written is the merged library's value, direct the check's ammeter run.
 
 | Library and corner | Cell, table | Slew / load | Written (pJ) | Direct (pJ) | Error (fJ) |
 |---|---|---|---:|---:|---:|
