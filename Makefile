@@ -8,14 +8,17 @@ JOBS    ?= $(shell nproc)
 CELLS   ?= cells/calibration.yaml cells/ci.yaml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-DISABLE_LIB ?= build/lib/calibration__tt_025C_1v80.lib
+DISABLE_LIB ?= build/lib/calibration__tt_025C_1v80.lib build/lib/calibration__ss_100C_1v60.lib \
+               build/lib/calibration__ff_n40C_1v95.lib
+EXTRACT_CELLS ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: setup lib netlists test pytest signoff check-map check-disable check-power check-binding \
-        grids bench \
+        grids bench extract parasitics \
         report clean
 
 # ---- set-up ---------------------------------------------------------
@@ -49,6 +52,17 @@ grids: setup
 	  $(BIN)/prelay --jobs $(JOBS) grids $$list || exit 1; \
 	done
 
+# ---- parasitic share of the calibration gap (outside CI) ----------------
+
+extract:
+	mkdir -p build/extract
+	cd build/extract && CELLS="$(EXTRACT_CELLS)" OUT=. \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/extract_c.tcl </dev/null
+
+parasitics: setup extract
+	$(BIN)/prelay --jobs $(JOBS) parasitics cells/calibration.yaml --extracted build/extract \
+	  --output reports/parasitics.json
+
 # ---- tests and sign-off ---------------------------------------------
 
 test: lib
@@ -71,7 +85,7 @@ check-map: setup
 	$(BIN)/prelay check-map
 
 check-disable: setup
-	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) cells/calibration.yaml
+	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) --cells cells/calibration.yaml
 
 check-power: setup
 	$(BIN)/prelay --jobs $(JOBS) check-power $(CELLS)
@@ -79,7 +93,8 @@ check-power: setup
 report: setup
 	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md \
 	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports \
-	  --power build/check/power.csv
+	  --power build/check/power.csv --cells cells/calibration.yaml \
+	  --parasitics reports/parasitics.json
 	$(BIN)/prelay report-cells build/signoff/prelay/report.json build/signoff/prelay_hv/report.json \
 	  --cells cells/ci.yaml --output reports/cells.md --power build/check/power.csv
 

@@ -7,7 +7,7 @@
 .temp {{ corner.temp }}
 .options {{ options }}
 .param vdd={{ corner.vdd }}
-.param slew=1e-10 load=1e-15
+.param slew=1e-10 load=1e-15 window_end=1
 .param t0={{ t0 }}
 .param ramp={slew/{{ ramp_share }}}
 
@@ -20,7 +20,7 @@ vvnb  vnb  0 0
 * ---- inputs and load ----
 {% for pin, level in levels.items() -%}
 {% if pin == related -%}
-v{{ pin }} {{ pin }} 0 pwl(0 {{ start }} {t0} {{ start }} {t0+ramp} {{ end }})
+v{{ pin }} {{ pin }} 0 pwl(0 {{ start }} {t0} {{ start }} {t0+ramp} {{ end }} {window_end} {{ end }})
 {% else -%}
 v{{ pin }} {{ pin }} 0 {{ level }}
 {% endif -%}
@@ -44,6 +44,7 @@ foreach k {{ indices | join(" ") }}
   let j = $k + 1
   alterparam slew = $slews[$&j]
   alterparam load = $loads[$&j]
+  alterparam window_end = $stops[$&j]
   reset
   tran $steps[$&j] $runs[$&j] 0 $steps[$&j]
   meas tran tin when v({{ related }})={{ input_level }} {{ input_edge }}=1

@@ -7,7 +7,7 @@
 .temp {{ corner.temp }}
 .options {{ options }}
 .param vdd={{ corner.vdd }}
-.param slew=1e-10 load=1e-15
+.param slew=1e-10 load=1e-15 window_end=1
 .param t0={{ t0 }}
 .param ramp={slew/{{ ramp_share }}}
 .param before={{ start }}
@@ -23,7 +23,7 @@ vvnb  vnb  0 0
 * ---- inputs and load ----
 {% for pin, level in levels.items() -%}
 {% if pin == related -%}
-v{{ pin }} {{ pin }} 0 pwl(0 {before} {t0} {before} {t0+ramp} {{ end }})
+v{{ pin }} {{ pin }} 0 pwl(0 {before} {t0} {before} {t0+ramp} {{ end }} {window_end} {{ end }})
 {% else -%}
 v{{ pin }} {{ pin }} 0 {{ level }}
 {% endif -%}
@@ -47,6 +47,7 @@ foreach k {{ indices | join(" ") }}
   let j = $k + 1
   alterparam slew = $slews[$&j]
   alterparam load = $loads[$&j]
+  alterparam window_end = $stops[$&j]
 
 * dc current of the end state, then of the start state
   alterparam before = {{ end }}

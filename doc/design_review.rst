@@ -160,7 +160,7 @@ ngspice run of sky130_fd_sc_hd__inv_1 at tt, 1.8 V and 25 C
        peak and one of 0.84 V gives 542 mV, where the last interval
        extrapolates to about 70 mV.
      - The height axis runs through the flip height, with playback there
-       (doc/method.rst, section 9).
+       (doc/method.rst, section 10).
      - pending ``noise:propagation_height_axis``
    * - 8.2
      - The energy check against C*vdd^2 cannot see a factor of 2 or swapped

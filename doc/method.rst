@@ -24,6 +24,17 @@ is taken again from the cached output on each run. A run that exits non-zero,
 prints an error line, misses a measure or ends early raises an error that
 names the deck, the point and the measure, and nothing of it is cached.
 
+The run pool counts decks and points as they finish, in whatever order, and
+prints the count of the total with the elapsed time: on a terminal one line
+that is rewritten at most twice a second, in a log a line at most every
+5 s and always at the last deck. Each ngspice process runs in a session of
+its own, so that a terminal's SIGINT reaches prelay alone. On SIGINT or
+SIGTERM, and at the first failed deck, the pool starts no further deck,
+kills every ngspice process still running and waits for its workers before
+the error or the stop reaches the command. A deck is cached only after all
+its measures were read, so a stopped run keeps every finished deck, and the
+same command run again simulates only the rest.
+
 2 Thresholds and units
 ======================
 
@@ -68,7 +79,17 @@ ends three settling times after the ramp. The settling time is
 half a time step past the window end, and every figure is taken at or up to
 the window end, because a Gear run that ended exactly there stopped with
 "timestep too small" at its last time point (prelay_buf_std_4 at
-tt_025C_1v50, 1.548 ns and 0.146 pF, in a refinement pass). The largest time
+tt_025C_1v50, 1.548 ns and 0.146 pF, in a refinement pass). The input
+source has a second corner at the window end, where it holds its level, so
+that ngspice places a breakpoint there and the last steps of every run
+start from it. Without it the settled tail runs on a lattice of 10 ps
+steps, and a run end that falls within a few fs of a lattice point stepped
+past its end and stopped with "timestep too small" (sky130_fd_sc_hd__nand2_2
+A at ss_100C_1v60, 2.58 ns and 1.21 fF, in a refinement pass on
+2026-12-23). Moving the window end of that point over one step in 200
+equal parts, on the same day, gave 2 such failures without the breakpoint
+and none with it. The disable decks end at their window end and have no
+such corner. The largest time
 step is the ramp over 25, at least 1 ps and at most 10 ps or one settling
 time over 400 where that is longer. The decks set ``reltol=1e-4`` and
 ``trtol=1``, because at the default step control a buf_8 falling output of
@@ -238,7 +259,9 @@ that measures the same definition with one ``meas ... trig ... targ``. Each
 table is played back at five points: a grid point (the corner of the middle
 cell with the least delay, where the percentage limit is tightest), a point
 between grid points in slew only, in load only, in both axes, and the centre
-of the last cell. A point passes within 5 % or 2 ps. The figures of a run go
+of the last cell. A point passes within 5 % or 2 ps. ``make check-disable``
+plays back the calibration library at each of its corners (tt_025C_1v80,
+ss_100C_1v60 and ff_n40C_1v95). The figures of a run go
 to build/check/disable.csv, which reports/errors.md reads.
 
 The pin capacitance of Z is taken with the driver off (TE_B high) in both
@@ -431,8 +454,43 @@ prelay_hv  tt_025C_2v50  2.1             prelay_buf_hv_4
 prelay_hv  tt_025C_1v80  3.7             prelay_buf_hv_4
 =========  ============  ==============  ==================
 
-9 Rules for parts not built yet
-===============================
+9 Kit corners and the parasitic share
+=====================================
+
+The calibration list holds the kit's three corners that the own libraries
+also ship: tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, each with the kit
+process of its name and its own grids (``make grids`` from the kit's index
+points of that corner). signoff/calibration.toml names all three, so that
+signoff's reference check holds the kit median at each to the
+specification's 25 % for plain netlists and its arcs check re-simulates
+each; reports/calibration.md gives, per corner and arc class, the median
+and worst error and the median own-to-kit ratio from the run's
+models/reference.CORNER.csv.
+
+At ss_100C_1v60 every calibration cell is faster than the kit's table in
+most classes, most of all in cell_fall. To measure how much of that gap the
+layout's capacitance explains, ``make extract`` extracts inv_1 and nand2_2
+from the kit's layout (the mag views) with magic/extract_c.tcl: capacitance
+and coupling capacitance, no resistance, the .ext files pointed at
+build/extract with ``extract path`` so that nothing is written into the
+kit. ``make parasitics`` (prelay/parasitics.py) characterises the kit's
+plain netlist and the extracted one with the same engine and the same
+settling probe, on the kit's own index points of tt_025C_1v80 and
+ss_100C_1v60, so that every own figure meets a kit figure without
+interpolation, and writes the medians to reports/parasitics.json, which
+``make report`` puts into reports/calibration.md. The extracted netlist
+keeps the kit's port order; a netlist whose ports differ from the kit
+cell's, or that is missing, is refused. The extractions are built, not
+committed, and neither target is part of CI.
+
+The share of the gap that the capacitance explains is read from the median
+error: the plain median less the extracted one, over the plain one. The
+median own-to-kit ratio gives the direction, and the report names the
+class with the largest median left after extraction. signoff's
+``unlike_kit`` is not set, because the ss median stays within 25 %.
+
+10 Rules for parts not built yet
+================================
 
 The noise tables follow the rules below when they are built.
 

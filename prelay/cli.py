@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from prelay import (bench, cells, characterise, disable, errors, grids, kit, liberty, library,
-                    mapping, netlist, power, report, spice)
+                    mapping, netlist, parasitics, power, report, spice)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 DEFAULT_GRIDS = "cells/grids.yaml"
@@ -44,7 +44,11 @@ def command_grids(arguments):
 # ---- report -----------------------------------------------------------
 
 def command_report(arguments):
-    report.calibration(arguments.report, arguments.output, arguments.power)
+    corners = None
+    if arguments.cells:
+        corners = [corner.name for corner in cells.read(arguments.cells).corners]
+    report.calibration(arguments.report, arguments.output, arguments.power, corners,
+                       arguments.parasitics)
     _log(f"wrote {arguments.output}")
     if arguments.errors:
         errors.write(arguments.report, arguments.disable, arguments.errors, arguments.plots)
@@ -55,6 +59,11 @@ def command_report_cells(arguments):
     report.own_cells(arguments.reports, cells.read(arguments.cells), arguments.output,
                      arguments.power)
     _log(f"wrote {arguments.output}")
+
+
+def command_parasitics(arguments):
+    parasitics.run(arguments.cells, arguments.extracted, arguments.output, arguments.build,
+                   arguments.jobs, log=_log)
 
 
 def command_bench(arguments):
@@ -102,8 +111,8 @@ def main(argv=None):
                       corner=False)
 
     check = commands.add_parser("check-disable", help="disable tables against direct ngspice")
-    check.add_argument("liberty")
-    check.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
+    check.add_argument("liberty", nargs="+", help="merged libraries, one a corner")
+    check.add_argument("--cells", default=DEFAULT_CELLS)
     check.add_argument("--grids", default=DEFAULT_GRIDS)
     check.set_defaults(handler=command_check_disable)
 
@@ -112,6 +121,14 @@ def main(argv=None):
     check_power.add_argument("cells", nargs="*", default=[DEFAULT_CELLS, "cells/ci.yaml"])
     check_power.add_argument("--grids", default=DEFAULT_GRIDS)
     check_power.set_defaults(handler=command_check_power)
+
+    study = commands.add_parser("parasitics",
+                                help="plain against extracted kit cells on the kit's grid")
+    study.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
+    study.add_argument("--extracted", default="build/extract",
+                       help="folder of the C-only extractions (make extract)")
+    study.add_argument("--output", default="reports/parasitics.json")
+    study.set_defaults(handler=command_parasitics)
 
     merge = commands.add_parser("merge", help="merge per-cell Liberty files")
     merge.add_argument("folder")
@@ -126,6 +143,9 @@ def main(argv=None):
                          help="three-state disable playback of the run")
     summary.add_argument("--plots", default="build/reports", help="folder for the plots")
     summary.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
+    summary.add_argument("--cells", help="cell list whose corners the run must have judged")
+    summary.add_argument("--parasitics",
+                         help="summary of make parasitics (reports/parasitics.json)")
     summary.set_defaults(handler=command_report)
 
     own = commands.add_parser("report-cells", help="own-cell report from sign-off runs")
@@ -142,13 +162,22 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.jobs is not None and arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if argv is None:
+        # Run as a command, not called from a test.
+        spice.stop_on_signals()
+        if sys.stdout.isatty():
+            spice.progress_on_terminal(sys.stdout)
     try:
         arguments.handler(arguments)
+    except spice.Stopped as stop:
+        print(f"prelay: {stop}; its ngspice runs were killed, and finished decks stay in "
+              f"the cache for a re-run", file=sys.stderr)
+        return 128 + stop.number
     except (cells.CellListError, kit.KitError, grids.GridError, spice.RunError,
             characterise.CharacteriseError, liberty.LibertyError, report.ReportError,
             characterise.measure.MeasureError, mapping.MappingError,
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
-            power.PowerError) as error:
+            power.PowerError, parasitics.ParasiticsError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

@@ -219,14 +219,8 @@ def _row(table, corner, where, slew, load, table_ps, ngspice_ps):
             "status": "pass" if passes(table_ps, ngspice_ps) else "fail"}
 
 
-def run(liberty_path, cells_path, grids_path, build, jobs, log=print):
-    """Play back every disable table of a Liberty file; rows of the CSV."""
-    output = Path(build) / CSV_PATH
-
-    # Removed first, so that a run that stops early leaves no figures of an
-    # earlier run behind.
-    output.unlink(missing_ok=True)
-
+def play(liberty_path, cells_path, grids_path, build, jobs, log=print):
+    """Play back every disable table of one Liberty file: rows and misses."""
     library, found = read_tables(liberty_path)
     try:
         header = kit.table_header(liberty_path)
@@ -289,6 +283,25 @@ def run(liberty_path, cells_path, grids_path, build, jobs, log=print):
             f"{worst_pct['error_pct']:.3f} % at {worst_pct['where']}, "
             f"{failed} of {len(group)} points fail")
         rows += group
+    return rows, misses
+
+
+def run(liberty_paths, cells_path, grids_path, build, jobs, log=print):
+    """Play back every disable table of each Liberty file (one path or a
+    list); rows of the CSV."""
+    if isinstance(liberty_paths, (str, Path)):
+        liberty_paths = [liberty_paths]
+    output = Path(build) / CSV_PATH
+
+    # Removed first, so that a run that stops early leaves no figures of an
+    # earlier run behind.
+    output.unlink(missing_ok=True)
+
+    rows, misses = [], []
+    for liberty_path in liberty_paths:
+        found, missed = play(liberty_path, cells_path, grids_path, build, jobs, log)
+        rows += found
+        misses += missed
 
     report.write_rows(output, COLUMNS, rows)
     log(f"wrote {output}")

@@ -116,12 +116,50 @@ def run_lines(title, sentence, report):
     ]
 
 
-def calibration(report_path, output, power_csv=None):
+def class_rows(table):
+    """Entries, median and worst error, worst entry and median ratio of own
+    to kit figures, for each arc class and for all entries of a table."""
+    rows = []
+    for name in CLASSES + ("all",):
+        group = table if name == "all" else table[table.table == name]
+        if group.empty:
+            raise ReportError(f"no {name} entries")
+        worst = group.loc[group.error_pct.idxmax()]
+        rows.append({"class": name, "entries": len(group),
+                     "median_pct": float(np.median(group.error_pct)),
+                     "worst_pct": float(worst.error_pct),
+                     "worst": f"{worst.cell} {worst.table}, {worst.own_ps:.2f} / "
+                              f"{worst.kit_ps:.2f}",
+                     "ratio": float(np.median(group.own_ps / group.kit_ps))})
+    return rows
+
+
+def corner_tables(path, report, corners):
+    """Reference errors of each corner, which must all have been judged."""
+    tables = {}
+    for corner in corners:
+        figure = f"kit_median_error_{corner}_plain_pct"
+        if figure not in report["figures"]:
+            raise ReportError(f"{path}: no {figure}; the run did not judge {corner}")
+        try:
+            tables[corner] = reference_errors(path.parent / "models" / f"reference.{corner}.csv")
+        except ReportError as error:
+            raise ReportError(f"{corner}: {error}") from None
+    return tables
+
+
+def calibration(report_path, output, power_csv=None, corners=None, parasitics_json=None):
+    """Calibration report: the kit median per corner and arc class with the
+    direction of its bias, the arcs check, the energy playback and the
+    parasitic share of the gap. corners, where given, must each have been
+    judged by the run."""
     path, report = _load(report_path)
-    corners = sorted(key.split("_", 3)[3].removesuffix("_plain_pct")
-                     for key in report["figures"] if key.startswith("kit_median_error_"))
-    if not corners:
+    judged = sorted(key.split("_", 3)[3].removesuffix("_plain_pct")
+                    for key in report["figures"] if key.startswith("kit_median_error_"))
+    if not judged:
         raise ReportError(f"{path}: no kit_median_error figure")
+    corners = list(corners) if corners else judged
+    tables = corner_tables(path, report, corners)
 
     lines = run_lines("Calibration against the kit's tables",
                       "The figures come from one `signoff run` of the configuration below.",
@@ -129,53 +167,160 @@ def calibration(report_path, output, power_csv=None):
     lines += [f"| Input | {name} (SHA-256 {digest[:16]}) |"
               for name, digest in sorted(report["inputs"].items())]
 
+    lines += ["", "## 2 Kit median error per corner", "",
+              "The error of a table entry is |own - kit| / |kit| against the kit's own table "
+              "at that corner, from plain netlists; the ratio is the median of own / kit "
+              "over the same entries, below 1 where the own tables are faster or sharper "
+              "than the kit's.", "",
+              "| Corner | Arc class | Entries | Median (%) | Worst (%) | Median own / kit | "
+              "Worst entry, own / kit (ps) |",
+              "|--------|-----------|--------:|-----------:|----------:|-----------------:|"
+              "------------|"]
     for corner in corners:
-        table = reference_errors(path.parent / "models" / f"reference.{corner}.csv")
-        figure = report["figures"][f"kit_median_error_{corner}_plain_pct"]
-        lines += ["", f"## 2 Kit median error at {corner}", "",
-                  "The error of a table entry is |own - kit| / |kit| of the kit's own "
-                  "table at that corner, from plain netlists.", "",
-                  "| Arc class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |",
-                  "|-----------|--------:|-----------:|----------:|------------|"]
-        for name in CLASSES + ("all",):
-            group = table if name == "all" else table[table.table == name]
-            if group.empty:
-                raise ReportError(f"reference.{corner}.csv has no {name} entries")
-            worst = group.loc[group.error_pct.idxmax()]
-            lines.append(f"| {name} | {len(group)} | {np.median(group.error_pct):.1f} | "
-                         f"{worst.error_pct:.1f} | {worst.cell} {worst.table}, "
-                         f"{worst.own_ps:.2f} / {worst.kit_ps:.2f} |")
-        lines += ["", f"signoff's own figure for the whole table set is {figure:.2f}%. The "
-                  "largest relative errors lie where the kit's figure is a few ps "
-                  "(slow input, light load), so the median is the measure of fit.", ""]
-        lines += ["The median per cell and class is given below.", "",
-                  "| Cell | " + " | ".join(CLASSES) + " |",
-                  "|------|" + "|".join("------:" for _ in CLASSES) + "|"]
-        for cell, group in table.groupby("cell"):
-            medians = []
+        try:
+            rows = class_rows(tables[corner])
+        except ReportError as error:
+            raise ReportError(f"reference.{corner}.csv: {error}") from None
+        for row in rows:
+            lines.append(f"| {corner} | {row['class']} | {row['entries']} | "
+                         f"{row['median_pct']:.1f} | {row['worst_pct']:.1f} | "
+                         f"{row['ratio']:.3f} | {row['worst']} |")
+    lines += ["", "signoff's own figure for the whole table set: " + ", ".join(
+        f"{report['figures'][f'kit_median_error_{corner}_plain_pct']:.2f}% at {corner}"
+        for corner in corners) + ". The largest relative errors lie where the kit's figure "
+        "is a few ps (slow input, light load), so the median is the measure of fit.", ""]
+    lines += ["The median error per cell and class is given below, with the median own / "
+              "kit ratio in brackets.", "",
+              "| Corner | Cell | " + " | ".join(CLASSES) + " |",
+              "|--------|------|" + "|".join("------:" for _ in CLASSES) + "|"]
+    for corner in corners:
+        for cell, group in tables[corner].groupby("cell"):
+            cells = []
             for name in CLASSES:
-                errors = group[group.table == name].error_pct
-                if errors.empty:
+                chosen = group[group.table == name]
+                if chosen.empty:
                     raise ReportError(f"reference.{corner}.csv has no {name} entries "
                                       f"for {cell}")
-                medians.append(np.median(errors))
-            lines.append(f"| {cell} | " + " | ".join(f"{m:.1f}" for m in medians) + " |")
+                cells.append(f"{np.median(chosen.error_pct):.1f} "
+                             f"({np.median(chosen.own_ps / chosen.kit_ps):.2f})")
+            lines.append(f"| {corner} | {cell} | " + " | ".join(cells) + " |")
 
     arcs = arc_errors(report)
     lines += ["", "## 3 Liberty against fresh ngspice runs", "",
               "signoff re-simulates each table at grid points, between points and at bends.",
-              "", "| Arc class | Points | Failed | Worst (ps) | Worst (%) |",
-              "|-----------|-------:|-------:|-----------:|----------:|"]
-    for name in CLASSES:
-        group = arcs[arcs.table == name]
-        if group.empty:
-            raise ReportError(f"the arcs check has no {name} items")
-        lines.append(f"| {name} | {len(group)} | {int((group.status != 'pass').sum())} | "
-                     f"{group.error_ps.max():.2f} | {group.error_pct.max():.2f} |")
+              "", "| Corner | Arc class | Points | Failed | Worst (ps) | Worst (%) |",
+              "|--------|-----------|-------:|-------:|-----------:|----------:|"]
+    for corner in corners:
+        for name in CLASSES:
+            group = arcs[(arcs.table == name) & (arcs.corner == corner)]
+            if group.empty:
+                raise ReportError(f"the arcs check has no {name} items at {corner}")
+            lines.append(f"| {corner} | {name} | {len(group)} | "
+                         f"{int((group.status != 'pass').sum())} | "
+                         f"{group.error_ps.max():.2f} | {group.error_pct.max():.2f} |")
+    number = 4
     if power_csv is not None:
         cells = {item["name"].split("/")[0] for item in report["checks"]["arcs"]["items"]}
-        lines += power_lines(4, power_csv, cells)
+        lines += power_lines(number, power_csv, cells)
+        number += 1
+    if parasitics_json is not None:
+        lines += parasitics_lines(number, parasitics_json)
     Path(output).write_text("\n".join(lines) + "\n")
+
+
+# ---- parasitic share --------------------------------------------------------
+
+PARASITIC_KEYS = ("corner", "netlist", "cell", "table", "entries", "median_pct", "worst_pct",
+                  "ratio")
+
+
+def read_parasitics(json_path):
+    """Summary of a `make parasitics` run, with every key of every row."""
+    path = Path(json_path)
+    if not path.is_file():
+        raise ReportError(f"{path} does not exist; run make parasitics")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}") from None
+    for key in ("generator", "run", "summary"):
+        if key not in data:
+            raise ReportError(f"{path}: no {key!r} section")
+    for key in ("date", "commit", "command", "corners", "cells"):
+        if key not in data["run"]:
+            raise ReportError(f"{path}: run has no {key!r}")
+    rows = {}
+    for row in data["summary"]:
+        missing = [key for key in PARASITIC_KEYS if key not in row]
+        if missing:
+            raise ReportError(f"{path}: a summary row lacks {', '.join(missing)}")
+        rows[(row["corner"], row["netlist"], row["cell"], row["table"])] = row
+    for corner in data["run"]["corners"]:
+        for cell in data["run"]["cells"] + ["all"]:
+            for table in CLASSES + ("all",):
+                for netlist in ("plain", "extracted"):
+                    if (corner, netlist, cell, table) not in rows:
+                        raise ReportError(f"{path}: no {netlist} {table} row of {cell} at "
+                                          f"{corner}")
+    return path, data, rows
+
+
+def removed(plain, extracted):
+    """Share of the plain median error that the extracted netlist removes:
+    1 where it closes the gap, 0 where it changes nothing, below 0 where it
+    widens it."""
+    if plain <= 0:
+        raise ReportError(f"plain median error {plain} is not positive")
+    return (plain - extracted) / plain
+
+
+def parasitics_lines(number, json_path):
+    """Plain against extracted medians per corner, with the share of the
+    ratio's gap to the kit that the layout's capacitance explains."""
+    path, data, rows = read_parasitics(json_path)
+    run = data["run"]
+    lines = ["", f"## {number} Parasitic share of the gap", "",
+             f"`{run['command']}` ({path}, run on {run['date']} at commit {run['commit']}) "
+             "characterised each cell from the kit's plain SPICE and from a C-only magic "
+             "extraction of the kit's layout (make extract, magic/extract_c.tcl), with the "
+             "same engine, on the kit's own index points of each corner, and compared each "
+             "figure with the kit's table entry at that point. The extracted netlists are "
+             "built, not committed; make parasitics is not part of CI.", "",
+             "Removed is the share of the plain median error that the extraction takes "
+             "away: 100 % closes the gap, 0 % leaves it, a negative share widens it. The "
+             "ratio gives the direction: below 1 the own figures are faster or sharper than "
+             "the kit's.", "",
+             "| Corner | Cell | Arc class | Plain median (%) | Extracted median (%) | "
+             "Removed (%) | Plain own / kit | Extracted own / kit |",
+             "|--------|------|-----------|-----------------:|---------------------:|"
+             "------------:|----------------:|--------------------:|"]
+    for corner in run["corners"]:
+        for cell in run["cells"] + ["all"]:
+            for table in CLASSES + ("all",):
+                plain = rows[(corner, "plain", cell, table)]
+                extracted = rows[(corner, "extracted", cell, table)]
+                try:
+                    share = removed(plain["median_pct"], extracted["median_pct"])
+                except ReportError as error:
+                    raise ReportError(f"{path}: {cell} {table} at {corner}: {error}") from None
+                lines.append(f"| {corner} | {cell} | {table} | {plain['median_pct']:.1f} | "
+                             f"{extracted['median_pct']:.1f} | {share * 100:.0f} | "
+                             f"{plain['ratio']:.3f} | {extracted['ratio']:.3f} |")
+    lines += ["", "Over all entries of both cells (delays and transitions, both edges):", ""]
+    for corner in run["corners"]:
+        plain = rows[(corner, "plain", "all", "all")]
+        extracted = rows[(corner, "extracted", "all", "all")]
+        share = removed(plain["median_pct"], extracted["median_pct"])
+        worst = max(CLASSES, key=lambda table: rows[(corner, "extracted", "all", table)]
+                    ["median_pct"])
+        left = rows[(corner, "extracted", "all", worst)]
+        lines.append(f"- {corner}: median error {plain['median_pct']:.1f} % plain and "
+                     f"{extracted['median_pct']:.1f} % extracted, so the layout's capacitance "
+                     f"explains {share * 100:.0f} % of the median error and the rest stays "
+                     f"unexplained by it. The largest median left is {worst}, "
+                     f"{left['median_pct']:.1f} % with own / kit {left['ratio']:.3f} "
+                     f"(plain {rows[(corner, 'plain', 'all', worst)]['ratio']:.3f}).")
+    return lines
 
 
 # ---- energy playback ------------------------------------------------------

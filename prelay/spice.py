@@ -6,7 +6,10 @@ import hashlib
 import os
 import queue
 import re
+import signal
 import subprocess
+import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,6 +19,14 @@ from prelay import measure
 
 class RunError(Exception):
     pass
+
+
+class Stopped(Exception):
+    """The run was stopped by a signal; the cache keeps every finished deck."""
+
+    def __init__(self, number):
+        super().__init__(f"stopped by {signal.Signals(number).name}")
+        self.number = number
 
 
 @dataclass
@@ -91,20 +102,113 @@ def deck_key(text, base=Path(".")):
     return digest.hexdigest()
 
 
-# ---- single run -----------------------------------------------------
+# ---- progress and stopping --------------------------------------------
 
-PROGRESS_SECONDS = 10    # least time between two progress lines
+PROGRESS_SECONDS = 5       # least time between two progress lines in a log
+TERMINAL_SECONDS = 0.5     # least time between two updates of a terminal line
+
+
+class Progress:
+    """Decks and points done of the total with the elapsed time: a line
+    every PROGRESS_SECONDS in a log, or one updating line on a terminal."""
+
+    def __init__(self, decks, points, log, terminal=None, clock=time.monotonic):
+        self.decks, self.points = decks, points
+        self.log = log
+        self.terminal = terminal
+        self.clock = clock
+        self.started = self.reported = clock()
+        self.decks_done = self.points_done = 0
+
+    def line(self):
+        return (f"  decks {self.decks_done} of {self.decks}, points {self.points_done} "
+                f"of {self.points}, {self.clock() - self.started:.0f} s")
+
+    def done(self, deck):
+        self.decks_done += 1
+        self.points_done += len(deck.points)
+        if self.decks_done > self.decks:
+            raise RunError(f"progress: {self.decks_done} decks done of {self.decks}")
+        last = self.decks_done == self.decks
+        now = self.clock()
+        if self.terminal is not None:
+            if last or now - self.reported >= TERMINAL_SECONDS:
+                self.reported = now
+                self.terminal.write("\r" + self.line() + ("\n" if last else ""))
+                self.terminal.flush()
+        elif self.log and (last or now - self.reported >= PROGRESS_SECONDS):
+            self.reported = now
+            self.log(self.line())
+
+    def close(self):
+        """Ends an updating terminal line that a stop or an error cut short."""
+        if self.terminal is not None and 0 < self.decks_done < self.decks:
+            self.terminal.write("\n")
+            self.terminal.flush()
+
+
+_terminal = None
+
+
+def progress_on_terminal(stream):
+    """Engines made after this call keep their progress on one updating
+    line of the stream (the command does so when its output is a terminal)."""
+    global _terminal
+    _terminal = stream
+
+
+def stop_on_signals():
+    """SIGTERM stops a run as SIGINT does: the pool kills its ngspice
+    processes, keeps the cache and the command exits."""
+    def handler(number, frame):
+        raise Stopped(number)
+    signal.signal(signal.SIGTERM, handler)
+    signal.signal(signal.SIGINT, handler)
+
+
+# ---- single run -----------------------------------------------------
 
 
 class Engine:
-    def __init__(self, build=Path("build"), jobs=None, log=None):
+    def __init__(self, build=Path("build"), jobs=None, log=None, terminal=None):
         self.build = Path(build)
         self.log = log
+        self.terminal = terminal if terminal is not None else (_terminal if log else None)
         self.cache = self.build / "cache"
         self.jobs = jobs or os.cpu_count() or 1
         self.folders = queue.Queue()
         for index in range(self.jobs):
             self.folders.put(self.build / "runs" / f"w{index}")
+        self.running = set()
+        self.lock = threading.Lock()
+        self.stopping = threading.Event()
+
+    def _simulate(self, deck, folder):
+        """ngspice on one deck in its own session, so that a terminal's
+        SIGINT reaches the pool, which kills it, and never ngspice alone."""
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        with self.lock:
+            if self.stopping.is_set():
+                raise RunError(f"{deck.name}: not started, the run is stopping")
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       text=True, errors="replace", start_new_session=True)
+            self.running.add(process)
+        try:
+            stdout, _ = process.communicate()
+        finally:
+            with self.lock:
+                self.running.discard(process)
+        if self.stopping.is_set():
+            raise RunError(f"{deck.name}: killed, the run is stopping")
+        return process.returncode, stdout
+
+    def stop(self):
+        """Starts no further deck and kills every ngspice process running."""
+        with self.lock:
+            self.stopping.set()
+            for process in self.running:
+                process.kill()
 
     def run(self, deck):
         key = deck_key(deck.text)
@@ -117,22 +221,19 @@ class Engine:
         try:
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "deck.sp").write_text(deck.text)
-            env = dict(os.environ, OMP_NUM_THREADS="1")
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                  text=True, errors="replace")
+            returncode, stdout = self._simulate(deck, folder)
         finally:
             self.folders.put(folder)
 
-        if done.returncode != 0:
-            raise RunError(f"{deck.name}: ngspice exited with {done.returncode}: "
-                           f"{measure.first_error(done.stdout)}")
-        values = measure.parse(done.stdout, deck)
+        if returncode != 0:
+            raise RunError(f"{deck.name}: ngspice exited with {returncode}: "
+                           f"{measure.first_error(stdout)}")
+        values = measure.parse(stdout, deck)
 
         # Stored only after every measure of every point was read.
         staging = self.cache / f".{key}.{os.getpid()}.{id(deck)}"
         staging.mkdir(parents=True, exist_ok=True)
-        (staging / "output").write_text(done.stdout)
+        (staging / "output").write_text(stdout)
         (staging / "deck.sp").write_text(deck.text)
         try:
             staging.rename(entry)
@@ -140,27 +241,25 @@ class Engine:
             for item in staging.iterdir():
                 item.unlink()
             staging.rmdir()
-        return Output(deck, done.stdout, False, values)
+        return Output(deck, stdout, False, values)
 
     def run_all(self, decks):
+        """Every deck through the pool, outputs in the order of the decks.
+        The first failure or a stop kills the running ngspice processes
+        and is raised as it is, naming its deck."""
         decks = list(decks)
-        total_points = sum(len(deck.points) for deck in decks)
+        progress = Progress(len(decks), sum(len(deck.points) for deck in decks), self.log,
+                            self.terminal)
+        self.stopping.clear()
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
             futures = [pool.submit(self.run, deck) for deck in decks]
             try:
-                done = points = 0
-                reported = time.monotonic()
                 for future in concurrent.futures.as_completed(futures):
-                    output = future.result()
-                    done += 1
-                    points += len(output.deck.points)
-                    now = time.monotonic()
-                    if self.log and (now - reported >= PROGRESS_SECONDS or done == len(decks)):
-                        reported = now
-                        self.log(f"  decks {done} of {len(decks)}, "
-                                 f"points {points} of {total_points}")
+                    progress.done(future.result().deck)
                 return [future.result() for future in futures]
             except BaseException:
                 for future in futures:
                     future.cancel()
+                self.stop()
+                progress.close()
                 raise

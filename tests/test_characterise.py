@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 import pytest
 
-from prelay import characterise, measure
+from prelay import characterise, measure, spice
 
 
 def test_time_step_bounds():
@@ -36,6 +36,21 @@ def test_delay_deck_runs_half_a_step_past_the_window(calibration, header, models
     assert "integ i(vvpwr) from=0 to=$stops[$&j]" in text
     assert "method=gear" in text
     assert jobs[0].states == ({"A": 1}, {"A": 0})
+
+
+def test_run_end_near_a_step_lattice_point_finishes(calibration, header, models, tmp_path):
+    # A refinement pass at ss_100C_1v60 stopped here with "timestep too
+    # small": the run end fell within a few fs of the settled tail's 10 ps
+    # step lattice. The input's corner at the window end puts a breakpoint
+    # there (doc/method.rst, section 3).
+    nand2 = next(c for c in calibration.cells if c.name.endswith("nand2_2"))
+    corner = next(c for c in calibration.corners if c.name == "ss_100C_1v60")
+    jobs = characterise.delay_jobs(nand2, corner, header, models,
+                                   {"A": {"rise": [(2.58108, 0.00121207)]}}, (3.0, 44.0))
+    assert "alterparam window_end = $stops[$&j]" in jobs[0].deck.text
+    assert "{t0+ramp} 0 {window_end} 0)" in jobs[0].deck.text
+    output = spice.Engine(tmp_path, jobs=1).run(jobs[0].deck)
+    assert output.values[0]["vend"] == pytest.approx(1.6, abs=0.016)
 
 
 def test_settled_output_just_past_one_percent_fails():

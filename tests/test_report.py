@@ -10,28 +10,34 @@ from prelay import cells, report
 CSV_HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
 
 
-def arcs_item(table, edge, table_ps, ngspice_ps, status="pass"):
+def arcs_item(table, edge, table_ps, ngspice_ps, status="pass", corner="tt_025C_1v80"):
     kind = "delay" if table == "cell" else "slew"
-    return {"name": f"cell_1/tt_025C_1v80/{kind}/A-Y/{edge}", "status": status,
+    return {"name": f"cell_1/{corner}/{kind}/A-Y/{edge}", "status": status,
             "text": "", "table_ps": table_ps, "ngspice_ps": [ngspice_ps, ngspice_ps]}
 
 
-def write_run(tmp_path, rows, items=None, drop=None):
+def write_run(tmp_path, rows, items=None, drop=None, corners=None):
+    """A run judging each corner of corners (corner to reference rows)."""
     models = tmp_path / "models"
     models.mkdir(exist_ok=True)
-    lines = [CSV_HEADER] + [f"cell_1,A-Y,combinational,{t},0 {n},{own},{kit}"
-                            for n, (t, own, kit) in enumerate(rows)]
-    if drop:
-        columns = CSV_HEADER.split(",")
-        keep = [i for i, c in enumerate(columns) if c != drop]
-        lines = [",".join(line.split(",")[i] for i in keep) for line in lines]
-    (models / "reference.tt_025C_1v80.csv").write_text("\n".join(lines) + "\n")
+    corners = corners or {"tt_025C_1v80": rows}
+    for corner, corner_rows in corners.items():
+        lines = [CSV_HEADER] + [f"cell_1,A-Y,combinational,{t},0 {n},{own},{kit}"
+                                for n, (t, own, kit) in enumerate(corner_rows)]
+        if drop:
+            columns = CSV_HEADER.split(",")
+            keep = [i for i, c in enumerate(columns) if c != drop]
+            lines = [",".join(line.split(",")[i] for i in keep) for line in lines]
+        (models / f"reference.{corner}.csv").write_text("\n".join(lines) + "\n")
     if items is None:
-        items = [arcs_item("cell", "rise", 100, 101), arcs_item("cell", "fall", 50, 49),
-                 arcs_item("slew", "rise", 30, 30.5), arcs_item("slew", "fall", 20, 20)]
+        items = [item for corner in corners for item in (
+            arcs_item("cell", "rise", 100, 101, corner=corner),
+            arcs_item("cell", "fall", 50, 49, corner=corner),
+            arcs_item("slew", "rise", 30, 30.5, corner=corner),
+            arcs_item("slew", "fall", 20, 20, corner=corner))]
     data = {"version": "test", "name": "calibration", "verdict": "PASS",
             "inputs": {"build/lib/x.lib": "0" * 64},
-            "figures": {"kit_median_error_tt_025C_1v80_plain_pct": 10.0},
+            "figures": {f"kit_median_error_{corner}_plain_pct": 10.0 for corner in corners},
             "checks": {"arcs": {"items": items}, "reference": {"items": []}}}
     path = tmp_path / "report.json"
     path.write_text(json.dumps(data))
@@ -41,8 +47,9 @@ def write_run(tmp_path, rows, items=None, drop=None):
 ROWS = [(t, own, 100.0) for t in report.CLASSES for own in (101.0, 130.0, 95.0)]
 
 
-def line(text, name, last=False):
-    rows = [row for row in text.splitlines() if row.startswith(f"| {name} |")]
+def line(text, name, last=False, corner="tt_025C_1v80"):
+    start = f"| {name} |" if corner is None else f"| {corner} | {name} |"
+    rows = [row for row in text.splitlines() if row.startswith(start)]
     return rows[-1] if last else rows[0]
 
 
@@ -50,14 +57,58 @@ def test_median_and_worst_per_class(tmp_path):
     path = write_run(tmp_path, ROWS)
     report.calibration(path, tmp_path / "out.md")
     text = (tmp_path / "out.md").read_text()
-    assert line(text, "cell_rise").startswith("| cell_rise | 3 | 5.0 | 30.0 | cell_1 cell_rise, 130.00 / 100.00 |")
+    assert line(text, "cell_rise").startswith(
+        "| tt_025C_1v80 | cell_rise | 3 | 5.0 | 30.0 | 1.010 | cell_1 cell_rise, 130.00 / 100.00 |")
     assert "| Verdict | PASS |" in text
 
 
 def test_worst_and_median_in_either_order(tmp_path):
     rows = [(t, own, 100.0) for t in report.CLASSES for own in (130.0, 95.0, 101.0)]
     report.calibration(write_run(tmp_path, rows), tmp_path / "out.md")
-    assert line((tmp_path / "out.md").read_text(), "cell_fall").startswith("| cell_fall | 3 | 5.0 | 30.0 |")
+    assert line((tmp_path / "out.md").read_text(), "cell_fall").startswith(
+        "| tt_025C_1v80 | cell_fall | 3 | 5.0 | 30.0 | 1.010 |")
+
+
+def test_each_corner_takes_its_own_median_worst_and_ratio(tmp_path):
+    # ss: all faster than the kit, the worst first; ff: the worst last.
+    slow = [(t, own, 100.0) for t in report.CLASSES for own in (60.0, 80.0, 90.0)]
+    fast = [(t, own, 200.0) for t in report.CLASSES for own in (210.0, 190.0, 300.0)]
+    path = write_run(tmp_path, ROWS, corners={"tt_025C_1v80": ROWS, "ss_100C_1v60": slow,
+                                              "ff_n40C_1v95": fast})
+    report.calibration(path, tmp_path / "out.md",
+                       corners=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+    text = (tmp_path / "out.md").read_text()
+    assert line(text, "cell_rise", corner="ss_100C_1v60").startswith(
+        "| ss_100C_1v60 | cell_rise | 3 | 20.0 | 40.0 | 0.800 | cell_1 cell_rise, 60.00 / 100.00 |")
+    assert line(text, "all", corner="ff_n40C_1v95").startswith(
+        "| ff_n40C_1v95 | all | 12 | 5.0 | 50.0 | 1.050 | cell_1 cell_rise, 300.00 / 200.00 |")
+    assert "| ss_100C_1v60 | cell_1 | 20.0 (0.80) |" in text
+    assert line(text, "fall_transition", corner="ff_n40C_1v95", last=True).startswith(
+        "| ff_n40C_1v95 | fall_transition | 1 | 0 | 0.00 |")
+
+
+def test_a_corner_the_run_did_not_judge_fails(tmp_path):
+    path = write_run(tmp_path, ROWS)
+    with pytest.raises(report.ReportError, match="did not judge ss_100C_1v60"):
+        report.calibration(path, tmp_path / "out.md",
+                           corners=["tt_025C_1v80", "ss_100C_1v60"])
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_a_judged_corner_without_its_reference_file_fails(tmp_path):
+    path = write_run(tmp_path, ROWS, corners={"tt_025C_1v80": ROWS, "ss_100C_1v60": ROWS})
+    (tmp_path / "models" / "reference.ss_100C_1v60.csv").unlink()
+    with pytest.raises(report.ReportError, match="ss_100C_1v60.*does not exist"):
+        report.calibration(path, tmp_path / "out.md")
+
+
+def test_a_corner_without_arcs_items_fails(tmp_path):
+    items = [arcs_item("cell", "rise", 100, 101), arcs_item("cell", "fall", 50, 49),
+             arcs_item("slew", "rise", 30, 30.5), arcs_item("slew", "fall", 20, 20)]
+    path = write_run(tmp_path, ROWS, items=items,
+                     corners={"tt_025C_1v80": ROWS, "ss_100C_1v60": ROWS})
+    with pytest.raises(report.ReportError, match="cell_rise items at ss_100C_1v60"):
+        report.calibration(path, tmp_path / "out.md")
 
 
 def test_arc_worst_in_both_orders(tmp_path):
@@ -67,7 +118,7 @@ def test_arc_worst_in_both_orders(tmp_path):
     for order in (items, items[1::-1] + items[2:]):
         report.calibration(write_run(tmp_path, ROWS, order), tmp_path / "out.md")
         assert line((tmp_path / "out.md").read_text(), "cell_rise", last=True).startswith(
-            "| cell_rise | 2 | 0 | 3.00 |")
+            "| tt_025C_1v80 | cell_rise | 2 | 0 | 3.00 |")
 
 
 def test_missing_column_fails(tmp_path):
@@ -150,11 +201,11 @@ def test_own_cell_stage_count_by_hand(tmp_path, monkeypatch):
     path, listing = own_run(tmp_path)
     report.own_cells([path], listing, tmp_path / "cells.md")
     text = (tmp_path / "cells.md").read_text()
-    assert line(text, "prelay_rpt_std_7").startswith(
+    assert line(text, "prelay_rpt_std_7", corner=None).startswith(
         "| prelay_rpt_std_7 | std | geometric | 1, 2.72, 7.39 | 3 | 16.27 |")
     # ln(1.5 pF / 2 fF) = ln(750) = 6.62
     assert "| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.00 | 1.500 | 6.62 |" in text
-    assert line(text, "prelay_rpt_std_7", last=True).startswith(
+    assert line(text, "prelay_rpt_std_7", last=True, corner=None).startswith(
         "| prelay_rpt_std_7 | tt_025C_1v80 | 2 | 0 | 3.00 |")
 
 

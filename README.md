@@ -22,13 +22,25 @@ On a fresh machine two commands set up and run the project.
 
 `make lib` writes one Liberty file per cell and corner under
 build/lib/LIBRARY/CORNER/ and merges them into build/lib/LIBRARY__CORNER.lib
-(calibration from the kit cells, prelay and prelay_hv from the own cells of
-cells/ci.yaml, at the corners that the list gives each library). Only the
-merged library of each at its reference corner is committed under liberty/
-(calibration and prelay at tt_025C_1v80, prelay_hv at tt_025C_3v30); the
-other corners are built in CI.
+(calibration from the kit cells at tt_025C_1v80, ss_100C_1v60 and
+ff_n40C_1v95, prelay and prelay_hv from the own cells of cells/ci.yaml, at
+the corners that the list gives each library). The merged calibration
+library of each of its three corners is committed under liberty/, because
+those corners are the only evidence for the method at the kit's slow and
+fast corners; of prelay and prelay_hv only the library at the reference
+corner is committed (prelay at tt_025C_1v80, prelay_hv at tt_025C_3v30),
+and the other corners are built in CI. signoff's rebuilt check compares
+each committed library with the one CI builds.
 Other cell lists are given as `make lib CELLS="a.yaml b.yaml"`, and `JOBS=N`
 sets the number of parallel ngspice runs (one per core by default).
+
+While ngspice runs, `prelay lib`, `prelay grids` and the checks print the
+decks and points done of the total with the elapsed time: one updating line
+on a terminal, a line every 5 s in a log. An error names the deck, the
+point and the measure. SIGINT or SIGTERM kills the running ngspice
+processes before prelay exits (status 130 or 143); every deck finished
+before it stays in build/cache, and the same command run again takes those
+decks from the cache and simulates only the rest.
 
 cells/library.yaml is the full own library. It is not built in CI, and its
 cells are written into the same prelay library as the CI sample, so it is
@@ -40,8 +52,9 @@ best built in a build folder of its own after its grids are refined:
 
 ## 2 Needed tools
 
-The tools below must be on PATH; `.ci/run` stops with a message when one is
-missing. `PDK_ROOT` must point at the folder holding sky130A.
+The tools below must be on PATH; `.ci/run` stops with a message when one of
+the first four is missing (magic serves only make extract, which CI does
+not run). `PDK_ROOT` must point at the folder holding sky130A.
 
 | Tool    | Used for                                              |
 |---------|-------------------------------------------------------|
@@ -49,6 +62,7 @@ missing. `PDK_ROOT` must point at the folder holding sky130A.
 | signoff | the sign-off of every configuration in signoff/       |
 | sta     | OpenSTA, run by signoff to read every Liberty file    |
 | yosys   | run by signoff to read every Liberty file             |
+| magic   | make extract only (outside CI): C-only extraction of kit cells |
 
 `signoff run` of signoff/calibration.toml, signoff/prelay.toml and
 signoff/prelay_hv.toml is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
@@ -71,9 +85,11 @@ itself. All named packages are served by PyPI.
 | make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), and reports/cells.md from the last prelay and prelay_hv sign-offs |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
-| make check-disable | plays the three-state disable tables back against direct ngspice runs (5 % or 2 ps) |
+| make check-disable | plays the three-state disable tables of the calibration library at each of its corners back against direct ngspice runs (5 % or 2 ps) |
 | make check-power | plays the rise_power and fall_power tables of every built library back against direct ammeter runs (5 % or 2 fJ) |
 | make bench  | times inv_1 through prelay against bare ngspice on the same decks |
+| make extract | extracts inv_1 and nand2_2 from the kit's layout with magic/extract_c.tcl, C only, into build/extract (not in CI) |
+| make parasitics | make extract, then characterises those cells plain and extracted on the kit's index points at tt_025C_1v80 and ss_100C_1v60 and writes reports/parasitics.json, which make report puts into reports/calibration.md (not in CI) |
 | make pytest | the netlists, then the tests alone                               |
 | make signoff | signoff run on every configuration                              |
 

@@ -12,43 +12,75 @@ The figures come from one `signoff run` of the configuration below.
 | Configuration | calibration |
 | signoff version | 1.6c |
 | Verdict | PASS |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 4d073893a87592e1) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 aa36fd4dfa36b9f5) |
 | Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 4d073893a87592e1) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 aa36fd4dfa36b9f5) |
 | Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
 
-## 2 Kit median error at tt_025C_1v80
+## 2 Kit median error per corner
 
-The error of a table entry is |own - kit| / |kit| of the kit's own table at that corner, from plain netlists.
+The error of a table entry is |own - kit| / |kit| against the kit's own table at that corner, from plain netlists; the ratio is the median of own / kit over the same entries, below 1 where the own tables are faster or sharper than the kit's.
 
-| Arc class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |
-|-----------|--------:|-----------:|----------:|------------|
-| cell_rise | 985 | 10.6 | 273.0 | sky130_fd_sc_hd__buf_8 cell_rise, -27.97 / 16.17 |
-| cell_fall | 1244 | 10.5 | 1351.7 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
-| rise_transition | 985 | 10.7 | 43.1 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.44 / 9.57 |
-| fall_transition | 1244 | 8.4 | 46.3 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.82 / 8.97 |
-| all | 4458 | 9.6 | 1351.7 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
+| Corner | Arc class | Entries | Median (%) | Worst (%) | Median own / kit | Worst entry, own / kit (ps) |
+|--------|-----------|--------:|-----------:|----------:|-----------------:|------------|
+| tt_025C_1v80 | cell_rise | 985 | 10.6 | 273.0 | 0.940 | sky130_fd_sc_hd__buf_8 cell_rise, -27.97 / 16.17 |
+| tt_025C_1v80 | cell_fall | 1244 | 10.5 | 1351.7 | 0.895 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
+| tt_025C_1v80 | rise_transition | 985 | 10.7 | 43.1 | 0.931 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.44 / 9.57 |
+| tt_025C_1v80 | fall_transition | 1244 | 8.4 | 46.3 | 0.922 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.82 / 8.97 |
+| tt_025C_1v80 | all | 4458 | 9.6 | 1351.7 | 0.921 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
+| ss_100C_1v60 | cell_rise | 1312 | 12.9 | 128.3 | 0.911 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
+| ss_100C_1v60 | cell_fall | 1774 | 25.9 | 123.4 | 0.741 | sky130_fd_sc_hd__inv_1 cell_fall, -123.15 / 526.38 |
+| ss_100C_1v60 | rise_transition | 1312 | 14.3 | 51.2 | 0.878 | sky130_fd_sc_hd__clkinv_4 rise_transition, 7.67 / 15.73 |
+| ss_100C_1v60 | fall_transition | 1774 | 16.9 | 57.7 | 0.831 | sky130_fd_sc_hd__inv_1 fall_transition, 7.06 / 16.68 |
+| ss_100C_1v60 | all | 6172 | 18.1 | 128.3 | 0.824 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
+| ff_n40C_1v95 | cell_rise | 1338 | 13.9 | 51501.9 | 1.041 | sky130_fd_sc_hd__buf_8 cell_rise, 63.43 / -0.12 |
+| ff_n40C_1v95 | cell_fall | 1437 | 9.7 | 4099.4 | 0.998 | sky130_fd_sc_hd__nand2_2 cell_fall, 53.52 / 1.27 |
+| ff_n40C_1v95 | rise_transition | 1338 | 7.2 | 64.8 | 1.037 | sky130_fd_sc_hd__ebufn_2 rise_transition, 45.08 / 27.36 |
+| ff_n40C_1v95 | fall_transition | 1437 | 5.8 | 43.1 | 0.945 | sky130_fd_sc_hd__clkinv_4 fall_transition, 3.48 / 6.11 |
+| ff_n40C_1v95 | all | 5550 | 8.8 | 51501.9 | 0.985 | sky130_fd_sc_hd__buf_8 cell_rise, 63.43 / -0.12 |
 
-signoff's own figure for the whole table set is 9.58%. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
+signoff's own figure for the whole table set: 9.58% at tt_025C_1v80, 18.06% at ss_100C_1v60, 8.76% at ff_n40C_1v95. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
 
-The median per cell and class is given below.
+The median error per cell and class is given below, with the median own / kit ratio in brackets.
 
-| Cell | cell_rise | cell_fall | rise_transition | fall_transition |
-|------|------:|------:|------:|------:|
-| sky130_fd_sc_hd__buf_8 | 15.9 | 11.3 | 15.5 | 17.4 |
-| sky130_fd_sc_hd__clkinv_4 | 6.7 | 11.2 | 9.4 | 10.2 |
-| sky130_fd_sc_hd__ebufn_2 | 6.5 | 7.3 | 9.9 | 5.0 |
-| sky130_fd_sc_hd__inv_1 | 19.1 | 14.5 | 11.0 | 6.2 |
-| sky130_fd_sc_hd__nand2_2 | 4.5 | 9.4 | 5.3 | 6.9 |
+| Corner | Cell | cell_rise | cell_fall | rise_transition | fall_transition |
+|--------|------|------:|------:|------:|------:|
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | 15.9 (0.84) | 11.3 (0.89) | 15.5 (0.85) | 17.4 (0.83) |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | 6.7 (0.93) | 11.2 (0.89) | 9.4 (0.91) | 10.2 (0.90) |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | 6.5 (0.95) | 7.3 (0.93) | 9.9 (1.10) | 5.0 (1.00) |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | 19.1 (1.19) | 14.5 (0.85) | 11.0 (1.06) | 6.2 (0.94) |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | 4.5 (1.01) | 9.4 (0.91) | 5.3 (0.98) | 6.9 (0.93) |
+| ss_100C_1v60 | sky130_fd_sc_hd__buf_8 | 32.6 (0.67) | 19.6 (0.80) | 25.8 (0.74) | 26.9 (0.73) |
+| ss_100C_1v60 | sky130_fd_sc_hd__clkinv_4 | 13.4 (0.87) | 15.7 (0.84) | 18.3 (0.82) | 13.8 (0.86) |
+| ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | 17.7 (0.82) | 21.9 (0.78) | 12.6 (0.92) | 18.0 (0.82) |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | 15.6 (1.15) | 32.2 (0.68) | 12.3 (1.00) | 16.5 (0.83) |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | 7.7 (0.93) | 29.9 (0.70) | 11.0 (0.89) | 19.1 (0.81) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__buf_8 | 40.2 (0.88) | 9.1 (0.91) | 3.3 (0.98) | 15.4 (0.85) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__clkinv_4 | 10.1 (1.02) | 8.5 (0.95) | 7.0 (1.05) | 10.3 (0.90) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | 7.6 (1.07) | 4.5 (1.00) | 19.3 (1.19) | 3.2 (1.01) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | 24.2 (1.24) | 9.9 (1.04) | 25.7 (1.26) | 3.5 (0.96) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_2 | 11.4 (1.07) | 16.6 (1.02) | 14.0 (1.14) | 5.2 (0.95) |
 
 ## 3 Liberty against fresh ngspice runs
 
 signoff re-simulates each table at grid points, between points and at bends.
 
-| Arc class | Points | Failed | Worst (ps) | Worst (%) |
-|-----------|-------:|-------:|-----------:|----------:|
-| cell_rise | 14 | 0 | 4.30 | 1.87 |
-| cell_fall | 14 | 0 | 2.21 | 1.99 |
-| rise_transition | 14 | 0 | 5.53 | 2.62 |
-| fall_transition | 14 | 0 | 1.20 | 4.12 |
+| Corner | Arc class | Points | Failed | Worst (ps) | Worst (%) |
+|--------|-----------|-------:|-------:|-----------:|----------:|
+| tt_025C_1v80 | cell_rise | 14 | 0 | 4.30 | 1.87 |
+| tt_025C_1v80 | cell_fall | 14 | 0 | 2.21 | 1.99 |
+| tt_025C_1v80 | rise_transition | 14 | 0 | 5.53 | 2.62 |
+| tt_025C_1v80 | fall_transition | 14 | 0 | 1.20 | 4.12 |
+| ss_100C_1v60 | cell_rise | 14 | 0 | 20.93 | 2.46 |
+| ss_100C_1v60 | cell_fall | 14 | 0 | 5.39 | 1.79 |
+| ss_100C_1v60 | rise_transition | 14 | 0 | 40.11 | 4.99 |
+| ss_100C_1v60 | fall_transition | 14 | 0 | 20.16 | 1.82 |
+| ff_n40C_1v95 | cell_rise | 14 | 0 | 14.07 | 2.31 |
+| ff_n40C_1v95 | cell_fall | 14 | 0 | 12.09 | 2.50 |
+| ff_n40C_1v95 | rise_transition | 14 | 0 | 19.80 | 4.78 |
+| ff_n40C_1v95 | fall_transition | 14 | 0 | 1.51 | 1.47 |
 
 ## 4 Energy tables against direct ammeter runs
 
@@ -56,4 +88,50 @@ signoff re-simulates each table at grid points, between points and at bends.
 
 | Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |
 |---------|--------|-------:|-------:|-------:|-----------:|----------:|
+| calibration | ff_n40C_1v95 | 14 | 70 | 0 | 0.341 | 2.56 |
+| calibration | ss_100C_1v60 | 14 | 70 | 0 | 0.315 | 1.12 |
 | calibration | tt_025C_1v80 | 14 | 70 | 0 | 0.370 | 0.60 |
+
+## 5 Parasitic share of the gap
+
+`prelay parasitics cells/calibration.yaml --extracted build/extract` (reports/parasitics.json, run on 2026-12-23 at commit 1cf31f3-dirty) characterised each cell from the kit's plain SPICE and from a C-only magic extraction of the kit's layout (make extract, magic/extract_c.tcl), with the same engine, on the kit's own index points of each corner, and compared each figure with the kit's table entry at that point. The extracted netlists are built, not committed; make parasitics is not part of CI.
+
+Explained is the share of the plain netlist's bias (1 - median own / kit) that the extraction removes: 100 % closes the gap, 0 % leaves it, a negative share widens it.
+
+| Corner | Cell | Arc class | Plain median (%) | Extracted median (%) | Plain own / kit | Extracted own / kit | Explained (%) |
+|--------|------|-----------|-----------------:|---------------------:|----------------:|--------------------:|--------------:|
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_rise | 19.0 | 25.7 | 1.190 | 1.257 | -35 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_fall | 10.7 | 4.1 | 0.893 | 0.959 | 62 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_transition | 13.8 | 29.7 | 1.100 | 1.297 | -198 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_transition | 6.7 | 3.8 | 0.933 | 0.986 | 79 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | all | 12.6 | 9.4 | 0.960 | 1.057 | 243 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_rise | 5.0 | 5.9 | 0.991 | 1.059 | 749 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_fall | 9.8 | 2.3 | 0.903 | 0.985 | 85 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_transition | 6.1 | 6.4 | 0.972 | 1.064 | 327 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_transition | 7.2 | 3.1 | 0.928 | 0.972 | 62 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | all | 6.4 | 4.1 | 0.944 | 1.030 | 153 |
+| tt_025C_1v80 | all | cell_rise | 7.0 | 7.5 | 1.022 | 1.075 | -244 |
+| tt_025C_1v80 | all | cell_fall | 10.3 | 2.9 | 0.901 | 0.975 | 75 |
+| tt_025C_1v80 | all | rise_transition | 6.9 | 7.9 | 0.987 | 1.079 | 719 |
+| tt_025C_1v80 | all | fall_transition | 7.2 | 3.2 | 0.928 | 0.979 | 71 |
+| tt_025C_1v80 | all | all | 7.2 | 4.5 | 0.948 | 1.034 | 165 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | cell_rise | 16.1 | 18.2 | 1.146 | 1.182 | -24 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | cell_fall | 25.2 | 21.2 | 0.748 | 0.788 | 16 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | rise_transition | 15.7 | 17.5 | 1.010 | 1.175 | -1636 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | fall_transition | 22.6 | 16.4 | 0.774 | 0.836 | 28 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | all | 18.9 | 18.7 | 0.843 | 0.968 | 79 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | cell_rise | 8.7 | 6.5 | 0.916 | 0.958 | 50 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | cell_fall | 28.9 | 23.8 | 0.711 | 0.762 | 18 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | rise_transition | 11.1 | 7.0 | 0.889 | 0.930 | 37 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | fall_transition | 25.1 | 20.7 | 0.749 | 0.793 | 18 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | all | 19.5 | 8.5 | 0.805 | 0.918 | 58 |
+| ss_100C_1v60 | all | cell_rise | 10.7 | 7.8 | 0.944 | 1.008 | 114 |
+| ss_100C_1v60 | all | cell_fall | 27.8 | 22.8 | 0.722 | 0.772 | 18 |
+| ss_100C_1v60 | all | rise_transition | 13.0 | 7.1 | 0.901 | 0.956 | 55 |
+| ss_100C_1v60 | all | fall_transition | 23.2 | 20.6 | 0.768 | 0.794 | 11 |
+| ss_100C_1v60 | all | all | 19.2 | 16.5 | 0.821 | 0.924 | 58 |
+
+Over all entries of both cells (delays and transitions, both edges), the median error falls by the share below when the layout's capacitance is added; what remains is the part of the gap that the capacitance does not explain.
+
+- tt_025C_1v80: median error 7.2 % plain and 4.5 % extracted, so the capacitance explains 38 % of the median error and 4.5 % (median) stays unexplained.
+- ss_100C_1v60: median error 19.2 % plain and 16.5 % extracted, so the capacitance explains 14 % of the median error and 16.5 % (median) stays unexplained.

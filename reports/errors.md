@@ -12,12 +12,20 @@ The errors come from one `signoff run` of the configuration below and from the p
 | Configuration | calibration |
 | signoff version | 1.6c |
 | Verdict | PASS |
-| Corners | tt_025C_1v80 |
+| Corners | ff_n40C_1v95, ss_100C_1v60, tt_025C_1v80 |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 4d073893a87592e1) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 aa36fd4dfa36b9f5) |
 | Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 4d073893a87592e1) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 aa36fd4dfa36b9f5) |
 | Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
+| Timing types read from | build/lib/calibration__ff_n40C_1v95.lib |
+| Timing types read from | build/lib/calibration__ss_100C_1v60.lib |
 | Timing types read from | build/lib/calibration__tt_025C_1v80.lib |
+| Kit comparison | build/signoff/calibration/models/reference.ff_n40C_1v95.csv |
+| Kit comparison | build/signoff/calibration/models/reference.ss_100C_1v60.csv |
 | Kit comparison | build/signoff/calibration/models/reference.tt_025C_1v80.csv |
-| Disable playback | build/check/disable.csv (SHA-256 bc7f7bd32cea886c) |
+| Disable playback | build/check/disable.csv (SHA-256 c3c9df1c6587a34c) |
 
 ## 2 Arc classes
 
@@ -38,11 +46,11 @@ The error of an entry is |own - kit| / |kit| against the kit's own table at that
 
 | Class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |
 |-------|--------:|-----------:|----------:|------------|
-| cell_rise | 897 | 11.8 | 273.0 | sky130_fd_sc_hd__buf_8 A-X cell_rise [14 0], -27.97 / 16.17 |
-| cell_fall | 1195 | 10.6 | 1351.7 | sky130_fd_sc_hd__nand2_2 A-Y cell_fall [12 0], -41.93 / -2.89 |
-| rise_transition | 897 | 10.7 | 43.1 | sky130_fd_sc_hd__clkinv_4 A-Y rise_transition [0 0], 5.44 / 9.57 |
-| fall_transition | 1195 | 8.4 | 46.3 | sky130_fd_sc_hd__clkinv_4 A-Y fall_transition [0 0], 4.82 / 8.97 |
-| three-state enable | 274 | 6.6 | 36.2 | sky130_fd_sc_hd__ebufn_2 TE_B-Z rise_transition [2 0], 53.74 / 39.46 |
+| cell_rise | 3322 | 13.3 | 51501.9 | sky130_fd_sc_hd__buf_8 A-X cell_rise [11 20], 63.43 / -0.12 |
+| cell_fall | 4247 | 18.5 | 4099.4 | sky130_fd_sc_hd__nand2_2 A-Y cell_fall [14 10], 53.52 / 1.27 |
+| rise_transition | 3322 | 11.1 | 64.8 | sky130_fd_sc_hd__ebufn_2 A-Z rise_transition [2 0], 45.08 / 27.36 |
+| fall_transition | 4247 | 10.2 | 57.7 | sky130_fd_sc_hd__inv_1 A-Y fall_transition [0 0], 7.06 / 16.68 |
+| three-state enable | 1042 | 10.8 | 59.4 | sky130_fd_sc_hd__ebufn_2 TE_B-Z rise_transition [0 0], 45.07 / 28.27 |
 | three-state disable | not compared | | | |
 
 Three-state disable tables are not compared with the kit. signoff leaves three_state_disable out of reference.csv, and the project defines the disable delay differently from the kit, so the two tables do not measure the same thing.
@@ -51,14 +59,14 @@ The entries per error bin are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable |
 |-----------|-----:|-----:|-----:|-----:|-----:|
-| 0-2 | 75 | 80 | 77 | 100 | 49 |
-| 2-5 | 144 | 218 | 98 | 216 | 49 |
-| 5-10 | 180 | 283 | 246 | 399 | 82 |
-| 10-15 | 177 | 162 | 196 | 229 | 36 |
-| 15-25 | 220 | 202 | 177 | 195 | 36 |
-| 25-50 | 78 | 157 | 103 | 56 | 22 |
-| 50-100 | 14 | 62 | 0 | 0 | 0 |
-| over 100 | 9 | 31 | 0 | 0 | 0 |
+| 0-2 | 247 | 283 | 353 | 369 | 108 |
+| 2-5 | 426 | 413 | 425 | 636 | 125 |
+| 5-10 | 645 | 618 | 760 | 1073 | 253 |
+| 10-15 | 537 | 513 | 592 | 774 | 160 |
+| 15-25 | 692 | 921 | 749 | 893 | 278 |
+| 25-50 | 489 | 977 | 390 | 496 | 112 |
+| 50-100 | 175 | 376 | 53 | 6 | 6 |
+| over 100 | 111 | 146 | 0 | 0 | 0 |
 
 ## 4 Error against fresh ngspice runs
 
@@ -66,32 +74,32 @@ The error of a point is |Liberty - ngspice| in ps, and that difference over |ngs
 
 | Class | Points | Median (ps) | Median (%) | Worst (ps) | Worst (%) |
 |-------|-------:|------------:|-----------:|-----------:|----------:|
-| cell_rise | 12 | 0.42 | 0.37 | 4.30 | 1.34 |
-| cell_fall | 12 | 0.16 | 0.10 | 1.89 | 1.02 |
-| rise_transition | 12 | 0.65 | 0.81 | 5.53 | 2.62 |
-| fall_transition | 12 | 0.31 | 0.29 | 1.20 | 4.12 |
-| three-state enable | 8 | 1.11 | 0.91 | 3.13 | 1.99 |
-| three-state disable | 10 | 0.19 | 0.27 | 2.44 | 0.97 |
+| cell_rise | 36 | 0.75 | 0.57 | 20.93 | 2.31 |
+| cell_fall | 36 | 0.41 | 0.12 | 12.09 | 1.42 |
+| rise_transition | 36 | 1.05 | 0.99 | 40.11 | 4.99 |
+| fall_transition | 36 | 0.33 | 0.27 | 20.16 | 4.12 |
+| three-state enable | 24 | 1.57 | 0.84 | 16.76 | 3.42 |
+| three-state disable | 30 | 0.10 | 0.08 | 4.90 | 1.08 |
 
 The worst points are named below, each with Liberty / ngspice in ps.
 
 | Class | Worst in ps | Worst in % |
 |-------|-------------|------------|
-| cell_rise | sky130_fd_sc_hd__clkinv_4/tt_025C_1v80/delay/A-Y/rise, 1186.22 / 1190.51 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/rise/between, 147.05 / 149.04 |
-| cell_fall | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/fall/between, 183.42 / 185.31 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/A-Z/fall/between, 183.42 / 185.31 |
-| rise_transition | sky130_fd_sc_hd__clkinv_4/tt_025C_1v80/slew/A-Y/rise, 1373.05 / 1378.58 | sky130_fd_sc_hd__nand2_2/tt_025C_1v80/slew/A-Y/rise, 35.12 / 34.22 |
-| fall_transition | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 30.36 / 29.16 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 30.36 / 29.16 |
-| three-state enable | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/rise, 170.86 / 167.73 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/delay/TE_B-Z~neg/fall, 113.35 / 111.13 |
-| three-state disable | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80 cell_fall last at 1.28768 ns, 0.0904463 pF, 253.65 / 251.21 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80 cell_fall last at 1.28768 ns, 0.0904463 pF, 253.65 / 251.21 |
+| cell_rise | sky130_fd_sc_hd__inv_1/ss_100C_1v60/delay/A-Y/rise, 2814.83 / 2835.76 | sky130_fd_sc_hd__inv_1/ff_n40C_1v95/delay/A-Y/rise, 622.49 / 608.42 |
+| cell_fall | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.60 / 851.69 | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.60 / 851.69 |
+| rise_transition | sky130_fd_sc_hd__inv_1/ss_100C_1v60/slew/A-Y/rise, 3889.52 / 3929.63 | sky130_fd_sc_hd__clkinv_4/ss_100C_1v60/slew/A-Y/rise, 29.51 / 28.10 |
+| fall_transition | sky130_fd_sc_hd__clkinv_4/ss_100C_1v60/slew/A-Y/fall/between, 1237.72 / 1257.87 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 30.36 / 29.16 |
+| three-state enable | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60/delay/TE_B-Z~neg/rise/between, 2550.04 / 2566.80 | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60/slew/TE_B-Z~neg/rise, 145.73 / 150.89 |
+| three-state disable | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 cell_fall last at 1.28768 ns, 0.121417 pF, 460.18 / 455.28 | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 cell_fall last at 1.28768 ns, 0.121417 pF, 460.18 / 455.28 |
 
 The points per error bin in % are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 8 | 10 | 5 | 10 | 3 | 6 |
-| 0.5-1 | 2 | 1 | 3 | 1 | 1 | 4 |
-| 1-2 | 2 | 1 | 2 | 0 | 4 | 0 |
-| 2-5 | 0 | 0 | 2 | 1 | 0 | 0 |
+| 0-0.5 | 15 | 27 | 11 | 27 | 8 | 25 |
+| 0.5-1 | 12 | 5 | 7 | 4 | 5 | 4 |
+| 1-2 | 6 | 4 | 4 | 4 | 8 | 1 |
+| 2-5 | 3 | 0 | 14 | 1 | 3 | 0 |
 | 5-10 | 0 | 0 | 0 | 0 | 0 | 0 |
 | over 10 | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -99,12 +107,12 @@ The points per error bin in ps are given below.
 
 | Error (ps) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 6 | 10 | 5 | 9 | 3 | 7 |
-| 0.5-1 | 4 | 1 | 4 | 2 | 0 | 0 |
-| 1-2 | 1 | 1 | 2 | 1 | 3 | 2 |
-| 2-5 | 1 | 0 | 0 | 0 | 2 | 1 |
-| 5-10 | 0 | 0 | 1 | 0 | 0 | 0 |
-| over 10 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0-0.5 | 12 | 21 | 9 | 21 | 5 | 23 |
+| 0.5-1 | 8 | 9 | 8 | 7 | 3 | 3 |
+| 1-2 | 4 | 1 | 9 | 5 | 6 | 2 |
+| 2-5 | 5 | 4 | 0 | 2 | 5 | 2 |
+| 5-10 | 2 | 0 | 4 | 0 | 3 | 0 |
+| over 10 | 5 | 1 | 6 | 1 | 2 | 0 |
 
 ## 5 Plots
 
