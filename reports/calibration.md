@@ -94,44 +94,44 @@ signoff re-simulates each table at grid points, between points and at bends.
 
 ## 5 Parasitic share of the gap
 
-`prelay parasitics cells/calibration.yaml --extracted build/extract` (reports/parasitics.json, run on 2026-12-23 at commit 1cf31f3-dirty) characterised each cell from the kit's plain SPICE and from a C-only magic extraction of the kit's layout (make extract, magic/extract_c.tcl), with the same engine, on the kit's own index points of each corner, and compared each figure with the kit's table entry at that point. The extracted netlists are built, not committed; make parasitics is not part of CI.
+`prelay parasitics cells/calibration.yaml --extracted build/extract` (reports/parasitics.json, run on 2026-12-23 at commit eb448d9) characterised each cell from the kit's plain SPICE and from a C-only magic extraction of the kit's layout (make extract, magic/extract_c.tcl), with the same engine, on the kit's own index points of each corner, and compared each figure with the kit's table entry at that point. The extracted netlists are built, not committed; make parasitics is not part of CI.
 
-Explained is the share of the plain netlist's bias (1 - median own / kit) that the extraction removes: 100 % closes the gap, 0 % leaves it, a negative share widens it.
+Removed is the share of the plain median error that the extraction takes away: 100 % closes the gap, 0 % leaves it, a negative share widens it. The ratio gives the direction: below 1 the own figures are faster or sharper than the kit's.
 
-| Corner | Cell | Arc class | Plain median (%) | Extracted median (%) | Plain own / kit | Extracted own / kit | Explained (%) |
-|--------|------|-----------|-----------------:|---------------------:|----------------:|--------------------:|--------------:|
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_rise | 19.0 | 25.7 | 1.190 | 1.257 | -35 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_fall | 10.7 | 4.1 | 0.893 | 0.959 | 62 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_transition | 13.8 | 29.7 | 1.100 | 1.297 | -198 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_transition | 6.7 | 3.8 | 0.933 | 0.986 | 79 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | all | 12.6 | 9.4 | 0.960 | 1.057 | 243 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_rise | 5.0 | 5.9 | 0.991 | 1.059 | 749 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_fall | 9.8 | 2.3 | 0.903 | 0.985 | 85 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_transition | 6.1 | 6.4 | 0.972 | 1.064 | 327 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_transition | 7.2 | 3.1 | 0.928 | 0.972 | 62 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | all | 6.4 | 4.1 | 0.944 | 1.030 | 153 |
-| tt_025C_1v80 | all | cell_rise | 7.0 | 7.5 | 1.022 | 1.075 | -244 |
-| tt_025C_1v80 | all | cell_fall | 10.3 | 2.9 | 0.901 | 0.975 | 75 |
-| tt_025C_1v80 | all | rise_transition | 6.9 | 7.9 | 0.987 | 1.079 | 719 |
-| tt_025C_1v80 | all | fall_transition | 7.2 | 3.2 | 0.928 | 0.979 | 71 |
-| tt_025C_1v80 | all | all | 7.2 | 4.5 | 0.948 | 1.034 | 165 |
-| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | cell_rise | 16.1 | 18.2 | 1.146 | 1.182 | -24 |
-| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | cell_fall | 25.2 | 21.2 | 0.748 | 0.788 | 16 |
-| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | rise_transition | 15.7 | 17.5 | 1.010 | 1.175 | -1636 |
-| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | fall_transition | 22.6 | 16.4 | 0.774 | 0.836 | 28 |
-| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | all | 18.9 | 18.7 | 0.843 | 0.968 | 79 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | cell_rise | 8.7 | 6.5 | 0.916 | 0.958 | 50 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | cell_fall | 28.9 | 23.8 | 0.711 | 0.762 | 18 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | rise_transition | 11.1 | 7.0 | 0.889 | 0.930 | 37 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | fall_transition | 25.1 | 20.7 | 0.749 | 0.793 | 18 |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | all | 19.5 | 8.5 | 0.805 | 0.918 | 58 |
-| ss_100C_1v60 | all | cell_rise | 10.7 | 7.8 | 0.944 | 1.008 | 114 |
-| ss_100C_1v60 | all | cell_fall | 27.8 | 22.8 | 0.722 | 0.772 | 18 |
-| ss_100C_1v60 | all | rise_transition | 13.0 | 7.1 | 0.901 | 0.956 | 55 |
-| ss_100C_1v60 | all | fall_transition | 23.2 | 20.6 | 0.768 | 0.794 | 11 |
-| ss_100C_1v60 | all | all | 19.2 | 16.5 | 0.821 | 0.924 | 58 |
+| Corner | Cell | Arc class | Plain median (%) | Extracted median (%) | Removed (%) | Plain own / kit | Extracted own / kit |
+|--------|------|-----------|-----------------:|---------------------:|------------:|----------------:|--------------------:|
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_rise | 19.0 | 25.7 | -35 | 1.190 | 1.257 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_fall | 10.7 | 4.1 | 62 | 0.893 | 0.959 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_transition | 13.8 | 29.7 | -116 | 1.100 | 1.297 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_transition | 6.7 | 3.8 | 44 | 0.933 | 0.986 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | all | 12.6 | 9.4 | 25 | 0.960 | 1.057 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_rise | 5.0 | 5.9 | -17 | 0.991 | 1.059 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_fall | 9.8 | 2.3 | 77 | 0.903 | 0.985 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_transition | 6.1 | 6.4 | -5 | 0.972 | 1.064 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_transition | 7.2 | 3.1 | 57 | 0.928 | 0.972 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | all | 6.4 | 4.1 | 36 | 0.944 | 1.030 |
+| tt_025C_1v80 | all | cell_rise | 7.0 | 7.5 | -8 | 1.022 | 1.075 |
+| tt_025C_1v80 | all | cell_fall | 10.3 | 2.9 | 72 | 0.901 | 0.975 |
+| tt_025C_1v80 | all | rise_transition | 6.9 | 7.9 | -14 | 0.987 | 1.079 |
+| tt_025C_1v80 | all | fall_transition | 7.2 | 3.2 | 55 | 0.928 | 0.979 |
+| tt_025C_1v80 | all | all | 7.2 | 4.5 | 38 | 0.948 | 1.034 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | cell_rise | 16.1 | 18.2 | -13 | 1.146 | 1.182 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | cell_fall | 25.2 | 21.2 | 16 | 0.748 | 0.788 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | rise_transition | 15.7 | 17.5 | -11 | 1.010 | 1.175 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | fall_transition | 22.6 | 16.4 | 28 | 0.774 | 0.836 |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | all | 18.9 | 18.7 | 1 | 0.843 | 0.968 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | cell_rise | 8.7 | 6.5 | 26 | 0.916 | 0.958 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | cell_fall | 28.9 | 23.8 | 18 | 0.711 | 0.762 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | rise_transition | 11.1 | 7.0 | 37 | 0.889 | 0.930 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | fall_transition | 25.1 | 20.7 | 18 | 0.749 | 0.793 |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | all | 19.5 | 8.5 | 56 | 0.805 | 0.918 |
+| ss_100C_1v60 | all | cell_rise | 10.7 | 7.8 | 27 | 0.944 | 1.008 |
+| ss_100C_1v60 | all | cell_fall | 27.8 | 22.8 | 18 | 0.722 | 0.772 |
+| ss_100C_1v60 | all | rise_transition | 13.0 | 7.1 | 46 | 0.901 | 0.956 |
+| ss_100C_1v60 | all | fall_transition | 23.2 | 20.6 | 11 | 0.768 | 0.794 |
+| ss_100C_1v60 | all | all | 19.2 | 16.5 | 14 | 0.821 | 0.924 |
 
-Over all entries of both cells (delays and transitions, both edges), the median error falls by the share below when the layout's capacitance is added; what remains is the part of the gap that the capacitance does not explain.
+Over all entries of both cells (delays and transitions, both edges):
 
-- tt_025C_1v80: median error 7.2 % plain and 4.5 % extracted, so the capacitance explains 38 % of the median error and 4.5 % (median) stays unexplained.
-- ss_100C_1v60: median error 19.2 % plain and 16.5 % extracted, so the capacitance explains 14 % of the median error and 16.5 % (median) stays unexplained.
+- tt_025C_1v80: median error 7.2 % plain and 4.5 % extracted, so the layout's capacitance explains 38 % of the median error and the rest stays unexplained by it. The largest median left is rise_transition, 7.9 % with own / kit 1.079 (plain 0.987).
+- ss_100C_1v60: median error 19.2 % plain and 16.5 % extracted, so the layout's capacitance explains 14 % of the median error and the rest stays unexplained by it. The largest median left is cell_fall, 22.8 % with own / kit 0.772 (plain 0.722).
