@@ -23,17 +23,26 @@ ARC_NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/
                       r"(?P<arc>[^/]+)/(?P<edge>rise|fall)(/(?P<where>.+))?$")
 
 
-def _load(report_path, checks=("arcs", "reference")):
-    path = Path(report_path)
+def read_json(json_path, sections, hint):
+    """A JSON object with every named section; hint says how to make it."""
+    path = Path(json_path)
     if not path.is_file():
-        raise ReportError(f"{path} does not exist; run signoff first")
+        raise ReportError(f"{path} does not exist; {hint}")
     try:
-        report = json.loads(path.read_text())
+        data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: {error}") from None
-    for key in ("name", "version", "verdict", "checks", "inputs", "figures"):
-        if key not in report:
+    if not isinstance(data, dict):
+        raise ReportError(f"{path}: not a JSON object")
+    for key in sections:
+        if key not in data:
             raise ReportError(f"{path}: no {key!r} section")
+    return path, data
+
+
+def _load(report_path, checks=("arcs", "reference")):
+    path, report = read_json(report_path, ("name", "version", "verdict", "checks", "inputs",
+                                           "figures"), "run signoff first")
     for check in checks:
         if check not in report["checks"] or "items" not in report["checks"][check]:
             raise ReportError(f"{path}: no {check} check with items")
@@ -236,16 +245,7 @@ PARASITIC_KEYS = ("corner", "netlist", "cell", "table", "entries", "median_pct",
 
 def read_parasitics(json_path):
     """Summary of a `make parasitics` run, with every key of every row."""
-    path = Path(json_path)
-    if not path.is_file():
-        raise ReportError(f"{path} does not exist; run make parasitics")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: {error}") from None
-    for key in ("generator", "run", "summary"):
-        if key not in data:
-            raise ReportError(f"{path}: no {key!r} section")
+    path, data = read_json(json_path, ("generator", "run", "summary"), "run make parasitics")
     for key in ("date", "commit", "command", "corners", "cells"):
         if key not in data["run"]:
             raise ReportError(f"{path}: run has no {key!r}")
