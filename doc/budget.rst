@@ -10,32 +10,36 @@ Run budget
 ===========
 
 CI characterises exactly what the three sign-off configurations list: the
-five calibration cells at tt_025C_1v80 (46 decks), the five prelay cells of
-cells/ci.yaml at five corners (150 decks) and the three prelay_hv cells at
-three corners (60 decks), on the committed grids. It then runs the tests,
-signs off the three configurations (the prelay one with its lvt-for-hvt
-fault), maps the test design with Yosys onto all nine merged libraries,
-plays back the disable tables and the energy tables (98 decks, 496 points)
-and writes the reports.
+five calibration cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (46,
+56 and 52 decks), the five prelay cells of cells/ci.yaml at five corners
+(150 decks) and the three prelay_hv cells at three corners (60 decks), on
+the committed grids. It then runs the tests, signs off the three
+configurations (the prelay one with its lvt-for-hvt fault), maps the test
+design with Yosys onto all eleven merged libraries, plays back the disable
+tables of the calibration library at its three corners and the energy
+tables (126 decks, 636 points) and writes the reports.
 
 The times below were measured on 2026-12-23 on this machine (8 cores, AMD
-EPYC, ngspice 45), each in a fresh clone of 6e4c446 with an empty HOME and
+EPYC, ngspice 45), each in a fresh clone of 7cc85d2 with an empty HOME and
 an empty cache. Each stage was timed alone with the command in the table,
 in the order given, once on all eight cores (``JOBS=8``) and once on two
 cores (``taskset -c 0,1`` with ``JOBS=2``, which gives ``prelay --jobs 2``).
+For the first 21 minutes of the two-core run a clean-clone ``.ci/run`` ran
+on the other six cores (``taskset -c 2-7``), so the two-core library stage
+shared the machine's memory and caches with it.
 
 ================  ===================================  ========  =========
 Stage             Command                              8 cores   2 cores
 ================  ===================================  ========  =========
-set-up            ``make setup``                       35 s      40 s
-library           ``make lib``                         504 s     1,672 s
-tests             ``make pytest``                      190 s     198 s
-sign-off          ``make signoff``                     29 s      48 s
+set-up            ``make setup``                       37 s      31 s
+library           ``make lib``                         740 s     2,146 s
+tests             ``make pytest``                      169 s     159 s
+sign-off          ``make signoff``                     25 s      40 s
 mapping           ``make check-map``                   4 s       3 s
-disable playback  ``make check-disable``               8 s       8 s
-energy playback   ``make check-power``                 107 s     363 s
-reports           ``make report``                      5 s       5 s
-total                                                  882 s     2,336 s
+disable playback  ``make check-disable``               16 s      14 s
+energy playback   ``make check-power``                 115 s     407 s
+reports           ``make report``                      4 s       4 s
+total                                                  1,110 s   2,804 s
 ================  ===================================  ========  =========
 
 The library stage splits by list and corner as below, from the lines that
@@ -44,28 +48,40 @@ The library stage splits by list and corner as below, from the lines that
 ==========================  ================  ========  =========
 Library                     Corners           8 cores   2 cores
 ==========================  ================  ========  =========
-calibration                 tt_025C_1v80      78 s      298 s
-prelay                      five corners      301 s     974 s
-prelay_hv                   three corners     111 s     381 s
+calibration                 tt_025C_1v80      84 s      271 s
+calibration                 ss_100C_1v60      128 s     458 s
+calibration                 ff_n40C_1v95      100 s     336 s
+prelay                      five corners      302 s     779 s
+prelay_hv                   three corners     109 s     286 s
 ==========================  ================  ========  =========
 
-On two cores the whole run takes about 39 minutes, inside the 60-minute
-limit, so the CI sample was not shrunk. The library stage grew from
-1,044 s to 1,672 s on two cores against the run of 86549c7, because every
-delay point now runs three settling times after the ramp instead of one
-(doc/method.rst, section 4). The slowest prelay corner is tt_025C_1v20
-(275 s on two cores), where the slews reach 5.3 ns. The energy playback
+On two cores the whole run takes about 47 minutes, inside the 60-minute
+limit, so the CI sample at ss_100C_1v60 and ff_n40C_1v95 was not shrunk.
+The two calibration corners added 794 s to the library stage on two cores
+(the ss grids hold more points than the tt ones: 56 decks against 46), and
+the energy playback grew from 363 s to 407 s with their 28 tables. The
+slowest prelay corner is tt_025C_1v20
+(238 s on two cores), where the slews reach 5.3 ns. The energy playback
 runs one ngspice session per table and side state, each loading the model
-library once, and its 496 points are the four corners and the centre of
+library once, and its 636 points are the four corners and the centre of
 the last cell of every table and six review points. The prelay sign-off
 includes its fault, which patches a copy, remakes the netlists and runs
 the binding test.
 
-Grid refinement is not part of CI. ``make grids`` (``prelay --jobs 8
+A clean-clone ``.ci/run`` of 7cc85d2 on six cores (``taskset -c 2-7``,
+empty HOME, under /work so that signoff's lock check compares) ended with
+exit 0 in 1,254 s.
+
+Grid refinement is not part of CI. ``prelay --jobs 8 grids
+cells/calibration.yaml --corner ss_100C_1v60`` and then ``--corner
+ff_n40C_1v95`` added the two calibration corners on 2026-12-23 in 8 and 6
+minutes on eight cores, with three passes each (2,704, 5,052 and 4,536
+points at ss; 2,704, 4,256 and 3,240 at ff). ``make grids`` (``prelay --jobs 8
 grids`` on cells/calibration.yaml, then on cells/ci.yaml) wrote the
-committed file on 2026-12-23 in about 29 minutes on eight cores, with the
+rest of the committed file on 2026-12-23 in about 29 minutes on eight cores, with the
 test suite running beside it for three of them. It ran three passes on
-every corner, of 2,704, 4,032 and 2,108 points on the calibration list and
+every corner, of 2,704, 4,032 and 2,108 points on the calibration list
+(then at tt_025C_1v80 alone) and
 of 142 to 2,536 points a pass on the own cells, and refined internal
 energy beside delay and transition for the first time. cells/library.yaml
 keeps its tt_025C_1v80 grids from an earlier refinement of three passes of
@@ -78,7 +94,9 @@ corners are not refined.
 ``make bench`` characterises inv_1 through prelay with an empty cache, runs
 the same rendered decks with bare ngspice on the same number of workers, and
 repeats the prelay run from the cache. One run with ``make bench JOBS=8``
-on 2026-12-23, with the windows of section 1, printed the figures below.
+on 2026-12-23, with the windows of section 1 and before the delay deck's
+input gained its corner at the window end (eb448d9), printed the figures
+below.
 
 ==========================  ========
 Run                         Time
