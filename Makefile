@@ -5,11 +5,12 @@ PYTHON  ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 JOBS    ?= $(shell nproc)
-CELLS   ?= cells/calibration.yaml cells/ci.yaml
+CELLS   ?= cells/calibration.yaml cells/calibration_extracted.yaml cells/ci.yaml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DISABLE_LIB ?= build/lib/calibration__tt_025C_1v80.lib build/lib/calibration__ss_100C_1v60.lib \
-               build/lib/calibration__ff_n40C_1v95.lib
+               build/lib/calibration__ff_n40C_1v95.lib build/lib/calibration_extracted__tt_025C_1v80.lib
+DISABLE_CELLS ?= cells/calibration.yaml cells/calibration_extracted.yaml
 EXTRACT_CELLS ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -17,8 +18,8 @@ export TMPDIR := /tmp
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup lib netlists test pytest signoff check-map check-disable check-power check-binding \
-        grids bench extract parasitics \
+.PHONY: setup lib netlists extracted test pytest signoff check-map check-disable check-power \
+        check-binding grids bench extract parasitics \
         report clean
 
 # ---- set-up ---------------------------------------------------------
@@ -33,7 +34,13 @@ $(VENV)/installed: requirements.txt pyproject.toml
 
 # ---- library --------------------------------------------------------
 
-lib: setup
+# The kit cells' C-only extraction that signoff simulates for
+# signoff/calibration_extracted.toml, which cells/calibration_extracted.yaml
+# characterises.
+extracted:
+	signoff extract signoff/calibration_extracted.toml
+
+lib: setup extracted
 	for list in $(CELLS); do \
 	  $(BIN)/prelay --jobs $(JOBS) lib $$list || exit 1; \
 	done
@@ -42,12 +49,12 @@ lib: setup
 	  $(BIN)/prelay merge $$folder build/lib/$${library}__$$corner.lib || exit 1; \
 	done
 
-netlists: setup
+netlists: setup extracted
 	for list in $(CELLS); do \
 	  $(BIN)/prelay netlist $$list || exit 1; \
 	done
 
-grids: setup
+grids: setup extracted
 	for list in $(CELLS); do \
 	  $(BIN)/prelay --jobs $(JOBS) grids $$list || exit 1; \
 	done
@@ -85,7 +92,7 @@ check-map: setup
 	$(BIN)/prelay check-map
 
 check-disable: setup
-	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) --cells cells/calibration.yaml
+	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) --cells $(DISABLE_CELLS)
 
 check-power: setup
 	$(BIN)/prelay --jobs $(JOBS) check-power $(CELLS)
@@ -94,7 +101,8 @@ report: setup
 	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md \
 	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports \
 	  --power build/check/power.csv --cells cells/calibration.yaml \
-	  --parasitics reports/parasitics.json
+	  --extracted build/signoff/calibration_extracted/report.json \
+	  --extracted-cells cells/calibration_extracted.yaml --parasitics reports/parasitics.json
 	$(BIN)/prelay report-cells build/signoff/prelay/report.json build/signoff/prelay_hv/report.json \
 	  --cells cells/ci.yaml --output reports/cells.md --power build/check/power.csv
 

@@ -314,10 +314,21 @@ with what was done.
    * - P2
      - high
      - The extracted calibration at ss_100C_1v60 gives a kit median of
-       15.7 %, so a 10 % gate at every calibration corner fails CI.
-     - The extracted configuration holds tt and each corner that meets
-       10 %; ss is left out and listed with its error.
-     - pending ``plan:calibration_extracted``
+       15.7 % (buf_8 19 to 24 %, nand2_2 fall 24 %, inv_1 fall 21 % fast
+       and rise 18 % slow), so a 10 % gate at every calibration corner
+       fails CI.
+     - The extracted configuration (signoff/calibration_extracted.toml)
+       holds tt_025C_1v80, where signoff gave 5.16 % (ebufn_2 furthest at
+       11.2 %) on 2026-12-23. ``prelay parasitics cells/calibration.yaml
+       --extracted build/extracted`` with the five cells, run on the same
+       day, gave at the kit's index points 5.8 % at tt_025C_1v80 and
+       14.9 % at ss_100C_1v60 (plain 9.0 % and 19.6 %); at ff_n40C_1v95
+       the extracted ebufn_2 could not be characterised and the other four
+       cells gave 9.6 %. ss and ff are left out and listed with these
+       figures.
+     - pending ``plan:calibration_extracted:ss_100C_1v60`` and
+       ``plan:calibration_extracted:ff_n40C_1v95``; ``signoff run
+       signoff/calibration_extracted.toml`` in CI
    * - P3
      - medium
      - The diffusion rule fits inv_1, buf_8 and nand2_2 but not every

@@ -489,6 +489,22 @@ keeps the kit's port order; a netlist whose ports differ from the kit
 cell's, or that is missing, is refused. The extractions are built, not
 committed, and neither target is part of CI.
 
+The five calibration cells are also characterised from the netlist that
+signoff itself simulates for extracted netlists: ``make extracted`` runs
+``signoff extract signoff/calibration_extracted.toml``, which writes the
+C-only extraction of each kit cell to build/extracted/CELL.spice, and
+cells/calibration_extracted.yaml (``netlist: extracted``) takes exactly
+those files, with their subcircuits' ports checked against the kit's
+order. A missing file is an error naming the command that writes it; the
+plain netlist is never taken instead. The list keeps its grids in
+cells/grids_extracted.yaml (its ``grids`` key), refined by ``make grids``
+from the kit's index points as the plain ones are. signoff holds that
+library to the specification's 10 % at tt_025C_1v80 only: at ss_100C_1v60
+the extracted median at the kit's index points is 14.9 %, and at
+ff_n40C_1v95 the extracted ebufn_2 does not characterise (signoff/pending
+gives both with their figures). The report puts the plain and extracted
+medians side by side per corner, cell and class.
+
 The share of the gap that the capacitance explains is read from the median
 error: the plain median less the extracted one, over the plain one. The
 median own-to-kit ratio gives the direction, and the report names the

@@ -19,7 +19,7 @@ def run(cell_list_path, grid_path, build, jobs, log=print):
     corner = cell_list.corners[0]
     header = kit.kit_header(cell_list.kit)
     models = kit.models(cell_list.kit)
-    grid, settle = grids.cell_grid(grids.load(grid_path), corner.name, cell)
+    grid, settle = grids.cell_grid(grids.load(cells.grid_path(cell_list, grid_path)), corner.name, cell)
 
     folder = Path(build) / "bench"
     shutil.rmtree(folder, ignore_errors=True)

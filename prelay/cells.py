@@ -22,7 +22,11 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMP_RANGE = (-40.0, 125.0)
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
-LIST_KEYS = {"kit": True, "kit_cell": True, "corners": True, "cells": True}
+LIST_KEYS = {"kit": True, "kit_cell": True, "corners": True, "cells": True, "netlist": False,
+             "grids": False}
+DEFAULT_GRIDS = Path("cells/grids.yaml")
+EXTRACTED = Path("build/extracted")     # signoff extract writes CELL.spice here
+EXTRACT_COMMAND = "signoff extract signoff/calibration_extracted.toml"
 CORNER_KEYS = {"name": True, "process": True, "vdd": True, "temp": True}
 KIT_CELL_KEYS = {"name": True, "inputs": True, "output": True, "function": True,
                  "three_state": False}
@@ -80,6 +84,7 @@ class CellList:
     kit_cell: bool
     corners: list
     cells: list
+    grids: Path = None
 
     @property
     def libraries(self):
@@ -214,7 +219,25 @@ def _function(record, key, where):
         raise CellListError(f"{where}: key {key!r}: {error}") from None
 
 
-def read_kit_cell(record, where, kit):
+def grid_path(cell_list, given=None):
+    """Grid file of a list: the one given, else the list's grids key, else
+    cells/grids.yaml."""
+    if given is not None:
+        return Path(given)
+    return cell_list.grids or DEFAULT_GRIDS
+
+
+def extracted_netlist(name, where):
+    """The C-only extraction of a kit cell that signoff extract writes; its
+    absence is an error, never a fall-back to the kit's plain netlist."""
+    path = EXTRACTED / f"{name}.spice"
+    if not path.is_file():
+        raise CellListError(f"{where}: key 'netlist': no extracted netlist {path}; "
+                            f"{EXTRACT_COMMAND} writes it")
+    return path.resolve()
+
+
+def read_kit_cell(record, where, kit, extracted=False):
     _keys(record, KIT_CELL_KEYS, where)
     name = str(record["name"])
     where = f"{where} ({name})"
@@ -231,15 +254,15 @@ def read_kit_cell(record, where, kit):
         raise CellListError(f"{where}: key '{key}' uses pins {sorted(used)}, "
                             f"inputs are {sorted(inputs)}")
 
-    netlist = kits.spice(kit)
+    netlist = extracted_netlist(name, where) if extracted else kits.spice(kit)
     try:
         ports = subckt_ports(netlist, name)
     except CellListError as error:
         raise CellListError(f"{where}: key 'name': {error}") from None
     expected = list(inputs) + list(SUPPLIES) + [output]
     if ports != expected:
-        raise CellListError(f"{where}: kit ports {ports} differ from inputs, supplies and "
-                            f"output {expected}")
+        raise CellListError(f"{where}: ports {ports} of {netlist} differ from inputs, "
+                            f"supplies and output {expected}")
     return Cell(name, list(inputs), output, function, netlist, ports, True, three_state)
 
 
@@ -372,8 +395,18 @@ def read(path):
     if not isinstance(data["cells"], list) or not data["cells"]:
         raise CellListError(f"{path}: key 'cells' must be a non-empty list")
 
+    netlist = data.get("netlist", "plain")
+    if netlist not in ("plain", "extracted"):
+        raise CellListError(f"{path}: key 'netlist' must be plain or extracted, found "
+                            f"{netlist!r}")
+    if netlist == "extracted" and not data["kit_cell"]:
+        raise CellListError(f"{path}: key 'netlist': only kit cells have extracted netlists")
+    grids = data.get("grids")
+    if grids is not None and (not isinstance(grids, str) or not grids.endswith(".yaml")):
+        raise CellListError(f"{path}: key 'grids' must name a .yaml file, found {grids!r}")
+
     if data["kit_cell"]:
-        cells = [read_kit_cell(record, f"{path}: cell {index}", kit)
+        cells = [read_kit_cell(record, f"{path}: cell {index}", kit, netlist == "extracted")
                  for index, record in enumerate(data["cells"])]
         for cell in cells:
             cell.library = path.stem
@@ -384,7 +417,8 @@ def read(path):
     if len(set(names)) != len(names):
         raise CellListError(f"{path}: a cell is listed twice")
     corners = read_corners(data["corners"], path, sorted({cell.library for cell in cells}))
-    found = CellList(path, kit, data["kit_cell"], corners, cells)
+    found = CellList(path, kit, data["kit_cell"], corners, cells,
+                     Path(grids) if grids is not None else None)
     if not found.kit_cell:
         for library in found.libraries:
             found.reference(library)

@@ -10,7 +10,9 @@ from prelay import (bench, cells, characterise, disable, errors, grids, kit, lib
                     mapping, netlist, parasitics, power, report, spice)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
-DEFAULT_GRIDS = "cells/grids.yaml"
+
+
+GRIDS_HELP = "grid file (default: the list's grids key, else cells/grids.yaml)"
 
 
 def _log(text):
@@ -47,8 +49,12 @@ def command_report(arguments):
     corners = None
     if arguments.cells:
         corners = [corner.name for corner in cells.read(arguments.cells).corners]
+    extracted_corners = None
+    if arguments.extracted_cells:
+        extracted_corners = [corner.name
+                             for corner in cells.read(arguments.extracted_cells).corners]
     report.calibration(arguments.report, arguments.output, arguments.power, corners,
-                       arguments.parasitics)
+                       arguments.parasitics, arguments.extracted, extracted_corners)
     _log(f"wrote {arguments.output}")
     if arguments.errors:
         errors.write(arguments.report, arguments.disable, arguments.errors, arguments.plots)
@@ -63,7 +69,8 @@ def command_report_cells(arguments):
 
 def command_parasitics(arguments):
     parasitics.run(arguments.cells, arguments.extracted, arguments.output, arguments.build,
-                   arguments.jobs, log=_log)
+                   arguments.jobs, tuple(arguments.cell or parasitics.CELLS),
+                   tuple(arguments.corner or parasitics.CORNERS), log=_log)
 
 
 def command_bench(arguments):
@@ -97,7 +104,7 @@ def main(argv=None):
     def cell_list_command(name, text, handler, corner=True):
         command = commands.add_parser(name, help=text)
         command.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
-        command.add_argument("--grids", default=DEFAULT_GRIDS)
+        command.add_argument("--grids", help=GRIDS_HELP)
         if corner:
             command.add_argument("--corner", help="this corner alone")
             command.add_argument("--library", help="the corners of this library alone")
@@ -112,14 +119,15 @@ def main(argv=None):
 
     check = commands.add_parser("check-disable", help="disable tables against direct ngspice")
     check.add_argument("liberty", nargs="+", help="merged libraries, one a corner")
-    check.add_argument("--cells", default=DEFAULT_CELLS)
-    check.add_argument("--grids", default=DEFAULT_GRIDS)
+    check.add_argument("--cells", nargs="+", default=[DEFAULT_CELLS],
+                       help="cell lists whose libraries the files are")
+    check.add_argument("--grids", help=GRIDS_HELP)
     check.set_defaults(handler=command_check_disable)
 
     check_power = commands.add_parser("check-power",
                                       help="energy tables against direct ammeter runs")
     check_power.add_argument("cells", nargs="*", default=[DEFAULT_CELLS, "cells/ci.yaml"])
-    check_power.add_argument("--grids", default=DEFAULT_GRIDS)
+    check_power.add_argument("--grids", help=GRIDS_HELP)
     check_power.set_defaults(handler=command_check_power)
 
     study = commands.add_parser("parasitics",
@@ -128,6 +136,10 @@ def main(argv=None):
     study.add_argument("--extracted", default="build/extract",
                        help="folder of the C-only extractions (make extract)")
     study.add_argument("--output", default="reports/parasitics.json")
+    study.add_argument("--cell", action="append",
+                       help="a kit cell (repeatable; default: inv_1 and nand2_2)")
+    study.add_argument("--corner", action="append",
+                       help="a corner (repeatable; default: tt_025C_1v80 and ss_100C_1v60)")
     study.set_defaults(handler=command_parasitics)
 
     merge = commands.add_parser("merge", help="merge per-cell Liberty files")
@@ -144,6 +156,10 @@ def main(argv=None):
     summary.add_argument("--plots", default="build/reports", help="folder for the plots")
     summary.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
     summary.add_argument("--cells", help="cell list whose corners the run must have judged")
+    summary.add_argument("--extracted",
+                         help="report.json of the sign-off run on the extracted netlists")
+    summary.add_argument("--extracted-cells",
+                         help="cell list whose corners the extracted run must have judged")
     summary.add_argument("--parasitics",
                          help="summary of make parasitics (reports/parasitics.json)")
     summary.set_defaults(handler=command_report)

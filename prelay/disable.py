@@ -219,15 +219,27 @@ def _row(table, corner, where, slew, load, table_ps, ngspice_ps):
             "status": "pass" if passes(table_ps, ngspice_ps) else "fail"}
 
 
-def play(liberty_path, cells_path, grids_path, build, jobs, log=print):
+def _list_of(library, cell_lists, path):
+    """The one cell list whose library the Liberty file is a corner of."""
+    owners = [cell_list for cell_list in cell_lists
+              if any(library == f"{corner.library}__{corner.name}"
+                     for corner in cell_list.corners)]
+    if len(owners) != 1:
+        names = ", ".join(str(cell_list.path) for cell_list in cell_lists)
+        raise DisableError(f"{path}: library {library} is a corner of "
+                           f"{len(owners)} of the cell lists {names}, expected one")
+    return owners[0]
+
+
+def play(liberty_path, cell_lists, grids_path, build, jobs, log=print):
     """Play back every disable table of one Liberty file: rows and misses."""
     library, found = read_tables(liberty_path)
+    cell_list = _list_of(library, cell_lists, liberty_path)
     try:
         header = kit.table_header(liberty_path)
-        cell_list = cells.read(cells_path)
-        grid_data = grids.load(grids_path)
+        grid_data = grids.load(cells.grid_path(cell_list, grids_path))
         models = kit.models(cell_list.kit)
-    except (kit.KitError, cells.CellListError, grids.GridError) as error:
+    except (kit.KitError, grids.GridError) as error:
         raise DisableError(str(error)) from None
     corner = _corner(cell_list, library, liberty_path)
 
@@ -286,20 +298,27 @@ def play(liberty_path, cells_path, grids_path, build, jobs, log=print):
     return rows, misses
 
 
-def run(liberty_paths, cells_path, grids_path, build, jobs, log=print):
+def run(liberty_paths, cells_paths, grids_path, build, jobs, log=print):
     """Play back every disable table of each Liberty file (one path or a
-    list); rows of the CSV."""
+    list), each with the cell list (one path or a list) whose library it
+    is; rows of the CSV."""
     if isinstance(liberty_paths, (str, Path)):
         liberty_paths = [liberty_paths]
+    if isinstance(cells_paths, (str, Path)):
+        cells_paths = [cells_paths]
     output = Path(build) / CSV_PATH
 
     # Removed first, so that a run that stops early leaves no figures of an
     # earlier run behind.
     output.unlink(missing_ok=True)
 
+    try:
+        cell_lists = [cells.read(path) for path in cells_paths]
+    except cells.CellListError as error:
+        raise DisableError(str(error)) from None
     rows, misses = [], []
     for liberty_path in liberty_paths:
-        found, missed = play(liberty_path, cells_path, grids_path, build, jobs, log)
+        found, missed = play(liberty_path, cell_lists, grids_path, build, jobs, log)
         rows += found
         misses += missed
 

@@ -38,7 +38,7 @@ def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, libra
     netlist.write_all(cell_list, build_folder, log)
     library_header = kit.kit_header(cell_list.kit)
     models = kit.models(cell_list.kit)
-    grid_data = grids.load(grid_path)
+    grid_data = grids.load(cells.grid_path(cell_list, grid_path))
     engine = spice.Engine(Path(build_folder), jobs, log)
     generator = f"make lib (prelay lib {cell_list_path}, then prelay merge)"
 

@@ -57,13 +57,16 @@ def extracted_cell(cell, folder):
 
 def kit_tables(kit_name, corner, cell):
     """The kit's delay and transition tables of a cell at a corner:
-    (related, table) to (slews, loads, values), in ns and pF."""
+    (related, table) to (slews, loads, values), in ns and pF, without the
+    three_state_disable tables."""
     source = kit.liberty(kit_name, corner)
     group = parse_liberty("library (kit) {\n" + kit.cell_text(source, cell) + "\n}\n")
     found = {}
     for pin in group.get_groups("cell")[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
             related = liberty.text(timing["related_pin"])
+            if liberty.text(timing["timing_type"] or "") == "three_state_disable":
+                continue        # another definition; signoff's reference leaves it out too
             for name in CLASSES:
                 for table in timing.get_groups(name):
                     if (related, name) in found:
@@ -212,7 +215,11 @@ def run(cell_list_path, extract_folder, output, build, jobs, cell_names=CELLS,
     result = {
         "generator": "make parasitics (prelay parasitics); do not edit",
         "run": {"date": datetime.date.today().isoformat(), "commit": _commit(),
-                "command": f"prelay parasitics {cell_list_path} --extracted {extract_folder}",
+                "command": f"prelay parasitics {cell_list_path} --extracted {extract_folder}"
+                           + "".join(f" --cell {name}" for name in cell_names
+                                     if tuple(cell_names) != CELLS)
+                           + "".join(f" --corner {name}" for name in corner_names
+                                     if tuple(corner_names) != CORNERS),
                 "corners": list(corner_names), "cells": list(cell_names),
                 "extracted_sha256": {name: _digest(variants[name]["extracted"].netlist)
                                      for name in cell_names},

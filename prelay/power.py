@@ -297,18 +297,15 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
     # earlier run behind.
     output.unlink(missing_ok=True)
 
-    try:
-        grid_data = grids.load(grids_path)
-        listed = pending_windows(pending)
-    except grids.GridError as error:
-        raise PowerError(str(error)) from None
+    listed = pending_windows(pending)
 
     plays, corners, checked, misses = [], {}, set(), {}
     for cell_list_path in cell_lists:
         try:
             cell_list = cells.read(cell_list_path)
             models = kit.models(cell_list.kit)
-        except (kit.KitError, cells.CellListError) as error:
+            grid_data = grids.load(cells.grid_path(cell_list, grids_path))
+        except (kit.KitError, cells.CellListError, grids.GridError) as error:
             raise PowerError(str(error)) from None
         netlist.write_all(cell_list, build, log=lambda text: None)
         for corner, _ in cell_list.select():
@@ -335,8 +332,9 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
                                                   cell.name).items():
                     if summary["points_over"]:
                         misses.setdefault(key, []).append(
-                            f"{summary['points_over']} of {summary['points']} table points at "
-                            f"{corner.name}, worst {summary['worst_current_share']:.3g} times dc")
+                            f"{summary['points_over']} of {summary['points']} table points of "
+                            f"{corner.library} at {corner.name}, worst "
+                            f"{summary['worst_current_share']:.3g} times dc")
             checked |= checked_here
 
     played = {(job.table.library, job.table.corner, job.table.cell, job.table.related,
@@ -401,7 +399,7 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
                             listed, checked)]
     for key in sorted(misses):
         if key in listed:
-            log(f"listed window miss {key}: {'; '.join(misses[key][:3])}")
+            log(f"listed window miss {key}: {'; '.join(misses[key])}")
     if errors:
         raise PowerError("energy playback failed:\n  " + "\n  ".join(errors))
     return rows

@@ -157,7 +157,8 @@ def corner_tables(path, report, corners):
     return tables
 
 
-def calibration(report_path, output, power_csv=None, corners=None, parasitics_json=None):
+def calibration(report_path, output, power_csv=None, corners=None, parasitics_json=None,
+                extracted_report=None, extracted_corners=None):
     """Calibration report: the kit median per corner and arc class with the
     direction of its bias, the arcs check, the energy playback and the
     parasitic share of the gap. corners, where given, must each have been
@@ -228,6 +229,9 @@ def calibration(report_path, output, power_csv=None, corners=None, parasitics_js
                          f"{int((group.status != 'pass').sum())} | "
                          f"{group.error_ps.max():.2f} | {group.error_pct.max():.2f} |")
     number = 4
+    if extracted_report is not None:
+        lines += extracted_lines(number, tables, extracted_report, extracted_corners)
+        number += 1
     if power_csv is not None:
         cells = {item["name"].split("/")[0] for item in report["checks"]["arcs"]["items"]}
         lines += power_lines(number, power_csv, cells)
@@ -235,6 +239,78 @@ def calibration(report_path, output, power_csv=None, corners=None, parasitics_js
     if parasitics_json is not None:
         lines += parasitics_lines(number, parasitics_json)
     Path(output).write_text("\n".join(lines) + "\n")
+
+
+# ---- plain against extracted netlists -----------------------------------------
+
+def median_table(table):
+    """Median error and median own / kit ratio per (cell, class), with
+    'all' rows over every cell and every class."""
+    found = {}
+    cells = sorted(table.cell.unique())
+    for cell in cells + ["all"]:
+        of_cell = table if cell == "all" else table[table.cell == cell]
+        for name in CLASSES + ("all",):
+            group = of_cell if name == "all" else of_cell[of_cell.table == name]
+            if group.empty:
+                raise ReportError(f"no {name} entries for {cell}")
+            found[(cell, name)] = (float(np.median(group.error_pct)),
+                                   float(np.median(group.own_ps / group.kit_ps)))
+    return found
+
+
+def extracted_lines(number, plain_tables, extracted_report, corners=None):
+    """Plain and extracted medians side by side per corner, cell and class,
+    from the reference files of the two runs, and the largest moves."""
+    path, report = _load(extracted_report)
+    judged = sorted(key.split("_", 3)[3].removesuffix("_extracted_pct")
+                    for key in report["figures"]
+                    if key.startswith("kit_median_error_") and key.endswith("_extracted_pct"))
+    corners = list(corners) if corners else judged
+    if not corners:
+        raise ReportError(f"{path}: no kit_median_error figure of extracted netlists")
+    lines = ["", f"## {number} Plain against extracted netlists", "",
+             f"The extracted run is `signoff run` of configuration {report['name']} "
+             f"(signoff {report['version']}, verdict {report['verdict']}), which simulates the "
+             "C-only extraction that `signoff extract` writes, the netlist that "
+             "cells/calibration_extracted.yaml characterises; the plain figures are those of "
+             "section 2. Each cell gives the median error in % and, in brackets, the median "
+             "own / kit ratio.", "",
+             "| Corner | Cell | Class | Plain | Extracted | Change (points) |",
+             "|--------|------|-------|------:|----------:|----------------:|"]
+    moves = []
+    for corner in corners:
+        figure = f"kit_median_error_{corner}_extracted_pct"
+        if figure not in report["figures"]:
+            raise ReportError(f"{path}: no {figure}; the run did not judge {corner}")
+        if corner not in plain_tables:
+            raise ReportError(f"the plain run has no reference file at {corner}")
+        try:
+            extracted = median_table(reference_errors(
+                path.parent / "models" / f"reference.{corner}.csv"))
+            plain = median_table(plain_tables[corner])
+        except ReportError as error:
+            raise ReportError(f"{corner}: {error}") from None
+        order = CLASSES + ("all",)
+        for key in sorted(extracted, key=lambda key: (key[0] == "all", key[0],
+                                                      order.index(key[1]))):
+            if key not in plain:
+                raise ReportError(f"{corner}: the plain run has no {key[1]} of {key[0]}")
+            (before, ratio_before), (after, ratio_after) = plain[key], extracted[key]
+            lines.append(f"| {corner} | {key[0]} | {key[1]} | {before:.1f} ({ratio_before:.2f}) "
+                         f"| {after:.1f} ({ratio_after:.2f}) | {after - before:+.1f} |")
+            if key[0] != "all" and key[1] != "all":
+                moves.append((after - before, corner, key))
+        lines.append("")
+        lines.append(f"signoff's figure at {corner}: {report['figures'][figure]:.2f}% "
+                     f"extracted; the plain run's entries give "
+                     f"{np.median(plain_tables[corner].error_pct):.2f}%.")
+        lines.append("")
+    lines.append("The extraction moved the medians most in these cells and classes:")
+    lines.append("")
+    for change, corner, (cell, name) in sorted(moves, key=lambda move: -abs(move[0]))[:5]:
+        lines.append(f"- {cell} {name} at {corner}: {change:+.1f} points.")
+    return lines
 
 
 # ---- parasitic share --------------------------------------------------------

@@ -49,7 +49,7 @@ def test_good_list(tmp_path):
     (("corners", "list", 0, "speed"), 1, "unknown key 'speed'"),
     (("kit",), "nokit", "nokit"),
     (("cells", 0, "function"), "!B", "uses pins"),
-    (("cells", 0, "output"), "Z", "kit ports"),
+    (("cells", 0, "output"), "Z", "differ from inputs"),
     (("cells", 0, "name"), "sky130_fd_sc_hd__nosuchcell_1", "no subcircuit"),
     (("corners", "list", 0, "process"), "xx", "process"),
     (("corners", "list", 0, "vdd"), "1.8", "must be a number"),
@@ -117,7 +117,7 @@ def test_three_state_cell_is_read(tmp_path):
 @pytest.mark.parametrize("key, value, words", [
     ("three_state", "EN", "uses pins"),
     ("three_state", "TE_B &", "key 'three_state'"),
-    ("function", "A&TE_B", "kit ports|uses pins"),
+    ("function", "A&TE_B", "differ from inputs|uses pins"),
 ])
 def test_three_state_errors_name_the_key(tmp_path, key, value, words):
     data = dict(GOOD, cells=[dict(EBUFN, **{key: value})])
@@ -375,3 +375,74 @@ def test_shared_cell_names_have_the_same_record():
             if record["name"] in records:
                 assert records[record["name"]] == record, record["name"]
             records[record["name"]] = record
+
+
+# ---- extracted netlists and grid files --------------------------------------
+
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def extracted(tmp_path, monkeypatch, ports="A VGND VNB VPB VPWR Y"):
+    """A list with netlist: extracted, run from tmp_path, with an extraction."""
+    monkeypatch.chdir(tmp_path)
+    folder = tmp_path / "build" / "extracted"
+    folder.mkdir(parents=True, exist_ok=True)
+    if ports is not None:
+        (folder / f"{INV}.spice").write_text(
+            f".subckt {INV} {ports}\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            ".ends\n")
+    return write(tmp_path, changed(("netlist",), "extracted"))
+
+
+def test_extracted_list_takes_the_extraction(tmp_path, monkeypatch):
+    read = cells.read(extracted(tmp_path, monkeypatch))
+    assert read.cells[0].netlist == (tmp_path / "build" / "extracted" / f"{INV}.spice")
+    assert read.cells[0].ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert "extracted" not in str(cells.read(write(tmp_path, GOOD)).cells[0].netlist)
+
+
+def test_extracted_list_without_its_netlist_names_the_cell_and_the_command(tmp_path,
+                                                                          monkeypatch):
+    with pytest.raises(cells.CellListError, match=f"{INV}.*signoff extract"):
+        cells.read(extracted(tmp_path, monkeypatch, ports=None))
+
+
+def test_extracted_list_with_other_ports_fails(tmp_path, monkeypatch):
+    with pytest.raises(cells.CellListError, match="differ from inputs"):
+        cells.read(extracted(tmp_path, monkeypatch, ports="VGND A VNB VPB VPWR Y"))
+    with pytest.raises(cells.CellListError, match="differ from inputs"):
+        cells.read(extracted(tmp_path, monkeypatch, ports="A VGND VPB VPWR Y"))
+
+
+def test_extracted_list_of_an_unknown_kit_fails(tmp_path, monkeypatch):
+    path = extracted(tmp_path, monkeypatch)
+    data = yaml.safe_load(path.read_text())
+    data["kit"] = "nokit"
+    with pytest.raises(cells.CellListError, match="nokit"):
+        cells.read(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("netlist", "layout", "plain or extracted"),
+    ("netlist", 1, "plain or extracted"),
+    ("grids", "cells/grids.txt", "must name a .yaml"),
+    ("grids", 3, "must name a .yaml"),
+])
+def test_bad_netlist_or_grids_key_fails(tmp_path, key, value, words):
+    with pytest.raises(cells.CellListError, match=words):
+        cells.read(write(tmp_path, changed((key,), value)))
+
+
+def test_own_cells_have_no_extracted_netlist(tmp_path):
+    own = yaml.safe_load((cells.Path(__file__).parent.parent / "cells" / "ci.yaml").read_text())
+    own["netlist"] = "extracted"
+    with pytest.raises(cells.CellListError, match="only kit cells"):
+        cells.read(write(tmp_path, own))
+
+
+def test_grid_file_given_then_listed_then_default(tmp_path):
+    plain = cells.read(write(tmp_path, GOOD))
+    listed = cells.read(write(tmp_path, changed(("grids",), "cells/other.yaml")))
+    assert cells.grid_path(plain) == cells.DEFAULT_GRIDS
+    assert cells.grid_path(listed) == cells.Path("cells/other.yaml")
+    assert cells.grid_path(listed, "given.yaml") == cells.Path("given.yaml")

@@ -22,6 +22,12 @@ def test_kit_tables_of_inv_1_at_both_corners():
     assert ss[("A", "cell_fall")][2][3][3] > values[3][3]
 
 
+def test_kit_tables_leave_out_the_disable_tables():
+    found = parasitics.kit_tables("sky130_fd_sc_hd", "tt_025C_1v80", "sky130_fd_sc_hd__ebufn_2")
+    assert sorted(found) == sorted((pin, name) for pin in ("A", "TE_B")
+                                   for name in report.CLASSES)
+
+
 def test_extracted_cell_keeps_the_ports_and_takes_the_netlist(tmp_path, calibration):
     cell = next(c for c in calibration.cells if c.name == CELL)
     (tmp_path / f"{CELL}.spice").write_text(

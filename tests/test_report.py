@@ -270,3 +270,57 @@ def test_power_section_without_rows_or_column_fails(tmp_path):
         report.power_lines(5, path, {"cell_1"})
     with pytest.raises(report.ReportError, match="run make check-power first"):
         report.power_lines(5, tmp_path / "none.csv", {"cell_1"})
+
+
+# ---- plain against extracted ----------------------------------------------------
+
+def extracted_run(tmp_path, rows, corners=("tt_025C_1v80",)):
+    folder = tmp_path / "extracted"
+    folder.mkdir(exist_ok=True)
+    path = write_run(folder, rows, corners={corner: rows for corner in corners})
+    data = json.loads(path.read_text())
+    data["name"] = "calibration_extracted"
+    data["figures"] = {f"kit_median_error_{corner}_extracted_pct": 4.0 for corner in corners}
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_extracted_medians_beside_the_plain_ones(tmp_path):
+    plain = write_run(tmp_path, ROWS)                     # medians 5.0 in every class
+    closer = [(t, own, 100.0) for t in report.CLASSES for own in (102.0, 97.0, 101.0)]
+    report.calibration(plain, tmp_path / "out.md", extracted_report=extracted_run(tmp_path, closer))
+    text = (tmp_path / "out.md").read_text()
+    assert "| tt_025C_1v80 | cell_1 | cell_rise | 5.0 (1.01) | 2.0 (1.01) | -3.0 |" in text
+    assert "| tt_025C_1v80 | all | all | 5.0 (1.01) | 2.0 (1.01) | -3.0 |" in text
+    assert "signoff's figure at tt_025C_1v80: 4.00% extracted" in text
+
+
+def test_largest_move_in_either_order(tmp_path):
+    plain = write_run(tmp_path, ROWS)
+    for moved, kept in (("cell_fall", "cell_rise"), ("cell_rise", "cell_fall")):
+        rows = [(t, own, 100.0) for t in report.CLASSES
+                for own in ((120.0, 130.0, 140.0) if t == moved else (101.0, 130.0, 95.0))]
+        report.calibration(plain, tmp_path / "out.md",
+                           extracted_report=extracted_run(tmp_path, rows))
+        text = (tmp_path / "out.md").read_text()
+        first = text.split("moved the medians most in these cells and classes:")[1].split("\n")[2]
+        assert first == f"- cell_1 {moved} at tt_025C_1v80: +25.0 points."
+
+
+def test_extracted_corner_not_judged_fails(tmp_path):
+    plain = write_run(tmp_path, ROWS)
+    with pytest.raises(report.ReportError, match="did not judge ss_100C_1v60"):
+        report.calibration(plain, tmp_path / "out.md",
+                           extracted_report=extracted_run(tmp_path, ROWS),
+                           extracted_corners=["tt_025C_1v80", "ss_100C_1v60"])
+
+
+def test_extracted_corner_without_a_plain_section_fails(tmp_path):
+    plain = write_run(tmp_path, ROWS)
+    extracted = extracted_run(tmp_path, ROWS, corners=("tt_025C_1v80", "ss_100C_1v60"))
+    with pytest.raises(report.ReportError, match="plain run has no reference file at ss"):
+        report.calibration(plain, tmp_path / "out.md", extracted_report=extracted)
+    (tmp_path / "extracted" / "models" / "reference.tt_025C_1v80.csv").unlink()
+    with pytest.raises(report.ReportError, match="does not exist"):
+        report.calibration(plain, tmp_path / "out.md", extracted_report=extracted,
+                           extracted_corners=["tt_025C_1v80"])

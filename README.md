@@ -11,21 +11,29 @@ corners) and the prelay_hv library (thick-oxide devices at 3.3 V, 2.5 V and
 1.8 V).
 The calibration set (sky130_fd_sc_hd inv_1, clkinv_4, buf_8, nand2_2 and the
 three-state ebufn_2) is characterised afresh from the kit's own SPICE
-netlists and judged against the kit's tables.
+netlists and judged against the kit's tables, and a second time from the
+C-only extraction of the kit's layouts that `signoff extract` writes
+(cells/calibration_extracted.yaml, library calibration_extracted).
 
 ## 1 Use
 
 On a fresh machine two commands set up and run the project.
 
-    make lib     # set-up, then the libraries of cells/calibration.yaml and cells/ci.yaml
+    make lib     # set-up, the kit cells' extraction, then the libraries of the cell lists
     make test    # set-up, libraries, pytest, signoff run on every configuration, own checks, reports
 
-`make lib` writes one Liberty file per cell and corner under
-build/lib/LIBRARY/CORNER/ and merges them into build/lib/LIBRARY__CORNER.lib
-(calibration from the kit cells at tt_025C_1v80, ss_100C_1v60 and
-ff_n40C_1v95, prelay and prelay_hv from the own cells of cells/ci.yaml, at
-the corners that the list gives each library). The merged calibration
-library of each of its three corners is committed under liberty/, because
+`make lib` runs `signoff extract signoff/calibration_extracted.toml`
+(build/extracted/CELL.spice), then writes one Liberty file per cell and
+corner under build/lib/LIBRARY/CORNER/ and merges them into
+build/lib/LIBRARY__CORNER.lib (calibration from the kit cells at
+tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, calibration_extracted from
+their extractions at tt_025C_1v80, prelay and prelay_hv from the own cells
+of cells/ci.yaml, at the corners that the list gives each library). A cell
+list with `netlist: extracted` takes build/extracted/CELL.spice, whose
+subcircuit must have the kit's ports, and fails where it is missing; its
+`grids` key names its own grid file (cells/grids_extracted.yaml). The merged calibration
+library of each of its three corners is committed under liberty/, with the
+extracted one at tt_025C_1v80, because
 those corners are the only evidence for the method at the kit's slow and
 fast corners; of prelay and prelay_hv only the library at the reference
 corner is committed (prelay at tt_025C_1v80, prelay_hv at tt_025C_3v30),
@@ -64,8 +72,8 @@ not run). `PDK_ROOT` must point at the folder holding sky130A.
 | yosys   | run by signoff to read every Liberty file             |
 | magic   | make extract only (outside CI): C-only extraction of kit cells |
 
-`signoff run` of signoff/calibration.toml, signoff/prelay.toml and
-signoff/prelay_hv.toml is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
+`signoff run` of signoff/calibration.toml, signoff/calibration_extracted.toml,
+signoff/prelay.toml and signoff/prelay_hv.toml is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
 stands on signoff/pending, which lists every unmet figure and every part of
 the plan not built yet.
 
@@ -82,10 +90,11 @@ itself. All named packages are served by PyPI.
 |-------------|------------------------------------------------------------------|
 | make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
 | make netlists | writes the subcircuits of the own cells into build/netlist |
+| make extracted | signoff extract signoff/calibration_extracted.toml: the kit cells' C-only extraction into build/extracted, which make lib characterises |
 | make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), and reports/cells.md from the last prelay and prelay_hv sign-offs |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
-| make check-disable | plays the three-state disable tables of the calibration library at each of its corners back against direct ngspice runs (5 % or 2 ps) |
+| make check-disable | plays the three-state disable tables of the calibration libraries (plain at each corner, extracted at tt_025C_1v80) back against direct ngspice runs (5 % or 2 ps) |
 | make check-power | plays the rise_power and fall_power tables of every built library back against direct ammeter runs (5 % or 2 fJ) |
 | make bench  | times inv_1 through prelay against bare ngspice on the same decks |
 | make extract | extracts inv_1 and nand2_2 from the kit's layout with magic/extract_c.tcl, C only, into build/extract (not in CI) |

@@ -82,7 +82,54 @@ signoff re-simulates each table at grid points, between points and at bends.
 | ff_n40C_1v95 | rise_transition | 14 | 0 | 19.80 | 4.78 |
 | ff_n40C_1v95 | fall_transition | 14 | 0 | 1.51 | 1.47 |
 
-## 4 Energy tables against direct ammeter runs
+## 4 Plain against extracted netlists
+
+The extracted run is `signoff run` of configuration calibration_extracted (signoff 1.6c, verdict PASS), which simulates the C-only extraction that `signoff extract` writes, the netlist that cells/calibration_extracted.yaml characterises; the plain figures are those of section 2. Each cell gives the median error in % and, in brackets, the median own / kit ratio.
+
+| Corner | Cell | Class | Plain | Extracted | Change (points) |
+|--------|------|-------|------:|----------:|----------------:|
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | cell_rise | 15.9 (0.84) | 9.3 (0.99) | -6.6 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | cell_fall | 11.3 (0.89) | 3.2 (0.97) | -8.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | rise_transition | 15.5 (0.85) | 9.7 (0.90) | -5.8 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | fall_transition | 17.4 (0.83) | 7.0 (0.93) | -10.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | all | 15.5 (0.84) | 7.7 (0.96) | -7.9 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | cell_rise | 6.7 (0.93) | 4.2 (0.97) | -2.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | cell_fall | 11.2 (0.89) | 3.6 (0.96) | -7.6 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | rise_transition | 9.4 (0.91) | 4.7 (0.95) | -4.7 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | fall_transition | 10.2 (0.90) | 4.4 (0.98) | -5.8 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | all | 9.7 (0.90) | 4.2 (0.97) | -5.6 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 6.5 (0.95) | 6.1 (1.05) | -0.4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_fall | 7.3 (0.93) | 14.3 (1.14) | +7.0 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_transition | 9.9 (1.10) | 15.0 (1.15) | +5.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_transition | 5.0 (1.00) | 17.4 (1.17) | +12.4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | all | 6.7 (0.97) | 11.2 (1.11) | +4.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_rise | 19.1 (1.19) | 25.3 (1.25) | +6.2 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_fall | 14.5 (0.85) | 4.0 (0.96) | -10.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_transition | 11.0 (1.06) | 20.5 (1.21) | +9.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_transition | 6.2 (0.94) | 4.1 (1.02) | -2.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | all | 10.0 (0.95) | 6.0 (1.02) | -4.0 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_rise | 4.5 (1.01) | 6.3 (1.06) | +1.9 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_fall | 9.4 (0.91) | 2.8 (1.01) | -6.6 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_transition | 5.3 (0.98) | 5.9 (1.06) | +0.6 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_transition | 6.9 (0.93) | 3.4 (0.99) | -3.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | all | 6.0 (0.94) | 4.4 (1.04) | -1.7 |
+| tt_025C_1v80 | all | cell_rise | 10.6 (0.94) | 6.7 (1.06) | -3.9 |
+| tt_025C_1v80 | all | cell_fall | 10.5 (0.90) | 3.6 (0.98) | -7.0 |
+| tt_025C_1v80 | all | rise_transition | 10.7 (0.93) | 6.7 (1.04) | -4.0 |
+| tt_025C_1v80 | all | fall_transition | 8.4 (0.92) | 4.1 (1.00) | -4.2 |
+| tt_025C_1v80 | all | all | 9.6 (0.92) | 5.2 (1.01) | -4.4 |
+
+signoff's figure at tt_025C_1v80: 5.16% extracted; the plain run's entries give 9.58%.
+
+The extraction moved the medians most in these cells and classes:
+
+- sky130_fd_sc_hd__ebufn_2 fall_transition at tt_025C_1v80: +12.4 points.
+- sky130_fd_sc_hd__inv_1 cell_fall at tt_025C_1v80: -10.5 points.
+- sky130_fd_sc_hd__buf_8 fall_transition at tt_025C_1v80: -10.5 points.
+- sky130_fd_sc_hd__inv_1 rise_transition at tt_025C_1v80: +9.5 points.
+- sky130_fd_sc_hd__buf_8 cell_fall at tt_025C_1v80: -8.1 points.
+
+## 5 Energy tables against direct ammeter runs
 
 `make check-power` (build/check/power.csv) reads rise_power and fall_power back from each merged library and compares them, at the four corners of each table and the centre of its last cell, with a direct ngspice run that integrates the current of ammeters in VPWR and VPB over the tables' window. A point passes within 5 % or 2 fJ, whichever is larger.
 
@@ -91,8 +138,9 @@ signoff re-simulates each table at grid points, between points and at bends.
 | calibration | ff_n40C_1v95 | 14 | 70 | 0 | 0.341 | 2.56 |
 | calibration | ss_100C_1v60 | 14 | 70 | 0 | 0.315 | 1.12 |
 | calibration | tt_025C_1v80 | 14 | 70 | 0 | 0.370 | 0.60 |
+| calibration_extracted | tt_025C_1v80 | 14 | 70 | 0 | 0.484 | 0.68 |
 
-## 5 Parasitic share of the gap
+## 6 Parasitic share of the gap
 
 `prelay parasitics cells/calibration.yaml --extracted build/extract` (reports/parasitics.json, run on 2026-12-23 at commit eb448d9) characterised each cell from the kit's plain SPICE and from a C-only magic extraction of the kit's layout (make extract, magic/extract_c.tcl), with the same engine, on the kit's own index points of each corner, and compared each figure with the kit's table entry at that point. The extracted netlists are built, not committed; make parasitics is not part of CI.
 

@@ -25,7 +25,7 @@ The errors come from one `signoff run` of the configuration below and from the p
 | Kit comparison | build/signoff/calibration/models/reference.ff_n40C_1v95.csv |
 | Kit comparison | build/signoff/calibration/models/reference.ss_100C_1v60.csv |
 | Kit comparison | build/signoff/calibration/models/reference.tt_025C_1v80.csv |
-| Disable playback | build/check/disable.csv (SHA-256 c3c9df1c6587a34c) |
+| Disable playback | build/check/disable.csv (SHA-256 daf5c1a69cce265c) |
 
 ## 2 Arc classes
 
@@ -79,7 +79,7 @@ The error of a point is |Liberty - ngspice| in ps, and that difference over |ngs
 | rise_transition | 36 | 1.05 | 0.99 | 40.11 | 4.99 |
 | fall_transition | 36 | 0.33 | 0.27 | 20.16 | 4.12 |
 | three-state enable | 24 | 1.57 | 0.84 | 16.76 | 3.42 |
-| three-state disable | 30 | 0.10 | 0.08 | 4.90 | 1.08 |
+| three-state disable | 40 | 0.14 | 0.10 | 4.90 | 1.08 |
 
 The worst points are named below, each with Liberty / ngspice in ps.
 
@@ -96,9 +96,9 @@ The points per error bin in % are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 15 | 27 | 11 | 27 | 8 | 25 |
-| 0.5-1 | 12 | 5 | 7 | 4 | 5 | 4 |
-| 1-2 | 6 | 4 | 4 | 4 | 8 | 1 |
+| 0-0.5 | 15 | 27 | 11 | 27 | 8 | 32 |
+| 0.5-1 | 12 | 5 | 7 | 4 | 5 | 6 |
+| 1-2 | 6 | 4 | 4 | 4 | 8 | 2 |
 | 2-5 | 3 | 0 | 14 | 1 | 3 | 0 |
 | 5-10 | 0 | 0 | 0 | 0 | 0 | 0 |
 | over 10 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -107,9 +107,9 @@ The points per error bin in ps are given below.
 
 | Error (ps) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 12 | 21 | 9 | 21 | 5 | 23 |
+| 0-0.5 | 12 | 21 | 9 | 21 | 5 | 29 |
 | 0.5-1 | 8 | 9 | 8 | 7 | 3 | 3 |
-| 1-2 | 4 | 1 | 9 | 5 | 6 | 2 |
+| 1-2 | 4 | 1 | 9 | 5 | 6 | 6 |
 | 2-5 | 5 | 4 | 0 | 2 | 5 | 2 |
 | 5-10 | 2 | 0 | 4 | 0 | 3 | 0 |
 | over 10 | 5 | 1 | 6 | 1 | 2 | 0 |
