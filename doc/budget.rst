@@ -9,70 +9,84 @@ Run budget
 1 CI stages
 ===========
 
-CI characterises exactly what the three sign-off configurations list: the
+CI characterises exactly what the four sign-off configurations list: the
 five calibration cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (46,
-56 and 52 decks), the five prelay cells of cells/ci.yaml at five corners
-(150 decks) and the three prelay_hv cells at three corners (60 decks), on
-the committed grids. It then runs the tests, signs off the three
-configurations (the prelay one with its lvt-for-hvt fault), maps the test
-design with Yosys onto all eleven merged libraries, plays back the disable
-tables of the calibration library at its three corners and the energy
-tables (126 decks, 636 points) and writes the reports.
+56 and 52 decks), the same five cells from their C-only extraction
+(``signoff extract``) at tt_025C_1v80 (44 decks), the five prelay cells of
+cells/ci.yaml at five corners (150 decks) and the three prelay_hv cells at
+three corners (60 decks), on the committed grids. It then runs the tests,
+signs off the four configurations (the prelay one with its lvt-for-hvt
+fault), maps the test design with Yosys onto all twelve merged libraries,
+plays back the disable tables of the calibration libraries (plain at three
+corners, extracted at one) and the energy tables (140 decks, 706 points)
+and writes the reports.
 
 The times below were measured on 2026-12-23 on this machine (8 cores, AMD
-EPYC, ngspice 45), each in a fresh clone of 7cc85d2 with an empty HOME and
-an empty cache. Each stage was timed alone with the command in the table,
-in the order given, once on all eight cores (``JOBS=8``) and once on two
-cores (``taskset -c 0,1`` with ``JOBS=2``, which gives ``prelay --jobs 2``).
-For the first 21 minutes of the two-core run a clean-clone ``.ci/run`` ran
-on the other six cores (``taskset -c 2-7``), so the two-core library stage
-shared the machine's memory and caches with it.
+EPYC, ngspice 45), each in a fresh clone with an empty HOME and an empty
+cache. Each stage was timed alone with the command in the table, in the
+order given, on all eight cores (``JOBS=8``) or on two cores (``taskset -c
+0,1`` with ``JOBS=2``, which gives ``prelay --jobs 2``). The first two
+columns are runs of 7cc85d2, before the extracted calibration; the last is
+a run of 7e56588, which adds it, on two cores. For the first 21 minutes of
+the two-core run of 7cc85d2, and for the first 23 minutes of that of
+7e56588, a clean-clone ``.ci/run`` ran on the other six cores (``taskset -c
+2-7``), so those library stages shared the machine's memory and caches
+with it. The eight-core run of 7e56588 was not made.
 
-================  ===================================  ========  =========
-Stage             Command                              8 cores   2 cores
-================  ===================================  ========  =========
-set-up            ``make setup``                       37 s      31 s
-library           ``make lib``                         740 s     2,146 s
-tests             ``make pytest``                      169 s     159 s
-sign-off          ``make signoff``                     25 s      40 s
-mapping           ``make check-map``                   4 s       3 s
-disable playback  ``make check-disable``               16 s      14 s
-energy playback   ``make check-power``                 115 s     407 s
-reports           ``make report``                      4 s       4 s
-total                                                  1,110 s   2,804 s
-================  ===================================  ========  =========
+================  ===========================  ===========  ===========  ===========
+Stage             Command                      8 cores,     2 cores,     2 cores,
+                                               7cc85d2      7cc85d2      7e56588
+================  ===========================  ===========  ===========  ===========
+set-up            ``make setup``               37 s         31 s         32 s
+library           ``make lib``                 740 s        2,146 s      2,460 s
+tests             ``make pytest``              169 s        159 s        182 s
+sign-off          ``make signoff``             25 s         40 s         54 s
+mapping           ``make check-map``           4 s          3 s          3 s
+disable playback  ``make check-disable``       16 s         14 s         21 s
+energy playback   ``make check-power``         115 s        407 s        475 s
+reports           ``make report``              4 s          4 s          5 s
+total                                          1,110 s      2,804 s      3,232 s
+================  ===========================  ===========  ===========  ===========
 
 The library stage splits by list and corner as below, from the lines that
-``prelay lib`` printed in the same runs.
+``prelay lib`` printed in the same runs. In the run of 7e56588 ``make lib``
+also runs ``signoff extract`` on the five cells first.
 
-==========================  ================  ========  =========
-Library                     Corners           8 cores   2 cores
-==========================  ================  ========  =========
-calibration                 tt_025C_1v80      84 s      271 s
-calibration                 ss_100C_1v60      128 s     458 s
-calibration                 ff_n40C_1v95      100 s     336 s
-prelay                      five corners      302 s     779 s
-prelay_hv                   three corners     109 s     286 s
-==========================  ================  ========  =========
+=====================  ================  ===========  ===========  ===========
+Library                Corners           8 cores,     2 cores,     2 cores,
+                                         7cc85d2      7cc85d2      7e56588
+=====================  ================  ===========  ===========  ===========
+calibration            tt_025C_1v80      84 s         271 s        292 s
+calibration            ss_100C_1v60      128 s        458 s        463 s
+calibration            ff_n40C_1v95      100 s        336 s        320 s
+calibration_extracted  tt_025C_1v80      not built    not built    286 s
+prelay                 five corners      302 s        779 s        750 s
+prelay_hv              three corners     109 s        286 s        326 s
+=====================  ================  ===========  ===========  ===========
 
-On two cores the whole run takes about 47 minutes, inside the 60-minute
-limit, so the CI sample at ss_100C_1v60 and ff_n40C_1v95 was not shrunk.
-The two calibration corners added 794 s to the library stage on two cores
-(the ss grids hold more points than the tt ones: 56 decks against 46), and
-the energy playback grew from 363 s to 407 s with their 28 tables. The
-slowest prelay corner is tt_025C_1v20
-(238 s on two cores), where the slews reach 5.3 ns. The energy playback
-runs one ngspice session per table and side state, each loading the model
-library once, and its 636 points are the four corners and the centre of
-the last cell of every table and six review points. The prelay sign-off
-includes its fault, which patches a copy, remakes the netlists and runs
-the binding test.
+On two cores the whole run of 7e56588 takes about 54 minutes, inside the
+60-minute limit, so the CI sample at ss_100C_1v60 and ff_n40C_1v95 was not
+shrunk; the margin left is about 6 minutes, so the next stage that CI
+gains must be paid for by a smaller sample. The two kit corners of the
+plain calibration added about 790 s to the library stage on two cores (the
+ss grids hold more points than the tt ones: 56 decks against 46), and the
+extracted calibration at tt_025C_1v80 286 s more. The slowest prelay corner
+is tt_025C_1v20 (209 s on two cores), where the slews reach 5.3 ns. The
+energy playback runs one ngspice session per table and side state, each
+loading the model library once, and its 706 points are the four corners
+and the centre of the last cell of every table and six review points. The
+prelay sign-off includes its fault, which patches a copy, remakes the
+netlists and runs the binding test.
 
-A clean-clone ``.ci/run`` of 7cc85d2 on six cores (``taskset -c 2-7``,
-empty HOME, under /work so that signoff's lock check compares) ended with
-exit 0 in 1,254 s.
+Clean-clone ``.ci/run`` runs on six cores (``taskset -c 2-7``, empty HOME,
+under /work so that signoff's lock check compares) ended with exit 0 in
+1,254 s (7cc85d2) and 1,396 s (7e56588); in the latter the extracted
+calibration took 100 s of the library stage.
 
-Grid refinement is not part of CI. ``prelay --jobs 8 grids
+Grid refinement is not part of CI. ``prelay --jobs 4 grids
+cells/calibration_extracted.yaml`` wrote cells/grids_extracted.yaml on
+2026-12-23 in about 12 minutes on four workers, beside a run of the
+parasitics study on eight more, with three passes of 2,704, 3,740 and 1,550 points. ``prelay --jobs 8 grids
 cells/calibration.yaml --corner ss_100C_1v60`` and then ``--corner
 ff_n40C_1v95`` added the two calibration corners on 2026-12-23 in 8 and 6
 minutes on eight cores, with three passes each (2,704, 5,052 and 4,536

@@ -138,3 +138,12 @@ def test_missing_disable_tables_fail(tmp_path):
 ])
 def test_limit_is_five_percent_or_two_ps(ngspice, table, expected):
     assert disable.passes(table, ngspice) is expected
+
+
+def test_library_of_no_list_or_of_two_lists_fails(tmp_path):
+    copy = tmp_path / "other.lib"
+    copy.write_text(LIBRARY.read_text().replace("calibration__tt_025C_1v80", "nokit__tt_025C_1v80"))
+    with pytest.raises(disable.DisableError, match="corner of 0 of the cell lists"):
+        disable.run(copy, CELLS, GRIDS, tmp_path, jobs=1)
+    with pytest.raises(disable.DisableError, match="corner of 2 of the cell lists"):
+        disable.run(LIBRARY, [CELLS, CELLS], GRIDS, tmp_path, jobs=1)
