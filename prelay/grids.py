@@ -89,8 +89,8 @@ def tables(cell):
 
 
 def write(path, data, command):
-    text = HEADER.format(name=Path(path).name, command=command) + yaml.safe_dump(data, sort_keys=True,
-                                                           default_flow_style=None, width=100)
+    text = HEADER.format(name=Path(path).name, command=command) + yaml.safe_dump(
+        data, sort_keys=True, default_flow_style=None, width=100)
     Path(path).write_text(text)
 
 

@@ -143,11 +143,18 @@ def class_rows(table):
     return rows
 
 
-def corner_tables(path, report, corners):
+def judged_corners(report, netlist):
+    """Corners whose kit median the run gives for plain or extracted netlists."""
+    prefix, suffix = "kit_median_error_", f"_{netlist}_pct"
+    return sorted(key[len(prefix):-len(suffix)] for key in report["figures"]
+                  if key.startswith(prefix) and key.endswith(suffix))
+
+
+def corner_tables(path, report, corners, netlist="plain"):
     """Reference errors of each corner, which must all have been judged."""
     tables = {}
     for corner in corners:
-        figure = f"kit_median_error_{corner}_plain_pct"
+        figure = f"kit_median_error_{corner}_{netlist}_pct"
         if figure not in report["figures"]:
             raise ReportError(f"{path}: no {figure}; the run did not judge {corner}")
         try:
@@ -164,8 +171,7 @@ def calibration(report_path, output, power_csv=None, corners=None, parasitics_js
     parasitic share of the gap. corners, where given, must each have been
     judged by the run."""
     path, report = _load(report_path)
-    judged = sorted(key.split("_", 3)[3].removesuffix("_plain_pct")
-                    for key in report["figures"] if key.startswith("kit_median_error_"))
+    judged = judged_corners(report, "plain")
     if not judged:
         raise ReportError(f"{path}: no kit_median_error figure")
     corners = list(corners) if corners else judged
@@ -263,10 +269,7 @@ def extracted_lines(number, plain_tables, extracted_report, corners=None):
     """Plain and extracted medians side by side per corner, cell and class,
     from the reference files of the two runs, and the largest moves."""
     path, report = _load(extracted_report)
-    judged = sorted(key.split("_", 3)[3].removesuffix("_extracted_pct")
-                    for key in report["figures"]
-                    if key.startswith("kit_median_error_") and key.endswith("_extracted_pct"))
-    corners = list(corners) if corners else judged
+    corners = list(corners) if corners else judged_corners(report, "extracted")
     if not corners:
         raise ReportError(f"{path}: no kit_median_error figure of extracted netlists")
     lines = ["", f"## {number} Plain against extracted netlists", "",
@@ -279,15 +282,13 @@ def extracted_lines(number, plain_tables, extracted_report, corners=None):
              "| Corner | Cell | Class | Plain | Extracted | Change (points) |",
              "|--------|------|-------|------:|----------:|----------------:|"]
     moves = []
+    extracted_tables = corner_tables(path, report, corners, "extracted")
     for corner in corners:
-        figure = f"kit_median_error_{corner}_extracted_pct"
-        if figure not in report["figures"]:
-            raise ReportError(f"{path}: no {figure}; the run did not judge {corner}")
         if corner not in plain_tables:
             raise ReportError(f"the plain run has no reference file at {corner}")
+        figure = f"kit_median_error_{corner}_extracted_pct"
         try:
-            extracted = median_table(reference_errors(
-                path.parent / "models" / f"reference.{corner}.csv"))
+            extracted = median_table(extracted_tables[corner])
             plain = median_table(plain_tables[corner])
         except ReportError as error:
             raise ReportError(f"{corner}: {error}") from None
