@@ -104,7 +104,8 @@ report: setup
 	  --extracted build/signoff/calibration_extracted/report.json \
 	  --extracted-cells cells/calibration_extracted.yaml --parasitics reports/parasitics.json
 	$(BIN)/prelay report-cells build/signoff/prelay/report.json build/signoff/prelay_hv/report.json \
-	  --cells cells/ci.yaml --output reports/cells.md --power build/check/power.csv
+	  --cells cells/ci.yaml --output reports/cells.md --power build/check/power.csv \
+	  --before reports/figures_without_geometry.json
 
 bench: setup
 	$(BIN)/prelay --jobs $(JOBS) bench

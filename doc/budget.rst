@@ -102,6 +102,12 @@ keeps its tt_025C_1v80 grids from an earlier refinement of three passes of
 5,408, 7,498 and 1,768 points, made before energy was refined. Its other
 corners are not refined.
 
+With drain and source geometry in the own netlists, ``prelay --jobs 8 grids
+cells/ci.yaml`` refined the eight own corners again on 2026-12-23 in 37
+minutes on eight cores, with library builds on three more workers beside
+it for part of the time. Each corner took two or three passes, of 1,352 to
+2,028 points in the first and 1,494 to 2,390 in the second.
+
 2 Engine overhead
 =================
 

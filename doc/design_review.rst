@@ -333,9 +333,13 @@ with what was done.
      - medium
      - The diffusion rule fits inv_1, buf_8 and nand2_2 but not every
        device of clkinv_4 and ebufn_2.
-     - The test covers all five extracted cells, with the differing
-       devices as listed misses.
-     - pending ``plan:device_geometry``
+     - The test compares the four cells that the cell list describes
+       device by device, and the clkinv_4 ends drawn at 0.305 to 0.395 um
+       are listed misses with their values (doc/method.rst, section 8).
+       ebufn_2 is named in the test with the reason it is not compared.
+     - ``tests/test_geometry.py::test_rule_against_extracted_kit_cells``
+       (listed misses in ``MISSES``) and
+       ``test_every_calibration_cell_is_compared_or_named``
    * - P4
      - medium
      - The budget counted the calibration at one corner and three
@@ -346,3 +350,64 @@ with what was done.
      - doc/budget.rst, section 1: ``make check-power`` and the whole run
        timed on eight cores and on two cores (``taskset -c 0,1``,
        ``JOBS=2``)
+
+5 Review of the drain and source geometry plan
+=============================================
+
+The plan for drain and source geometry (the diffusion rule, its placement
+of fingers, the finger widths per device type and the comparison with the
+extracted kit cells) was reviewed by one reviewer who had the requirements
+and the plan alone and worked the placements and lengths by hand. The
+findings are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - medium
+     - The placement rule picks no turn when both turns of the first
+       device let the next one share: for a size-1 NAND2 the pfet of A
+       started on Y gives the output two end diffusions (0.52 um2 and
+       5.04 um against 0.27 um2 and 2.54 um).
+     - A new row starts on the source net where both turns can share.
+     - ``tests/test_geometry.py::test_single_finger_nand2_shares_output_and_stack_node``
+   * - G2
+     - medium
+     - Pairing fingers in order compares nothing when a group of devices
+       is missing on one side (a buf_8 twin with ratio 2.6667 has nine
+       fingers of 0.58 um and no 0.65 um group), and a value keyed by
+       drain or source rather than by net would compare the wrong ends.
+     - The comparison refuses groups whose finger counts differ and keys
+       each value by its net.
+     - ``tests/test_geometry.py::test_unmatched_device_count_is_refused``
+       and ``test_fingers_pair_by_geometry_in_either_line_order``
+   * - G3
+     - medium
+     - The plan left out the grids, the sign-off, the report of the change,
+       the method text and most of the short tests.
+     - All are built: ``make grids`` on cells/ci.yaml, reports/cells.md
+       section 6 against the build without geometry, doc/method.rst
+       section 8, and the tests below.
+     - ``tests/test_geometry.py``, ``tests/test_report.py::test_change_against_an_earlier_build_by_hand``,
+       ``signoff run`` of prelay and prelay_hv in CI
+   * - G4
+     - low
+     - A mapping for finger_um would reach the width checks and the
+       finger count as a mapping and fail with a Python error.
+     - finger_um is read once into an nfet and a pfet width, a mapping
+       with another key is refused, and each width is checked apart.
+     - ``tests/test_cells.py::test_own_reader_errors_name_file_cell_and_key``
+       and ``test_finger_count_just_past_limit_fails``
+   * - G5
+     - low
+     - Areas written to three places would turn 0.08775 um2 into 0.088.
+     - Geometry is written with six significant figures (0.08775 um2
+       stays 0.08775).
+     - ``tests/test_netlist.py::test_every_device_carries_geometry`` and
+       the hand values of ``tests/test_geometry.py``

@@ -355,7 +355,8 @@ unit        yes       wn_um, wp_um and l_um of the unit inverter
 stages      rpt, buf  rule (geometric or zhou), first, count, and ratio (geometric,
                       e when absent) or a and epsilon (zhou)
 size        nand2     multiple of the unit widths for every device
-finger_um   no        largest single device width, 2.0 when absent
+finger_um   no        largest single device width, 2.0 when absent, one number or
+                      nfet and pfet widths
 ==========  ========  ==========================================================
 
 The flavour table (prelay/flavours.py) is the one place where a flavour
@@ -389,7 +390,77 @@ The netlist (build/netlist/CELL.sp, from decks/cell.sp.j2) has the ports in
 the kit's order and one device a line. A device wider than finger_um is split
 into the fewest equal fingers that fit, each rounded to the 5 nm grid and
 written as its own instance, so a split can move the total width by a few nm.
-No line carries m=.
+finger_um may give the nfet and pfet widths apart (``{nfet: 0.65, pfet:
+1.0}``), as the hd rows place their fingers. No line carries m=.
+
+Every device carries drain and source geometry (ad, as, pd, ps), because
+the sky130 device subcircuits default all four to 0 and a device without
+them has no junction capacitance. The geometry follows a diffusion rule.
+The fingers of each device type are laid in a row, source and drain
+alternating: the stages of a chain from input to output, and the A device
+of a NAND2 before the B device. A device continues the row on a shared
+diffusion where one of its nets is the net at the end of the row. Otherwise
+it starts a new row, turned so that its far end can be shared with the next
+device, and on its source where both turns can. A diffusion at the end of a
+row is ``end_um`` long, and a diffusion between two fingers is
+``shared_um`` long and split between them, each finger taking half of its
+length at its own width. The perimeter includes the gate edge, as magic
+extracts it (the models use permod = 1). A finger of width w therefore gets
+a = end_um w and p = 2 end_um + 2 w at an end diffusion, and a = shared_um w
+/ 2 and p = shared_um + w at a shared one.
+
+The lengths are constants of the flavour table, given below.
+
+=============  ========  ===========  ====================================================
+Flavours       end_um    shared_um    Source
+=============  ========  ===========  ====================================================
+std, lvt, hvt  0.26      0.27         extracted hd cells (inv_1, buf_8, nand2_2)
+hv             0.265     0.28         estimate from the magic tech file, no extraction
+=============  ========  ===========  ====================================================
+
+The 1.8 V lengths are read off the C-only extraction that ``signoff
+extract`` writes for the kit's cells (inv_1: nfet w = 0.65 um, ad = 0.169
+um2, pd = 1.82 um; buf_8 and nand2_2: ad = 0.08775 um2, pd = 0.92 um at w
+= 0.65 um). They equal the sums of the kit's magic technology rules:
+licon.11 for a standard-cell gate (0.05 um), licon.1 (0.17 um) and
+licon.5a (0.04 um) for an end, and 0.05 + 0.17 + 0.05 um between two
+gates. For a thick-oxide gate licon.11 is 0.055 um, which gives 0.265 um
+and 0.28 um. No extracted thick-oxide cell is on this machine, so the hv
+lengths are an estimate that no extraction confirms.
+
+tests/test_geometry.py writes twins of four extracted calibration cells
+(hvt flavour, the kit's fingers) and compares each device's ad, as, pd and
+ps with the extraction in tests/fixtures/extracted, matched by device type,
+gate net, terminal nets and width, within 5 %. inv_1, buf_8 and nand2_2
+agree on every device, and the shared diffusions of clkinv_4 (0.28 um)
+within 3.7 %. The ends of clkinv_4 are drawn longer than the rule and stay
+in the test as listed misses, given below. ebufn_2 is not compared, because
+no cell kind of the cell list describes its three-state driver.
+
+=========  ======  ====  ===========  ============  =================
+Device     Net     Type  Kit length   Kit a, p      Rule a, p
+=========  ======  ====  ===========  ============  =================
+X1         VGND    nfet  0.395 um     0.1659, 1.63  0.1092, 1.36
+X7         VGND    nfet  0.33 um      0.1386, 1.50  0.1092, 1.36
+X4         VPWR    pfet  0.345 um     0.345, 2.69   0.26, 2.52
+X6         VPWR    pfet  0.305 um     0.305, 2.61   0.26, 2.52 (p within 5 %)
+=========  ======  ====  ===========  ============  =================
+
+All four lie on supply nets, where a junction adds no load to a switching
+node.
+
+The geometry adds junction capacitance on the internal and output nodes
+and none on an input, which reaches gates alone. reports/cells.md (section
+6) compares the libraries signed off with the geometry with a build of the
+same cells on the same grids by the code of commit c431528, which wrote
+none (``prelay lib cells/ci.yaml`` at tt_025C_1v80, tt_025C_1v20,
+tt_025C_3v30 and tt_025C_1v80 of prelay_hv, 2026-12-23). Input capacitance
+moved by 0.1 % at most. At the least slew and a 0.5 fF load the chains and
+buffers grew 4.2 % to 9.6 % slower, and the NAND2s 17 % to 37 %, because
+at that load the output junctions are most of what the cell drives. At the
+middle load point of each table the change is 2.4 % to 7.4 %. The load
+ends, where the output transition reaches the slew end, moved by 0.5 % at
+most (``prelay grids cells/ci.yaml``, 2026-12-23).
 
 The area is an estimate, and the Liberty says so in a comment beside it. A
 gate column of an hd row holds 0.65 um of nfet and 1.0 um of pfet width at a
@@ -441,7 +512,8 @@ own slew axis (inv_1 holds 1.91 ns on a 1.5 ns axis), so the check does not
 apply to them.
 
 The refinement of cells/ci.yaml (``prelay grids cells/ci.yaml``, run on
-2026-12-22) recorded the slew ends below. The cell that sets each one is
+2026-12-22) recorded the slew ends below, and the refinement with drain and
+source geometry (2026-12-23) kept them. The cell that sets each one is
 the one whose transition at its reference load end is largest there. The
 hv repeater lies within 0.3 % of the hv buffer at both reduced supplies, and
 at ff_n40C_1v95 the largest transition (1.31 ns, the NAND2) lies below

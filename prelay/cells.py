@@ -33,6 +33,7 @@ KIT_CELL_KEYS = {"name": True, "inputs": True, "output": True, "function": True,
 OWN_CELL_KEYS = {"name": True, "kind": True, "flavour": True, "unit": True, "stages": False,
                  "size": False, "finger_um": False}
 UNIT_KEYS = {"wn_um": True, "wp_um": True, "l_um": True}
+FINGER_KEYS = {"nfet": True, "pfet": True}
 KINDS = {"rpt": "stages", "buf": "stages", "nand2": "size"}
 FINGER_UM = 2.0
 GRID_UM = 0.005
@@ -72,7 +73,7 @@ class Design:
     wn_um: float
     wp_um: float
     l_um: float
-    finger_um: float
+    finger_um: dict         # largest finger width of nfet and pfet
     sizes: list
     stages: dict = None
 
@@ -310,6 +311,19 @@ def _check_device(device, width, length, where, key):
                             f"{device.most_l_um} um")
 
 
+def _finger_widths(value, where):
+    """Largest finger width of each device type, from one number or a mapping."""
+    if isinstance(value, dict):
+        _keys(value, FINGER_KEYS, f"{where} finger_um")
+        return {kind: _positive(value[kind], where, f"finger_um.{kind}") for kind in FINGER_KEYS}
+    width = _positive(value, where, "finger_um")
+    return {kind: width for kind in FINGER_KEYS}
+
+
+def _finger_key(record, kind):
+    return f"finger_um.{kind}" if isinstance(record.get("finger_um"), dict) else "finger_um"
+
+
 def read_own_cell(record, where):
     if isinstance(record, dict) and "name" in record:
         where = f"{where} ({record['name']})"
@@ -337,11 +351,10 @@ def read_own_cell(record, where):
     wn = _positive(unit["wn_um"], where, "unit.wn_um")
     wp = _positive(unit["wp_um"], where, "unit.wp_um")
     length = _positive(unit["l_um"], where, "unit.l_um")
-    finger_um = FINGER_UM
-    if "finger_um" in record:
-        finger_um = _positive(record["finger_um"], where, "finger_um")
+    finger_um = _finger_widths(record.get("finger_um", FINGER_UM), where)
     for key, value in (("unit.wn_um", wn), ("unit.wp_um", wp), ("unit.l_um", length),
-                       ("finger_um", finger_um)):
+                       *((_finger_key(record, kind), width)
+                         for kind, width in finger_um.items())):
         if on_grid(value) != round(value, 9):
             raise CellListError(f"{where}: key {key!r} {value} um is not on the 5 nm grid")
 
@@ -356,15 +369,16 @@ def read_own_cell(record, where):
         sizes = [_positive(record["size"], where, "size")]
     design = Design(kind, flavour, wn, wp, length, finger_um, sizes, stages)
 
-    for device, base, key in ((flavour.nfet, wn, "unit.wn_um"), (flavour.pfet, wp, "unit.wp_um")):
+    for device_kind, base, key in (("nfet", wn, "unit.wn_um"), ("pfet", wp, "unit.wp_um")):
+        device, finger = getattr(flavour, device_kind), finger_um[device_kind]
         _check_device(device, base, length, where, key)
-        _check_device(device, finger_um, length, where, "finger_um")
+        _check_device(device, finger, length, where, _finger_key(record, device_kind))
         for size in sizes:
-            count = math.ceil(round(size * base / finger_um, 9))
+            count = math.ceil(round(size * base / finger, 9))
             if count > MOST_FINGERS:
                 raise CellListError(f"{where}: key {sizing_key!r} gives a {device.model} of "
                                     f"{count} fingers, more than {MOST_FINGERS}")
-            for width in fingers(size * base, finger_um):
+            for width in fingers(size * base, finger):
                 _check_device(device, width, length, where, sizing_key)
 
     if kind == "nand2":

@@ -63,7 +63,13 @@ def command_report(arguments):
 
 def command_report_cells(arguments):
     report.own_cells(arguments.reports, cells.read(arguments.cells), arguments.output,
-                     arguments.power)
+                     arguments.power, arguments.before)
+    _log(f"wrote {arguments.output}")
+
+
+def command_cell_figures(arguments):
+    report.write_figures(arguments.libraries, cells.read(arguments.cells), arguments.output,
+                         arguments.run)
     _log(f"wrote {arguments.output}")
 
 
@@ -169,7 +175,16 @@ def main(argv=None):
     own.add_argument("--cells", required=True, help="cell list of the libraries")
     own.add_argument("--output", required=True)
     own.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
+    own.add_argument("--before", help="figures of an earlier build (prelay cell-figures)")
     own.set_defaults(handler=command_report_cells)
+
+    figures = commands.add_parser("cell-figures",
+                                  help="input capacitance and delays of a build, as JSON")
+    figures.add_argument("libraries", nargs="+", help="merged LIBRARY__CORNER.lib files")
+    figures.add_argument("--cells", required=True, help="cell list of the libraries")
+    figures.add_argument("--output", required=True)
+    figures.add_argument("--run", required=True, help="how the libraries were built")
+    figures.set_defaults(handler=command_cell_figures)
 
     check_map = commands.add_parser("check-map",
                                     help="map a test design onto every library in build/lib")

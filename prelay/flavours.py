@@ -18,13 +18,33 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Diffusion:
+    end_um: float
+    shared_um: float
+
+
+@dataclass(frozen=True)
 class Flavour:
     name: str
     library: str
     nfet: Device
     pfet: Device
     nominal_vdd: float
+    diffusion: Diffusion
     options: str = ""
+
+
+# ---- diffusion lengths ----------------------------------------------
+
+# Gate edge to diffusion edge along the channel, of a diffusion at the end
+# of a strip and of one shared by two fingers. The 1.8 V lengths are read
+# off the kit's extracted hd cells (inv_1, buf_8, nand2_2), where they
+# equal licon.11 for a standard-cell gate (0.05 um), licon.1 (0.17 um) and
+# licon.5a (0.04 um) of the magic tech file. The thick-oxide lengths take
+# licon.11 for a thick-oxide gate (0.055 um) in the same sums, an estimate
+# that no extracted thick-oxide cell on this machine confirms.
+HD_DIFFUSION = Diffusion(0.26, 0.27)
+HV_DIFFUSION = Diffusion(0.265, 0.28)
 
 
 # ---- binding table --------------------------------------------------
@@ -35,17 +55,20 @@ class Flavour:
 FLAVOURS = {
     "std": Flavour("std", "prelay",
                    Device("sky130_fd_pr__nfet_01v8", 0.15, 20.2, 0.42, 1010.0),
-                   Device("sky130_fd_pr__pfet_01v8", 0.15, 20.2, 0.42, 1010.0), 1.80),
+                   Device("sky130_fd_pr__pfet_01v8", 0.15, 20.2, 0.42, 1010.0),
+                   1.80, HD_DIFFUSION),
     "lvt": Flavour("lvt", "prelay",
                    Device("sky130_fd_pr__nfet_01v8_lvt", 0.15, 20.2, 0.42, 1010.0),
-                   Device("sky130_fd_pr__pfet_01v8_lvt", 0.35, 20.2, 0.42, 1010.0), 1.80),
+                   Device("sky130_fd_pr__pfet_01v8_lvt", 0.35, 20.2, 0.42, 1010.0),
+                   1.80, HD_DIFFUSION),
     "hvt": Flavour("hvt", "prelay",
                    Device("sky130_fd_pr__nfet_01v8", 0.15, 20.2, 0.42, 1010.0),
-                   Device("sky130_fd_pr__pfet_01v8_hvt", 0.15, 20.2, 0.42, 1010.0), 1.80),
+                   Device("sky130_fd_pr__pfet_01v8_hvt", 0.15, 20.2, 0.42, 1010.0),
+                   1.80, HD_DIFFUSION),
     "hv":  Flavour("hv", "prelay_hv",
                    Device("sky130_fd_pr__nfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0),
-                   Device("sky130_fd_pr__pfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0), 3.30,
-                   "trtol=7"),
+                   Device("sky130_fd_pr__pfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0),
+                   3.30, HV_DIFFUSION, "trtol=7"),
 }
 
 # Thick-oxide transients keep ngspice's default trtol, because with trtol=1

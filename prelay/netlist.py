@@ -40,36 +40,109 @@ class Device:
     model: str
     width: float
     length: float
+    ad: float = 0.0
+    as_: float = 0.0
+    pd: float = 0.0
+    ps: float = 0.0
 
 
-def _device(drain, gate, source, bulk, device, total, design):
-    return [Device(drain, gate, source, bulk, device.model, width, design.l_um)
-            for width in fingers(total, design.finger_um)]
+def _device(drain, gate, source, bulk, kind, total, design):
+    model = getattr(design.flavour, kind).model
+    return [Device(drain, gate, source, bulk, model, width, design.l_um)
+            for width in fingers(total, design.finger_um[kind])]
+
+
+# ---- diffusion rule ---------------------------------------------------
+
+def _right_end(group, start):
+    """Net at the far end of a group of fingers laid from start."""
+    if len(group) % 2 == 0:
+        return start
+    return group[0].drain if start == group[0].source else group[0].source
+
+
+def strips(groups):
+    """Diffusions of fingers laid in a row, each a list of (finger, terminal).
+
+    The groups (the fingers of one device each) are laid in the order given,
+    source and drain alternating. A group continues the strip on a shared
+    diffusion where its nets hold the net at the strip's end; otherwise a new
+    strip starts, turned so that its far end can be shared with the next
+    group, the source first where both turns can.
+    """
+    diffusions = []
+    end = None
+    for index, group in enumerate(groups):
+        nets = (group[0].source, group[0].drain)
+        if end in nets:
+            start = end
+        else:
+            following = ()
+            if index + 1 < len(groups):
+                following = (groups[index + 1][0].source, groups[index + 1][0].drain)
+            start = next((net for net in nets if _right_end(group, net) in following), nets[0])
+            diffusions.append([])
+        net = start
+        for finger in group:
+            other = finger.drain if net == finger.source else finger.source
+            diffusions[-1].append((finger, "source" if net == finger.source else "drain"))
+            diffusions.append([(finger, "source" if other == finger.source else "drain")])
+            net = other
+        end = net
+    return diffusions
+
+
+def place(groups, diffusion):
+    """Drain and source area (um2) and perimeter (um) of every finger.
+
+    A diffusion at the end of a strip is end_um long. A shared one is
+    shared_um long and each of its two fingers takes half of it at its own
+    width. The perimeter includes the gate edge, as magic extracts it.
+    """
+    for touching in strips(groups):
+        for finger, terminal in touching:
+            if len(touching) == 1:
+                area = diffusion.end_um * finger.width
+                perimeter = 2 * diffusion.end_um + 2 * finger.width
+            else:
+                area = diffusion.shared_um * finger.width / 2
+                perimeter = diffusion.shared_um + finger.width
+            if terminal == "drain":
+                finger.ad, finger.pd = round(area, 6), round(perimeter, 6)
+            else:
+                finger.as_, finger.ps = round(area, 6), round(perimeter, 6)
 
 
 def devices(cell):
-    """Transistors of an own cell, one finger each, in the kit's d g s b order."""
+    """Transistors of an own cell, one finger each, in the kit's d g s b order,
+    with drain and source geometry from the diffusion rule."""
     design = cell.design
-    flavour = design.flavour
-    found = []
+    groups = {"nfet": [], "pfet": []}
     if design.kind == "nand2":
         size = design.sizes[0]
         for pin in cell.inputs:
-            found += _device(cell.output, pin, "VPWR", "VPB", flavour.pfet,
-                             size * design.wp_um, design)
-        found += _device(cell.output, "A", "n1", "VNB", flavour.nfet, size * design.wn_um, design)
-        found += _device("n1", "B", "VGND", "VNB", flavour.nfet, size * design.wn_um, design)
-        return found
+            groups["pfet"].append(_device(cell.output, pin, "VPWR", "VPB", "pfet",
+                                          size * design.wp_um, design))
+        groups["nfet"].append(_device(cell.output, "A", "n1", "VNB", "nfet",
+                                      size * design.wn_um, design))
+        groups["nfet"].append(_device("n1", "B", "VGND", "VNB", "nfet",
+                                      size * design.wn_um, design))
+    else:
+        last = len(design.sizes) - 1
+        for stage, size in enumerate(design.sizes):
+            stage_in = cell.inputs[0] if stage == 0 else f"n{stage}"
+            stage_out = cell.output if stage == last else f"n{stage + 1}"
+            groups["nfet"].append(_device(stage_out, stage_in, "VGND", "VNB", "nfet",
+                                          size * design.wn_um, design))
+            groups["pfet"].append(_device(stage_out, stage_in, "VPWR", "VPB", "pfet",
+                                          size * design.wp_um, design))
+    for kind in groups:
+        place(groups[kind], design.flavour.diffusion)
 
-    last = len(design.sizes) - 1
-    for stage, size in enumerate(design.sizes):
-        stage_in = cell.inputs[0] if stage == 0 else f"n{stage}"
-        stage_out = cell.output if stage == last else f"n{stage + 1}"
-        found += _device(stage_out, stage_in, "VGND", "VNB", flavour.nfet,
-                         size * design.wn_um, design)
-        found += _device(stage_out, stage_in, "VPWR", "VPB", flavour.pfet,
-                         size * design.wp_um, design)
-    return found
+    if design.kind == "nand2":
+        return [finger for group in groups["pfet"] + groups["nfet"] for finger in group]
+    return [finger for nfet, pfet in zip(groups["nfet"], groups["pfet"])
+            for finger in nfet + pfet]
 
 
 def area_of(devices, library):
@@ -112,6 +185,7 @@ def area_note(cell):
 
 def text(cell, generator):
     lines = [f"X{index} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} "
+             f"ad={d.ad:g} pd={d.pd:g} as={d.as_:g} ps={d.ps:g} "
              f"w={d.width:.3f} l={d.length:.3f}"
              for index, d in enumerate(devices(cell))]
     design = cell.design

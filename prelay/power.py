@@ -27,13 +27,16 @@ WINDOW_KEY = "power:window:"
 # Points where the review recomputed the one-sample leakage of
 # earlier libraries from raw output, and the point whose output settles
 # before a slow ramp ends.
-# They are played back beside the fixed points of their tables.
+# They are played back beside the fixed points of their tables. Two of them
+# lay at or near the load end (prelay_rpt_lvt_8 at 3.62 pF, prelay_rpt_hv_7
+# at 0.99 pF) until drain and source geometry moved the ends to 3.616 pF
+# and 0.989 pF, and they stay at the ends.
 REVIEW = (
     ("prelay", "tt_025C_1v80", "prelay_rpt_hvt_7", "A", "fall_power", 0.0531329, 0.00114205),
     ("prelay", "tt_025C_1v20", "prelay_rpt_lvt_8", "A", "fall_power", 0.654913, 5.453),
     ("prelay", "ff_n40C_1v95", "prelay_rpt_std_7", "A", "fall_power", 0.0531329, 0.001902),
-    ("prelay", "ff_n40C_1v95", "prelay_rpt_lvt_8", "A", "rise_power", 0.122474, 3.62),
-    ("prelay_hv", "tt_025C_3v30", "prelay_rpt_hv_7", "A", "rise_power", 0.374419, 0.99),
+    ("prelay", "ff_n40C_1v95", "prelay_rpt_lvt_8", "A", "rise_power", 0.122474, 3.616),
+    ("prelay_hv", "tt_025C_3v30", "prelay_rpt_hv_7", "A", "rise_power", 0.374419, 0.989),
     ("prelay", "tt_025C_1v80", "prelay_rpt_std_7", "A", "rise_power", 1.5, 0.0005),
 )
 

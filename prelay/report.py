@@ -2,6 +2,7 @@
 # report.py  calibration and own-cell reports from sign-off runs
 # ------------------------------------------------------------------
 import csv
+import hashlib
 import json
 import re
 from pathlib import Path
@@ -10,7 +11,7 @@ import numpy as np
 import pandas as pd
 from liberty.parser import parse_liberty
 
-from prelay import sizing
+from prelay import grids, liberty, sizing
 
 
 class ReportError(Exception):
@@ -500,7 +501,168 @@ def built_libraries(path, report):
     return found
 
 
-def own_cells(report_paths, cell_list, output, power_csv=None):
+# ---- drain and source geometry change ---------------------------------
+
+CHANGE_TABLES = ("cell_rise", "cell_fall")
+LIBRARY_NAME = re.compile(r"^(?P<library>\w+?)__(?P<corner>\w+)\.lib$")
+
+
+def change_corners(cell_list):
+    """Reference corner and lowest-supply corner of each library."""
+    found = {}
+    for library in cell_list.libraries:
+        corners = [corner for corner, _ in cell_list.select(library=library)]
+        reference = cell_list.reference(library).name
+        lowest = min(corners, key=lambda corner: (corner.vdd, corner.process != "tt",
+                                                  corner.name)).name
+        found[library] = [reference] + ([lowest] if lowest != reference else [])
+    return found
+
+
+def liberty_figures(path):
+    """Input pin capacitance and the cell_rise and cell_fall tables from the
+    first input of every cell of a Liberty file."""
+    try:
+        library = liberty.parse_file(path)
+    except liberty.LibertyError as error:
+        raise ReportError(str(error)) from None
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = liberty.text(cell.args[0])
+        entry = {"capacitance": {}, "tables": {}}
+        timings = []
+        for pin in cell.get_groups("pin"):
+            pin_name = liberty.text(pin.args[0])
+            if liberty.text(pin["direction"]) == "input":
+                entry["capacitance"][pin_name] = _number(pin, "capacitance",
+                                                         f"{path}: {name} {pin_name}")
+            else:
+                timings += pin.get_groups("timing")
+        if not entry["capacitance"]:
+            raise ReportError(f"{path}: {name} has no input pin")
+        first = sorted(entry["capacitance"])[0]
+        for timing in timings:
+            if liberty.text(timing["related_pin"]) != first:
+                continue
+            for table in CHANGE_TABLES:
+                for group in timing.get_groups(table):
+                    try:
+                        entry["tables"][table] = liberty.read_table(
+                            group, f"{path}: {name} {table} from {first}")
+                    except liberty.LibertyError as error:
+                        raise ReportError(str(error)) from None
+        for table in CHANGE_TABLES:
+            if table not in entry["tables"]:
+                raise ReportError(f"{path}: {name} has no {table} table from {first}")
+        found[name] = entry
+    return found
+
+
+def _libraries_by_corner(paths):
+    found = {}
+    for path in paths:
+        match = LIBRARY_NAME.match(Path(path).name)
+        if not match:
+            raise ReportError(f"{path} is not named LIBRARY__CORNER.lib")
+        found[(match["library"], match["corner"])] = Path(path)
+    return found
+
+
+def cell_figures(paths, cell_list):
+    """Input capacitance (pF) and delay (ns) of the first input at the least
+    slew and at the least and middle load, of every cell of a list at its
+    change corners."""
+    libraries = _libraries_by_corner(paths)
+    found = {}
+    for library, corners in change_corners(cell_list).items():
+        for corner in corners:
+            if (library, corner) not in libraries:
+                raise ReportError(f"no Liberty file of {library} at {corner} among "
+                                  f"{', '.join(str(path) for path in paths)}")
+            written = liberty_figures(libraries[(library, corner)])
+            for cell in cell_list.cells:
+                if cell.library != library:
+                    continue
+                if cell.name not in written:
+                    raise ReportError(f"{libraries[(library, corner)]} has no cell {cell.name}")
+                entry = written[cell.name]
+                delays = {}
+                for table, (slews, loads, values) in entry["tables"].items():
+                    middle = len(loads) // 2
+                    delays[table] = {"slew_ns": slews[0], "load_pf": [loads[0], loads[middle]],
+                                     "ns": [values[0][0], values[0][middle]]}
+                found.setdefault(cell.name, {})[corner] = {
+                    "capacitance_pf": entry["capacitance"], "delay": delays}
+    return found
+
+
+def write_figures(paths, cell_list, output, run):
+    """Figures of a build as JSON, to compare a later build with."""
+    data = {"generator": f"prelay cell-figures --cells {cell_list.path.name}",
+            "run": run,
+            "libraries": {str(path): hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+                          for path in paths},
+            "cells": cell_figures(paths, cell_list)}
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def change_lines(number, before_json, written_paths, cell_list):
+    """Change of input capacitance and delay against an earlier build."""
+    path, before = read_json(before_json, ("run", "cells"),
+                             "run prelay cell-figures on the earlier build")
+    libraries = _libraries_by_corner(written_paths)
+    written = {}
+    lines = ["", f"## {number} Drain and source geometry", "",
+             f"The table below compares the judged libraries (section 1) with the build "
+             f"without drain and source geometry in {path.name} ({before['run']}). Each "
+             f"delay is the table value from input A at the least slew of the table, at its "
+             f"least and its middle load point, read at the same points in both builds "
+             f"(bilinearly where the judged table lacks the point, marked i). A change is "
+             f"the judged figure over the earlier one, less 1.", "",
+             "| Cell | Corner | C_in (fF) | C_in change | Table | Slew (ns) | Loads (pF) "
+             "| Delay change |",
+             "|------|--------|-----------|-------------|-------|-----------|------------"
+             "|--------------|"]
+    for cell in cell_list.cells:
+        for corner in change_corners(cell_list)[cell.library]:
+            old = before["cells"].get(cell.name, {}).get(corner)
+            if old is None:
+                raise ReportError(f"{path}: no figures of {cell.name} at {corner}")
+            key = (cell.library, corner)
+            if key not in libraries:
+                raise ReportError(f"no judged library of {cell.library} at {corner}")
+            if key not in written:
+                written[key] = liberty_figures(libraries[key])
+            new = written[key].get(cell.name)
+            if new is None:
+                lines.append(f"| {cell.name} | {corner} | not in the judged library "
+                             "| | | | | |")
+                continue
+            pins = sorted(old["capacitance_pf"])
+            capacitance = ", ".join(f"{new['capacitance'][pin] * 1000:.3f}" for pin in pins)
+            capacitance_change = ", ".join(
+                f"{new['capacitance'][pin] / old['capacitance_pf'][pin] - 1:+.1%}"
+                for pin in pins)
+            for table in CHANGE_TABLES:
+                point = old["delay"][table]
+                slews, loads, values = new["tables"][table]
+                changes = []
+                for load, old_ns in zip(point["load_pf"], point["ns"]):
+                    try:
+                        new_ns = grids.bilinear(slews, loads, values, point["slew_ns"], load)
+                    except grids.GridError as error:
+                        raise ReportError(f"{cell.name} {corner} {table}: {error}") from None
+                    mark = "" if point["slew_ns"] in slews and load in loads else " i"
+                    changes.append(f"{new_ns / old_ns - 1:+.1%}{mark}")
+                lines.append(f"| {cell.name} | {corner} | {capacitance} | {capacitance_change} "
+                             f"| {table} | {point['slew_ns']:.4g} | "
+                             f"{', '.join(f'{load:.4g}' for load in point['load_pf'])} | "
+                             f"{', '.join(changes)} |")
+    return lines
+
+
+def own_cells(report_paths, cell_list, output, power_csv=None, before_json=None):
     """Stage sizes, axis ends per corner and the arcs check per cell and corner."""
     runs = []
     for report_path in report_paths:
@@ -581,6 +743,11 @@ def own_cells(report_paths, cell_list, output, power_csv=None):
             lines.append(f"| {cell.name} | {corner.name} | {len(group)} | "
                          f"{int((group.status != 'pass').sum())} | "
                          f"{group.error_ps.max():.2f} | {group.error_pct.max():.2f} |")
+    number = 5
     if power_csv is not None:
-        lines += power_lines(5, power_csv, {cell.name for cell in cell_list.cells})
+        lines += power_lines(number, power_csv, {cell.name for cell in cell_list.cells})
+        number += 1
+    if before_json is not None:
+        judged = [name for _, built, _ in runs for _, _, name in built]
+        lines += change_lines(number, before_json, judged, cell_list)
     Path(output).write_text("\n".join(lines) + "\n")

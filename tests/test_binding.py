@@ -23,7 +23,8 @@ BINDING = {
     "prelay_buf_hv_4":    ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"),
     "prelay_nand2_hv_2":  ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"),
 }
-DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=\S+\s+l=\S+\s*$")
+DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+ad=\S+\s+pd=\S+\s+as=\S+\s+"
+                    r"ps=\S+\s+w=\S+\s+l=\S+\s*$")
 
 
 def ci_cells():

@@ -169,7 +169,7 @@ def test_own_cells_are_read(tmp_path):
     assert (nand2.function.text, nand2.ports) == (
         "!(A&B)", ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"])
     assert rpt.netlist is None and not rpt.kit_cell
-    assert rpt.design.finger_um == 2.0
+    assert rpt.design.finger_um == {"nfet": 2.0, "pfet": 2.0}
 
 
 def test_even_chain_does_not_invert(tmp_path):
@@ -201,6 +201,11 @@ def test_even_chain_does_not_invert(tmp_path):
     ({"unit__wn_um": 0.652}, "not on the 5 nm grid"),
     ({"unit__wn_um": "0.65"}, "must be a number"),
     ({"finger_um": 0}, "key 'finger_um' must be positive"),
+    ({"finger_um": {"nfet": 0.65}}, "missing key 'pfet'"),
+    ({"finger_um": {"nfet": 0.65, "pfet": 1.0, "gate": 1}}, "unknown key 'gate'"),
+    ({"finger_um": {"nfet": 0.65, "pfet": -1.0}}, "key 'finger_um.pfet' must be positive"),
+    ({"finger_um": {"nfet": 0.652, "pfet": 1.0}}, "key 'finger_um.nfet' 0.652 um is not on"),
+    ({"finger_um": "1.0"}, "key 'finger_um' must be a number"),
 ])
 def test_own_reader_errors_name_file_cell_and_key(tmp_path, changes, words):
     with pytest.raises(cells.CellListError, match=words) as error:
@@ -251,6 +256,8 @@ def test_zhou_keys(tmp_path):
     ("hv", {"l_um": 0.5}, None, None),
     ("std", {}, 1010.005, "width of 1010.005 um"),
     ("std", {}, 0.415, "key 'finger_um'"),
+    ("std", {}, {"nfet": 0.65, "pfet": 0.415}, "key 'finger_um.pfet'"),
+    ("std", {}, {"nfet": 0.65, "pfet": 1.0}, None),
 ])
 def test_device_ranges(tmp_path, flavour, unit, finger, fails):
     changes = {"flavour": flavour, "name": f"prelay_rpt_{flavour}_7", "unit": dict(UNIT, **unit)}
@@ -279,6 +286,9 @@ def test_finger_count_just_past_limit_fails(tmp_path):
     with pytest.raises(cells.CellListError, match="key 'size' gives a .*pfet_01v8 of 201 "
                                                   "fingers, more than 200"):
         read_own(tmp_path, **base, size=400.5)
+    with pytest.raises(cells.CellListError, match="key 'size' gives a .*nfet_01v8 of 201 "
+                                                  "fingers, more than 200"):
+        read_own(tmp_path, **base, size=400.5, finger_um={"nfet": 1.0, "pfet": 4.0})
 
 
 def test_own_corner_temperature_past_limit_fails(tmp_path):

@@ -53,7 +53,18 @@ def test_no_multiplier_and_widths_on_grid(own_cells):
         widths = [float(w) for w in re.findall(r"\bw=(\S+)", text)]
         assert widths and all(round(w * 1000) % 5 == 0 and abs(w * 1000 - round(w * 1000)) < 1e-9
                               for w in widths)
-        assert all(w <= cell.design.finger_um for w in widths)
+        assert all(w <= max(cell.design.finger_um.values()) for w in widths)
+
+
+def test_every_device_carries_geometry(own_cells):
+    for cell in own_cells:
+        lines = [line for line in netlist.text(cell, "test").splitlines()
+                 if line.startswith("X")]
+        assert len(lines) == len(netlist.devices(cell))
+        for line in lines:
+            values = dict(field.split("=") for field in line.split()[6:])
+            assert list(values) == ["ad", "pd", "as", "ps", "w", "l"], line
+            assert all(float(values[key]) > 0 for key in ("ad", "pd", "as", "ps")), line
 
 
 def test_chain_stages_and_fingers(own_cells):
@@ -61,8 +72,8 @@ def test_chain_stages_and_fingers(own_cells):
     devices = [line.split() for line in lines if line.startswith("X")]
     # stage 2 of 7.389: nfet 4.803 um in three fingers, pfet 7.389 um in four
     last = [d for d in devices if d[1] == "Y"]
-    assert [d[6] for d in last if d[4] == "VNB"] == ["w=1.600"] * 3
-    assert [d[6] for d in last if d[4] == "VPB"] == ["w=1.845"] * 4
+    assert [d[10] for d in last if d[4] == "VNB"] == ["w=1.600"] * 3
+    assert [d[10] for d in last if d[4] == "VPB"] == ["w=1.845"] * 4
     assert {d[2] for d in last} == {"n2"}
     assert [d[2] for d in devices if d[1] == "n1"] == ["A", "A"]
 

@@ -324,3 +324,102 @@ def test_extracted_corner_without_a_plain_section_fails(tmp_path):
     with pytest.raises(report.ReportError, match="does not exist"):
         report.calibration(plain, tmp_path / "out.md", extracted_report=extracted,
                            extracted_corners=["tt_025C_1v80"])
+
+
+# ---- drain and source geometry change --------------------------------------
+
+def timed_library(capacitance, rise, fall):
+    """One own cell with 2 x 3 cell_rise and cell_fall tables from A."""
+    def table(name, values):
+        rows = ", ".join(f'"{", ".join(str(v) for v in row)}"' for row in values)
+        return (f'{name} (t) {{ index_1 ("0.01, 0.1"); index_2 ("0.0005, 0.01, 0.1"); '
+                f'values ({rows}); }}')
+    return f"""library (own) {{
+  cell ("prelay_rpt_std_7") {{
+    area : 16.2656;
+    pin ("A") {{ direction : "input"; capacitance : {capacitance}; max_transition : 1.5; }}
+    pin ("Y") {{ direction : "output"; max_capacitance : 0.1;
+      timing () {{ related_pin : "A"; {table("cell_rise", rise)} {table("cell_fall", fall)} }}
+    }}
+  }}
+}}
+"""
+
+
+RISE = [[0.010, 0.020, 0.110], [0.030, 0.040, 0.130]]
+FALL = [[0.008, 0.016, 0.090], [0.025, 0.035, 0.120]]
+
+
+def figures_of(tmp_path, library, name="before"):
+    from prelay import cells
+    folder = tmp_path / name
+    folder.mkdir()
+    lib = folder / "prelay__tt_025C_1v80.lib"
+    lib.write_text(library)
+    path, listing = own_run(tmp_path)
+    report.write_figures([lib], listing, tmp_path / f"{name}.json", "test run")
+    return json.loads((tmp_path / f"{name}.json").read_text()), listing
+
+
+def test_figures_take_least_slew_and_least_and_middle_load(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    data, _ = figures_of(tmp_path, timed_library(0.002, RISE, FALL))
+    entry = data["cells"]["prelay_rpt_std_7"]["tt_025C_1v80"]
+    assert entry["capacitance_pf"] == {"A": 0.002}
+    assert entry["delay"]["cell_rise"] == {"slew_ns": 0.01, "load_pf": [0.0005, 0.01],
+                                           "ns": [0.010, 0.020]}
+    assert entry["delay"]["cell_fall"]["ns"] == [0.008, 0.016]
+
+
+def test_change_against_an_earlier_build_by_hand(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    figures_of(tmp_path, timed_library(0.002, RISE, FALL))
+    later = [[0.011, 0.021, 0.110], [0.030, 0.040, 0.130]]
+    path, listing = own_run(tmp_path, library=timed_library(0.0021, later, FALL))
+    report.own_cells([path], listing, tmp_path / "cells.md",
+                     before_json=tmp_path / "before.json")
+    text = (tmp_path / "cells.md").read_text()
+    # 2.1 / 2.0 fF is +5.0 %; 11 / 10 ps +10.0 %, 21 / 20 ps +5.0 %
+    assert ("| prelay_rpt_std_7 | tt_025C_1v80 | 2.100 | +5.0% | cell_rise | 0.01 | "
+            "0.0005, 0.01 | +10.0%, +5.0% |") in text
+    assert "| cell_fall | 0.01 | 0.0005, 0.01 | +0.0%, +0.0% |" in text
+
+
+def test_change_reads_between_points_of_a_regridded_table(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    figures_of(tmp_path, timed_library(0.002, RISE, FALL))
+    regridded = timed_library(0.002, RISE, FALL).replace("0.0005, 0.01, 0.1", "0.0005, 0.02, 0.1")
+    path, listing = own_run(tmp_path, library=regridded)
+    report.own_cells([path], listing, tmp_path / "cells.md",
+                     before_json=tmp_path / "before.json")
+    # 0.01 pF lies 0.0095 / 0.0195 of the way from 0.0005 to 0.02 pF, where the
+    # regridded table reads 14.87 ps against 20 ps before
+    value = 0.010 + (0.020 - 0.010) * (0.01 - 0.0005) / (0.02 - 0.0005)
+    assert f"+0.0%, {value / 0.020 - 1:+.1%} i |" in (tmp_path / "cells.md").read_text()
+
+
+def test_change_without_earlier_figures_or_table_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path, listing = own_run(tmp_path, library=timed_library(0.002, RISE, FALL))
+    with pytest.raises(report.ReportError, match="does not exist"):
+        report.own_cells([path], listing, tmp_path / "cells.md",
+                         before_json=tmp_path / "absent.json")
+    (tmp_path / "empty.json").write_text(json.dumps({"run": "x", "cells": {}}))
+    with pytest.raises(report.ReportError, match="no figures of prelay_rpt_std_7"):
+        report.own_cells([path], listing, tmp_path / "cells.md",
+                         before_json=tmp_path / "empty.json")
+    lib = tmp_path / "prelay__tt_025C_1v80.lib"
+    lib.write_text(timed_library(0.002, RISE, FALL).replace("cell_fall (t)", "fall_power (t)"))
+    with pytest.raises(report.ReportError, match="no cell_fall table from A"):
+        report.write_figures([lib], listing, tmp_path / "x.json", "test")
+
+
+def test_lowest_supply_corner_in_either_order():
+    from prelay import cells
+    tt = cells.Corner("tt_025C_1v80", "tt", 1.8, 25, "prelay")
+    low = cells.Corner("tt_025C_1v20", "tt", 1.2, 25, "prelay")
+    mid = cells.Corner("tt_025C_1v50", "tt", 1.5, 25, "prelay")
+    cell = type("Cell", (), {"library": "prelay"})()
+    for corners in ([tt, low, mid], [mid, low, tt]):
+        listing = cells.CellList(None, "sky130_fd_sc_hd", False, corners, [cell])
+        assert report.change_corners(listing) == {"prelay": ["tt_025C_1v80", "tt_025C_1v20"]}

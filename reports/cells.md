@@ -9,14 +9,14 @@ The figures come from the `signoff run` of each configuration below and from the
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 7a47c3fda3abcf34 |
-| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 7a4571c8fe3481e1 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 030ee3efc8979795 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | a085ab0025b2ecc0 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 11c20d3f6728b418 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | dd82ee97309b6fda |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | f373d4d9a9d90208 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | e73dbe02e3ceb11f |
+| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | a9613da870e39b22 |
+| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 90c0dac890cba88d |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | cb10987f5bc73fa6 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 6a0145233aa88892 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 8aa27ce3b11e774c |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 33af582e4c1454d6 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | aa3020ae807849dd |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | b142c64fbac0bf70 |
 
 Cell list: ci.yaml.
 
@@ -41,40 +41,40 @@ The slew axis of a library ends at one slew end per corner (max_transition of ea
 
 | Cell | Corner | Slew end (ns) | C_g (fF) | C_L (pF) | ln(C_L / C_g) |
 |------|--------|--------------:|---------:|---------:|--------------:|
-| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.14 | 1.343 | 6.44 |
-| prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 2.05 | 1.415 | 6.54 |
-| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.93 | 1.856 | 6.87 |
-| prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 2.10 | 1.465 | 6.55 |
-| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.18 | 1.515 | 6.55 |
-| prelay_buf_std_4 | tt_025C_1v80 | 1.5 | 2.14 | 0.721 | 5.82 |
-| prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 2.05 | 0.766 | 5.92 |
+| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.14 | 1.344 | 6.44 |
+| prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 2.05 | 1.413 | 6.53 |
+| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.93 | 1.854 | 6.87 |
+| prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 2.10 | 1.463 | 6.55 |
+| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.18 | 1.513 | 6.54 |
+| prelay_buf_std_4 | tt_025C_1v80 | 1.5 | 2.14 | 0.720 | 5.82 |
+| prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 2.05 | 0.765 | 5.92 |
 | prelay_buf_std_4 | tt_025C_1v20 | 5.3 | 1.93 | 1.002 | 6.25 |
-| prelay_buf_std_4 | ss_100C_1v60 | 2.1 | 2.10 | 0.794 | 5.94 |
-| prelay_buf_std_4 | ff_n40C_1v95 | 1.5 | 2.18 | 0.824 | 5.94 |
-| prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 4.23 | 0.345 | 4.40 |
-| prelay_nand2_std_2 | tt_025C_1v50 | 2.2 | 4.05 | 0.375 | 4.53 |
-| prelay_nand2_std_2 | tt_025C_1v20 | 5.3 | 3.80 | 0.502 | 4.88 |
-| prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 4.15 | 0.383 | 4.52 |
-| prelay_nand2_std_2 | ff_n40C_1v95 | 1.5 | 4.30 | 0.392 | 4.51 |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 7.33 | 2.708 | 5.91 |
-| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 7.00 | 3.234 | 6.14 |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.51 | 5.469 | 6.73 |
-| prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 7.15 | 2.708 | 5.94 |
-| prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.48 | 3.620 | 6.18 |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 2.05 | 1.036 | 6.22 |
-| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.95 | 1.012 | 6.25 |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.81 | 1.013 | 6.33 |
-| prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 2.00 | 1.085 | 6.29 |
-| prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 2.09 | 1.158 | 6.32 |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 1.5 | 3.74 | 0.991 | 5.58 |
-| prelay_rpt_hv_7 | tt_025C_2v50 | 2.1 | 3.60 | 0.991 | 5.62 |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 3.7 | 3.38 | 0.991 | 5.68 |
-| prelay_buf_hv_4 | tt_025C_3v30 | 1.5 | 3.74 | 0.535 | 4.96 |
-| prelay_buf_hv_4 | tt_025C_2v50 | 2.1 | 3.60 | 0.535 | 5.00 |
-| prelay_buf_hv_4 | tt_025C_1v80 | 3.7 | 3.39 | 0.535 | 5.06 |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 1.5 | 7.49 | 0.195 | 3.26 |
-| prelay_nand2_hv_2 | tt_025C_2v50 | 2.1 | 7.19 | 0.211 | 3.38 |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 3.7 | 6.77 | 0.234 | 3.54 |
+| prelay_buf_std_4 | ss_100C_1v60 | 2.1 | 2.10 | 0.793 | 5.94 |
+| prelay_buf_std_4 | ff_n40C_1v95 | 1.5 | 2.18 | 0.823 | 5.94 |
+| prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 4.23 | 0.344 | 4.40 |
+| prelay_nand2_std_2 | tt_025C_1v50 | 2.2 | 4.05 | 0.374 | 4.53 |
+| prelay_nand2_std_2 | tt_025C_1v20 | 5.3 | 3.80 | 0.501 | 4.88 |
+| prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 4.15 | 0.382 | 4.52 |
+| prelay_nand2_std_2 | ff_n40C_1v95 | 1.5 | 4.30 | 0.391 | 4.51 |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 7.32 | 2.705 | 5.91 |
+| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 7.00 | 3.230 | 6.13 |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.52 | 5.469 | 6.73 |
+| prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 7.15 | 2.705 | 5.94 |
+| prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.49 | 3.616 | 6.18 |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 2.05 | 1.034 | 6.22 |
+| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.95 | 1.009 | 6.25 |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.81 | 1.011 | 6.33 |
+| prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 2.00 | 1.083 | 6.29 |
+| prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 2.09 | 1.157 | 6.32 |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 1.5 | 3.74 | 0.989 | 5.58 |
+| prelay_rpt_hv_7 | tt_025C_2v50 | 2.1 | 3.60 | 0.989 | 5.62 |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.7 | 3.38 | 0.989 | 5.68 |
+| prelay_buf_hv_4 | tt_025C_3v30 | 1.5 | 3.74 | 0.534 | 4.96 |
+| prelay_buf_hv_4 | tt_025C_2v50 | 2.1 | 3.60 | 0.534 | 5.00 |
+| prelay_buf_hv_4 | tt_025C_1v80 | 3.7 | 3.38 | 0.534 | 5.06 |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 1.5 | 7.49 | 0.194 | 3.25 |
+| prelay_nand2_hv_2 | tt_025C_2v50 | 2.1 | 7.20 | 0.210 | 3.37 |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 3.7 | 6.77 | 0.233 | 3.54 |
 
 ## 4 Liberty against fresh ngspice runs
 
@@ -82,40 +82,40 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 
 | Cell | Corner | Points | Failed | Worst (ps) | Worst (%) |
 |------|--------|-------:|-------:|-----------:|----------:|
-| prelay_rpt_std_7 | tt_025C_1v80 | 8 | 0 | 4.61 | 2.64 |
-| prelay_rpt_std_7 | tt_025C_1v50 | 8 | 0 | 8.65 | 1.40 |
-| prelay_rpt_std_7 | tt_025C_1v20 | 8 | 0 | 14.22 | 2.03 |
-| prelay_rpt_std_7 | ss_100C_1v60 | 8 | 0 | 0.87 | 1.70 |
-| prelay_rpt_std_7 | ff_n40C_1v95 | 8 | 0 | 3.97 | 4.77 |
-| prelay_buf_std_4 | tt_025C_1v80 | 8 | 0 | 3.16 | 2.56 |
-| prelay_buf_std_4 | tt_025C_1v50 | 8 | 0 | 4.05 | 2.26 |
-| prelay_buf_std_4 | tt_025C_1v20 | 8 | 0 | 1.04 | 2.53 |
-| prelay_buf_std_4 | ss_100C_1v60 | 8 | 0 | 6.05 | 1.46 |
-| prelay_buf_std_4 | ff_n40C_1v95 | 8 | 0 | 3.92 | 3.34 |
-| prelay_nand2_std_2 | tt_025C_1v80 | 16 | 0 | 3.49 | 0.98 |
-| prelay_nand2_std_2 | tt_025C_1v50 | 16 | 0 | 4.11 | 1.62 |
-| prelay_nand2_std_2 | tt_025C_1v20 | 16 | 0 | 5.39 | 1.97 |
-| prelay_nand2_std_2 | ss_100C_1v60 | 16 | 0 | 2.06 | 1.52 |
-| prelay_nand2_std_2 | ff_n40C_1v95 | 16 | 0 | 7.36 | 1.75 |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 8 | 0 | 3.64 | 1.13 |
-| prelay_rpt_lvt_8 | tt_025C_1v50 | 8 | 0 | 5.45 | 1.90 |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 8 | 0 | 29.46 | 2.04 |
-| prelay_rpt_lvt_8 | ss_100C_1v60 | 8 | 0 | 3.89 | 1.22 |
-| prelay_rpt_lvt_8 | ff_n40C_1v95 | 8 | 0 | 1.44 | 0.80 |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 8 | 0 | 5.21 | 1.98 |
-| prelay_rpt_hvt_7 | tt_025C_1v50 | 8 | 0 | 16.09 | 1.85 |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 8 | 0 | 1.38 | 2.44 |
-| prelay_rpt_hvt_7 | ss_100C_1v60 | 8 | 0 | 6.81 | 1.49 |
-| prelay_rpt_hvt_7 | ff_n40C_1v95 | 8 | 0 | 1.84 | 4.13 |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 8 | 0 | 5.52 | 1.31 |
-| prelay_rpt_hv_7 | tt_025C_2v50 | 8 | 0 | 2.93 | 2.61 |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 8 | 0 | 37.31 | 1.79 |
-| prelay_buf_hv_4 | tt_025C_3v30 | 8 | 0 | 3.78 | 3.32 |
-| prelay_buf_hv_4 | tt_025C_2v50 | 8 | 0 | 1.86 | 0.88 |
-| prelay_buf_hv_4 | tt_025C_1v80 | 8 | 0 | 1.00 | 0.58 |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 16 | 0 | 6.69 | 0.80 |
-| prelay_nand2_hv_2 | tt_025C_2v50 | 16 | 0 | 5.12 | 1.80 |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 16 | 0 | 18.73 | 1.12 |
+| prelay_rpt_std_7 | tt_025C_1v80 | 8 | 0 | 4.72 | 2.86 |
+| prelay_rpt_std_7 | tt_025C_1v50 | 8 | 0 | 12.52 | 2.36 |
+| prelay_rpt_std_7 | tt_025C_1v20 | 8 | 0 | 14.92 | 2.25 |
+| prelay_rpt_std_7 | ss_100C_1v60 | 8 | 0 | 0.95 | 1.93 |
+| prelay_rpt_std_7 | ff_n40C_1v95 | 8 | 0 | 4.08 | 3.73 |
+| prelay_buf_std_4 | tt_025C_1v80 | 8 | 0 | 2.29 | 2.55 |
+| prelay_buf_std_4 | tt_025C_1v50 | 8 | 0 | 4.15 | 2.24 |
+| prelay_buf_std_4 | tt_025C_1v20 | 8 | 0 | 1.18 | 2.65 |
+| prelay_buf_std_4 | ss_100C_1v60 | 8 | 0 | 1.89 | 1.57 |
+| prelay_buf_std_4 | ff_n40C_1v95 | 8 | 0 | 3.75 | 3.03 |
+| prelay_nand2_std_2 | tt_025C_1v80 | 16 | 0 | 3.40 | 1.50 |
+| prelay_nand2_std_2 | tt_025C_1v50 | 16 | 0 | 3.83 | 1.85 |
+| prelay_nand2_std_2 | tt_025C_1v20 | 16 | 0 | 20.53 | 1.61 |
+| prelay_nand2_std_2 | ss_100C_1v60 | 16 | 0 | 2.05 | 1.32 |
+| prelay_nand2_std_2 | ff_n40C_1v95 | 16 | 0 | 8.63 | 1.67 |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 8 | 0 | 2.57 | 1.15 |
+| prelay_rpt_lvt_8 | tt_025C_1v50 | 8 | 0 | 4.00 | 1.47 |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 8 | 0 | 30.01 | 2.03 |
+| prelay_rpt_lvt_8 | ss_100C_1v60 | 8 | 0 | 3.69 | 1.07 |
+| prelay_rpt_lvt_8 | ff_n40C_1v95 | 8 | 0 | 1.49 | 0.78 |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 8 | 0 | 5.30 | 1.98 |
+| prelay_rpt_hvt_7 | tt_025C_1v50 | 8 | 0 | 16.36 | 1.83 |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 8 | 0 | 1.70 | 0.78 |
+| prelay_rpt_hvt_7 | ss_100C_1v60 | 8 | 0 | 6.67 | 0.87 |
+| prelay_rpt_hvt_7 | ff_n40C_1v95 | 8 | 0 | 1.88 | 4.16 |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 8 | 0 | 6.80 | 1.29 |
+| prelay_rpt_hv_7 | tt_025C_2v50 | 8 | 0 | 2.85 | 1.81 |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 8 | 0 | 38.51 | 1.71 |
+| prelay_buf_hv_4 | tt_025C_3v30 | 8 | 0 | 1.64 | 3.47 |
+| prelay_buf_hv_4 | tt_025C_2v50 | 8 | 0 | 1.48 | 0.90 |
+| prelay_buf_hv_4 | tt_025C_1v80 | 8 | 0 | 0.74 | 0.46 |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 16 | 0 | 2.93 | 0.60 |
+| prelay_nand2_hv_2 | tt_025C_2v50 | 16 | 0 | 6.27 | 1.92 |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 16 | 0 | 24.59 | 1.61 |
 
 ## 5 Energy tables against direct ammeter runs
 
@@ -123,22 +123,61 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 
 | Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |
 |---------|--------|-------:|-------:|-------:|-----------:|----------:|
-| prelay | ff_n40C_1v95 | 12 | 62 | 0 | 1.009 | 3.09 |
-| prelay | ss_100C_1v60 | 12 | 60 | 0 | 0.943 | 3.87 |
-| prelay | tt_025C_1v20 | 12 | 61 | 0 | 0.272 | 0.73 |
-| prelay | tt_025C_1v50 | 12 | 60 | 0 | 0.807 | 0.89 |
-| prelay | tt_025C_1v80 | 12 | 62 | 0 | 1.086 | 1.95 |
-| prelay_hv | tt_025C_1v80 | 8 | 40 | 0 | 0.310 | 1.75 |
-| prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.562 | 5.67 |
-| prelay_hv | tt_025C_3v30 | 8 | 41 | 0 | 2.378 | 4.48 |
+| prelay | ff_n40C_1v95 | 12 | 62 | 0 | 0.998 | 9.40 |
+| prelay | ss_100C_1v60 | 12 | 60 | 0 | 1.007 | 10.61 |
+| prelay | tt_025C_1v20 | 12 | 61 | 0 | 0.265 | 0.86 |
+| prelay | tt_025C_1v50 | 12 | 60 | 0 | 0.853 | 0.86 |
+| prelay | tt_025C_1v80 | 12 | 62 | 0 | 1.192 | 4.79 |
+| prelay_hv | tt_025C_1v80 | 8 | 40 | 0 | 0.454 | 2.67 |
+| prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.649 | 8.86 |
+| prelay_hv | tt_025C_3v30 | 8 | 41 | 0 | 2.428 | 3.12 |
 
 The points below are those at which a review recomputed the one-sample leakage of earlier libraries from raw output, and the slow-ramp point of design review finding P1. Written is the merged library's value, direct the check's ammeter run.
 
 | Library and corner | Cell, table | Slew / load | Written (pJ) | Direct (pJ) | Error (fJ) |
 |---|---|---|---:|---:|---:|
-| prelay tt_025C_1v80 | prelay_rpt_std_7 rise_power | 1.5 ns / 0.5 fF | 0.0636 | 0.0636 | 0.000 |
-| prelay tt_025C_1v80 | prelay_rpt_hvt_7 fall_power | 0.0531 ns / 1.14 fF | 0.0442 | 0.0442 | 0.000 |
-| prelay tt_025C_1v20 | prelay_rpt_lvt_8 fall_power | 0.655 ns / 5.45 pF | 0.0714 | 0.0714 | 0.002 |
-| prelay ff_n40C_1v95 | prelay_rpt_std_7 fall_power | 0.0531 ns / 1.9 fF | 0.0532 | 0.0532 | 0.000 |
-| prelay ff_n40C_1v95 | prelay_rpt_lvt_8 rise_power | 0.122 ns / 3.62 pF | 0.2716 | 0.2716 | 0.005 |
-| prelay_hv tt_025C_3v30 | prelay_rpt_hv_7 rise_power | 0.374 ns / 0.99 pF | 0.3697 | 0.3701 | 0.331 |
+| prelay tt_025C_1v80 | prelay_rpt_std_7 rise_power | 1.5 ns / 0.5 fF | 0.0680 | 0.0680 | 0.000 |
+| prelay tt_025C_1v80 | prelay_rpt_hvt_7 fall_power | 0.0531 ns / 1.14 fF | 0.0494 | 0.0494 | 0.000 |
+| prelay tt_025C_1v20 | prelay_rpt_lvt_8 fall_power | 0.655 ns / 5.45 pF | 0.0755 | 0.0755 | 0.003 |
+| prelay ff_n40C_1v95 | prelay_rpt_std_7 fall_power | 0.0531 ns / 1.9 fF | 0.0579 | 0.0579 | 0.000 |
+| prelay ff_n40C_1v95 | prelay_rpt_lvt_8 rise_power | 0.122 ns / 3.62 pF | 0.2792 | 0.2792 | 0.004 |
+| prelay_hv tt_025C_3v30 | prelay_rpt_hv_7 rise_power | 0.374 ns / 0.989 pF | 0.3886 | 0.3885 | 0.124 |
+
+## 6 Drain and source geometry
+
+The table below compares the judged libraries (section 1) with the build without drain and source geometry in figures_without_geometry.json (prelay lib cells/ci.yaml of commit c431528, which writes no drain and source geometry, on the grids refined with geometry, 2026-12-23). Each delay is the table value from input A at the least slew of the table, at its least and its middle load point, read at the same points in both builds (bilinearly where the judged table lacks the point, marked i). A change is the judged figure over the earlier one, less 1.
+
+| Cell | Corner | C_in (fF) | C_in change | Table | Slew (ns) | Loads (pF) | Delay change |
+|------|--------|-----------|-------------|-------|-----------|------------|--------------|
+| prelay_rpt_std_7 | tt_025C_1v80 | 2.139 | -0.1% | cell_rise | 0.01 | 0.0005, 0.02592 | +7.8%, +5.7% |
+| prelay_rpt_std_7 | tt_025C_1v80 | 2.139 | -0.1% | cell_fall | 0.01 | 0.0005, 0.02592 | +7.5%, +5.3% |
+| prelay_rpt_std_7 | tt_025C_1v20 | 1.933 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01909 | +9.1%, +7.1% |
+| prelay_rpt_std_7 | tt_025C_1v20 | 1.933 | -0.0% | cell_fall | 0.01 | 0.0005, 0.03045 | +8.2%, +6.0% |
+| prelay_buf_std_4 | tt_025C_1v80 | 2.143 | +0.1% | cell_rise | 0.01 | 0.0005, 0.01231 | +8.0%, +4.8% |
+| prelay_buf_std_4 | tt_025C_1v80 | 2.143 | +0.1% | cell_fall | 0.01 | 0.0005, 0.01897 | +7.0%, +4.4% |
+| prelay_buf_std_4 | tt_025C_1v20 | 1.933 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01434 | +9.3%, +5.2% |
+| prelay_buf_std_4 | tt_025C_1v20 | 1.933 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02238 | +7.9%, +5.4% |
+| prelay_nand2_std_2 | tt_025C_1v80 | 4.231, 4.150 | +0.1%, -0.0% | cell_rise | 0.01 | 0.0005, 0.02606 | +19.4%, +2.4% |
+| prelay_nand2_std_2 | tt_025C_1v80 | 4.231, 4.150 | +0.1%, -0.0% | cell_fall | 0.01 | 0.0005, 0.01312 | +16.7%, +3.8% |
+| prelay_nand2_std_2 | tt_025C_1v20 | 3.804, 3.700 | +0.0%, -0.1% | cell_rise | 0.01 | 0.0005, 0.02438 | +23.7%, +2.8% |
+| prelay_nand2_std_2 | tt_025C_1v20 | 3.804, 3.700 | +0.0%, -0.1% | cell_fall | 0.01 | 0.0005, 0.01582 | +18.4%, +3.7% |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 7.320 | -0.1% | cell_rise | 0.01 | 0.0005, 0.03678 | +4.3%, +3.1% |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 7.320 | -0.1% | cell_fall | 0.01 | 0.0005, 0.03678 | +4.2%, +2.9% |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.516 | +0.1% | cell_rise | 0.01 | 0.0005, 0.05229 | +5.4%, +3.4% |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.516 | +0.1% | cell_fall | 0.01 | 0.0005, 0.05229 | +4.8%, +3.2% |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 2.052 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02274 | +8.0%, +6.0% |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 2.052 | -0.0% | cell_fall | 0.01 | 0.0005, 0.01455 | +7.4%, +5.7% |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.810 | +0.0% | cell_rise | 0.01 | 0.0005, 0.02248 | +9.6%, +7.4% |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.810 | +0.0% | cell_fall | 0.01 | 0.0005, 0.02248 | +8.0%, +6.2% |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 3.743 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02224 | +5.3%, +4.2% |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 3.743 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02224 | +5.4%, +4.2% |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.381 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02224 | +6.8%, +5.1% |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.381 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02224 | +6.2%, +4.8% |
+| prelay_buf_hv_4 | tt_025C_3v30 | 3.742 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01634 | +6.5%, +4.2% |
+| prelay_buf_hv_4 | tt_025C_3v30 | 3.742 | -0.0% | cell_fall | 0.01 | 0.0005, 0.01634 | +5.9%, +3.8% |
+| prelay_buf_hv_4 | tt_025C_1v80 | 3.385 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01072 | +8.7%, +5.4% |
+| prelay_buf_hv_4 | tt_025C_1v80 | 3.385 | -0.0% | cell_fall | 0.01 | 0.0005, 0.01072 | +7.1%, +5.0% |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 7.485, 7.364 | -0.1%, +0.0% | cell_rise | 0.01 | 0.0005, 0.009841 | +25.6%, +5.0% |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 7.485, 7.364 | -0.1%, +0.0% | cell_fall | 0.01 | 0.0005, 0.02657 | +35.2%, +2.7% |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 6.768, 6.617 | -0.0%, -0.0% | cell_rise | 0.01 | 0.0005, 0.01078 | +36.9%, +5.3% |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 6.768, 6.617 | -0.0%, -0.0% | cell_fall | 0.01 | 0.0005, 0.01078 | +25.5%, +5.6% |
