@@ -607,11 +607,12 @@ def write_figures(paths, cell_list, output, run):
     Path(output).write_text(json.dumps(data, indent=1) + "\n")
 
 
-def change_lines(number, before_json, written_paths, cell_list):
-    """Change of input capacitance and delay against an earlier build."""
+def change_lines(number, before_json, libraries, cell_list):
+    """Change of input capacitance and delay against an earlier build, with
+    libraries the judged file of each (library, corner)."""
     path, before = read_json(before_json, ("run", "cells"),
                              "run prelay cell-figures on the earlier build")
-    libraries = _libraries_by_corner(written_paths)
+    corners = change_corners(cell_list)
     written = {}
     lines = ["", f"## {number} Drain and source geometry", "",
              f"The table below compares the judged libraries (section 1) with the build "
@@ -625,7 +626,7 @@ def change_lines(number, before_json, written_paths, cell_list):
              "|------|--------|-----------|-------------|-------|-----------|------------"
              "|--------------|"]
     for cell in cell_list.cells:
-        for corner in change_corners(cell_list)[cell.library]:
+        for corner in corners[cell.library]:
             old = before["cells"].get(cell.name, {}).get(corner)
             if old is None:
                 raise ReportError(f"{path}: no figures of {cell.name} at {corner}")
@@ -748,6 +749,7 @@ def own_cells(report_paths, cell_list, output, power_csv=None, before_json=None)
         lines += power_lines(number, power_csv, {cell.name for cell in cell_list.cells})
         number += 1
     if before_json is not None:
-        judged = [name for _, built, _ in runs for _, _, name in built]
+        judged = {(library, corner): Path(name)
+                  for _, built, _ in runs for library, corner, name in built}
         lines += change_lines(number, before_json, judged, cell_list)
     Path(output).write_text("\n".join(lines) + "\n")
