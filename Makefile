@@ -41,9 +41,7 @@ extracted:
 	signoff extract signoff/calibration_extracted.toml
 
 lib: setup extracted
-	for list in $(CELLS); do \
-	  $(BIN)/prelay --jobs $(JOBS) lib $$list || exit 1; \
-	done
+	$(BIN)/prelay --jobs $(JOBS) lib $(CELLS)
 	for folder in build/lib/*/*/; do \
 	  library=$$(basename $$(dirname $$folder)); corner=$$(basename $$folder); \
 	  $(BIN)/prelay merge $$folder build/lib/$${library}__$$corner.lib || exit 1; \

@@ -16,6 +16,9 @@ vvpb  vpb  0 {vdd}
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
 
+* ---- circuit temperature, read back by every point ----
+btsense tsense 0 v=temper
+
 * ---- input under test, side inputs and load ----
 v{{ pin }} {{ pin }} 0 dc {bias} ac 1
 {% for side in side_pins %}v{{ side }} {{ side }} 0 {level_{{ side }}}
@@ -32,9 +35,16 @@ foreach k {{ indices | join(" ") }}
   let j = $k + 1
   alterparam bias = $biases[$&j]
   reset
+  op
+  let celsius = v(tsense)
+  let supply = v(vpwr)
+  set celsius = "$&celsius"
+  set supply = "$&supply"
   ac lin 1 {{ frequency }} {{ frequency }}
   let cin = -imag(i(v{{ pin }})) / (2 * pi * {{ frequency }})
-{% for name in measures %}  echo "{{ name }}_$k = $&{{ name }}"
+  echo "celsius_$k = $celsius"
+  echo "supply_$k = $supply"
+{% for name in measures if name not in ("celsius", "supply") %}  echo "{{ name }}_$k = $&{{ name }}"
 {% endfor %}  destroy all
 end
 echo "prelay points done"

@@ -2,44 +2,46 @@
 * ------------------------------------------------------------------
 * capacitance.sp.j2  input charge over swing, rise and fall
 * ------------------------------------------------------------------
-.lib "{{ models }}" {{ corner.process }}
+{% import "points.j2" as points -%}
+.lib "{{ models }}" {{ process }}
 .include "{{ netlist }}"
-.temp {{ corner.temp }}
 .options {{ options }}
-.param vdd={{ corner.vdd }}
-.param t0={{ t0 }} ramp={{ ramp }} t1={{ t1 }}
-{% for pin in side_pins %}.param level_{{ pin }}=0
+.param vdd=1 t1=1e-9
+.param t0={{ t0 }} ramp={{ ramp }}
+{% for pin in sources %}.param low_{{ pin | lower }}=0 high_{{ pin | lower }}=0
 {% endfor %}
 * ---- supplies ----
 vvpwr vpwr 0 {vdd}
 vvpb  vpb  0 {vdd}
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
+{{ points.sensor() }}
 
 * ---- pin under test, held pins and load ----
-v{{ pin }} {{ pin }} 0 pwl(0 0 {t0} 0 {t0+ramp} {vdd} {t1} {vdd} {t1+ramp} 0)
-{% for side in side_pins %}v{{ side }} {{ side }} 0 {level_{{ side }}}
+* The pin under test swings from low to high and back; a held pin has
+* equal levels.
+{% for pin in sources -%}
+v{{ pin }} {{ pin }} 0 pwl(0 {low_{{ pin | lower }}} {t0} {low_{{ pin | lower }}} {t0+ramp} {high_{{ pin | lower }}} {t1} {high_{{ pin | lower }}} {t1+ramp} {low_{{ pin | lower }}})
 {% endfor -%}
 xdut {{ ports | join(" ") }} {{ cell }}
 {% if load is not none %}cload {{ output }} 0 {{ load }}
 {% endif %}
 .control
 set num_threads=1
-{% for side in side_pins %}set levels_{{ side }} = ( {{ side_levels[side] | join(" ") }} )
-{% endfor -%}
-foreach k {{ indices | join(" ") }}
-  echo "point = $k"
-  let j = $k + 1
-{% for side in side_pins %}  alterparam level_{{ side }} = $levels_{{ side }}[$&j]
-{% endfor %}  reset
-  tran {{ step }} {{ stop }} 0 {{ step }}
-  meas tran qrise integ i(v{{ pin }}) from=0 to={{ t1 }}
-  meas tran qfall integ i(v{{ pin }}) from={{ t1 }} to={{ stop }}
-  meas tran vmid find v({{ output }}) at={{ t1 }}
-  meas tran vend find v({{ output }}) at={{ end }}
-{% for name in measures %}  echo "{{ name }}_$k = $&{{ name }}"
-{% endfor %}  destroy all
-end
+{% for block in blocks %}
+{{ points.open(block) }}
+  alterparam t1 = $t1s[$&j]
+{% for pin in sources %}  alterparam low_{{ pin | lower }} = $low_{{ pin | lower }}[$&j]
+  alterparam high_{{ pin | lower }} = $high_{{ pin | lower }}[$&j]
+{% endfor %}  {{ points.reset() }}
+  tran $steps[$&j] $stops[$&j] 0 $steps[$&j]
+  meas tran qrise integ i(v$pins[$&j]) from=0 to=$t1s[$&j]
+  meas tran qfall integ i(v$pins[$&j]) from=$t1s[$&j] to=$stops[$&j]
+  meas tran vmid find v({{ output }}) at=$t1s[$&j]
+  meas tran vend find v({{ output }}) at=$ends[$&j]
+  {{ points.guard_tran("$ends[$&j]") }}
+{{ points.close(measures) }}
+{% endfor %}
 echo "prelay points done"
 quit
 .endc

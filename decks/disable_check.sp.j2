@@ -2,54 +2,47 @@
 * ------------------------------------------------------------------
 * disable_check.sp.j2  disable delay measured inside ngspice
 * ------------------------------------------------------------------
-.lib "{{ models }}" {{ corner.process }}
+{% import "points.j2" as points -%}
+.lib "{{ models }}" {{ process }}
 .include "{{ netlist }}"
-.temp {{ corner.temp }}
 .options {{ options }}
-.param vdd={{ corner.vdd }}
-.param slew=1e-10 load=1e-15
+.param vdd=1 ramp=1e-10 load=1e-15 pull_level=0
 .param t0={{ t0 }}
-.param ramp={slew/{{ ramp_share }}}
-
+{% for pin in inputs %}.param start_{{ pin | lower }}=0 end_{{ pin | lower }}=0
+{% endfor %}
 * ---- supplies ----
 vvpwr vpwr 0 {vdd}
 vvpb  vpb  0 {vdd}
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
+{{ points.sensor() }}
 
 * ---- inputs, load and pull to the opposite rail ----
-{% for pin, level in levels.items() -%}
-{% if pin == related -%}
-v{{ pin }} {{ pin }} 0 pwl(0 {{ start }} {t0} {{ start }} {t0+ramp} {{ end }})
-{% else -%}
-v{{ pin }} {{ pin }} 0 {{ level }}
-{% endif -%}
+{% for pin in inputs -%}
+v{{ pin }} {{ pin }} 0 pwl(0 {start_{{ pin | lower }}} {t0} {start_{{ pin | lower }}} {t0+ramp} {end_{{ pin | lower }}})
 {% endfor -%}
 xdut {{ ports | join(" ") }} {{ cell }}
 cload {{ output }} 0 {load}
 rpull {{ output }} pull {{ pull }}
-vpull pull 0 {{ pull_level }}
+vpull pull 0 {pull_level}
 
 .control
 set num_threads=1
-set slews = ( {{ slews | join(" ") }} )
-set loads = ( {{ loads | join(" ") }} )
-set steps = ( {{ steps | join(" ") }} )
-set stops = ( {{ stops | join(" ") }} )
-foreach k {{ indices | join(" ") }}
-  echo "point = $k"
-  let j = $k + 1
-  alterparam slew = $slews[$&j]
+{% for block in blocks %}
+{{ points.open(block) }}
+  alterparam ramp = $ramps[$&j]
   alterparam load = $loads[$&j]
-  reset
+  alterparam pull_level = $pull_levels[$&j]
+{% for pin in inputs %}  alterparam start_{{ pin | lower }} = $start_{{ pin | lower }}[$&j]
+  alterparam end_{{ pin | lower }} = $end_{{ pin | lower }}[$&j]
+{% endfor %}  {{ points.reset() }}
   tran $steps[$&j] $stops[$&j] 0 $steps[$&j]
   meas tran held find v({{ output }}) at={{ t0 }}
-  let level = held + {{ move }}
-  meas tran delay trig v({{ related }}) val={{ input_level }} {{ input_edge }}=1 targ v({{ output }}) val=level {{ output_edge }}=1
-  echo "held_$k = $&held"
-  echo "delay_$k = $&delay"
-  destroy all
-end
+  let level = held + $moves[$&j]
+  meas tran delay trig v($related[$&j]) val=$input_levels[$&j] $input_edges[$&j]=1 targ v({{ output }}) val=level $output_edges[$&j]=1
+  {{ points.guard_tran(t0) }}
+{{ points.close(measures) }}
+{% endfor %}
 echo "prelay points done"
 quit
 .endc

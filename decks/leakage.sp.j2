@@ -2,40 +2,38 @@
 * ------------------------------------------------------------------
 * leakage.sp.j2  supply current in every input state
 * ------------------------------------------------------------------
-.lib "{{ models }}" {{ corner.process }}
+{% import "points.j2" as points -%}
+.lib "{{ models }}" {{ process }}
 .include "{{ netlist }}"
-.temp {{ corner.temp }}
 .options gmin={{ gmin }}
-.param vdd={{ corner.vdd }}
-{% for pin in inputs %}.param level_{{ pin }}=0
+.param vdd=1
+{% for pin in inputs %}.param level_{{ pin | lower }}=0
 {% endfor %}
 * ---- supplies ----
 vvpwr vpwr 0 {vdd}
 vvpb  vpb  0 {vdd}
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
+{{ points.sensor() }}
 
 * ---- inputs ----
-{% for pin in inputs %}v{{ pin }} {{ pin }} 0 {level_{{ pin }}}
+{% for pin in inputs %}v{{ pin }} {{ pin }} 0 {level_{{ pin | lower }}}
 {% endfor -%}
 xdut {{ ports | join(" ") }} {{ cell }}
 
 .control
 set num_threads=1
-{% for pin in inputs %}set levels_{{ pin }} = ( {{ levels[pin] | join(" ") }} )
-{% endfor -%}
-foreach k {{ indices | join(" ") }}
-  echo "point = $k"
-  let j = $k + 1
-{% for pin in inputs %}  alterparam level_{{ pin }} = $levels_{{ pin }}[$&j]
-{% endfor %}  reset
+{% for block in blocks %}
+{{ points.open(block) }}
+{% for pin in inputs %}  alterparam level_{{ pin | lower }} = $level_{{ pin | lower }}[$&j]
+{% endfor %}  {{ points.reset() }}
   op
   let ipwr = i(vvpwr)
   let ipb = i(vvpb)
   let vout = v({{ output }})
-{% for name in measures %}  echo "{{ name }}_$k = $&{{ name }}"
-{% endfor %}  destroy all
-end
+  {{ points.guard_op() }}
+{{ points.close(measures) }}
+{% endfor %}
 echo "prelay points done"
 quit
 .endc

@@ -14,6 +14,9 @@ vvpb  vpb  0 {vdd}
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
 
+* ---- circuit temperature, read back ----
+btsense tsense 0 v=temper
+
 * ---- input, side inputs, load behind an ammeter ----
 v{{ pin }} {{ pin }} 0 pwl(0 {{ first }} {{ t0 }} {{ first }} {{ t1 }} {{ second }} {{ t2 }} {{ second }} {{ t3 }} {{ first }})
 {% for side, level in side_levels.items() %}v{{ side }} {{ side }} 0 {{ level }}
@@ -37,6 +40,8 @@ meas tran qbody2 integ i(vvpb) from={{ t2 }} to={{ stop }}
 meas tran qload2 integ i(vload) from={{ t2 }} to={{ stop }}
 meas tran isecond find i(vvpwr) at={{ held }}
 meas tran ibodysecond find i(vvpb) at={{ held }}
+meas tran celsius find v(tsense) at={{ held }}
+meas tran supply find v(vpwr) at={{ held }}
 {% for name in measures if name != "ileak" %}echo "{{ name }}_0 = $&{{ name }}"
 {% endfor %}echo "prelay points done"
 quit

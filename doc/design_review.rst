@@ -411,3 +411,64 @@ findings are listed below with what was done.
        stays 0.08775).
      - ``tests/test_netlist.py::test_every_device_carries_geometry`` and
        the hand values of ``tests/test_geometry.py``
+
+6 Review of the session, energy tail and full library plan
+==========================================================
+
+The plan for one ngspice session per cell, template and process looping
+over the corners of that process, for a bound on the energy that the window
+leaves out, and for the full own library signed off by ``make library`` was
+reviewed by one reviewer who had the requirements and the plan alone. The
+findings are listed below with what was done. Q1 and Q4 belong to parts not
+built yet, so their cover is a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Q1
+     - high
+     - A tail bound of 1 % of the least table value removes energy tables
+       whose values reach zero or below, and the NAND2 stack tails of
+       0.60 to 0.82 fJ lie inside the playback's 5 % or 2 fJ.
+     - Not built yet. The tail must stay under half the playback's bound.
+     - pending ``method:energy_tail`` and the ``power:window:*`` rows it replaces
+   * - Q2
+     - high
+     - ``reset`` restores the deck's ``.temp``, so an ``option temp`` given
+       once per corner is lost at the next point (nand2_std_2 leakage at
+       100 C read 77 to 172 times low, with no error).
+     - ``option temp`` follows every ``reset`` (decks/points.j2), and each
+       point reports its circuit temperature and supply, which the
+       measuring code compares with its corner (doc/method.rst, section 1).
+     - ``tests/test_sessions.py`` (a shared and a fresh session give the
+       same figures at a second supply and temperature for every template),
+       ``tests/test_measure.py::test_guard_just_off_the_corner_fails``,
+       ``test_guard_at_the_corner_passes`` and
+       ``test_guard_of_a_garbled_or_missing_record_fails``,
+       ``tests/test_spice.py::test_point_away_from_its_corner_fails``
+   * - Q3
+     - medium
+     - One session per cell and process puts 1,942 of prelay's 3,738 tt
+       points into the nand2_std_2 delay session, which becomes the
+       critical path of its library.
+     - A session holding more points than the run's total over the workers
+       is split into near-equal pieces by point count, and the sessions are
+       submitted largest first. All cell lists of ``make lib`` run in one
+       pool, so the total is the whole build's.
+     - ``tests/test_spice.py::test_pieces_split_a_group_past_its_share_largest_first``,
+       ``test_pieces_at_the_share_stay_whole_and_one_past_it_split`` and
+       ``test_split_parts_come_back_whole_and_in_order``
+   * - Q4
+     - medium
+     - ``make library`` refines only missing grids, while seven
+       library-only cells carry grids from before drain and source
+       geometry.
+     - Not built yet. Each grid is to record its netlist's SHA-256 and the
+       refinement method's version.
+     - pending ``plan:library``

@@ -10,12 +10,38 @@ Characterisation method
 ======
 
 A cell list (cells/*.yaml) names the cells and corners. For each cell and
-corner the delay, capacitance and leakage decks under decks/ are rendered
-with Jinja2, run in ngspice through the run pool, measured in Python and
-written as Liberty. Each deck loads sky130.lib.spice from libs.tech/combined
-once with ``.lib ... PROCESS`` and loops over its points in ``.control`` with
-``foreach``, ``alterparam`` and ``reset``. A deck holds at most 100 points, so
-that the work spreads over the workers.
+corner the delay, capacitance and leakage points are planned as parts, run
+in ngspice sessions through the run pool, measured in Python and written as
+Liberty. ``prelay lib`` takes several lists and plans all of their corners
+before any session starts, so that one run pool serves the whole build.
+
+A session is one ngspice process. It serves one cell, one deck template
+(delay, released-output delay, disable, capacitance, leakage, energy
+playback or disable playback) and one model section, and loads
+sky130.lib.spice from libs.tech/combined once with ``.lib ... PROCESS``.
+It then loops over the points of every corner of that process in the run,
+and over the cell's arcs, edges and side states, in ``.control`` with
+``foreach``, ``alterparam`` and ``reset``. The corners of one process
+differ only in supply and temperature, so prelay at tt_025C_1v80,
+tt_025C_1v50 and tt_025C_1v20 shares one model load per cell and template,
+and so do the three prelay_hv corners. Each point sets every value it needs
+from lists in the deck, the supply among them, before its ``reset``. The
+temperature is set with ``option temp`` after every ``reset``, because
+``reset`` restores the deck's temperature and an option given before it is
+lost without a message. Each point then reports the temperature of its
+circuit (a B source with ``v=temper``) and its supply node as ngspice sees
+them, and the measuring code fails a point that lies more than 0.001 C or
+0.1 mV from its corner, naming the deck, the part with its corner, and the
+point.
+
+The lists are quoted in the deck, because ngspice's ``set`` keeps an
+unquoted number to six significant figures, and they are set again for
+every block of 400 points, because ``set`` refuses a list of 1,000 words or
+more. A session that holds more points than the run's total over the
+workers is split into near-equal pieces by point count, and the sessions are
+submitted largest first. The split depends on the number of workers, so a
+run with another ``--jobs`` renders other session decks and does not find
+the first run's sessions in the cache.
 
 Only ngspice's own output is cached (build/cache/KEY/output). The key is the
 SHA-256 of the rendered deck, of every file that it includes (netlist, model
@@ -24,11 +50,13 @@ is taken again from the cached output on each run. A run that exits non-zero,
 prints an error line, misses a measure or ends early raises an error that
 names the deck, the point and the measure, and nothing of it is cached.
 
-The run pool counts decks and points as they finish, in whatever order, and
-prints the count of the total with the elapsed time: on a terminal one line
-that is rewritten at most twice a second, in a log a line at most every
-5 s and always at the last deck. Each ngspice process runs in a session of
-its own, so that a terminal's SIGINT reaches prelay alone. On SIGINT or
+The run pool counts sessions (decks) and points as they finish, in whatever
+order, and prints the count of the total with the elapsed time. A point
+counts as done when ngspice starts the next one, read from its output as it
+comes: on a terminal one line that is rewritten at most twice a second, in
+a log a line at most every 5 s and always at the last deck. Each ngspice
+process runs in a process group of its own, so that a terminal's SIGINT
+reaches prelay alone. On SIGINT or
 SIGTERM, and at the first failed deck, the pool starts no further deck,
 kills every ngspice process still running and waits for its workers before
 the error or the stop reaches the command. A deck is cached only after all

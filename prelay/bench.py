@@ -25,10 +25,11 @@ def run(cell_list_path, grid_path, build, jobs, log=print):
     shutil.rmtree(folder, ignore_errors=True)
     engine = spice.Engine(folder, jobs)
     jobs_list = characterise.jobs_for(cell, corner, header, models, grid, settle)
-    decks = [job.deck for job in jobs_list]
+    parts = [job.part for job in jobs_list]
+    decks = [session.deck for session in spice.sessions(parts, engine.jobs)]
 
     started = time.perf_counter()
-    outputs = engine.run_all(decks)
+    outputs = engine.run_parts(parts)
     characterise.tables(cell, corner, header, grid, jobs_list, outputs)
     engine_time = time.perf_counter() - started
 
@@ -48,7 +49,7 @@ def run(cell_list_path, grid_path, build, jobs, log=print):
     bare_time = time.perf_counter() - started
 
     started = time.perf_counter()
-    outputs = engine.run_all(decks)
+    outputs = engine.run_parts(parts)
     characterise.tables(cell, corner, header, grid, jobs_list, outputs)
     cached_time = time.perf_counter() - started
     if not all(output.cached for output in outputs):

@@ -6,14 +6,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from prelay import decks, logic, measure
-from prelay.decks import number
-from prelay.spice import Deck
+from prelay import logic, measure
+from prelay.decks import Part, number
 
 # ---- method constants -----------------------------------------------
 
 T0 = 0.1e-9              # ramp start after the initial operating point
-MAX_POINTS = 100         # points per ngspice session
 STEP_SHARE = 25          # time step is the ramp over this, within the bounds below
 STEP_MIN = 1e-12
 STEP_LIMIT = 10e-12      # largest step, or the window over WINDOW_STEPS if longer
@@ -27,10 +25,11 @@ DISABLE_HELD = 0.2       # disable arcs: held level must lie this near its rail,
 WINDOW_SETTLES = 3       # delay decks run for this many settling times after the ramp
 TRANSIENT_OPTIONS = f"gmin={GMIN:g} reltol=1e-4 trtol=1 method=gear"
 
-DELAY_MEASURES = ("tin", "tout", "tlo", "thi", "qpwr", "qpb", "ipwr", "ipb", "vend")
-DISABLE_MEASURES = ("tin", "held", "tout")
-CAP_MEASURES = ("qrise", "qfall", "vmid", "vend")
-LEAKAGE_MEASURES = ("ipwr", "ipb", "vout")
+DELAY_MEASURES = ("tin", "tout", "tlo", "thi", "qpwr", "qpb", "ipwr", "ipb", "vend",
+                  *measure.GUARD)
+DISABLE_MEASURES = ("tin", "held", "tout", *measure.GUARD)
+CAP_MEASURES = ("qrise", "qfall", "vmid", "vend", *measure.GUARD)
+LEAKAGE_MEASURES = ("ipwr", "ipb", "vout", *measure.GUARD)
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
@@ -40,7 +39,7 @@ class CharacteriseError(Exception):
 
 @dataclass
 class Job:
-    deck: object
+    part: Part
     kind: str
     key: tuple
     indices: list = field(default_factory=list)
@@ -53,9 +52,30 @@ def _ramp_share(header, edge):
     return (upper - lower) / 100.0 * header.derate
 
 
-def _common(cell, corner, models):
-    return {"models": str(models), "netlist": str(cell.netlist), "corner": corner,
-            "cell": cell.name, "ports": cell.ports, "output": cell.output}
+def circuit(cell, corner, models):
+    """Deck values that the parts of one session share."""
+    return {"models": str(models), "netlist": str(cell.netlist), "process": corner.process,
+            "cell": cell.name, "ports": cell.ports, "output": cell.output,
+            "inputs": list(cell.inputs)}
+
+
+def edge_levels(cell, related, side, in_edge, vdd):
+    """Start and end level lists of every input at one point: the related pin
+    ramps and the others hold their side state."""
+    columns = {}
+    for pin in cell.inputs:
+        if pin == related:
+            start, end = (0, vdd) if in_edge == "rise" else (vdd, 0)
+        else:
+            start = end = vdd * side.get(pin, 0)
+        columns[f"start_{pin.lower()}"] = number(start)
+        columns[f"end_{pin.lower()}"] = number(end)
+    return columns
+
+
+def repeat(values, count):
+    """Lists of a part whose values are equal at each of its points."""
+    return {name: [value] * count for name, value in values.items()}
 
 
 def transient_options(cell):
@@ -161,7 +181,7 @@ def run_end(stop, step):
 
 
 def delay_jobs(cell, corner, header, models, points, settle):
-    """Decks for the (slew, load) points of every arc and table, in library
+    """Parts for the (slew, load) points of every arc and table, in library
     units, with every sensitising side state."""
     scale = header.scale
     vdd = corner.vdd
@@ -174,66 +194,57 @@ def delay_jobs(cell, corner, header, models, points, settle):
             in_edge, sides = arc_states(cell, arc, edge)
             share = _ramp_share(header, in_edge)
             disable = arc.type == "three_state_disable"
+            released = arc.type == "three_state_enable"
             measures = DISABLE_MEASURES if disable else DELAY_MEASURES
             for side in sides:
                 state = logic.state_name(side)
-                levels = {pin: number(vdd * side.get(pin, 0)) for pin in cell.inputs}
-                for start in range(0, len(pairs), MAX_POINTS):
-                    chunk = pairs[start:start + MAX_POINTS]
-                    deck_points, steps, stops, ends = [], [], [], []
-                    for slew, load in chunk:
-                        ramp = slew * scale["time"] / share
-                        capacitance = load * scale["capacitance"]
-                        settle_time = window(settle, load) * scale["time"]
-                        if disable:
-                            settle_time += R_PULL * capacitance
-                            stop = T0 + ramp + settle_time
-                            step = time_step(ramp, settle_time)
-                        else:
-                            step, stop, _ = delay_window(ramp, settle_time)
-                        deck_points.append({"slew": slew * scale["time"], "load": capacitance,
-                                            "tstop": stop, "ramp_end": T0 + ramp})
-                        steps.append(step)
-                        stops.append(stop)
-                        ends.append(stop - step / 2)
-                    name = (f"{cell.name} {arc.related} {in_edge} to {cell.output} {table} "
-                            f"{state} {start // MAX_POINTS}")
-                    values = dict(
-                        title=f"{'disable' if disable else 'delay'} {name}",
-                        **_common(cell, corner, models), options=transient_options(cell),
-                        t0=number(T0), ramp_share=number(share), levels=levels,
-                        related=arc.related,
-                        start=number(0 if in_edge == "rise" else vdd),
-                        end=number(vdd if in_edge == "rise" else 0),
-                        slews=[number(p["slew"]) for p in deck_points],
-                        loads=[number(p["load"]) for p in deck_points],
-                        steps=[number(s) for s in steps], stops=[number(s) for s in stops],
-                        ends=[number(s) for s in ends],
-                        runs=[number(run_end(s, step)) for s, step in zip(stops, steps)],
-                        indices=range(len(deck_points)),
-                        input_level=number(header.level("input_threshold", in_edge, vdd)),
-                        input_edge=in_edge, measures=measures)
+                labels, columns = [], {name: [] for name in ("ramps", "loads", "steps", "stops",
+                                                             "runs", "ends")}
+                for slew, load in pairs:
+                    ramp = slew * scale["time"] / share
+                    capacitance = load * scale["capacitance"]
+                    settle_time = window(settle, load) * scale["time"]
                     if disable:
-                        text = decks.render(
-                            "disable.sp.j2", **values, pull=number(R_PULL),
-                            pull_level=number(vdd if edge == "rise" else 0),
-                            move=number((1 if edge == "rise" else -1) * DISABLE_MOVE * vdd),
-                            output_edge=edge)
+                        settle_time += R_PULL * capacitance
+                        stop = T0 + ramp + settle_time
+                        step = time_step(ramp, settle_time)
                     else:
-                        initial = None
-                        if arc.type == "three_state_enable":
-                            initial = number(0 if edge == "rise" else vdd)
-                        text = decks.render(
-                            "delay.sp.j2", **values, initial=initial,
-                            output_level=number(header.level("output_threshold", edge, vdd)),
-                            output_edge=edge,
-                            lower_level=number(header.level("slew_lower_threshold", edge, vdd)),
-                            upper_level=number(header.level("slew_upper_threshold", edge, vdd)))
-                    deck = Deck(name, text, deck_points, measures)
-                    before = {pin: side.get(pin, int(in_edge == "fall")) for pin in cell.inputs}
-                    after = {pin: side.get(pin, int(in_edge == "rise")) for pin in cell.inputs}
-                    jobs.append(Job(deck, "disable" if disable else "delay",
-                                    (arc.related, table, state), chunk, (before, after)))
+                        step, stop, _ = delay_window(ramp, settle_time)
+                    labels.append({"slew": slew * scale["time"], "load": capacitance,
+                                   "tstop": stop, "ramp_end": T0 + ramp})
+                    for name, value in (("ramps", ramp), ("loads", capacitance),
+                                        ("steps", step), ("stops", stop),
+                                        ("runs", run_end(stop, step)),
+                                        ("ends", stop - step / 2)):
+                        columns[name].append(number(value))
+                fixed = {**edge_levels(cell, arc.related, side, in_edge, vdd),
+                         "related": arc.related,
+                         "input_levels": number(header.level("input_threshold", in_edge, vdd)),
+                         "input_edges": in_edge, "output_edges": edge}
+                values = dict(circuit(cell, corner, models), options=transient_options(cell),
+                              t0=number(T0))
+                if disable:
+                    template = "disable.sp.j2"
+                    values["pull"] = number(R_PULL)
+                    fixed.update(pull_levels=number(vdd if edge == "rise" else 0),
+                                 moves=number((1 if edge == "rise" else -1) * DISABLE_MOVE * vdd))
+                else:
+                    template = "delay.sp.j2"
+                    values["released"] = released
+                    fixed.update(
+                        output_levels=number(header.level("output_threshold", edge, vdd)),
+                        lower_levels=number(header.level("slew_lower_threshold", edge, vdd)),
+                        upper_levels=number(header.level("slew_upper_threshold", edge, vdd)))
+                    if released:
+                        fixed["initials"] = number(0 if edge == "rise" else vdd)
+                columns.update(repeat(fixed, len(pairs)))
+                name = (f"{cell.name} {arc.related} {in_edge} to {cell.output} {table} "
+                        f"{state} {corner.name}")
+                part = Part(name, template, values, corner, labels, columns, measures)
+                before = {pin: side.get(pin, int(in_edge == "fall")) for pin in cell.inputs}
+                after = {pin: side.get(pin, int(in_edge == "rise")) for pin in cell.inputs}
+                jobs.append(Job(part, "disable" if disable else "delay",
+                                (arc.related, table, state), pairs, (before, after)))
     return jobs
 
 
@@ -251,7 +262,7 @@ def delay_values(corner, header, jobs, outputs, dc=None):
         related, table, state = job.key
         edge = table.removeprefix("disable_")
         store = found.setdefault((related, table), {}).setdefault(state, {})
-        for pair, point, values in zip(job.indices, job.deck.points, output.values):
+        for pair, point, values in zip(job.indices, job.part.points, output.values):
             try:
                 if job.kind == "disable":
                     figures = measure.disable(point, values, edge, corner.vdd, DISABLE_HELD)
@@ -267,7 +278,7 @@ def delay_values(corner, header, jobs, outputs, dc=None):
                         figures["current_share"] = measure.current_share(
                             -(values["ipwr"] + values["ipb"]), end_current)
             except measure.MeasureError as error:
-                raise measure.MeasureError(f"{job.deck.name}: {error}") from None
+                raise measure.MeasureError(f"{job.part.name}: {error}") from None
             store[pair] = {"delay": figures["delay"] / scale["time"]}
             if job.kind == "delay":
                 store[pair]["transition"] = figures["transition"] / scale["time"]
@@ -319,20 +330,24 @@ def capacitance_jobs(cell, corner, header, models, settle):
     step = time_step(ramp, settle_time)
     jobs = []
     for pin in capacitance_pins(cell):
-        sides = [name for name in cell.inputs if name != pin]
+        sources = list(cell.inputs) + ([pin] if pin == cell.output else [])
         states = capacitance_states(cell, pin)
         points = [{"pin": pin, "state": logic.state_name(side)} for side in states]
-        side_levels = {name: [number(corner.vdd * side[name]) for side in states]
-                       for name in sides}
-        name = f"{cell.name} {pin} capacitance"
-        text = decks.render(
-            "capacitance.sp.j2", title=f"capacitance {name}", **_common(cell, corner, models),
-            options=transient_options(cell),
-            pin=pin, side_pins=sides, side_levels=side_levels, t0=number(T0),
-            ramp=number(ramp), t1=number(t1), stop=number(stop), end=number(stop - step / 2),
-            step=number(step), load=None if pin == cell.output else number(CAP_LOAD),
-            indices=range(len(points)), measures=CAP_MEASURES)
-        jobs.append(Job(Deck(name, text, points, CAP_MEASURES), "capacitance", (pin,), states))
+        columns = repeat({"t1s": number(t1), "stops": number(stop),
+                          "ends": number(stop - step / 2), "steps": number(step), "pins": pin},
+                         len(states))
+        for source in sources:
+            columns[f"low_{source.lower()}"] = [
+                "0" if source == pin else number(corner.vdd * side[source]) for side in states]
+            columns[f"high_{source.lower()}"] = [
+                number(corner.vdd if source == pin else corner.vdd * side[source])
+                for side in states]
+        values = dict(circuit(cell, corner, models), options=transient_options(cell),
+                      sources=sources, t0=number(T0), ramp=number(ramp),
+                      load=None if pin == cell.output else number(CAP_LOAD))
+        name = f"{cell.name} {pin} capacitance {corner.name}"
+        part = Part(name, "capacitance.sp.j2", values, corner, points, columns, CAP_MEASURES)
+        jobs.append(Job(part, "capacitance", (pin,), states))
     return jobs
 
 
@@ -348,13 +363,12 @@ def when(state):
 def leakage_job(cell, corner, models):
     states = leakage_states(cell)
     points = [{"when": when(state)} for state in states]
-    levels = {pin: [number(corner.vdd * state[pin]) for state in states] for pin in cell.inputs}
-    name = f"{cell.name} leakage"
-    text = decks.render(
-        "leakage.sp.j2", title=f"leakage {name}", **_common(cell, corner, models),
-        inputs=cell.inputs, levels=levels, gmin=number(GMIN),
-        indices=range(len(points)), measures=LEAKAGE_MEASURES)
-    return Job(Deck(name, text, points, LEAKAGE_MEASURES), "leakage", ())
+    columns = {f"level_{pin.lower()}": [number(corner.vdd * state[pin]) for state in states]
+               for pin in cell.inputs}
+    name = f"{cell.name} leakage {corner.name}"
+    part = Part(name, "leakage.sp.j2", dict(circuit(cell, corner, models), gmin=number(GMIN)),
+                corner, points, columns, LEAKAGE_MEASURES)
+    return Job(part, "leakage", ())
 
 
 def grid_points(grid):
@@ -379,11 +393,11 @@ def leakage_figures(cell, corner, job, output):
     """dc power and current of every input state by ``when``, and the
     (when, power) list in the deck's order, from the leakage deck (SI units)."""
     dc, powers = {}, []
-    for state, point, values in zip(leakage_states(cell), job.deck.points, output.values):
+    for state, point, values in zip(leakage_states(cell), job.part.points, output.values):
         driven = cell.drive(state)
         if driven is not None:
             _settled(corner.vdd, values["vout"], driven * corner.vdd,
-                     f"{job.deck.name} {point['when']}")
+                     f"{job.part.name} {point['when']}")
         power = measure.leakage(point, values, corner.vdd)
         dc[point["when"]] = (power, power / corner.vdd)
         powers.append((point["when"], power))
@@ -410,12 +424,12 @@ def tables(cell, corner, header, grid, jobs, outputs):
     dc = {}
 
     for job, output in zip(jobs, outputs):
-        deck = job.deck
+        part = job.part
         if job.kind == "capacitance":
             (pin,) = job.key
-            for side, point, values in zip(job.indices, deck.points, output.values):
+            for side, point, values in zip(job.indices, part.points, output.values):
                 if pin != cell.output:
-                    where = f"{deck.name} {point['state']}"
+                    where = f"{part.name} {point['state']}"
                     for name, level in (("vmid", 1), ("vend", 0)):
                         driven = cell.drive({**side, pin: level})
                         if driven is not None:

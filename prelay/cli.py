@@ -22,7 +22,7 @@ def _log(text):
 # ---- lib --------------------------------------------------------------
 
 def command_lib(arguments):
-    library.build(arguments.cells, arguments.grids, arguments.build, arguments.jobs,
+    library.build(arguments.lists, arguments.grids, arguments.build, arguments.jobs,
                   arguments.corner, arguments.library, log=_log)
 
 
@@ -116,7 +116,12 @@ def main(argv=None):
             command.add_argument("--library", help="the corners of this library alone")
         command.set_defaults(handler=handler)
 
-    cell_list_command("lib", "characterise a cell list into Liberty", command_lib)
+    lib = commands.add_parser("lib", help="characterise cell lists into Liberty in one run")
+    lib.add_argument("lists", nargs="*", default=[DEFAULT_CELLS], metavar="cells")
+    lib.add_argument("--grids", help=GRIDS_HELP)
+    lib.add_argument("--corner", help="this corner alone")
+    lib.add_argument("--library", help="the corners of this library alone")
+    lib.set_defaults(handler=command_lib)
     cell_list_command("grids", "refine the grids of a cell list", command_grids)
     cell_list_command("netlist", "write the subcircuits of the own cells", command_netlist,
                       corner=False)

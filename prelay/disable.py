@@ -4,9 +4,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from prelay import (cells, characterise, decks, grids, kit, liberty, logic, measure, report,
-                    spice)
-from prelay.decks import number
+from prelay import cells, characterise, grids, kit, liberty, logic, measure, report, spice
+from prelay.decks import Part, number
 
 
 class DisableError(Exception):
@@ -16,7 +15,7 @@ class DisableError(Exception):
 LIMIT_PCT = 5.0
 LIMIT_PS = 2.0
 TABLES = {"cell_rise": "rise", "cell_fall": "fall"}
-MEASURES = ("held", "delay")
+MEASURES = ("held", "delay", *measure.GUARD)
 COLUMNS = ("cell", "corner", "table", "where", "slew_ns", "load_pf", "table_ps",
            "ngspice_ps", "error_ps", "error_pct", "status")
 CSV_PATH = Path("check") / "disable.csv"
@@ -35,7 +34,7 @@ class Table:
 
 @dataclass
 class Playback:
-    deck: spice.Deck
+    part: Part
     table: Table
 
 
@@ -115,7 +114,7 @@ def released_states(cell, related, level):
 # ---- decks ----------------------------------------------------------
 
 def playback_jobs(cell, corner, header, models, table, settle):
-    """One deck per released state of a table, a point per spot."""
+    """One part per released state of a table, a point per spot."""
     if table.related not in cell.inputs or table.output != cell.output:
         raise DisableError(f"{cell.name}: disable arc {table.related} to {table.output} is not "
                            "in the cell list")
@@ -129,57 +128,49 @@ def playback_jobs(cell, corner, header, models, table, settle):
                            f"it from {table.related}")
 
     places = spots(table)
+    points = [{"where": where, "slew_ns": slew, "load_pf": load}
+              for where, slew, load in places]
+    values = dict(characterise.circuit(cell, corner, models),
+                  options=characterise.transient_options(cell), t0=number(characterise.T0),
+                  pull=number(characterise.R_PULL))
     jobs = []
     for side, enabling in states:
         in_edge = "rise" if enabling == 0 else "fall"
         share = characterise._ramp_share(header, in_edge)
-        slews, loads, steps, stops = [], [], [], []
+        columns = {name: [] for name in ("ramps", "loads", "steps", "stops")}
         for _, slew, load in places:
             ramp = slew * scale["time"] / share
             capacitance = load * scale["capacitance"]
             settle_time = (characterise.window(settle, load) * scale["time"]
                            + characterise.R_PULL * capacitance)
-            step = characterise.time_step(ramp, settle_time)
-            slews.append(number(slew * scale["time"]))
-            loads.append(number(capacitance))
-            steps.append(number(step))
-            stops.append(number(characterise.T0 + ramp + settle_time))
-
+            for name, value in (("ramps", ramp), ("loads", capacitance),
+                                ("steps", characterise.time_step(ramp, settle_time)),
+                                ("stops", characterise.T0 + ramp + settle_time)):
+                columns[name].append(number(value))
+        fixed = {**characterise.edge_levels(cell, table.related, side, in_edge, vdd),
+                 "related": table.related,
+                 "input_levels": number(header.level("input_threshold", in_edge, vdd)),
+                 "input_edges": in_edge, "output_edges": edge,
+                 "pull_levels": number(vdd if edge == "rise" else 0),
+                 "moves": number((1 if edge == "rise" else -1) * characterise.DISABLE_MOVE
+                                 * vdd)}
+        columns.update(characterise.repeat(fixed, len(points)))
         state = logic.state_name(side)
-        name = f"{cell.name} {table.related} {in_edge} to {cell.output} {table.name} {state}"
-        text = decks.render(
-            "disable_check.sp.j2", title=f"disable check {name}", models=str(models),
-            netlist=str(cell.netlist), corner=corner, cell=cell.name, ports=cell.ports,
-            output=cell.output, options=characterise.transient_options(cell),
-            t0=number(characterise.T0), ramp_share=number(share),
-            levels={pin: number(vdd * side.get(pin, 0)) for pin in cell.inputs},
-            related=table.related,
-            start=number(0 if in_edge == "rise" else vdd),
-            end=number(vdd if in_edge == "rise" else 0),
-            pull=number(characterise.R_PULL), pull_level=number(vdd if edge == "rise" else 0),
-            slews=slews, loads=loads, steps=steps, stops=stops, indices=range(len(places)),
-            input_level=number(header.level("input_threshold", in_edge, vdd)),
-            input_edge=in_edge,
-            move=number((1 if edge == "rise" else -1) * characterise.DISABLE_MOVE * vdd),
-            output_edge=edge)
-        points = [{"where": where, "slew_ns": slew, "load_pf": load}
-                  for where, slew, load in places]
-        jobs.append(Playback(spice.Deck(name, text, points, MEASURES), table))
+        name = (f"{cell.name} {table.related} {in_edge} to {cell.output} {table.name} {state} "
+                f"{corner.name}")
+        jobs.append(Playback(Part(name, "disable_check.sp.j2", values, corner, points, columns,
+                                  MEASURES), table))
     return jobs
 
 
-def measured(job, text, vdd):
-    """Delays in seconds from the output of one playback deck."""
-    try:
-        values = measure.parse(text, job.deck)
-    except measure.MeasureError as error:
-        raise DisableError(str(error)) from None
-    for point, found in zip(job.deck.points, values):
+def measured(job, values, vdd):
+    """Delays in seconds of one playback part, each held level checked."""
+    for point, found in zip(job.part.points, values):
         try:
             measure.held_level(found["held"], TABLES[job.table.name], vdd,
                                characterise.DISABLE_HELD, point["where"])
         except measure.MeasureError as error:
-            raise DisableError(f"{job.deck.name}: {error}") from None
+            raise DisableError(f"{job.part.name}: {error}") from None
     return [found["delay"] for found in values]
 
 
@@ -231,8 +222,8 @@ def _list_of(library, cell_lists, path):
     return owners[0]
 
 
-def play(liberty_path, cell_lists, grids_path, build, jobs, log=print):
-    """Play back every disable table of one Liberty file: rows and misses."""
+def plan(liberty_path, cell_lists, grids_path):
+    """Corner, (cell, table) pairs and playback parts of one Liberty file."""
     library, found = read_tables(liberty_path)
     cell_list = _list_of(library, cell_lists, liberty_path)
     try:
@@ -243,7 +234,6 @@ def play(liberty_path, cell_lists, grids_path, build, jobs, log=print):
         raise DisableError(str(error)) from None
     corner = _corner(cell_list, library, liberty_path)
 
-    # decks
     pairs = _tables_to_play(cell_list, found, liberty_path)
     plays = []
     for cell, table in pairs:
@@ -252,28 +242,21 @@ def play(liberty_path, cell_lists, grids_path, build, jobs, log=print):
         except grids.GridError as error:
             raise DisableError(str(error)) from None
         plays += playback_jobs(cell, corner, header, models, table, settle)
+    return corner, pairs, plays
 
-    # runs
-    engine = spice.Engine(Path(build), jobs, log)
-    log(f"disable playback {library}: {len(plays)} decks, "
-        f"{sum(len(job.deck.points) for job in plays)} points")
-    try:
-        outputs = engine.run_all([job.deck for job in plays])
-    except (spice.RunError, measure.MeasureError) as error:
-        raise DisableError(str(error)) from None
 
-    # slowest released state per point
+def compare(corner, pairs, plays, outputs, log=print):
+    """Rows and misses of one Liberty file from its finished playback."""
     slowest = {}
     for job, result in zip(plays, outputs):
-        delays = measured(job, result.text, corner.vdd)
-        log(f"  {job.deck.name}: {len(delays)} points "
+        delays = measured(job, result.values, corner.vdd)
+        log(f"  {job.part.name}: {len(delays)} points "
             f"({'cache' if result.cached else 'ngspice'})")
         key = (job.table.cell, job.table.related, job.table.name)
         store = slowest.setdefault(key, [None] * len(delays))
         slowest[key] = [delay if known is None else max(known, delay)
                         for known, delay in zip(store, delays)]
 
-    # comparison
     rows, misses = [], []
     for _, table in pairs:
         delays = slowest[(table.cell, table.related, table.name)]
@@ -316,9 +299,20 @@ def run(liberty_paths, cells_paths, grids_path, build, jobs, log=print):
         cell_lists = [cells.read(path) for path in cells_paths]
     except cells.CellListError as error:
         raise DisableError(str(error)) from None
+    planned = [plan(path, cell_lists, grids_path) for path in liberty_paths]
+    plays = [job for _, _, file_plays in planned for job in file_plays]
+    engine = spice.Engine(Path(build), jobs, log)
+    log(f"disable playback of {len(planned)} libraries: {len(plays)} parts, "
+        f"{sum(len(job.part.points) for job in plays)} points")
+    try:
+        outputs = iter(engine.run_parts([job.part for job in plays]))
+    except (spice.RunError, measure.MeasureError) as error:
+        raise DisableError(str(error)) from None
+
     rows, misses = [], []
-    for liberty_path in liberty_paths:
-        found, missed = play(liberty_path, cell_lists, grids_path, build, jobs, log)
+    for corner, pairs, file_plays in planned:
+        found, missed = compare(corner, pairs, file_plays,
+                                [next(outputs) for _ in file_plays], log)
         rows += found
         misses += missed
 

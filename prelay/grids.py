@@ -174,7 +174,7 @@ def refine_cells(engine, cell_list, corner, header, models, start, settle, log=p
 
     # Energy is refined too, from the dc leakage of every input state.
     leakage = {cell.name: characterise.leakage_job(cell, corner, models) for cell in cell_list}
-    outputs = engine.run_all([job.deck for job in leakage.values()])
+    outputs = engine.run_parts([job.part for job in leakage.values()])
     dc = {cell.name: characterise.leakage_figures(cell, corner, leakage[cell.name], output)[0]
           for cell, output in zip(cell_list, outputs)}
 
@@ -196,9 +196,10 @@ def refine_cells(engine, cell_list, corner, header, models, start, settle, log=p
             if any(points[pin][edge] for pin in points for edge in points[pin]):
                 jobs.append((cell, characterise.delay_jobs(cell, corner, header, models,
                                                            points, settle[cell.name])))
-        decks = [job.deck for _, cell_jobs in jobs for job in cell_jobs]
-        log(f"pass {number}: {sum(len(d.points) for d in decks)} points in {len(decks)} decks")
-        outputs = iter(engine.run_all(decks))
+        parts = [job.part for _, cell_jobs in jobs for job in cell_jobs]
+        log(f"pass {number}: {sum(len(part.points) for part in parts)} points in "
+            f"{len(parts)} parts")
+        outputs = iter(engine.run_parts(parts))
         for cell, cell_jobs in jobs:
             cell_outputs = [next(outputs) for _ in cell_jobs]
             found = characterise.delay_values(corner, header, cell_jobs, cell_outputs,
@@ -242,7 +243,8 @@ def probe(engine, cells, corner, header, models, points_of):
                 points.setdefault(pin, {})[table] = points_of(cell, pin)
         jobs[cell.name] = characterise.delay_jobs(cell, corner, header, models, points,
                                                   PROBE_SETTLE)
-    outputs = iter(engine.run_all([job.deck for cell_jobs in jobs.values() for job in cell_jobs]))
+    outputs = iter(engine.run_parts([job.part for cell_jobs in jobs.values()
+                                     for job in cell_jobs]))
     found = {}
     for cell in cells:
         cell_outputs = [next(outputs) for _ in jobs[cell.name]]

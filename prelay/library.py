@@ -30,33 +30,44 @@ def window_lines(model):
     return lines
 
 
-def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, library=None,
+def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, library=None,
           log=print):
-    """Characterise every cell of a list at its corners into
-    build/lib/LIBRARY/CORNER/CELL.lib, with the tables as JSON beside."""
-    cell_list = cells.read(cell_list_path)
-    netlist.write_all(cell_list, build_folder, log)
-    library_header = kit.kit_header(cell_list.kit)
-    models = kit.models(cell_list.kit)
-    grid_data = grids.load(cells.grid_path(cell_list, grid_path))
+    """Characterise every cell of the lists at their corners into
+    build/lib/LIBRARY/CORNER/CELL.lib, with the tables as JSON beside. The
+    lists run together, so that the sessions of every list and corner share
+    the workers."""
+    if isinstance(cell_list_paths, (str, Path)):
+        cell_list_paths = [cell_list_paths]
+    started = time.time()
     engine = spice.Engine(Path(build_folder), jobs, log)
-    generator = f"make lib (prelay lib {cell_list_path}, then prelay merge)"
+    corners = []
+    for cell_list_path in cell_list_paths:
+        cell_list = cells.read(cell_list_path)
+        netlist.write_all(cell_list, build_folder, log)
+        library_header = kit.kit_header(cell_list.kit)
+        models = kit.models(cell_list.kit)
+        grid_data = grids.load(cells.grid_path(cell_list, grid_path))
+        generator = f"make lib (prelay lib {cell_list_path}, then prelay merge)"
+        for corner, corner_cells in cell_list.select(corner_name, library):
+            plans = []
+            for cell in corner_cells:
+                grid, settle = grids.cell_grid(grid_data, corner.name, cell)
+                cell_jobs = characterise.jobs_for(cell, corner, library_header, models, grid,
+                                                  settle)
+                plans.append((cell, grid, cell_jobs))
+            corners.append((cell_list, corner, library_header, grid_data, generator, plans))
 
-    for corner, corner_cells in cell_list.select(corner_name, library):
-        started = time.time()
-        plans = []
-        for cell in corner_cells:
-            grid, settle = grids.cell_grid(grid_data, corner.name, cell)
-            cell_jobs = characterise.jobs_for(cell, corner, library_header, models, grid, settle)
-            plans.append((cell, grid, cell_jobs))
-        decks = [job.deck for _, _, cell_jobs in plans for job in cell_jobs]
-        where = f"{cell_list.path.name} {corner.library} {corner.name}"
-        log(f"{where}: {len(plans)} cells, {len(decks)} decks, "
-            f"{sum(len(deck.points) for deck in decks)} points, {engine.jobs} workers")
-        outputs = iter(engine.run_all(decks))
+    parts = [job.part for *_, plans in corners for _, _, cell_jobs in plans
+             for job in cell_jobs]
+    log(f"{', '.join(str(path) for path in cell_list_paths)}: {len(corners)} corners, "
+        f"{sum(len(plans) for *_, plans in corners)} cell corners, {len(parts)} parts, "
+        f"{sum(len(part.points) for part in parts)} points, {engine.jobs} workers")
+    outputs = iter(engine.run_parts(parts))
 
+    for cell_list, corner, library_header, grid_data, generator, plans in corners:
         cached = 0
         written = []
+        where = f"{cell_list.path.name} {corner.library} {corner.name}"
         for cell, grid, cell_jobs in plans:
             cell_outputs = [next(outputs) for _ in cell_jobs]
             cached += sum(output.cached for output in cell_outputs)
@@ -84,5 +95,7 @@ def build(cell_list_path, grid_path, build_folder, jobs, corner_name=None, libra
                                   f"{cell.library} cells at {corner.name}",
                                   library_header, corner, [model], generator)
             (folder / f"{cell.name}.lib").write_text(text)
-        log(f"{where}: written to {Path(build_folder) / 'lib'} in "
-            f"{time.time() - started:.1f} s ({cached} of {len(decks)} decks from the cache)")
+        parts_here = sum(len(cell_jobs) for _, _, cell_jobs in plans)
+        log(f"{where}: written to {Path(build_folder) / 'lib'} ({cached} of {parts_here} "
+            "parts from the cache)")
+    log(f"libraries written in {time.time() - started:.1f} s")

@@ -87,6 +87,28 @@ def parse(text, deck):
     return values
 
 
+# ---- corner guard ---------------------------------------------------
+
+GUARD = ("celsius", "supply")
+CELSIUS_TOLERANCE = 0.001    # C
+SUPPLY_TOLERANCE = 1e-4      # V
+
+
+def guard(deck, values):
+    """Each point must have run at its corner's temperature and supply, as
+    the deck's temperature sensor and supply node report them."""
+    if len(deck.corners) != len(values):
+        raise MeasureError(f"{deck.name}: {len(deck.corners)} corners for {len(values)} points")
+    for index, (found, corner) in enumerate(zip(values, deck.corners)):
+        where = f"{deck.name}: {_label(deck, index)}"
+        if abs(found["celsius"] - corner.temp) > CELSIUS_TOLERANCE:
+            raise MeasureError(f"{where}: the circuit ran at {found['celsius']:g} C, the "
+                               f"corner {corner.name} is at {corner.temp:g} C")
+        if abs(found["supply"] - corner.vdd) > SUPPLY_TOLERANCE:
+            raise MeasureError(f"{where}: the supply ran at {found['supply']:g} V, the corner "
+                               f"{corner.name} is at {corner.vdd:g} V")
+
+
 # ---- timing point ---------------------------------------------------
 
 RAIL_SHARE = 0.001       # output within this share of vdd of its rail at the window end

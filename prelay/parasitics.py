@@ -170,7 +170,7 @@ def own_run(engine, cell_list, cell, corner, header, models):
             slews, loads = start[cell.name][pin]
             points.setdefault(pin, {})[table] = [(s, l) for s in slews for l in loads]
     jobs = characterise.delay_jobs(cell, corner, header, models, points, settle[cell.name])
-    outputs = engine.run_all([job.deck for job in jobs])
+    outputs = engine.run_parts([job.part for job in jobs])
     return own_figures(characterise.delay_values(corner, header, jobs, outputs))
 
 

@@ -5,9 +5,9 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from prelay import (cells, characterise, decks, grids, kit, liberty, logic, measure, netlist,
-                    report, spice)
-from prelay.decks import number
+from prelay import (cells, characterise, grids, kit, liberty, logic, measure, netlist, report,
+                    spice)
+from prelay.decks import Part, number
 
 
 class PowerError(Exception):
@@ -17,7 +17,8 @@ class PowerError(Exception):
 LIMIT_PCT = 5.0
 LIMIT_FJ = 2.0
 TABLES = {"rise_power": "rise", "fall_power": "fall"}
-MEASURES = ("dcbefore", "dcafter", "tin", "delay", "qpwr", "qpb", "vend", "iend", "energy")
+MEASURES = ("dcbefore", "dcafter", "tin", "delay", "qpwr", "qpb", "vend", "iend", "energy",
+            *measure.GUARD)
 COLUMNS = ("library", "corner", "cell", "related", "table", "where", "slew_ns", "load_pf",
            "state", "table_fj", "direct_fj", "error_fj", "error_pct", "current_share", "status")
 CSV_PATH = Path("check") / "power.csv"
@@ -55,7 +56,7 @@ class Table:
 
 @dataclass
 class Playback:
-    deck: spice.Deck
+    part: Part
     table: Table
     state: str
 
@@ -154,7 +155,7 @@ def spots(table):
 # ---- decks ----------------------------------------------------------
 
 def playback_jobs(cell, corner, header, models, table, settle, places=None):
-    """One deck per side state of a table, a point per spot (or per place
+    """One part per side state of a table, a point per spot (or per place
     given as where, slew and load)."""
     scale = header.scale
     vdd = corner.vdd
@@ -163,56 +164,41 @@ def playback_jobs(cell, corner, header, models, table, settle, places=None):
                if arc.related == table.related and arc.type != "three_state_disable")
     in_edge, sides = characterise.arc_states(cell, arc, edge)
     share = characterise._ramp_share(header, in_edge)
-    initial = None
-    if arc.type == "three_state_enable":
-        initial = number(0 if edge == "rise" else vdd)
+    released = arc.type == "three_state_enable"
 
     places = spots(table) if places is None else places
-    slews, loads, steps, stops, ends, runs = [], [], [], [], [], []
+    columns = {name: [] for name in ("ramps", "loads", "steps", "stops", "ends", "runs")}
     points = []
     for where, slew, load in places:
         ramp = slew * scale["time"] / share
         settle_time = characterise.window(settle, load) * scale["time"]
         step, stop, ramp_end = characterise.delay_window(ramp, settle_time)
-        slews.append(number(slew * scale["time"]))
-        loads.append(number(load * scale["capacitance"]))
-        steps.append(number(step))
-        stops.append(number(stop))
-        ends.append(number(stop - step / 2))
-        runs.append(number(characterise.run_end(stop, step)))
+        for name, value in (("ramps", ramp), ("loads", load * scale["capacitance"]),
+                            ("steps", step), ("stops", stop), ("ends", stop - step / 2),
+                            ("runs", characterise.run_end(stop, step))):
+            columns[name].append(number(value))
         points.append({"where": where, "slew_ns": slew, "load_pf": load, "tstop": stop,
                        "ramp_end": ramp_end})
+    fixed = {"related": table.related,
+             "input_levels": number(header.level("input_threshold", in_edge, vdd)),
+             "input_edges": in_edge,
+             "output_levels": number(header.level("output_threshold", edge, vdd)),
+             "output_edges": edge, "charges": "1" if edge == "rise" else "0"}
+    if released:
+        fixed["initials"] = number(0 if edge == "rise" else vdd)
+    values = dict(characterise.circuit(cell, corner, models),
+                  options=characterise.transient_options(cell), t0=number(characterise.T0),
+                  released=released)
 
     jobs = []
     for side in sides:
         state = logic.state_name(side)
         name = f"{cell.name} {table.related} {in_edge} {table.name} {state} {corner.name}"
-        text = decks.render(
-            "power_check.sp.j2", title=f"power check {name}", models=str(models),
-            netlist=str(cell.netlist), corner=corner, cell=cell.name, ports=cell.ports,
-            output=cell.output, options=characterise.transient_options(cell),
-            t0=number(characterise.T0), ramp_share=number(share),
-            levels={pin: number(vdd * side.get(pin, 0)) for pin in cell.inputs},
-            related=table.related,
-            start=number(0 if in_edge == "rise" else vdd),
-            end=number(vdd if in_edge == "rise" else 0),
-            initial=initial, slews=slews, loads=loads, steps=steps, stops=stops, ends=ends,
-            runs=runs,
-            indices=range(len(points)),
-            input_level=number(header.level("input_threshold", in_edge, vdd)),
-            input_edge=in_edge,
-            output_level=number(header.level("output_threshold", edge, vdd)),
-            output_edge=edge, charges=1 if edge == "rise" else 0, measures=MEASURES)
-        jobs.append(Playback(spice.Deck(name, text, points, MEASURES), table, state))
+        levels = characterise.edge_levels(cell, table.related, side, in_edge, vdd)
+        part_columns = dict(columns, **characterise.repeat({**fixed, **levels}, len(points)))
+        jobs.append(Playback(Part(name, "power_check.sp.j2", values, corner, points,
+                                  part_columns, MEASURES), table, state))
     return jobs
-
-
-def measured(job, text):
-    """Figures of every point of one playback deck, in SI units."""
-    try:
-        return measure.parse(text, job.deck)
-    except measure.MeasureError as error:
-        raise PowerError(str(error)) from None
 
 
 # ---- comparison -----------------------------------------------------
@@ -349,22 +335,22 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
 
     # runs
     engine = spice.Engine(Path(build), jobs, log)
-    log(f"energy playback: {len(plays)} decks, "
-        f"{sum(len(job.deck.points) for job in plays)} points")
+    log(f"energy playback: {len(plays)} parts, "
+        f"{sum(len(job.part.points) for job in plays)} points")
     try:
-        outputs = engine.run_all([job.deck for job in plays])
+        outputs = engine.run_parts([job.part for job in plays])
     except (spice.RunError, measure.MeasureError) as error:
         raise PowerError(str(error)) from None
 
     # slowest side state per point
     states = {}
     for job, result in zip(plays, outputs):
-        values = measured(job, result.text)
+        values = result.values
         key = id(job.table)
         store = states.setdefault(key, (job.table, []))[1]
         if not store:
             store.extend({} for _ in values)
-        for slot, point, found in zip(store, job.deck.points, values):
+        for slot, point, found in zip(store, job.part.points, values):
             slot[job.state] = dict(found, tstop=point["tstop"], ramp_end=point["ramp_end"])
 
     # comparison

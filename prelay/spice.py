@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import concurrent.futures
 import hashlib
+import math
 import os
 import queue
 import re
@@ -13,7 +14,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from prelay import measure
+from prelay import decks, measure
 
 
 class RunError(Exception):
@@ -30,11 +31,13 @@ class Stopped(Exception):
 
 @dataclass
 class Deck:
+    """One ngspice session: its text, a label for each point, the names each
+    point prints, and the corner each point must run at."""
     name: str
     text: str
     points: list
     measures: tuple
-    extra: dict = field(default_factory=dict)
+    corners: list = field(default_factory=list)
 
 
 @dataclass
@@ -43,6 +46,21 @@ class Output:
     text: str
     cached: bool
     values: list
+
+
+@dataclass
+class PartOutput:
+    part: decks.Part
+    cached: bool
+    values: list
+
+
+@dataclass
+class Session:
+    """A session deck and, for each of its points, the part and the point
+    of that part it runs."""
+    deck: Deck
+    places: list
 
 
 # ---- cache key ------------------------------------------------------
@@ -101,6 +119,89 @@ def deck_key(text, base=Path(".")):
     return digest.hexdigest()
 
 
+# ---- sessions ---------------------------------------------------------
+
+def pieces(counts, workers):
+    """(group, piece, points) of the sessions that groups of points become,
+    largest first. A group holding more points than the run's total over
+    the workers is split into that many near-equal pieces or more, so that
+    no one session becomes the critical path of the run."""
+    total = sum(counts.values())
+    found = []
+    for name, count in counts.items():
+        if count < 1:
+            raise RunError(f"session {name} has no points")
+        number = max(1, -(-count * workers // total))
+        size, extra = divmod(count, number)
+        found += [(name, index, size + (index < extra)) for index in range(number)]
+    return sorted(found, key=lambda piece: (-piece[2], piece[0], piece[1]))
+
+
+def sessions(parts, workers):
+    """Session decks of the parts: the parts of one template whose circuit
+    values are equal share one ngspice session and its model load, split by
+    point count (pieces) and submitted largest first."""
+    groups = {}
+    for index, part in enumerate(parts):
+        if not part.points:
+            raise RunError(f"{part.name}: no points")
+        groups.setdefault(part.key(), []).append(index)
+
+    named, places, repeats = {}, {}, {}
+    for key, members in groups.items():
+        first = parts[members[0]]
+        name = f"{Path(first.template).name.split('.')[0]} {first.circuit['cell']} " \
+               f"{first.circuit['process']}"
+        repeats[name] = repeats.get(name, 0) + 1
+        if repeats[name] > 1:
+            name = f"{name} ({repeats[name]})"
+        for index in members:
+            part = parts[index]
+            if part.measures != first.measures or sorted(part.columns) != sorted(first.columns):
+                raise RunError(f"{part.name}: measures or lists differ from {first.name} "
+                               "of the same session")
+            for column, values in part.columns.items():
+                if len(values) != len(part.points):
+                    raise RunError(f"{part.name}: list {column} holds {len(values)} values "
+                                   f"for {len(part.points)} points")
+        named[name] = first
+        places[name] = [(index, point) for index in members
+                        for point in range(len(parts[index].points))]
+
+    split = pieces({name: len(found) for name, found in places.items()}, workers)
+    sizes = {}
+    for name, index, size in split:
+        sizes.setdefault(name, {})[index] = size
+    built = {}
+    for name, first in named.items():
+        start = 0
+        for index in range(len(sizes[name])):
+            chosen = places[name][start:start + sizes[name][index]]
+            start += len(chosen)
+            title = name if len(sizes[name]) == 1 else \
+                f"{name}, piece {index + 1} of {len(sizes[name])}"
+            built[(name, index)] = _session(title, first, [(parts[part], point)
+                                                           for part, point in chosen], chosen)
+    return [built[(name, index)] for name, index, _ in split]
+
+
+def _session(title, first, chosen, places):
+    """Session deck of the chosen (part, point) pairs, each point with the
+    lists of its part and the supply and temperature of its corner."""
+    columns = {"vdds": [], "temps": [], **{column: [] for column in first.columns}}
+    points, corners = [], []
+    for part, point in chosen:
+        columns["vdds"].append(decks.number(part.corner.vdd))
+        columns["temps"].append(decks.number(part.corner.temp))
+        for column in first.columns:
+            columns[column].append(part.columns[column][point])
+        points.append({"part": part.name, **part.points[point]})
+        corners.append(part.corner)
+    text = decks.session_text(first.template, f"{title}, {len(chosen)} points", first.circuit,
+                              columns, first.measures)
+    return Session(Deck(title, text, points, first.measures, corners), places)
+
+
 # ---- progress and stopping --------------------------------------------
 
 PROGRESS_SECONDS = 5       # least time between two progress lines in a log
@@ -109,7 +210,8 @@ TERMINAL_SECONDS = 0.5     # least time between two updates of a terminal line
 
 class Progress:
     """Decks and points done of the total with the elapsed time: a line
-    every PROGRESS_SECONDS in a log, or one updating line on a terminal."""
+    every PROGRESS_SECONDS in a log, or one updating line on a terminal.
+    A point counts as done when the next one starts or its deck ends."""
 
     def __init__(self, decks, points, log, terminal=None, clock=time.monotonic):
         self.decks, self.points = decks, points
@@ -118,17 +220,14 @@ class Progress:
         self.clock = clock
         self.started = self.reported = clock()
         self.decks_done = self.points_done = 0
+        self.counted = {}
+        self.lock = threading.Lock()
 
     def line(self):
         return (f"  decks {self.decks_done} of {self.decks}, points {self.points_done} "
                 f"of {self.points}, {self.clock() - self.started:.0f} s")
 
-    def done(self, deck):
-        self.decks_done += 1
-        self.points_done += len(deck.points)
-        if self.decks_done > self.decks:
-            raise RunError(f"progress: {self.decks_done} decks done of {self.decks}")
-        last = self.decks_done == self.decks
+    def _show(self, last):
         now = self.clock()
         if self.terminal is not None:
             if last or now - self.reported >= TERMINAL_SECONDS:
@@ -138,6 +237,24 @@ class Progress:
         elif self.log and (last or now - self.reported >= PROGRESS_SECONDS):
             self.reported = now
             self.log(self.line())
+
+    def point(self, deck):
+        """A point of a running deck has finished."""
+        with self.lock:
+            counted = self.counted.get(id(deck), 0)
+            if counted >= len(deck.points):
+                return
+            self.counted[id(deck)] = counted + 1
+            self.points_done += 1
+            self._show(False)
+
+    def done(self, deck):
+        with self.lock:
+            self.decks_done += 1
+            self.points_done += len(deck.points) - self.counted.pop(id(deck), 0)
+            if self.decks_done > self.decks:
+                raise RunError(f"progress: {self.decks_done} decks done of {self.decks}")
+            self._show(self.decks_done == self.decks)
 
     def close(self):
         """Ends an updating terminal line that a stop or an error cut short."""
@@ -182,9 +299,10 @@ class Engine:
         self.lock = threading.Lock()
         self.stopping = threading.Event()
 
-    def _simulate(self, deck, folder):
+    def _simulate(self, deck, folder, progress=None):
         """ngspice on one deck in its own session, so that a terminal's
-        SIGINT reaches the pool, which kills it, and never ngspice alone."""
+        SIGINT reaches the pool, which kills it, and never ngspice alone.
+        Its output is read as it comes, a point marker at a time."""
         env = dict(os.environ, OMP_NUM_THREADS="1")
         with self.lock:
             if self.stopping.is_set():
@@ -193,14 +311,22 @@ class Engine:
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                        text=True, errors="replace", start_new_session=True)
             self.running.add(process)
+        lines, started = [], 0
         try:
-            stdout, _ = process.communicate()
+            for line in process.stdout:
+                lines.append(line)
+                if progress is not None and measure.POINT.match(line):
+                    started += 1
+                    if started > 1:
+                        progress.point(deck)
+            process.wait()
         finally:
+            process.stdout.close()
             with self.lock:
                 self.running.discard(process)
         if self.stopping.is_set():
             raise RunError(f"{deck.name}: killed, the run is stopping")
-        return process.returncode, stdout
+        return process.returncode, "".join(lines)
 
     def stop(self):
         """Starts no further deck and kills every ngspice process running."""
@@ -209,25 +335,32 @@ class Engine:
             for process in self.running:
                 process.kill()
 
-    def run(self, deck):
+    def run(self, deck, progress=None):
+        if len(deck.corners) != len(deck.points):
+            raise RunError(f"{deck.name}: {len(deck.corners)} corners given for "
+                           f"{len(deck.points)} points")
+        missing = [name for name in measure.GUARD if name not in deck.measures]
+        if missing:
+            raise RunError(f"{deck.name}: the deck does not print {', '.join(missing)}, "
+                           "the temperature and supply of each point")
         key = deck_key(deck.text)
         entry = self.cache / key
         if (entry / "output").is_file():
             text = (entry / "output").read_text()
-            return Output(deck, text, True, measure.parse(text, deck))
+            return Output(deck, text, True, measured(text, deck))
 
         folder = self.folders.get()
         try:
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "deck.sp").write_text(deck.text)
-            returncode, stdout = self._simulate(deck, folder)
+            returncode, stdout = self._simulate(deck, folder, progress)
         finally:
             self.folders.put(folder)
 
         if returncode != 0:
             raise RunError(f"{deck.name}: ngspice exited with {returncode}: "
                            f"{measure.first_error(stdout)}")
-        values = measure.parse(stdout, deck)
+        values = measured(stdout, deck)
 
         # Stored only after every measure of every point was read.
         staging = self.cache / f".{key}.{os.getpid()}.{id(deck)}"
@@ -251,7 +384,7 @@ class Engine:
                             self.terminal)
         self.stopping.clear()
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futures = [pool.submit(self.run, deck) for deck in decks]
+            futures = [pool.submit(self.run, deck, progress) for deck in decks]
             try:
                 for future in concurrent.futures.as_completed(futures):
                     progress.done(future.result().deck)
@@ -262,3 +395,22 @@ class Engine:
                 self.stop()
                 progress.close()
                 raise
+
+    def run_parts(self, parts):
+        """Every part through its session, outputs in the order of the parts."""
+        built = sessions(parts, self.jobs)
+        outputs = self.run_all([session.deck for session in built])
+        values = [[None] * len(part.points) for part in parts]
+        cached = [True] * len(parts)
+        for session, output in zip(built, outputs):
+            for (index, point), found in zip(session.places, output.values):
+                values[index][point] = found
+                cached[index] = cached[index] and output.cached
+        return [PartOutput(part, hit, found) for part, hit, found in zip(parts, cached, values)]
+
+
+def measured(text, deck):
+    """Measures of every point, each point at its corner."""
+    values = measure.parse(text, deck)
+    measure.guard(deck, values)
+    return values

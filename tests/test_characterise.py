@@ -4,6 +4,12 @@
 import pytest
 
 from prelay import characterise, measure, spice
+from prelay.decks import number
+
+
+def deck_of(job):
+    """The session deck of one part run alone."""
+    return spice.sessions([job.part], 1)[0].deck
 
 
 def test_time_step_bounds():
@@ -28,11 +34,13 @@ def test_delay_deck_runs_half_a_step_past_the_window(calibration, header, models
     inv = next(c for c in calibration.cells if c.name.endswith("inv_1"))
     jobs = characterise.delay_jobs(inv, calibration.corners[0], header, models,
                                    {"A": {"rise": [(0.1, 0.01)]}}, (1.0, 10.0))
-    point = jobs[0].deck.points[0]
-    text = jobs[0].deck.text
+    point = jobs[0].part.points[0]
+    text = deck_of(jobs[0]).text
     step = characterise.time_step(0.1e-9 / 0.6, 1.1e-9)
     assert point["tstop"] == pytest.approx(point["ramp_end"] + 3 * 1.1e-9)
-    assert f"set runs  = ( {point['tstop'] + step / 2:.9g} )" in text
+    assert jobs[0].part.columns["runs"] == [number(point["tstop"] + step / 2)]
+    assert f'set runs = ( "{point["tstop"] + step / 2:.9g}" )' in text
+    assert "tran $steps[$&j] $runs[$&j] 0 $steps[$&j]" in text
     assert "integ i(vvpwr) from=0 to=$stops[$&j]" in text
     assert "method=gear" in text
     assert jobs[0].states == ({"A": 1}, {"A": 0})
@@ -47,9 +55,11 @@ def test_run_end_near_a_step_lattice_point_finishes(calibration, header, models,
     corner = next(c for c in calibration.corners if c.name == "ss_100C_1v60")
     jobs = characterise.delay_jobs(nand2, corner, header, models,
                                    {"A": {"rise": [(2.58108, 0.00121207)]}}, (3.0, 44.0))
-    assert "alterparam window_end = $stops[$&j]" in jobs[0].deck.text
-    assert "{t0+ramp} 0 {window_end} 0)" in jobs[0].deck.text
-    output = spice.Engine(tmp_path, jobs=1).run(jobs[0].deck)
+    deck = deck_of(jobs[0])
+    assert "alterparam window_end = $stops[$&j]" in deck.text
+    assert "{t0+ramp} {end_a} {window_end} {end_a})" in deck.text
+    assert jobs[0].part.columns["end_a"] == ["0"]
+    output = spice.Engine(tmp_path, jobs=1).run(deck)
     assert output.values[0]["vend"] == pytest.approx(1.6, abs=0.016)
 
 
@@ -67,10 +77,17 @@ def test_delay_decks_cover_every_arc_edge_and_state(calibration, header, models)
                                    (1.0, 10.0))
     assert sorted(job.key for job in jobs) == [
         ("A", "fall", "B"), ("A", "rise", "B"), ("B", "fall", "A"), ("B", "rise", "A")]
-    text = next(job.deck.text for job in jobs if job.key == ("A", "rise", "B"))
-    assert "vB B 0 1.8" in text
-    assert "meas tran tin when v(A)=0.9 fall=1" in text
-    assert "meas tran thi when v(Y)=1.44 rise=1" in text
+    job = next(job for job in jobs if job.key == ("A", "rise", "B"))
+    columns = job.part.columns
+    assert columns["start_b"] == columns["end_b"] == ["1.8", "1.8"]
+    assert (columns["start_a"], columns["end_a"]) == (["1.8", "1.8"], ["0", "0"])
+    assert columns["related"] == ["A", "A"] and columns["input_levels"] == ["0.9", "0.9"]
+    assert columns["input_edges"] == ["fall", "fall"]
+    assert columns["output_edges"] == ["rise", "rise"]
+    assert columns["upper_levels"] == ["1.44", "1.44"]
+    text = deck_of(job).text
+    assert "meas tran tin when v($related[$&j])=$input_levels[$&j] $input_edges[$&j]=1" in text
+    assert "meas tran thi when v(Y)=$upper_levels[$&j] $output_edges[$&j]=1" in text
     assert text.count(".lib ") == 1
 
 
@@ -108,18 +125,22 @@ def test_three_state_decks(ebufn, calibration, header, models):
                        "disable_fall": [(0.01, 0.004)]}}
     jobs = characterise.delay_jobs(ebufn, calibration.corners[0], header, models, points,
                                    (1.0, 10.0))
-    texts = {job.key: job.deck.text for job in jobs}
+    parts = {job.key: job.part for job in jobs}
+    texts = {key: deck_of(job).text for key, job in zip(parts, jobs)}
     assert sorted(texts) == [("A", "rise", "!TE_B"), ("TE_B", "disable_fall", "A"),
                              ("TE_B", "disable_rise", "!A"), ("TE_B", "rise", "A")]
-    assert ".ic v(Z)=0\n" in texts[("TE_B", "rise", "A")]
+    assert ".ic v(Z)={initial}\n" in texts[("TE_B", "rise", "A")]
+    assert parts[("TE_B", "rise", "A")].columns["initials"] == ["0"]
     assert ".ic" not in texts[("A", "rise", "!TE_B")]
-    low = texts[("TE_B", "disable_rise", "!A")]
-    assert "rpull Z pull 50000\nvpull pull 0 1.8\n" in low
-    assert "let level = held + 0.18\n" in low
-    assert "meas tran tout when v(Z)=level rise=1" in low
-    high = texts[("TE_B", "disable_fall", "A")]
-    assert "vpull pull 0 0\n" in high and "let level = held + -0.18\n" in high
-    assert "meas tran tout when v(Z)=level fall=1" in high
+    assert "initials" not in parts[("A", "rise", "!TE_B")].columns
+    low = parts[("TE_B", "disable_rise", "!A")]
+    assert "rpull Z pull 50000\nvpull pull 0 {pull_level}\n" in texts[("TE_B", "disable_rise", "!A")]
+    assert "let level = held + $moves[$&j]\n" in texts[("TE_B", "disable_rise", "!A")]
+    assert (low.columns["pull_levels"], low.columns["moves"]) == (["1.8"], ["0.18"])
+    assert low.columns["output_edges"] == ["rise"]
+    high = parts[("TE_B", "disable_fall", "A")]
+    assert (high.columns["pull_levels"], high.columns["moves"]) == (["0"], ["-0.18"])
+    assert high.columns["output_edges"] == ["fall"]
 
 
 def test_released_output_capacitance_deck_has_no_load(ebufn, calibration, header, models):
@@ -128,5 +149,8 @@ def test_released_output_capacitance_deck_has_no_load(ebufn, calibration, header
     decks = {job.key: job for job in jobs}
     assert sorted(decks) == [("A",), ("TE_B",), ("Z",)]
     assert decks[("Z",)].indices == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
-    assert "cload" not in decks[("Z",)].deck.text
-    assert "cload Z 0 1e-15" in decks[("A",)].deck.text
+    assert "cload" not in deck_of(decks[("Z",)]).text
+    assert "cload Z 0 1e-15" in deck_of(decks[("A",)]).text
+    assert decks[("Z",)].part.circuit["sources"] == ["A", "TE_B", "Z"]
+    assert decks[("Z",)].part.columns["low_z"] == ["0", "0"]
+    assert decks[("Z",)].part.columns["high_te_b"] == ["1.8", "1.8"]

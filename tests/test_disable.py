@@ -101,13 +101,15 @@ def failed_measure(text):
 def test_damaged_output_fails(playback, tmp_path, monkeypatch, damage, message):
     cache = playback[0] / "cache"
 
-    def run(engine, deck):
-        text = (cache / spice.deck_key(deck.text) / "output").read_text()
-        return spice.Output(deck, damage(text), False, [])
+    def run(engine, deck, progress=None):
+        text = damage((cache / spice.deck_key(deck.text) / "output").read_text())
+        return spice.Output(deck, text, False, spice.measured(text, deck))
 
+    # The same worker count as the first run, so that the sessions and
+    # their cache keys are the same.
     monkeypatch.setattr(spice.Engine, "run", run)
     with pytest.raises(disable.DisableError, match=message):
-        disable.run(LIBRARY, CELLS, GRIDS, tmp_path, jobs=1)
+        disable.run(LIBRARY, CELLS, GRIDS, tmp_path, jobs=2)
     assert not (tmp_path / disable.CSV_PATH).exists()
 
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from prelay import measure
+from prelay import cells, measure
 from prelay.spice import Deck
 
 NAMES = ("tin", "tout")
@@ -238,3 +238,53 @@ def test_slowest_of_delay_alone():
     assert list(chosen["delay"]) == [2.0, 4.0]
     assert list(chosen["state"]) == ["B", "A"]
     assert set(chosen) == {"delay", "state"}
+
+
+# ---- corner guard -------------------------------------------------------
+
+GUARDED = (*NAMES, *measure.GUARD)
+
+
+def guarded_output(celsius, supply):
+    text = output()
+    for k in range(2):
+        text = text.replace(f"tout_{k} =", f"celsius_{k} = {celsius}\nsupply_{k} = {supply}\n"
+                            f"tout_{k} =")
+    return text
+
+
+def guarded_deck(corner):
+    found = deck()
+    return Deck(found.name, "", found.points, GUARDED, [corner] * 2)
+
+
+@pytest.fixture
+def corner():
+    return cells.Corner("ss_100C_1v60", "ss", 1.6, 100.0)
+
+
+def test_guard_at_the_corner_passes(corner):
+    values = measure.parse(guarded_output("100", "1.6"), guarded_deck(corner))
+    measure.guard(guarded_deck(corner), values)
+
+
+@pytest.mark.parametrize("celsius, supply, wrong", [
+    ("100.01", "1.6", "ran at 100.01 C, the corner ss_100C_1v60 is at 100 C"),
+    ("99.99", "1.6", "ran at 99.99 C"),
+    ("100", "1.601", "supply ran at 1.601 V, the corner ss_100C_1v60 is at 1.6 V"),
+    ("100", "1.599", "supply ran at 1.599 V")])
+def test_guard_just_off_the_corner_fails(corner, celsius, supply, wrong):
+    values = measure.parse(guarded_output(celsius, supply), guarded_deck(corner))
+    with pytest.raises(measure.MeasureError, match=wrong):
+        measure.guard(guarded_deck(corner), values)
+
+
+def test_guard_of_a_garbled_or_missing_record_fails(corner):
+    with pytest.raises(measure.MeasureError, match="celsius garbled at slew=1e-11"):
+        measure.parse(guarded_output("1#0", "1.6"), guarded_deck(corner))
+    text = guarded_output("100", "1.6").replace("supply_1 = 1.6\n", "")
+    with pytest.raises(measure.MeasureError, match="supply missing at slew=2e-11"):
+        measure.parse(text, guarded_deck(corner))
+    values = measure.parse(guarded_output("100", "1.6"), guarded_deck(corner))
+    with pytest.raises(measure.MeasureError, match="1 corners for 2 points"):
+        measure.guard(Deck("test deck", "", deck().points, GUARDED, [corner]), values)

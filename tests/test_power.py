@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from prelay import cells, characterise, grids, liberty, measure, netlist, power
+from prelay import cells, characterise, grids, liberty, measure, netlist, power, spice
 from prelay.cells import Corner
 from prelay.characterise import Job
+from prelay.decks import Part
 from prelay.spice import Deck, Engine, Output
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,16 +29,21 @@ def recorded_values(record, header, text=None):
     table code, with the delay output replaced by text if given."""
     cell = next(cell for cell in cells.read(ROOT / "cells" / "ci.yaml").cells
                 if cell.name == record["cell"])
-    leakage = Deck("leakage", "", record["leakage_points"], characterise.LEAKAGE_MEASURES)
-    job = Job(leakage, "leakage", ())
-    dc, _ = characterise.leakage_figures(
-        cell, CORNER, job, Output(leakage, "", True, measure.parse(record["leakage_output"],
-                                                                   leakage)))
+    # The record predates the corner guard, so its output is read without
+    # the guard's two measures.
+    def run(name, points, measures, text):
+        measures = tuple(name for name in measures if name not in measure.GUARD)
+        deck = Deck(name, "", points, measures, [CORNER] * len(points))
+        part = Part(name, "", {}, CORNER, points, {}, measures)
+        return part, Output(deck, text, True, measure.parse(text, deck))
+
+    part, output = run("leakage", record["leakage_points"], characterise.LEAKAGE_MEASURES,
+                       record["leakage_output"])
+    dc, _ = characterise.leakage_figures(cell, CORNER, Job(part, "leakage", ()), output)
     text = record["delay_output"] if text is None else text
-    deck = Deck("recorded delay", "", record["points"], characterise.DELAY_MEASURES)
-    job = Job(deck, "delay", tuple(record["key"]), [tuple(pair) for pair in record["indices"]],
+    part, output = run("recorded delay", record["points"], characterise.DELAY_MEASURES, text)
+    job = Job(part, "delay", tuple(record["key"]), [tuple(pair) for pair in record["indices"]],
               tuple(record["states"]))
-    output = Output(deck, text, True, measure.parse(text, deck))
     found = characterise.delay_values(CORNER, header, [job], [output], dc)
     return next(iter(found[(record["key"][0], record["key"][1])].values()))
 
@@ -217,29 +223,31 @@ def test_current_share_of_the_direct_run():
 
 
 def playback_deck(points=2):
-    return Deck("playback", "", [{"where": "corner"} for _ in range(points)], power.MEASURES)
+    return Deck("playback", "", [{"where": "corner"} for _ in range(points)], power.MEASURES,
+                [CORNER] * points)
 
 
 def playback_output(points=2):
+    guard = {"celsius": "25", "supply": "1.8"}
     lines = []
     for k in range(points):
         lines.append(f"point = {k}")
-        lines += [f"{name}_{k} = 1.0E-12" for name in power.MEASURES]
+        lines += [f"{name}_{k} = {guard.get(name, '1.0E-12')}" for name in power.MEASURES]
     return "\n".join(lines + [measure.DONE]) + "\n"
 
 
 def test_missing_direct_run_or_unparsed_ammeter_line_fails():
-    job = power.Playback(playback_deck(), None, "-")
-    assert len(power.measured(job, playback_output())) == 2
+    deck = playback_deck()
+    assert len(spice.measured(playback_output(), deck)) == 2
     cut = playback_output().split("point = 1")[0]
-    with pytest.raises(power.PowerError, match="ends before the last point"):
-        power.measured(job, cut)
+    with pytest.raises(measure.MeasureError, match="ends before the last point"):
+        spice.measured(cut, deck)
     garbled = playback_output().replace("iend_1 = 1.0E-12", "iend_1 = 1.0E-1#")
-    with pytest.raises(power.PowerError, match="iend garbled"):
-        power.measured(job, garbled)
+    with pytest.raises(measure.MeasureError, match="iend garbled"):
+        spice.measured(garbled, deck)
     missing = playback_output().replace("energy_0 = 1.0E-12\n", "")
-    with pytest.raises(power.PowerError, match="energy missing"):
-        power.measured(job, missing)
+    with pytest.raises(measure.MeasureError, match="energy missing"):
+        spice.measured(missing, deck)
 
 
 # ---- window rows of the pending list --------------------------------------
@@ -290,8 +298,7 @@ def review(tmp_path_factory, header, models):
                                     [("review", slew, load)])
         plans.append((cell, corner, related, edge, jobs + [leakage], plays))
     engine = Engine(build, jobs=2)
-    decks = [job.deck for plan in plans for job in plan[4] + plan[5]]
-    outputs = iter(engine.run_all(decks))
+    outputs = iter(engine.run_parts([job.part for plan in plans for job in plan[4] + plan[5]]))
 
     results = []
     for cell, corner, related, edge, jobs, plays in plans:
@@ -299,7 +306,7 @@ def review(tmp_path_factory, header, models):
         dc, _ = characterise.leakage_figures(cell, corner, jobs[-1], ran[-1])
         found = characterise.delay_values(corner, header, jobs[:-1], ran[:-1], dc)
         table_fj = next(iter(found[(related, edge)].values()))["energy"] * 1e3
-        played = {job.state: power.measured(job, next(outputs).text)[0] for job in plays}
+        played = {job.state: next(outputs).values[0] for job in plays}
         state = power.slowest({name: values["delay"] for name, values in played.items()})
         results.append((table_fj, played[state]["energy"] / 1e-15))
     return results

@@ -24,7 +24,7 @@ def setting(tmp_path_factory, calibration, header, models):
     grid = {"A": {"rise": (SLEWS, LOADS), "fall": (SLEWS, LOADS)}}
     engine = Engine(tmp_path_factory.mktemp("build"), jobs=2)
     jobs = characterise.jobs_for(cell, corner, header, models, grid, SETTLE)
-    outputs = engine.run_all([job.deck for job in jobs])
+    outputs = engine.run_parts([job.part for job in jobs])
     model = characterise.tables(cell, corner, header, grid, jobs, outputs)
     model.update(area=1.0, area_note="")
     text = liberty.render("check", "check", header, corner, [model], "test")
@@ -50,13 +50,14 @@ def test_capacitance_against_ac_admittance(setting):
     capacitance along the dc transfer path, Miller share included."""
     vdd = setting["corner"].vdd
     biases = np.linspace(0.0, vdd, 361)
-    measures = ("cin",)
+    measures = ("cin", *measure.GUARD)
     text = decks.render("admittance.sp.j2", title="admittance inv_1 A", **common(setting),
                         gmin=number(characterise.GMIN), pin="A", side_pins=[], side_levels={},
                         load=number(characterise.CAP_LOAD), frequency="1e6",
                         biases=[number(b) for b in biases], indices=range(len(biases)),
                         measures=measures)
-    output = setting["engine"].run(Deck("admittance", text, [{"bias": b} for b in biases], measures))
+    output = setting["engine"].run(Deck("admittance", text, [{"bias": b} for b in biases], measures,
+                                        [setting["corner"]] * len(biases)))
     cin = np.array([point["cin"] for point in output.values])
     second = np.trapezoid(cin, biases) / vdd / setting["header"].scale["capacitance"]
 
@@ -76,7 +77,8 @@ def test_leakage_against_held_transient(setting):
         text = decks.render("leakage_transient.sp.j2", title=f"leakage transient {when}",
                             **common(setting), gmin=number(characterise.GMIN),
                             inputs={"A": levels}, hold="150n", stop="200n")
-        deck = Deck(f"leakage {when}", text, [{"when": when}], ("ipwr", "ipb"))
+        deck = Deck(f"leakage {when}", text, [{"when": when}], ("ipwr", "ipb", *measure.GUARD),
+                    [setting["corner"]])
         values = setting["engine"].run(deck).values[0]
         second = measure.leakage({}, values, vdd) / setting["header"].scale["power"]
         print(f"leakage {when}: {written[when]:.5g} nW, transient {second:.5g} nW")
@@ -95,14 +97,15 @@ def test_internal_energy_per_edge_against_load_ammeter(setting):
     t1, t2 = t0 + ramp, t0 + ramp + settle
     t3, stop = t2 + ramp, t2 + ramp + settle
     measures = ("ileak", "qsupply1", "qbody1", "qload1", "qsupply2", "qbody2", "qload2",
-                "isecond", "ibodysecond")
+                "isecond", "ibodysecond", *measure.GUARD)
     text = decks.render("supply_energy.sp.j2", title="supply energy inv_1", **common(setting),
                         options=characterise.TRANSIENT_OPTIONS, pin="A", side_levels={},
                         first=number(vdd), second="0", t0=number(t0), t1=number(t1),
                         t2=number(t2), t3=number(t3), stop=number(stop), step="1e-12",
                         held=number(t2 - 0.1e-9),
                         load=number(load * scale["capacitance"]), measures=measures)
-    values = setting["engine"].run(Deck("supply energy", text, [{}], measures)).values[0]
+    values = setting["engine"].run(Deck("supply energy", text, [{}], measures,
+                                        [setting["corner"]])).values[0]
 
     leak_first = values["ileak"]
     leak_second = -(values["isecond"] + values["ibodysecond"])
@@ -144,7 +147,7 @@ def ebufn_written(tmp_path_factory, calibration, header, models):
             "TE_B": {table: axes for table in ("rise", "fall", "disable_rise", "disable_fall")}}
     engine = Engine(tmp_path_factory.mktemp("build"), jobs=2)
     jobs = characterise.jobs_for(cell, corner, header, models, grid, (2.0, 67.0))
-    outputs = engine.run_all([job.deck for job in jobs])
+    outputs = engine.run_parts([job.part for job in jobs])
     model = characterise.tables(cell, corner, header, grid, jobs, outputs)
     model.update(area=1.0, area_note="")
     written = parse_liberty(liberty.render("check", "check", header, corner, [model], "test"))
@@ -162,9 +165,9 @@ def ac_capacitance(cell, corner, engine, models, levels):
                         gmin=number(characterise.GMIN), pin="Z", side_pins=list(levels),
                         side_levels={pin: number(vdd * level) for pin, level in levels.items()},
                         load=None, frequency="1e6", biases=[number(b) for b in biases],
-                        indices=range(len(biases)), measures=("cin",))
+                        indices=range(len(biases)), measures=("cin", *measure.GUARD))
     output = engine.run(Deck(f"admittance Z {levels}", text, [{"bias": b} for b in biases],
-                             ("cin",)))
+                             ("cin", *measure.GUARD), [corner] * len(biases)))
     cin = np.array([point["cin"] for point in output.values])
     return np.trapezoid(cin, biases) / vdd / 1e-12
 

@@ -30,16 +30,17 @@ def main():
                                     settle)
     leakage = characterise.leakage_job(cell, corner, models)
     engine = spice.Engine(ROOT / "build", 2)
-    outputs = engine.run_all([delay[0].deck, leakage.deck])
+    sessions = [spice.sessions([job.part], 1)[0].deck for job in (delay[0], leakage)]
+    outputs = engine.run_all(sessions)
 
     record = {
         "generator": "tests/cases/make_recorded_energy.py (ngspice output of the delay and "
-                     "leakage decks of the product); do not edit",
+                     "leakage sessions of the product); do not edit",
         "cell": CELL, "corner": CORNER, "table": "fall",
         "key": list(delay[0].key), "indices": [list(POINT)],
-        "states": delay[0].states, "points": delay[0].deck.points,
+        "states": delay[0].states, "points": delay[0].part.points,
         "delay_output": outputs[0].text,
-        "leakage_points": leakage.deck.points,
+        "leakage_points": leakage.part.points,
         "leakage_output": outputs[1].text,
     }
     TARGET.write_text(json.dumps(record, indent=1) + "\n")

@@ -40,15 +40,19 @@ corner is committed (prelay at tt_025C_1v80, prelay_hv at tt_025C_3v30),
 and the other corners are built in CI. signoff's rebuilt check compares
 each committed library with the one CI builds.
 Other cell lists are given as `make lib CELLS="a.yaml b.yaml"`, and `JOBS=N`
-sets the number of parallel ngspice runs (one per core by default).
+sets the number of parallel ngspice runs (one per core by default). The
+lists run together in one `prelay lib`, in ngspice sessions that each load
+the device models once for one cell, deck template and process and loop
+over every corner of that process (doc/method.rst, section 1).
 
 While ngspice runs, `prelay lib`, `prelay grids` and the checks print the
-decks and points done of the total with the elapsed time: one updating line
-on a terminal, a line every 5 s in a log. An error names the deck, the
-point and the measure. SIGINT or SIGTERM kills the running ngspice
-processes before prelay exits (status 130 or 143); every deck finished
-before it stays in build/cache, and the same command run again takes those
-decks from the cache and simulates only the rest.
+sessions (decks) and points done of the total with the elapsed time: one
+updating line on a terminal, a line every 5 s in a log. An error names the
+deck, the part with its corner, the point and the measure. SIGINT or
+SIGTERM kills the running ngspice processes before prelay exits (status
+130 or 143); every session finished before it stays in build/cache, and the
+same command run again takes those sessions from the cache and simulates
+only the rest.
 
 cells/library.yaml is the full own library. It is not built in CI, and its
 cells are written into the same prelay library as the CI sample, so it is
