@@ -3,6 +3,12 @@
 * delay.sp.j2  propagation delay over slew and load
 * ------------------------------------------------------------------
 {% import "points.j2" as points -%}
+{% macro edge() -%}
+meas tran tin when v($related[$&j])=$input_levels[$&j] $input_edges[$&j]=1
+    meas tran tout when v({{ output }})=$output_levels[$&j] $output_edges[$&j]=1
+    meas tran tlo when v({{ output }})=$lower_levels[$&j] $output_edges[$&j]=1
+    meas tran thi when v({{ output }})=$upper_levels[$&j] $output_edges[$&j]=1
+{%- endmacro -%}
 .lib "{{ models }}" {{ process }}
 .include "{{ netlist }}"
 .options {{ options }}
@@ -40,17 +46,35 @@ set num_threads=1
   alterparam end_{{ pin | lower }} = $end_{{ pin | lower }}[$&j]
 {% endfor %}{% if released %}  alterparam initial = $initials[$&j]
 {% endif %}  {{ points.reset() }}
-  tran $steps[$&j] $runs[$&j] 0 $steps[$&j]
-  meas tran tin when v($related[$&j])=$input_levels[$&j] $input_edges[$&j]=1
-  meas tran tout when v({{ output }})=$output_levels[$&j] $output_edges[$&j]=1
-  meas tran tlo when v({{ output }})=$lower_levels[$&j] $output_edges[$&j]=1
-  meas tran thi when v({{ output }})=$upper_levels[$&j] $output_edges[$&j]=1
-  meas tran qpwr integ i(vvpwr) from=0 to=$stops[$&j]
-  meas tran qpb integ i(vvpb) from=0 to=$stops[$&j]
-  meas tran ipwr find i(vvpwr) at=$ends[$&j]
-  meas tran ipb find i(vvpb) at=$ends[$&j]
-  meas tran vend find v({{ output }}) at=$ends[$&j]
-  {{ points.guard_tran("$ends[$&j]") }}
+  if $twos[$&j] > 0
+* window at the coarse step, for the charge after the split and the end
+    tran $coarses[$&j] $coarse_runs[$&j] 0 $coarses[$&j]
+    meas tran qpwr_tail integ i(vvpwr) from=$splits[$&j] to=$stops[$&j]
+    meas tran qpb_tail integ i(vvpb) from=$splits[$&j] to=$stops[$&j]
+    meas tran ipwr find i(vvpwr) at=$ends[$&j]
+    meas tran ipb find i(vvpb) at=$ends[$&j]
+    meas tran vend find v({{ output }}) at=$ends[$&j]
+    set tailplot = $curplot
+* edge at the point's step, up to the split
+    tran $steps[$&j] $split_runs[$&j] 0 $steps[$&j]
+    {{ edge() }}
+    meas tran qpwr_head integ i(vvpwr) from=0 to=$splits[$&j]
+    meas tran qpb_head integ i(vvpb) from=0 to=$splits[$&j]
+    let qpwr = qpwr_head + {$tailplot}.qpwr_tail
+    let qpb = qpb_head + {$tailplot}.qpb_tail
+    let ipwr = {$tailplot}.ipwr
+    let ipb = {$tailplot}.ipb
+    let vend = {$tailplot}.vend
+  else
+    tran $steps[$&j] $runs[$&j] 0 $steps[$&j]
+    {{ edge() }}
+    meas tran qpwr integ i(vvpwr) from=0 to=$stops[$&j]
+    meas tran qpb integ i(vvpb) from=0 to=$stops[$&j]
+    meas tran ipwr find i(vvpwr) at=$ends[$&j]
+    meas tran ipb find i(vvpb) at=$ends[$&j]
+    meas tran vend find v({{ output }}) at=$ends[$&j]
+  end
+  {{ points.guard_tran(t0) }}
 {{ points.close(measures) }}
 {% endfor %}
 echo "prelay points done"

@@ -136,6 +136,44 @@ default ``trtol=7``, because with ``trtol=1`` ngspice stopped with
 first of these points a run with ``trtol=1`` and ``chgtol=1e-16`` gives the
 same delay and transition as one with ``trtol=7`` within 0.01 ps.
 
+After the output edge the step can grow, but ngspice keeps one largest step
+over a transient (a ``stop when`` and ``resume`` pair keeps it, and no
+option changes it), so a delay point runs as two transients where that
+takes fewer time points than one. The first runs over the whole window at a
+coarse step, 10 ps or one settling time over 400 where that is longer, and
+gives the supply charge from the split to the window end and the figures
+at the window end. The second runs at the point's own step up to the
+split, one settling time after the ramp, and gives the delay, the
+transition and the supply charge before the split. The split and the
+choice follow ``characterise.tail_split``: two transients are run where
+split / step + window / coarse step is less than window / step.
+
+The rule was measured on 2026-12-23 at the three cell and corner pairs
+that take the most ngspice time per point (sky130_fd_sc_hd__buf_8 at
+ss_100C_1v60, prelay_rpt_lvt_8 at tt_025C_1v20 and prelay_rpt_hv_7 at
+tt_025C_1v80), against runs at a 0.1 ps step at 21 points. A run with the
+0.1 ps step up to the split and the coarse step after it stayed within
+0.013 % of the reference in delay, transition, supply charge and internal
+energy at 18 points, so the coarse tail itself moves no figure by 0.1 %.
+Over every delay deck of the three pairs (507 points) the two-transient
+rule changed delay and transition by less than 0.001 %, energy by at most
+0.051 % (buf_8 rising, 28 ps and 1.077 pF) and the supply current at the
+window end by at most 0.045 %, and took 0.48 times the time points and 63
+to 67 % of the ngspice time of the single run. A split one settling time
+later is needed: splitting at the output's 99 % crossing moved the energy
+of buf_8 rising at 10 ps into 5 pF by 0.61 %, and a tail at four times the
+coarse step by 9.2 %.
+
+The step before the split is the same as in a single run and is not
+accurate to 0.1 %. In the same study the present step gave output
+transitions up to 3.0 % over the 0.1 ps reference where the 10 ps cap meets
+an output edge of 35 to 140 ps (prelay_rpt_lvt_8 at tt_025C_1v20, 5.3 ns
+and 0.5 fF, rising), energy 0.67 % low (buf_8 rising at ss_100C_1v60,
+0.63 ns and 0.030 pF), and a delay 0.24 % low where the step is one
+settling time over 400 during a 5.6 ns ramp (buf_8 falling, 3.39 ns and
+5 pF). These stand with the step that must follow a fast output edge on
+signoff/pending (``method:step_fast_output``).
+
 Every transient deck integrates with the Gear method (``method=gear``), as
 signoff's own re-simulation does. Under the trapezoidal rule the current of
 a supply source rings from step to step long after the edge: at the end of

@@ -174,6 +174,18 @@ def delay_window(ramp, settle_time):
     return time_step(ramp, settle_time), T0 + ramp + WINDOW_SETTLES * settle_time, T0 + ramp
 
 
+def tail_split(ramp, settle_time, step, stop):
+    """Coarse step, split time and whether a delay point runs as two
+    transients: one over the whole window at the coarse step, whose supply
+    charge after the split and whose window-end figures are taken, and one
+    at the point's step up to the split, one settling time after the ramp,
+    which gives the edge and the charge before the split. Two transients
+    are run only where they take fewer time points than one."""
+    coarse = max(STEP_LIMIT, settle_time / WINDOW_STEPS)
+    split = T0 + ramp + settle_time
+    return coarse, split, split / step + stop / coarse < stop / step
+
+
 def run_end(stop, step):
     """End of the transient of a delay point: half a step past its window,
     because Gear runs that ended on the window stopped at their last point."""
@@ -198,8 +210,10 @@ def delay_jobs(cell, corner, header, models, points, settle):
             measures = DISABLE_MEASURES if disable else DELAY_MEASURES
             for side in sides:
                 state = logic.state_name(side)
-                labels, columns = [], {name: [] for name in ("ramps", "loads", "steps", "stops",
-                                                             "runs", "ends")}
+                names = ("ramps", "loads", "steps", "stops", "runs", "ends")
+                if not disable:
+                    names += ("coarses", "coarse_runs", "splits", "split_runs", "twos")
+                labels, columns = [], {name: [] for name in names}
                 for slew, load in pairs:
                     ramp = slew * scale["time"] / share
                     capacitance = load * scale["capacitance"]
@@ -217,6 +231,14 @@ def delay_jobs(cell, corner, header, models, points, settle):
                                         ("runs", run_end(stop, step)),
                                         ("ends", stop - step / 2)):
                         columns[name].append(number(value))
+                    if not disable:
+                        coarse, split, two = tail_split(ramp, settle_time, step, stop)
+                        for name, value in (("coarses", coarse),
+                                            ("coarse_runs", run_end(stop, coarse)),
+                                            ("splits", split),
+                                            ("split_runs", run_end(split, step))):
+                            columns[name].append(number(value))
+                        columns["twos"].append("1" if two else "0")
                 fixed = {**edge_levels(cell, arc.related, side, in_edge, vdd),
                          "related": arc.related,
                          "input_levels": number(header.level("input_threshold", in_edge, vdd)),

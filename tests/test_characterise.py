@@ -154,3 +154,47 @@ def test_released_output_capacitance_deck_has_no_load(ebufn, calibration, header
     assert decks[("Z",)].part.circuit["sources"] == ["A", "TE_B", "Z"]
     assert decks[("Z",)].part.columns["low_z"] == ["0", "0"]
     assert decks[("Z",)].part.columns["high_te_b"] == ["1.8", "1.8"]
+
+
+# ---- two transients -------------------------------------------------
+
+def test_tail_split_where_two_runs_take_fewer_points():
+    # 1 ps step over a 9.1 ns window against 10 ps after a split at 3.1 ns
+    coarse, split, two = characterise.tail_split(0.0, 3e-9, 1e-12, 9.1e-9)
+    assert (coarse, split, two) == (pytest.approx(10e-12), pytest.approx(3.1e-9), True)
+
+    # a 9 ps step: 2,411 points in two runs against 1,011 in one
+    assert not characterise.tail_split(0.0, 3e-9, 9e-12, 9.1e-9)[2]
+
+
+def test_tail_split_just_either_side_of_equal_points():
+    # split / step + stop / coarse against stop / step, with a 10 ps coarse
+    # step: equal at a step of 10 ps * 6 / 9.1
+    settle, stop = 3e-9, 9.1e-9
+    step = 10e-12 * 6 / 9.1
+    assert characterise.tail_split(0.0, settle, step * 0.999, stop)[2]
+    assert not characterise.tail_split(0.0, settle, step * 1.001, stop)[2]
+    assert characterise.tail_split(0.0, 8e-9, 1e-12, 25e-9)[0] == pytest.approx(20e-12)
+
+
+def test_two_transients_give_the_single_run_figures(calibration, header, models, tmp_path):
+    """inv_1 rising at 10 ps into 0.5 pF, whose window holds about 68,000
+    points at 1 ps: the split run against the single run, both in ngspice."""
+    inv = next(c for c in calibration.cells if c.name.endswith("inv_1"))
+    corner = calibration.corners[0]
+    (job,) = characterise.delay_jobs(inv, corner, header, models,
+                                     {"A": {"rise": [(0.01, 0.5)]}}, (1.0, 64.0))
+    assert job.part.columns["twos"] == ["1"]
+    single = spice.decks.Part(job.part.name + " single", job.part.template, job.part.circuit,
+                              corner, job.part.points, dict(job.part.columns, twos=["0"]),
+                              job.part.measures)
+    split, whole = (output.values[0] for output in
+                    spice.Engine(tmp_path, jobs=1).run_parts([job.part, single]))
+    figures = [measure.timing(job.part.points[0], values, "rise", 1.8, 1.0)
+               for values in (split, whole)]
+    for name in ("delay", "transition"):
+        assert figures[0][name] == pytest.approx(figures[1][name], rel=1e-3), name
+    charges = [values["qpwr"] + values["qpb"] for values in (split, whole)]
+    assert charges[1] == pytest.approx(-0.5e-12 * 1.8, rel=0.01)
+    assert charges[0] == pytest.approx(charges[1], rel=1e-3)
+    assert split["vend"] == pytest.approx(whole["vend"], abs=1e-4)
