@@ -33,8 +33,7 @@ set biases = ( {{ biases | join(" ") }} )
 foreach k {{ indices | join(" ") }}
   echo "point = $k"
   let j = $k + 1
-  alterparam bias = $biases[$&j]
-  reset
+  alter v{{ pin }} dc = $biases[$&j]
   op
   let celsius = v(tsense)
   let supply = v(vpwr)
