@@ -61,13 +61,17 @@ SIGTERM, and at the first failed deck, the pool starts no further deck,
 kills every ngspice process still running and waits for its workers before
 the error or the stop reaches the command. A deck is cached only after all
 its measures were read, so a stopped run keeps every finished deck, and the
-same command run again simulates only the rest. On 2026-12-23 ``prelay
---jobs 8 lib cells/calibration.yaml --corner tt_025C_1v80`` in an empty
-build folder was sent SIGTERM after 20 s: it exited with status 143, no
-ngspice process was left with its working folder under that build folder,
-10 of the 46 decks were in the cache, the same command then took those 10
-from the cache, and the merged library equalled, byte for byte, that of an
-uninterrupted build in a second empty folder.
+same command run again simulates only the rest. A session is cached whole,
+so the points of a session that was killed are run again. On 2026-12-23
+(commit 7bf207a) ``prelay --jobs 4 lib cells/calibration.yaml --corner
+tt_025C_1v80`` in an empty build folder was sent SIGTERM after 60 s: it
+exited with status 143, no ngspice process was left with its working folder
+under that build folder, 3 of its 19 sessions were in the cache (1,812 of
+2,454 points had run, most of them in the sessions that were killed), the
+same command then took those 3 sessions from the cache, and the merged
+library equalled, byte for byte, that of an uninterrupted build in a second
+empty folder. A stop after 20 s left no session in the cache, because the
+largest sessions start first.
 
 2 Thresholds and units
 ======================

@@ -60,7 +60,7 @@ def circuit(cell, corner, models):
 
 
 def edge_levels(cell, related, side, in_edge, vdd):
-    """Start and end level lists of every input at one point: the related pin
+    """Start and end level of every input, by list name: the related pin
     ramps and the others hold their side state."""
     columns = {}
     for pin in cell.inputs:
