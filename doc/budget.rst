@@ -10,78 +10,120 @@ Run budget
 ===========
 
 CI characterises exactly what the four sign-off configurations list: the
-five calibration cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (46,
-56 and 52 decks), the same five cells from their C-only extraction
-(``signoff extract``) at tt_025C_1v80 (44 decks), the five prelay cells of
-cells/ci.yaml at five corners (150 decks) and the three prelay_hv cells at
-three corners (60 decks), on the committed grids. It then runs the tests,
-signs off the four configurations (the prelay one with its lvt-for-hvt
-fault), maps the test design with Yosys onto all twelve merged libraries,
-plays back the disable tables of the calibration libraries (plain at three
-corners, extracted at one) and the energy tables (140 decks, 706 points)
-and writes the reports.
+five calibration cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the
+same five cells from their C-only extraction (``signoff extract``) at
+tt_025C_1v80, the five prelay cells of cells/ci.yaml at five corners and
+the three prelay_hv cells at three corners, on the committed grids, 20,133
+points in all. It then runs the tests, signs off the four configurations
+(the prelay one with its lvt-for-hvt fault), maps the test design with
+Yosys onto all twelve merged libraries, plays back the disable tables of the
+calibration libraries (plain at three corners, extracted at one) and the
+energy tables (706 points), and writes the reports.
 
-The times below were measured on 2026-12-23 on this machine (8 cores, AMD
-EPYC, ngspice 45), each in a fresh clone with an empty HOME and an empty
-cache. Each stage was timed alone with the command in the table, in the
-order given, on all eight cores (``JOBS=8``) or on two cores (``taskset -c
-0,1`` with ``JOBS=2``, which gives ``prelay --jobs 2``). The first two
-columns are runs of 7cc85d2, before the extracted calibration; the last is
-a run of 7e56588, which adds it, on two cores. For the first 21 minutes of
-the two-core run of 7cc85d2, and for the first 23 minutes of that of
-7e56588, a clean-clone ``.ci/run`` ran on the other six cores (``taskset -c
-2-7``), so those library stages shared the machine's memory and caches
-with it. The eight-core run of 7e56588 was not made.
+Since 06bd78c one ngspice session serves one cell, deck template and
+process and loops over every corner of that process in the run
+(doc/method.rst, section 1), and ``make lib`` runs the three cell lists in
+one pool. Since 3526951 a delay point whose window is long against its step
+runs as two transients (doc/method.rst, section 3). The sessions of each
+library are counted in the table below, against the decks of a36a002, which
+held at most 100 points and one corner each. No session is split at two or
+at eight workers, because the largest (prelay_nand2_std_2 delay at tt, 1,942
+points) holds less than the run's points over eight workers.
 
-================  ===========================  ===========  ===========  ===========
-Stage             Command                      8 cores,     2 cores,     2 cores,
-                                               7cc85d2      7cc85d2      7e56588
-================  ===========================  ===========  ===========  ===========
-set-up            ``make setup``               37 s         31 s         32 s
-library           ``make lib``                 740 s        2,146 s      2,460 s
-tests             ``make pytest``              169 s        159 s        182 s
-sign-off          ``make signoff``             25 s         40 s         54 s
-mapping           ``make check-map``           4 s          3 s          3 s
-disable playback  ``make check-disable``       16 s         14 s         21 s
-energy playback   ``make check-power``         115 s        407 s        475 s
-reports           ``make report``              4 s          4 s          5 s
-total                                          1,110 s      2,804 s      3,232 s
-================  ===========================  ===========  ===========  ===========
+======================  ========  =========  ============  ============
+Library                 Process   Points     Decks,        Sessions,
+                                             a36a002       7bf207a
+======================  ========  =========  ============  ============
+calibration             tt        2,454      46            18
+calibration             ss        3,458      56            18
+calibration             ff        3,019      52            18
+calibration_extracted   tt        2,200      44            18
+prelay                  tt        3,738      145 (five     15
+prelay                  ss        1,207      corners)      15
+prelay                  ff        1,317                    15
+prelay_hv               tt        2,740      61            9
+energy playback         all       706        140           42
+disable playback        all       40         8             4
+======================  ========  =========  ============  ============
 
-The library stage splits by list and corner as below, from the lines that
-``prelay lib`` printed in the same runs. In the run of 7e56588 ``make lib``
-also runs ``signoff extract`` on the five cells first.
+The stages below were timed from the lines of one clean-clone ``.ci/run``
+each, on this machine (8 cores, AMD EPYC, ngspice 45), with an empty HOME
+and an empty cache, in a clone under /work so that signoff's lock check
+compares. The two-core runs ran under ``taskset -c 0,1``, where ``nproc``
+and so ``JOBS`` is 2. The a36a002 column is the run of 2026-12-23 that the
+plan records (architecture, section 12), whose other six cores ran review
+jobs. In the two-core run of 06bd78c a study ran up to three ngspice
+processes on the other cores for most of the library stage, and in that of
+7bf207a four further cores ran ``make bench`` and the stop and resume run
+of doc/method.rst for about the first six minutes. The eight-core run of
+5b59be9 ran alone. 06bd78c has the sessions and 7bf207a adds the two
+transients and an admittance test deck without a reset a point; 5b59be9
+differs from 7bf207a in comments and documents only.
 
-=====================  ================  ===========  ===========  ===========
-Library                Corners           8 cores,     2 cores,     2 cores,
-                                         7cc85d2      7cc85d2      7e56588
-=====================  ================  ===========  ===========  ===========
-calibration            tt_025C_1v80      84 s         271 s        292 s
-calibration            ss_100C_1v60      128 s        458 s        463 s
-calibration            ff_n40C_1v95      100 s        336 s        320 s
-calibration_extracted  tt_025C_1v80      not built    not built    286 s
-prelay                 five corners      302 s        779 s        750 s
-prelay_hv              three corners     109 s        286 s        326 s
-=====================  ================  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,     8 cores,
+                                       a36a002      06bd78c      7bf207a      5b59be9
+=====================================  ===========  ===========  ===========  ===========
+set-up and extraction                  see below    53 s         51 s         38 s
+library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s
+tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s
+sign-off                               see below    60 s         61 s         35 s
+mapping, disable playback, reports     see below    28 s         27 s         25 s
+energy playback                        590 s        410 s        343 s        111 s
+total                                  3,772 s      3,281 s      2,368 s      849 s
+=====================================  ===========  ===========  ===========  ===========
 
-On two cores the whole run of 7e56588 takes about 54 minutes, inside the
-60-minute limit, so the CI sample at ss_100C_1v60 and ff_n40C_1v95 was not
-shrunk; the margin left is about 6 minutes, so the next stage that CI
-gains must be paid for by a smaller sample. The two kit corners of the
-plain calibration added about 790 s to the library stage on two cores (the
-ss grids hold more points than the tt ones: 56 decks against 46), and the
-extracted calibration at tt_025C_1v80 286 s more. The slowest prelay corner
-is tt_025C_1v20 (209 s on two cores), where the slews reach 5.3 ns. The
-energy playback runs one ngspice session per table and side state, each
-loading the model library once, and its 706 points are the four corners
-and the centre of the last cell of every table and six review points. The
-prelay sign-off includes its fault, which patches a copy, remakes the
-netlists and runs the binding test.
+For a36a002 the plan gives the library stage per list and corner (292,
+500 and 364 s for the calibration at tt, ss and ff, 331 s extracted, 964 s
+for prelay and 390 s for prelay_hv), 183 s of tests, 590 s of energy
+playback, and about 160 s for set-up, sign-off, mapping, disable playback
+and reports together. The library stage is now one run of every list, so
+its time is no longer split by library.
 
-Clean-clone ``.ci/run`` runs on six cores (``taskset -c 2-7``, empty HOME,
-under /work so that signoff's lock check compares) ended with exit 0 in
-1,254 s (7cc85d2) and 1,396 s (7e56588); in the latter the extracted
-calibration took 100 s of the library stage.
+On eight cores the whole run of 5b59be9 took 849 s. On two cores the whole
+run of 7bf207a took 2,368 s, 39.5 minutes, which
+leaves 1,232 s (20.5 minutes) of the specification's 60 minutes. That holds
+the plan's estimate of about 11 minutes for the noise, wire, path,
+crosstalk and energy-tail stages still to come, with about 9 minutes to
+spare. Most of the time left is ngspice at the points themselves: the
+library stage ran 20,133 points in 126 sessions, and at about 4 s a model
+load the 126 loads cost about 500 CPU-s, 250 s of the 1,666 s on two cores. The next cuts, in this
+order, would be the energy playback's single runs (343 s on two cores,
+whose 706 points include the slowest edges of every table, and which stay
+single runs so that the playback checks the two-transient tail
+independently), then the tests' own ngspice runs (the second simulations,
+the shared-session test and the review points take most of the 208 s of
+``pytest``), and then the CI sample of own cells; never the grids, the
+checks or a sign-off.
+
+2 Engine overhead
+=================
+
+``make bench`` characterises inv_1 through prelay with an empty cache, runs
+the same rendered decks with bare ngspice on the same number of workers, and
+repeats the prelay run from the cache. The table below gives one run of
+``make bench JOBS=8`` at eb448d9, when each deck held one corner and at most
+100 points, and one of ``prelay --jobs 4 bench`` on the code of 7bf207a
+(6 sessions, 439 points), run under ``taskset -c 4-7`` while a two-core CI
+ran on two other cores, both on 2026-12-23. With one session per template
+the four workers wait for the longest session, which bare ngspice does as
+well, so the ratio near 1 says that the pool adds no measurable time.
+
+==========================  ===========  ===========
+Run                         eb448d9,     7bf207a,
+                            8 workers    4 workers
+==========================  ===========  ===========
+prelay, empty cache         14.67 s      14.18 s
+bare ngspice, same decks    11.40 s      15.03 s
+ratio                       1.29         0.94
+prelay, from the cache      2.30 s       1.40 s
+==========================  ===========  ===========
+
+The cached run re-measures every point from the stored ngspice output; the
+remaining time is spent hashing the model library and parsing the output.
+
+3 Grid refinement
+=================
 
 Grid refinement is not part of CI. ``prelay --jobs 4 grids
 cells/calibration_extracted.yaml`` wrote cells/grids_extracted.yaml on
@@ -107,25 +149,3 @@ cells/ci.yaml`` refined the eight own corners again on 2026-12-23 in 37
 minutes on eight cores, with library builds on three more workers beside
 it for part of the time. Each corner took two or three passes, of 1,352 to
 2,028 points in the first and 1,494 to 2,390 in the second.
-
-2 Engine overhead
-=================
-
-``make bench`` characterises inv_1 through prelay with an empty cache, runs
-the same rendered decks with bare ngspice on the same number of workers, and
-repeats the prelay run from the cache. One run with ``make bench JOBS=8``
-on 2026-12-23, with the windows of section 1 and before the delay deck's
-input gained its corner at the window end (eb448d9), printed the figures
-below.
-
-==========================  ========
-Run                         Time
-==========================  ========
-prelay, empty cache         14.67 s
-bare ngspice, same decks    11.40 s
-ratio                       1.29
-prelay, from the cache      2.30 s
-==========================  ========
-
-The cached run re-measures every point from the stored ngspice output; the
-remaining time is spent hashing the model library and parsing the output.

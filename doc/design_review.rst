@@ -2,9 +2,9 @@
 .. design_review.rst  findings of the plan reviews and their cover
 .. ------------------------------------------------------------------
 
-=====================
+======================
 Design review findings
-=====================
+======================
 
 1 First review of the plan
 ==========================
@@ -352,7 +352,7 @@ with what was done.
        ``JOBS=2``)
 
 5 Review of the drain and source geometry plan
-=============================================
+==============================================
 
 The plan for drain and source geometry (the diffusion rule, its placement
 of fingers, the finger widths per device type and the comparison with the
@@ -415,11 +415,11 @@ findings are listed below with what was done.
 6 Review of the session, energy tail and full library plan
 ==========================================================
 
-The plan for one ngspice session per cell, template and process looping
-over the corners of that process, for a bound on the energy that the window
-leaves out, and for the full own library signed off by ``make library`` was
-reviewed by one reviewer who had the requirements and the plan alone. The
-findings are listed below with what was done. Q1 and Q4 belong to parts not
+Section 5 of the project's design review of the architecture records four
+findings on the plan for one ngspice session per cell, template and process
+looping over the corners of that process, for a bound on the energy that
+the window leaves out, and for the full own library signed off by ``make
+library``. They are listed below with what was done. Q1 and Q4 belong to parts not
 built yet, so their cover is a row of signoff/pending.
 
 .. list-table::

@@ -2,14 +2,14 @@
 .. method.rst  measurement and fitting method
 .. ------------------------------------------------------------------
 
-======================
+=======================
 Characterisation method
-======================
+=======================
 
 1 Flow
 ======
 
-A cell list (cells/*.yaml) names the cells and corners. For each cell and
+A cell list (``cells/*.yaml``) names the cells and corners. For each cell and
 corner the delay, capacitance and leakage points are planned as parts, run
 in ngspice sessions through the run pool, measured in Python and written as
 Liberty. ``prelay lib`` takes several lists and plans all of their corners

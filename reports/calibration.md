@@ -12,12 +12,12 @@ The figures come from one `signoff run` of the configuration below.
 | Configuration | calibration |
 | signoff version | 1.6c |
 | Verdict | PASS |
-| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 4d073893a87592e1) |
-| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 aa36fd4dfa36b9f5) |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
-| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 4d073893a87592e1) |
-| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 aa36fd4dfa36b9f5) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 6d9679dc607ba2d9) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 6bf5a56c72afa04d) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 497f66ab10192579) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 6d9679dc607ba2d9) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 6bf5a56c72afa04d) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 497f66ab10192579) |
 
 ## 2 Kit median error per corner
 
@@ -135,7 +135,7 @@ The extraction moved the medians most in these cells and classes:
 
 | Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |
 |---------|--------|-------:|-------:|-------:|-----------:|----------:|
-| calibration | ff_n40C_1v95 | 14 | 70 | 0 | 0.341 | 2.56 |
+| calibration | ff_n40C_1v95 | 14 | 70 | 0 | 0.341 | 2.57 |
 | calibration | ss_100C_1v60 | 14 | 70 | 0 | 0.315 | 1.12 |
 | calibration | tt_025C_1v80 | 14 | 70 | 0 | 0.370 | 0.60 |
 | calibration_extracted | tt_025C_1v80 | 14 | 70 | 0 | 0.484 | 0.68 |

@@ -9,14 +9,14 @@ The figures come from the `signoff run` of each configuration below and from the
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | a9613da870e39b22 |
-| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 90c0dac890cba88d |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | cb10987f5bc73fa6 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 6a0145233aa88892 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 8aa27ce3b11e774c |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 33af582e4c1454d6 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | aa3020ae807849dd |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | b142c64fbac0bf70 |
+| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | e667c467311e6d4e |
+| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | c3d57a37b6ff1e08 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | e3d33e6c5a024c3d |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 7ecb7e1c6c01938a |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | d3069946cee8000c |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 1b871b46f74c9a51 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 679f254fc10cf514 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 67cb323860a1c601 |
 
 Cell list: ci.yaml.
 
@@ -124,12 +124,12 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 | Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |
 |---------|--------|-------:|-------:|-------:|-----------:|----------:|
 | prelay | ff_n40C_1v95 | 12 | 62 | 0 | 0.998 | 9.40 |
-| prelay | ss_100C_1v60 | 12 | 60 | 0 | 1.007 | 10.61 |
+| prelay | ss_100C_1v60 | 12 | 60 | 0 | 1.003 | 10.61 |
 | prelay | tt_025C_1v20 | 12 | 61 | 0 | 0.265 | 0.86 |
 | prelay | tt_025C_1v50 | 12 | 60 | 0 | 0.853 | 0.86 |
 | prelay | tt_025C_1v80 | 12 | 62 | 0 | 1.192 | 4.79 |
 | prelay_hv | tt_025C_1v80 | 8 | 40 | 0 | 0.454 | 2.67 |
-| prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.649 | 8.86 |
+| prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.648 | 8.86 |
 | prelay_hv | tt_025C_3v30 | 8 | 41 | 0 | 2.428 | 3.12 |
 
 The points below are those at which a review recomputed the one-sample leakage of earlier libraries from raw output, and the slow-ramp point of design review finding P1. Written is the merged library's value, direct the check's ammeter run.
@@ -141,7 +141,7 @@ The points below are those at which a review recomputed the one-sample leakage o
 | prelay tt_025C_1v20 | prelay_rpt_lvt_8 fall_power | 0.655 ns / 5.45 pF | 0.0755 | 0.0755 | 0.003 |
 | prelay ff_n40C_1v95 | prelay_rpt_std_7 fall_power | 0.0531 ns / 1.9 fF | 0.0579 | 0.0579 | 0.000 |
 | prelay ff_n40C_1v95 | prelay_rpt_lvt_8 rise_power | 0.122 ns / 3.62 pF | 0.2792 | 0.2792 | 0.004 |
-| prelay_hv tt_025C_3v30 | prelay_rpt_hv_7 rise_power | 0.374 ns / 0.989 pF | 0.3886 | 0.3885 | 0.124 |
+| prelay_hv tt_025C_3v30 | prelay_rpt_hv_7 rise_power | 0.374 ns / 0.989 pF | 0.3886 | 0.3885 | 0.127 |
 
 ## 6 Drain and source geometry
 

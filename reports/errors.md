@@ -13,19 +13,19 @@ The errors come from one `signoff run` of the configuration below and from the p
 | signoff version | 1.6c |
 | Verdict | PASS |
 | Corners | ff_n40C_1v95, ss_100C_1v60, tt_025C_1v80 |
-| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 4d073893a87592e1) |
-| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 aa36fd4dfa36b9f5) |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
-| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 4d073893a87592e1) |
-| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 aa36fd4dfa36b9f5) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 6fc364da2444d8c2) |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 6d9679dc607ba2d9) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 6bf5a56c72afa04d) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 497f66ab10192579) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 6d9679dc607ba2d9) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 6bf5a56c72afa04d) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 497f66ab10192579) |
 | Timing types read from | build/lib/calibration__ff_n40C_1v95.lib |
 | Timing types read from | build/lib/calibration__ss_100C_1v60.lib |
 | Timing types read from | build/lib/calibration__tt_025C_1v80.lib |
 | Kit comparison | build/signoff/calibration/models/reference.ff_n40C_1v95.csv |
 | Kit comparison | build/signoff/calibration/models/reference.ss_100C_1v60.csv |
 | Kit comparison | build/signoff/calibration/models/reference.tt_025C_1v80.csv |
-| Disable playback | build/check/disable.csv (SHA-256 daf5c1a69cce265c) |
+| Disable playback | build/check/disable.csv (SHA-256 b7a0ffe76b643104) |
 
 ## 2 Arc classes
 
