@@ -107,21 +107,20 @@ def main(argv=None):
                         help="parallel ngspice runs (default: one per core)")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    def cell_list_command(name, text, handler, corner=True):
+    def cell_list_command(name, text, handler, corner=True, lists=False):
         command = commands.add_parser(name, help=text)
-        command.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
+        if lists:
+            command.add_argument("lists", nargs="*", default=[DEFAULT_CELLS], metavar="cells")
+        else:
+            command.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
         command.add_argument("--grids", help=GRIDS_HELP)
         if corner:
             command.add_argument("--corner", help="this corner alone")
             command.add_argument("--library", help="the corners of this library alone")
         command.set_defaults(handler=handler)
 
-    lib = commands.add_parser("lib", help="characterise cell lists into Liberty in one run")
-    lib.add_argument("lists", nargs="*", default=[DEFAULT_CELLS], metavar="cells")
-    lib.add_argument("--grids", help=GRIDS_HELP)
-    lib.add_argument("--corner", help="this corner alone")
-    lib.add_argument("--library", help="the corners of this library alone")
-    lib.set_defaults(handler=command_lib)
+    cell_list_command("lib", "characterise cell lists into Liberty in one run", command_lib,
+                      lists=True)
     cell_list_command("grids", "refine the grids of a cell list", command_grids)
     cell_list_command("netlist", "write the subcircuits of the own cells", command_netlist,
                       corner=False)

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 import concurrent.futures
 import hashlib
-import math
 import os
 import queue
 import re
@@ -180,24 +179,24 @@ def sessions(parts, workers):
             start += len(chosen)
             title = name if len(sizes[name]) == 1 else \
                 f"{name}, piece {index + 1} of {len(sizes[name])}"
-            built[(name, index)] = _session(title, first, [(parts[part], point)
-                                                           for part, point in chosen], chosen)
+            built[(name, index)] = _session(title, first, parts, chosen)
     return [built[(name, index)] for name, index, _ in split]
 
 
-def _session(title, first, chosen, places):
-    """Session deck of the chosen (part, point) pairs, each point with the
+def _session(title, first, parts, places):
+    """Session deck of the (part index, point) places, each point with the
     lists of its part and the supply and temperature of its corner."""
     columns = {"vdds": [], "temps": [], **{column: [] for column in first.columns}}
     points, corners = [], []
-    for part, point in chosen:
+    for index, point in places:
+        part = parts[index]
         columns["vdds"].append(decks.number(part.corner.vdd))
         columns["temps"].append(decks.number(part.corner.temp))
         for column in first.columns:
             columns[column].append(part.columns[column][point])
         points.append({"part": part.name, **part.points[point]})
         corners.append(part.corner)
-    text = decks.session_text(first.template, f"{title}, {len(chosen)} points", first.circuit,
+    text = decks.session_text(first.template, f"{title}, {len(places)} points", first.circuit,
                               columns, first.measures)
     return Session(Deck(title, text, points, first.measures, corners), places)
 
