@@ -98,12 +98,12 @@ check-power: setup
 report: setup
 	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md \
 	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports \
-	  --power build/check/power.csv --cells cells/calibration.yaml \
+	  --power build/check/power.csv --tails build/check/tails.csv --cells cells/calibration.yaml \
 	  --extracted build/signoff/calibration_extracted/report.json \
 	  --extracted-cells cells/calibration_extracted.yaml --parasitics reports/parasitics.json
 	$(BIN)/prelay report-cells build/signoff/prelay/report.json build/signoff/prelay_hv/report.json \
 	  --cells cells/ci.yaml --output reports/cells.md --power build/check/power.csv \
-	  --before reports/figures_without_geometry.json
+	  --tails build/check/tails.csv --before reports/figures_without_geometry.json
 
 bench: setup
 	$(BIN)/prelay --jobs $(JOBS) bench

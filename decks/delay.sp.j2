@@ -46,33 +46,45 @@ set num_threads=1
   alterparam end_{{ pin | lower }} = $end_{{ pin | lower }}[$&j]
 {% endfor %}{% if released %}  alterparam initial = $initials[$&j]
 {% endif %}  {{ points.reset() }}
+* whole window, at the coarse step where the head is run again below
   if $twos[$&j] > 0
-* window at the coarse step, for the charge after the split and the end
     tran $coarses[$&j] $coarse_runs[$&j] 0 $coarses[$&j]
-    meas tran qpwr_tail integ i(vvpwr) from=$splits[$&j] to=$stops[$&j]
-    meas tran qpb_tail integ i(vvpb) from=$splits[$&j] to=$stops[$&j]
-    meas tran ipwr find i(vvpwr) at=$ends[$&j]
-    meas tran ipb find i(vvpb) at=$ends[$&j]
-    meas tran vend find v({{ output }}) at=$ends[$&j]
+  else
+    tran $steps[$&j] $runs[$&j] 0 $steps[$&j]
+  end
+  {{ edge() }}
+  meas tran qpwr_tail integ i(vvpwr) from=$splits[$&j] to=$stops[$&j]
+  meas tran qpb_tail integ i(vvpb) from=$splits[$&j] to=$stops[$&j]
+  meas tran vend find v({{ output }}) at=$ends[$&j]
+
+* step of the head: the output edge's where it is finer than the ramp's
+  let tedge = abs(thi - tlo)
+  let hstep = tedge / $edge_shares[$&j]
+  if hstep < {{ edge_floor }}
+    let hstep = {{ edge_floor }}
+  end
+  let head = $twos[$&j]
+  if hstep < $steps[$&j]
+    let head = 1
+  else
+    let hstep = $steps[$&j]
+  end
+
+  if head > 0
+* head at its own step, up to the split
     set tailplot = $curplot
-* edge at the point's step, up to the split
-    tran $steps[$&j] $split_runs[$&j] 0 $steps[$&j]
+    tran $&hstep $split_runs[$&j] 0 $&hstep
     {{ edge() }}
     meas tran qpwr_head integ i(vvpwr) from=0 to=$splits[$&j]
     meas tran qpb_head integ i(vvpb) from=0 to=$splits[$&j]
     let qpwr = qpwr_head + {$tailplot}.qpwr_tail
     let qpb = qpb_head + {$tailplot}.qpb_tail
-    let ipwr = {$tailplot}.ipwr
-    let ipb = {$tailplot}.ipb
     let vend = {$tailplot}.vend
+    let tedge = {$tailplot}.tedge
+    let hstep = {$tailplot}.hstep
   else
-    tran $steps[$&j] $runs[$&j] 0 $steps[$&j]
-    {{ edge() }}
     meas tran qpwr integ i(vvpwr) from=0 to=$stops[$&j]
     meas tran qpb integ i(vvpb) from=0 to=$stops[$&j]
-    meas tran ipwr find i(vvpwr) at=$ends[$&j]
-    meas tran ipb find i(vvpb) at=$ends[$&j]
-    meas tran vend find v({{ output }}) at=$ends[$&j]
   end
   {{ points.guard_tran(t0) }}
 {{ points.close(measures) }}

@@ -59,10 +59,7 @@ set num_threads=1
   meas tran qpwr integ i(vapwr) from=0 to=$stops[$&j]
   meas tran qpb integ i(vapb) from=0 to=$stops[$&j]
   meas tran vend find v({{ output }}) at=$ends[$&j]
-  meas tran ipwrend find i(vapwr) at=$ends[$&j]
-  meas tran ipbend find i(vapb) at=$ends[$&j]
   {{ points.guard_tran("$ends[$&j]", "supply") }}
-  let iend = ipwrend + ipbend
   let supplied = $vdds[$&j] * (qpwr + qpb)
   let leaked = $vdds[$&j] * ($dcbefore * tin + $dcafter * ($stops[$&j] - tin))
   let charged = $charges[$&j] * $loads[$&j] * $vdds[$&j] * $vdds[$&j]

@@ -149,3 +149,22 @@ cells/ci.yaml`` refined the eight own corners again on 2026-12-23 in 37
 minutes on eight cores, with library builds on three more workers beside
 it for part of the time. Each corner took two or three passes, of 1,352 to
 2,028 points in the first and 1,494 to 2,390 in the second.
+
+With the output edge's step (doc/method.rst, section 3), every CI grid was
+refined again on 2026-12-24 on eight cores: ``prelay --jobs 4 grids
+cells/ci.yaml`` beside ``prelay --jobs 3 grids cells/calibration.yaml``
+and then ``cells/calibration_extracted.yaml``, each list in its own copy
+of the project, and the kit cells' entries of the calibration run were
+then merged into cells/grids.yaml. The calibration list took 33 minutes
+and the extracted one 13. The own list ran its first four corners in 24
+minutes and stopped at ff_n40C_1v95 on "timestep too small", and, with the
+deck as committed, ``--corner ff_n40C_1v95`` took 11 minutes and
+``--library prelay_hv`` 13. Most grids kept their axes. Twelve lost or
+gained points: sky130_fd_sc_hd__inv_1 at ff_n40C_1v95 (467 to 436 points),
+sky130_fd_sc_hd__nand2_2 at ff_n40C_1v95 and ss_100C_1v60 (875 to 853,
+1,081 to 1,050), prelay_buf_std_4 at ss_100C_1v60, tt_025C_1v20 and
+tt_025C_1v80 (219 to 210, 252 to 230, 189 to 180), prelay_nand2_std_2 at
+tt_025C_1v20 and tt_025C_1v80 (821 to 899, 549 to 537), and the hv cells
+at tt_025C_3v30 (prelay_buf_hv_4 128 to 121, prelay_nand2_hv_2 728 to
+705). prelay_rpt_hv_7 keeps its 7 by 7 grid at tt_025C_3v30. The cells
+that only cells/library.yaml holds keep their earlier grids.

@@ -419,8 +419,8 @@ Section 5 of the project's design review of the architecture records four
 findings on the plan for one ngspice session per cell, template and process
 looping over the corners of that process, for a bound on the energy that
 the window leaves out, and for the full own library signed off by ``make
-library``. They are listed below with what was done. Q1 and Q4 belong to parts not
-built yet, so their cover is a row of signoff/pending.
+library``. They are listed below with what was done. Q4 belongs to a part not
+built yet, so its cover is a row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -436,8 +436,20 @@ built yet, so their cover is a row of signoff/pending.
      - A tail bound of 1 % of the least table value removes energy tables
        whose values reach zero or below, and the NAND2 stack tails of
        0.60 to 0.82 fJ lie inside the playback's 5 % or 2 fJ.
-     - Not built yet. The tail must stay under half the playback's bound.
-     - pending ``method:energy_tail`` and the ``power:window:*`` rows it replaces
+     - At each energy table's point of least magnitude one run continues
+       to 10 ms at steps of at most 10 us (decks/energy_tail.sp.j2), and the
+       energy after the window end, less the dc current over the same time,
+       must stay under 2.5 % of the table value's magnitude or 1 fJ,
+       whichever is larger. A table that misses is left out of the written
+       library and stands on signoff/pending; every tail is reported
+       (doc/method.rst, section 4).
+     - ``tests/test_tail.py::test_bound_is_two_and_a_half_percent_of_a_large_value``,
+       ``test_bound_is_one_fj_near_zero_and_for_negative_values``,
+       ``test_never_settled_run_names_the_arc``,
+       ``test_missed_tail_leaves_the_table_out`` and
+       ``test_tail_deck_gives_the_charging_energy_of_a_known_tail``,
+       ``tests/test_power.py::test_tail_audit`` and
+       ``test_table_left_out_by_its_tail_is_not_written_nor_wanted``
    * - Q2
      - high
      - ``reset`` restores the deck's ``.temp``, so an ``option temp`` given

@@ -127,12 +127,36 @@ A at ss_100C_1v60, 2.58 ns and 1.21 fF, in a refinement pass on
 2026-12-23). Moving the window end of that point over one step in 200
 equal parts, on the same day, gave 2 such failures without the breakpoint
 and none with it. The disable decks end at their window end and have no
-such corner. The largest time
-step is the ramp over 25, at least 1 ps and at most 10 ps or one settling
-time over 400 where that is longer. The decks set ``reltol=1e-4`` and
-``trtol=1``, because at the default step control a buf_8 falling output of
-16.7 ps (223.6 ps slew, 2.32 fF) read 18.9 ps with 10 ps steps, 13 % off a
-fine-step run. All decks set ``gmin=1e-15``, as signoff does from
+such corner.
+
+The largest time step of a point follows the faster of the input ramp and
+the output edge. The ramp's step is the ramp over 25, at least 1 ps and at
+most 10 ps or one settling time over 400 where that is longer. The
+output's step is its full swing time, the 20 % to 80 % time over 0.6, over
+25, at least 0.1 ps (a floor against a garbled edge time). The output edge
+is read from the point's first transient (below), and where its step is
+the finer, the edge is run again at that step up to the split, one
+settling time after the ramp, with the charge after the split and the
+figures at the window end taken from the first transient
+(``characterise.point_step``). Each point prints the step of its edge and
+the output time it was taken from, and the measuring code fails a point
+whose step is not the rule's.
+
+The output's step has no floor at 1 ps, the ramp's least step, because
+runs at exactly 1 ps after a slow ramp stopped with "timestep too small".
+In a refinement pass at ff_n40C_1v95 on 2026-12-24, prelay_rpt_hvt_7 A
+falling at 1.5 ns and 0.5 fF stopped at the end of the edge's run, 1004.5
+steps after the ramp's end. prelay_rpt_lvt_8 A falling at 1.07537 ns and
+0.5 fF stopped 1001.5 steps after it in a deck that had an input corner
+there, and 1006.5 steps after it, at the run's end, without that corner.
+At the first point, run ends an odd number of half steps after the ramp's
+end failed in 6 of 6 tries, and ends 1 fs away from them finished, which
+points at rounding of the time points against the run's end. Both points
+finish at their own steps of 0.98 and 0.96 ps (tests/test_characterise.py).
+
+The decks set ``reltol=1e-4`` and ``trtol=1``, because at the default step
+control a buf_8 falling output of 16.7 ps (223.6 ps slew, 2.32 fF) read
+18.9 ps with 10 ps steps, 13 % off a fine-step run. All decks set ``gmin=1e-15``, as signoff does from
 ``[spice] options``. Decks of the thick-oxide flavour keep ngspice's
 default ``trtol=7``, because with ``trtol=1`` ngspice stopped with
 "timestep too small" at the end of fast input ramps of prelay_rpt_hv_7
@@ -145,38 +169,74 @@ over a transient (a ``stop when`` and ``resume`` pair keeps it, and no
 option changes it), so a delay point runs as two transients where that
 takes fewer time points than one. The first runs over the whole window at a
 coarse step, 10 ps or one settling time over 400 where that is longer, and
-gives the supply charge from the split to the window end and the figures
-at the window end. The second runs at the point's own step up to the
-split, one settling time after the ramp, and gives the delay, the
-transition and the supply charge before the split. The split and the
-choice follow ``characterise.tail_split``: two transients are run where
-split / step + window / coarse step is less than window / step.
+gives the supply charge from the split to the window end, the figures at
+the window end and the output edge that sets the step. The second runs at
+the point's step up to the split and gives the delay, the transition and
+the supply charge before the split. The split and the choice follow
+``characterise.tail_split``: two transients are run where split / step +
+window / coarse step is less than window / step. A point run as one
+transient runs the second only where the output's step is finer than the
+ramp's.
 
-The rule was measured on 2026-12-23 at the three cell and corner pairs
-that take the most ngspice time per point (sky130_fd_sc_hd__buf_8 at
-ss_100C_1v60, prelay_rpt_lvt_8 at tt_025C_1v20 and prelay_rpt_hv_7 at
-tt_025C_1v80), against runs at a 0.1 ps step at 21 points. A run with the
-0.1 ps step up to the split and the coarse step after it stayed within
-0.013 % of the reference in delay, transition, supply charge and internal
-energy at 18 points, so the coarse tail itself moves no figure by 0.1 %.
-Over every delay deck of the three pairs (507 points) the two-transient
-rule changed delay and transition by less than 0.001 %, energy by at most
-0.051 % (buf_8 rising, 28 ps and 1.077 pF) and the supply current at the
-window end by at most 0.045 %, and took 0.48 times the time points and 63
-to 67 % of the ngspice time of the single run. A split one settling time
-later is needed: splitting at the output's 99 % crossing moved the energy
-of buf_8 rising at 10 ps into 5 pF by 0.61 %, and a tail at four times the
-coarse step by 9.2 %.
+The two-transient rule was measured on 2026-12-23 at the three cell and
+corner pairs that take the most ngspice time per point
+(sky130_fd_sc_hd__buf_8 at ss_100C_1v60, prelay_rpt_lvt_8 at tt_025C_1v20
+and prelay_rpt_hv_7 at tt_025C_1v80), against runs at a 0.1 ps step at 21
+points. A run with the 0.1 ps step up to the split and the coarse step
+after it stayed within 0.013 % of the reference in delay, transition,
+supply charge and internal energy at 18 points, so the coarse tail itself
+moves no figure by 0.1 %. Over every delay deck of the three pairs (507
+points) the two-transient rule changed delay and transition by less than
+0.001 %, energy by at most 0.051 % (buf_8 rising, 28 ps and 1.077 pF) and
+the supply current at the window end by at most 0.045 %, and took 0.48
+times the time points and 63 to 67 % of the ngspice time of the single
+run. A split one settling time later is needed: splitting at the output's
+99 % crossing moved the energy of buf_8 rising at 10 ps into 5 pF by
+0.61 %, and a tail at four times the coarse step by 9.2 %.
 
-The step before the split is the same as in a single run and is not
-accurate to 0.1 %. In the same study the present step gave output
-transitions up to 3.0 % over the 0.1 ps reference where the 10 ps cap meets
-an output edge of 35 to 140 ps (prelay_rpt_lvt_8 at tt_025C_1v20, 5.3 ns
-and 0.5 fF, rising), energy 0.67 % low (buf_8 rising at ss_100C_1v60,
-0.63 ns and 0.030 pF), and a delay 0.24 % low where the step is one
-settling time over 400 during a 5.6 ns ramp (buf_8 falling, 3.39 ns and
-5 pF). These stand with the step that must follow a fast output edge on
-signoff/pending (``method:step_fast_output``).
+With the ramp's step alone, an output edge much faster than its ramp was
+coarsely sampled where the 10 ps cap met an edge of 35 to 140 ps. The
+points below were run on 2026-12-24 with the product's deck and with a
+fixed 0.1 ps step on the committed grids' settling times.
+
+==================================================  ===========  ===========  ========
+Point                                               Ramp's step  Output rule  0.1 ps
+==================================================  ===========  ===========  ========
+clkinv_4 A, ss_100C_1v60, 0.1515 ns, 0.5 fF, rise   29.51 ps     28.01 ps     27.91 ps
+rpt_lvt_8 A, tt_025C_1v20, 5.3 ns, 0.5 fF, rise     3.0 % over   52.03 ps     51.78 ps
+rpt_hv_7 A, tt_025C_3v30, 0.937 ns, 0.609 fF, rise  35.71 ps     33.40 ps     33.26 ps
+buf_8 A, ss_100C_1v60, 0.63 ns, 0.030 pF, energy    0.67 % low   25.112 fJ    25.109 fJ
+==================================================  ===========  ===========  ========
+
+The first column gives the rise_transition (the energy in the last row) at
+the ramp's step alone: for clkinv_4 as the library of 3eb3c06 wrote it, for
+rpt_hv_7 from the deck of 3eb3c06 run directly on 2026-12-24, and for the
+other two as a share of the 0.1 ps figure from the study of 2026-12-23. The
+rule costs 10 to 18 % more ngspice time on the delay decks
+of rpt_std_7 at tt_025C_1v80, rpt_hv_7 at tt_025C_3v30, rpt_lvt_8 at
+tt_025C_1v20, nand2_std_2 at ff_n40C_1v95 and buf_8 at ss_100C_1v60,
+measured on 2026-12-24 against the deck of 3eb3c06. Where the step is one
+settling time over 400 during a slow ramp and a slow output, the rule
+leaves it: buf_8 falling at ss_100C_1v60, 3.39 ns and 5 pF reads a delay
+of 4,114.9 ps against 4,125.0 ps at 0.1 ps (0.24 % low) and an energy of
+48.55 against 48.67 fJ.
+
+The ramp's step alone also explains the survivor of a random draw of
+off-grid points (seed 421, 40 points an arc), prelay_rpt_hv_7 A
+rise_transition at tt_025C_3v30, 0.937 ns and 0.6087 fF: the committed
+table read 35.64 ps against 33.26 ps from a direct run at 0.2 ps (7.2 %,
+2.38 ps). The table's neighbours (34.62 ps at 0.651 ns and 37.34 ps at
+1.5 ns, 0.5 fF) were themselves 7 % over their 0.2 ps values (32.21 and
+34.91 ps), and refinement, whose direct runs used the same step, saw a
+smooth table: at the interval's midpoint, 1.0755 ns, it read 35.78 ps
+against 35.98 ps interpolated (0.6 %), so it did not split. At the 0.2 ps
+step the transition does not dip between the points; it rises from 32.21 ps
+through 32.67, 33.26 and 33.50 ps to 34.91 ps. With the output's step the
+refinement's direct runs carry the same accuracy as the reference, and
+the grids were refined again (doc/budget.rst, section 3).
+tests/test_steps.py compares the committed table at that point with a
+direct run at 0.2 ps steps (tests/cases/survivor_rpt_hv_7.yaml) within
+the specification's between-point limit of the prelay_hv library.
 
 Every transient deck integrates with the Gear method (``method=gear``), as
 signoff's own re-simulation does. Under the trapezoidal rule the current of
@@ -220,54 +280,70 @@ the end of the window times the window's length. Under the trapezoidal rule
 that sample rang by microamperes against a dc current of picoamperes (see
 section 3), so the committed prelay library of 552d615 held 0.0570 pJ for
 prelay_rpt_hvt_7 fall_power at tt_025C_1v80, 0.0531 ns and 1.14 fF, where
-the present definition gives 0.0442 pJ, 22 % less (tests/test_power.py,
-from the recorded output in tests/cases).
+the definition then gave 0.0442 pJ, 22 % less. The delay deck no longer
+samples the supply current at all, and tests/test_power.py recomputes the
+energy of that point from the recorded output of tests/cases by hand.
 
 The window of a point starts at time 0 and ends three settling times after
 the input ramp. The tables and the playback below use the same window, and
-at its end three conditions must hold:
+at its end the input ramp must have ended and the output must lie within
+0.1 % of vdd of its rail. Both are checked at every table point and every
+playback point, and a point that fails stops the build or the check. A
+window that stops when the output settles misses the short-circuit energy
+of the first stages while a slow input still ramps: for prelay_rpt_std_7 at
+tt_025C_1v80, 1.5 ns and 0.5 fF the output settles at 1.77 ns while the ramp
+ends at 2.60 ns. The settling time (six output transitions) brings the
+output within 0.1 % of its rail, but the supply current approaches a
+leakage of picoamperes only after about 20 output time constants. A probe
+of every CI cell and corner on 2026-12-23, with four loads of each table run
+four times as long, found the current within 1 % of its dc level after at
+most 2.6 settling times (prelay_rpt_hv_7 at tt_025C_1v80), apart from the
+NAND2 stack below; the window therefore runs three.
 
-* the input ramp has ended,
-* the output lies within 0.1 % of vdd of its rail,
-* the supply current (VPWR and VPB) lies within 1 % of the end state's dc
-  current.
+The energy that the window leaves out is bounded per table. At the table's
+point of least magnitude, in the side state written there, one run of
+decks/energy_tail.sp.j2 takes the end state's dc current from an operating
+point and then runs the edge on to 10 ms of simulated time with its largest
+step 10 us. The tail is the supply energy from the window end to the last
+time point at which the current lies more than 1 % from that dc current,
+less the dc current times vdd over the same time. It must stay under half
+the playback's bound, 2.5 % of the table value's magnitude or 1 fJ,
+whichever is larger, because many falling-output tables hold values near or
+below zero. A table whose tail misses is left out of the written library
+(its ``rise_power`` or ``fall_power`` group is not written), and a run whose
+current is not within 1 % of its dc level by 10 ms stops the build with the
+arc named. The tails are written into the tables (build/tables), and
+``make check-power`` lists them in build/check/tails.csv, which ``make
+report`` prints in reports/cells.md and reports/calibration.md.
 
-A window that stops when the output settles misses the short-circuit
-energy of the first stages while a slow input still ramps: for
-prelay_rpt_std_7 at tt_025C_1v80, 1.5 ns and 0.5 fF the output settles at
-1.77 ns while the ramp ends at 2.60 ns. The settling time (six output
-transitions) brings the output within 0.1 % of its rail, but the supply
-current approaches a leakage of picoamperes only after about 20 output
-time constants. A probe of every CI cell and corner on 2026-12-23, with
-four loads of each table run four times as long, found the current within
-1 % of its dc level after at most 2.6 settling times (prelay_rpt_hv_7 at
-tt_025C_1v80), apart from the cases below; the window therefore runs three.
+The bound replaces a rule that the supply current at the window end lie
+within 1 % of the end state's dc current, which NAND2 tables miss by
+construction. When B falls with A high, the node between the two nfets
+charges through the A nfet alone, whose current falls as the node rises, so
+the cell reaches its dc state only after milliseconds: doc/stack_tail.sp
+runs prelay_nand2_std_2 at tt_025C_1v80 (0.0531 ns, 8.79 fF) to 10 us, and
+the supply current is 6.6 nA at the window end (5.1 ns), 0.29 nA at 100 ns
+and 3.0 pA at 10 us against 0.33 pA dc. The energy left is small against
+the table, as the tails of the CI libraries of 2026-12-24 show (``make
+lib`` and ``make check-power``, build/check/tails.csv, printed in
+reports/cells.md and reports/calibration.md). All 140 energy tables met
+the bound. The largest tails are those of the NAND2 B input with the output
+rising, each at 0.5 fF, where its table is least:
 
-The first two conditions are checked at every table point and every
-playback point, and a point that fails stops the build or the check. The
-third is measured at every point, and a table whose points miss it is
-named in the build's log. Two kinds of table miss it:
+=====================================  ============  ==========  ==========  =======  =======
+Cell, library and corner               Least value   Tail        Settled     Bound    Share
+=====================================  ============  ==========  ==========  =======  =======
+prelay_nand2_std_2, tt_025C_1v80       17.43 fJ      0.648 fJ    0.50 ms     1.00 fJ  65 %
+prelay_nand2_std_2, ff_n40C_1v95       20.03 fJ      0.634 fJ    8.11 ms     1.00 fJ  63 %
+prelay_nand2_hv_2, tt_025C_1v80        24.86 fJ      0.757 fJ    0.04 ms     1.00 fJ  76 %
+prelay_nand2_hv_2, tt_025C_3v30        96.05 fJ      1.325 fJ    0.08 ms     2.40 fJ  55 %
+nand2_2 extracted, tt_025C_1v80        19.45 fJ      0.954 fJ    1.34 ms     1.00 fJ  95 %
+=====================================  ============  ==========  ==========  =======  =======
 
-* NAND2 ``rise_power`` from B. When B falls with A high, the node between
-  the two nfets charges through the A nfet alone, whose current falls as
-  the node rises, so the cell reaches its dc state only after
-  milliseconds. doc/stack_tail.sp runs prelay_nand2_std_2 at tt_025C_1v80
-  (0.0531 ns, 8.79 fF) to 10 us: the supply current is 6.6 nA at the window
-  end (5.1 ns), 0.29 nA at 100 ns and 3.0 pA at 10 us against 0.33 pA dc,
-  and the supply delivers 0.40 fJ after the window against 43.9 fJ within
-  it.
-* Large loads at 1 ps steps. With a 0.39 pF load at ff_n40C_1v95 the
-  current of a settled prelay_nand2_std_2 sits 0.5 fA (1.9 %) above its
-  28 fA operating point for as long as the step is 1 ps, and within 0.1 %
-  of it at 10 ps steps. The offset does not shrink with a longer window
-  (1.65 % at three and 1.64 % at four settling times at 0.392 pF). The
-  playback of sky130_fd_sc_hd__clkinv_4 rise_power at 0.01 ns and 0.78 pF
-  reads 1.06 % in the same way.
-
-Each such table stands in signoff/pending as a ``power:window:CELL/PIN/EDGE``
-row with its figures. ``make check-power`` fails on a table that misses
-the third condition without a row, and on a row of a checked cell under
-which no point misses.
+The extracted sky130_fd_sc_hd__nand2_2 comes nearest to its bound, and the
+ff_n40C_1v95 tail of prelay_nand2_std_2 nearest to the 10 ms limit. The
+current of every other table lies within 1 % of its dc level no later than
+27 ns after the window end, and its tail is at most 0.001 fJ.
 
 The energy tables are played back by ``make check-power``
 (decks/power_check.sp.j2), because signoff holds energy only within a
@@ -280,7 +356,7 @@ window of the tables, integrates the ammeter currents, and forms the
 energy in ngspice's control language with the same definition. Where a
 table has several side states, the state with the largest delay is taken,
 as in the tables. A point passes within 5 % or 2 fJ, whichever is larger,
-and the check also tests the three window conditions at its points. The
+and the check also tests the two window conditions at its points. The
 points of the review table in reports/cells.md are played back beside the
 fixed points. The figures of a run go to build/check/power.csv, which
 ``make report`` reads.

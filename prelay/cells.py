@@ -427,9 +427,12 @@ def read(path):
     else:
         cells = [read_own_cell(record, f"{path}: cell {index}")
                  for index, record in enumerate(data["cells"])]
-    names = [cell.name for cell in cells]
-    if len(set(names)) != len(names):
-        raise CellListError(f"{path}: a cell is listed twice")
+    first = {}
+    for index, cell in enumerate(cells):
+        if cell.name in first:
+            raise CellListError(f"{path}: cell {cell.name} is listed twice, as cell "
+                                f"{first[cell.name]} and as cell {index}")
+        first[cell.name] = index
     corners = read_corners(data["corners"], path, sorted({cell.library for cell in cells}))
     found = CellList(path, kit, data["kit_cell"], corners, cells,
                      Path(grids) if grids is not None else None)

@@ -14,6 +14,7 @@ from prelay.decks import Part, number
 T0 = 0.1e-9              # ramp start after the initial operating point
 STEP_SHARE = 25          # time step is the ramp over this, within the bounds below
 STEP_MIN = 1e-12
+EDGE_FLOOR = 0.1e-12     # least step of an output edge, against a garbled edge time
 STEP_LIMIT = 10e-12      # largest step, or the window over WINDOW_STEPS if longer
 WINDOW_STEPS = 400
 CAP_SLEW = 0.1e-9        # 20-80% time of the capacitance ramp
@@ -25,7 +26,7 @@ DISABLE_HELD = 0.2       # disable arcs: held level must lie this near its rail,
 WINDOW_SETTLES = 3       # delay decks run for this many settling times after the ramp
 TRANSIENT_OPTIONS = f"gmin={GMIN:g} reltol=1e-4 trtol=1 method=gear"
 
-DELAY_MEASURES = ("tin", "tout", "tlo", "thi", "qpwr", "qpb", "ipwr", "ipb", "vend",
+DELAY_MEASURES = ("tin", "tout", "tlo", "thi", "qpwr", "qpb", "vend", "tedge", "hstep",
                   *measure.GUARD)
 DISABLE_MEASURES = ("tin", "held", "tout", *measure.GUARD)
 CAP_MEASURES = ("qrise", "qfall", "vmid", "vend", *measure.GUARD)
@@ -46,10 +47,14 @@ class Job:
     states: tuple = ()     # input levels before and after the edge
 
 
-def _ramp_share(header, edge):
+def _swing_share(header, edge):
     lower = header.thresholds[f"slew_lower_threshold_pct_{edge}"]
     upper = header.thresholds[f"slew_upper_threshold_pct_{edge}"]
-    return (upper - lower) / 100.0 * header.derate
+    return (upper - lower) / 100.0
+
+
+def _ramp_share(header, edge):
+    return _swing_share(header, edge) * header.derate
 
 
 def circuit(cell, corner, models):
@@ -89,6 +94,18 @@ def transient_options(cell):
 
 def time_step(ramp, window):
     return min(max(ramp / STEP_SHARE, STEP_MIN), max(STEP_LIMIT, window / WINDOW_STEPS))
+
+
+def point_step(step, edge):
+    """Largest time step of a delay point's edge: the ramp's step, or the
+    output edge's where that is finer. edge is the output's full swing time
+    as the first transient of the point measures it.
+
+    The edge's step has no floor at STEP_MIN. A step of exactly 1 ps after a
+    slow ramp left the run's last time point a whole number of steps and a
+    half from the ramp's end, where ngspice stopped with "timestep too
+    small" (doc/method.rst, section 3)."""
+    return min(step, max(EDGE_FLOOR, edge / STEP_SHARE))
 
 
 def input_edge(sense, output_edge):
@@ -192,9 +209,14 @@ def run_end(stop, step):
     return stop + step / 2
 
 
-def delay_jobs(cell, corner, header, models, points, settle):
+def delay_jobs(cell, corner, header, models, points, settle, fixed_step=None):
     """Parts for the (slew, load) points of every arc and table, in library
-    units, with every sensitising side state."""
+    units, with every sensitising side state. A fixed step, at most
+    STEP_MIN, runs every point as one transient at that step (a reference
+    run for method studies and tests)."""
+    if fixed_step is not None and not 0 < fixed_step <= STEP_MIN:
+        raise CharacteriseError(f"a fixed step must lie in (0, {STEP_MIN:g}] s, not "
+                                f"{fixed_step:g} s")
     scale = header.scale
     vdd = corner.vdd
     jobs = []
@@ -212,7 +234,8 @@ def delay_jobs(cell, corner, header, models, points, settle):
                 state = logic.state_name(side)
                 names = ("ramps", "loads", "steps", "stops", "runs", "ends")
                 if not disable:
-                    names += ("coarses", "coarse_runs", "splits", "split_runs", "twos")
+                    names += ("coarses", "coarse_runs", "splits", "split_runs", "twos",
+                              "edge_shares")
                 labels, columns = [], {name: [] for name in names}
                 for slew, load in pairs:
                     ramp = slew * scale["time"] / share
@@ -224,8 +247,9 @@ def delay_jobs(cell, corner, header, models, points, settle):
                         step = time_step(ramp, settle_time)
                     else:
                         step, stop, _ = delay_window(ramp, settle_time)
+                        step = step if fixed_step is None else fixed_step
                     labels.append({"slew": slew * scale["time"], "load": capacitance,
-                                   "tstop": stop, "ramp_end": T0 + ramp})
+                                   "tstop": stop, "ramp_end": T0 + ramp, "step": step})
                     for name, value in (("ramps", ramp), ("loads", capacitance),
                                         ("steps", step), ("stops", stop),
                                         ("runs", run_end(stop, step)),
@@ -236,15 +260,17 @@ def delay_jobs(cell, corner, header, models, points, settle):
                         for name, value in (("coarses", coarse),
                                             ("coarse_runs", run_end(stop, coarse)),
                                             ("splits", split),
-                                            ("split_runs", run_end(split, step))):
+                                            ("split_runs", run_end(split, step)),
+                                            ("edge_shares",
+                                             _swing_share(header, edge) * STEP_SHARE)):
                             columns[name].append(number(value))
-                        columns["twos"].append("1" if two else "0")
+                        columns["twos"].append("1" if two and fixed_step is None else "0")
                 fixed = {**edge_levels(cell, arc.related, side, in_edge, vdd),
                          "related": arc.related,
                          "input_levels": number(header.level("input_threshold", in_edge, vdd)),
                          "input_edges": in_edge, "output_edges": edge}
                 values = dict(circuit(cell, corner, models), options=transient_options(cell),
-                              t0=number(T0))
+                              t0=number(T0), edge_floor=number(EDGE_FLOOR))
                 if disable:
                     template = "disable.sp.j2"
                     values["pull"] = number(R_PULL)
@@ -273,9 +299,8 @@ def delay_jobs(cell, corner, header, models, points, settle):
 def delay_values(corner, header, jobs, outputs, dc=None):
     """Slowest side state at every point: (related, table) to {(slew, load): figures}.
 
-    With dc, the leakage deck's figures by ``when`` (power and current in SI
-    units), the internal energy and the supply current's distance from its
-    dc level at the window end are taken too."""
+    With dc (the leakage deck's figures by ``when``, power and current in
+    SI units) the internal energy is taken too."""
     scale = header.scale
     found = {}
     for job, output in zip(jobs, outputs):
@@ -291,14 +316,14 @@ def delay_values(corner, header, jobs, outputs, dc=None):
                 else:
                     figures = measure.timing(point, values, edge, corner.vdd, header.derate)
                     measure.window(point, values, edge, corner.vdd)
+                    measure.step_used(point, values["hstep"], point_step(
+                        point["step"], values["tedge"] / _swing_share(header, edge)))
                     if dc is not None:
                         before, after = (when(state) for state in job.states)
-                        end_power, end_current = measure.state_leakage(dc, after)
                         figures["energy"] = measure.internal_energy(
                             point, values, edge, corner.vdd,
-                            measure.state_leakage(dc, before)[0], end_power)
-                        figures["current_share"] = measure.current_share(
-                            -(values["ipwr"] + values["ipb"]), end_current)
+                            measure.state_leakage(dc, before)[0],
+                            measure.state_leakage(dc, after)[0])
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"{job.part.name}: {error}") from None
             store[pair] = {"delay": figures["delay"] / scale["time"]}
@@ -306,7 +331,6 @@ def delay_values(corner, header, jobs, outputs, dc=None):
                 store[pair]["transition"] = figures["transition"] / scale["time"]
                 if dc is not None:
                     store[pair]["energy"] = figures["energy"] / scale["energy"]
-                    store[pair]["current_share"] = figures["current_share"]
 
     chosen = {}
     for arc, states in found.items():
@@ -426,15 +450,12 @@ def leakage_figures(cell, corner, job, output):
     return dc, powers
 
 
-def window_summary(values):
-    """Worst distance of the supply current from its dc level at the window
-    end over the points of one table, and the points past CURRENT_SHARE."""
-    pair = max(values, key=lambda key: values[key]["current_share"])
-    return {"worst_current_share": values[pair]["current_share"],
-            "at": {"slew": pair[0], "load": pair[1]},
-            "points_over": sum(values[key]["current_share"] > measure.CURRENT_SHARE
-                               for key in values),
-            "points": len(values)}
+def least_energy(values):
+    """(slew, load) of least energy magnitude among a table's points, the
+    first in axis order where two are equal."""
+    if not values:
+        raise CharacteriseError("no table point to choose from")
+    return min(sorted(values), key=lambda pair: abs(values[pair]["energy"]))
 
 
 def tables(cell, corner, header, grid, jobs, outputs):
@@ -478,8 +499,10 @@ def tables(cell, corner, header, grid, jobs, outputs):
             for figure in figures:
                 entry[edge][figure] = [[values[(slew, load)][figure] for load in loads]
                                        for slew in slews]
-            if "current_share" in next(iter(values.values())):
-                entry[edge]["window"] = window_summary(values)
+            if "energy" in figures:
+                slew, load = least_energy(values)
+                entry[edge]["least"] = {"slew": slew, "load": load,
+                                        "state": values[(slew, load)]["state"]}
         arcs.append(entry)
 
     pins = {pin: {edge: max(values) for edge, values in capacitance[pin].items()}

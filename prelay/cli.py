@@ -54,7 +54,8 @@ def command_report(arguments):
         extracted_corners = [corner.name
                              for corner in cells.read(arguments.extracted_cells).corners]
     report.calibration(arguments.report, arguments.output, arguments.power, corners,
-                       arguments.parasitics, arguments.extracted, extracted_corners)
+                       arguments.parasitics, arguments.extracted, extracted_corners,
+                       arguments.tails)
     _log(f"wrote {arguments.output}")
     if arguments.errors:
         errors.write(arguments.report, arguments.disable, arguments.errors, arguments.plots)
@@ -63,7 +64,7 @@ def command_report(arguments):
 
 def command_report_cells(arguments):
     report.own_cells(arguments.reports, cells.read(arguments.cells), arguments.output,
-                     arguments.power, arguments.before)
+                     arguments.power, arguments.before, arguments.tails)
     _log(f"wrote {arguments.output}")
 
 
@@ -165,6 +166,7 @@ def main(argv=None):
                          help="three-state disable playback of the run")
     summary.add_argument("--plots", default="build/reports", help="folder for the plots")
     summary.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
+    summary.add_argument("--tails", help="energy tails of the run (build/check/tails.csv)")
     summary.add_argument("--cells", help="cell list whose corners the run must have judged")
     summary.add_argument("--extracted",
                          help="report.json of the sign-off run on the extracted netlists")
@@ -179,6 +181,7 @@ def main(argv=None):
     own.add_argument("--cells", required=True, help="cell list of the libraries")
     own.add_argument("--output", required=True)
     own.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
+    own.add_argument("--tails", help="energy tails of the run (build/check/tails.csv)")
     own.add_argument("--before", help="figures of an earlier build (prelay cell-figures)")
     own.set_defaults(handler=command_report_cells)
 

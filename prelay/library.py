@@ -5,29 +5,13 @@ import json
 import time
 from pathlib import Path
 
-from prelay import cells, characterise, grids, kit, liberty, netlist, spice
+from prelay import cells, characterise, grids, kit, liberty, netlist, spice, tail
 
 
 def _area(cell_list, cell):
     if cell.kit_cell:
         return kit.lef_area(cell_list.kit, cell.name), ""
     return round(netlist.area(cell), 4), netlist.area_note(cell)
-
-
-def window_lines(model):
-    """A line for each energy table whose window ends with the supply current
-    more than 1 % from its dc level at some point."""
-    lines = []
-    for arc in model["arcs"]:
-        for edge in ("rise", "fall"):
-            summary = arc.get(edge, {}).get("window")
-            if summary and summary["points_over"]:
-                lines.append(f"{model['cell']} {arc['related']} {edge}_power: supply current "
-                             f"off its dc level by more than 1 % at the window end at "
-                             f"{summary['points_over']} of {summary['points']} points, worst "
-                             f"{summary['worst_current_share']:.3g} times dc at slew "
-                             f"{summary['at']['slew']:g} ns, load {summary['at']['load']:g} pF")
-    return lines
 
 
 def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, library=None,
@@ -54,29 +38,34 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
                 grid, settle = grids.cell_grid(grid_data, corner.name, cell)
                 cell_jobs = characterise.jobs_for(cell, corner, library_header, models, grid,
                                                   settle)
-                plans.append((cell, grid, cell_jobs))
-            corners.append((cell_list, corner, library_header, grid_data, generator, plans))
+                plans.append((cell, grid, settle, cell_jobs))
+            corners.append((cell_list, corner, library_header, models, grid_data, generator,
+                            plans))
 
-    parts = [job.part for *_, plans in corners for _, _, cell_jobs in plans
+    parts = [job.part for *_, plans in corners for *_, cell_jobs in plans
              for job in cell_jobs]
     log(f"{', '.join(str(path) for path in cell_list_paths)}: {len(corners)} corners, "
         f"{sum(len(plans) for *_, plans in corners)} cell corners, {len(parts)} parts, "
         f"{sum(len(part.points) for part in parts)} points, {engine.jobs} workers")
     outputs = iter(engine.run_parts(parts))
 
-    for cell_list, corner, library_header, grid_data, generator, plans in corners:
+    built, tails = [], []
+    for cell_list, corner, library_header, models, grid_data, generator, plans in corners:
         cached = 0
         written = []
         where = f"{cell_list.path.name} {corner.library} {corner.name}"
-        for cell, grid, cell_jobs in plans:
+        for cell, grid, settle, cell_jobs in plans:
             cell_outputs = [next(outputs) for _ in cell_jobs]
             cached += sum(output.cached for output in cell_outputs)
             model = characterise.tables(cell, corner, library_header, grid, cell_jobs,
                                         cell_outputs)
             model["area"], model["area_note"] = _area(cell_list, cell)
             written.append((cell, model))
-            for line in window_lines(model):
-                log(f"{where}: {line}")
+            chosen = tail.chosen_points(model)
+            if chosen:
+                tails.append((cell, corner, library_header, model, where,
+                              tail.tail_job(cell, corner, library_header, models, settle,
+                                            chosen)))
         if not cell_list.kit_cell:
             end, _ = grids.check_slew_end([model for _, model in written], where)
             recorded = grids.recorded_slew_end(grid_data, corner.name, corner.library)
@@ -84,7 +73,19 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
                 held = "no slew end" if recorded is None else f"{recorded:g} ns"
                 raise grids.GridError(f"{where}: slew axes end at {end:g} ns, the grid file "
                                       f"records {held}; run make grids")
+        built.append((corner, library_header, generator, where, written, cached,
+                      sum(len(cell_jobs) for *_, cell_jobs in plans)))
 
+    # Energy after the window, at each energy table's point of least magnitude
+    log(f"energy tails: {len(tails)} parts, "
+        f"{sum(len(job.part.points) for *_, job in tails)} points")
+    tail_outputs = engine.run_parts([job.part for *_, job in tails])
+    for (cell, corner, library_header, model, where, job), output in zip(tails, tail_outputs):
+        found = tail.figures(cell, corner, library_header, job, output, model)
+        for line in tail.apply(model, found):
+            log(f"{where}: {line}")
+
+    for corner, library_header, generator, where, written, cached, parts_here in built:
         for cell, model in written:
             folder = Path(build_folder) / "lib" / cell.library / corner.name
             tables = Path(build_folder) / "tables" / cell.library / corner.name
@@ -95,7 +96,6 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
                                   f"{cell.library} cells at {corner.name}",
                                   library_header, corner, [model], generator)
             (folder / f"{cell.name}.lib").write_text(text)
-        parts_here = sum(len(cell_jobs) for _, _, cell_jobs in plans)
         log(f"{where}: written to {Path(build_folder) / 'lib'} ({cached} of {parts_here} "
             "parts from the cache)")
     log(f"libraries written in {time.time() - started:.1f} s")

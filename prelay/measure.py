@@ -112,7 +112,7 @@ def guard(deck, values):
 # ---- timing point ---------------------------------------------------
 
 RAIL_SHARE = 0.001       # output within this share of vdd of its rail at the window end
-CURRENT_SHARE = 0.01     # supply current within this share of the end state's dc current
+STEP_TOLERANCE = 2e-5    # deck's step against the rule, from values printed to six digits
 
 
 def timing(point, values, output_edge, vdd, derate):
@@ -139,12 +139,12 @@ def window(point, values, output_edge, vdd):
                            f"end of the window, rail {rail} V")
 
 
-def current_share(end_current, dc_current):
-    """Distance of the supply current at the window end from the end state's
-    dc current, as a share of that current (a window needs CURRENT_SHARE)."""
-    if dc_current <= 0:
-        raise MeasureError(f"dc supply current is {dc_current:.4g} A")
-    return abs(end_current - dc_current) / dc_current
+def step_used(point, used, rule):
+    """The step that a delay deck chose for the edge must be the rule's,
+    from the output edge of the point's first transient."""
+    if not used > 0 or abs(used - rule) > STEP_TOLERANCE * rule:
+        raise MeasureError(f"edge ran at a step of {used:.6g} s, the step rule gives "
+                           f"{rule:.6g} s at {point}")
 
 
 def state_leakage(leakage, state):

@@ -17,27 +17,30 @@ class PowerError(Exception):
 LIMIT_PCT = 5.0
 LIMIT_FJ = 2.0
 TABLES = {"rise_power": "rise", "fall_power": "fall"}
-MEASURES = ("dcbefore", "dcafter", "tin", "delay", "qpwr", "qpb", "vend", "iend", "energy",
+MEASURES = ("dcbefore", "dcafter", "tin", "delay", "qpwr", "qpb", "vend", "energy",
             *measure.GUARD)
 COLUMNS = ("library", "corner", "cell", "related", "table", "where", "slew_ns", "load_pf",
-           "state", "table_fj", "direct_fj", "error_fj", "error_pct", "current_share", "status")
+           "state", "table_fj", "direct_fj", "error_fj", "error_pct", "status")
+TAIL_COLUMNS = ("library", "corner", "cell", "related", "table", "slew_ns", "load_pf", "state",
+                "table_fj", "tail_fj", "settle_ms", "bound_fj", "status")
 CSV_PATH = Path("check") / "power.csv"
+TAIL_PATH = Path("check") / "tails.csv"
 PENDING = Path("signoff") / "pending"
-WINDOW_KEY = "power:window:"
+TAIL_KEY = "power:tail:"
 
 # Points where the issue's review recomputed the one-sample leakage of
 # earlier libraries from raw output, and the point whose output settles
 # before a slow ramp ends.
-# They are played back beside the fixed points of their tables. Two of them
-# lay at or near the load end (prelay_rpt_lvt_8 at 3.62 pF, prelay_rpt_hv_7
-# at 0.99 pF) until drain and source geometry moved the ends to 3.616 pF
-# and 0.989 pF, and they stay at the ends.
+# They are played back beside the fixed points of their tables. Three of
+# them lie at the load end of their tables (prelay_rpt_lvt_8 at 5.45 and
+# 3.62 pF, prelay_rpt_hv_7 at 0.99 pF), and they follow it when a
+# refinement moves the end.
 REVIEW = (
     ("prelay", "tt_025C_1v80", "prelay_rpt_hvt_7", "A", "fall_power", 0.0531329, 0.00114205),
-    ("prelay", "tt_025C_1v20", "prelay_rpt_lvt_8", "A", "fall_power", 0.654913, 5.453),
+    ("prelay", "tt_025C_1v20", "prelay_rpt_lvt_8", "A", "fall_power", 0.654913, 5.444),
     ("prelay", "ff_n40C_1v95", "prelay_rpt_std_7", "A", "fall_power", 0.0531329, 0.001902),
-    ("prelay", "ff_n40C_1v95", "prelay_rpt_lvt_8", "A", "rise_power", 0.122474, 3.616),
-    ("prelay_hv", "tt_025C_3v30", "prelay_rpt_hv_7", "A", "rise_power", 0.374419, 0.989),
+    ("prelay", "ff_n40C_1v95", "prelay_rpt_lvt_8", "A", "rise_power", 0.122474, 3.617),
+    ("prelay_hv", "tt_025C_3v30", "prelay_rpt_hv_7", "A", "rise_power", 0.374419, 0.9886),
     ("prelay", "tt_025C_1v80", "prelay_rpt_std_7", "A", "rise_power", 1.5, 0.0005),
 )
 
@@ -111,8 +114,10 @@ def expected(cell):
                   if arc.type != "three_state_disable" for group in TABLES)
 
 
-def match(cell_list, library, corner, found, path):
-    """Tables of a library against the arcs of its cells in the list."""
+def match(cell_list, library, corner, found, path, left_out=None):
+    """Tables of a library against the arcs of its cells in the list, less
+    the (cell, related, table) whose energy tail missed its bound."""
+    left_out = left_out or set()
     listed = {cell.name: cell for cell in cell_list.cells if cell.library == library}
     for name in found:
         if name not in listed:
@@ -124,10 +129,11 @@ def match(cell_list, library, corner, found, path):
         tables = {(table.related, table.name): table for table in found[name]}
         if len(tables) != len(found[name]):
             raise PowerError(f"{path}: {name} has an energy table twice")
-        wanted = expected(cell)
+        wanted = [key for key in expected(cell) if (name, *key) not in left_out]
         for key in sorted(set(tables) - set(wanted)):
-            raise PowerError(f"{path}: {name} has {key[1]} from {key[0]}, which is no arc "
-                             "of the cell list")
+            reason = ("whose energy tail missed its bound" if (name, *key) in left_out
+                      else "which is no arc of the cell list")
+            raise PowerError(f"{path}: {name} has {key[1]} from {key[0]}, {reason}")
         for key in wanted:
             if key not in tables:
                 raise PowerError(f"{path}: {name} has no {key[1]} from {key[0]}")
@@ -212,7 +218,6 @@ def compare(table, where, slew, load, state, found, vdd, scale):
     except measure.MeasureError as error:
         raise PowerError(f"{table.library} {table.corner} {table.cell} {table.name} from "
                          f"{table.related} at {where}: {error}") from None
-    share = measure.current_share(found["iend"], found["dcafter"])
     written = grids.bilinear(table.slews, table.loads, table.values, slew, load)
     table_fj = written * scale["energy"] / 1e-15
     direct_fj = found["energy"] / 1e-15
@@ -222,22 +227,22 @@ def compare(table, where, slew, load, state, found, vdd, scale):
             "load_pf": load, "state": state, "table_fj": table_fj, "direct_fj": direct_fj,
             "error_fj": error,
             "error_pct": error / abs(direct_fj) * 100 if direct_fj else float("inf"),
-            "current_share": share, "status": "pass" if passes(table_fj, direct_fj) else "fail"}
+            "status": "pass" if passes(table_fj, direct_fj) else "fail"}
 
 
-def window_key(cell, related, table):
-    return f"{WINDOW_KEY}{cell}/{related}/{TABLES[table]}"
+def tail_key(cell, related, table):
+    return f"{TAIL_KEY}{cell}/{related}/{TABLES[table]}"
 
 
-def pending_windows(path=PENDING):
-    """Window rows of the pending list: key to reason."""
+def pending_tails(path=PENDING):
+    """Tail rows of the pending list: key to reason."""
     path = Path(path)
     if not path.is_file():
         raise PowerError(f"pending list {path} does not exist")
     rows = {}
     for line in path.read_text().splitlines():
         line = line.strip()
-        if line.startswith(WINDOW_KEY):
+        if line.startswith(TAIL_KEY):
             key, _, reason = line.partition(" ")
             if not reason.strip():
                 raise PowerError(f"{path}: row {key} gives no reason")
@@ -245,8 +250,9 @@ def pending_windows(path=PENDING):
     return rows
 
 
-def table_windows(build, library, corner, cell):
-    """Window summaries of a cell's written tables: key to summary."""
+def table_tails(build, library, corner, cell):
+    """Energy tail of every energy table of a cell's model: table name and
+    related pin to the tail's figures, which the library build wrote."""
     path = Path(build) / "tables" / library / corner / f"{cell}.json"
     if not path.is_file():
         raise PowerError(f"tables of {cell} at {library} {corner} ({path}) do not exist")
@@ -254,24 +260,38 @@ def table_windows(build, library, corner, cell):
         model = json.loads(path.read_text())
         found = {}
         for arc in model["arcs"]:
+            if arc["type"] == "three_state_disable":
+                continue
             for table, edge in TABLES.items():
-                if "energy" in arc.get(edge, {}):
-                    found[window_key(cell, arc["related"], table)] = arc[edge]["window"]
+                if "tail" not in arc[edge]:
+                    raise PowerError(f"{path}: {table} from {arc['related']} has no energy "
+                                     "tail")
+                tail = arc[edge]["tail"]
+                if tail["status"] not in ("pass", "miss"):
+                    raise PowerError(f"{path}: {table} from {arc['related']} has a tail of "
+                                     f"status {tail['status']!r}")
+                if tail["status"] == "pass" and "energy" not in arc[edge]:
+                    raise PowerError(f"{path}: {table} from {arc['related']} has no energy "
+                                     "although its tail passed")
+                if tail["status"] == "miss" and "energy" in arc[edge]:
+                    raise PowerError(f"{path}: {table} from {arc['related']} holds energy "
+                                     "although its tail missed")
+                found[(arc["related"], table)] = tail
     except (KeyError, TypeError, ValueError) as error:
-        raise PowerError(f"{path}: cannot read the window of the tables: {error}") from None
+        raise PowerError(f"{path}: cannot read the energy tails: {error}") from None
     return found
 
 
-def window_audit(misses, listed, checked_cells):
-    """Errors for a window miss that the pending list does not name, and for
+def tail_audit(misses, listed, checked_cells):
+    """Errors for a tail miss that the pending list does not name, and for
     a row of a checked cell under which nothing missed."""
     errors = [f"{key}: {text}, not in signoff/pending" for key, text in sorted(misses.items())
               if key not in listed]
     for key in sorted(listed):
-        cell = key[len(WINDOW_KEY):].split("/")[0]
+        cell = key[len(TAIL_KEY):].split("/")[0]
         if cell in checked_cells and key not in misses:
-            errors.append(f"{key}: listed in signoff/pending, but every window of the "
-                          "table meets 1 %")
+            errors.append(f"{key}: listed in signoff/pending, but the table's energy tail "
+                          "meets its bound at every corner")
     return errors
 
 
@@ -281,14 +301,16 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
     """Play back the energy tables of every library and corner of the cell
     lists from build/lib; rows of the CSV."""
     output = Path(build) / CSV_PATH
+    tail_output = Path(build) / TAIL_PATH
 
     # Removed first, so that a run that stops early leaves no figures of an
     # earlier run behind.
     output.unlink(missing_ok=True)
+    tail_output.unlink(missing_ok=True)
 
-    listed = pending_windows(pending)
+    listed = pending_tails(pending)
 
-    plays, corners, checked, misses = [], {}, set(), {}
+    plays, corners, checked, misses, tail_rows = [], {}, set(), {}, []
     for cell_list_path in cell_lists:
         try:
             cell_list = cells.read(cell_list_path)
@@ -307,24 +329,32 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
             if library != f"{corner.library}__{corner.name}":
                 raise PowerError(f"{path}: library is named {library}")
             corners[(corner.library, corner.name)] = (corner, header)
-            checked_here = set()
-            for cell, table in match(cell_list, corner.library, corner.name, found, path):
+            left_out = set()
+            for cell in cell_list.cells:
+                if cell.library != corner.library:
+                    continue
+                checked.add(cell.name)
+                for (related, table), figure in table_tails(build, corner.library, corner.name,
+                                                            cell.name).items():
+                    tail_rows.append({
+                        "library": corner.library, "corner": corner.name, "cell": cell.name,
+                        "related": related, "table": table, "slew_ns": figure["slew"],
+                        "load_pf": figure["load"], "state": figure["state"],
+                        **{name: figure[name] for name in ("table_fj", "tail_fj", "settle_ms",
+                                                           "bound_fj", "status")}})
+                    if figure["status"] == "miss":
+                        left_out.add((cell.name, related, table))
+                        misses.setdefault(tail_key(cell.name, related, table), []).append(
+                            f"{figure['tail_fj']:.3f} fJ after the window at {corner.name} "
+                            f"({figure['slew']:g} ns, {figure['load']:g} pF, bound "
+                            f"{figure['bound_fj']:.3f} fJ)")
+            for cell, table in match(cell_list, corner.library, corner.name, found, path,
+                                     left_out):
                 try:
                     _, settle = grids.cell_grid(grid_data, corner.name, cell)
                 except grids.GridError as error:
                     raise PowerError(str(error)) from None
                 plays += playback_jobs(cell, corner, header, models, table, settle)
-                if cell.name in checked_here:
-                    continue
-                checked_here.add(cell.name)
-                for key, summary in table_windows(build, corner.library, corner.name,
-                                                  cell.name).items():
-                    if summary["points_over"]:
-                        misses.setdefault(key, []).append(
-                            f"{summary['points_over']} of {summary['points']} table points of "
-                            f"{corner.library} at {corner.name}, worst "
-                            f"{summary['worst_current_share']:.3g} times dc")
-            checked |= checked_here
 
     played = {(job.table.library, job.table.corner, job.table.cell, job.table.related,
                job.table.name) for job in plays}
@@ -369,9 +399,6 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
                                 f"pF): table {row['table_fj']:.3f} fJ, direct "
                                 f"{row['direct_fj']:.3f} fJ, error {row['error_fj']:.3f} fJ "
                                 f"({row['error_pct']:.2f} %)")
-            if row["current_share"] > measure.CURRENT_SHARE:
-                misses.setdefault(window_key(table.cell, table.related, table.name), []).append(
-                    f"playback at {table.corner} {where} {row['current_share']:.3g} times dc")
         worst = max(group, key=lambda row: row["error_fj"])
         failed = sum(row["status"] == "fail" for row in group)
         log(f"{table.library} {table.corner} {table.cell} {table.name} from {table.related}: "
@@ -379,16 +406,19 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
             f"{worst['where']}, {failed} of {len(group)} points fail")
         rows += group
 
-    report.write_rows(output, COLUMNS, rows, ("slew_ns", "load_pf", "current_share"))
+    report.write_rows(output, COLUMNS, rows)
     log(f"wrote {output}")
+    report.write_rows(tail_output, TAIL_COLUMNS, tail_rows)
+    log(f"wrote {tail_output}: {len(tail_rows)} energy tails, "
+        f"{sum(row['status'] == 'miss' for row in tail_rows)} over their bound")
 
     errors = [f"energy misses 5 % or 2 fJ: {text}" for text in failures]
-    errors += [f"window: {text}" for text in
-               window_audit({key: "; ".join(texts) for key, texts in misses.items()},
-                            listed, checked)]
+    errors += [f"energy tail: {text}" for text in
+               tail_audit({key: "; ".join(texts) for key, texts in misses.items()},
+                          listed, checked)]
     for key in sorted(misses):
         if key in listed:
-            log(f"listed window miss {key}: {'; '.join(misses[key])}")
+            log(f"listed tail miss {key}: {'; '.join(misses[key])}")
     if errors:
         raise PowerError("energy playback failed:\n  " + "\n  ".join(errors))
     return rows

@@ -166,7 +166,7 @@ def corner_tables(path, report, corners, netlist="plain"):
 
 
 def calibration(report_path, output, power_csv=None, corners=None, parasitics_json=None,
-                extracted_report=None, extracted_corners=None):
+                extracted_report=None, extracted_corners=None, tails_csv=None):
     """Calibration report: the kit median per corner and arc class with the
     direction of its bias, the arcs check, the energy playback and the
     parasitic share of the gap. corners, where given, must each have been
@@ -242,6 +242,10 @@ def calibration(report_path, output, power_csv=None, corners=None, parasitics_js
     if power_csv is not None:
         cells = {item["name"].split("/")[0] for item in report["checks"]["arcs"]["items"]}
         lines += power_lines(number, power_csv, cells)
+        number += 1
+    if tails_csv is not None:
+        cells = {item["name"].split("/")[0] for item in report["checks"]["arcs"]["items"]}
+        lines += tail_lines(number, tails_csv, cells)
         number += 1
     if parasitics_json is not None:
         lines += parasitics_lines(number, parasitics_json)
@@ -407,6 +411,10 @@ POWER_COLUMNS = ("library", "corner", "cell", "related", "table", "where", "slew
                  "table_fj", "direct_fj", "error_fj", "error_pct", "status")
 
 
+def load_label(load_pf):
+    return f"{load_pf * 1000:.3g} fF" if load_pf < 0.1 else f"{load_pf:.3g} pF"
+
+
 def power_rows(csv_path):
     """Rows of a `make check-power` run, checked for every column."""
     table = read_rows(csv_path, POWER_COLUMNS, "; run make check-power first")
@@ -443,12 +451,44 @@ def power_lines(number, csv_path, cell_names):
                   "Direct (pJ) | Error (fJ) |",
                   "|---|---|---|---:|---:|---:|"]
         for _, row in review.iterrows():
-            load = (f"{row.load_pf * 1000:.3g} fF" if row.load_pf < 0.1
-                    else f"{row.load_pf:.3g} pF")
             lines.append(f"| {row.library} {row.corner} | {row.cell} {row.table} | "
-                         f"{row.slew_ns:.3g} ns / {load} | "
+                         f"{row.slew_ns:.3g} ns / {load_label(row.load_pf)} | "
                          f"{row.table_fj / 1000:.4f} | {row.direct_fj / 1000:.4f} | "
                          f"{row.error_fj:.3f} |")
+    return lines
+
+
+# ---- energy tails ---------------------------------------------------------
+
+TAIL_COLUMNS = ("library", "corner", "cell", "related", "table", "slew_ns", "load_pf", "state",
+                "table_fj", "tail_fj", "settle_ms", "bound_fj", "status")
+
+
+def tail_lines(number, csv_path, cell_names):
+    """Section on the energy left after the window, a row per energy table
+    of the named cells."""
+    table = read_rows(csv_path, TAIL_COLUMNS, "; run make check-power first")
+    table = table[table.cell.isin(cell_names)]
+    if table.empty:
+        raise ReportError(f"{csv_path}: no row of {', '.join(sorted(cell_names))}")
+    misses = int((table.status != "pass").sum())
+    lines = ["", f"## {number} Energy after the window", "",
+             f"The library build runs each energy table on past its window at the table's "
+             f"point of least magnitude, to 10 ms at steps of at most 10 us, and takes the "
+             f"supply energy until the current lies within 1 % of the end state's dc "
+             f"current, less that dc current over the same time ({csv_path}, from `make "
+             f"check-power`). A table passes while the tail stays under 2.5 % of its value "
+             f"or 1 fJ, whichever is larger, and a table that misses is left out of the "
+             f"library; {misses} of {len(table)} missed.", "",
+             "| Library | Corner | Cell | Table | Slew / load | Value (fJ) | Tail (fJ) | "
+             "Settled (ms) | Bound (fJ) | Status |",
+             "|---|---|---|---|---|---:|---:|---:|---:|---|"]
+    for _, row in table.sort_values(["library", "cell", "related", "table", "corner"]).iterrows():
+        lines.append(f"| {row.library} | {row.corner} | {row.cell} | {row.table} from "
+                     f"{row.related} | {row.slew_ns:.3g} ns / {load_label(row.load_pf)} | "
+                     f"{row.table_fj:.2f} | "
+                     f"{row.tail_fj:.3f} | {row.settle_ms:.3g} | {row.bound_fj:.2f} | "
+                     f"{row.status} |")
     return lines
 
 
@@ -663,7 +703,8 @@ def change_lines(number, before_json, libraries, cell_list):
     return lines
 
 
-def own_cells(report_paths, cell_list, output, power_csv=None, before_json=None):
+def own_cells(report_paths, cell_list, output, power_csv=None, before_json=None,
+              tails_csv=None):
     """Stage sizes, axis ends per corner and the arcs check per cell and corner."""
     runs = []
     for report_path in report_paths:
@@ -747,6 +788,9 @@ def own_cells(report_paths, cell_list, output, power_csv=None, before_json=None)
     number = 5
     if power_csv is not None:
         lines += power_lines(number, power_csv, {cell.name for cell in cell_list.cells})
+        number += 1
+    if tails_csv is not None:
+        lines += tail_lines(number, tails_csv, {cell.name for cell in cell_list.cells})
         number += 1
     if before_json is not None:
         judged = {(library, corner): Path(name)

@@ -2,6 +2,7 @@
 # spice.py  ngspice runs, raw-output cache and run pool
 # ------------------------------------------------------------------
 import concurrent.futures
+import fcntl
 import hashlib
 import os
 import queue
@@ -284,9 +285,31 @@ def stop_on_signals():
 # ---- single run -----------------------------------------------------
 
 
+_claimed = {}
+
+
+def claim(runs):
+    """Hold the run folders of a build for this process. Two runs on one
+    build folder would write each other's decks into the same worker
+    folders, and each ngspice could read the other's deck."""
+    runs = Path(runs).resolve()
+    if runs in _claimed:
+        return
+    runs.mkdir(parents=True, exist_ok=True)
+    handle = open(runs / "lock", "w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        raise RunError(f"{runs} is in use by another prelay run; give each run its own "
+                       "--build folder") from None
+    _claimed[runs] = handle
+
+
 class Engine:
     def __init__(self, build=Path("build"), jobs=None, log=None, terminal=None):
         self.build = Path(build)
+        claim(self.build / "runs")
         self.log = log
         self.terminal = terminal if terminal is not None else (_terminal if log else None)
         self.cache = self.build / "cache"

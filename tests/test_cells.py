@@ -172,6 +172,23 @@ def test_own_cells_are_read(tmp_path):
     assert rpt.design.finger_um == {"nfet": 2.0, "pfet": 2.0}
 
 
+def test_cell_listed_twice_names_the_cell_and_both_positions(tmp_path):
+    data = own()
+    other = {"name": "prelay_buf_std_4", "kind": "buf", "flavour": "std", "unit": UNIT,
+             "stages": {"rule": "geometric", "first": 1, "ratio": 4, "count": 2}}
+    data["cells"] += [other, dict(data["cells"][0])]
+    with pytest.raises(cells.CellListError,
+                       match=f"cell {data['cells'][0]['name']} is listed twice, as cell 0 "
+                             "and as cell 2"):
+        cells.read(write(tmp_path, data))
+    kit = yaml.safe_load(yaml.safe_dump(GOOD))
+    kit["cells"] = [kit["cells"][0], dict(kit["cells"][0], name="sky130_fd_sc_hd__inv_2"),
+                    kit["cells"][0]]
+    with pytest.raises(cells.CellListError,
+                       match="sky130_fd_sc_hd__inv_1 is listed twice, as cell 0 and as cell 2"):
+        cells.read(write(tmp_path, kit))
+
+
 def test_even_chain_does_not_invert(tmp_path):
     cell = read_own(tmp_path, stages__count=4, name="prelay_rpt_std_20").cells[0]
     assert (cell.function.text, cell.output) == ("A", "X")

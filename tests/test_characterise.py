@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------
 # test_characterise.py  deck plans, steps and settling checks
 # ------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
-from prelay import characterise, measure, spice
+from prelay import cells, characterise, measure, netlist, spice
 from prelay.decks import number
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def deck_of(job):
@@ -17,6 +21,29 @@ def test_time_step_bounds():
     assert characterise.time_step(100e-12, 1e-9) == pytest.approx(4e-12)
     assert characterise.time_step(2.5e-9, 1e-9) == characterise.STEP_LIMIT
     assert characterise.time_step(2.5e-9, 40e-9) == pytest.approx(100e-12)
+
+
+def test_point_step_follows_the_faster_of_ramp_and_output_edge():
+    # a 4 ps ramp step against an edge of 250 ps (10 ps) and of 60 ps (2.4 ps)
+    assert characterise.point_step(4e-12, 250e-12) == pytest.approx(4e-12)
+    assert characterise.point_step(4e-12, 60e-12) == pytest.approx(2.4e-12)
+    # the same two steps the other way round
+    assert characterise.point_step(10e-12, 100e-12) == pytest.approx(4e-12)
+    assert characterise.point_step(2.4e-12, 250e-12) == pytest.approx(2.4e-12)
+    # no floor at STEP_MIN, only EDGE_FLOOR against a garbled edge
+    assert characterise.point_step(10e-12, 20e-12) == pytest.approx(0.8e-12)
+    assert characterise.point_step(10e-12, 1e-12) == characterise.EDGE_FLOOR
+
+
+def test_fixed_step_above_the_least_step_fails(calibration, header, models):
+    inv = next(c for c in calibration.cells if c.name.endswith("inv_1"))
+    points = {"A": {"rise": [(0.1, 0.01)]}}
+    (job,) = characterise.delay_jobs(inv, calibration.corners[0], header, models, points,
+                                     (1.0, 10.0), fixed_step=1e-12)
+    assert job.part.columns["steps"] == ["1e-12"] and job.part.columns["twos"] == ["0"]
+    with pytest.raises(characterise.CharacteriseError, match="fixed step"):
+        characterise.delay_jobs(inv, calibration.corners[0], header, models, points,
+                                (1.0, 10.0), fixed_step=1.01e-12)
 
 
 def test_window_grows_with_load():
@@ -61,6 +88,27 @@ def test_run_end_near_a_step_lattice_point_finishes(calibration, header, models,
     assert jobs[0].part.columns["end_a"] == ["0"]
     output = spice.Engine(tmp_path, jobs=1).run(deck)
     assert output.values[0]["vend"] == pytest.approx(1.6, abs=0.016)
+
+
+@pytest.mark.parametrize("name, slew, settle", [("prelay_rpt_hvt_7", 1.5, (1.0, 8.0)),
+                                               ("prelay_rpt_lvt_8", 1.07537, (1.0, 3.0))])
+def test_fast_edge_after_a_slow_ramp_finishes(header, models, tmp_path, name, slew, settle):
+    # Refinement passes at ff_n40C_1v95 stopped here with "timestep too
+    # small" while the edge's step had a floor of exactly 1 ps: the edge's
+    # run ended 1004.5 and 1006.5 steps after the ramp (doc/method.rst,
+    # section 3). Without the floor the step is the edge's own.
+    own = cells.read(ROOT / "cells" / "ci.yaml")
+    netlist.write_all(own, tmp_path, log=lambda text: None)
+    corner, members = own.select("ff_n40C_1v95", "prelay")[0]
+    cell = next(member for member in members if member.name == name)
+    (job,) = characterise.delay_jobs(cell, corner, header, models,
+                                     {"A": {"fall": [(slew, 0.0005)]}}, settle)
+    (output,) = spice.Engine(tmp_path, jobs=1).run_parts([job.part])
+    found = output.values[0]
+    assert found["hstep"] < characterise.STEP_MIN
+    assert found["hstep"] == pytest.approx(found["tedge"] / (0.6 * characterise.STEP_SHARE),
+                                           rel=2e-5)
+    assert found["vend"] == pytest.approx(0.0, abs=0.002)
 
 
 def test_settled_output_just_past_one_percent_fails():

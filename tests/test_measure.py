@@ -84,7 +84,7 @@ def test_non_finite_value_fails():
 
 def timing_values(**changes):
     values = {"tin": 1.0e-10, "tout": 1.5e-10, "tlo": 1.3e-10, "thi": 1.7e-10,
-              "qpwr": -2.0e-13, "qpb": -1.0e-15, "ipwr": -1e-12, "ipb": 0.0, "vend": 1.8}
+              "qpwr": -2.0e-13, "qpb": -1.0e-15, "vend": 1.8}
     values.update(changes)
     return values
 
@@ -128,12 +128,6 @@ def test_leakage_of_the_two_states_is_not_swapped():
     assert second - first == pytest.approx(2e-9 * (1e-9 - 1e-10))
 
 
-def test_energy_does_not_read_the_end_sample():
-    moved = timing_values(ipwr=-1e-12 - 5e-6, ipb=2e-6)
-    assert (measure.internal_energy(POINT, moved, "rise", 1.8, 3e-9, 5e-9)
-            == measure.internal_energy(POINT, timing_values(), "rise", 1.8, 3e-9, 5e-9))
-
-
 def test_missing_leakage_names_the_state():
     leakage = {"A&!B": (1e-9, 1e-9 / 1.8)}
     assert measure.state_leakage(leakage, "A&!B")[0] == 1e-9
@@ -163,18 +157,13 @@ def test_window_ending_before_the_ramp_fails():
         measure.window(dict(POINT, tstop=1.2e-10), timing_values(), "rise", 1.8)
 
 
-def test_current_share_by_hand_and_limit():
-    assert measure.current_share(5.05e-12, 5e-12) == pytest.approx(0.01)
-    assert measure.current_share(4.9e-12, 5e-12) == pytest.approx(0.02)
-    assert measure.current_share(5.0499e-12, 5e-12) <= measure.CURRENT_SHARE
-    assert measure.current_share(5.0501e-12, 5e-12) > measure.CURRENT_SHARE
-    with pytest.raises(measure.MeasureError, match="dc supply current"):
-        measure.current_share(5e-12, -5e-12)
-    with pytest.raises(measure.MeasureError, match="dc supply current"):
-        measure.current_share(5e-12, 0.0)
+def test_step_at_the_rule_passes_and_just_past_it_fails():
+    measure.step_used(POINT, 2.0e-12 * (1 + 1.9e-5), 2.0e-12)
+    measure.step_used(POINT, 2.0e-12 * (1 - 1.9e-5), 2.0e-12)
+    for used in (2.0e-12 * (1 + 2.1e-5), 2.0e-12 * (1 - 2.1e-5), 1e-11, 0.0, float("nan")):
+        with pytest.raises(measure.MeasureError, match="step rule gives"):
+            measure.step_used(POINT, used, 2.0e-12)
 
-
-# ---- slowest side state -------------------------------------------------
 
 def states(first, second):
     return {"A": {"delay": np.array(first), "transition": np.array([1.0, 2.0]),

@@ -48,22 +48,12 @@ def recorded_values(record, header, text=None):
     return next(iter(found[(record["key"][0], record["key"][1])].values()))
 
 
-def test_recorded_point_gives_the_recomputed_energy(recorded, header):
-    # prelay_rpt_hvt_7 fall_power at 0.0531 ns and 1.14 fF: 0.0442 pJ
+def test_recorded_point_gives_the_hand_energy(recorded, header):
+    # prelay_rpt_hvt_7 fall_power at 0.0531 ns and 1.14 fF: 1.8 V times the
+    # supply charge of 27.430 fC, less 8.5 pW and 13.3 pW of dc leakage
+    # over the window, is 0.04937 pJ
     figures = recorded_values(recorded, header)
-    assert figures["energy"] == pytest.approx(0.0442, abs=0.0005)
-    assert figures["current_share"] < measure.CURRENT_SHARE
-
-
-def test_moved_end_sample_leaves_the_energy(recorded, header):
-    before = recorded_values(recorded, header)
-    last = recorded["delay_output"].splitlines()
-    line = next(n for n, text in enumerate(last) if text.startswith("ipwr_0 = "))
-    sample = float(last[line].split("=")[1])
-    last[line] = f"ipwr_0 = {sample - 5e-6:.6E}"
-    after = recorded_values(recorded, header, "\n".join(last) + "\n")
-    assert abs(after["energy"] - before["energy"]) * 1e3 < 0.1      # pJ to fJ
-    assert after["current_share"] > measure.CURRENT_SHARE
+    assert figures["energy"] == pytest.approx(0.04937, abs=0.00002)
 
 
 def test_missing_leakage_state_fails_with_its_name(recorded, header):
@@ -97,14 +87,6 @@ def test_slowest_state_in_both_orders():
     assert power.slowest({"A": 2.0, "B": 1.0}) == "A"
     with pytest.raises(power.PowerError):
         power.slowest({})
-
-
-def test_window_summary_picks_the_worst_in_both_orders():
-    first = {(0.1, 0.01): {"current_share": 0.02}, (0.2, 0.01): {"current_share": 0.005}}
-    second = {(0.1, 0.01): {"current_share": 0.005}, (0.2, 0.01): {"current_share": 0.02}}
-    assert characterise.window_summary(first)["at"] == {"slew": 0.1, "load": 0.01}
-    assert characterise.window_summary(second)["at"] == {"slew": 0.2, "load": 0.01}
-    assert characterise.window_summary(second)["points_over"] == 1
 
 
 # ---- Liberty tables -------------------------------------------------------
@@ -161,6 +143,27 @@ def test_missing_table_or_cell_fails(tmp_path, header, calibration):
         power.match(calibration, "calibration", "tt_025C_1v80", found, path)
 
 
+def test_table_left_out_by_its_tail_is_not_written_nor_wanted(tmp_path, header):
+    cell_list = cells.read(ROOT / "cells" / "calibration.yaml")
+    inv = next(cell for cell in cell_list.cells if cell.name.endswith("inv_1"))
+    left = model(inv.name)
+    left["arcs"][0]["rise"] = {name: value for name, value in left["arcs"][0]["rise"].items()
+                               if name != "energy"}
+    path = written(tmp_path, header, [left])
+    _, found = power.read_tables(path, "tt_025C_1v80")
+    assert [(t.related, t.name) for t in found[inv.name]] == [("A", "fall_power")]
+    only = type(cell_list)(cell_list.path, cell_list.kit, True, cell_list.corners, [inv], None)
+    with pytest.raises(power.PowerError, match="has no rise_power from A"):
+        power.match(only, "calibration", "tt_025C_1v80", found, path)
+    pairs = power.match(only, "calibration", "tt_025C_1v80", found, path,
+                        {(inv.name, "A", "rise_power")})
+    assert [table.name for _, table in pairs] == ["fall_power"]
+    with pytest.raises(power.PowerError, match="whose energy tail missed its bound"):
+        power.match(only, "calibration", "tt_025C_1v80", power.read_tables(
+            written(tmp_path, header, [model(inv.name)]), "tt_025C_1v80")[1], path,
+            {(inv.name, "A", "rise_power")})
+
+
 def test_missing_or_garbled_liberty_fails(tmp_path, header):
     with pytest.raises(power.PowerError, match="does not exist"):
         power.read_tables(tmp_path / "none.lib", "tt_025C_1v80")
@@ -190,7 +193,7 @@ SCALE = {"energy": 1e-12}
 
 
 def direct(energy_fj, **changes):
-    found = {"energy": energy_fj * 1e-15, "vend": 1.8, "iend": 5e-12, "dcafter": 5e-12,
+    found = {"energy": energy_fj * 1e-15, "vend": 1.8, "dcafter": 5e-12,
              "tstop": 2e-9, "ramp_end": 1e-9}
     found.update(changes)
     return found
@@ -214,14 +217,6 @@ def test_unsettled_direct_run_fails():
         power.compare(table, "corner", 0.01, 0.001, "-", direct(1000, vend=1.79), 1.8, SCALE)
 
 
-def test_current_share_of_the_direct_run():
-    table = power.Table("calibration", "tt_025C_1v80", "cell_a", "A", "fall_power",
-                        SLEWS, LOADS, ENERGY)
-    row = power.compare(table, "corner", 0.01, 0.001, "-",
-                        direct(1000, vend=0.0, iend=5.2e-12), 1.8, SCALE)
-    assert row["current_share"] == pytest.approx(0.04)
-
-
 def playback_deck(points=2):
     return Deck("playback", "", [{"where": "corner"} for _ in range(points)], power.MEASURES,
                 [CORNER] * points)
@@ -242,37 +237,69 @@ def test_missing_direct_run_or_unparsed_ammeter_line_fails():
     cut = playback_output().split("point = 1")[0]
     with pytest.raises(measure.MeasureError, match="ends before the last point"):
         spice.measured(cut, deck)
-    garbled = playback_output().replace("iend_1 = 1.0E-12", "iend_1 = 1.0E-1#")
-    with pytest.raises(measure.MeasureError, match="iend garbled"):
+    garbled = playback_output().replace("qpwr_1 = 1.0E-12", "qpwr_1 = 1.0E-1#")
+    with pytest.raises(measure.MeasureError, match="qpwr garbled"):
         spice.measured(garbled, deck)
     missing = playback_output().replace("energy_0 = 1.0E-12\n", "")
     with pytest.raises(measure.MeasureError, match="energy missing"):
         spice.measured(missing, deck)
 
 
-# ---- window rows of the pending list --------------------------------------
+# ---- tail rows of the pending list ----------------------------------------
 
-KEY = "power:window:cell_a/B/rise"
-
-
-def test_window_audit():
-    assert power.window_audit({KEY: "seen"}, {KEY: "reason"}, {"cell_a"}) == []
-    assert power.window_audit({KEY: "seen"}, {}, {"cell_a"})[0].startswith(KEY)
-    stale = power.window_audit({}, {KEY: "reason"}, {"cell_a"})
-    assert "every window of the table meets 1 %" in stale[0]
-    assert power.window_audit({}, {KEY: "reason"}, {"cell_b"}) == []
+KEY = "power:tail:cell_a/B/rise"
 
 
-def test_pending_window_rows(tmp_path):
+def test_tail_audit():
+    assert power.tail_audit({KEY: "seen"}, {KEY: "reason"}, {"cell_a"}) == []
+    assert power.tail_audit({KEY: "seen"}, {}, {"cell_a"})[0].startswith(KEY)
+    stale = power.tail_audit({}, {KEY: "reason"}, {"cell_a"})
+    assert "meets its bound at every corner" in stale[0]
+    assert power.tail_audit({}, {KEY: "reason"}, {"cell_b"}) == []
+
+
+def test_pending_tail_rows(tmp_path):
     path = tmp_path / "pending"
-    path.write_text(f"# comment\n{KEY}   the stack node charges for microseconds\n"
+    path.write_text(f"# comment\n{KEY}   the stack node charges for milliseconds\n"
                     "noise:margins   not built\n")
-    assert power.pending_windows(path) == {KEY: "the stack node charges for microseconds"}
+    assert power.pending_tails(path) == {KEY: "the stack node charges for milliseconds"}
     path.write_text(f"{KEY}\n")
     with pytest.raises(power.PowerError, match="gives no reason"):
-        power.pending_windows(path)
+        power.pending_tails(path)
     with pytest.raises(power.PowerError, match="does not exist"):
-        power.pending_windows(tmp_path / "none")
+        power.pending_tails(tmp_path / "none")
+
+
+def tails_model(tmp_path, status="pass", energy=True, tail=True):
+    figure = {"slew": 0.01, "load": 0.001, "state": "-", "table_fj": 5.0, "tail_fj": 0.2,
+              "settle_ms": 0.1, "bound_fj": 1.0, "status": status}
+    edge = {"slews": SLEWS, "loads": LOADS}
+    rise = dict(edge, **({"energy": ENERGY} if energy else {}),
+                **({"tail": figure} if tail else {}))
+    fall = dict(edge, energy=ENERGY, tail=dict(figure, status="pass"))
+    built = {"cell": "cell_a", "arcs": [{"related": "A", "type": "combinational",
+                                         "rise": rise, "fall": fall}]}
+    folder = tmp_path / "tables" / "prelay" / "tt_025C_1v80"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell_a.json").write_text(json.dumps(built))
+    return tmp_path
+
+
+def test_table_tails_read_back_and_missing_or_inconsistent_ones_fail(tmp_path):
+    found = power.table_tails(tails_model(tmp_path), "prelay", "tt_025C_1v80", "cell_a")
+    assert sorted(found) == [("A", "fall_power"), ("A", "rise_power")]
+    missed = tails_model(tmp_path, status="miss", energy=False)
+    assert power.table_tails(missed, "prelay", "tt_025C_1v80", "cell_a")[
+        ("A", "rise_power")]["status"] == "miss"
+    for changes, text in (({"tail": False}, "has no energy tail"),
+                          ({"status": "miss"}, "holds energy although its tail missed"),
+                          ({"energy": False}, "has no energy although its tail passed"),
+                          ({"status": "late"}, "status 'late'")):
+        with pytest.raises(power.PowerError, match=text):
+            power.table_tails(tails_model(tmp_path, **changes), "prelay", "tt_025C_1v80",
+                              "cell_a")
+    with pytest.raises(power.PowerError, match="do not exist"):
+        power.table_tails(tmp_path, "prelay", "tt_025C_1v80", "cell_b")
 
 
 # ---- review points against direct runs --------------------------------------

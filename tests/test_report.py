@@ -238,7 +238,7 @@ def test_own_cell_report_needs_every_corner_and_its_arcs(tmp_path, monkeypatch):
 # ---- energy playback ------------------------------------------------------
 
 POWER_HEADER = ("library,corner,cell,related,table,where,slew_ns,load_pf,state,table_fj,"
-                "direct_fj,error_fj,error_pct,current_share,status")
+                "direct_fj,error_fj,error_pct,status")
 
 
 def write_power(tmp_path, rows):
@@ -249,10 +249,10 @@ def write_power(tmp_path, rows):
 
 def test_power_section_by_corner_and_review_points(tmp_path):
     path = write_power(tmp_path, [
-        "prelay,tt_025C_1v80,cell_1,A,rise_power,corner,0.01,0.0005,-,10.0,10.1,0.1,0.99,1e-5,pass",
-        "prelay,tt_025C_1v80,cell_1,A,rise_power,review,1.5,0.0005,-,63.6,63.0,0.6,0.95,1e-5,pass",
-        "prelay,ss_100C_1v60,cell_1,A,fall_power,last,0.6,0.05,-,30.0,33.0,3.0,9.09,1e-5,fail",
-        "prelay,ss_100C_1v60,cell_2,A,fall_power,last,0.6,0.05,-,30.0,30.0,0.0,0.0,1e-5,pass"])
+        "prelay,tt_025C_1v80,cell_1,A,rise_power,corner,0.01,0.0005,-,10.0,10.1,0.1,0.99,pass",
+        "prelay,tt_025C_1v80,cell_1,A,rise_power,review,1.5,0.0005,-,63.6,63.0,0.6,0.95,pass",
+        "prelay,ss_100C_1v60,cell_1,A,fall_power,last,0.6,0.05,-,30.0,33.0,3.0,9.09,fail",
+        "prelay,ss_100C_1v60,cell_2,A,fall_power,last,0.6,0.05,-,30.0,30.0,0.0,0.0,pass"])
     lines = report.power_lines(5, path, {"cell_1"})
     assert "| prelay | ss_100C_1v60 | 1 | 1 | 1 | 3.000 | 9.09 |" in lines
     assert "| prelay | tt_025C_1v80 | 1 | 2 | 0 | 0.600 | 0.99 |" in lines
@@ -260,9 +260,33 @@ def test_power_section_by_corner_and_review_points(tmp_path):
             "| 0.600 |") in lines
 
 
+TAIL_HEADER = ("library,corner,cell,related,table,slew_ns,load_pf,state,table_fj,tail_fj,"
+               "settle_ms,bound_fj,status")
+
+
+def test_tail_section_has_a_row_per_table_and_counts_misses(tmp_path):
+    path = tmp_path / "tails.csv"
+    path.write_text("\n".join([
+        TAIL_HEADER,
+        "prelay,tt_025C_1v80,cell_1,B,rise_power,0.01,0.0005,A,17.47,0.595,0.501,1.0,pass",
+        "prelay,ff_n40C_1v95,cell_1,B,rise_power,1.5,0.0005,A,18.0,1.2,8.0,1.0,miss",
+        "prelay,tt_025C_1v80,cell_2,A,fall_power,0.01,0.0005,-,-3.0,0.0,0.0,1.0,pass"]) + "\n")
+    lines = report.tail_lines(6, path, {"cell_1"})
+    assert lines[1] == "## 6 Energy after the window"
+    assert "1 of 2 missed." in lines[3]
+    assert ("| prelay | tt_025C_1v80 | cell_1 | rise_power from B | 0.01 ns / 0.5 fF | 17.47 | "
+            "0.595 | 0.501 | 1.00 | pass |") in lines
+    assert sum(line.startswith("| prelay |") for line in lines) == 2
+    with pytest.raises(report.ReportError, match="no row of cell_3"):
+        report.tail_lines(6, path, {"cell_3"})
+    path.write_text(TAIL_HEADER.replace(",tail_fj", "") + "\n")
+    with pytest.raises(report.ReportError, match="tail_fj"):
+        report.tail_lines(6, path, {"cell_1"})
+
+
 def test_power_section_without_rows_or_column_fails(tmp_path):
     path = write_power(tmp_path, [
-        "prelay,tt_025C_1v80,cell_2,A,rise_power,corner,0.01,0.0005,-,10.0,10.1,0.1,0.99,1e-5,pass"])
+        "prelay,tt_025C_1v80,cell_2,A,rise_power,corner,0.01,0.0005,-,10.0,10.1,0.1,0.99,pass"])
     with pytest.raises(report.ReportError, match="no row of cell_1"):
         report.power_lines(5, path, {"cell_1"})
     path.write_text(POWER_HEADER.replace("direct_fj,", "") + "\n")

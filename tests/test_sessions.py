@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from prelay import characterise, disable, power
+from prelay import characterise, disable, logic, power, tail
 from prelay.cells import Corner
 from prelay.spice import Engine
 
@@ -22,8 +22,8 @@ SECOND = Corner("tt_100C_1v50", "tt", 1.5, 100.0, "calibration")
 
 def plan(cell, corner, header, models):
     """Jobs of every template at one point: delay, enable, disable,
-    capacitance (inputs and released output), leakage, energy playback and
-    disable playback."""
+    capacitance (inputs and released output), leakage, energy playback,
+    energy tail and disable playback."""
     grid = {"A": {"rise": ([POINT[0]], [POINT[1]]), "fall": ([POINT[0]], [POINT[1]])},
             "TE_B": {table: ([POINT[0]], [POINT[1]])
                      for table in ("rise", "fall", "disable_rise", "disable_fall")}}
@@ -37,6 +37,13 @@ def plan(cell, corner, header, models):
                                      [("point", *POINT)])
     table = disable.Table(cell.name, cell.output, "TE_B", "cell_rise", *AXIS, zeros)
     plays += disable.playback_jobs(cell, corner, header, models, table, SETTLE)
+    chosen = {}
+    for arc in characterise.cell_arcs(cell):
+        if arc.type != "three_state_disable":
+            for edge in ("rise", "fall"):
+                _, sides = characterise.arc_states(cell, arc, edge)
+                chosen[(arc.related, edge)] = (*POINT, logic.state_name(sides[0]))
+    plays.append(tail.tail_job(cell, corner, header, models, SETTLE, chosen))
     return grid, jobs, plays
 
 

@@ -136,7 +136,8 @@ def test_pool_runs_every_deck_in_order(tmp_path):
     outputs = engine.run_all(decks)
     assert [output.deck for output in outputs] == decks
     assert lines[-1].startswith("  decks 3 of 3, points 3 of 3, ")
-    assert sorted(p.name for p in (tmp_path / "build" / "runs").iterdir()) == ["w0", "w1"]
+    assert sorted(p.name for p in (tmp_path / "build" / "runs").iterdir()) == ["lock", "w0",
+                                                                              "w1"]
 
 
 # ---- progress -------------------------------------------------------
@@ -260,6 +261,23 @@ def test_sigterm_leaves_no_ngspice_running(tmp_path):
     assert "stopped by SIGTERM" in stderr
     assert _ngspice_under(build) == []
     assert not any(Path(f"/proc/{pid}").exists() for pid in running)
+
+
+def test_second_run_on_one_build_folder_fails(tmp_path):
+    holder = subprocess.Popen(
+        [sys.executable, "-c", "import sys, time; from prelay import spice; "
+         f"spice.Engine({str(tmp_path)!r}, jobs=1); print('held', flush=True); "
+         "sys.stdin.read()"],
+        cwd=ROOT, stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True)
+    try:
+        assert holder.stdout.readline().strip() == "held"
+        with pytest.raises(spice.RunError, match="in use by another prelay run"):
+            spice.Engine(tmp_path, jobs=1)
+        spice.Engine(tmp_path / "other", jobs=1)
+    finally:
+        holder.communicate("", timeout=30)
+    spice.Engine(tmp_path, jobs=1)
+    spice.Engine(tmp_path, jobs=2)
 
 
 # ---- sessions -------------------------------------------------------

@@ -38,7 +38,10 @@ those corners are the only evidence for the method at the kit's slow and
 fast corners; of prelay and prelay_hv only the library at the reference
 corner is committed (prelay at tt_025C_1v80, prelay_hv at tt_025C_3v30),
 and the other corners are built in CI. signoff's rebuilt check compares
-each committed library with the one CI builds.
+each committed library with the one CI builds. Each energy table is also run on
+past its window at its point of least magnitude, and a table whose energy
+after the window misses its bound is left out of the library and must
+stand on signoff/pending (doc/method.rst, section 4).
 Other cell lists are given as `make lib CELLS="a.yaml b.yaml"`, and `JOBS=N`
 sets the number of parallel ngspice runs (one per core by default). The
 lists run together in one `prelay lib`, in ngspice sessions that each load
@@ -52,7 +55,9 @@ deck, the part with its corner, the point and the measure. SIGINT or
 SIGTERM kills the running ngspice processes before prelay exits (status
 130 or 143); every session finished before it stays in build/cache, and the
 same command run again takes those sessions from the cache and simulates
-only the rest.
+only the rest. Two runs cannot share a build folder, because their workers would
+write into the same run folders: a second `prelay` on a build folder in use
+stops with an error, and runs side by side each take their own `--build`.
 
 cells/library.yaml is the full own library. It is not built in CI, and its
 cells are written into the same prelay library as the CI sample, so it is
@@ -99,7 +104,7 @@ itself. All named packages are served by PyPI.
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
 | make check-disable | plays the three-state disable tables of the calibration libraries (plain at each corner, extracted at tt_025C_1v80) back against direct ngspice runs (5 % or 2 ps) |
-| make check-power | plays the rise_power and fall_power tables of every built library back against direct ammeter runs (5 % or 2 fJ) |
+| make check-power | plays the rise_power and fall_power tables of every built library back against direct ammeter runs (5 % or 2 fJ), and lists the energy that each table's window leaves out (build/check/tails.csv), which `make lib` bounds |
 | make bench  | times inv_1 through prelay against bare ngspice on the same decks |
 | make extract | extracts inv_1 and nand2_2 from the kit's layout with magic/extract_c.tcl, C only, into build/extract (not in CI) |
 | make parasitics | make extract, then characterises those cells plain and extracted on the kit's index points at tt_025C_1v80 and ss_100C_1v60 and writes reports/parasitics.json, which make report puts into reports/calibration.md (not in CI) |

@@ -12,12 +12,12 @@ The figures come from one `signoff run` of the configuration below.
 | Configuration | calibration |
 | signoff version | 1.6c |
 | Verdict | PASS |
-| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 6d9679dc607ba2d9) |
-| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 6bf5a56c72afa04d) |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 497f66ab10192579) |
-| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 6d9679dc607ba2d9) |
-| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 6bf5a56c72afa04d) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 497f66ab10192579) |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 2970143ee405f2f5) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 ac1478d43414408b) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 7c7c7a1c3445c2ab) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 2970143ee405f2f5) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 ac1478d43414408b) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 7c7c7a1c3445c2ab) |
 
 ## 2 Kit median error per corner
 
@@ -25,43 +25,43 @@ The error of a table entry is |own - kit| / |kit| against the kit's own table at
 
 | Corner | Arc class | Entries | Median (%) | Worst (%) | Median own / kit | Worst entry, own / kit (ps) |
 |--------|-----------|--------:|-----------:|----------:|-----------------:|------------|
-| tt_025C_1v80 | cell_rise | 985 | 10.6 | 273.0 | 0.940 | sky130_fd_sc_hd__buf_8 cell_rise, -27.97 / 16.17 |
-| tt_025C_1v80 | cell_fall | 1244 | 10.5 | 1351.7 | 0.895 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
-| tt_025C_1v80 | rise_transition | 985 | 10.7 | 43.1 | 0.931 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.44 / 9.57 |
-| tt_025C_1v80 | fall_transition | 1244 | 8.4 | 46.3 | 0.922 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.82 / 8.97 |
-| tt_025C_1v80 | all | 4458 | 9.6 | 1351.7 | 0.921 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
-| ss_100C_1v60 | cell_rise | 1312 | 12.9 | 128.3 | 0.911 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
+| tt_025C_1v80 | cell_rise | 985 | 10.5 | 273.3 | 0.941 | sky130_fd_sc_hd__buf_8 cell_rise, -28.01 / 16.17 |
+| tt_025C_1v80 | cell_fall | 1244 | 10.5 | 1351.7 | 0.896 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
+| tt_025C_1v80 | rise_transition | 985 | 11.0 | 43.6 | 0.930 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.40 / 9.57 |
+| tt_025C_1v80 | fall_transition | 1244 | 8.5 | 47.0 | 0.919 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.75 / 8.97 |
+| tt_025C_1v80 | all | 4458 | 9.7 | 1351.7 | 0.920 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
+| ss_100C_1v60 | cell_rise | 1281 | 13.2 | 128.3 | 0.912 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
 | ss_100C_1v60 | cell_fall | 1774 | 25.9 | 123.4 | 0.741 | sky130_fd_sc_hd__inv_1 cell_fall, -123.15 / 526.38 |
-| ss_100C_1v60 | rise_transition | 1312 | 14.3 | 51.2 | 0.878 | sky130_fd_sc_hd__clkinv_4 rise_transition, 7.67 / 15.73 |
-| ss_100C_1v60 | fall_transition | 1774 | 16.9 | 57.7 | 0.831 | sky130_fd_sc_hd__inv_1 fall_transition, 7.06 / 16.68 |
-| ss_100C_1v60 | all | 6172 | 18.1 | 128.3 | 0.824 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
-| ff_n40C_1v95 | cell_rise | 1338 | 13.9 | 51501.9 | 1.041 | sky130_fd_sc_hd__buf_8 cell_rise, 63.43 / -0.12 |
-| ff_n40C_1v95 | cell_fall | 1437 | 9.7 | 4099.4 | 0.998 | sky130_fd_sc_hd__nand2_2 cell_fall, 53.52 / 1.27 |
-| ff_n40C_1v95 | rise_transition | 1338 | 7.2 | 64.8 | 1.037 | sky130_fd_sc_hd__ebufn_2 rise_transition, 45.08 / 27.36 |
-| ff_n40C_1v95 | fall_transition | 1437 | 5.8 | 43.1 | 0.945 | sky130_fd_sc_hd__clkinv_4 fall_transition, 3.48 / 6.11 |
-| ff_n40C_1v95 | all | 5550 | 8.8 | 51501.9 | 0.985 | sky130_fd_sc_hd__buf_8 cell_rise, 63.43 / -0.12 |
+| ss_100C_1v60 | rise_transition | 1281 | 14.4 | 51.4 | 0.877 | sky130_fd_sc_hd__clkinv_4 rise_transition, 7.64 / 15.73 |
+| ss_100C_1v60 | fall_transition | 1774 | 17.3 | 57.9 | 0.827 | sky130_fd_sc_hd__inv_1 fall_transition, 7.02 / 16.68 |
+| ss_100C_1v60 | all | 6110 | 18.2 | 128.3 | 0.822 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
+| ff_n40C_1v95 | cell_rise | 1304 | 14.0 | 51412.8 | 1.043 | sky130_fd_sc_hd__buf_8 cell_rise, 63.32 / -0.12 |
+| ff_n40C_1v95 | cell_fall | 1418 | 9.8 | 4099.4 | 1.001 | sky130_fd_sc_hd__nand2_2 cell_fall, 53.52 / 1.27 |
+| ff_n40C_1v95 | rise_transition | 1304 | 7.6 | 64.7 | 1.037 | sky130_fd_sc_hd__ebufn_2 rise_transition, 45.06 / 27.36 |
+| ff_n40C_1v95 | fall_transition | 1418 | 6.1 | 44.0 | 0.943 | sky130_fd_sc_hd__clkinv_4 fall_transition, 3.42 / 6.11 |
+| ff_n40C_1v95 | all | 5444 | 9.0 | 51412.8 | 0.984 | sky130_fd_sc_hd__buf_8 cell_rise, 63.32 / -0.12 |
 
-signoff's own figure for the whole table set: 9.58% at tt_025C_1v80, 18.06% at ss_100C_1v60, 8.76% at ff_n40C_1v95. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
+signoff's own figure for the whole table set: 9.74% at tt_025C_1v80, 18.24% at ss_100C_1v60, 8.99% at ff_n40C_1v95. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
 
 The median error per cell and class is given below, with the median own / kit ratio in brackets.
 
 | Corner | Cell | cell_rise | cell_fall | rise_transition | fall_transition |
 |--------|------|------:|------:|------:|------:|
-| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | 15.9 (0.84) | 11.3 (0.89) | 15.5 (0.85) | 17.4 (0.83) |
-| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | 6.7 (0.93) | 11.2 (0.89) | 9.4 (0.91) | 10.2 (0.90) |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | 6.5 (0.95) | 7.3 (0.93) | 9.9 (1.10) | 5.0 (1.00) |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | 19.1 (1.19) | 14.5 (0.85) | 11.0 (1.06) | 6.2 (0.94) |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | 4.5 (1.01) | 9.4 (0.91) | 5.3 (0.98) | 6.9 (0.93) |
-| ss_100C_1v60 | sky130_fd_sc_hd__buf_8 | 32.6 (0.67) | 19.6 (0.80) | 25.8 (0.74) | 26.9 (0.73) |
-| ss_100C_1v60 | sky130_fd_sc_hd__clkinv_4 | 13.4 (0.87) | 15.7 (0.84) | 18.3 (0.82) | 13.8 (0.86) |
-| ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | 17.7 (0.82) | 21.9 (0.78) | 12.6 (0.92) | 18.0 (0.82) |
-| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | 15.6 (1.15) | 32.2 (0.68) | 12.3 (1.00) | 16.5 (0.83) |
-| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | 7.7 (0.93) | 29.9 (0.70) | 11.0 (0.89) | 19.1 (0.81) |
-| ff_n40C_1v95 | sky130_fd_sc_hd__buf_8 | 40.2 (0.88) | 9.1 (0.91) | 3.3 (0.98) | 15.4 (0.85) |
-| ff_n40C_1v95 | sky130_fd_sc_hd__clkinv_4 | 10.1 (1.02) | 8.5 (0.95) | 7.0 (1.05) | 10.3 (0.90) |
-| ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | 7.6 (1.07) | 4.5 (1.00) | 19.3 (1.19) | 3.2 (1.01) |
-| ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | 24.2 (1.24) | 9.9 (1.04) | 25.7 (1.26) | 3.5 (0.96) |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_2 | 11.4 (1.07) | 16.6 (1.02) | 14.0 (1.14) | 5.2 (0.95) |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | 15.8 (0.84) | 11.3 (0.89) | 16.0 (0.84) | 17.6 (0.82) |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | 6.7 (0.93) | 11.0 (0.89) | 9.4 (0.91) | 10.3 (0.90) |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | 6.5 (0.95) | 7.3 (0.93) | 9.6 (1.10) | 5.0 (0.99) |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | 19.2 (1.19) | 14.4 (0.86) | 11.6 (1.06) | 6.5 (0.94) |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | 4.4 (1.01) | 9.4 (0.91) | 5.4 (0.98) | 7.1 (0.93) |
+| ss_100C_1v60 | sky130_fd_sc_hd__buf_8 | 32.5 (0.67) | 19.6 (0.80) | 25.9 (0.74) | 26.9 (0.73) |
+| ss_100C_1v60 | sky130_fd_sc_hd__clkinv_4 | 13.4 (0.87) | 15.7 (0.84) | 18.4 (0.82) | 13.8 (0.86) |
+| ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | 17.7 (0.82) | 21.9 (0.78) | 12.4 (0.92) | 18.3 (0.82) |
+| ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | 15.6 (1.15) | 32.1 (0.68) | 12.5 (1.00) | 16.6 (0.83) |
+| ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | 7.5 (0.93) | 29.9 (0.70) | 11.0 (0.89) | 19.7 (0.80) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__buf_8 | 40.2 (0.88) | 9.1 (0.91) | 3.4 (0.98) | 15.8 (0.84) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__clkinv_4 | 10.1 (1.02) | 8.5 (0.95) | 7.6 (1.05) | 10.3 (0.90) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | 7.6 (1.07) | 4.4 (1.00) | 19.3 (1.19) | 3.3 (1.00) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | 24.0 (1.24) | 10.7 (1.05) | 25.0 (1.25) | 3.7 (0.96) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand2_2 | 11.6 (1.08) | 16.7 (1.02) | 15.0 (1.15) | 5.4 (0.95) |
 
 ## 3 Liberty against fresh ngspice runs
 
@@ -70,17 +70,17 @@ signoff re-simulates each table at grid points, between points and at bends.
 | Corner | Arc class | Points | Failed | Worst (ps) | Worst (%) |
 |--------|-----------|-------:|-------:|-----------:|----------:|
 | tt_025C_1v80 | cell_rise | 14 | 0 | 4.30 | 1.87 |
-| tt_025C_1v80 | cell_fall | 14 | 0 | 2.21 | 1.99 |
-| tt_025C_1v80 | rise_transition | 14 | 0 | 5.53 | 2.62 |
-| tt_025C_1v80 | fall_transition | 14 | 0 | 1.20 | 4.12 |
-| ss_100C_1v60 | cell_rise | 14 | 0 | 20.93 | 2.46 |
-| ss_100C_1v60 | cell_fall | 14 | 0 | 5.39 | 1.79 |
-| ss_100C_1v60 | rise_transition | 14 | 0 | 40.11 | 4.99 |
-| ss_100C_1v60 | fall_transition | 14 | 0 | 20.16 | 1.82 |
-| ff_n40C_1v95 | cell_rise | 14 | 0 | 14.07 | 2.31 |
-| ff_n40C_1v95 | cell_fall | 14 | 0 | 12.09 | 2.50 |
-| ff_n40C_1v95 | rise_transition | 14 | 0 | 19.80 | 4.78 |
-| ff_n40C_1v95 | fall_transition | 14 | 0 | 1.51 | 1.47 |
+| tt_025C_1v80 | cell_fall | 14 | 0 | 2.55 | 2.29 |
+| tt_025C_1v80 | rise_transition | 14 | 0 | 5.53 | 1.76 |
+| tt_025C_1v80 | fall_transition | 14 | 0 | 0.82 | 2.83 |
+| ss_100C_1v60 | cell_rise | 14 | 0 | 20.93 | 2.47 |
+| ss_100C_1v60 | cell_fall | 14 | 0 | 5.40 | 1.80 |
+| ss_100C_1v60 | rise_transition | 14 | 0 | 40.11 | 3.46 |
+| ss_100C_1v60 | fall_transition | 14 | 0 | 20.16 | 1.60 |
+| ff_n40C_1v95 | cell_rise | 14 | 0 | 14.47 | 2.33 |
+| ff_n40C_1v95 | cell_fall | 14 | 0 | 12.07 | 2.50 |
+| ff_n40C_1v95 | rise_transition | 14 | 0 | 19.13 | 3.08 |
+| ff_n40C_1v95 | fall_transition | 14 | 0 | 1.63 | 1.31 |
 
 ## 4 Plain against extracted netlists
 
@@ -88,46 +88,46 @@ The extracted run is `signoff run` of configuration calibration_extracted (signo
 
 | Corner | Cell | Class | Plain | Extracted | Change (points) |
 |--------|------|-------|------:|----------:|----------------:|
-| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | cell_rise | 15.9 (0.84) | 9.3 (0.99) | -6.6 |
-| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | cell_fall | 11.3 (0.89) | 3.2 (0.97) | -8.1 |
-| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | rise_transition | 15.5 (0.85) | 9.7 (0.90) | -5.8 |
-| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | fall_transition | 17.4 (0.83) | 7.0 (0.93) | -10.5 |
-| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | all | 15.5 (0.84) | 7.7 (0.96) | -7.9 |
-| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | cell_rise | 6.7 (0.93) | 4.2 (0.97) | -2.5 |
-| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | cell_fall | 11.2 (0.89) | 3.6 (0.96) | -7.6 |
-| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | rise_transition | 9.4 (0.91) | 4.7 (0.95) | -4.7 |
-| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | fall_transition | 10.2 (0.90) | 4.4 (0.98) | -5.8 |
-| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | all | 9.7 (0.90) | 4.2 (0.97) | -5.6 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | cell_rise | 15.8 (0.84) | 9.3 (0.99) | -6.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | cell_fall | 11.3 (0.89) | 3.0 (0.97) | -8.3 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | rise_transition | 16.0 (0.84) | 10.1 (0.90) | -5.9 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | fall_transition | 17.6 (0.82) | 6.7 (0.93) | -10.9 |
+| tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | all | 15.7 (0.84) | 7.7 (0.96) | -8.0 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | cell_rise | 6.7 (0.93) | 4.1 (0.97) | -2.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | cell_fall | 11.0 (0.89) | 3.5 (0.97) | -7.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | rise_transition | 9.4 (0.91) | 4.6 (0.95) | -4.8 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | fall_transition | 10.3 (0.90) | 3.8 (0.99) | -6.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | all | 9.8 (0.90) | 3.8 (0.97) | -6.0 |
 | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 6.5 (0.95) | 6.1 (1.05) | -0.4 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_fall | 7.3 (0.93) | 14.3 (1.14) | +7.0 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_transition | 9.9 (1.10) | 15.0 (1.15) | +5.1 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_transition | 5.0 (1.00) | 17.4 (1.17) | +12.4 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | all | 6.7 (0.97) | 11.2 (1.11) | +4.5 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_rise | 19.1 (1.19) | 25.3 (1.25) | +6.2 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_fall | 14.5 (0.85) | 4.0 (0.96) | -10.5 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_transition | 11.0 (1.06) | 20.5 (1.21) | +9.5 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_transition | 6.2 (0.94) | 4.1 (1.02) | -2.1 |
-| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | all | 10.0 (0.95) | 6.0 (1.02) | -4.0 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_rise | 4.5 (1.01) | 6.3 (1.06) | +1.9 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_fall | 9.4 (0.91) | 2.8 (1.01) | -6.6 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_transition | 5.3 (0.98) | 5.9 (1.06) | +0.6 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_transition | 6.9 (0.93) | 3.4 (0.99) | -3.5 |
-| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | all | 6.0 (0.94) | 4.4 (1.04) | -1.7 |
-| tt_025C_1v80 | all | cell_rise | 10.6 (0.94) | 6.7 (1.06) | -3.9 |
-| tt_025C_1v80 | all | cell_fall | 10.5 (0.90) | 3.6 (0.98) | -7.0 |
-| tt_025C_1v80 | all | rise_transition | 10.7 (0.93) | 6.7 (1.04) | -4.0 |
-| tt_025C_1v80 | all | fall_transition | 8.4 (0.92) | 4.1 (1.00) | -4.2 |
-| tt_025C_1v80 | all | all | 9.6 (0.92) | 5.2 (1.01) | -4.4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_fall | 7.3 (0.93) | 14.4 (1.14) | +7.1 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_transition | 9.6 (1.10) | 15.0 (1.15) | +5.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_transition | 5.0 (0.99) | 16.8 (1.17) | +11.8 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | all | 6.6 (0.97) | 11.2 (1.11) | +4.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_rise | 19.2 (1.19) | 25.5 (1.25) | +6.3 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_fall | 14.4 (0.86) | 3.9 (0.96) | -10.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_transition | 11.6 (1.06) | 17.3 (1.17) | +5.7 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_transition | 6.5 (0.94) | 3.8 (1.02) | -2.7 |
+| tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | all | 10.5 (0.95) | 5.8 (1.02) | -4.6 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_rise | 4.4 (1.01) | 6.3 (1.06) | +1.9 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | cell_fall | 9.4 (0.91) | 2.8 (1.01) | -6.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_transition | 5.4 (0.98) | 5.7 (1.06) | +0.3 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_transition | 7.1 (0.93) | 3.3 (0.99) | -3.8 |
+| tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | all | 6.1 (0.94) | 4.3 (1.04) | -1.8 |
+| tt_025C_1v80 | all | cell_rise | 10.5 (0.94) | 6.9 (1.06) | -3.6 |
+| tt_025C_1v80 | all | cell_fall | 10.5 (0.90) | 3.5 (0.98) | -6.9 |
+| tt_025C_1v80 | all | rise_transition | 11.0 (0.93) | 6.8 (1.03) | -4.1 |
+| tt_025C_1v80 | all | fall_transition | 8.5 (0.92) | 3.9 (0.99) | -4.6 |
+| tt_025C_1v80 | all | all | 9.7 (0.92) | 5.0 (1.01) | -4.7 |
 
-signoff's figure at tt_025C_1v80: 5.16% extracted; the plain run's entries give 9.58%.
+signoff's figure at tt_025C_1v80: 5.03% extracted; the plain run's entries give 9.74%.
 
 The extraction moved the medians most in these cells and classes:
 
-- sky130_fd_sc_hd__ebufn_2 fall_transition at tt_025C_1v80: +12.4 points.
+- sky130_fd_sc_hd__ebufn_2 fall_transition at tt_025C_1v80: +11.8 points.
+- sky130_fd_sc_hd__buf_8 fall_transition at tt_025C_1v80: -10.9 points.
 - sky130_fd_sc_hd__inv_1 cell_fall at tt_025C_1v80: -10.5 points.
-- sky130_fd_sc_hd__buf_8 fall_transition at tt_025C_1v80: -10.5 points.
-- sky130_fd_sc_hd__inv_1 rise_transition at tt_025C_1v80: +9.5 points.
-- sky130_fd_sc_hd__buf_8 cell_fall at tt_025C_1v80: -8.1 points.
+- sky130_fd_sc_hd__buf_8 cell_fall at tt_025C_1v80: -8.3 points.
+- sky130_fd_sc_hd__clkinv_4 cell_fall at tt_025C_1v80: -7.5 points.
 
 ## 5 Energy tables against direct ammeter runs
 
@@ -137,10 +137,73 @@ The extraction moved the medians most in these cells and classes:
 |---------|--------|-------:|-------:|-------:|-----------:|----------:|
 | calibration | ff_n40C_1v95 | 14 | 70 | 0 | 0.341 | 2.57 |
 | calibration | ss_100C_1v60 | 14 | 70 | 0 | 0.315 | 1.12 |
-| calibration | tt_025C_1v80 | 14 | 70 | 0 | 0.370 | 0.60 |
-| calibration_extracted | tt_025C_1v80 | 14 | 70 | 0 | 0.484 | 0.68 |
+| calibration | tt_025C_1v80 | 14 | 70 | 0 | 0.370 | 0.82 |
+| calibration_extracted | tt_025C_1v80 | 14 | 70 | 0 | 0.484 | 1.09 |
 
-## 6 Parasitic share of the gap
+## 6 Energy after the window
+
+The library build runs each energy table on past its window at the table's point of least magnitude, to 10 ms at steps of at most 10 us, and takes the supply energy until the current lies within 1 % of the end state's dc current, less that dc current over the same time (build/check/tails.csv, from `make check-power`). A table passes while the tail stays under 2.5 % of its value or 1 fJ, whichever is larger, and a table that misses is left out of the library; 0 of 56 missed.
+
+| Library | Corner | Cell | Table | Slew / load | Value (fJ) | Tail (fJ) | Settled (ms) | Bound (fJ) | Status |
+|---|---|---|---|---|---:|---:|---:|---:|---|
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__buf_8 | fall_power from A | 0.0794 ns / 2.32 fF | 59.32 | -0.000 | 0 | 1.48 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__buf_8 | fall_power from A | 0.427 ns / 0.5 fF | 37.97 | -0.000 | 0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | fall_power from A | 0.151 ns / 0.5 fF | 49.07 | -0.000 | 0 | 1.23 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__buf_8 | rise_power from A | 0.0794 ns / 0.5 fF | 35.35 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__buf_8 | rise_power from A | 0.427 ns / 0.5 fF | 23.70 | -0.000 | 0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | rise_power from A | 0.224 ns / 0.5 fF | 29.92 | -0.000 | 0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__clkinv_4 | fall_power from A | 1.08 ns / 14.5 fF | 0.27 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__clkinv_4 | fall_power from A | 5 ns / 7.22 fF | 0.05 | -0.000 | 0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | fall_power from A | 1.5 ns / 0.5 fF | -2.31 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__clkinv_4 | rise_power from A | 0.0231 ns / 0.5 fF | 26.95 | -0.000 | 0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__clkinv_4 | rise_power from A | 0.0794 ns / 0.5 fF | 18.09 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | rise_power from A | 0.0381 ns / 0.5 fF | 22.98 | -0.000 | 0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.122 ns / 3.34 fF | 15.13 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.63 ns / 3.1 fF | 9.48 | 0.000 | 0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.282 ns / 3.25 fF | 12.42 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.122 ns / 3.34 fF | 9.49 | 0.000 | 0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.63 ns / 3.1 fF | 6.33 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.282 ns / 3.25 fF | 8.05 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.0531 ns / 0.175 pF | 24.74 | -0.000 | 0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.224 ns / 95.5 fF | 16.02 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.122 ns / 52.7 fF | 20.75 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.0531 ns / 4.17 fF | 24.45 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.224 ns / 95.5 fF | 16.01 | -0.000 | 0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.122 ns / 10.7 fF | 20.61 | -0.000 | 0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | fall_power from A | 1.08 ns / 9.14 fF | -0.07 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | fall_power from A | 4.19 ns / 11.9 fF | 0.00 | -0.000 | 0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_power from A | 1.5 ns / 1.89 fF | -0.05 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | rise_power from A | 0.0231 ns / 0.5 fF | 5.32 | -0.000 | 0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | rise_power from A | 0.115 ns / 0.5 fF | 3.59 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_power from A | 0.0531 ns / 0.5 fF | 4.55 | 0.000 | 0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_2 | fall_power from A | 0.559 ns / 1.01 fF | -0.03 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | fall_power from A | 5 ns / 90.7 fF | 0.01 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_power from A | 1.29 ns / 2.82 fF | -0.04 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_2 | rise_power from A | 0.0231 ns / 0.5 fF | 11.36 | 0.000 | 0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | rise_power from A | 0.151 ns / 0.5 fF | 7.60 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_power from A | 0.0878 ns / 0.5 fF | 9.65 | 0.000 | 0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_2 | fall_power from B | 0.863 ns / 3.83 fF | 0.10 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | fall_power from B | 3.39 ns / 2.57 fF | -0.01 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_power from B | 1.5 ns / 0.5 fF | -0.19 | 0.000 | 0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_2 | rise_power from B | 0.0531 ns / 0.5 fF | 17.33 | 0.424 | 1.68 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | rise_power from B | 0.224 ns / 0.5 fF | 11.62 | 0.304 | 0.0501 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_power from B | 0.122 ns / 0.5 fF | 14.73 | 0.445 | 0.503 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | fall_power from A | 0.224 ns / 0.5 fF | 64.60 | -0.000 | 0 | 1.61 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | rise_power from A | 0.224 ns / 0.5 fF | 40.82 | -0.000 | 0 | 1.02 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | fall_power from A | 1.5 ns / 0.5 fF | -1.65 | 0.000 | -0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | rise_power from A | 0.0878 ns / 0.5 fF | 29.71 | 0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.282 ns / 3.25 fF | 18.73 | 0.000 | -0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.282 ns / 3.25 fF | 11.90 | -0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.282 ns / 0.128 pF | 28.05 | 0.000 | -0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.122 ns / 10.7 fF | 26.90 | -0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_power from A | 1.5 ns / 9.52 fF | -0.00 | -0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_power from A | 0.0878 ns / 0.5 fF | 6.44 | -0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_power from A | 0.863 ns / 8.18 fF | 0.01 | -0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_power from A | 0.122 ns / 0.5 fF | 12.32 | 0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_power from B | 0.467 ns / 68.7 fF | -0.01 | -0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_power from B | 0.122 ns / 0.5 fF | 19.45 | 0.954 | 1.34 | 1.00 | pass |
+
+## 7 Parasitic share of the gap
 
 `prelay parasitics cells/calibration.yaml --extracted build/extract` (reports/parasitics.json, run on 2026-12-23 at commit eb448d9) characterised each cell from the kit's plain SPICE and from a C-only magic extraction of the kit's layout (make extract, magic/extract_c.tcl), with the same engine, on the kit's own index points of each corner, and compared each figure with the kit's table entry at that point. The extracted netlists are built, not committed; make parasitics is not part of CI.
 

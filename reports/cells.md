@@ -9,14 +9,14 @@ The figures come from the `signoff run` of each configuration below and from the
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | e667c467311e6d4e |
-| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | c3d57a37b6ff1e08 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | e3d33e6c5a024c3d |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 7ecb7e1c6c01938a |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | d3069946cee8000c |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 1b871b46f74c9a51 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 679f254fc10cf514 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 67cb323860a1c601 |
+| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 1fa0caee307717e0 |
+| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 8631b791098597cc |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | b3d23d9b6b4100b0 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 7ec1f5de68f7721e |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 3087f0aa49e63261 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 5a94f988844b4409 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | a7a5ea00db8cd898 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 3f8fef6cc2075147 |
 
 Cell list: ci.yaml.
 
@@ -41,14 +41,14 @@ The slew axis of a library ends at one slew end per corner (max_transition of ea
 
 | Cell | Corner | Slew end (ns) | C_g (fF) | C_L (pF) | ln(C_L / C_g) |
 |------|--------|--------------:|---------:|---------:|--------------:|
-| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.14 | 1.344 | 6.44 |
+| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.14 | 1.347 | 6.45 |
 | prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 2.05 | 1.413 | 6.53 |
-| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.93 | 1.854 | 6.87 |
+| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.93 | 1.855 | 6.87 |
 | prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 2.10 | 1.463 | 6.55 |
-| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.18 | 1.513 | 6.54 |
+| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.18 | 1.514 | 6.55 |
 | prelay_buf_std_4 | tt_025C_1v80 | 1.5 | 2.14 | 0.720 | 5.82 |
 | prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 2.05 | 0.765 | 5.92 |
-| prelay_buf_std_4 | tt_025C_1v20 | 5.3 | 1.93 | 1.002 | 6.25 |
+| prelay_buf_std_4 | tt_025C_1v20 | 5.3 | 1.93 | 1.001 | 6.25 |
 | prelay_buf_std_4 | ss_100C_1v60 | 2.1 | 2.10 | 0.793 | 5.94 |
 | prelay_buf_std_4 | ff_n40C_1v95 | 1.5 | 2.18 | 0.823 | 5.94 |
 | prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 4.23 | 0.344 | 4.40 |
@@ -57,12 +57,12 @@ The slew axis of a library ends at one slew end per corner (max_transition of ea
 | prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 4.15 | 0.382 | 4.52 |
 | prelay_nand2_std_2 | ff_n40C_1v95 | 1.5 | 4.30 | 0.391 | 4.51 |
 | prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 7.32 | 2.705 | 5.91 |
-| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 7.00 | 3.230 | 6.13 |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.52 | 5.469 | 6.73 |
+| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 7.00 | 3.231 | 6.13 |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.52 | 5.444 | 6.73 |
 | prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 7.15 | 2.705 | 5.94 |
-| prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.49 | 3.616 | 6.18 |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 2.05 | 1.034 | 6.22 |
-| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.95 | 1.009 | 6.25 |
+| prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.49 | 3.617 | 6.18 |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 2.05 | 1.039 | 6.23 |
+| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.95 | 1.010 | 6.25 |
 | prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.81 | 1.011 | 6.33 |
 | prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 2.00 | 1.083 | 6.29 |
 | prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 2.09 | 1.157 | 6.32 |
@@ -82,40 +82,40 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 
 | Cell | Corner | Points | Failed | Worst (ps) | Worst (%) |
 |------|--------|-------:|-------:|-----------:|----------:|
-| prelay_rpt_std_7 | tt_025C_1v80 | 8 | 0 | 4.72 | 2.86 |
-| prelay_rpt_std_7 | tt_025C_1v50 | 8 | 0 | 12.52 | 2.36 |
-| prelay_rpt_std_7 | tt_025C_1v20 | 8 | 0 | 14.92 | 2.25 |
-| prelay_rpt_std_7 | ss_100C_1v60 | 8 | 0 | 0.95 | 1.93 |
-| prelay_rpt_std_7 | ff_n40C_1v95 | 8 | 0 | 4.08 | 3.73 |
-| prelay_buf_std_4 | tt_025C_1v80 | 8 | 0 | 2.29 | 2.55 |
-| prelay_buf_std_4 | tt_025C_1v50 | 8 | 0 | 4.15 | 2.24 |
-| prelay_buf_std_4 | tt_025C_1v20 | 8 | 0 | 1.18 | 2.65 |
-| prelay_buf_std_4 | ss_100C_1v60 | 8 | 0 | 1.89 | 1.57 |
-| prelay_buf_std_4 | ff_n40C_1v95 | 8 | 0 | 3.75 | 3.03 |
+| prelay_rpt_std_7 | tt_025C_1v80 | 8 | 0 | 4.64 | 1.91 |
+| prelay_rpt_std_7 | tt_025C_1v50 | 8 | 0 | 12.70 | 2.39 |
+| prelay_rpt_std_7 | tt_025C_1v20 | 8 | 0 | 15.11 | 1.89 |
+| prelay_rpt_std_7 | ss_100C_1v60 | 8 | 0 | 0.95 | 0.48 |
+| prelay_rpt_std_7 | ff_n40C_1v95 | 8 | 0 | 4.08 | 2.37 |
+| prelay_buf_std_4 | tt_025C_1v80 | 8 | 0 | 2.97 | 1.55 |
+| prelay_buf_std_4 | tt_025C_1v50 | 8 | 0 | 3.98 | 2.15 |
+| prelay_buf_std_4 | tt_025C_1v20 | 8 | 0 | 0.88 | 0.82 |
+| prelay_buf_std_4 | ss_100C_1v60 | 8 | 0 | 5.28 | 0.45 |
+| prelay_buf_std_4 | ff_n40C_1v95 | 8 | 0 | 3.72 | 1.34 |
 | prelay_nand2_std_2 | tt_025C_1v80 | 16 | 0 | 3.40 | 1.50 |
-| prelay_nand2_std_2 | tt_025C_1v50 | 16 | 0 | 3.83 | 1.85 |
-| prelay_nand2_std_2 | tt_025C_1v20 | 16 | 0 | 20.53 | 1.61 |
-| prelay_nand2_std_2 | ss_100C_1v60 | 16 | 0 | 2.05 | 1.32 |
+| prelay_nand2_std_2 | tt_025C_1v50 | 16 | 0 | 3.86 | 0.79 |
+| prelay_nand2_std_2 | tt_025C_1v20 | 16 | 0 | 12.70 | 0.80 |
+| prelay_nand2_std_2 | ss_100C_1v60 | 16 | 0 | 2.05 | 0.64 |
 | prelay_nand2_std_2 | ff_n40C_1v95 | 16 | 0 | 8.63 | 1.67 |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 8 | 0 | 2.57 | 1.15 |
-| prelay_rpt_lvt_8 | tt_025C_1v50 | 8 | 0 | 4.00 | 1.47 |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 8 | 0 | 30.01 | 2.03 |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 8 | 0 | 2.57 | 0.94 |
+| prelay_rpt_lvt_8 | tt_025C_1v50 | 8 | 0 | 4.01 | 0.74 |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 8 | 0 | 29.98 | 2.03 |
 | prelay_rpt_lvt_8 | ss_100C_1v60 | 8 | 0 | 3.69 | 1.07 |
 | prelay_rpt_lvt_8 | ff_n40C_1v95 | 8 | 0 | 1.49 | 0.78 |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 8 | 0 | 5.30 | 1.98 |
-| prelay_rpt_hvt_7 | tt_025C_1v50 | 8 | 0 | 16.36 | 1.83 |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 8 | 0 | 1.70 | 0.78 |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 8 | 0 | 5.24 | 1.42 |
+| prelay_rpt_hvt_7 | tt_025C_1v50 | 8 | 0 | 16.41 | 1.83 |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 8 | 0 | 1.70 | 0.24 |
 | prelay_rpt_hvt_7 | ss_100C_1v60 | 8 | 0 | 6.67 | 0.87 |
-| prelay_rpt_hvt_7 | ff_n40C_1v95 | 8 | 0 | 1.88 | 4.16 |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 8 | 0 | 6.80 | 1.29 |
-| prelay_rpt_hv_7 | tt_025C_2v50 | 8 | 0 | 2.85 | 1.81 |
+| prelay_rpt_hvt_7 | ff_n40C_1v95 | 8 | 0 | 1.87 | 1.54 |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 8 | 0 | 6.95 | 1.34 |
+| prelay_rpt_hv_7 | tt_025C_2v50 | 8 | 0 | 2.88 | 0.65 |
 | prelay_rpt_hv_7 | tt_025C_1v80 | 8 | 0 | 38.51 | 1.71 |
-| prelay_buf_hv_4 | tt_025C_3v30 | 8 | 0 | 1.64 | 3.47 |
-| prelay_buf_hv_4 | tt_025C_2v50 | 8 | 0 | 1.48 | 0.90 |
+| prelay_buf_hv_4 | tt_025C_3v30 | 8 | 0 | 6.73 | 2.06 |
+| prelay_buf_hv_4 | tt_025C_2v50 | 8 | 0 | 0.65 | 0.65 |
 | prelay_buf_hv_4 | tt_025C_1v80 | 8 | 0 | 0.74 | 0.46 |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 16 | 0 | 2.93 | 0.60 |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 16 | 0 | 2.51 | 0.60 |
 | prelay_nand2_hv_2 | tt_025C_2v50 | 16 | 0 | 6.27 | 1.92 |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 16 | 0 | 24.59 | 1.61 |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 16 | 0 | 8.80 | 1.61 |
 
 ## 5 Energy tables against direct ammeter runs
 
@@ -123,61 +123,152 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 
 | Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |
 |---------|--------|-------:|-------:|-------:|-----------:|----------:|
-| prelay | ff_n40C_1v95 | 12 | 62 | 0 | 0.998 | 9.40 |
-| prelay | ss_100C_1v60 | 12 | 60 | 0 | 1.003 | 10.61 |
-| prelay | tt_025C_1v20 | 12 | 61 | 0 | 0.265 | 0.86 |
-| prelay | tt_025C_1v50 | 12 | 60 | 0 | 0.853 | 0.86 |
-| prelay | tt_025C_1v80 | 12 | 62 | 0 | 1.192 | 4.79 |
+| prelay | ff_n40C_1v95 | 12 | 62 | 0 | 1.000 | 9.40 |
+| prelay | ss_100C_1v60 | 12 | 60 | 0 | 1.003 | 10.60 |
+| prelay | tt_025C_1v20 | 12 | 61 | 0 | 0.279 | 0.86 |
+| prelay | tt_025C_1v50 | 12 | 60 | 0 | 0.846 | 1.41 |
+| prelay | tt_025C_1v80 | 12 | 62 | 0 | 1.192 | 4.78 |
 | prelay_hv | tt_025C_1v80 | 8 | 40 | 0 | 0.454 | 2.67 |
-| prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.648 | 8.86 |
+| prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.657 | 8.88 |
 | prelay_hv | tt_025C_3v30 | 8 | 41 | 0 | 2.428 | 3.12 |
 
 The points below are those at which a review recomputed the one-sample leakage of earlier libraries from raw output, and the slow-ramp point of design review finding P1. Written is the merged library's value, direct the check's ammeter run.
 
 | Library and corner | Cell, table | Slew / load | Written (pJ) | Direct (pJ) | Error (fJ) |
 |---|---|---|---:|---:|---:|
-| prelay tt_025C_1v80 | prelay_rpt_std_7 rise_power | 1.5 ns / 0.5 fF | 0.0680 | 0.0680 | 0.000 |
-| prelay tt_025C_1v80 | prelay_rpt_hvt_7 fall_power | 0.0531 ns / 1.14 fF | 0.0494 | 0.0494 | 0.000 |
-| prelay tt_025C_1v20 | prelay_rpt_lvt_8 fall_power | 0.655 ns / 5.45 pF | 0.0755 | 0.0755 | 0.003 |
-| prelay ff_n40C_1v95 | prelay_rpt_std_7 fall_power | 0.0531 ns / 1.9 fF | 0.0579 | 0.0579 | 0.000 |
+| prelay tt_025C_1v80 | prelay_rpt_std_7 rise_power | 1.5 ns / 0.5 fF | 0.0681 | 0.0680 | 0.094 |
+| prelay tt_025C_1v80 | prelay_rpt_hvt_7 fall_power | 0.0531 ns / 1.14 fF | 0.0494 | 0.0494 | 0.003 |
+| prelay tt_025C_1v20 | prelay_rpt_lvt_8 fall_power | 0.655 ns / 5.44 pF | 0.0755 | 0.0755 | 0.000 |
+| prelay ff_n40C_1v95 | prelay_rpt_std_7 fall_power | 0.0531 ns / 1.9 fF | 0.0581 | 0.0579 | 0.147 |
 | prelay ff_n40C_1v95 | prelay_rpt_lvt_8 rise_power | 0.122 ns / 3.62 pF | 0.2792 | 0.2792 | 0.004 |
-| prelay_hv tt_025C_3v30 | prelay_rpt_hv_7 rise_power | 0.374 ns / 0.989 pF | 0.3886 | 0.3885 | 0.127 |
+| prelay_hv tt_025C_3v30 | prelay_rpt_hv_7 rise_power | 0.374 ns / 0.989 pF | 0.3886 | 0.3884 | 0.198 |
 
-## 6 Drain and source geometry
+## 6 Energy after the window
+
+The library build runs each energy table on past its window at the table's point of least magnitude, to 10 ms at steps of at most 10 us, and takes the supply energy until the current lies within 1 % of the end state's dc current, less that dc current over the same time (build/check/tails.csv, from `make check-power`). A table passes while the tail stays under 2.5 % of its value or 1 fJ, whichever is larger, and a table that misses is left out of the library; 0 of 84 missed.
+
+| Library | Corner | Cell | Table | Slew / load | Value (fJ) | Tail (fJ) | Settled (ms) | Bound (fJ) | Status |
+|---|---|---|---|---|---:|---:|---:|---:|---|
+| prelay | ff_n40C_1v95 | prelay_buf_std_4 | fall_power from A | 0.0531 ns / 5.9 fF | 29.65 | -0.000 | 0 | 1.00 | pass |
+| prelay | ss_100C_1v60 | prelay_buf_std_4 | fall_power from A | 0.145 ns / 0.5 fF | 19.45 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_buf_std_4 | fall_power from A | 3.58 ns / 0.5 fF | 9.78 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_buf_std_4 | fall_power from A | 0.364 ns / 0.5 fF | 16.12 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_buf_std_4 | fall_power from A | 0.122 ns / 1.68 fF | 24.83 | -0.000 | 0 | 1.00 | pass |
+| prelay | ff_n40C_1v95 | prelay_buf_std_4 | rise_power from A | 0.0531 ns / 0.5 fF | 22.32 | 0.000 | -0 | 1.00 | pass |
+| prelay | ss_100C_1v60 | prelay_buf_std_4 | rise_power from A | 0.145 ns / 0.5 fF | 15.62 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_buf_std_4 | rise_power from A | 3.58 ns / 0.5 fF | 7.74 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_buf_std_4 | rise_power from A | 0.364 ns / 0.5 fF | 12.70 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_buf_std_4 | rise_power from A | 0.0531 ns / 0.5 fF | 19.31 | 0.000 | -0 | 1.00 | pass |
+| prelay | ff_n40C_1v95 | prelay_nand2_std_2 | fall_power from A | 1.5 ns / 0.26 pF | -0.02 | 0.000 | -0 | 1.00 | pass |
+| prelay | ss_100C_1v60 | prelay_nand2_std_2 | fall_power from A | 2.1 ns / 0.254 pF | -0.08 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_nand2_std_2 | fall_power from A | 0.01 ns / 0.33 pF | -0.17 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_nand2_std_2 | fall_power from A | 2.2 ns / 1.51 fF | 0.10 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_nand2_std_2 | fall_power from A | 0.467 ns / 1.49 fF | 0.01 | -0.000 | 0 | 1.00 | pass |
+| prelay | ff_n40C_1v95 | prelay_nand2_std_2 | rise_power from A | 0.0231 ns / 0.5 fF | 13.21 | -0.000 | 0 | 1.00 | pass |
+| prelay | ss_100C_1v60 | prelay_nand2_std_2 | rise_power from A | 0.0594 ns / 0.5 fF | 9.41 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_nand2_std_2 | rise_power from A | 0.957 ns / 0.5 fF | 4.73 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_nand2_std_2 | rise_power from A | 0.104 ns / 0.5 fF | 7.72 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_nand2_std_2 | rise_power from A | 0.0531 ns / 0.5 fF | 11.60 | 0.000 | 0 | 1.00 | pass |
+| prelay | ff_n40C_1v95 | prelay_nand2_std_2 | fall_power from B | 0.374 ns / 3.06 fF | -0.07 | -0.000 | 0 | 1.00 | pass |
+| prelay | ss_100C_1v60 | prelay_nand2_std_2 | fall_power from B | 2.1 ns / 84.1 fF | 0.03 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_nand2_std_2 | fall_power from B | 0.01 ns / 0.33 pF | -0.17 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_nand2_std_2 | fall_power from B | 0.01 ns / 0.374 pF | -0.45 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_nand2_std_2 | fall_power from B | 0.651 ns / 2.95 fF | -0.07 | 0.000 | -0 | 1.00 | pass |
+| prelay | ff_n40C_1v95 | prelay_nand2_std_2 | rise_power from B | 0.0231 ns / 0.5 fF | 20.03 | 0.634 | 8.11 | 1.00 | pass |
+| prelay | ss_100C_1v60 | prelay_nand2_std_2 | rise_power from B | 0.102 ns / 0.5 fF | 14.15 | 0.501 | 0.0541 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_nand2_std_2 | rise_power from B | 1.26 ns / 0.5 fF | 6.93 | 0.407 | 0.966 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_nand2_std_2 | rise_power from B | 0.148 ns / 0.5 fF | 11.55 | 0.534 | 0.693 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_nand2_std_2 | rise_power from B | 0.0531 ns / 0.5 fF | 17.43 | 0.648 | 0.504 | 1.00 | pass |
+| prelay | ff_n40C_1v95 | prelay_rpt_hvt_7 | fall_power from A | 0.282 ns / 0.5 fF | 56.84 | -0.000 | 0 | 1.42 | pass |
+| prelay | ss_100C_1v60 | prelay_rpt_hvt_7 | fall_power from A | 0.861 ns / 0.5 fF | 38.13 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_rpt_hvt_7 | fall_power from A | 5.3 ns / 0.5 fF | 20.14 | 0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_rpt_hvt_7 | fall_power from A | 2.2 ns / 0.5 fF | 32.17 | 0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_rpt_hvt_7 | fall_power from A | 0.282 ns / 0.5 fF | 48.31 | -0.000 | 0 | 1.21 | pass |
+| prelay | ff_n40C_1v95 | prelay_rpt_hvt_7 | rise_power from A | 0.122 ns / 0.5 fF | 64.12 | -0.000 | 0 | 1.60 | pass |
+| prelay | ss_100C_1v60 | prelay_rpt_hvt_7 | rise_power from A | 0.861 ns / 0.5 fF | 44.12 | -0.000 | 0 | 1.10 | pass |
+| prelay | tt_025C_1v20 | prelay_rpt_hvt_7 | rise_power from A | 5.3 ns / 0.5 fF | 22.62 | 0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_rpt_hvt_7 | rise_power from A | 2.2 ns / 0.5 fF | 36.77 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_rpt_hvt_7 | rise_power from A | 0.282 ns / 0.5 fF | 55.29 | -0.000 | 0 | 1.38 | pass |
+| prelay | ff_n40C_1v95 | prelay_rpt_lvt_8 | fall_power from A | 0.0531 ns / 42.5 fF | 204.78 | 0.000 | -0 | 5.12 | pass |
+| prelay | ss_100C_1v60 | prelay_rpt_lvt_8 | fall_power from A | 0.145 ns / 36.8 fF | 130.51 | -0.000 | 0 | 3.26 | pass |
+| prelay | tt_025C_1v20 | prelay_rpt_lvt_8 | fall_power from A | 0.655 ns / 0.5 fF | 59.68 | 0.000 | -0 | 1.49 | pass |
+| prelay | tt_025C_1v50 | prelay_rpt_lvt_8 | fall_power from A | 0.148 ns / 9.31 fF | 106.60 | 0.000 | -0 | 2.66 | pass |
+| prelay | tt_025C_1v80 | prelay_rpt_lvt_8 | fall_power from A | 0.122 ns / 36.8 fF | 169.48 | 0.000 | -0 | 4.24 | pass |
+| prelay | ff_n40C_1v95 | prelay_rpt_lvt_8 | rise_power from A | 0.0531 ns / 42.5 fF | 269.28 | 0.000 | -0 | 6.73 | pass |
+| prelay | ss_100C_1v60 | prelay_rpt_lvt_8 | rise_power from A | 0.145 ns / 36.8 fF | 174.83 | -0.000 | 0 | 4.37 | pass |
+| prelay | tt_025C_1v20 | prelay_rpt_lvt_8 | rise_power from A | 0.655 ns / 0.5 fF | 85.41 | 0.000 | -0 | 2.14 | pass |
+| prelay | tt_025C_1v50 | prelay_rpt_lvt_8 | rise_power from A | 0.148 ns / 9.31 fF | 145.83 | 0.000 | -0 | 3.65 | pass |
+| prelay | tt_025C_1v80 | prelay_rpt_lvt_8 | rise_power from A | 0.122 ns / 36.8 fF | 224.80 | 0.000 | -0 | 5.62 | pass |
+| prelay | ff_n40C_1v95 | prelay_rpt_std_7 | fall_power from A | 0.122 ns / 4.57 fF | 57.82 | 0.000 | -0 | 1.45 | pass |
+| prelay | ss_100C_1v60 | prelay_rpt_std_7 | fall_power from A | 0.353 ns / 0.5 fF | 38.82 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_rpt_std_7 | fall_power from A | 5.3 ns / 0.5 fF | 19.79 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_rpt_std_7 | fall_power from A | 0.895 ns / 0.5 fF | 32.28 | 0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_rpt_std_7 | fall_power from A | 0.122 ns / 0.5 fF | 49.02 | 0.000 | -0 | 1.23 | pass |
+| prelay | ff_n40C_1v95 | prelay_rpt_std_7 | rise_power from A | 0.0531 ns / 0.5 fF | 67.62 | 0.000 | -0 | 1.69 | pass |
+| prelay | ss_100C_1v60 | prelay_rpt_std_7 | rise_power from A | 0.145 ns / 0.5 fF | 46.71 | 0.000 | -0 | 1.17 | pass |
+| prelay | tt_025C_1v20 | prelay_rpt_std_7 | rise_power from A | 5.3 ns / 0.5 fF | 23.64 | 0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_rpt_std_7 | rise_power from A | 0.364 ns / 0.5 fF | 38.73 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_rpt_std_7 | rise_power from A | 0.122 ns / 0.5 fF | 58.08 | 0.000 | -0 | 1.45 | pass |
+| prelay_hv | tt_025C_1v80 | prelay_buf_hv_4 | fall_power from A | 2.54 ns / 0.5 fF | 37.55 | 0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_2v50 | prelay_buf_hv_4 | fall_power from A | 0.353 ns / 5.11 fF | 80.90 | 0.000 | 0 | 2.02 | pass |
+| prelay_hv | tt_025C_3v30 | prelay_buf_hv_4 | fall_power from A | 0.122 ns / 16.3 fF | 158.29 | -0.000 | 0 | 3.96 | pass |
+| prelay_hv | tt_025C_1v80 | prelay_buf_hv_4 | rise_power from A | 2.54 ns / 0.5 fF | 28.17 | 0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_2v50 | prelay_buf_hv_4 | rise_power from A | 0.249 ns / 1.6 fF | 61.50 | -0.000 | 0 | 1.54 | pass |
+| prelay_hv | tt_025C_3v30 | prelay_buf_hv_4 | rise_power from A | 0.122 ns / 16.3 fF | 122.60 | -0.000 | 0 | 3.06 | pass |
+| prelay_hv | tt_025C_1v80 | prelay_nand2_hv_2 | fall_power from A | 0.01 ns / 0.233 pF | -2.17 | -0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_2v50 | prelay_nand2_hv_2 | fall_power from A | 1.48 ns / 10.3 fF | 0.67 | -0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_3v30 | prelay_nand2_hv_2 | fall_power from A | 0.467 ns / 9.84 fF | 0.41 | -0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_1v80 | prelay_nand2_hv_2 | rise_power from A | 0.948 ns / 0.5 fF | 18.63 | -0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_2v50 | prelay_nand2_hv_2 | rise_power from A | 0.102 ns / 0.5 fF | 39.22 | 0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_3v30 | prelay_nand2_hv_2 | rise_power from A | 0.01 ns / 0.5 fF | 71.47 | 0.000 | 0 | 1.79 | pass |
+| prelay_hv | tt_025C_1v80 | prelay_nand2_hv_2 | fall_power from B | 0.01 ns / 0.233 pF | -2.17 | -0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_2v50 | prelay_nand2_hv_2 | fall_power from B | 1.48 ns / 3.75 fF | 0.03 | -0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_3v30 | prelay_nand2_hv_2 | fall_power from B | 0.651 ns / 49.2 fF | -0.54 | -0.000 | 0 | 1.00 | pass |
+| prelay_hv | tt_025C_1v80 | prelay_nand2_hv_2 | rise_power from B | 1.38 ns / 0.5 fF | 24.86 | 0.757 | 0.0423 | 1.00 | pass |
+| prelay_hv | tt_025C_2v50 | prelay_nand2_hv_2 | rise_power from B | 0.145 ns / 0.5 fF | 52.25 | 1.062 | 0.0923 | 1.31 | pass |
+| prelay_hv | tt_025C_3v30 | prelay_nand2_hv_2 | rise_power from B | 0.0531 ns / 0.5 fF | 96.05 | 1.325 | 0.0837 | 2.40 | pass |
+| prelay_hv | tt_025C_1v80 | prelay_rpt_hv_7 | fall_power from A | 3.7 ns / 0.5 fF | 71.47 | 0.000 | 0 | 1.79 | pass |
+| prelay_hv | tt_025C_2v50 | prelay_rpt_hv_7 | fall_power from A | 0.353 ns / 1.77 fF | 151.64 | 0.000 | 0 | 3.79 | pass |
+| prelay_hv | tt_025C_3v30 | prelay_rpt_hv_7 | fall_power from A | 0.122 ns / 22.2 fF | 293.83 | -0.001 | 0 | 7.35 | pass |
+| prelay_hv | tt_025C_1v80 | prelay_rpt_hv_7 | rise_power from A | 3.7 ns / 0.5 fF | 87.96 | 0.000 | 0 | 2.20 | pass |
+| prelay_hv | tt_025C_2v50 | prelay_rpt_hv_7 | rise_power from A | 0.353 ns / 0.5 fF | 185.85 | -0.000 | 0 | 4.65 | pass |
+| prelay_hv | tt_025C_3v30 | prelay_rpt_hv_7 | rise_power from A | 0.122 ns / 22.2 fF | 356.74 | -0.000 | 0 | 8.92 | pass |
+
+## 7 Drain and source geometry
 
 The table below compares the judged libraries (section 1) with the build without drain and source geometry in figures_without_geometry.json (prelay lib cells/ci.yaml of commit c431528, which writes no drain and source geometry, on the grids refined with geometry, 2026-12-23). Each delay is the table value from input A at the least slew of the table, at its least and its middle load point, read at the same points in both builds (bilinearly where the judged table lacks the point, marked i). A change is the judged figure over the earlier one, less 1.
 
 | Cell | Corner | C_in (fF) | C_in change | Table | Slew (ns) | Loads (pF) | Delay change |
 |------|--------|-----------|-------------|-------|-----------|------------|--------------|
-| prelay_rpt_std_7 | tt_025C_1v80 | 2.139 | -0.1% | cell_rise | 0.01 | 0.0005, 0.02592 | +7.8%, +5.7% |
-| prelay_rpt_std_7 | tt_025C_1v80 | 2.139 | -0.1% | cell_fall | 0.01 | 0.0005, 0.02592 | +7.5%, +5.3% |
-| prelay_rpt_std_7 | tt_025C_1v20 | 1.933 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01909 | +9.1%, +7.1% |
-| prelay_rpt_std_7 | tt_025C_1v20 | 1.933 | -0.0% | cell_fall | 0.01 | 0.0005, 0.03045 | +8.2%, +6.0% |
-| prelay_buf_std_4 | tt_025C_1v80 | 2.143 | +0.1% | cell_rise | 0.01 | 0.0005, 0.01231 | +8.0%, +4.8% |
-| prelay_buf_std_4 | tt_025C_1v80 | 2.143 | +0.1% | cell_fall | 0.01 | 0.0005, 0.01897 | +7.0%, +4.4% |
-| prelay_buf_std_4 | tt_025C_1v20 | 1.933 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01434 | +9.3%, +5.2% |
-| prelay_buf_std_4 | tt_025C_1v20 | 1.933 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02238 | +7.9%, +5.4% |
-| prelay_nand2_std_2 | tt_025C_1v80 | 4.231, 4.150 | +0.1%, -0.0% | cell_rise | 0.01 | 0.0005, 0.02606 | +19.4%, +2.4% |
-| prelay_nand2_std_2 | tt_025C_1v80 | 4.231, 4.150 | +0.1%, -0.0% | cell_fall | 0.01 | 0.0005, 0.01312 | +16.7%, +3.8% |
+| prelay_rpt_std_7 | tt_025C_1v80 | 2.139 | -0.1% | cell_rise | 0.01 | 0.0005, 0.02592 | +7.8%, +5.7% i |
+| prelay_rpt_std_7 | tt_025C_1v80 | 2.139 | -0.1% | cell_fall | 0.01 | 0.0005, 0.02592 | +7.6%, +5.3% i |
+| prelay_rpt_std_7 | tt_025C_1v20 | 1.933 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01909 | +9.1%, +7.1% i |
+| prelay_rpt_std_7 | tt_025C_1v20 | 1.933 | -0.0% | cell_fall | 0.01 | 0.0005, 0.03045 | +8.2%, +6.0% i |
+| prelay_buf_std_4 | tt_025C_1v80 | 2.143 | +0.1% | cell_rise | 0.01 | 0.0005, 0.01231 | +8.0%, +4.8% i |
+| prelay_buf_std_4 | tt_025C_1v80 | 2.143 | +0.1% | cell_fall | 0.01 | 0.0005, 0.01897 | +7.0%, +4.4% i |
+| prelay_buf_std_4 | tt_025C_1v20 | 1.933 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01434 | +9.3%, +5.2% i |
+| prelay_buf_std_4 | tt_025C_1v20 | 1.933 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02238 | +7.9%, +5.4% i |
+| prelay_nand2_std_2 | tt_025C_1v80 | 4.231, 4.148 | +0.1%, -0.1% | cell_rise | 0.01 | 0.0005, 0.02606 | +19.4%, +2.4% |
+| prelay_nand2_std_2 | tt_025C_1v80 | 4.231, 4.148 | +0.1%, -0.1% | cell_fall | 0.01 | 0.0005, 0.01312 | +16.8%, +3.8% |
 | prelay_nand2_std_2 | tt_025C_1v20 | 3.804, 3.700 | +0.0%, -0.1% | cell_rise | 0.01 | 0.0005, 0.02438 | +23.7%, +2.8% |
 | prelay_nand2_std_2 | tt_025C_1v20 | 3.804, 3.700 | +0.0%, -0.1% | cell_fall | 0.01 | 0.0005, 0.01582 | +18.4%, +3.7% |
 | prelay_rpt_lvt_8 | tt_025C_1v80 | 7.320 | -0.1% | cell_rise | 0.01 | 0.0005, 0.03678 | +4.3%, +3.1% |
 | prelay_rpt_lvt_8 | tt_025C_1v80 | 7.320 | -0.1% | cell_fall | 0.01 | 0.0005, 0.03678 | +4.2%, +2.9% |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.516 | +0.1% | cell_rise | 0.01 | 0.0005, 0.05229 | +5.4%, +3.4% |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.516 | +0.1% | cell_fall | 0.01 | 0.0005, 0.05229 | +4.8%, +3.2% |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 2.052 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02274 | +8.0%, +6.0% |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 2.052 | -0.0% | cell_fall | 0.01 | 0.0005, 0.01455 | +7.4%, +5.7% |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.516 | +0.1% | cell_rise | 0.01 | 0.0005, 0.05229 | +5.4%, +3.4% i |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.516 | +0.1% | cell_fall | 0.01 | 0.0005, 0.05229 | +4.8%, +3.2% i |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 2.052 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02274 | +8.0%, +6.0% i |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 2.052 | -0.0% | cell_fall | 0.01 | 0.0005, 0.01455 | +7.4%, +5.7% i |
 | prelay_rpt_hvt_7 | tt_025C_1v20 | 1.810 | +0.0% | cell_rise | 0.01 | 0.0005, 0.02248 | +9.6%, +7.4% |
 | prelay_rpt_hvt_7 | tt_025C_1v20 | 1.810 | +0.0% | cell_fall | 0.01 | 0.0005, 0.02248 | +8.0%, +6.2% |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 3.743 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02224 | +5.3%, +4.2% |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 3.743 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02224 | +5.4%, +4.2% |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 3.381 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02224 | +6.8%, +5.1% |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 3.381 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02224 | +6.2%, +4.8% |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 3.743 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02224 | +5.3%, +4.2% i |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 3.743 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02224 | +5.4%, +4.2% i |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.381 | -0.0% | cell_rise | 0.01 | 0.0005, 0.02224 | +6.8%, +5.1% i |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.381 | -0.0% | cell_fall | 0.01 | 0.0005, 0.02224 | +6.2%, +4.8% i |
 | prelay_buf_hv_4 | tt_025C_3v30 | 3.742 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01634 | +6.5%, +4.2% |
 | prelay_buf_hv_4 | tt_025C_3v30 | 3.742 | -0.0% | cell_fall | 0.01 | 0.0005, 0.01634 | +5.9%, +3.8% |
 | prelay_buf_hv_4 | tt_025C_1v80 | 3.385 | -0.0% | cell_rise | 0.01 | 0.0005, 0.01072 | +8.7%, +5.4% |
 | prelay_buf_hv_4 | tt_025C_1v80 | 3.385 | -0.0% | cell_fall | 0.01 | 0.0005, 0.01072 | +7.1%, +5.0% |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 7.485, 7.364 | -0.1%, +0.0% | cell_rise | 0.01 | 0.0005, 0.009841 | +25.6%, +5.0% |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 7.485, 7.364 | -0.1%, +0.0% | cell_fall | 0.01 | 0.0005, 0.02657 | +35.2%, +2.7% |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 7.485, 7.364 | -0.1%, +0.0% | cell_rise | 0.01 | 0.0005, 0.009841 | +25.6%, +5.0% i |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 7.485, 7.364 | -0.1%, +0.0% | cell_fall | 0.01 | 0.0005, 0.02657 | +35.2%, +2.7% i |
 | prelay_nand2_hv_2 | tt_025C_1v80 | 6.768, 6.617 | -0.0%, -0.0% | cell_rise | 0.01 | 0.0005, 0.01078 | +36.9%, +5.3% |
 | prelay_nand2_hv_2 | tt_025C_1v80 | 6.768, 6.617 | -0.0%, -0.0% | cell_fall | 0.01 | 0.0005, 0.01078 | +25.5%, +5.6% |

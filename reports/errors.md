@@ -13,12 +13,12 @@ The errors come from one `signoff run` of the configuration below and from the p
 | signoff version | 1.6c |
 | Verdict | PASS |
 | Corners | ff_n40C_1v95, ss_100C_1v60, tt_025C_1v80 |
-| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 6d9679dc607ba2d9) |
-| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 6bf5a56c72afa04d) |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 497f66ab10192579) |
-| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 6d9679dc607ba2d9) |
-| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 6bf5a56c72afa04d) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 497f66ab10192579) |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 2970143ee405f2f5) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 ac1478d43414408b) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 7c7c7a1c3445c2ab) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 2970143ee405f2f5) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 ac1478d43414408b) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 7c7c7a1c3445c2ab) |
 | Timing types read from | build/lib/calibration__ff_n40C_1v95.lib |
 | Timing types read from | build/lib/calibration__ss_100C_1v60.lib |
 | Timing types read from | build/lib/calibration__tt_025C_1v80.lib |
@@ -46,10 +46,10 @@ The error of an entry is |own - kit| / |kit| against the kit's own table at that
 
 | Class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |
 |-------|--------:|-----------:|----------:|------------|
-| cell_rise | 3322 | 13.3 | 51501.9 | sky130_fd_sc_hd__buf_8 A-X cell_rise [11 20], 63.43 / -0.12 |
-| cell_fall | 4247 | 18.5 | 4099.4 | sky130_fd_sc_hd__nand2_2 A-Y cell_fall [14 10], 53.52 / 1.27 |
-| rise_transition | 3322 | 11.1 | 64.8 | sky130_fd_sc_hd__ebufn_2 A-Z rise_transition [2 0], 45.08 / 27.36 |
-| fall_transition | 4247 | 10.2 | 57.7 | sky130_fd_sc_hd__inv_1 A-Y fall_transition [0 0], 7.06 / 16.68 |
+| cell_rise | 3257 | 13.3 | 51412.8 | sky130_fd_sc_hd__buf_8 A-X cell_rise [11 20], 63.32 / -0.12 |
+| cell_fall | 4228 | 18.5 | 4099.4 | sky130_fd_sc_hd__nand2_2 A-Y cell_fall [14 10], 53.52 / 1.27 |
+| rise_transition | 3257 | 11.3 | 64.7 | sky130_fd_sc_hd__ebufn_2 A-Z rise_transition [2 0], 45.06 / 27.36 |
+| fall_transition | 4228 | 10.5 | 57.9 | sky130_fd_sc_hd__inv_1 A-Y fall_transition [0 0], 7.02 / 16.68 |
 | three-state enable | 1042 | 10.8 | 59.4 | sky130_fd_sc_hd__ebufn_2 TE_B-Z rise_transition [0 0], 45.07 / 28.27 |
 | three-state disable | not compared | | | |
 
@@ -59,13 +59,13 @@ The entries per error bin are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable |
 |-----------|-----:|-----:|-----:|-----:|-----:|
-| 0-2 | 247 | 283 | 353 | 369 | 108 |
-| 2-5 | 426 | 413 | 425 | 636 | 125 |
-| 5-10 | 645 | 618 | 760 | 1073 | 253 |
-| 10-15 | 537 | 513 | 592 | 774 | 160 |
-| 15-25 | 692 | 921 | 749 | 893 | 278 |
-| 25-50 | 489 | 977 | 390 | 496 | 112 |
-| 50-100 | 175 | 376 | 53 | 6 | 6 |
+| 0-2 | 244 | 270 | 323 | 355 | 106 |
+| 2-5 | 417 | 412 | 421 | 608 | 131 |
+| 5-10 | 629 | 616 | 735 | 1053 | 249 |
+| 10-15 | 518 | 514 | 570 | 775 | 162 |
+| 15-25 | 682 | 916 | 760 | 923 | 279 |
+| 25-50 | 484 | 978 | 400 | 508 | 109 |
+| 50-100 | 172 | 376 | 48 | 6 | 6 |
 | over 100 | 111 | 146 | 0 | 0 | 0 |
 
 ## 4 Error against fresh ngspice runs
@@ -74,32 +74,32 @@ The error of a point is |Liberty - ngspice| in ps, and that difference over |ngs
 
 | Class | Points | Median (ps) | Median (%) | Worst (ps) | Worst (%) |
 |-------|-------:|------------:|-----------:|-----------:|----------:|
-| cell_rise | 36 | 0.75 | 0.57 | 20.93 | 2.31 |
-| cell_fall | 36 | 0.41 | 0.12 | 12.09 | 1.42 |
-| rise_transition | 36 | 1.05 | 0.99 | 40.11 | 4.99 |
-| fall_transition | 36 | 0.33 | 0.27 | 20.16 | 4.12 |
-| three-state enable | 24 | 1.57 | 0.84 | 16.76 | 3.42 |
+| cell_rise | 36 | 0.81 | 0.55 | 20.93 | 2.33 |
+| cell_fall | 36 | 0.40 | 0.12 | 12.07 | 1.42 |
+| rise_transition | 36 | 0.79 | 0.64 | 40.11 | 3.08 |
+| fall_transition | 36 | 0.39 | 0.20 | 20.16 | 2.83 |
+| three-state enable | 24 | 1.80 | 0.84 | 16.76 | 3.46 |
 | three-state disable | 40 | 0.14 | 0.10 | 4.90 | 1.08 |
 
 The worst points are named below, each with Liberty / ngspice in ps.
 
 | Class | Worst in ps | Worst in % |
 |-------|-------------|------------|
-| cell_rise | sky130_fd_sc_hd__inv_1/ss_100C_1v60/delay/A-Y/rise, 2814.83 / 2835.76 | sky130_fd_sc_hd__inv_1/ff_n40C_1v95/delay/A-Y/rise, 622.49 / 608.42 |
-| cell_fall | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.60 / 851.69 | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.60 / 851.69 |
-| rise_transition | sky130_fd_sc_hd__inv_1/ss_100C_1v60/slew/A-Y/rise, 3889.52 / 3929.63 | sky130_fd_sc_hd__clkinv_4/ss_100C_1v60/slew/A-Y/rise, 29.51 / 28.10 |
-| fall_transition | sky130_fd_sc_hd__clkinv_4/ss_100C_1v60/slew/A-Y/fall/between, 1237.72 / 1257.87 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 30.36 / 29.16 |
-| three-state enable | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60/delay/TE_B-Z~neg/rise/between, 2550.04 / 2566.80 | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60/slew/TE_B-Z~neg/rise, 145.73 / 150.89 |
+| cell_rise | sky130_fd_sc_hd__inv_1/ss_100C_1v60/delay/A-Y/rise, 2814.83 / 2835.76 | sky130_fd_sc_hd__inv_1/ff_n40C_1v95/delay/A-Y/rise, 636.14 / 621.67 |
+| cell_fall | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.62 / 851.69 | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.62 / 851.69 |
+| rise_transition | sky130_fd_sc_hd__inv_1/ss_100C_1v60/slew/A-Y/rise, 3889.52 / 3929.63 | sky130_fd_sc_hd__clkinv_4/ff_n40C_1v95/slew/A-Y/rise/between, 280.11 / 271.73 |
+| fall_transition | sky130_fd_sc_hd__clkinv_4/ss_100C_1v60/slew/A-Y/fall/between, 1237.72 / 1257.87 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 29.99 / 29.16 |
+| three-state enable | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60/delay/TE_B-Z~neg/rise/between, 2550.04 / 2566.80 | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60/slew/TE_B-Z~neg/rise, 145.68 / 150.89 |
 | three-state disable | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 cell_fall last at 1.28768 ns, 0.121417 pF, 460.18 / 455.28 | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 cell_fall last at 1.28768 ns, 0.121417 pF, 460.18 / 455.28 |
 
 The points per error bin in % are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 15 | 27 | 11 | 27 | 8 | 32 |
-| 0.5-1 | 12 | 5 | 7 | 4 | 5 | 6 |
-| 1-2 | 6 | 4 | 4 | 4 | 8 | 2 |
-| 2-5 | 3 | 0 | 14 | 1 | 3 | 0 |
+| 0-0.5 | 17 | 27 | 17 | 27 | 9 | 32 |
+| 0.5-1 | 12 | 7 | 7 | 6 | 4 | 6 |
+| 1-2 | 4 | 2 | 4 | 2 | 7 | 2 |
+| 2-5 | 3 | 0 | 8 | 1 | 4 | 0 |
 | 5-10 | 0 | 0 | 0 | 0 | 0 | 0 |
 | over 10 | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -107,12 +107,12 @@ The points per error bin in ps are given below.
 
 | Error (ps) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 12 | 21 | 9 | 21 | 5 | 29 |
-| 0.5-1 | 8 | 9 | 8 | 7 | 3 | 3 |
-| 1-2 | 4 | 1 | 9 | 5 | 6 | 6 |
-| 2-5 | 5 | 4 | 0 | 2 | 5 | 2 |
-| 5-10 | 2 | 0 | 4 | 0 | 3 | 0 |
-| over 10 | 5 | 1 | 6 | 1 | 2 | 0 |
+| 0-0.5 | 13 | 23 | 14 | 22 | 6 | 29 |
+| 0.5-1 | 7 | 7 | 7 | 7 | 2 | 3 |
+| 1-2 | 3 | 1 | 4 | 4 | 5 | 6 |
+| 2-5 | 6 | 4 | 1 | 2 | 6 | 2 |
+| 5-10 | 3 | 0 | 4 | 0 | 3 | 0 |
+| over 10 | 4 | 1 | 6 | 1 | 2 | 0 |
 
 ## 5 Plots
 
