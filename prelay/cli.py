@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from prelay import (bench, cells, characterise, disable, errors, grids, kit, liberty, library,
-                    mapping, netlist, parasitics, power, report, spice)
+                    mapping, netlist, parasitics, power, report, spice, tail)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 
@@ -215,7 +215,7 @@ def main(argv=None):
             characterise.CharacteriseError, liberty.LibertyError, report.ReportError,
             characterise.measure.MeasureError, mapping.MappingError,
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
-            power.PowerError, parasitics.ParasiticsError) as error:
+            power.PowerError, parasitics.ParasiticsError, tail.TailError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

@@ -27,3 +27,14 @@ def test_zero_jobs_is_refused(tmp_path):
 def test_energy_playback_without_a_built_library_fails(tmp_path, capsys):
     assert main(["--build", str(tmp_path), "check-power", "cells/calibration.yaml"]) == 1
     assert "calibration__tt_025C_1v80.lib" in capsys.readouterr().err
+
+
+def test_unsettled_energy_tail_ends_the_run_with_its_message(tmp_path, capsys, monkeypatch):
+    from prelay import library, tail
+
+    def unsettled(*arguments, **keywords):
+        raise tail.TailError("energy tail of cell_a B rise at tt_025C_1v80: not settled")
+
+    monkeypatch.setattr(library, "build", unsettled)
+    assert main(["--build", str(tmp_path), "lib", "cells/calibration.yaml"]) == 1
+    assert "energy tail of cell_a B rise" in capsys.readouterr().err
