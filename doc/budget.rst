@@ -13,8 +13,10 @@ CI characterises exactly what the four sign-off configurations list: the
 five calibration cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the
 same five cells from their C-only extraction (``signoff extract``) at
 tt_025C_1v80, the five prelay cells of cells/ci.yaml at five corners and
-the three prelay_hv cells at three corners, on the committed grids, 20,133
-points in all. It then runs the tests, signs off the four configurations
+the three prelay_hv cells at three corners, on the committed grids (19,963
+points since the grids were refined again on 2026-12-24, 20,133 before),
+and runs each of the 140 energy tables on past its window at one point
+(doc/method.rst, section 4). It then runs the tests, signs off the four configurations
 (the prelay one with its lvt-for-hvt fault), maps the test design with
 Yosys onto all twelve merged libraries, plays back the disable tables of the
 calibration libraries (plain at three corners, extracted at one) and the
@@ -24,7 +26,10 @@ Since 06bd78c one ngspice session serves one cell, deck template and
 process and loops over every corner of that process in the run
 (doc/method.rst, section 1), and ``make lib`` runs the three cell lists in
 one pool. Since 3526951 a delay point whose window is long against its step
-runs as two transients (doc/method.rst, section 3). The sessions of each
+runs as two transients (doc/method.rst, section 3), and since 3684b59 the
+edge of a point whose output is faster than its ramp is run a second time
+at the output's step, and the energy tails run as sessions of their own
+after the tables (the row added below, of the run of 1f89732). The sessions of each
 library are counted in the table below, against the decks of a36a002, which
 held at most 100 points and one corner each. No session is split at two or
 at eight workers, because the largest (prelay_nand2_std_2 delay at tt, 1,942
@@ -42,6 +47,7 @@ prelay                  tt        3,738      145 (five     15
 prelay                  ss        1,207      corners)      15
 prelay                  ff        1,317                    15
 prelay_hv               tt        2,740      61            9
+energy tails            all       140        none          38
 energy playback         all       706        140           42
 disable playback        all       40         8             4
 ======================  ========  =========  ============  ============
@@ -60,18 +66,25 @@ of doc/method.rst for about the first six minutes. The eight-core run of
 transients and an admittance test deck without a reset a point; 5b59be9
 differs from 7bf207a in comments and documents only.
 
-=====================================  ===========  ===========  ===========  ===========
-Stage                                  2 cores,     2 cores,     2 cores,     8 cores,
-                                       a36a002      06bd78c      7bf207a      5b59be9
-=====================================  ===========  ===========  ===========  ===========
-set-up and extraction                  see below    53 s         51 s         38 s
-library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s
-tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s
-sign-off                               see below    60 s         61 s         35 s
-mapping, disable playback, reports     see below    28 s         27 s         25 s
-energy playback                        590 s        410 s        343 s        111 s
-total                                  3,772 s      3,281 s      2,368 s      849 s
-=====================================  ===========  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,
+                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732
+=====================================  ===========  ===========  ===========  ===========  ===========
+set-up and extraction                  see below    53 s         51 s         38 s         35 s
+library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s
+tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s
+sign-off                               see below    60 s         61 s         35 s         68 s
+mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s
+energy playback                        590 s        410 s        343 s        111 s        333 s
+total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s
+=====================================  ===========  ===========  ===========  ===========  ===========
+
+The run of 1f89732 (2026-12-24) ran alone on the machine. Its library stage
+holds 1,566 s of characterisation sessions and 104 s of energy tails (38
+sessions, 140 points), and its reports equalled the committed ones byte for
+byte. On eight cores the build of the same tree took 473 s for the library
+(the tails 29 s of it), against 421 s for 5b59be9, in a run whose tests
+then failed on the libraries committed before it.
 
 For a36a002 the plan gives the library stage per list and corner (292,
 500 and 364 s for the calibration at tt, ss and ff, 331 s extracted, 964 s
@@ -81,19 +94,24 @@ and reports together. The library stage is now one run of every list, so
 its time is no longer split by library.
 
 On eight cores the whole run of 5b59be9 took 849 s. On two cores the whole
-run of 7bf207a took 2,368 s, 39.5 minutes, which
-leaves 1,232 s (20.5 minutes) of the specification's 60 minutes. That holds
-the plan's estimate of about 11 minutes for the noise, wire, path,
-crosstalk and energy-tail stages still to come, with about 9 minutes to
+run of 1f89732 took 2,385 s, 39.8 minutes, which leaves 1,215 s (20.3
+minutes) of the specification's 60 minutes. The output edge's step added
+no measured time to the library stage against 7bf207a (1,566 s of sessions
+against 1,666 s, on 170 fewer points and with the other cores idle rather
+than busy), although single decks took 10 to 18 % longer on eight cores
+(doc/method.rst, section 3). The energy tails took 104 s of the plan's 2
+minutes. That leaves the plan's estimate of about 9 minutes for the noise,
+wire, path and crosstalk stages still to come, with about 11 minutes to
 spare. Most of the time left is ngspice at the points themselves: the
-library stage ran 20,133 points in 126 sessions, and at about 4 s a model
-load the 126 loads cost about 500 CPU-s, 250 s of the 1,666 s on two cores. The next cuts, in this
-order, would be the energy playback's single runs (343 s on two cores,
+library stage of 1f89732 ran 19,963 points in 126 sessions and 140 in 38,
+and at about 4 s a model load the 164 loads cost about 650 CPU-s, 330 s of
+the 1,670 s on two cores. The next cuts, in this order, would be the
+energy playback's single runs (333 s on two cores,
 whose 706 points include the slowest edges of every table, and which stay
 single runs so that the playback checks the two-transient tail
 independently), then the tests' own ngspice runs (the second simulations,
-the shared-session test and the review points take most of the 208 s of
-``pytest``), and then the CI sample of own cells; never the grids, the
+the shared-session test and the review points take most of the 226 s of
+``pytest`` in the run of 1f89732), and then the CI sample of own cells; never the grids, the
 checks or a sign-off.
 
 2 Engine overhead

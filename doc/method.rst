@@ -17,7 +17,7 @@ before any session starts, so that one run pool serves the whole build.
 
 A session is one ngspice process. It serves one cell, one deck template
 (delay, released-output delay, disable, capacitance, leakage, energy
-playback or disable playback) and one model section, and loads
+tail, energy playback or disable playback) and one model section, and loads
 sky130.lib.spice from libs.tech/combined once with ``.lib ... PROCESS``.
 It then loops over the points of every corner of that process in the run,
 and over the cell's arcs, edges and side states, in ``.control`` with
@@ -71,7 +71,13 @@ under that build folder, 3 of its 19 sessions were in the cache (1,812 of
 same command then took those 3 sessions from the cache, and the merged
 library equalled, byte for byte, that of an uninterrupted build in a second
 empty folder. A stop after 20 s left no session in the cache, because the
-largest sessions start first.
+largest sessions start first. A build folder's run folders are held by one process
+with a lock (build/runs/lock), because two runs on one folder write their
+decks into the same worker folders. A refinement of cells/ci.yaml run
+beside one of cells/calibration.yaml in one folder on 2026-12-24 stopped
+with a measure missing, as a deck of the other run read in its place
+would give. A second run on a folder in use now stops with an error before
+it starts.
 
 2 Thresholds and units
 ======================
