@@ -191,6 +191,13 @@ def delay_window(ramp, settle_time):
     return time_step(ramp, settle_time), T0 + ramp + WINDOW_SETTLES * settle_time, T0 + ramp
 
 
+def point_window(header, in_edge, settle, slew, load):
+    """Ramp, time step, window end and ramp end (s) of a delay point given
+    in library units, as the tables run it."""
+    ramp = slew * header.scale["time"] / _ramp_share(header, in_edge)
+    return (ramp, *delay_window(ramp, window(settle, load) * header.scale["time"]))
+
+
 def tail_split(ramp, settle_time, step, stop):
     """Coarse step, split time and whether a delay point runs as two
     transients: one over the whole window at the coarse step, whose supply

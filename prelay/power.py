@@ -169,16 +169,14 @@ def playback_jobs(cell, corner, header, models, table, settle, places=None):
     arc = next(arc for arc in characterise.cell_arcs(cell)
                if arc.related == table.related and arc.type != "three_state_disable")
     in_edge, sides = characterise.arc_states(cell, arc, edge)
-    share = characterise._ramp_share(header, in_edge)
     released = arc.type == "three_state_enable"
 
     places = spots(table) if places is None else places
     columns = {name: [] for name in ("ramps", "loads", "steps", "stops", "ends", "runs")}
     points = []
     for where, slew, load in places:
-        ramp = slew * scale["time"] / share
-        settle_time = characterise.window(settle, load) * scale["time"]
-        step, stop, ramp_end = characterise.delay_window(ramp, settle_time)
+        ramp, step, stop, ramp_end = characterise.point_window(header, in_edge, settle,
+                                                               slew, load)
         for name, value in (("ramps", ramp), ("loads", load * scale["capacitance"]),
                             ("steps", step), ("stops", stop), ("ends", stop - step / 2),
                             ("runs", characterise.run_end(stop, step))):

@@ -63,9 +63,8 @@ def tail_job(cell, corner, header, models, settle, chosen):
         side = next((side for side in sides if logic.state_name(side) == state), None)
         if side is None:
             raise TailError(f"{cell.name}: {related} {edge} has no side state {state}")
-        ramp = slew * scale["time"] / characterise._ramp_share(header, in_edge)
-        settle_time = characterise.window(settle, load) * scale["time"]
-        step, stop, ramp_end = characterise.delay_window(ramp, settle_time)
+        ramp, step, stop, ramp_end = characterise.point_window(header, in_edge, settle,
+                                                               slew, load)
         for name, value in (("ramps", ramp), ("loads", load * scale["capacitance"]),
                             ("steps", step), ("stops", stop),
                             ("initials", 0 if edge == "rise" else vdd)):
