@@ -12,6 +12,7 @@ DISABLE_LIB ?= build/lib/calibration__tt_025C_1v80.lib build/lib/calibration__ss
                build/lib/calibration__ff_n40C_1v95.lib build/lib/calibration_extracted__tt_025C_1v80.lib
 DISABLE_CELLS ?= cells/calibration.yaml cells/calibration_extracted.yaml
 EXTRACT_CELLS ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2
+NOISE_CELLS ?= cells/ci.yaml
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
@@ -19,7 +20,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: setup lib netlists extracted test pytest signoff check-map check-disable check-power \
-        check-binding grids bench extract parasitics \
+        check-binding check-noise margins grids bench extract parasitics \
         report clean
 
 # ---- set-up ---------------------------------------------------------
@@ -57,6 +58,10 @@ grids: setup extracted
 	  $(BIN)/prelay --jobs $(JOBS) grids $$list || exit 1; \
 	done
 
+# The noise margins alone, from the transfer sweeps that make lib runs.
+margins: setup
+	$(BIN)/prelay --jobs $(JOBS) margins $(NOISE_CELLS)
+
 # ---- parasitic share of the calibration gap (outside CI) ----------------
 
 extract:
@@ -71,7 +76,7 @@ parasitics: setup extract
 # ---- tests and sign-off ---------------------------------------------
 
 test: lib
-	$(MAKE) pytest signoff check-map check-disable check-power report
+	$(MAKE) pytest check-noise signoff check-map check-disable check-power report
 
 pytest: netlists
 	$(BIN)/pytest -q
@@ -89,6 +94,9 @@ check-binding: setup
 check-map: setup
 	$(BIN)/prelay check-map
 
+check-noise: setup
+	$(BIN)/prelay --jobs $(JOBS) check-noise $(NOISE_CELLS)
+
 check-disable: setup
 	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) --cells $(DISABLE_CELLS)
 
@@ -104,6 +112,9 @@ report: setup
 	$(BIN)/prelay report-cells build/signoff/prelay/report.json build/signoff/prelay_hv/report.json \
 	  --cells cells/ci.yaml --output reports/cells.md --power build/check/power.csv \
 	  --tails build/check/tails.csv --before reports/figures_without_geometry.json
+	$(BIN)/prelay report-noise build/noise/margins.json reports/noise_margins.md \
+	  --check build/check/noise_margins.csv
+	$(BIN)/prelay --jobs $(JOBS) noise-kit cells/calibration.yaml --output reports/noise_kit.md
 
 bench: setup
 	$(BIN)/prelay --jobs $(JOBS) bench

@@ -98,7 +98,10 @@ the part is not built yet, the cover is its row in signoff/pending.
        at ff -40 C.
      - A sweep at every corner, 1 mV step, reltol 1e-6, unity-gain points
        that bracket the switching point.
-     - pending ``noise:margins``
+     - ``tests/test_noise.py::test_unity_gain_pair_is_the_one_around_the_switching_point``,
+       ``test_margin_at_or_below_zero_fails``, ``test_low_margin_at_or_below_zero_fails``
+       and ``test_hvt_margins_against_a_hand_reading_of_the_sweep``; the CI run's
+       sweeps at all eight library corners (reports/noise_margins.md)
    * - R11
      - medium
      - Axes end short of the transitions that the library's own tables hold
@@ -160,7 +163,7 @@ ngspice run of sky130_fd_sc_hd__inv_1 at tt, 1.8 V and 25 C
        peak and one of 0.84 V gives 542 mV, where the last interval
        extrapolates to about 70 mV.
      - The height axis runs through the flip height, with playback there
-       (doc/method.rst, section 10).
+       (doc/method.rst, section 11).
      - pending ``noise:propagation_height_axis``
    * - 8.2
      - The energy check against C*vdd^2 cannot see a factor of 2 or swapped
@@ -484,3 +487,63 @@ built yet, so its cover is a row of signoff/pending.
      - Not built yet. Each grid is to record its netlist's SHA-256 and the
        refinement method's version.
      - pending ``plan:library``
+
+7 Review of the noise plan
+==========================
+
+Section 3 of the project's design review of the architecture records five
+findings on the noise margins, immunity, propagation and crosstalk plan. They
+are listed below with what was done. The parts not built yet have their row
+of signoff/pending as cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - high
+     - A propagation height axis from zero stops the half-peak width
+       measure, and an unsigned peak writes the Miller kick.
+     - Not built yet. The deviation is signed toward the opposite rail.
+     - pending ``noise:propagation``
+   * - N2
+     - medium
+     - A 2.5 % rule accepts an immunity midpoint 17 mV high at the width
+       knee.
+     - Not built yet. Immunity grids are refined to 15 mV less the
+       bisection step.
+     - pending ``noise:immunity``
+   * - N3
+     - high
+     - A three-stage hvt repeater has a gain of about 190 V/V at the
+       propagation knee.
+     - Not built yet. Heights are placed from the measured gain, and a table
+       that misses is left out and listed.
+     - pending ``noise:propagation``
+   * - N4
+     - high
+     - The Liberty groups hold levels, so a swap of NM_H and NM_L leaves the
+       library unchanged, and a check that recomputes from those levels
+       passes.
+     - ``make check-noise`` measures the four levels with ``meas`` in a
+       second sweep (0.25 mV, reltol 1e-5), forms NM_H and NM_L itself and
+       compares them within 5 mV with the margins as ``noise.margin``, the
+       crosstalk flags' lookup, returns them (doc/method.rst, section 10).
+       The hvt flag test belongs to the crosstalk flags, not built yet.
+     - the ``nm_swap_hvt`` fault of signoff/prelay.toml (faults check of the
+       CI run), ``tests/test_noise.py::test_swapped_margins_fail_the_check``,
+       ``test_check_limit_is_five_millivolts_either_way`` and
+       ``test_receiver_margin_by_victim_level``; pending
+       ``crosstalk:flags`` for the flag test
+   * - N5
+     - medium
+     - A held victim at 1.2 V cannot exceed the least unit-cell margin, so
+       the planned flagged case cannot occur.
+     - Not built yet. The flagged case is a 1.8 V aggressor beside a 1.2 V
+       victim.
+     - pending ``crosstalk:flags``

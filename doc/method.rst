@@ -735,7 +735,86 @@ median own-to-kit ratio gives the direction, and the report names the
 class with the largest median left after extraction. signoff's
 ``unlike_kit`` is not set, because the ss median stays within 25 %.
 
-10 Rules for parts not built yet
+10 Noise margins
+================
+
+The margins of a flavour come from the dc transfer curves of its unit
+inverter and of each input of its unit NAND2, the other input held at vdd.
+The unit is the one that every cell of the flavour in the list shares, and a
+list whose cells of one flavour have two units is refused. decks/vtc.sp.j2
+holds the three stages in one deck, and one ngspice session per library
+corner and flavour sweeps each input from 0 to vdd in 1 mV steps with
+``reltol=1e-6``. ``make lib`` runs these sessions in the pool of the library
+build and writes the levels and margins to build/noise/margins.json. The
+tolerance is tightened because a sweep at the default tolerance can show a
+numerical slope below -1 near a rail.
+
+The session prints each curve with ``print`` to ten digits, and the table is
+read in Python. The slope is taken by central differences. The switching
+point VM is the input at which vout = vin, interpolated linearly. From VM
+the curve is followed down and up to the first point whose slope is no
+longer below -1. V_IL and V_IH are the inputs at which the slope,
+interpolated linearly, is -1, and V_OH and V_OL are the outputs there. A
+numerical -1 crossing near a rail is passed over, because only the
+crossings nearest VM count. The margins follow the paper's Definition 1:
+
+    NM_H = V_OH - V_IH
+
+    NM_L = V_IL - V_OL
+
+The conditions below stop the run with an error that names the flavour,
+corner and stage.
+
+* The output at either end of the sweep is not within 1 % of vdd of its
+  rail.
+* The output crosses vout = vin more than once or not at all.
+* The slope at VM is not below -1, or stays below -1 to an end of the
+  sweep, so that no unity-gain pair brackets VM.
+* NM_H or NM_L is at or below zero.
+* A line inside a printed table is neither a heading nor a row, a table is
+  cut short or missing, or its row count differs from the sweep's length.
+
+ngspice buffers its standard output but not its warnings, and a model
+warning of the next point could land inside a row of the table. The engine
+therefore runs ngspice under ``stdbuf -oL``, which keeps each line whole.
+
+Each library corner carries the groups below, built from the sweeps at that
+corner. vimin, vimax, vomin and vomax are the rails, the range swept.
+
+=================  ==============================  ==========================================
+Group              Name                            Levels
+=================  ==============================  ==========================================
+input_voltage      FLAVOUR_inverter                vil = V_IL, vih = V_IH of the unit inverter
+input_voltage      FLAVOUR_nand2_A, _nand2_B       vil, vih of the NAND2 input swept
+output_voltage     FLAVOUR_inverter                vol = V_OL, voh = V_OH of the unit inverter
+output_voltage     FLAVOUR_nand2                   the larger V_OL and the smaller V_OH of
+                                                   the two NAND2 inputs
+=================  ==============================  ==========================================
+
+The inputs and outputs of repeaters and buffers name the inverter groups of
+their flavour, and the NAND2 pins name the NAND2 groups. The first stage of
+every repeater and buffer in the lists is the unit inverter. A NAND2 of size
+2 differs from the unit NAND2 only in the width bins of its devices, which
+this method does not sweep. The output levels of a multi-stage cell are
+those of a single stage at its unity-gain inputs, a conservative figure,
+because the curve of the whole chain is steeper.
+
+The crosstalk flags read a receiver's margin through ``noise.margin``: NM_L
+of the flavour's unit inverter at the corner for a victim held low, and
+NM_H for a victim held high. The Liberty groups hold levels, not margins,
+so a swap of the two margins leaves the library unchanged. ``make
+check-noise`` therefore sweeps every stage again (decks/vtc_check.sp.j2,
+0.25 mV steps, ``reltol=1e-5``) and takes VM, V_IL, V_OH, V_IH and V_OL with
+ngspice ``meas`` on ``deriv`` of the output: V_IL at the last fall of the
+slope through -1 before VM, and V_IH at its first rise through -1 after VM.
+The check forms NM_H and NM_L from these levels and compares each with the
+margin that ``noise.margin`` returns, within 5 mV, and writes
+build/check/noise_margins.csv. The planted fault tests/faults/nm_swap_hvt.patch
+swaps the hvt margins where they are assigned, and the check must fail on
+it. reports/noise_margins.md tabulates the levels and margins of the run
+with the SHA-256 of each sweep deck.
+
+11 Rules for parts not built yet
 ================================
 
 The noise tables follow the rules below when they are built.

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from prelay import (bench, cells, characterise, disable, errors, grids, kit, liberty, library,
-                    mapping, netlist, parasitics, power, report, spice, tail)
+                    mapping, netlist, noise, noise_kit, parasitics, power, report, spice, tail)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 
@@ -82,6 +82,26 @@ def command_parasitics(arguments):
 
 def command_bench(arguments):
     bench.run(arguments.cells, arguments.grids, arguments.build, arguments.jobs, log=_log)
+
+
+# ---- noise margins ------------------------------------------------------
+
+def command_margins(arguments):
+    noise.run(arguments.cells, arguments.build, arguments.jobs, log=_log)
+
+
+def command_check_noise(arguments):
+    noise.check(arguments.cells, arguments.build, arguments.jobs, log=_log)
+
+
+def command_report_noise(arguments):
+    noise.write_report(arguments.margins, arguments.output, arguments.check)
+    _log(f"wrote {arguments.output}")
+
+
+def command_noise_kit(arguments):
+    noise_kit.run(arguments.cells, arguments.build, arguments.jobs, arguments.output, log=_log)
+    _log(f"wrote {arguments.output}")
 
 
 # ---- checks -----------------------------------------------------------
@@ -193,6 +213,29 @@ def main(argv=None):
     figures.add_argument("--run", required=True, help="how the libraries were built")
     figures.set_defaults(handler=command_cell_figures)
 
+    margins = commands.add_parser("margins", help="noise margins of own cell lists")
+    margins.add_argument("cells", nargs="+", help="own cell lists")
+    margins.set_defaults(handler=command_margins)
+
+    check_noise = commands.add_parser("check-noise",
+                                      help="noise margins against a second transfer sweep")
+    check_noise.add_argument("cells", nargs="+", help="own cell lists")
+    check_noise.set_defaults(handler=command_check_noise)
+
+    noise_report = commands.add_parser("report-noise", help="noise margin report")
+    noise_report.add_argument("margins", help="margins of the run (build/noise/margins.json)")
+    noise_report.add_argument("output")
+    noise_report.add_argument("--check", help="margin check of the run "
+                              "(build/check/noise_margins.csv)")
+    noise_report.set_defaults(handler=command_report_noise)
+
+    kit_noise = commands.add_parser("noise-kit",
+                                    help="kit CCS noise transfer curves against own sweeps")
+    kit_noise.add_argument("cells", nargs="?", default=DEFAULT_CELLS,
+                           help="cell list holding the kit cells")
+    kit_noise.add_argument("--output", required=True)
+    kit_noise.set_defaults(handler=command_noise_kit)
+
     check_map = commands.add_parser("check-map",
                                     help="map a test design onto every library in build/lib")
     check_map.set_defaults(handler=command_check_map)
@@ -215,7 +258,8 @@ def main(argv=None):
             characterise.CharacteriseError, liberty.LibertyError, report.ReportError,
             characterise.measure.MeasureError, mapping.MappingError,
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
-            power.PowerError, parasitics.ParasiticsError, tail.TailError) as error:
+            power.PowerError, parasitics.ParasiticsError, tail.TailError, noise.NoiseError,
+            noise_kit.KitNoiseError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

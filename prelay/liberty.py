@@ -58,7 +58,9 @@ def limits(model):
     return transition, capacitance
 
 
-def render(library, description, header, corner, models, generator):
+def render(library, description, header, corner, models, generator, voltages=None):
+    """Library text of the models. voltages holds the input_voltage and
+    output_voltage groups of the library, which the models' pins name."""
     shapes = sorted({(len(arc[edge]["slews"]), len(arc[edge]["loads"]))
                      for model in models for arc in model["arcs"] for edge in ("rise", "fall")})
     cells = []
@@ -68,6 +70,7 @@ def render(library, description, header, corner, models, generator):
     return _environment.get_template("library.lib.j2").render(
         library=library, description=description, header=header, corner=corner,
         thresholds=kit.THRESHOLDS, shapes=shapes, cells=cells, generator=generator,
+        voltages=voltages or ([], []),
         fmt=fmt, placeholder=placeholder, table=table,
         timing_tables=TIMING_TABLES, power_tables=POWER_TABLES)
 

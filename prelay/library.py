@@ -5,7 +5,7 @@ import json
 import time
 from pathlib import Path
 
-from prelay import cells, characterise, grids, kit, liberty, netlist, spice, tail
+from prelay import cells, characterise, grids, kit, liberty, netlist, noise, spice, tail
 
 
 def _area(cell_list, cell):
@@ -24,12 +24,15 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
         cell_list_paths = [cell_list_paths]
     started = time.time()
     engine = spice.Engine(Path(build_folder), jobs, log)
-    corners = []
+    corners, sweeps = [], []
     for cell_list_path in cell_list_paths:
         cell_list = cells.read(cell_list_path)
         netlist.write_all(cell_list, build_folder, log)
         library_header = kit.kit_header(cell_list.kit)
         models = kit.models(cell_list.kit)
+        if not cell_list.kit_cell:
+            sweeps += noise.margin_sessions(cell_list, models, build_folder,
+                                            corner_name=corner_name, library=library)
         grid_data = grids.load(cells.grid_path(cell_list, grid_path))
         generator = f"make lib (prelay lib {cell_list_path}, then prelay merge)"
         for corner, corner_cells in cell_list.select(corner_name, library):
@@ -46,8 +49,17 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
              for job in cell_jobs]
     log(f"{', '.join(str(path) for path in cell_list_paths)}: {len(corners)} corners, "
         f"{sum(len(plans) for *_, plans in corners)} cell corners, {len(parts)} parts, "
-        f"{sum(len(part.points) for part in parts)} points, {engine.jobs} workers")
-    outputs = iter(engine.run_parts(parts))
+        f"{sum(len(part.points) for part in parts)} points, {len(sweeps)} transfer sweep "
+        f"sessions, {engine.jobs} workers")
+    part_outputs, sweep_outputs = engine.run_parts_and_decks(parts,
+                                                            [deck for *_, deck in sweeps])
+    outputs = iter(part_outputs)
+    margins = noise.margin_records(sweeps, sweep_outputs) if sweeps else {}
+    if sweeps:
+        target = Path(build_folder) / noise.MARGINS
+        noise.write(margins, target, "make lib (prelay lib "
+                    f"{' '.join(str(path) for path in cell_list_paths)})")
+        log(f"noise margins of {len(sweeps)} flavour corners written to {target}")
 
     built, tails = [], []
     for cell_list, corner, library_header, models, grid_data, generator, plans in corners:
@@ -60,6 +72,8 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
             model = characterise.tables(cell, corner, library_header, grid, cell_jobs,
                                         cell_outputs)
             model["area"], model["area_note"] = _area(cell_list, cell)
+            if not cell.kit_cell:
+                model["input_voltage"], model["output_voltage"] = noise.pin_groups(cell)
             written.append((cell, model))
             chosen = tail.chosen_points(model)
             if chosen:
@@ -73,8 +87,12 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
                 held = "no slew end" if recorded is None else f"{recorded:g} ns"
                 raise grids.GridError(f"{where}: slew axes end at {end:g} ns, the grid file "
                                       f"records {held}; run make grids")
+        voltages = None
+        if not cell_list.kit_cell:
+            voltages = noise.voltage_groups(
+                margins, {cell.design.flavour.name for cell, *_ in plans}, corner)
         built.append((corner, library_header, generator, where, written, cached,
-                      sum(len(cell_jobs) for *_, cell_jobs in plans)))
+                      sum(len(cell_jobs) for *_, cell_jobs in plans), voltages))
 
     # Energy after the window, at each energy table's point of least magnitude
     log(f"energy tails: {len(tails)} parts, "
@@ -85,7 +103,7 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
         for line in tail.apply(model, found):
             log(f"{where}: {line}")
 
-    for corner, library_header, generator, where, written, cached, parts_here in built:
+    for corner, library_header, generator, where, written, cached, parts_here, voltages in built:
         for cell, model in written:
             folder = Path(build_folder) / "lib" / cell.library / corner.name
             tables = Path(build_folder) / "tables" / cell.library / corner.name
@@ -94,7 +112,7 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
             (tables / f"{cell.name}.json").write_text(json.dumps(model, indent=1))
             text = liberty.render(f"{cell.library}__{corner.name}",
                                   f"{cell.library} cells at {corner.name}",
-                                  library_header, corner, [model], generator)
+                                  library_header, corner, [model], generator, voltages)
             (folder / f"{cell.name}.lib").write_text(text)
         log(f"{where}: written to {Path(build_folder) / 'lib'} ({cached} of {parts_here} "
             "parts from the cache)")

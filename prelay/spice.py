@@ -329,9 +329,16 @@ class Engine:
         with self.lock:
             if self.stopping.is_set():
                 raise RunError(f"{deck.name}: not started, the run is stopping")
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                       text=True, errors="replace", start_new_session=True)
+            # ngspice buffers its standard output and not its warnings, so a
+            # warning can land inside a printed table row; line buffering keeps
+            # each line whole.
+            try:
+                process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"],
+                                           cwd=folder, env=env, stdout=subprocess.PIPE,
+                                           stderr=subprocess.STDOUT, text=True,
+                                           errors="replace", start_new_session=True)
+            except FileNotFoundError as error:
+                raise RunError(f"{deck.name}: cannot start ngspice: {error}") from None
             self.running.add(process)
         lines, started = [], 0
         try:
@@ -420,15 +427,24 @@ class Engine:
 
     def run_parts(self, parts):
         """Every part through its session, outputs in the order of the parts."""
+        return self.run_parts_and_decks(parts, [])[0]
+
+    def run_parts_and_decks(self, parts, decks):
+        """Parts through their sessions and whole decks beside them in one
+        pool, the decks after the sessions: the outputs of the parts in
+        their order, and those of the decks in theirs."""
         built = sessions(parts, self.jobs)
-        outputs = self.run_all([session.deck for session in built])
+        decks = list(decks)
+        everything = self.run_all([session.deck for session in built] + decks)
+        outputs, extra = everything[:len(built)], everything[len(built):]
         values = [[None] * len(part.points) for part in parts]
         cached = [True] * len(parts)
         for session, output in zip(built, outputs):
             for (index, point), found in zip(session.places, output.values):
                 values[index][point] = found
                 cached[index] = cached[index] and output.cached
-        return [PartOutput(part, hit, found) for part, hit, found in zip(parts, cached, values)]
+        return ([PartOutput(part, hit, found) for part, hit, found in zip(parts, cached, values)],
+                extra)
 
 
 def measured(text, deck):

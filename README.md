@@ -42,6 +42,11 @@ each committed library with the one CI builds. Each energy table is also run on
 past its window at its point of least magnitude, and a table whose energy
 after the window misses its bound is left out of the library and must
 stand on signoff/pending (doc/method.rst, section 4).
+The same run sweeps the dc transfer curve of each flavour's unit inverter
+and unit NAND2 at every library corner and writes the noise margins of the
+paper's Definition 1 to build/noise/margins.json; each own library carries
+them as `input_voltage` and `output_voltage` groups that its pins name
+(doc/method.rst, section 10).
 Other cell lists are given as `make lib CELLS="a.yaml b.yaml"`, and `JOBS=N`
 sets the number of parallel ngspice runs (one per core by default). The
 lists run together in one `prelay lib`, in ngspice sessions that each load
@@ -71,7 +76,8 @@ best built in a build folder of its own after its grids are refined:
 
 The tools below must be on PATH; `.ci/run` stops with a message when one of
 the first four is missing (magic serves only make extract, which CI does
-not run). `PDK_ROOT` must point at the folder holding sky130A.
+not run). ngspice runs under coreutils' `stdbuf`, which `.ci/run` also
+looks for. `PDK_ROOT` must point at the folder holding sky130A.
 
 | Tool    | Used for                                              |
 |---------|-------------------------------------------------------|
@@ -100,7 +106,9 @@ itself. All named packages are served by PyPI.
 | make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
 | make netlists | writes the subcircuits of the own cells into build/netlist |
 | make extracted | signoff extract signoff/calibration_extracted.toml: the kit cells' C-only extraction into build/extracted, which make lib characterises |
-| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), and reports/cells.md from the last prelay and prelay_hv sign-offs |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, and reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries |
+| make margins | the noise margins of cells/ci.yaml alone, into build/noise/margins.json |
+| make check-noise | sweeps every unit stage again (0.25 mV, reltol 1e-5), measures its levels with ngspice `meas` and compares the margins formed from them with the ones the crosstalk flags read (5 mV) |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
 | make check-disable | plays the three-state disable tables of the calibration libraries (plain at each corner, extracted at tt_025C_1v80) back against direct ngspice runs (5 % or 2 ps) |
