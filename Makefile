@@ -13,6 +13,7 @@ DISABLE_LIB ?= build/lib/calibration__tt_025C_1v80.lib build/lib/calibration__ss
 DISABLE_CELLS ?= cells/calibration.yaml cells/calibration_extracted.yaml
 EXTRACT_CELLS ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2
 NOISE_CELLS ?= cells/ci.yaml
+NOISE_OPTIONS ?=
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
@@ -60,7 +61,7 @@ grids: setup extracted
 
 # The noise margins alone, from the transfer sweeps that make lib runs.
 margins: setup
-	$(BIN)/prelay --jobs $(JOBS) margins $(NOISE_CELLS)
+	$(BIN)/prelay --jobs $(JOBS) margins $(NOISE_CELLS) $(NOISE_OPTIONS)
 
 # ---- parasitic share of the calibration gap (outside CI) ----------------
 
@@ -95,7 +96,7 @@ check-map: setup
 	$(BIN)/prelay check-map
 
 check-noise: setup
-	$(BIN)/prelay --jobs $(JOBS) check-noise $(NOISE_CELLS)
+	$(BIN)/prelay --jobs $(JOBS) check-noise $(NOISE_CELLS) $(NOISE_OPTIONS)
 
 check-disable: setup
 	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) --cells $(DISABLE_CELLS)

@@ -87,11 +87,11 @@ def command_bench(arguments):
 # ---- noise margins ------------------------------------------------------
 
 def command_margins(arguments):
-    noise.run(arguments.cells, arguments.build, arguments.jobs, log=_log)
+    noise.run(arguments.cells, arguments.build, arguments.jobs, arguments.flavour, log=_log)
 
 
 def command_check_noise(arguments):
-    noise.check(arguments.cells, arguments.build, arguments.jobs, log=_log)
+    noise.check(arguments.cells, arguments.build, arguments.jobs, arguments.flavour, log=_log)
 
 
 def command_report_noise(arguments):
@@ -214,13 +214,13 @@ def main(argv=None):
     figures.set_defaults(handler=command_cell_figures)
 
     margins = commands.add_parser("margins", help="noise margins of own cell lists")
-    margins.add_argument("cells", nargs="+", help="own cell lists")
-    margins.set_defaults(handler=command_margins)
-
     check_noise = commands.add_parser("check-noise",
                                       help="noise margins against a second transfer sweep")
-    check_noise.add_argument("cells", nargs="+", help="own cell lists")
-    check_noise.set_defaults(handler=command_check_noise)
+    for command, handler in ((margins, command_margins), (check_noise, command_check_noise)):
+        command.add_argument("cells", nargs="+", help="own cell lists")
+        command.add_argument("--flavour", action="append",
+                             help="this flavour alone (repeatable; default: every flavour)")
+        command.set_defaults(handler=handler)
 
     noise_report = commands.add_parser("report-noise", help="noise margin report")
     noise_report.add_argument("margins", help="margins of the run (build/noise/margins.json)")

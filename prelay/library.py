@@ -52,10 +52,11 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
         f"{sum(len(part.points) for part in parts)} points, {len(sweeps)} transfer sweep "
         f"sessions, {engine.jobs} workers")
     part_outputs, sweep_outputs = engine.run_parts_and_decks(parts,
-                                                            [deck for *_, deck in sweeps])
+                                                            [sweep.deck for sweep in sweeps])
     outputs = iter(part_outputs)
-    margins = noise.margin_records(sweeps, sweep_outputs) if sweeps else {}
+    margins = {}
     if sweeps:
+        margins = noise.margin_records(sweeps, sweep_outputs)
         target = Path(build_folder) / noise.MARGINS
         noise.write(margins, target, "make lib (prelay lib "
                     f"{' '.join(str(path) for path in cell_list_paths)})")

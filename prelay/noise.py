@@ -2,6 +2,7 @@
 # noise.py  noise margins from dc transfer sweeps
 # ------------------------------------------------------------------
 import csv
+import hashlib
 import json
 import re
 from dataclasses import asdict, dataclass
@@ -60,6 +61,17 @@ class Levels:
 class Margins:
     high: float
     low: float
+
+
+@dataclass
+class Sweep:
+    """One session of transfer sweeps: a flavour's unit stages at a corner."""
+    flavour: str
+    corner: object
+    unit: object
+    stages: list
+    deck: object
+    netlists: list
 
 
 # ---- swept cells ----------------------------------------------------
@@ -278,37 +290,49 @@ SWEEPS = {"margins": ("vtc", "vtc.sp.j2", STEP, RELTOL, SWEEP_MEASURES),
 
 
 def margin_sessions(cell_list, models, build, sweep="margins", corner_name=None,
-                    library=None):
-    """(flavour, corner, unit, stages, deck) of each library corner and
-    flavour, for the sweep that the margins come from or for the check's."""
+                    library=None, flavours=None):
+    """A Sweep of each library corner and flavour, or of the flavours
+    given, for the sweep that the margins come from or for the check's."""
     label, template, step, reltol, measures = SWEEPS[sweep]
     sessions = []
     folder = Path(build) / "noise" / "netlist"
     units = flavour_units(cell_list)
+    for name in flavours or ():
+        if name not in units:
+            raise NoiseError(f"{cell_list.path} has no cell of flavour {name}")
     for corner, corner_cells in cell_list.select(corner_name, library):
         for flavour in sorted({cell.design.flavour.name for cell in corner_cells}):
+            if flavours and flavour not in flavours:
+                continue
             stages, netlists = flavour_stages(units[flavour], folder)
             deck = sweep_deck(f"{label} {flavour} {corner.name}", template, stages, netlists,
                               models, corner, step, reltol, measures)
-            sessions.append((flavour, corner, units[flavour], stages, deck))
+            sessions.append(Sweep(flavour, corner, units[flavour], stages, deck, netlists))
     return sessions
 
 
 def margin_records(sessions, outputs):
     """Levels and margins of each flavour, corner and stage."""
     table = {}
-    for (flavour, corner, unit, stages, deck), output in zip(sessions, outputs):
-        swept = curves(output.text, deck, output.values)
+    for sweep, output in zip(sessions, outputs):
+        flavour, corner, unit = sweep.flavour, sweep.corner, sweep.unit
+        swept = curves(output.text, sweep.deck, output.values)
         entry = {"library": corner.library, "vdd": corner.vdd, "temp": corner.temp,
                  "unit": {"wn_um": unit.wn_um, "wp_um": unit.wp_um, "l_um": unit.l_um},
-                 "deck": spice.deck_key(deck.text), "stages": {}}
-        for stage, (vin, vout) in zip(stages, swept):
+                 "netlists": {Path(path).stem: hashlib.sha256(Path(path).read_bytes())
+                              .hexdigest() for path in sweep.netlists},
+                 "stages": {}}
+        for stage, (vin, vout) in zip(sweep.stages, swept):
             where = f"{flavour} {corner.name} {stage.name}"
             found = levels(vin, vout, corner.vdd, where)
             margin = margins(found, where)
             entry["stages"][stage.name] = {**asdict(found), "nm_high": margin.high,
                                            "nm_low": margin.low}
-        table.setdefault(flavour, {})[corner.name] = entry
+        held = table.setdefault(flavour, {}).get(corner.name)
+        if held is not None and held != entry:
+            raise NoiseError(f"two cell lists give flavour {flavour} at {corner.name} "
+                             "different unit stages")
+        table[flavour][corner.name] = entry
     return table
 
 
@@ -319,35 +343,31 @@ def write(table, path, generator):
                                 "margins": table}, indent=1, sort_keys=True) + "\n")
 
 
-def merge_tables(tables):
-    """One table of several lists; a flavour and corner given twice must agree."""
-    merged = {}
-    for table in tables:
-        for flavour, corners in table.items():
-            for corner, entry in corners.items():
-                held = merged.setdefault(flavour, {}).get(corner)
-                if held is not None and held != entry:
-                    raise NoiseError(f"margins of {flavour} at {corner} differ between two "
-                                     "cell lists")
-                merged[flavour][corner] = entry
-    return merged
-
-
-def run(cell_list_paths, build, jobs, log=print):
-    """Margins of every own list at its corners, into build/noise/margins.json."""
-    engine = spice.Engine(Path(build), jobs, log)
+def planned_sessions(cell_list_paths, build, sweep, flavours=None):
+    """Margin sessions of every own list at its corners."""
     planned = []
     for path in cell_list_paths:
         cell_list = cells.read(path)
         if cell_list.kit_cell:
             raise NoiseError(f"{path}: a kit cell list has no flavours to take margins of")
-        planned += margin_sessions(cell_list, kit.models(cell_list.kit), build)
+        planned += margin_sessions(cell_list, kit.models(cell_list.kit), build, sweep,
+                                   flavours=flavours)
+    return planned
+
+
+def run(cell_list_paths, build, jobs, flavours=None, log=print):
+    """Margins of every own list at its corners, or of the flavours given,
+    into build/noise/margins.json."""
+    engine = spice.Engine(Path(build), jobs, log)
+    planned = planned_sessions(cell_list_paths, build, "margins", flavours)
     log(f"noise margins: {len(planned)} sweep sessions, "
-        f"{sum(len(deck.points) for *_, deck in planned)} sweeps")
-    outputs = engine.run_all([deck for *_, deck in planned])
+        f"{sum(len(sweep.deck.points) for sweep in planned)} sweeps")
+    outputs = engine.run_all([sweep.deck for sweep in planned])
     table = margin_records(planned, outputs)
     target = Path(build) / MARGINS
-    write(table, target, f"prelay margins {' '.join(str(p) for p in cell_list_paths)}")
+    chosen = "".join(f" --flavour {name}" for name in flavours or ())
+    write(table, target,
+          f"prelay margins {' '.join(str(p) for p in cell_list_paths)}{chosen}")
     log(f"wrote {target}")
     return table
 
@@ -434,27 +454,20 @@ def compare(table, flavour, corner, stage, measured):
     return rows
 
 
-def check(cell_list_paths, build, jobs, log=print):
+def check(cell_list_paths, build, jobs, flavours=None, log=print):
     """Margins as the crosstalk flags read them against NM_H and NM_L
     formed here from levels that ngspice measures in a second sweep with
     another step and tolerance."""
     table = load(Path(build) / MARGINS)
     engine = spice.Engine(Path(build), jobs, log)
-    planned = []
-    for path in cell_list_paths:
-        cell_list = cells.read(path)
-        if cell_list.kit_cell:
-            raise NoiseError(f"{path}: a kit cell list has no flavours to take margins of")
-        for flavour, corner, _, stages, deck in margin_sessions(
-                cell_list, kit.models(cell_list.kit), build, "check"):
-            planned.append((flavour, corner, stages, deck))
+    planned = planned_sessions(cell_list_paths, build, "check", flavours)
     log(f"noise margin check: {len(planned)} sweep sessions, "
-        f"{sum(len(deck.points) for *_, deck in planned)} sweeps")
-    outputs = engine.run_all([deck for *_, deck in planned])
+        f"{sum(len(sweep.deck.points) for sweep in planned)} sweeps")
+    outputs = engine.run_all([sweep.deck for sweep in planned])
 
-    rows = [row for (flavour, corner, stages, deck), output in zip(planned, outputs)
-            for stage, found in zip(stages, output.values)
-            for row in compare(table, flavour, corner.name, stage.name, found)]
+    rows = [row for sweep, output in zip(planned, outputs)
+            for stage, found in zip(sweep.stages, output.values)
+            for row in compare(table, sweep.flavour, sweep.corner.name, stage.name, found)]
     misses = [f"{row['flavour']} {row['corner']} {row['stage']} {row['margin']}: "
               f"{float(row['written_v']) * 1e3:.1f} mV written, "
               f"{float(row['second_sweep_v']) * 1e3:.1f} mV from the second sweep"
@@ -515,16 +528,24 @@ def write_report(margins_path, output, check_path=None):
              "## 1 Run", "",
              f"The margins come from `{data['generator']}`, which swept each flavour's unit "
              f"inverter and each input of its unit NAND2 in ngspice at every library corner, "
-             f"with a {data['step_v'] * 1e3:g} mV step and reltol={_tolerance(data['reltol'])}. The "
-             "sessions are named below by the SHA-256 of their deck.", "",
-             "| Flavour | Unit wn / wp / l (um) | Corner | Deck SHA-256 |",
-             "|---------|-----------------------|--------|--------------|"]
+             f"with a {data['step_v'] * 1e3:g} mV step and "
+             f"reltol={_tolerance(data['reltol'])}. The margins file had the SHA-256 "
+             f"{hashlib.sha256(margins_path.read_bytes()).hexdigest()[:16]}, and the unit "
+             "stages swept are named below by the SHA-256 of their netlists "
+             "(build/noise/netlist).", "",
+             "| Flavour | Unit wn / wp / l (um) | Corners | Inverter netlist | NAND2 netlist |",
+             "|---------|-----------------------|--------:|------------------|---------------|"]
     for flavour in flavours:
-        for corner in corners(flavour):
-            entry = table[flavour][corner]
-            unit = entry["unit"]
-            lines.append(f"| {flavour} | {unit['wn_um']:g} / {unit['wp_um']:g} / "
-                         f"{unit['l_um']:g} | {corner} | {entry['deck'][:16]} |")
+        entries = [table[flavour][corner] for corner in corners(flavour)]
+        unit = entries[0]["unit"]
+        digests = {name: {entry["netlists"][name] for entry in entries}
+                   for name in (f"noise_inv_{flavour}", f"noise_nand2_{flavour}")}
+        if any(len(found) != 1 for found in digests.values()):
+            raise NoiseError(f"{margins_path}: the corners of {flavour} were swept on "
+                             "different netlists")
+        inverter, nand2 = (next(iter(found))[:16] for found in digests.values())
+        lines.append(f"| {flavour} | {unit['wn_um']:g} / {unit['wp_um']:g} / "
+                     f"{unit['l_um']:g} | {len(entries)} | {inverter} | {nand2} |")
 
     heading = ("| Flavour | Corner | V_IL (V) | V_IH (V) | V_OL (V) | V_OH (V) | VM (V) | "
                "NM_H (mV) | NM_L (mV) |")
@@ -558,7 +579,8 @@ def write_report(margins_path, output, check_path=None):
         failed = [item for item in checked if not item[5]]
         lines += ["", "## 5 Margin check", "",
                   f"`make check-noise` swept every stage again with a {CHECK_STEP * 1e3:g} mV "
-                  f"step and reltol={_tolerance(CHECK_RELTOL)}, took the four levels with ngspice `meas`, "
+                  f"step and reltol={_tolerance(CHECK_RELTOL)}, took the four levels with "
+                  "ngspice `meas`, "
                   "formed NM_H and NM_L from them and compared them with the margins above, "
                   f"within {CHECK_LIMIT * 1e3:g} mV. Of {len(checked)} margins, "
                   f"{len(checked) - len(failed)} passed. The largest difference was "

@@ -266,7 +266,8 @@ def test_written_library_carries_the_groups_its_pins_name(tmp_path):
     library = parse_liberty(text)
     named = {liberty.text(group.args[0]) for group in library.get_groups("input_voltage")}
     assert named == {"std_inverter", "std_nand2_A", "std_nand2_B"}
-    pins = {liberty.text(pin.args[0]): pin for pin in library.get_groups("cell")[0].get_groups("pin")}
+    pins = {liberty.text(pin.args[0]): pin
+            for pin in library.get_groups("cell")[0].get_groups("pin")}
     assert liberty.text(pins["A"]["input_voltage"]) == "std_nand2_A"
     assert liberty.text(pins["B"]["input_voltage"]) == "std_nand2_B"
     assert liberty.text(pins["Y"]["output_voltage"]) == "std_nand2"
@@ -301,8 +302,8 @@ def test_hvt_margins_against_a_hand_reading_of_the_sweep(tmp_path, models):
     cell_list = cells.read(ROOT / "cells" / "ci.yaml")
     sessions = noise.margin_sessions(cell_list, models, tmp_path, corner_name="tt_025C_1v80",
                                      library="prelay")
-    chosen = [item for item in sessions if item[0] == "hvt"]
-    outputs = Engine(tmp_path, jobs=1).run_all([chosen[0][4]])
+    chosen = [sweep for sweep in sessions if sweep.flavour == "hvt"]
+    outputs = Engine(tmp_path, jobs=1).run_all([chosen[0].deck])
     table = noise.margin_records(chosen, outputs)
     assert noise.margin(table, "hvt", "tt_025C_1v80", "high") == pytest.approx(0.8807,
                                                                                abs=0.001)
@@ -313,13 +314,13 @@ def test_hvt_margins_against_a_hand_reading_of_the_sweep(tmp_path, models):
 def test_every_flavour_is_swept_at_every_library_corner(tmp_path, models):
     cell_list = cells.read(ROOT / "cells" / "ci.yaml")
     sessions = noise.margin_sessions(cell_list, models, tmp_path)
-    swept = sorted((flavour, corner.name) for flavour, corner, *_ in sessions)
+    swept = sorted((sweep.flavour, sweep.corner.name) for sweep in sessions)
     expected = sorted([(flavour, corner.name) for corner in cell_list.corners
                        if corner.library == "prelay" for flavour in ("std", "lvt", "hvt")]
                       + [("hv", corner.name) for corner in cell_list.corners
                          if corner.library == "prelay_hv"])
     assert swept == expected and len(swept) == 18
-    stages = [stage.name for stage in sessions[0][3]]
+    stages = [stage.name for stage in sessions[0].stages]
     assert stages == ["inverter", "nand2_A", "nand2_B"]
 
 
@@ -333,3 +334,32 @@ def test_nand2_stage_ties_the_other_input_high_and_a_buffer_is_refused(tmp_path)
     buffer = next(cell for cell in cell_list.cells if cell.name == "prelay_buf_std_4")
     with pytest.raises(noise.NoiseError, match="does not fall as A rises"):
         noise.stages_of(buffer, "buf")
+
+
+def test_two_lists_with_other_units_for_one_flavour_and_corner_fail(tmp_path, models):
+    text = (ROOT / "cells" / "ci.yaml").read_text().replace(
+        "unit: {wn_um: 0.65, wp_um: 1.0, l_um: 0.15}",
+        "unit: {wn_um: 0.65, wp_um: 1.3, l_um: 0.15}")
+    (tmp_path / "wide.yaml").write_text(text)
+    sessions = []
+    for path in (ROOT / "cells" / "ci.yaml", tmp_path / "wide.yaml"):
+        sessions += [item for item in noise.margin_sessions(
+            cells.read(path), models, tmp_path, corner_name="tt_025C_1v80", library="prelay")
+            if item.flavour == "std"]
+    vin, vout = curve(8.0, 8.0)
+    outputs = []
+    for deck in (sweep.deck for sweep in sessions):
+        printed = "".join(table_text(list(zip(vin, vout)), index) for index in range(3))
+        printed = printed.replace("* vtc fake", deck.text.splitlines()[0])
+        outputs.append(type("Output", (), {"text": printed,
+                                           "values": [{"rows": len(vin)}] * 3})())
+    with pytest.raises(noise.NoiseError, match="two cell lists give flavour std"):
+        noise.margin_records(sessions, outputs)
+
+
+def test_flavour_filter_takes_that_flavour_alone_and_refuses_one_not_listed(tmp_path, models):
+    cell_list = cells.read(ROOT / "cells" / "ci.yaml")
+    sessions = noise.margin_sessions(cell_list, models, tmp_path, flavours=["hvt"])
+    assert {sweep.flavour for sweep in sessions} == {"hvt"} and len(sessions) == 5
+    with pytest.raises(noise.NoiseError, match="no cell of flavour nokit"):
+        noise.margin_sessions(cell_list, models, tmp_path, flavours=["nokit"])
