@@ -811,8 +811,27 @@ The check forms NM_H and NM_L from these levels and compares each with the
 margin that ``noise.margin`` returns, within 5 mV, and writes
 build/check/noise_margins.csv. The planted fault tests/faults/nm_swap_hvt.patch
 swaps the hvt margins where they are assigned, and the check must fail on
-it. reports/noise_margins.md tabulates the levels and margins of the run
-with the SHA-256 of each sweep deck.
+it. The copy that signoff plants a fault in has one worker and a build path
+of its own, so none of the build's sweeps come from the cache there, and the
+fault's build and check take the hvt flavour alone (``make margins
+NOISE_OPTIONS='--flavour hvt'``). reports/noise_margins.md tabulates the
+levels and margins of the run with the SHA-256 of the margins file and of
+each unit netlist, which no build folder changes.
+
+The kit's CCS noise libraries (ff_n40C_1v95 and ss_n40C_1v60) describe the
+first stage of inv_1, clkinv_4 and nand2_2 by a ``dc_current`` table over
+input and output voltage (``ccsn_first_stage``, template ``ccsn_dc``, whose
+variable_1 is the input voltage). ``prelay noise-kit`` (prelay/noise_kit.py)
+takes the output voltage at which the current is zero at each input point
+from 0 to vdd, interpolated linearly along the output axis, as the stage's
+transfer curve, and judges it with the same unity-gain rule as the own
+sweeps. A crossing within 0.1 mV of a rail is taken at the rail, because the
+tables hold up to about 5e-7 mA at the rails in place of zero. The same
+cells' plain netlists are swept at the same corners with decks/vtc.sp.j2,
+and reports/noise_kit.md gives V_IL, V_IH and VM of both. The kit's input
+axis steps 97.5 mV at 1.95 V and 80 mV at 1.60 V, and its figures come from
+extracted netlists, so the comparison is reported and never gated. The
+kit's tables are read and never written into a library.
 
 11 Rules for parts not built yet
 ================================

@@ -173,18 +173,21 @@ def curves(text, deck, values):
     table cut short or missing."""
     title = deck.text.splitlines()[0].strip().lower()
     found, current, rows = {}, None, []
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         begin, end = BEGIN.match(stripped), END.match(stripped)
         if begin:
             if current is not None:
-                raise NoiseError(f"{deck.name}: line {number_}: a table starts inside the "
+                raise NoiseError(f"{deck.name}: line {line_number}: a table starts inside the "
                                  f"table of point {current}")
             current, rows = int(begin.group(1)), []
+            if current >= len(deck.points):
+                raise NoiseError(f"{deck.name}: line {line_number}: a table for point "
+                                 f"{current} of a deck with {len(deck.points)} points")
             continue
         if end:
             if current is None or int(end.group(1)) != current:
-                raise NoiseError(f"{deck.name}: line {number_}: table end without its start")
+                raise NoiseError(f"{deck.name}: line {line_number}: table end without its start")
             found[current] = rows
             current = None
             continue
@@ -192,18 +195,18 @@ def curves(text, deck, values):
             continue
         row = ROW.match(line.rstrip("\n"))
         if not row:
-            raise NoiseError(f"{deck.name}: line {number_} of the sweep of "
+            raise NoiseError(f"{deck.name}: line {line_number} of the sweep of "
                              f"{deck.points[current]['stage']} is not a table row: "
                              f"{stripped!r}")
         if int(row.group(1)) != len(rows):
-            raise NoiseError(f"{deck.name}: line {number_}: row {row.group(1)} follows "
+            raise NoiseError(f"{deck.name}: line {line_number}: row {row.group(1)} follows "
                              f"{len(rows)} rows")
         try:
             sweep, vin, vout = (float(row.group(index)) for index in (2, 3, 4))
         except ValueError:
-            raise NoiseError(f"{deck.name}: line {number_}: garbled row {stripped!r}") from None
+            raise NoiseError(f"{deck.name}: line {line_number}: garbled row {stripped!r}") from None
         if not all(np.isfinite((sweep, vin, vout))) or abs(sweep - vin) > 1e-9:
-            raise NoiseError(f"{deck.name}: line {number_}: garbled row {stripped!r}")
+            raise NoiseError(f"{deck.name}: line {line_number}: garbled row {stripped!r}")
         rows.append((vin, vout))
     if current is not None:
         raise NoiseError(f"{deck.name}: output ends inside the table of point {current}")

@@ -363,3 +363,9 @@ def test_flavour_filter_takes_that_flavour_alone_and_refuses_one_not_listed(tmp_
     assert {sweep.flavour for sweep in sessions} == {"hvt"} and len(sessions) == 5
     with pytest.raises(noise.NoiseError, match="no cell of flavour nokit"):
         noise.margin_sessions(cell_list, models, tmp_path, flavours=["nokit"])
+
+
+def test_table_of_a_point_past_the_deck_fails():
+    with pytest.raises(noise.NoiseError, match="a table for point 4 of a deck with 1 points"):
+        noise.curves(table_text([(0.0, 1.8), (1.8, 0.0)], index=4), fake_deck(),
+                     [{"rows": 2}])
