@@ -16,8 +16,10 @@ tt_025C_1v80, the five prelay cells of cells/ci.yaml at five corners and
 the three prelay_hv cells at three corners, on the committed grids (19,963
 points since the grids were refined again on 2026-12-24, 20,133 before),
 and runs each of the 140 energy tables on past its window at one point
-(doc/method.rst, section 4). It then runs the tests, signs off the four configurations
-(the prelay one with its lvt-for-hvt fault), maps the test design with
+(doc/method.rst, section 4). The same run sweeps the transfer curves of
+every flavour at every library corner for the noise margins. It then runs
+the tests and the margin check, signs off the four configurations
+(the prelay one with its lvt-for-hvt and nm_swap_hvt faults), maps the test design with
 Yosys onto all twelve merged libraries, plays back the disable tables of the
 calibration libraries (plain at three corners, extracted at one) and the
 energy tables (706 points), and writes the reports.
@@ -50,7 +52,15 @@ prelay_hv               tt        2,740      61            9
 energy tails            all       140        none          38
 energy playback         all       706        140           42
 disable playback        all       40         8             4
+transfer sweeps         all       54         none          18
+margin check sweeps     all       54         none          18
+kit transfer sweeps     ff, ss    8          none          2
 ======================  ========  =========  ============  ============
+
+The transfer sweeps (doc/method.rst, section 10) count one sweep a point:
+each of the 18 sessions sweeps one flavour's unit inverter and the two
+inputs of its unit NAND2 at one library corner, and runs in the pool of
+``make lib``.
 
 The stages below were timed from the lines of one clean-clone ``.ci/run``
 each, on this machine (8 cores, AMD EPYC, ngspice 45), with an empty HOME
@@ -66,18 +76,34 @@ of doc/method.rst for about the first six minutes. The eight-core run of
 transients and an admittance test deck without a reset a point; 5b59be9
 differs from 7bf207a in comments and documents only.
 
-=====================================  ===========  ===========  ===========  ===========  ===========
-Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,
-                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732
-=====================================  ===========  ===========  ===========  ===========  ===========
-set-up and extraction                  see below    53 s         51 s         38 s         35 s
-library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s
-tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s
-sign-off                               see below    60 s         61 s         35 s         68 s
-mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s
-energy playback                        590 s        410 s        343 s        111 s        333 s
-total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s
-=====================================  ===========  ===========  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,     2 cores,
+                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732      4d458bd
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========
+set-up and extraction                  see below    53 s         51 s         38 s         35 s         44 s
+library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s      1,864 s
+tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s        255 s
+margin check (``make check-noise``)    none         none         none         none         none         55 s
+sign-off                               see below    60 s         61 s         35 s         68 s         138 s
+mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s         40 s
+energy playback                        590 s        410 s        343 s        111 s        333 s        360 s
+total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s      2,758 s
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The run of 4d458bd (2026-12-24) adds the noise margins. Its library stage
+holds the 18 transfer sweep sessions beside the tables (on eight cores the
+same sessions took 19 s and 104 CPU-s alone), the margin check took 55 s, the
+nm_swap_hvt fault raised the prelay sign-off's faults check from 12 s to
+96 s, and the kit transfer sweeps (``prelay noise-kit``) took 10 s of the
+reports. The fault runs in a copy of the project with one worker and a
+build path of its own, so none of the build's sweeps come from the cache
+there, and it takes the hvt flavour alone. For the last 1,460 s of the run
+(from 1,300 s on) a clean-clone ``.ci/run`` of 2c86df1 ran on the other six
+cores, so the library stage shares its memory with that run; the 173 s by
+which it grew against 1f89732 is more than the sweeps' share of about 50 s
+on two cores. The whole run took 2,758 s, 46.0 minutes, which leaves 842 s
+(14.0 minutes) of the specification's 60 minutes. The clean-clone run of
+2c86df1 on six cores (``taskset -c 2-7``) took 1,237 s.
 
 The run of 1f89732 (2026-12-24) ran alone on the machine. Its library stage
 holds 1,566 s of characterisation sessions and 104 s of energy tails (38

@@ -9,14 +9,14 @@ The figures come from the `signoff run` of each configuration below and from the
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 1fa0caee307717e0 |
-| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 8631b791098597cc |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | b3d23d9b6b4100b0 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 7ec1f5de68f7721e |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 3087f0aa49e63261 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 5a94f988844b4409 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | a7a5ea00db8cd898 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 3f8fef6cc2075147 |
+| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | a7d969833862bb8a |
+| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | b70040b3dbd1c822 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 3f77487aa235b9cb |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | c1f46e5639ec31a6 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | a35986dec7af7b01 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 83048cf395080a66 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 3eb0d199b65dd3c4 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | d4afef934102bd58 |
 
 Cell list: ci.yaml.
 
