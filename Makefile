@@ -14,6 +14,7 @@ DISABLE_CELLS ?= cells/calibration.yaml cells/calibration_extracted.yaml
 EXTRACT_CELLS ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2
 NOISE_CELLS ?= cells/ci.yaml
 NOISE_OPTIONS ?=
+WIRE_REPORT ?= reports/wire_model.md
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
@@ -21,7 +22,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: setup lib netlists extracted test pytest signoff check-map check-disable check-power \
-        check-binding check-noise margins grids bench extract parasitics \
+        check-binding check-noise check-wire margins wire-model grids bench extract parasitics \
         report clean
 
 # ---- set-up ---------------------------------------------------------
@@ -63,6 +64,10 @@ grids: setup extracted
 margins: setup
 	$(BIN)/prelay --jobs $(JOBS) margins $(NOISE_CELLS) $(NOISE_OPTIONS)
 
+# The paper's line model against the RLC ladder of each wire file.
+wire-model: setup
+	$(BIN)/prelay wire-model --output $(WIRE_REPORT)
+
 # ---- parasitic share of the calibration gap (outside CI) ----------------
 
 extract:
@@ -95,6 +100,9 @@ check-binding: setup
 check-map: setup
 	$(BIN)/prelay check-map
 
+check-wire: setup
+	$(BIN)/pytest -q tests/test_wire.py
+
 check-noise: setup
 	$(BIN)/prelay --jobs $(JOBS) check-noise $(NOISE_CELLS) $(NOISE_OPTIONS)
 
@@ -116,6 +124,7 @@ report: setup
 	$(BIN)/prelay report-noise build/noise/margins.json reports/noise_margins.md \
 	  --check build/check/noise_margins.csv
 	$(BIN)/prelay --jobs $(JOBS) noise-kit cells/calibration.yaml --output reports/noise_kit.md
+	$(MAKE) wire-model
 
 bench: setup
 	$(BIN)/prelay --jobs $(JOBS) bench

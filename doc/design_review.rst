@@ -28,7 +28,10 @@ the part is not built yet, the cover is its row in signoff/pending.
        fail: coupling read 1000 times too large still passes.
      - The hand figure is the released victim (0.286 of the swing within 5 %)
        from constants typed in the test; coupling is written in fF.
-     - pending ``crosstalk:flags`` and ``faults:coupling_ff_as_pf``
+     - ``tests/test_wire.py::test_coupling_is_624_ff_per_mm`` and
+       ``test_paper_values_against_typed_constants``, which catch the
+       ``coupling_ff_as_pf`` fault of signoff/prelay.toml; pending
+       ``crosstalk:flags`` for the released-victim check
    * - R2
      - high
      - Immunity bisection returns a made-up flip height where even a
@@ -547,3 +550,30 @@ of signoff/pending as cover.
      - Not built yet. The flagged case is a 1.8 V aggressor beside a 1.2 V
        victim.
      - pending ``crosstalk:flags``
+
+8 Wire model and ladder
+=======================
+
+The wire files, the line model and the ladder of doc/wire.rst left
+signoff/pending with the covers below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Row
+     - Covered by
+   * - ``wire:model``
+     - ``tests/test_wire.py::test_paper_line_at_one_mm_by_hand`` (a, b,
+       tau_oci and |H| = 0.8 to 1e-6), ``test_no_inductance_gives_the_b_zero_limit``,
+       ``test_root_equals_the_closed_form_on_both_sides_of_a2_equal_2b``,
+       ``test_lemma_2_just_above_and_below_tau_oci``, and the unit reader's
+       error tests
+   * - ``wire:ladder``
+     - ``tests/test_ladder.py::test_rc_ladder_gives_the_distributed_line_delay``,
+       ``test_rlc_ladder_far_end_crosses_at_the_time_of_flight`` and
+       ``test_ladder_output_with_a_missing_measure_fails``; reports/wire_model.md
+       from ``make report``
+   * - ``faults:coupling_ff_as_pf``
+     - the ``coupling_ff_as_pf`` fault of signoff/prelay.toml (faults check),
+       caught by ``make check-wire``

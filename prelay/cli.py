@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from prelay import (bench, cells, characterise, disable, errors, grids, kit, liberty, library,
-                    mapping, netlist, noise, noise_kit, parasitics, power, report, spice, tail)
+                    mapping, netlist, noise, noise_kit, parasitics, power, report, spice, tail,
+                    wire)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 
@@ -101,6 +102,14 @@ def command_report_noise(arguments):
 
 def command_noise_kit(arguments):
     noise_kit.run(arguments.cells, arguments.build, arguments.jobs, arguments.output, log=_log)
+    _log(f"wrote {arguments.output}")
+
+
+# ---- wire model ---------------------------------------------------------
+
+def command_wire_model(arguments):
+    wire.run(arguments.wires, arguments.liberty, arguments.cell, arguments.build,
+             arguments.output, log=_log)
     _log(f"wrote {arguments.output}")
 
 
@@ -236,6 +245,16 @@ def main(argv=None):
     kit_noise.add_argument("--output", required=True)
     kit_noise.set_defaults(handler=command_noise_kit)
 
+    wire_model = commands.add_parser("wire-model",
+                                     help="the paper's line model against an RLC ladder")
+    wire_model.add_argument("wires", nargs="*",
+                            default=["wires/paper.yaml", "wires/sky130_met3.yaml"])
+    wire_model.add_argument("--liberty", default="liberty/prelay__tt_025C_1v80.lib",
+                            help="library whose cell gives the ladder's source resistance")
+    wire_model.add_argument("--cell", default="prelay_rpt_std_7")
+    wire_model.add_argument("--output", required=True)
+    wire_model.set_defaults(handler=command_wire_model)
+
     check_map = commands.add_parser("check-map",
                                     help="map a test design onto every library in build/lib")
     check_map.set_defaults(handler=command_check_map)
@@ -259,7 +278,7 @@ def main(argv=None):
             characterise.measure.MeasureError, mapping.MappingError,
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
             power.PowerError, parasitics.ParasiticsError, tail.TailError, noise.NoiseError,
-            noise_kit.KitNoiseError) as error:
+            noise_kit.KitNoiseError, wire.WireError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

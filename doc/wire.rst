@@ -1,0 +1,139 @@
+.. ------------------------------------------------------------------
+.. wire.rst  wire files, line model and ladder
+.. ------------------------------------------------------------------
+
+==========================
+Wire files and line model
+==========================
+
+1 Wire files
+============
+
+A wire file (wires/*.yaml) gives the per-length values of one line, each as
+a string with its unit and the source it was read from. prelay/wire.py reads
+them into SI units per mm. The two files on this machine are listed below.
+
+=================  ===========  ===========================================================
+File               Key          Value and source
+=================  ===========  ===========================================================
+wires/paper.yaml   r            1.59 ohm/mm, the paper's section 4
+                   l            0.32 nH/mm, the paper's section 4 (printed "ΩH/mm")
+                   c            0.16 pF/mm, the paper's section 4
+                   c_coupling   624 fF/mm, the paper's section 3 (printed 0.624 pF/mm)
+                   c_self       1.56 pF/mm, the paper's section 3
+wires/             r            0.1567 ohm/um, platforms/sky130hd/setRC.tcl of the
+sky130_met3.yaml                OpenROAD flow scripts (met3, 1.567e-04 kohm/um)
+                   c            0.214962 fF/um, the same file (2.14962E-04 pF/um)
+=================  ===========  ===========================================================
+
+The paper prints the inductance unit as "ΩH/mm". It is read as nH/mm,
+because 0.32 nH/mm is the usual order for a wide on-chip line, and
+paper.yaml states the reading in its ``inductance_reading`` key, which a
+file with an inductance must have. reports/wire_model.md repeats it. The
+coupling value is kept in fF on purpose, so that the file mixes prefixes
+and a prefix slip changes a result.
+
+A value is a number, an optional prefix (f, p, n, u, m or k), a unit (F, H
+or ohm) and a length (per mm or per um). The reader refuses the cases below
+with an error that names the file and the key.
+
+* A bare number, or a unit other than F, H and ohm.
+* A prefix outside the six (624 aF/mm, 1 MF/mm).
+* A length other than mm and um.
+* A unit of the wrong kind for its key (c given in H).
+* A value that is zero or negative.
+* A missing required key (r, c, and the source of each value), or an
+  unknown key.
+
+2 Line model
+============
+
+Eq. 1 of the paper gives the line of length d as a second-order transfer
+function. With the coefficients that Lemma 2 defines, a = d^2 R C and
+b = d^2 L C for per-length R, L and C,
+
+    H(s) = 1 / (b s^2 + a s + 1)
+
+On the imaginary axis, s = j w,
+
+    |H(j w)|^2 = 1 / ((1 - b w^2)^2 + a^2 w^2)
+
+Lemma 2 takes the delay tau_oci as the period at which |H| falls to beta,
+w = 2 pi / tau_oci. Setting |H|^2 = beta^2 and x = w^2 gives
+
+    (1 - b x)^2 + a^2 x = 1 / beta^2
+
+    b^2 x^2 + (a^2 - 2 b) x + 1 - 1/beta^2 = 0
+
+For 0 < beta < 1 the constant term is negative, so the product of the two
+roots is negative and exactly one root is positive:
+
+    x = ((2 b - a^2) + sqrt((a^2 - 2 b)^2 + 4 b^2 (1/beta^2 - 1))) / (2 b^2)
+
+    tau_oci = 2 pi / sqrt(x)
+
+With b = 0 the equation is linear, a^2 x = 1/beta^2 - 1, and
+
+    tau_oci = 2 pi a / sqrt(1/beta^2 - 1)
+
+For a line with little inductance the closed form subtracts two nearly
+equal numbers (2 b - a^2 against the root), and as b goes to zero it
+loses every digit. Where a^2 > 2 b the code therefore takes the same root
+as 2 (1/beta^2 - 1) / ((a^2 - 2 b) + sqrt(...)), which follows from the
+product of the roots, tends to the b = 0 limit, and agrees with the closed
+form to 1e-9 where both hold their digits (tests/test_wire.py).
+
+Lemma 2 then accepts a specified delay when |H(j 2 pi / tau_specified)| >=
+beta. The project takes beta = 0.8, as the paper's section 4 does. A beta
+outside (0, 1) and a length that is not positive are errors.
+
+The paper's Eq. 2 cannot be used as printed. Its two candidate terms,
+(-b^2 - 2 a^2 gamma) / (2 pi^2) and (-b^2 - 2 a^2) / (2 pi), are negative
+for every positive a and b, so the square root of their maximum is not
+real and no delay follows. The terms also mix dimensions: with a in s and
+b in s^2, gamma = sqrt((b^2 - 2 a)^2 - 4 a^2 (1 - 1/beta)) adds s^4 to s,
+and the two terms carry 2 pi^2 and 2 pi in their denominators. The printed
+1 - 1/beta in place of 1 - 1/beta^2 also disagrees with |H| = beta. The
+derivation above starts from Eq. 1 and the definition of tau_oci in
+Lemma 2 instead.
+
+With the paper's line at d = 1 mm, a = 0.2544 ps and b = 5.12e-23 s^2,
+x = 4.392e22 rad^2/s^2 and tau_oci = 29.98 ps, which tests/test_wire.py
+checks against that hand calculation.
+
+3 Ladder comparison
+===================
+
+decks/ladder.sp.j2 is one ngspice session holding a distributed RLC line
+for each length (0.5, 1, 2, 5 and 10 mm) of 50 sections a mm, each section
+a series R and L and a shunt C at its far end, the last one open. One ideal
+step of 0.1 ps rise drives every line through its own source resistance.
+Each point of the session sets the section values and the source
+resistance of one case and measures each far end's first 50 % crossing
+from the step's own 50 % crossing. The cases are a source resistance of 0
+(which ngspice holds at 1e-12 ohm) and that of one own repeater, each with
+the paper's inductance and with l = 0. The met3 file has no inductance, so
+its line runs with l = 0 alone.
+
+The repeater's output resistance is read from its committed Liberty tables
+(liberty/prelay__tt_025C_1v80.lib, prelay_rpt_std_7 by default): the mean
+of the cell_rise and cell_fall slopes over the last load interval at the
+least slew, divided by ln 2, the 50 % delay of an RC step.
+
+reports/wire_model.md tabulates, per wire, length and case, tau_oci, the
+ladder's delay, the Elmore figure (the far end's first moment with the
+inductance left out, Rs C d + R C d^2 / 2) and the two ratios, and names
+the rows whose ratios lie farthest from 1. The comparison is reported and
+never gated, because the paper's Fig. 7 is compared in trend, not
+recomputed. Two ladder figures are checked against hand figures
+(tests/test_ladder.py): with no source resistance and l = 0 the 10 mm line
+must give the distributed RC delay 0.38 R C d^2 (9.67 ps) within 5 %, and
+with the paper's inductance its far end must first cross 50 % within 5 % of
+the time of flight d sqrt(L C) (71.6 ps). The 0.1 ps rise of the step is
+not small against the shortest RC lines (0.024 ps at 0.5 mm), whose
+figures it lengthens.
+
+The planted fault tests/faults/coupling_ff_as_pf.patch makes the reader
+take f as 1e-12. Its build remakes the wire report under build/wire, and
+``make check-wire`` must fail on it, because tests/test_wire.py compares the
+parsed coupling with 6.24e-13 F/mm typed as a constant.

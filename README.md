@@ -106,8 +106,10 @@ itself. All named packages are served by PyPI.
 | make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
 | make netlists | writes the subcircuits of the own cells into build/netlist |
 | make extracted | signoff extract signoff/calibration_extracted.toml: the kit cells' C-only extraction into build/extracted, which make lib characterises |
-| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, and reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries, and reports/wire_model.md (make wire-model) |
 | make margins | the noise margins of cells/ci.yaml alone, into build/noise/margins.json |
+| make wire-model | the paper's line model (Eq. 1 and Lemma 2) and an RLC ladder in ngspice for each wire file under wires/, into reports/wire_model.md (doc/wire.rst) |
+| make check-wire | the wire file, unit reader and line model tests alone |
 | make check-noise | sweeps every unit stage again (0.25 mV, reltol 1e-5), measures its levels with ngspice `meas` and compares the margins formed from them with the ones the crosstalk flags read (5 mV) |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
@@ -120,5 +122,5 @@ itself. All named packages are served by PyPI.
 | make signoff | signoff run on every configuration                              |
 
 The method (thresholds, input ramp, energy window and capacitance definitions) is in
-doc/method.rst, the measured run times in doc/budget.rst and the findings of
+doc/method.rst, the wire files and line model in doc/wire.rst, the measured run times in doc/budget.rst and the findings of
 the design review with their covering tests in doc/design_review.rst.
