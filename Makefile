@@ -15,6 +15,7 @@ EXTRACT_CELLS ?= sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_2
 NOISE_CELLS ?= cells/ci.yaml
 NOISE_OPTIONS ?=
 WIRE_REPORT ?= reports/wire_model.md
+XTALK_OPTIONS ?=
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export TMPDIR := /tmp
@@ -22,7 +23,8 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: setup lib netlists extracted test pytest signoff check-map check-disable check-power \
-        check-binding check-noise check-wire margins wire-model grids bench extract parasitics \
+        check-binding check-noise check-wire check-xtalk margins wire-model grids bench \
+        extract parasitics \
         report clean
 
 # ---- set-up ---------------------------------------------------------
@@ -82,7 +84,7 @@ parasitics: setup extract
 # ---- tests and sign-off ---------------------------------------------
 
 test: lib
-	$(MAKE) pytest check-noise signoff check-map check-disable check-power report
+	$(MAKE) pytest check-noise check-xtalk signoff check-map check-disable check-power report
 
 pytest: netlists
 	$(BIN)/pytest -q
@@ -102,6 +104,9 @@ check-map: setup
 
 check-wire: setup
 	$(BIN)/pytest -q tests/test_wire.py
+
+check-xtalk: setup
+	$(BIN)/prelay --jobs $(JOBS) crosstalk $(XTALK_OPTIONS)
 
 check-noise: setup
 	$(BIN)/prelay --jobs $(JOBS) check-noise $(NOISE_CELLS) $(NOISE_OPTIONS)

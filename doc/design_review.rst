@@ -30,8 +30,10 @@ the part is not built yet, the cover is its row in signoff/pending.
        from constants typed in the test; coupling is written in fF.
      - ``tests/test_wire.py::test_coupling_is_624_ff_per_mm`` and
        ``test_paper_values_against_typed_constants``, which catch the
-       ``coupling_ff_as_pf`` fault of signoff/prelay.toml; pending
-       ``crosstalk:flags`` for the released-victim check
+       ``coupling_ff_as_pf`` fault of signoff/prelay.toml;
+       ``tests/test_crosstalk.py::test_released_victim_against_charge_sharing_by_hand``
+       and ``make check-xtalk``, which catches the same patch as the
+       ``coupling_ff_as_pf_xtalk`` fault (doc/wire.rst, section 4)
    * - R2
      - high
      - Immunity bisection returns a made-up flip height where even a
@@ -537,25 +539,30 @@ of signoff/pending as cover.
        second sweep (0.25 mV, reltol 1e-5), forms NM_H and NM_L itself and
        compares them within 5 mV with the margins as ``noise.margin``, the
        crosstalk flags' lookup, returns them (doc/method.rst, section 10).
-       The hvt flag test belongs to the crosstalk flags, not built yet.
-     - the ``nm_swap_hvt`` fault of signoff/prelay.toml (faults check of the
-       CI run), ``tests/test_noise.py::test_swapped_margins_fail_the_check``,
-       ``test_check_limit_is_five_millivolts_either_way`` and
-       ``test_receiver_margin_by_victim_level``; pending
-       ``crosstalk:flags`` for the flag test
+       The hvt flag test takes its margins from the code that assigns them.
+     - the ``nm_swap_hvt`` and ``nm_swap_hvt_flag`` faults of
+       signoff/prelay.toml (faults check of the CI run),
+       ``tests/test_noise.py::test_swapped_margins_fail_the_check``,
+       ``test_check_limit_is_five_millivolts_either_way``,
+       ``test_receiver_margin_by_victim_level`` and
+       ``tests/test_crosstalk.py::test_hvt_receiver_at_1v8_flags_a_low_victim_and_not_a_high_one``
    * - N5
      - medium
      - A held victim at 1.2 V cannot exceed the least unit-cell margin, so
        the planned flagged case cannot occur.
-     - Not built yet. The flagged case is a 1.8 V aggressor beside a 1.2 V
-       victim.
-     - pending ``crosstalk:flags``
+     - The 1.2 V case runs with the victim held and released, because the
+       plan's flag rests on the released figure. Held by prelay_rpt_hvt_7
+       the victim is not flagged, which reports/crosstalk.md lists as a
+       case that differs; released it is flagged at every length with the
+       victim low (doc/wire.rst, section 4).
+     - reports/crosstalk.md of ``make check-xtalk``;
+       ``tests/test_crosstalk.py::test_flag_with_the_margin_just_above_and_below_the_peak``
 
-8 Wire model and ladder
-=======================
+8 Wire model, ladder and crosstalk
+==================================
 
-The wire files, the line model and the ladder of doc/wire.rst left
-signoff/pending with the covers below.
+The wire files, the line model, the ladder and the crosstalk flags of
+doc/wire.rst left signoff/pending with the covers below.
 
 .. list-table::
    :header-rows: 1
@@ -577,3 +584,9 @@ signoff/pending with the covers below.
    * - ``faults:coupling_ff_as_pf``
      - the ``coupling_ff_as_pf`` fault of signoff/prelay.toml (faults check),
        caught by ``make check-wire``
+   * - ``crosstalk:flags``
+     - reports/crosstalk.md of ``make check-xtalk`` in CI, with its released
+       victim within 5 % of the charge-sharing figure;
+       ``tests/test_crosstalk.py`` (flags 1 mV either side of a margin, the
+       hvt flag test, the worst row in both orders, a missing margin, a
+       garbled output, a victim off its rail, the released victim by hand)

@@ -137,3 +137,61 @@ The planted fault tests/faults/coupling_ff_as_pf.patch makes the reader
 take f as 1e-12. Its build remakes the wire report under build/wire, and
 ``make check-wire`` must fail on it, because tests/test_wire.py compares the
 parsed coupling with 6.24e-13 F/mm typed as a constant.
+
+4 Crosstalk
+===========
+
+decks/crosstalk.sp.j2 places a victim line and an aggressor line side by
+side as coupled ladders of 50 sections each, whatever their length. Each
+section holds the wire file's r and l on either line, c_self from each far
+node to ground and c_coupling between the two far nodes. The victim is held
+at a rail by an own repeater, whose input sits at the level that puts its
+output there, and is received by another repeater. The aggressor's own
+repeater takes a 100 ps input ramp and swings its line rail to rail toward
+the victim's other rail, into a receiver of its own. One session per case
+loops over the lengths 1, 2, 5 and 10 mm (the section values follow the
+length) and the victim states, held low and held high. Each point runs for
+the aggressor driver's settling window into the whole line's capacitance
+(cells/grids.yaml), and measures the victim at the receiver input: its
+level at the ramp start, which must lie within 1 % of vdd of its rail, and
+its extreme toward the other rail, and the aggressor's far end at the window
+end, which must lie within 5 % of its new rail. The peak is the victim's
+largest move toward the opposite rail.
+
+prelay/crosstalk.py compares each peak with the receiver's margin as
+``noise.margin`` returns it from build/noise/margins.json: NM_L of the
+receiver flavour's unit inverter at the victim's corner for a victim held
+low, NM_H for one held high. A receiver whose peak exceeds its margin is
+flagged. The cases are given below.
+
+===================================  ==============  ==============  ===============  ==============
+Case                                 Victim driver   Receiver        Aggressor        Corners
+===================================  ==============  ==============  ===============  ==============
+paper line at 1.8 V                  rpt_std_7       rpt_std_7       rpt_std_7        tt_025C_1v80
+1.8 V aggressor, 1.2 V hvt victim    rpt_hvt_7       rpt_hvt_7       rpt_std_7 at     tt_025C_1v20,
+                                                                     1.8 V            tt_025C_1v80
+the same, victim released            none            rpt_hvt_7       rpt_std_7 at     tt_025C_1v20,
+                                                                     1.8 V            tt_025C_1v80
+ff_n40C_1v95, lvt receivers          rpt_lvt_8       rpt_lvt_8       rpt_std_7        ff_n40C_1v95
+===================================  ==============  ==============  ===============  ==============
+
+A released victim has no driver. Its near end is held at its rail only
+through 1 Gohm, whose time constant is milliseconds against runs of at most
+a few hundred nanoseconds, and its peak is the charge-sharing figure
+c_coupling / (c_coupling + c_self) of the aggressor swing. The plan's flag
+for the 1.2 V case rests on that figure (0.514 V against the hvt NM_L at
+1.2 V), so the case is run held and released. reports/crosstalk.md, which
+``make check-xtalk`` writes, lists every row and sets each case against
+what the plan expects of it, with the figures of a case that differs.
+
+The released victim is also the check of the crosstalk flags (architecture
+table 10.2). At 1 mm and 1.8 V, victim held low, the simulated peak must lie
+within 5 % of 0.624 / (0.624 + 1.56) = 0.2857 of the aggressor swing. The
+two capacitances are typed in prelay/crosstalk.py and in the test from the
+paper's section 3, not read from the wire file, so that a slip of the unit
+reader fails the check in either direction: under coupling_ff_as_pf the
+released victim peaks at nearly the whole swing. signoff/prelay.toml lists
+that fault a second time with ``make check-xtalk XTALK_OPTIONS=--released-only``
+as its command, and the nm_swap_hvt fault a second time with the hvt flag
+test of tests/test_crosstalk.py, which takes its margins from the code that
+assigns them, so that a swap reverses both of its flags.

@@ -6,9 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from prelay import (bench, cells, characterise, disable, errors, grids, kit, liberty, library,
-                    mapping, netlist, noise, noise_kit, parasitics, power, report, spice, tail,
-                    wire)
+from prelay import (bench, cells, characterise, crosstalk, disable, errors, grids, kit, liberty,
+                    library, mapping, netlist, noise, noise_kit, parasitics, power, report,
+                    spice, tail, wire)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 
@@ -111,6 +111,14 @@ def command_wire_model(arguments):
     wire.run(arguments.wires, arguments.liberty, arguments.cell, arguments.build,
              arguments.output, log=_log)
     _log(f"wrote {arguments.output}")
+
+
+# ---- crosstalk ------------------------------------------------------------
+
+def command_crosstalk(arguments):
+    crosstalk.run(arguments.cells, arguments.wire, arguments.build, arguments.jobs,
+                  None if arguments.released_only else arguments.output,
+                  arguments.released_only, log=_log)
 
 
 # ---- checks -----------------------------------------------------------
@@ -255,6 +263,16 @@ def main(argv=None):
     wire_model.add_argument("--output", required=True)
     wire_model.set_defaults(handler=command_wire_model)
 
+    xtalk = commands.add_parser("crosstalk",
+                                help="victim peaks on coupled lines against noise margins")
+    xtalk.add_argument("cells", nargs="?", default="cells/ci.yaml",
+                       help="own cell list of the drivers and receivers")
+    xtalk.add_argument("--wire", default="wires/paper.yaml")
+    xtalk.add_argument("--output", default="reports/crosstalk.md")
+    xtalk.add_argument("--released-only", action="store_true",
+                       help="the released-victim check alone, writing no report")
+    xtalk.set_defaults(handler=command_crosstalk)
+
     check_map = commands.add_parser("check-map",
                                     help="map a test design onto every library in build/lib")
     check_map.set_defaults(handler=command_check_map)
@@ -278,7 +296,7 @@ def main(argv=None):
             characterise.measure.MeasureError, mapping.MappingError,
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
             power.PowerError, parasitics.ParasiticsError, tail.TailError, noise.NoiseError,
-            noise_kit.KitNoiseError, wire.WireError) as error:
+            noise_kit.KitNoiseError, wire.WireError, crosstalk.CrosstalkError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

@@ -110,6 +110,7 @@ itself. All named packages are served by PyPI.
 | make margins | the noise margins of cells/ci.yaml alone, into build/noise/margins.json |
 | make wire-model | the paper's line model (Eq. 1 and Lemma 2) and an RLC ladder in ngspice for each wire file under wires/, into reports/wire_model.md (doc/wire.rst) |
 | make check-wire | the wire file, unit reader and line model tests alone |
+| make check-xtalk | victim peaks on coupled paper lines at every receiver against its noise margin, with the flags, into reports/crosstalk.md, and the released victim against the charge-sharing figure (5 %) (doc/wire.rst, section 4) |
 | make check-noise | sweeps every unit stage again (0.25 mV, reltol 1e-5), measures its levels with ngspice `meas` and compares the margins formed from them with the ones the crosstalk flags read (5 mV) |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
