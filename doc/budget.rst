@@ -76,19 +76,28 @@ of doc/method.rst for about the first six minutes. The eight-core run of
 transients and an admittance test deck without a reset a point; 5b59be9
 differs from 7bf207a in comments and documents only.
 
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,     2 cores,     2 cores,
-                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732      4d458bd      bb98640
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-set-up and extraction                  see below    53 s         51 s         38 s         35 s         44 s         45 s
-library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s      1,864 s      2,046 s
-tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s        255 s        270 s
-margin check (``make check-noise``)    none         none         none         none         none         55 s         61 s
-sign-off                               see below    60 s         61 s         35 s         68 s         138 s        174 s
-mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s         40 s         63 s
-energy playback                        590 s        410 s        343 s        111 s        333 s        360 s        378 s
-total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s      2,758 s      3,039 s
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,     2 cores,     2 cores,     2 cores,
+                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732      4d458bd      bb98640      bcf3d50
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+set-up and extraction                  see below    53 s         51 s         38 s         35 s         44 s         45 s         43 s
+library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s      1,864 s      2,046 s      1,916 s
+tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s        255 s        270 s        289 s
+margin check (``make check-noise``)    none         none         none         none         none         55 s         61 s         58 s
+crosstalk (``make check-xtalk``)       none         none         none         none         none         none         none         48 s
+sign-off                               see below    60 s         61 s         35 s         68 s         138 s        174 s        137 s
+mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s         40 s         63 s         52 s
+energy playback                        590 s        410 s        343 s        111 s        333 s        360 s        378 s        331 s
+total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s      2,758 s      3,039 s      2,876 s
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The run of bcf3d50 (2026-12-24) adds the crosstalk flags and ran alone on
+the machine. ``make check-xtalk`` took 48 s (five sessions, 33 points, the
+released victim among them), the crosstalk tests about 13 s of ``pytest``,
+and the faults check, now with five faults, 91 s. The whole run took 2,876
+s, 47.9 minutes, which leaves 724 s (12.1 minutes) of the specification's
+60 minutes. Its library stage of 1,916 s is the figure of the present
+sessions without other load.
 
 The run of bb98640 (2026-12-24) adds the wire files, the line model and the
 ladder: ``make wire-model`` took 22 s of the reports, the wire and ladder

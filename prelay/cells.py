@@ -126,15 +126,18 @@ def corner_name(process, vdd, temp):
     return f"{process}_{temp_text}C_{volts}"
 
 
-def _keys(record, table, where):
+def check_keys(record, table, where, error=None):
+    """A mapping whose keys are those of table, the required ones present;
+    error is the exception to raise (a cell list error by default)."""
+    error = error or CellListError
     if not isinstance(record, dict):
-        raise CellListError(f"{where}: expected a mapping, found {type(record).__name__}")
+        raise error(f"{where}: expected a mapping, found {type(record).__name__}")
     for key in record:
         if key not in table:
-            raise CellListError(f"{where}: unknown key {key!r}")
+            raise error(f"{where}: unknown key {key!r}")
     for key, required in table.items():
         if required and key not in record:
-            raise CellListError(f"{where}: missing key {key!r}")
+            raise error(f"{where}: missing key {key!r}")
 
 
 def _number(value, where, key):
@@ -158,7 +161,7 @@ def _count(value, where, key):
 
 
 def read_corner(record, where, library=""):
-    _keys(record, CORNER_KEYS, where)
+    check_keys(record, CORNER_KEYS, where)
     name = str(record["name"])
     where = f"{where} ({name})"
     process = record["process"]
@@ -239,7 +242,7 @@ def extracted_netlist(name, where):
 
 
 def read_kit_cell(record, where, kit, extracted=False):
-    _keys(record, KIT_CELL_KEYS, where)
+    check_keys(record, KIT_CELL_KEYS, where)
     name = str(record["name"])
     where = f"{where} ({name})"
     inputs, output = record["inputs"], record["output"]
@@ -286,7 +289,7 @@ def _stages(record, where):
     if rule not in sizing.RULES:
         raise CellListError(f"{where}: key 'stages.rule' must be one of "
                             f"{sorted(sizing.RULES)}, found {rule!r}")
-    _keys(stages, sizing.RULES[rule], f"{where} stages")
+    check_keys(stages, sizing.RULES[rule], f"{where} stages")
     read = {"rule": rule, "count": _count(stages["count"], where, "stages.count")}
     for key in sizing.RULES[rule]:
         if key in ("rule", "count"):
@@ -314,7 +317,7 @@ def _check_device(device, width, length, where, key):
 def _finger_widths(value, where):
     """Largest finger width of each device type, from one number or a mapping."""
     if isinstance(value, dict):
-        _keys(value, FINGER_KEYS, f"{where} finger_um")
+        check_keys(value, FINGER_KEYS, f"{where} finger_um")
         return {kind: _positive(value[kind], where, f"finger_um.{kind}") for kind in FINGER_KEYS}
     width = _positive(value, where, "finger_um")
     return {kind: width for kind in FINGER_KEYS}
@@ -327,7 +330,7 @@ def _finger_key(record, kind):
 def read_own_cell(record, where):
     if isinstance(record, dict) and "name" in record:
         where = f"{where} ({record['name']})"
-    _keys(record, OWN_CELL_KEYS, where)
+    check_keys(record, OWN_CELL_KEYS, where)
     name = str(record["name"])
     kind, flavour_name = record["kind"], record["flavour"]
     if kind not in KINDS:
@@ -347,7 +350,7 @@ def read_own_cell(record, where):
             raise CellListError(f"{where}: key {key!r} does not apply to kind {kind}")
 
     unit = record["unit"]
-    _keys(unit, UNIT_KEYS, f"{where} unit")
+    check_keys(unit, UNIT_KEYS, f"{where} unit")
     wn = _positive(unit["wn_um"], where, "unit.wn_um")
     wp = _positive(unit["wp_um"], where, "unit.wp_um")
     length = _positive(unit["l_um"], where, "unit.l_um")
@@ -398,7 +401,7 @@ def read(path):
         data = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as error:
         raise CellListError(f"{path}: {error}") from None
-    _keys(data, LIST_KEYS, str(path))
+    check_keys(data, LIST_KEYS, str(path))
     kit = data["kit"]
     try:
         kits.kit_folder(kit)

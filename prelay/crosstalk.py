@@ -32,7 +32,6 @@ RELEASED_LIMIT = 0.05    # released victim against the charge-sharing figure
 RELEASED_SHARE = 0.624 / (0.624 + 1.56)
 
 MEASURES = ("vstart", "vext", "aswung", *measure.GUARD)
-STATES = ("low", "high")
 
 
 @dataclass(frozen=True)
@@ -122,7 +121,8 @@ def input_level(cell, output_level):
     raise CrosstalkError(f"{cell.name}: output never reaches {output_level}")
 
 
-def case_deck(case, cell_list, line, models, grid_data, states=STATES, lengths=LENGTHS):
+def case_deck(case, cell_list, line, models, grid_data, states=noise.LEVELS,
+              lengths=LENGTHS):
     """One session of a case: each length and victim state a point."""
     released = not case.victim_driver
     receiver = _cell(cell_list, case.receiver)

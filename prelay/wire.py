@@ -8,7 +8,7 @@ from pathlib import Path
 
 import yaml
 
-from prelay import decks, liberty, measure, spice
+from prelay import cells, decks, liberty, measure, spice
 from prelay.cells import Corner
 from prelay.decks import number
 
@@ -75,30 +75,20 @@ class Wire:
     inductance_reading: str = ""
 
 
-def _keys(record, table, where):
-    if not isinstance(record, dict):
-        raise WireError(f"{where}: expected a mapping, found {type(record).__name__}")
-    for key in record:
-        if key not in table:
-            raise WireError(f"{where}: unknown key {key!r}")
-    for key, required in table.items():
-        if required and key not in record:
-            raise WireError(f"{where}: missing key {key!r}")
-
-
 def read(path):
     path = Path(path)
     try:
         data = yaml.safe_load(path.read_text())
     except (OSError, yaml.YAMLError) as error:
         raise WireError(f"{path}: {error}") from None
-    _keys(data, FILE_KEYS, str(path))
+    cells.check_keys(data, FILE_KEYS, str(path), WireError)
     values = data["values"]
-    _keys(values, {key: required for key, (_, required) in KEYS.items()}, f"{path}: values")
+    cells.check_keys(values, {key: required for key, (_, required) in KEYS.items()},
+                     f"{path}: values", WireError)
     found, texts, sources = {}, {}, {}
     for key, record in values.items():
         where = f"{path}: key {key!r}"
-        _keys(record, VALUE_KEYS, where)
+        cells.check_keys(record, VALUE_KEYS, where, WireError)
         found[key] = quantity(record["value"], KEYS[key][0], where)
         texts[key], sources[key] = record["value"], str(record["source"])
     if "l" in found and not data.get("inductance_reading"):
