@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from prelay import cells, decks, grids, kit, measure, netlist, noise, spice, wire
-from prelay.characterise import GMIN, transient_options, window
+from prelay.characterise import transient_options, window
 from prelay.decks import number
 
 

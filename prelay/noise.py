@@ -377,18 +377,28 @@ def run(cell_list_paths, build, jobs, flavours=None, log=print):
 
 # ---- lookup ---------------------------------------------------------
 
-def load(path):
+FILE_KEYS = ("generator", "step_v", "reltol", "margins")
+
+
+def read(path):
+    """A margins file whole: its generator, sweep settings and margins."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"no noise margins at {path}; make lib writes them")
     try:
         data = json.loads(path.read_text())
-        table = data["margins"]
-    except (ValueError, KeyError, TypeError) as error:
+        missing = [key for key in FILE_KEYS if key not in data]
+    except (ValueError, TypeError) as error:
         raise NoiseError(f"{path}: not a margins file ({error})") from None
-    if not isinstance(table, dict) or not table:
+    if missing:
+        raise NoiseError(f"{path}: not a margins file (no {', '.join(missing)})")
+    if not isinstance(data["margins"], dict) or not data["margins"]:
         raise NoiseError(f"{path}: holds no margins")
-    return table
+    return data
+
+
+def load(path):
+    return read(path)["margins"]
 
 
 def margin(table, flavour, corner, level, stage="inverter"):
@@ -515,10 +525,8 @@ def _tolerance(value):
 def write_report(margins_path, output, check_path=None):
     """reports/noise_margins.md from the margins of one run."""
     margins_path = Path(margins_path)
-    if not margins_path.is_file():
-        raise NoiseError(f"no noise margins at {margins_path}; make lib writes them")
-    data = json.loads(margins_path.read_text())
-    table = load(margins_path)
+    data = read(margins_path)
+    table = data["margins"]
     order = {"std": 0, "lvt": 1, "hvt": 2, "hv": 3}
     flavours = sorted(table, key=lambda name: (order.get(name, 9), name))
 

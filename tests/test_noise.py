@@ -369,3 +369,12 @@ def test_table_of_a_point_past_the_deck_fails():
     with pytest.raises(noise.NoiseError, match="a table for point 4 of a deck with 1 points"):
         noise.curves(table_text([(0.0, 1.8), (1.8, 0.0)], index=4), fake_deck(),
                      [{"rows": 2}])
+
+
+def test_report_of_a_garbled_or_incomplete_margins_file_fails(tmp_path):
+    (tmp_path / "margins.json").write_text("{\"margins\": ")
+    with pytest.raises(noise.NoiseError, match="not a margins file"):
+        noise.write_report(tmp_path / "margins.json", tmp_path / "report.md")
+    (tmp_path / "margins.json").write_text("{\"margins\": {\"hvt\": {}}}")
+    with pytest.raises(noise.NoiseError, match="no generator, step_v, reltol"):
+        noise.write_report(tmp_path / "margins.json", tmp_path / "report.md")
