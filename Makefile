@@ -23,7 +23,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: setup lib netlists extracted test pytest signoff check-map check-disable check-power \
-        check-binding check-noise check-wire check-xtalk margins wire-model grids bench \
+        check-binding check-noise check-wire check-xtalk check-paths margins wire-model grids bench \
         extract parasitics \
         report clean
 
@@ -84,7 +84,7 @@ parasitics: setup extract
 # ---- tests and sign-off ---------------------------------------------
 
 test: lib
-	$(MAKE) pytest check-noise check-xtalk signoff check-map check-disable check-power report
+	$(MAKE) pytest check-noise check-xtalk check-paths signoff check-map check-disable check-power report
 
 pytest: netlists
 	$(BIN)/pytest -q
@@ -108,6 +108,11 @@ check-wire: setup
 check-xtalk: setup
 	$(BIN)/prelay --jobs $(JOBS) crosstalk $(XTALK_OPTIONS)
 
+# Repeated lines in OpenSTA from the merged libraries of make lib, against
+# ngspice runs of the same lines.
+check-paths: setup
+	$(BIN)/prelay --jobs $(JOBS) check-paths
+
 check-noise: setup
 	$(BIN)/prelay --jobs $(JOBS) check-noise $(NOISE_CELLS) $(NOISE_OPTIONS)
 
@@ -129,6 +134,7 @@ report: setup
 	$(BIN)/prelay report-noise build/noise/margins.json reports/noise_margins.md \
 	  --check build/check/noise_margins.csv
 	$(BIN)/prelay --jobs $(JOBS) noise-kit cells/calibration.yaml --output reports/noise_kit.md
+	$(BIN)/prelay report-paths build/check/paths.json reports/timed_paths.md
 	$(MAKE) wire-model
 
 bench: setup

@@ -123,7 +123,14 @@ the part is not built yet, the cover is its row in signoff/pending.
        ``tests/test_liberty.py::test_limits_are_the_ends_of_unequal_axes``
        and ``test_committed_limits_are_the_axis_ends``; signoff's arcs
        check of ``signoff/prelay.toml`` at its five corners, run named in
-       reports/cells.md
+       reports/cells.md; ``make check-paths``, which times repeated lines at
+       tt_025C_1v20 and tt_025C_1v80 (prelay_hv at tt_025C_1v80 and
+       tt_025C_3v30), refuses a segment past a repeater's
+       ``max_capacitance`` and fails on any violator of
+       ``report_check_types -max_capacitance -max_slew`` (doc/wire.rst,
+       section 5; reports/timed_paths.md), with
+       ``tests/test_path.py::test_repeater_past_its_max_capacitance_is_refused_naming_cell_and_segment``
+       and ``test_log_with_a_violator_fails``
    * - S1
      - small
      - The line energy hand check used C*vdd^2 for an energy halved per

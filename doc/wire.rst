@@ -195,3 +195,88 @@ that fault a second time with ``make check-xtalk XTALK_OPTIONS=--released-only``
 as its command, and the nm_swap_hvt fault a second time with the hvt flag
 test of tests/test_crosstalk.py, which takes its margins from the code that
 assigns them, so that a swap reverses both of its flags.
+
+5 Timed paths
+=============
+
+A repeated line is a driver, n equal wire segments with a repeater after
+each, and a receiver that loads the last repeater. All of them are one
+cell, so that a path holds n + 1 cell arcs and n wire segments, and the
+path runs from the driver's input (port ``in``) to the receiver's input
+(port ``out``). ``make check-paths`` (prelay/path.py) times the lines below
+at each corner given, from the merged libraries that ``make lib`` writes.
+
+========================  ==============================  ==========================  ==============================
+Wire                      Segments                        Cells                       Corners
+========================  ==============================  ==========================  ==============================
+wires/paper.yaml          3 of 5/3 mm (2.65 ohm, 267 fF)  prelay_rpt_std_7, _lvt_8,   prelay tt_025C_1v80,
+                                                          _hvt_7                      tt_025C_1v20
+wires/sky130_met3.yaml    5 of 1 mm (156.7 ohm, 215 fF)   prelay_rpt_std_7, _lvt_8,   prelay tt_025C_1v80,
+                                                          _hvt_7                      tt_025C_1v20
+wires/paper.yaml          3 of 5/3 mm                     prelay_rpt_hv_7             prelay_hv tt_025C_3v30,
+                                                                                      tt_025C_1v80
+========================  ==============================  ==========================  ==============================
+
+Each segment is a chain of ten pi sections, each with half of its
+capacitance at either end. Two writers take the sections from the wire
+file. The SPEF writer gives IEEE 1481 text with capacitance in fF and
+resistance in ohm, one ``*D_NET`` a segment with its ``*CONN``, ``*CAP``
+and ``*RES``, and a ``*NAME_MAP``. The port nets carry no wire and have no
+``*D_NET``, so OpenSTA takes their pin capacitances alone. The SPICE
+writer gives element lines in SI units for the transistor-level deck. Both
+start from the wire file, never one from the other's text, so that a unit
+slip in either shows as a path error. Before anything runs, the path
+writer refuses a line whose segment and next input exceed the cell's
+``max_capacitance`` in the merged library, naming the cell and the
+segment.
+
+OpenSTA runs sta/time_path.tcl in the line's folder under build/paths/. It
+reads the merged Liberty of the corner, the line's Verilog and its SPEF,
+sets an input transition of 100 ps at ``in``, reports the path for a
+rising and a falling input with ``report_checks``, lists load and
+transition violators with ``report_check_types -max_capacitance -max_slew
+-violators`` (OpenSTA 3.1.0 names the transition limit ``-max_slew``), and
+writes SDF. sta/time_sdf.tcl then reads the same Liberty and Verilog into a
+fresh session with the SDF in place of the SPEF and reports both paths
+again. Each report follows a marker line. The reader fails on a missing
+section, on a line that the report format does not give, on any line
+naming a warning or an error, on a violator, on a path through other
+instances than the line's, and on an output edge that the cells' functions
+do not give.
+
+The transistor-level deck (decks/path.sp.j2) instances the cells' netlists
+from build/netlist/ with the SPICE sections between them, one session a
+line and corner, and runs a rising and a falling input ramp of the same
+transition at the library's slew thresholds (a linear ramp of 100 / 0.6
+ps). The delay is taken between the 50 % crossings of ``in`` and ``out``.
+The run lasts the settling time of the committed grids for each stage at
+its load, and the output must end within 1 % of the rail that its edge
+leads to.
+
+A path and edge passes when its STA delay lies within 10 % of the
+transistor-level delay (the specification's limit for whole timed paths)
+and its SDF-annotated delay within 1 ps of the SPEF one. A path that misses
+fails ``make check-paths`` after every line has been run and the figures
+written to build/check/paths.json, from which ``make report`` writes
+reports/timed_paths.md with each delay split into the cells' part (the
+increments at cell outputs) and the wires' part (the increments at cell
+inputs).
+
+In the development run of 2026-12-24 (``prelay check-paths`` on the
+libraries of ``make lib`` of the same tree, eight cores) all 28 paths and
+edges agreed within 4.5 %. OpenSTA was faster than ngspice on every one,
+by 0.8 % to 3.2 % at the nominal supply of each library and by 2.3 % to
+4.5 % at its lowest (prelay tt_025C_1v20, prelay_hv tt_025C_1v80), and the
+SDF paths equalled the SPEF ones to the report's 0.1 ps. The run took
+131 CPU-s, almost all of it in the 14 ngspice sessions.
+
+The wires' part of a met3 line is about 0.085 ns, 2 % to 5 % of the path,
+so a resistance slip in the SPEF writer could stay inside the 10 % gate.
+The SPEF writer's totals are therefore compared with the wire file's
+per-length values times the length to 0.1 % in tests/test_path.py, beside a
+hand check of the SPICE sections: a 1 mm met3 segment driven by an ideal
+step into 100 fF gives 24.07 ps in ngspice against 0.38 R C + 0.69 R
+C_load = 23.61 ps. A capacitance slip reaches OpenSTA's limits at once:
+the spef_ff_as_pf fault of signoff/prelay.toml writes the header as 1 PF
+over values in fF, and ``make check-paths`` then fails on 287 ns
+transitions at the repeater inputs.

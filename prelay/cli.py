@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from prelay import (bench, cells, characterise, crosstalk, disable, errors, grids, kit, liberty,
-                    library, mapping, netlist, noise, noise_kit, parasitics, power, report,
-                    spice, tail, wire)
+                    library, mapping, netlist, noise, noise_kit, parasitics, path, power,
+                    report, spice, tail, wire)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 
@@ -119,6 +119,17 @@ def command_crosstalk(arguments):
     crosstalk.run(arguments.cells, arguments.wire, arguments.build, arguments.jobs,
                   None if arguments.released_only else arguments.output,
                   arguments.released_only, log=_log)
+
+
+# ---- timed paths ----------------------------------------------------------
+
+def command_check_paths(arguments):
+    path.run(arguments.cells, arguments.build, arguments.jobs, arguments.output, log=_log)
+
+
+def command_report_paths(arguments):
+    path.write_report(arguments.paths, arguments.output)
+    _log(f"wrote {arguments.output}")
 
 
 # ---- checks -----------------------------------------------------------
@@ -273,6 +284,20 @@ def main(argv=None):
                        help="the released-victim check alone, writing no report")
     xtalk.set_defaults(handler=command_crosstalk)
 
+    paths = commands.add_parser("check-paths",
+                                help="repeated lines in OpenSTA against transistor-level runs")
+    paths.add_argument("cells", nargs="?", default="cells/ci.yaml",
+                       help="own cell list of the line cells (default: cells/ci.yaml)")
+    paths.add_argument("--output", default="build/check/paths.json",
+                       help="figures of the run (default: build/check/paths.json)")
+    paths.set_defaults(handler=command_check_paths)
+
+    paths_report = commands.add_parser("report-paths", help="timed path report")
+    paths_report.add_argument("paths", help="figures of make check-paths "
+                              "(build/check/paths.json)")
+    paths_report.add_argument("output")
+    paths_report.set_defaults(handler=command_report_paths)
+
     check_map = commands.add_parser("check-map",
                                     help="map a test design onto every library in build/lib")
     check_map.set_defaults(handler=command_check_map)
@@ -296,7 +321,8 @@ def main(argv=None):
             characterise.measure.MeasureError, mapping.MappingError,
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
             power.PowerError, parasitics.ParasiticsError, tail.TailError, noise.NoiseError,
-            noise_kit.KitNoiseError, wire.WireError, crosstalk.CrosstalkError) as error:
+            noise_kit.KitNoiseError, wire.WireError, crosstalk.CrosstalkError,
+            path.PathError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

@@ -83,7 +83,7 @@ looks for. `PDK_ROOT` must point at the folder holding sky130A.
 |---------|-------------------------------------------------------|
 | ngspice | every simulation (ngspice 45)                         |
 | signoff | the sign-off of every configuration in signoff/       |
-| sta     | OpenSTA, run by signoff to read every Liberty file    |
+| sta     | OpenSTA, run by signoff to read every Liberty file, and by make check-paths to time repeated lines |
 | yosys   | run by signoff to read every Liberty file             |
 | magic   | make extract only (outside CI): C-only extraction of kit cells |
 
@@ -106,11 +106,12 @@ itself. All named packages are served by PyPI.
 | make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
 | make netlists | writes the subcircuits of the own cells into build/netlist |
 | make extracted | signoff extract signoff/calibration_extracted.toml: the kit cells' C-only extraction into build/extracted, which make lib characterises |
-| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries, and reports/wire_model.md (make wire-model) |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries, reports/timed_paths.md from the figures of make check-paths, and reports/wire_model.md (make wire-model) |
 | make margins | the noise margins of cells/ci.yaml alone, into build/noise/margins.json |
 | make wire-model | the paper's line model (Eq. 1 and Lemma 2) and an RLC ladder in ngspice for each wire file under wires/, into reports/wire_model.md (doc/wire.rst) |
 | make check-wire | the wire file, unit reader and line model tests alone |
 | make check-xtalk | victim peaks on coupled paper lines at every receiver against its noise margin, with the flags, into reports/crosstalk.md, and the released victim against the charge-sharing figure (5 %) (doc/wire.rst, section 4) |
+| make check-paths | repeated lines on the paper's wire and on met3, timed in OpenSTA from the merged Liberty, written SPEF and SDF, against ngspice runs of the same lines (10 %, SDF within 1 ps), into build/check/paths.json (doc/wire.rst, section 5) |
 | make check-noise | sweeps every unit stage again (0.25 mV, reltol 1e-5), measures its levels with ngspice `meas` and compares the margins formed from them with the ones the crosstalk flags read (5 mV) |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
