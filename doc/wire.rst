@@ -236,9 +236,12 @@ sets an input transition of 100 ps at ``in``, reports the path for a
 rising and a falling input with ``report_checks``, lists load and
 transition violators with ``report_check_types -max_capacitance -max_slew
 -violators`` (OpenSTA 3.1.0 names the transition limit ``-max_slew``), and
-writes SDF. sta/time_sdf.tcl then reads the same Liberty and Verilog into a
-fresh session with the SDF in place of the SPEF and reports both paths
-again. Each report follows a marker line. The reader fails on a missing
+writes SDF. The same script then reads the Verilog and links the design
+again, which drops the SPEF (a relinked paper line reports 0.65 ns
+without it against 1.58 ns), reads the SDF, and reports both paths again.
+``report_annotated_delay -cell -net`` must show every cell arc of the line
+and every net arc annotated from the SDF. Each report follows a marker
+line. The reader fails on a missing
 section, on a line that the report format does not give, on any line
 naming a warning or an error, on a violator, on a path through other
 instances than the line's, and on an output edge that the cells' functions

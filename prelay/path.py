@@ -390,36 +390,71 @@ def split(path, line, cell):
     return cell_part, wire_part
 
 
-def read_report(text, line, cell, where, checks=True):
-    """Both paths of an STA log, and the load and transition checks, which
-    must list no violator."""
+ANNOTATION = re.compile(r"^(cell arcs|internal net arcs|)\s*(\d+)\s+(\d+)\s+(\d+)$")
+ANNOTATION_HEADERS = {"Not", "Delay type Total Annotated Annotated"}
+
+
+def read_annotation(lines, line, where):
+    """Arc counts of report_annotated_delay: every cell arc of the line and
+    every net arc must come from the SDF."""
+    counts = {}
+    for number_, text in lines:
+        stripped = " ".join(text.split())
+        if not stripped or set(stripped) == {"-"} or stripped in ANNOTATION_HEADERS:
+            continue
+        match = ANNOTATION.match(stripped)
+        if not match:
+            raise PathError(f"{where}: line {number_}: cannot read {text.strip()!r}")
+        kind = match.group(1) or "all"
+        if kind in counts:
+            raise PathError(f"{where}: line {number_}: {kind} counted twice")
+        counts[kind] = tuple(int(value) for value in match.groups()[1:])
+    missing = [kind for kind in ("cell arcs", "internal net arcs", "all") if kind not in counts]
+    if missing:
+        raise PathError(f"{where}: the annotation report has no {', '.join(missing)} row")
+    cells_expected = line.segments + 2
+    if counts["cell arcs"][0] != cells_expected:
+        raise PathError(f"{where}: {counts['cell arcs'][0]} cell arcs, the line has "
+                        f"{cells_expected}")
+    for kind, (total, annotated, missed) in counts.items():
+        if annotated != total or missed:
+            raise PathError(f"{where}: {missed} of {total} {kind} not annotated from the SDF")
+    return counts
+
+
+def read_report(text, line, cell, where):
+    """Both paths of an STA log from SPEF and from SDF; the load and
+    transition checks must list no violator."""
     found = sections_of(text, where)
-    wanted = list(EDGES) + (["checks"] if checks else []) + ["end"]
+    wanted = ["rise", "fall", "checks", "annotated", "sdf_rise", "sdf_fall", "end"]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise PathError(f"{where}: no {', '.join(missing)} section; OpenSTA stopped early")
     extra = [name for name in found if name not in wanted]
     if extra:
         raise PathError(f"{where}: unknown section {', '.join(extra)}")
-    if checks:
-        violators = [text for _, text in found["checks"] if text.strip()]
-        if violators:
-            raise PathError(f"{where}: report_check_types lists violators: "
-                            + "; ".join(text.strip() for text in violators[:6]))
+    violators = [text for _, text in found["checks"] if text.strip()]
+    if violators:
+        raise PathError(f"{where}: report_check_types lists violators: "
+                        + "; ".join(text.strip() for text in violators[:6]))
     leftover = [text for _, text in found["end"] if text.strip()]
     if leftover:
         raise PathError(f"{where}: OpenSTA printed after its reports: {leftover[0].strip()!r}")
+    read_annotation(found["annotated"], line, f"{where}, SDF annotation")
     paths = {}
-    for edge in EDGES:
-        path = parse_path(found[edge], edge, f"{where}, input {edge}")
-        end = path["rows"][-1]
-        expected = output_edge(cell, line, edge)
-        if end["edge"] != expected:
-            raise PathError(f"{where}, input {edge}: the output edge is {end['edge']}, the "
-                            f"line's cells give {expected}")
-        path["cell"], path["wire"] = split(path, line, cell)
-        paths[edge] = path
-    return paths
+    for prefix, source in (("", "SPEF"), ("sdf_", "SDF")):
+        paths[source] = {}
+        for edge in EDGES:
+            place = f"{where}, {source}, input {edge}"
+            path = parse_path(found[prefix + edge], edge, place)
+            end = path["rows"][-1]
+            expected = output_edge(cell, line, edge)
+            if end["edge"] != expected:
+                raise PathError(f"{place}: the output edge is {end['edge']}, the line's cells "
+                                f"give {expected}")
+            path["cell"], path["wire"] = split(path, line, cell)
+            paths[source][edge] = path
+    return paths["SPEF"], paths["SDF"]
 
 
 def run_sta(script, environment, folder, where):
@@ -454,7 +489,7 @@ def sta_version():
 
 
 def time_line(line, cell, library_path, found, folder):
-    """STA of a line from its SPEF, then again from the SDF that run wrote."""
+    """STA of a line from its SPEF, then from the SDF that the run wrote."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "line.v").write_text(verilog(line, cell))
     (folder / "line.spef").write_text(spef(line, found, cell))
@@ -464,13 +499,10 @@ def time_line(line, cell, library_path, found, folder):
     environment = {"PRELAY_LIBERTY": str(Path(library_path).resolve()),
                    "PRELAY_VERILOG": "line.v", "PRELAY_SPEF": "line.spef",
                    "PRELAY_SDF": "line.sdf", "PRELAY_SLEW": number(SLEW)}
-    log = run_sta(STA / "time_path.tcl", environment, folder, f"{line.name} (SPEF)")
-    paths = read_report(log, line, cell, f"{line.name} (SPEF)")
+    log = run_sta(STA / "time_path.tcl", environment, folder, line.name)
     if not sdf.is_file():
         raise PathError(f"{line.name}: OpenSTA wrote no SDF")
-    log = run_sta(STA / "time_sdf.tcl", environment, folder, f"{line.name} (SDF)")
-    annotated = read_report(log, line, cell, f"{line.name} (SDF)", checks=False)
-    return paths, annotated
+    return read_report(log, line, cell, line.name)
 
 
 # ---- comparison -----------------------------------------------------------
@@ -636,8 +668,9 @@ def write_report(figures_path, output):
              "merged Liberty of the corner, the line's Verilog and SPEF (sta/time_path.tcl), "
              f"with an input transition of {data['slew_ns'] * 1e3:g} ps at the driver, and "
              "reports the path from the driver input to the receiver input for a rising and "
-             "a falling input. It then writes SDF, which a fresh design reads "
-             "(sta/time_sdf.tcl) and reports again. ngspice runs the same line from the "
+             "a falling input. It then writes SDF, links the design again, which drops the "
+             "SPEF, reads the SDF, confirms that every arc is annotated, and reports both "
+             "paths again. ngspice runs the same line from the "
              "cells' transistor netlists with a linear input ramp of the same transition "
              f"({data['ngspice']}, {data['sta']}). A path passes when the STA delay lies within "
              f"{data['limit']:.0%} of the transistor-level delay and the SDF path within "

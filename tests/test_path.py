@@ -247,6 +247,7 @@ def timed(tmp_path_factory, cell_list):
                      "tt_025C_1v80")
     cell = _cell(cell_list, "prelay_rpt_std_7")
     paths, annotated = path.time_line(line, cell, LIBRARY, PAPER, folder)
+    assert (folder / "line.sdf").is_file()
     return {"line": line, "cell": cell, "folder": folder, "paths": paths,
             "annotated": annotated, "log": (folder / "time_path.log").read_text()}
 
@@ -264,20 +265,31 @@ def _read(timed, text):
 
 
 def test_untouched_log_reads(timed):
-    assert _read(timed, timed["log"])["rise"]["arrival"] == timed["paths"]["rise"]["arrival"]
+    paths, annotated = _read(timed, timed["log"])
+    assert paths["rise"]["arrival"] == timed["paths"]["rise"]["arrival"]
+    assert annotated["fall"]["arrival"] == timed["annotated"]["fall"]["arrival"]
+
+
+def test_log_with_an_unannotated_arc_fails(timed):
+    text = re.sub(r"(internal net arcs\s+)(\d+)(\s+)(\d+)(\s+)0", r"\g<1>\2\g<3>3\g<5>1",
+                  timed["log"], count=1)
+    assert text != timed["log"]
+    with pytest.raises(path.PathError, match="1 of 4 internal net arcs not annotated"):
+        _read(timed, text)
+
+
+def test_log_with_too_few_cell_arcs_fails(timed):
+    text = re.sub(r"cell arcs\s+5\s+5\s+0", "cell arcs 4 4 0", timed["log"], count=1)
+    assert text != timed["log"]
+    with pytest.raises(path.PathError, match="4 cell arcs, the line has 5"):
+        _read(timed, text)
 
 
 def test_log_without_a_path_section_fails(timed):
     text = timed["log"]
-    cut = text[:text.index("prelay: fall")] + text[text.index("prelay: checks"):]
-    with pytest.raises(path.PathError, match="no fall section"):
+    cut = text[:text.index("prelay: sdf_fall")] + text[text.index("prelay: end"):]
+    with pytest.raises(path.PathError, match="no sdf_fall section"):
         _read(timed, cut)
-
-
-def test_log_with_an_unparsed_line_fails(timed):
-    text = timed["log"].replace("data arrival time", "data arrival time\nslack (odd)", 1)
-    with pytest.raises(path.PathError, match="cannot read 'slack \\(odd\\)'"):
-        _read(timed, text)
 
 
 def test_log_with_a_warning_line_fails(timed):
@@ -286,16 +298,16 @@ def test_log_with_a_warning_line_fails(timed):
         _read(timed, text)
 
 
-def test_log_with_a_violator_fails(timed):
-    text = timed["log"].replace("prelay: end", "max capacitance\nrepeater1/Y 0.27 1.35 "
-                                "-1.08 (VIOLATED)\nprelay: end")
-    with pytest.raises(path.PathError, match="lists violators"):
-        _read(timed, text)
-
-
-def test_log_through_other_instances_fails(timed):
-    text = timed["log"].replace("repeater2/A", "repeater3/A", 1)
-    with pytest.raises(path.PathError, match="not the line's instances"):
+@pytest.mark.parametrize("old, new, message", [
+    ("data arrival time", "data arrival time\nslack (odd)", "cannot read 'slack \\(odd\\)'"),
+    ("prelay: annotated", "max capacitance\nrepeater1/Y 0.27 1.35 -1.08 (VIOLATED)\n"
+     "prelay: annotated", "lists violators"),
+    ("repeater2/A", "repeater3/A", "not the line's instances"),
+])
+def test_garbled_log_fails(timed, old, new, message):
+    text = timed["log"].replace(old, new, 1)
+    assert text != timed["log"]
+    with pytest.raises(path.PathError, match=message):
         _read(timed, text)
 
 
