@@ -135,6 +135,7 @@ report: setup
 	  --check build/check/noise_margins.csv
 	$(BIN)/prelay --jobs $(JOBS) noise-kit cells/calibration.yaml --output reports/noise_kit.md
 	$(BIN)/prelay report-paths build/check/paths.json reports/timed_paths.md
+	cp build/check/crosstalk.md reports/crosstalk.md
 	$(MAKE) wire-model
 
 bench: setup

@@ -497,6 +497,20 @@ corner of a library is tt at 25 C and the nominal supply of its flavours
 (tt_025C_1v80 for prelay, tt_025C_3v30 for prelay_hv). Its load ends set
 the axes of the other corners, and a list that lacks it is an error.
 
+A corner whose supply lies above the rating of the devices of any cell in
+its library is an error that names the corner, the flavour and the
+rating, before any deck is rendered. The ratings are given once in
+prelay/flavours.py with their sources, in the table below. Kit cells take
+the rating of the 1.8 V devices.
+
+=========================  ========  ==================================================
+Devices                    Rating    Source
+=========================  ========  ==================================================
+01v8 (std, lvt and hvt)    1.95 V    highest supply of the kit's hd Liberty corners
+                                     (ff_n40C_1v95 and ff_100C_1v95)
+g5v0d10v5 (hv)             5.0 V     gate rating that the device name gives
+=========================  ========  ==================================================
+
 ==========  ========  ==========================================================
 Key         Required  Meaning
 ==========  ========  ==========================================================

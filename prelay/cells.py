@@ -160,7 +160,16 @@ def _count(value, where, key):
     return value
 
 
-def read_corner(record, where, library=""):
+def check_rating(vdd, ratings, where):
+    """A corner's supply must not lie above the rating of the devices of
+    any cell characterised there; ratings maps a label to a Rating."""
+    for label, rating in ratings.items():
+        if vdd > rating.vdd + 1e-9:
+            raise CellListError(f"{where}: key 'vdd' {vdd:g} V lies above the {rating.vdd:g} V "
+                                f"rating of {label}, {rating.family} ({rating.source})")
+
+
+def read_corner(record, where, library="", ratings=None):
     check_keys(record, CORNER_KEYS, where)
     name = str(record["name"])
     where = f"{where} ({name})"
@@ -168,6 +177,7 @@ def read_corner(record, where, library=""):
     if process not in PROCESSES:
         raise CellListError(f"{where}: key 'process' must be one of {PROCESSES}, found {process!r}")
     vdd = _positive(record["vdd"], where, "vdd")
+    check_rating(vdd, ratings or {}, where)
     temp = _number(record["temp"], where, "temp")
     if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
         raise CellListError(f"{where}: key 'temp' {temp} C is outside "
@@ -182,8 +192,9 @@ def read_corner(record, where, library=""):
     return Corner(name, process, vdd, temp, library)
 
 
-def read_corners(data, path, libraries):
-    """Corner records under the name of each library that the cells form."""
+def read_corners(data, path, libraries, ratings=None):
+    """Corner records under the name of each library that the cells form,
+    each within the ratings of its library's cells."""
     if not isinstance(data, dict) or not data:
         raise CellListError(f"{path}: key 'corners' must be a non-empty mapping of library "
                             "names to corner lists")
@@ -198,7 +209,8 @@ def read_corners(data, path, libraries):
                                 f"{library!r} (libraries {', '.join(libraries)})")
         if not isinstance(records, list) or not records:
             raise CellListError(f"{where}: expected a non-empty list")
-        found = [read_corner(record, f"{where}: corner {index}", library)
+        found = [read_corner(record, f"{where}: corner {index}", library,
+                             (ratings or {}).get(library))
                  for index, record in enumerate(records)]
         names = [corner.name for corner in found]
         for name in names:
@@ -436,7 +448,15 @@ def read(path):
             raise CellListError(f"{path}: cell {cell.name} is listed twice, as cell "
                                 f"{first[cell.name]} and as cell {index}")
         first[cell.name] = index
-    corners = read_corners(data["corners"], path, sorted({cell.library for cell in cells}))
+    ratings = {}
+    for cell in cells:
+        if cell.design is not None:
+            label, rating = f"flavour {cell.design.flavour.name}", cell.design.flavour.rating
+        else:
+            label, rating = f"the {kit} cells", kits.rating(kit)
+        ratings.setdefault(cell.library, {})[label] = rating
+    corners = read_corners(data["corners"], path, sorted({cell.library for cell in cells}),
+                           ratings)
     found = CellList(path, kit, data["kit_cell"], corners, cells,
                      Path(grids) if grids is not None else None)
     if not found.kit_cell:

@@ -116,8 +116,9 @@ def command_wire_model(arguments):
 # ---- crosstalk ------------------------------------------------------------
 
 def command_crosstalk(arguments):
+    output = arguments.output or Path(arguments.build) / "check" / "crosstalk.md"
     crosstalk.run(arguments.cells, arguments.wire, arguments.build, arguments.jobs,
-                  None if arguments.released_only else arguments.output,
+                  None if arguments.released_only else output,
                   arguments.released_only, log=_log)
 
 
@@ -149,23 +150,27 @@ def command_check_map(arguments):
 
 # ---- entry --------------------------------------------------------------
 
-def main(argv=None):
+def build_parser():
     parser = argparse.ArgumentParser(prog="prelay", description="Liberty characteriser")
-    parser.add_argument("--build", default="build", help="build folder")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(),
-                        help="parallel ngspice runs (default: one per core)")
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("--jobs", type=int, default=spice.default_jobs(),
+                        help="parallel ngspice runs (default: one for each CPU that the "
+                        "process may run on)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     def cell_list_command(name, text, handler, corner=True, lists=False):
         command = commands.add_parser(name, help=text)
         if lists:
-            command.add_argument("lists", nargs="*", default=[DEFAULT_CELLS], metavar="cells")
+            command.add_argument("lists", nargs="*", default=[DEFAULT_CELLS], metavar="cells",
+                                 help=f"cell lists, run together (default: {DEFAULT_CELLS})")
         else:
-            command.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
+            command.add_argument("cells", nargs="?", default=DEFAULT_CELLS,
+                                 help=f"cell list (default: {DEFAULT_CELLS})")
         command.add_argument("--grids", help=GRIDS_HELP)
         if corner:
-            command.add_argument("--corner", help="this corner alone")
-            command.add_argument("--library", help="the corners of this library alone")
+            command.add_argument("--corner", help="this corner alone (default: every corner)")
+            command.add_argument("--library", help="the corners of this library alone "
+                                 "(default: every library)")
         command.set_defaults(handler=handler)
 
     cell_list_command("lib", "characterise cell lists into Liberty in one run", command_lib,
@@ -179,22 +184,28 @@ def main(argv=None):
     check = commands.add_parser("check-disable", help="disable tables against direct ngspice")
     check.add_argument("liberty", nargs="+", help="merged libraries, one a corner")
     check.add_argument("--cells", nargs="+", default=[DEFAULT_CELLS],
-                       help="cell lists whose libraries the files are")
+                       help=f"cell lists whose libraries the files are (default: "
+                       f"{DEFAULT_CELLS})")
     check.add_argument("--grids", help=GRIDS_HELP)
     check.set_defaults(handler=command_check_disable)
 
     check_power = commands.add_parser("check-power",
                                       help="energy tables against direct ammeter runs")
-    check_power.add_argument("cells", nargs="*", default=[DEFAULT_CELLS, "cells/ci.yaml"])
+    check_power.add_argument("cells", nargs="*", default=[DEFAULT_CELLS, "cells/ci.yaml"],
+                             help=f"cell lists of the libraries (default: {DEFAULT_CELLS} "
+                             "cells/ci.yaml)")
     check_power.add_argument("--grids", help=GRIDS_HELP)
     check_power.set_defaults(handler=command_check_power)
 
     study = commands.add_parser("parasitics",
                                 help="plain against extracted kit cells on the kit's grid")
-    study.add_argument("cells", nargs="?", default=DEFAULT_CELLS)
+    study.add_argument("cells", nargs="?", default=DEFAULT_CELLS,
+                       help=f"cell list holding the kit cells (default: {DEFAULT_CELLS})")
     study.add_argument("--extracted", default="build/extract",
-                       help="folder of the C-only extractions (make extract)")
-    study.add_argument("--output", default="reports/parasitics.json")
+                       help="folder of the C-only extractions (make extract; default: "
+                       "build/extract)")
+    study.add_argument("--output", default="reports/parasitics.json",
+                       help="summary to write (default: reports/parasitics.json)")
     study.add_argument("--cell", action="append",
                        help="a kit cell (repeatable; default: inv_1 and nand2_2)")
     study.add_argument("--corner", action="append",
@@ -202,17 +213,20 @@ def main(argv=None):
     study.set_defaults(handler=command_parasitics)
 
     merge = commands.add_parser("merge", help="merge per-cell Liberty files")
-    merge.add_argument("folder")
-    merge.add_argument("output")
+    merge.add_argument("folder", help="folder of per-cell files of one library and corner")
+    merge.add_argument("output", help="merged Liberty file to write")
     merge.set_defaults(handler=command_merge)
 
     summary = commands.add_parser("report", help="calibration report from a sign-off run")
     summary.add_argument("report", help="report.json of the run")
-    summary.add_argument("output")
-    summary.add_argument("--errors", help="also write the error histograms to this file")
+    summary.add_argument("output", help="calibration report to write")
+    summary.add_argument("--errors", help="also write the error histograms to this file "
+                         "(default: none)")
     summary.add_argument("--disable", default="build/check/disable.csv",
-                         help="three-state disable playback of the run")
-    summary.add_argument("--plots", default="build/reports", help="folder for the plots")
+                         help="three-state disable playback of the run (default: "
+                         "build/check/disable.csv)")
+    summary.add_argument("--plots", default="build/reports",
+                         help="folder for the plots (default: build/reports)")
     summary.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
     summary.add_argument("--tails", help="energy tails of the run (build/check/tails.csv)")
     summary.add_argument("--cells", help="cell list whose corners the run must have judged")
@@ -227,7 +241,7 @@ def main(argv=None):
     own = commands.add_parser("report-cells", help="own-cell report from sign-off runs")
     own.add_argument("reports", nargs="+", help="report.json of each run")
     own.add_argument("--cells", required=True, help="cell list of the libraries")
-    own.add_argument("--output", required=True)
+    own.add_argument("--output", required=True, help="own-cell report to write")
     own.add_argument("--power", help="energy playback of the run (build/check/power.csv)")
     own.add_argument("--tails", help="energy tails of the run (build/check/tails.csv)")
     own.add_argument("--before", help="figures of an earlier build (prelay cell-figures)")
@@ -237,7 +251,7 @@ def main(argv=None):
                                   help="input capacitance and delays of a build, as JSON")
     figures.add_argument("libraries", nargs="+", help="merged LIBRARY__CORNER.lib files")
     figures.add_argument("--cells", required=True, help="cell list of the libraries")
-    figures.add_argument("--output", required=True)
+    figures.add_argument("--output", required=True, help="JSON file to write")
     figures.add_argument("--run", required=True, help="how the libraries were built")
     figures.set_defaults(handler=command_cell_figures)
 
@@ -252,7 +266,7 @@ def main(argv=None):
 
     noise_report = commands.add_parser("report-noise", help="noise margin report")
     noise_report.add_argument("margins", help="margins of the run (build/noise/margins.json)")
-    noise_report.add_argument("output")
+    noise_report.add_argument("output", help="noise margin report to write")
     noise_report.add_argument("--check", help="margin check of the run "
                               "(build/check/noise_margins.csv)")
     noise_report.set_defaults(handler=command_report_noise)
@@ -260,26 +274,33 @@ def main(argv=None):
     kit_noise = commands.add_parser("noise-kit",
                                     help="kit CCS noise transfer curves against own sweeps")
     kit_noise.add_argument("cells", nargs="?", default=DEFAULT_CELLS,
-                           help="cell list holding the kit cells")
-    kit_noise.add_argument("--output", required=True)
+                           help=f"cell list holding the kit cells (default: {DEFAULT_CELLS})")
+    kit_noise.add_argument("--output", required=True, help="kit noise report to write")
     kit_noise.set_defaults(handler=command_noise_kit)
 
     wire_model = commands.add_parser("wire-model",
                                      help="the paper's line model against an RLC ladder")
     wire_model.add_argument("wires", nargs="*",
-                            default=["wires/paper.yaml", "wires/sky130_met3.yaml"])
+                            default=["wires/paper.yaml", "wires/sky130_met3.yaml"],
+                            help="wire files (default: wires/paper.yaml "
+                            "wires/sky130_met3.yaml)")
     wire_model.add_argument("--liberty", default="liberty/prelay__tt_025C_1v80.lib",
-                            help="library whose cell gives the ladder's source resistance")
-    wire_model.add_argument("--cell", default="prelay_rpt_std_7")
-    wire_model.add_argument("--output", required=True)
+                            help="library whose cell gives the ladder's source resistance "
+                            "(default: liberty/prelay__tt_025C_1v80.lib)")
+    wire_model.add_argument("--cell", default="prelay_rpt_std_7",
+                            help="that cell (default: prelay_rpt_std_7)")
+    wire_model.add_argument("--output", required=True, help="wire model report to write")
     wire_model.set_defaults(handler=command_wire_model)
 
     xtalk = commands.add_parser("crosstalk",
                                 help="victim peaks on coupled lines against noise margins")
     xtalk.add_argument("cells", nargs="?", default="cells/ci.yaml",
-                       help="own cell list of the drivers and receivers")
-    xtalk.add_argument("--wire", default="wires/paper.yaml")
-    xtalk.add_argument("--output", default="reports/crosstalk.md")
+                       help="own cell list of the drivers and receivers (default: "
+                       "cells/ci.yaml)")
+    xtalk.add_argument("--wire", default="wires/paper.yaml",
+                       help="wire file of the coupled lines (default: wires/paper.yaml)")
+    xtalk.add_argument("--output", help="report to write (default: BUILD/check/crosstalk.md; "
+                       "make report copies it to reports/crosstalk.md)")
     xtalk.add_argument("--released-only", action="store_true",
                        help="the released-victim check alone, writing no report")
     xtalk.set_defaults(handler=command_crosstalk)
@@ -295,16 +316,23 @@ def main(argv=None):
     paths_report = commands.add_parser("report-paths", help="timed path report")
     paths_report.add_argument("paths", help="figures of make check-paths "
                               "(build/check/paths.json)")
-    paths_report.add_argument("output")
+    paths_report.add_argument("output", help="timed path report to write")
     paths_report.set_defaults(handler=command_report_paths)
 
     check_map = commands.add_parser("check-map",
                                     help="map a test design onto every library in build/lib")
     check_map.set_defaults(handler=command_check_map)
 
+    return parser
+
+
+def main(argv=None):
+    parser = build_parser()
     arguments = parser.parse_args(argv)
     if arguments.jobs is not None and arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
+    # matplotlib writes its cache under HOME unless told otherwise.
+    os.environ.setdefault("MPLCONFIGDIR", str(Path(arguments.build).resolve() / "matplotlib"))
     if argv is None:
         # Run as a command, not called from a test.
         spice.stop_on_signals()

@@ -9,8 +9,6 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 from liberty.parser import parse_liberty
-from matplotlib.backends.backend_agg import FigureCanvasAgg
-from matplotlib.figure import Figure
 
 from prelay.report import ARC_NAME, run_lines
 
@@ -307,6 +305,11 @@ def _slug(name):
 
 
 def _plot(path, title, panels, counted):
+    # Imported here, because matplotlib settles its cache folder on import
+    # and the command line points it into the build folder first.
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
     figure = Figure(figsize=(4.5 * len(panels), 3.2))
     FigureCanvasAgg(figure)
     axes = figure.subplots(1, len(panels), squeeze=False)[0]

@@ -24,14 +24,34 @@ class Diffusion:
 
 
 @dataclass(frozen=True)
+class Rating:
+    vdd: float
+    family: str
+    source: str
+
+
+@dataclass(frozen=True)
 class Flavour:
     name: str
     library: str
     nfet: Device
     pfet: Device
     nominal_vdd: float
+    rating: Rating
     diffusion: Diffusion
     options: str = ""
+
+
+# ---- supply ratings ---------------------------------------------------
+
+# The highest supply a corner may give the devices of a family. For the
+# 1.8 V families it is the highest supply of the kit's own hd Liberty
+# corners, which the kit's cells are built from.
+RATING_1V8 = Rating(1.95, "1.8 V devices (01v8)",
+                    "the highest supply of the kit's sky130_fd_sc_hd Liberty corners, "
+                    "ff_n40C_1v95 and ff_100C_1v95")
+RATING_G5V0 = Rating(5.0, "thick-oxide devices (g5v0d10v5)",
+                     "the 5.0 V gate rating that the device name g5v0d10v5 gives")
 
 
 # ---- diffusion lengths ----------------------------------------------
@@ -56,19 +76,19 @@ FLAVOURS = {
     "std": Flavour("std", "prelay",
                    Device("sky130_fd_pr__nfet_01v8", 0.15, 20.2, 0.42, 1010.0),
                    Device("sky130_fd_pr__pfet_01v8", 0.15, 20.2, 0.42, 1010.0),
-                   1.80, HD_DIFFUSION),
+                   1.80, RATING_1V8, HD_DIFFUSION),
     "lvt": Flavour("lvt", "prelay",
                    Device("sky130_fd_pr__nfet_01v8_lvt", 0.15, 20.2, 0.42, 1010.0),
                    Device("sky130_fd_pr__pfet_01v8_lvt", 0.35, 20.2, 0.42, 1010.0),
-                   1.80, HD_DIFFUSION),
+                   1.80, RATING_1V8, HD_DIFFUSION),
     "hvt": Flavour("hvt", "prelay",
                    Device("sky130_fd_pr__nfet_01v8", 0.15, 20.2, 0.42, 1010.0),
                    Device("sky130_fd_pr__pfet_01v8_hvt", 0.15, 20.2, 0.42, 1010.0),
-                   1.80, HD_DIFFUSION),
+                   1.80, RATING_1V8, HD_DIFFUSION),
     "hv":  Flavour("hv", "prelay_hv",
                    Device("sky130_fd_pr__nfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0),
                    Device("sky130_fd_pr__pfet_g5v0d10v5", 0.50, 20.2, 0.42, 1010.0),
-                   3.30, HV_DIFFUSION, "trtol=7"),
+                   3.30, RATING_G5V0, HV_DIFFUSION, "trtol=7"),
 }
 
 # Thick-oxide transients keep ngspice's default trtol, because with trtol=1

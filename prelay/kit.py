@@ -9,6 +9,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from prelay.flavours import RATING_1V8
+
 
 class KitError(Exception):
     pass
@@ -17,7 +19,8 @@ class KitError(Exception):
 # ---- kits on this machine -------------------------------------------
 
 KITS = {
-    "sky130_fd_sc_hd": {"pdk": "sky130A", "header_corner": "tt_025C_1v80"},
+    "sky130_fd_sc_hd": {"pdk": "sky130A", "header_corner": "tt_025C_1v80",
+                        "rating": RATING_1V8},
 }
 
 THRESHOLDS = (
@@ -43,6 +46,11 @@ def _kit(name):
     if name not in KITS:
         raise KitError(f"unknown kit {name!r}; known: {', '.join(sorted(KITS))}")
     return KITS[name]
+
+
+def rating(name):
+    """Supply rating of the devices that the kit's cells are built from."""
+    return _kit(name)["rating"]
 
 
 def kit_folder(name):

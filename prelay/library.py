@@ -47,10 +47,12 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
 
     parts = [job.part for *_, plans in corners for *_, cell_jobs in plans
              for job in cell_jobs]
+    points = sum(len(part.points) for part in parts)
+    sweep_points = sum(len(sweep.deck.points) for sweep in sweeps)
     log(f"{', '.join(str(path) for path in cell_list_paths)}: {len(corners)} corners, "
         f"{sum(len(plans) for *_, plans in corners)} cell corners, {len(parts)} parts, "
-        f"{sum(len(part.points) for part in parts)} points, {len(sweeps)} transfer sweep "
-        f"sessions, {engine.jobs} workers")
+        f"{points} points and {sweep_points} transfer sweeps in {len(sweeps)} sessions "
+        f"({points + sweep_points} points in all), {engine.jobs} workers")
     part_outputs, sweep_outputs = engine.run_parts_and_decks(parts,
                                                             [sweep.deck for sweep in sweeps])
     outputs = iter(part_outputs)

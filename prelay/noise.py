@@ -471,9 +471,9 @@ def check(cell_list_paths, build, jobs, flavours=None, log=print):
     """Margins as the crosstalk flags read them against NM_H and NM_L
     formed here from levels that ngspice measures in a second sweep with
     another step and tolerance."""
+    planned = planned_sessions(cell_list_paths, build, "check", flavours)
     table = load(Path(build) / MARGINS)
     engine = spice.Engine(Path(build), jobs, log)
-    planned = planned_sessions(cell_list_paths, build, "check", flavours)
     log(f"noise margin check: {len(planned)} sweep sessions, "
         f"{sum(len(sweep.deck.points) for sweep in planned)} sweeps")
     outputs = engine.run_all([sweep.deck for sweep in planned])

@@ -306,6 +306,12 @@ def claim(runs):
     _claimed[runs] = handle
 
 
+def default_jobs():
+    """One worker for each CPU that the process may run on, which a CPU
+    mask (taskset) narrows where os.cpu_count() does not."""
+    return len(os.sched_getaffinity(0))
+
+
 class Engine:
     def __init__(self, build=Path("build"), jobs=None, log=None, terminal=None):
         self.build = Path(build)
@@ -313,7 +319,7 @@ class Engine:
         self.log = log
         self.terminal = terminal if terminal is not None else (_terminal if log else None)
         self.cache = self.build / "cache"
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or default_jobs()
         self.folders = queue.Queue()
         for index in range(self.jobs):
             self.folders.put(self.build / "runs" / f"w{index}")

@@ -473,3 +473,38 @@ def test_grid_file_given_then_listed_then_default(tmp_path):
     assert cells.grid_path(plain) == cells.DEFAULT_GRIDS
     assert cells.grid_path(listed) == cells.Path("cells/other.yaml")
     assert cells.grid_path(listed, "given.yaml") == cells.Path("given.yaml")
+
+
+# ---- supply ratings -------------------------------------------------
+
+def _rated(library, vdd, name):
+    corners = {"prelay": [TT], "prelay_hv": [HIGH]}
+    corners[library] = corners[library] + [{"name": name, "process": "tt", "vdd": vdd,
+                                            "temp": 25}]
+    return dict(OWN, cells=[RPT, HV], corners=corners)
+
+
+@pytest.mark.parametrize("library, vdd, name, words", [
+    ("prelay", 1.951, "tt_025C_1v95",
+     r"\(tt_025C_1v95\): key 'vdd' 1\.951 V lies above the 1\.95 V rating of flavour std"),
+    ("prelay_hv", 5.001, "tt_025C_5v00",
+     r"\(tt_025C_5v00\): key 'vdd' 5\.001 V lies above the 5 V rating of flavour hv"),
+])
+def test_corner_just_above_a_rating_fails_naming_corner_flavour_and_rating(
+        tmp_path, library, vdd, name, words):
+    with pytest.raises(cells.CellListError, match=words):
+        cells.read(write(tmp_path, _rated(library, vdd, name)))
+
+
+@pytest.mark.parametrize("library, vdd, name", [
+    ("prelay", 1.95, "tt_025C_1v95"), ("prelay_hv", 5.0, "tt_025C_5v00")])
+def test_corner_at_a_rating_is_read(tmp_path, library, vdd, name):
+    read = cells.read(write(tmp_path, _rated(library, vdd, name)))
+    assert name in [corner.name for corner in read.corners if corner.library == library]
+
+
+def test_kit_cells_take_the_rating_of_the_kit(tmp_path):
+    data = changed(("corners", "list"), [{"name": "tt_025C_2v00", "process": "tt",
+                                          "vdd": 2.0, "temp": 25}])
+    with pytest.raises(cells.CellListError, match="1.95 V rating of the sky130_fd_sc_hd cells"):
+        cells.read(write(tmp_path, data))

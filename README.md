@@ -17,10 +17,31 @@ C-only extraction of the kit's layouts that `signoff extract` writes
 
 ## 1 Use
 
-On a fresh machine two commands set up and run the project.
+The project needs Python 3.11 or newer with its venv module, GNU make, and
+the tools of section 2 on PATH. On Debian these come from
+
+    apt-get install make python3-venv
+
+`signoff` is the machine's sign-off command (/usr/local/bin/signoff, a link
+into /opt/signoff); it is installed with the machine and not from a
+package registry. On a fresh machine two commands set up and run the
+project.
 
     make lib     # set-up, the kit cells' extraction, then the libraries of the cell lists
     make test    # set-up, libraries, pytest, signoff run on every configuration, own checks, reports
+
+`make lib` took 1,916 s on two cores (the run of bcf3d50) and 421 s on
+eight (the run of 5b59be9), as doc/budget.rst records; `make test` runs it
+first and takes about 48 minutes on two cores in all. To try one cell
+first, copy cells/ci.yaml, keep one cell and the corners of its library,
+and name the copy alone:
+
+    make lib CELLS=one.yaml
+
+A cell or corner that cells/grids.yaml does not hold needs `make grids
+CELLS=one.yaml` first. That refines its grids outside CI and rewrites the
+committed cells/grids.yaml, so a trial is best run on a copy of the
+project.
 
 `make lib` runs `signoff extract signoff/calibration_extracted.toml`
 (build/extracted/CELL.spice), then writes one Liberty file per cell and
@@ -48,7 +69,8 @@ paper's Definition 1 to build/noise/margins.json; each own library carries
 them as `input_voltage` and `output_voltage` groups that its pins name
 (doc/method.rst, section 10).
 Other cell lists are given as `make lib CELLS="a.yaml b.yaml"`, and `JOBS=N`
-sets the number of parallel ngspice runs (one per core by default). The
+sets the number of parallel ngspice runs (by default one for each CPU that
+the process may run on, which a `taskset` mask narrows). The
 lists run together in one `prelay lib`, in ngspice sessions that each load
 the device models once for one cell, deck template and process and loop
 over every corner of that process (doc/method.rst, section 1).
@@ -60,7 +82,8 @@ deck, the part with its corner, the point and the measure. SIGINT or
 SIGTERM kills the running ngspice processes before prelay exits (status
 130 or 143); every session finished before it stays in build/cache, and the
 same command run again takes those sessions from the cache and simulates
-only the rest. Two runs cannot share a build folder, because their workers would
+only the rest. A run stopped before its first session ends keeps nothing
+in the cache. Two runs cannot share a build folder, because their workers would
 write into the same run folders: a second `prelay` on a build folder in use
 stops with an error, and runs side by side each take their own `--build`.
 
@@ -106,11 +129,11 @@ itself. All named packages are served by PyPI.
 | make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
 | make netlists | writes the subcircuits of the own cells into build/netlist |
 | make extracted | signoff extract signoff/calibration_extracted.toml: the kit cells' C-only extraction into build/extracted, which make lib characterises |
-| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries, reports/timed_paths.md from the figures of make check-paths, and reports/wire_model.md (make wire-model) |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries, reports/timed_paths.md from the figures of make check-paths, reports/crosstalk.md from make check-xtalk, and reports/wire_model.md (make wire-model) |
 | make margins | the noise margins of cells/ci.yaml alone, into build/noise/margins.json |
 | make wire-model | the paper's line model (Eq. 1 and Lemma 2) and an RLC ladder in ngspice for each wire file under wires/, into reports/wire_model.md (doc/wire.rst) |
 | make check-wire | the wire file, unit reader and line model tests alone |
-| make check-xtalk | victim peaks on coupled paper lines at every receiver against its noise margin, with the flags, into reports/crosstalk.md, and the released victim against the charge-sharing figure (5 %) (doc/wire.rst, section 4) |
+| make check-xtalk | victim peaks on coupled paper lines at every receiver against its noise margin, with the flags, into build/check/crosstalk.md (which make report copies to reports/crosstalk.md), and the released victim against the charge-sharing figure (5 %) (doc/wire.rst, section 4) |
 | make check-paths | repeated lines on the paper's wire and on met3, timed in OpenSTA from the merged Liberty, written SPEF and SDF, against ngspice runs of the same lines (10 %, SDF within 1 ps), into build/check/paths.json (doc/wire.rst, section 5) |
 | make check-noise | sweeps every unit stage again (0.25 mV, reltol 1e-5), measures its levels with ngspice `meas` and compares the margins formed from them with the ones the crosstalk flags read (5 mV) |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
