@@ -6,8 +6,11 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 JOBS    ?= $(shell nproc)
 CELLS   ?= cells/calibration.yaml cells/calibration_extracted.yaml cells/ci.yaml
+LIBRARY_CELLS ?= cells/library.yaml
+LIBRARY_BUILD ?= build/library
+LIBRARY_CONFIGS := signoff/library.toml signoff/library_hv.toml
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml $(LIBRARY_CONFIGS),$(CONFIGS))
 DISABLE_LIB ?= build/lib/calibration__tt_025C_1v80.lib build/lib/calibration__ss_100C_1v60.lib \
                build/lib/calibration__ff_n40C_1v95.lib build/lib/calibration_extracted__tt_025C_1v80.lib
 DISABLE_CELLS ?= cells/calibration.yaml cells/calibration_extracted.yaml
@@ -24,6 +27,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: setup lib netlists extracted test pytest signoff check-map check-disable check-power \
         check-binding check-noise check-wire check-xtalk check-paths margins wire-model grids bench \
+        library library-grids library-lib library-signoff map-gcd report-library \
         extract parasitics \
         report clean
 
@@ -69,6 +73,45 @@ margins: setup
 # The paper's line model against the RLC ladder of each wire file.
 wire-model: setup
 	$(BIN)/prelay wire-model --output $(WIRE_REPORT)
+
+# ---- the full own library (outside CI) ---------------------------------
+
+# Grids whose record of netlist and method is missing or differs are refined
+# (and cells/grids.yaml rewritten), every cell of cells/library.yaml is
+# characterised at every corner of its library into build/library/, one
+# file is merged per library and corner, both library configurations are
+# signed off, the gcd design is mapped and timed, and reports/library.md is
+# written from those runs.
+library: setup
+	$(MAKE) library-grids library-lib
+	status=0; $(MAKE) library-signoff || status=1; \
+	$(MAKE) map-gcd report-library || exit 1; exit $$status
+
+library-grids: setup
+	$(BIN)/prelay --jobs $(JOBS) --build $(LIBRARY_BUILD) grids $(LIBRARY_CELLS)
+
+library-lib: setup
+	$(BIN)/prelay --jobs $(JOBS) --build $(LIBRARY_BUILD) lib $(LIBRARY_CELLS)
+	for folder in $(LIBRARY_BUILD)/lib/*/*/; do \
+	  library=$$(basename $$(dirname $$folder)); corner=$$(basename $$folder); \
+	  $(BIN)/prelay merge $$folder $(LIBRARY_BUILD)/$${library}__$$corner.lib || exit 1; \
+	done
+
+library-signoff:
+	status=0; \
+	for config in $(LIBRARY_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+map-gcd: setup
+	$(BIN)/prelay map-gcd $(LIBRARY_BUILD)/prelay__tt_025C_1v80.lib \
+	  --output $(LIBRARY_BUILD)/gcd/gcd.json
+
+report-library: setup
+	$(BIN)/prelay report-library build/signoff/library/report.json \
+	  build/signoff/library_hv/report.json --cells $(LIBRARY_CELLS) \
+	  --gcd $(LIBRARY_BUILD)/gcd/gcd.json --output reports/library.md
 
 # ---- parasitic share of the calibration gap (outside CI) ----------------
 

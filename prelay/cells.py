@@ -34,7 +34,7 @@ OWN_CELL_KEYS = {"name": True, "kind": True, "flavour": True, "unit": True, "sta
                  "size": False, "finger_um": False}
 UNIT_KEYS = {"wn_um": True, "wp_um": True, "l_um": True}
 FINGER_KEYS = {"nfet": True, "pfet": True}
-KINDS = {"rpt": "stages", "buf": "stages", "nand2": "size"}
+KINDS = {"inv": "size", "rpt": "stages", "buf": "stages", "nand2": "size"}
 FINGER_UM = 2.0
 GRID_UM = 0.005
 MOST_FINGERS = 200       # fingers of one device

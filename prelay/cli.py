@@ -41,7 +41,7 @@ def command_merge(arguments):
 
 def command_grids(arguments):
     grids.run(arguments.cells, arguments.grids, arguments.build, arguments.jobs,
-              arguments.corner, arguments.library, log=_log)
+              arguments.corner, arguments.library, log=_log, every=arguments.all)
 
 
 # ---- report -----------------------------------------------------------
@@ -172,10 +172,15 @@ def build_parser():
             command.add_argument("--library", help="the corners of this library alone "
                                  "(default: every library)")
         command.set_defaults(handler=handler)
+        return command
 
     cell_list_command("lib", "characterise cell lists into Liberty in one run", command_lib,
                       lists=True)
-    cell_list_command("grids", "refine the grids of a cell list", command_grids)
+    refine = cell_list_command("grids", "refine the grids of a cell list whose record of "
+                               "netlist and method is missing or differs", command_grids)
+    refine.add_argument("--all", action="store_true",
+                        help="refine every grid of the list (default: only those whose "
+                        "record is missing or differs)")
     cell_list_command("netlist", "write the subcircuits of the own cells", command_netlist,
                       corner=False)
     cell_list_command("bench", "engine against bare ngspice on inv_1", command_bench,

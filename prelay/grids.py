@@ -2,7 +2,9 @@
 # grids.py  grid file, bilinear lookup and grid refinement
 # ------------------------------------------------------------------
 import bisect
+import hashlib
 import math
+import re
 from pathlib import Path
 
 import yaml
@@ -32,6 +34,12 @@ SLEW_END_SETTLED = 0.02        # slew end search stops on a change below this sh
 REFERENCE_STEP = 1.25          # second load guess away from the reference corner
 FIGURES = ("delay", "transition", "energy")
 SLEW_ENDS = "slew_end_ns"      # grid file key of each corner: library to slew end
+# Version of the refinement method. Raise it with any change to refinement,
+# the delay deck or its measurement that would give other axes; every grid
+# recorded under another version is then refined again.
+METHOD = 1
+DIGEST = "netlist_sha256"      # grid entry keys of the record a grid was refined on
+METHOD_KEY = "method"
 HEADER = """\
 # ------------------------------------------------------------------
 # {name}  characterisation grids per corner and cell
@@ -43,6 +51,13 @@ HEADER = """\
 # midpoints to both. slew_end_ns gives the slew end of each own library
 # at a corner, which later runs keep. settle_ns is the settling time
 # after the input ramp at no load and the time added per pF of load.
+# netlist_sha256 is the SHA-256 of the SPICE lines of the subcircuit that
+# a grid was refined on (comment and blank lines left out) and method the
+# refinement method's version (prelay/grids.py, METHOD); prelay grids
+# refines every grid whose record is missing or differs, and prelay lib
+# refuses such a grid. The records of the grids refined at 3684b59 (every
+# cell of cells/ci.yaml and of the two calibration lists) were written at
+# their present netlists, which no commit since 3684b59 has changed.
 """
 
 
@@ -92,6 +107,58 @@ def write(path, data, command):
     text = HEADER.format(name=Path(path).name, command=command) + yaml.safe_dump(
         data, sort_keys=True, default_flow_style=None, width=100)
     Path(path).write_text(text)
+
+
+# ---- record of the netlist and method -------------------------------
+
+def netlist_digest(cell):
+    """SHA-256 of the SPICE lines of the cell's subcircuit in its netlist
+    file, comment and blank lines left out, so that a header naming the list
+    that wrote the file does not count."""
+    path = Path(cell.netlist) if cell.netlist is not None else None
+    if path is None or not path.is_file():
+        raise GridError(f"{cell.name}: netlist {path} does not exist")
+    lines, inside = [], False
+    start = re.compile(rf"\.subckt\s+{re.escape(cell.name)}(\s|$)", re.IGNORECASE)
+    for line in path.read_text().splitlines():
+        text = line.rstrip()
+        if not inside:
+            inside = bool(start.match(text.lstrip()))
+        if inside and text.strip() and not text.lstrip().startswith("*"):
+            lines.append(text)
+            if text.lstrip().lower().startswith(".ends"):
+                break
+    if not lines or not lines[-1].lstrip().lower().startswith(".ends"):
+        raise GridError(f"{cell.name}: no complete .subckt {cell.name} in {path}")
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def record(cell):
+    """Grid entry keys that record what a grid is refined on."""
+    return {DIGEST: netlist_digest(cell), METHOD_KEY: METHOD}
+
+
+def stale(data, corner, cell):
+    """Why the grid of a cell at a corner must be refined, or None when it
+    was refined on the cell's present netlist by the present method."""
+    entry = data.get(corner, {}).get(cell.name) if isinstance(data.get(corner), dict) else None
+    if not isinstance(entry, dict):
+        return "no grid"
+    if DIGEST not in entry or METHOD_KEY not in entry:
+        return "no record of the netlist and method it was refined on"
+    digest = netlist_digest(cell)
+    if entry[DIGEST] != digest:
+        return (f"refined on netlist {str(entry[DIGEST])[:12]}, not on the present "
+                f"{digest[:12]}")
+    if entry[METHOD_KEY] != METHOD:
+        return f"refined by method {entry[METHOD_KEY]!r}, not by the present {METHOD}"
+    return None
+
+
+def check_record(data, corner, cell):
+    reason = stale(data, corner, cell)
+    if reason is not None:
+        raise GridError(f"grid of {cell.name} at {corner}: {reason}; run make grids")
 
 
 # ---- lookup ---------------------------------------------------------
@@ -421,8 +488,10 @@ def kit_start(kit_name, cells, corner):
 
 # ---- flow -------------------------------------------------------------
 
-def run(cell_list_path, grid_path, build, jobs, corner_name=None, library=None, log=print):
-    """Refine the grids of every cell of a list and write them into the grid file."""
+def run(cell_list_path, grid_path, build, jobs, corner_name=None, library=None, log=print,
+        every=False):
+    """Refine the grids of the cells of a list whose record is missing or
+    differs (every grid with every=True) and write them into the grid file."""
     cell_list = cells.read(cell_list_path)
     netlist.write_all(cell_list, build, log)
     header = kit.kit_header(cell_list.kit)
@@ -432,35 +501,68 @@ def run(cell_list_path, grid_path, build, jobs, corner_name=None, library=None, 
     data = load(path) if path.is_file() else {}
     reference_loads = {}
 
-    for corner, corner_cells in cell_list.select(corner_name, library):
-        log(f"{corner.library} {corner.name}: {len(corner_cells)} cells")
+    selected = cell_list.select(corner_name, library)
+    work = []
+    for corner, corner_cells in selected:
+        chosen = corner_cells
+        if not every:
+            reasons = {cell.name: stale(data, corner.name, cell) for cell in corner_cells}
+            for cell in corner_cells:
+                if reasons[cell.name] is None:
+                    log(f"{corner.name} {cell.name}: grid is current")
+            chosen = [cell for cell in corner_cells if reasons[cell.name] is not None]
+        if chosen:
+            work.append((corner, chosen, corner_cells))
+    total = sum(len(chosen) for _, chosen, _ in work)
+    log(f"{total} of {sum(len(c) for _, c in selected)} cell corners to refine")
+    done = 0
+
+    def loads_at_reference(library_name, wanted):
+        """Load ends at the library's reference corner of the cells wanted,
+        found for those not found yet in this run."""
+        found = reference_loads.setdefault(library_name, {})
+        missing = [cell for cell in wanted if cell.name not in found]
+        if missing:
+            reference = cell_list.reference(library_name)
+            log(f"load ends at the reference corner {reference.name}")
+            found.update(load_end(engine, missing, reference, header, models, log=log))
+        return {cell.name: found[cell.name] for cell in wanted}
+
+    for corner, corner_cells, library_cells in work:
+        log(f"{corner.library} {corner.name}: {len(corner_cells)} cells "
+            f"({done} of {total} cell corners done)")
         if cell_list.kit_cell:
             start = kit_start(cell_list.kit, corner_cells, corner.name)
         else:
             reference = cell_list.reference(corner.library)
             if corner.name == reference.name:
-                start, end, reference_loads[corner.library] = own_start(
-                    engine, corner_cells, corner, header, models, log=log)
+                start, end, ends = own_start(engine, corner_cells, corner, header, models,
+                                             log=log)
+                reference_loads.setdefault(corner.library, {}).update(ends)
             else:
-                if corner.library not in reference_loads:
-                    log(f"load ends at the reference corner {reference.name}")
-                    reference_loads[corner.library] = load_end(
-                        engine, corner_cells, reference, header, models, log=log)
                 end = recorded_slew_end(data, corner.name, corner.library)
                 if end is not None:
                     log(f"slew end {end:g} ns as {path} records it")
+                else:
+                    # The slew end is the library's at the corner, so it is
+                    # found from every cell of the library there.
+                    end = slew_end(engine, library_cells, corner, header, models,
+                                   loads_at_reference(corner.library, library_cells), log)
                 start, end, _ = own_start(engine, corner_cells, corner, header, models,
-                                          reference_loads[corner.library], end, log)
+                                          loads_at_reference(corner.library, corner_cells),
+                                          end, log)
             data.setdefault(corner.name, {}).setdefault(SLEW_ENDS, {})[corner.library] = end
         settle = probe_settle(engine, corner_cells, corner, header, models, start)
         axes = refine_cells(engine, corner_cells, corner, header, models, start, settle,
                             log=log)
         for cell in corner_cells:
             entry = {"settle_ns": settle[cell.name][0],
-                     "settle_ns_per_pf": settle[cell.name][1]}
+                     "settle_ns_per_pf": settle[cell.name][1], **record(cell)}
             for pin, table in tables(cell):
                 slews, loads = axes[cell.name][pin][table]
                 entry.setdefault(pin, {})[table] = {"slew_ns": slews, "load_pf": loads}
             data.setdefault(corner.name, {})[cell.name] = entry
         write(path, data, f"prelay grids {cell_list_path}")
-    log(f"wrote {path}")
+        done += len(corner_cells)
+    if work:
+        log(f"wrote {path}")

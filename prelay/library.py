@@ -39,6 +39,7 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
             plans = []
             for cell in corner_cells:
                 grid, settle = grids.cell_grid(grid_data, corner.name, cell)
+                grids.check_record(grid_data, corner.name, cell)
                 cell_jobs = characterise.jobs_for(cell, corner, library_header, models, grid,
                                                   settle)
                 plans.append((cell, grid, settle, cell_jobs))

@@ -213,8 +213,15 @@ class Progress:
     every PROGRESS_SECONDS in a log, or one updating line on a terminal.
     A point counts as done when the next one starts or its deck ends."""
 
-    def __init__(self, decks, points, log, terminal=None, clock=time.monotonic):
+    def __init__(self, decks, points, log, terminal=None, clock=time.monotonic, cells=None):
         self.decks, self.points = decks, points
+        # Cell of each deck (None for a deck of no one cell), so that the line
+        # also counts the cells whose decks are all done.
+        self.cells = {}
+        for name in cells or ():
+            if name is not None:
+                self.cells[name] = self.cells.get(name, 0) + 1
+        self.cells_total = len(self.cells)
         self.log = log
         self.terminal = terminal
         self.clock = clock
@@ -224,7 +231,11 @@ class Progress:
         self.lock = threading.Lock()
 
     def line(self):
-        return (f"  decks {self.decks_done} of {self.decks}, points {self.points_done} "
+        cells = ""
+        if self.cells_total:
+            done = sum(1 for left in self.cells.values() if left == 0)
+            cells = f"cells {done} of {self.cells_total}, "
+        return (f"  {cells}decks {self.decks_done} of {self.decks}, points {self.points_done} "
                 f"of {self.points}, {self.clock() - self.started:.0f} s")
 
     def _show(self, last):
@@ -248,8 +259,12 @@ class Progress:
             self.points_done += 1
             self._show(False)
 
-    def done(self, deck):
+    def done(self, deck, cell=None):
         with self.lock:
+            if cell is not None:
+                if self.cells.get(cell, 0) < 1:
+                    raise RunError(f"progress: a deck of {cell} done beyond its count")
+                self.cells[cell] -= 1
             self.decks_done += 1
             self.points_done += len(deck.points) - self.counted.pop(id(deck), 0)
             if self.decks_done > self.decks:
@@ -410,19 +425,24 @@ class Engine:
             staging.rmdir()
         return Output(deck, stdout, False, values)
 
-    def run_all(self, decks):
+    def run_all(self, decks, cells=None):
         """Every deck through the pool, outputs in the order of the decks.
-        The first failure or a stop kills the running ngspice processes
-        and is raised as it is, naming its deck."""
+        cells names the cell of each deck (None for a deck of no one cell)
+        for the progress line. The first failure or a stop kills the
+        running ngspice processes and is raised as it is, naming its deck."""
         decks = list(decks)
+        cells = list(cells) if cells is not None else [None] * len(decks)
+        if len(cells) != len(decks):
+            raise RunError(f"progress: {len(cells)} cells named for {len(decks)} decks")
         progress = Progress(len(decks), sum(len(deck.points) for deck in decks), self.log,
-                            self.terminal)
+                            self.terminal, cells=cells)
         self.stopping.clear()
         with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
             futures = [pool.submit(self.run, deck, progress) for deck in decks]
+            cell_of = {id(future): cell for future, cell in zip(futures, cells)}
             try:
                 for future in concurrent.futures.as_completed(futures):
-                    progress.done(future.result().deck)
+                    progress.done(future.result().deck, cell_of[id(future)])
                 return [future.result() for future in futures]
             except BaseException:
                 for future in futures:
@@ -441,7 +461,9 @@ class Engine:
         their order, and those of the decks in theirs."""
         built = sessions(parts, self.jobs)
         decks = list(decks)
-        everything = self.run_all([session.deck for session in built] + decks)
+        cells = [parts[session.places[0][0]].circuit.get("cell") for session in built]
+        everything = self.run_all([session.deck for session in built] + decks,
+                                  cells + [None] * len(decks))
         outputs, extra = everything[:len(built)], everything[len(built):]
         values = [[None] * len(part.points) for part in parts]
         cached = [True] * len(parts)

@@ -207,7 +207,7 @@ def test_even_chain_does_not_invert(tmp_path):
     ({"stages__a": 2}, "unknown key 'a'"),
     ({"stages__rule": "binary"}, "key 'stages.rule'"),
     ({"size": 2}, "key 'size' does not apply to kind rpt"),
-    ({"kind": "inv", "name": "prelay_inv_std_1"}, "key 'kind'"),
+    ({"kind": "dff", "name": "prelay_dff_std_1"}, "key 'kind'"),
     ({"flavour": "xvt", "name": "prelay_rpt_xvt_7"}, "key 'flavour'"),
     ({"name": "prelay_rpt_hvt_7"}, "key 'name'"),
     ({"stages__ratio": 0}, "key 'stages.ratio' must be positive"),

@@ -107,7 +107,7 @@ def test_run_header_counts_the_points_that_the_progress_line_counts(tmp_path, mo
     from prelay import spice
     found, counted = [], {}
 
-    def stop(self, decks):
+    def stop(self, decks, cells=None):
         counted["points"] = sum(len(deck.points) for deck in decks)
         raise spice.RunError("counted")
 
