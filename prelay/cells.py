@@ -463,3 +463,30 @@ def read(path):
         for library in found.libraries:
             found.reference(library)
     return found
+
+
+def check_shared(paths):
+    """A cell named in more than one list has one record in all of them,
+    because the lists share their grids."""
+    records = {}
+    for path in paths:
+        try:
+            data = yaml.safe_load(Path(path).read_text())
+        except (OSError, yaml.YAMLError) as error:
+            raise CellListError(f"{path}: {error}") from None
+        if not isinstance(data, dict) or not isinstance(data.get("cells"), list):
+            raise CellListError(f"{path}: key 'cells' must be a list")
+        for record in data["cells"]:
+            if not isinstance(record, dict) or "name" not in record:
+                raise CellListError(f"{path}: a cell record without a name")
+            records.setdefault(record["name"], []).append((Path(path), record))
+    for name, found in records.items():
+        first_path, first = found[0]
+        for path, record in found[1:]:
+            keys = sorted(key for key in set(first) | set(record)
+                          if first.get(key) != record.get(key))
+            if keys:
+                raise CellListError(f"{name}: the records in {first_path} and {path} differ "
+                                    f"in {', '.join(keys)}")
+    return sorted(name for name, found in records.items() if len(found) > 1)
+

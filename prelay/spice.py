@@ -131,7 +131,7 @@ def pieces(counts, workers):
     for name, count in counts.items():
         if count < 1:
             raise RunError(f"session {name} has no points")
-        number = max(1, -(-count * workers // total))
+        number = min(count, max(1, -(-count * workers // total)))
         size, extra = divmod(count, number)
         found += [(name, index, size + (index < extra)) for index in range(number)]
     return sorted(found, key=lambda piece: (-piece[2], piece[0], piece[1]))

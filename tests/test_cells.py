@@ -508,3 +508,71 @@ def test_kit_cells_take_the_rating_of_the_kit(tmp_path):
                                           "vdd": 2.0, "temp": 25}])
     with pytest.raises(cells.CellListError, match="1.95 V rating of the sky130_fd_sc_hd cells"):
         cells.read(write(tmp_path, data))
+
+
+# ---- full own library ---------------------------------------------------
+
+def test_cells_in_both_committed_lists_have_one_record():
+    shared = cells.check_shared(["cells/ci.yaml", "cells/library.yaml"])
+    ci = {record["name"] for record in yaml.safe_load(open("cells/ci.yaml"))["cells"]}
+    assert set(shared) == ci
+
+
+def own_list(tmp_path, name, record):
+    data = {"kit": "sky130_fd_sc_hd", "kit_cell": False,
+            "corners": {"prelay": [{"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8,
+                                    "temp": 25}]},
+            "cells": [record]}
+    path = tmp_path / name
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+RECORD = {"name": "prelay_rpt_std_7", "kind": "rpt", "flavour": "std",
+          "unit": {"wn_um": 0.65, "wp_um": 1.0, "l_um": 0.15},
+          "stages": {"rule": "geometric", "first": 1, "count": 3}}
+
+
+@pytest.mark.parametrize("first_changed", [True, False])
+def test_records_differing_in_one_key_fail_in_both_orders(tmp_path, first_changed):
+    other = {**RECORD, "stages": {"rule": "geometric", "first": 1, "count": 4}}
+    first, second = (other, RECORD) if first_changed else (RECORD, other)
+    paths = [own_list(tmp_path, "a.yaml", first), own_list(tmp_path, "b.yaml", second)]
+    with pytest.raises(cells.CellListError, match=r"prelay_rpt_std_7: .*a.yaml and .*b.yaml "
+                                                  r"differ in stages"):
+        cells.check_shared(paths)
+
+
+def test_equal_records_pass_and_a_garbled_list_fails(tmp_path):
+    paths = [own_list(tmp_path, "a.yaml", RECORD), own_list(tmp_path, "b.yaml", dict(RECORD))]
+    assert cells.check_shared(paths) == ["prelay_rpt_std_7"]
+    garbled = tmp_path / "c.yaml"
+    garbled.write_text("cells: [name: {\n")
+    with pytest.raises(cells.CellListError, match="c.yaml"):
+        cells.check_shared(paths + [garbled])
+
+
+def test_inverter_record_is_one_stage_with_function_not_a_and_negative_unate(tmp_path):
+    from prelay import characterise, logic
+    record = {"name": "prelay_inv_hvt_1", "kind": "inv", "flavour": "hvt",
+              "unit": {"wn_um": 0.65, "wp_um": 1.0, "l_um": 0.15}, "size": 1}
+    cell = cells.read(own_list(tmp_path, "inv.yaml", record)).cells[0]
+    assert cell.design.sizes == [1.0]
+    assert (cell.inputs, cell.output) == (["A"], "Y")
+    assert [cell.function({"A": level}) for level in (0, 1)] == [1, 0]
+    assert logic.timing_sense(cell.function, "A", cell.inputs) == "negative_unate"
+    assert [arc.sense for arc in characterise.cell_arcs(cell)] == ["negative_unate"]
+
+
+def test_inverter_takes_a_size_and_no_stages(tmp_path):
+    record = {"name": "prelay_inv_std_1", "kind": "inv", "flavour": "std",
+              "unit": {"wn_um": 0.65, "wp_um": 1.0, "l_um": 0.15},
+              "stages": {"rule": "geometric", "first": 1, "count": 1}}
+    with pytest.raises(cells.CellListError, match="key 'stages' does not apply to kind inv"):
+        cells.read(own_list(tmp_path, "inv.yaml", record))
+
+
+def test_unknown_flavour_fails_naming_it(tmp_path):
+    record = {**RECORD, "name": "prelay_rpt_nokit_7", "flavour": "nokit"}
+    with pytest.raises(cells.CellListError, match="found 'nokit'"):
+        cells.read(own_list(tmp_path, "flavour.yaml", record))

@@ -353,3 +353,126 @@ def test_load_end_band_edges(monkeypatch, share, expected):
     ends = grids.load_end(None, [Named("cell")], Corner, None, None, 4.0,
                           {"cell": (0.1, 0.2)}, log=lambda text: None)
     assert ends == {"cell": expected}
+
+
+# ---- record of the netlist and method -----------------------------------
+
+NETLIST = """* prelay_inv_std_1  written by prelay netlist cells/a.yaml
+.subckt prelay_inv_std_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.150
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.000 l=0.150
+.ends
+"""
+
+
+class Netlisted:
+    def __init__(self, path, name="prelay_inv_std_1"):
+        self.name, self.netlist = name, path
+
+
+def recorded(tmp_path, text=NETLIST, **changes):
+    path = tmp_path / "cell.sp"
+    path.write_text(text)
+    cell = Netlisted(path)
+    data = entry(**{**grids.record(cell), **changes})
+    data["tt_025C_1v80"][cell.name] = data["tt_025C_1v80"].pop("cell_1")
+    return cell, data
+
+
+def test_grid_on_the_present_netlist_and_method_is_current(tmp_path):
+    cell, data = recorded(tmp_path)
+    assert grids.stale(data, "tt_025C_1v80", cell) is None
+    grids.check_record(data, "tt_025C_1v80", cell)
+
+
+def test_netlist_one_byte_different_makes_the_grid_stale(tmp_path):
+    cell, data = recorded(tmp_path)
+    cell.netlist.write_text(NETLIST.replace("w=0.650", "w=0.655"))
+    assert "not on the present" in grids.stale(data, "tt_025C_1v80", cell)
+    with pytest.raises(grids.GridError, match="prelay_inv_std_1 at tt_025C_1v80: refined on "
+                                              "netlist"):
+        grids.check_record(data, "tt_025C_1v80", cell)
+
+
+def test_header_comment_does_not_count(tmp_path):
+    cell, data = recorded(tmp_path)
+    cell.netlist.write_text(NETLIST.replace("cells/a.yaml", "cells/b.yaml") + "\n* end\n")
+    assert grids.stale(data, "tt_025C_1v80", cell) is None
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({grids.METHOD_KEY: grids.METHOD - 1}, "refined by method"),
+    ({grids.DIGEST: None}, "not on the present"),
+])
+def test_other_method_or_digest_is_stale(tmp_path, changes, words):
+    cell, data = recorded(tmp_path, **changes)
+    assert words in grids.stale(data, "tt_025C_1v80", cell)
+
+
+def test_missing_record_or_grid_is_stale(tmp_path):
+    cell, data = recorded(tmp_path)
+    del data["tt_025C_1v80"][cell.name][grids.DIGEST]
+    assert "no record" in grids.stale(data, "tt_025C_1v80", cell)
+    assert grids.stale(data, "ss_100C_1v60", cell) == "no grid"
+
+
+@pytest.mark.parametrize("text", ["", NETLIST.replace(".ends\n", ""),
+                                  NETLIST.replace("prelay_inv_std_1 A", "prelay_inv_std_4 A")])
+def test_missing_or_cut_subcircuit_fails(tmp_path, text):
+    path = tmp_path / "cell.sp"
+    path.write_text(text)
+    with pytest.raises(grids.GridError, match="no complete .subckt prelay_inv_std_1"):
+        grids.netlist_digest(Netlisted(path))
+    with pytest.raises(grids.GridError, match="does not exist"):
+        grids.netlist_digest(Netlisted(tmp_path / "absent.sp"))
+
+
+def test_refinement_takes_the_stale_grid_alone(tmp_path, monkeypatch):
+    from prelay import cells, netlist
+    records = [{"name": name, "kind": "inv", "flavour": "std",
+                "unit": {"wn_um": 0.65, "wp_um": 1.0, "l_um": 0.15}, "size": size}
+               for name, size in (("prelay_inv_std_1", 1), ("prelay_inv_std_4", 4))]
+    cell_list = tmp_path / "list.yaml"
+    cell_list.write_text(yaml.safe_dump({
+        "kit": "sky130_fd_sc_hd", "kit_cell": False,
+        "corners": {"prelay": [{"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8,
+                                "temp": 25}]},
+        "cells": records}))
+    build = tmp_path / "build"
+    written = cells.read(cell_list)
+    netlist.write_all(written, build, lambda text: None)
+    data = {"tt_025C_1v80": {}}
+    for cell in written.cells:
+        data["tt_025C_1v80"].update(entry(**grids.record(cell))["tt_025C_1v80"])
+        data["tt_025C_1v80"][cell.name] = data["tt_025C_1v80"].pop("cell_1")
+    digest = data["tt_025C_1v80"]["prelay_inv_std_4"][grids.DIGEST]
+    data["tt_025C_1v80"]["prelay_inv_std_4"][grids.DIGEST] = \
+        digest[:-1] + ("0" if digest[-1] != "0" else "1")
+    path = write(tmp_path, data)
+
+    refined = []
+
+    def start(engine, chosen, corner, header, models, log=print, **keywords):
+        refined.extend(cell.name for cell in chosen)
+        axes = {cell.name: {"A": (SLEWS, LOADS)} for cell in chosen}
+        return axes, grids.SLEW_END, {cell.name: LOADS[-1] for cell in chosen}
+
+    monkeypatch.setattr(grids, "own_start", start)
+    monkeypatch.setattr(grids, "probe_settle",
+                        lambda engine, chosen, *rest: {cell.name: (1.0, 10.0) for cell in chosen})
+    monkeypatch.setattr(grids, "refine_cells", lambda engine, chosen, corner, header, models,
+                        start, settle, log=print: {
+                            cell.name: {"A": {edge: [SLEWS, LOADS] for edge in ("rise", "fall")}}
+                            for cell in chosen})
+    grids.run(cell_list, path, build, 1, log=lambda text: None)
+    assert refined == ["prelay_inv_std_4"]
+    after = grids.load(path)
+    for cell in cells.read(cell_list).cells:
+        cell.netlist = build / "netlist" / f"{cell.name}.sp"
+        assert grids.stale(after, "tt_025C_1v80", cell) is None
+
+    refined.clear()
+    grids.run(cell_list, path, build, 1, log=lambda text: None)
+    assert refined == []
+    grids.run(cell_list, path, build, 1, log=lambda text: None, every=True)
+    assert refined == ["prelay_inv_std_1", "prelay_inv_std_4"]

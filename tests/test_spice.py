@@ -196,6 +196,26 @@ def test_progress_past_the_total_fails():
         progress.done(Deck("b", "", [{}], ()))
 
 
+def test_progress_counts_a_cell_done_when_its_last_deck_is():
+    clock, lines = Clock(), []
+    progress = spice.Progress(4, 4, lines.append, clock=clock,
+                              cells=["inv_1", "nand2_1", "inv_1", None])
+    decks = [Deck(name, "", [{}], ()) for name in "abcd"]
+    progress.done(decks[0], "inv_1")
+    progress.done(decks[3])
+    progress.done(decks[1], "nand2_1")
+    assert progress.line().startswith("  cells 1 of 2, decks 3 of 4")
+    progress.done(decks[2], "inv_1")
+    assert lines == ["  cells 2 of 2, decks 4 of 4, points 4 of 4, 0 s"]
+
+
+def test_progress_of_a_cell_past_its_decks_fails():
+    progress = spice.Progress(2, 2, None, cells=["inv_1", None])
+    progress.done(Deck("a", "", [{}], ()), "inv_1")
+    with pytest.raises(spice.RunError, match="a deck of inv_1 done beyond its count"):
+        progress.done(Deck("b", "", [{}], ()), "inv_1")
+
+
 def test_pool_counts_decks_that_finish_out_of_order(tmp_path, monkeypatch):
     finished = []
 
@@ -293,6 +313,11 @@ def test_pieces_at_the_share_stay_whole_and_one_past_it_split():
     assert spice.pieces({"b": 4, "a": 6}, 2) == [("b", 0, 4), ("a", 0, 3), ("a", 1, 3)]
     with pytest.raises(spice.RunError, match="session a has no points"):
         spice.pieces({"a": 0, "b": 3}, 2)
+
+
+def test_pieces_of_a_small_group_on_many_workers_are_never_empty():
+    assert spice.pieces({"a": 2}, 6) == [("a", 0, 1), ("a", 1, 1)]
+    assert spice.pieces({"a": 1, "b": 1}, 8) == [("a", 0, 1), ("b", 0, 1)]
 
 
 def leakage_part(corner, cell="cell_a", points=2, process=None):
