@@ -105,7 +105,7 @@ library-signoff:
 	exit $$status
 
 map-gcd: setup
-	$(BIN)/prelay map-gcd $(LIBRARY_BUILD)/prelay__tt_025C_1v80.lib \
+	$(BIN)/prelay --build $(LIBRARY_BUILD) map-gcd $(LIBRARY_BUILD)/prelay__tt_025C_1v80.lib \
 	  --output $(LIBRARY_BUILD)/gcd/gcd.json
 
 report-library: setup

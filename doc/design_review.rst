@@ -434,8 +434,7 @@ Section 5 of the project's design review of the architecture records four
 findings on the plan for one ngspice session per cell, template and process
 looping over the corners of that process, for a bound on the energy that
 the window leaves out, and for the full own library signed off by ``make
-library``. They are listed below with what was done. Q4 belongs to a part not
-built yet, so its cover is a row of signoff/pending.
+library``. They are listed below with what was done.
 
 .. list-table::
    :header-rows: 1
@@ -496,9 +495,16 @@ built yet, so its cover is a row of signoff/pending.
      - ``make library`` refines only missing grids, while seven
        library-only cells carry grids from before drain and source
        geometry.
-     - Not built yet. Each grid is to record its netlist's SHA-256 and the
-       refinement method's version.
-     - pending ``plan:library``
+     - Each grid records the SHA-256 of the SPICE lines of the subcircuit it
+       was refined on and the refinement method's version (doc/method.rst,
+       section 6). ``prelay grids``, which ``make library`` runs, refines
+       every grid whose record is missing or differs, and ``prelay lib``
+       refuses such a grid, naming the cell, the corner and the reason.
+     - ``tests/test_grids.py::test_netlist_one_byte_different_makes_the_grid_stale``,
+       ``test_refinement_takes_the_stale_grid_alone``,
+       ``test_other_method_or_digest_is_stale``,
+       ``test_missing_record_or_grid_is_stale`` and
+       ``test_header_comment_does_not_count``
 
 7 Review of the noise plan
 ==========================

@@ -446,6 +446,21 @@ largest output transition at the least load (at least 1 ns), and six times
 the transition per pF at the largest load. CI characterises on the committed
 grids and does not refine.
 
+Each grid records what it was refined on: ``netlist_sha256``, the SHA-256
+of the SPICE lines of the cell's subcircuit with comment and blank lines
+left out (the header of an own netlist names the list that wrote it), and
+``method``, the refinement method's version (``METHOD`` in prelay/grids.py,
+raised with any change to refinement, the delay deck or its measurement
+that would give other axes). ``prelay grids`` refines only the grids whose
+record is missing or differs (``--all`` refines every grid of the list),
+and ``prelay lib`` refuses a grid whose record is missing or differs. A
+library's slew end at a corner stays as the grid file records it, so a
+cell added to a library takes the end of the cells already there; where no
+end is recorded, it is found from every cell of the library at that corner.
+The records of the grids refined at 3684b59 (every cell of cells/ci.yaml
+and of both calibration lists) were written at netlists byte-equal to those
+of that commit.
+
 7 Checks against second simulations
 ===================================
 
@@ -515,12 +530,14 @@ g5v0d10v5 (hv)             5.0 V     gate rating that the device name gives
 Key         Required  Meaning
 ==========  ========  ==========================================================
 name        yes       prelay_KIND_FLAVOUR_DRIVE, checked against kind and flavour
-kind        yes       rpt (tapered inverter chain), buf (two stages), nand2
+kind        yes       inv (one inverter), rpt (tapered inverter chain), buf (two
+                      stages), nand2
 flavour     yes       std, lvt, hvt or hv
 unit        yes       wn_um, wp_um and l_um of the unit inverter
 stages      rpt, buf  rule (geometric or zhou), first, count, and ratio (geometric,
                       e when absent) or a and epsilon (zhou)
-size        nand2     multiple of the unit widths for every device
+size        inv,      multiple of the unit widths for every device
+            nand2
 finger_um   no        largest single device width, 2.0 when absent, one number or
                       nfet and pfet widths
 ==========  ========  ==========================================================

@@ -6,9 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from prelay import (bench, cells, characterise, crosstalk, disable, errors, grids, kit, liberty,
-                    library, mapping, netlist, noise, noise_kit, parasitics, path, power,
-                    report, spice, tail, wire)
+from prelay import (bench, cells, characterise, crosstalk, disable, errors, full_library, gcd,
+                    grids, kit, liberty, library, mapping, netlist, noise, noise_kit,
+                    parasitics, path, power, report, spice, tail, wire)
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 
@@ -130,6 +130,19 @@ def command_check_paths(arguments):
 
 def command_report_paths(arguments):
     path.write_report(arguments.paths, arguments.output)
+    _log(f"wrote {arguments.output}")
+
+
+# ---- full own library ---------------------------------------------------
+
+def command_map_gcd(arguments):
+    summary = gcd.run(arguments.liberty, arguments.output, Path(arguments.build), log=_log)
+    _log(summary)
+
+
+def command_report_library(arguments):
+    cells.check_shared(arguments.shared)
+    full_library.write(arguments.reports, arguments.cells, arguments.gcd, arguments.output)
     _log(f"wrote {arguments.output}")
 
 
@@ -324,6 +337,28 @@ def build_parser():
     paths_report.add_argument("output", help="timed path report to write")
     paths_report.set_defaults(handler=command_report_paths)
 
+    map_gcd = commands.add_parser("map-gcd", help="map the gcd design onto an own library "
+                                  "with the kit's flip-flops and time it in OpenSTA")
+    map_gcd.add_argument("liberty", help="merged own library of tt_025C_1v80")
+    map_gcd.add_argument("--output", default="build/library/gcd/gcd.json",
+                         help="figures of the run (default: build/library/gcd/gcd.json)")
+    map_gcd.set_defaults(handler=command_map_gcd)
+
+    library_report = commands.add_parser("report-library",
+                                         help="full own library report from its sign-off runs")
+    library_report.add_argument("reports", nargs="+", help="report.json of each run")
+    library_report.add_argument("--cells", default="cells/library.yaml",
+                                help="cell list of the library (default: cells/library.yaml)")
+    library_report.add_argument("--shared", nargs="+",
+                                default=["cells/ci.yaml", "cells/library.yaml"],
+                                help="cell lists whose shared cells must have one record "
+                                "(default: cells/ci.yaml cells/library.yaml)")
+    library_report.add_argument("--gcd", help="figures of make map-gcd to report "
+                                "(default: none)")
+    library_report.add_argument("--output", default="reports/library.md",
+                                help="report to write (default: reports/library.md)")
+    library_report.set_defaults(handler=command_report_library)
+
     check_map = commands.add_parser("check-map",
                                     help="map a test design onto every library in build/lib")
     check_map.set_defaults(handler=command_check_map)
@@ -355,7 +390,7 @@ def main(argv=None):
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
             power.PowerError, parasitics.ParasiticsError, tail.TailError, noise.NoiseError,
             noise_kit.KitNoiseError, wire.WireError, crosstalk.CrosstalkError,
-            path.PathError) as error:
+            path.PathError, gcd.GcdError, full_library.LibraryReportError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

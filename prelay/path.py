@@ -326,6 +326,22 @@ def sections_of(text, where):
     return found
 
 
+def report_sections(text, wanted, where):
+    """The marked sections of an STA log, which must be those wanted, with
+    nothing printed after the last ("end")."""
+    found = sections_of(text, where)
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise PathError(f"{where}: no {', '.join(missing)} section; OpenSTA stopped early")
+    extra = [name for name in found if name not in wanted]
+    if extra:
+        raise PathError(f"{where}: unknown section {', '.join(extra)}")
+    leftover = [line for _, line in found["end"] if line.strip()]
+    if leftover:
+        raise PathError(f"{where}: OpenSTA printed after its reports: {leftover[0].strip()!r}")
+    return found
+
+
 def parse_path(lines, edge, where):
     """Rows and arrival of one report_checks path. Every line must be one
     that the report's format gives."""
@@ -425,21 +441,12 @@ def read_annotation(lines, line, where):
 def read_report(text, line, cell, where):
     """Both paths of an STA log from SPEF and from SDF; the load and
     transition checks must list no violator."""
-    found = sections_of(text, where)
-    wanted = ["rise", "fall", "checks", "annotated", "sdf_rise", "sdf_fall", "end"]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise PathError(f"{where}: no {', '.join(missing)} section; OpenSTA stopped early")
-    extra = [name for name in found if name not in wanted]
-    if extra:
-        raise PathError(f"{where}: unknown section {', '.join(extra)}")
+    found = report_sections(text, ["rise", "fall", "checks", "annotated", "sdf_rise",
+                                   "sdf_fall", "end"], where)
     violators = [text for _, text in found["checks"] if text.strip()]
     if violators:
         raise PathError(f"{where}: report_check_types lists violators: "
                         + "; ".join(text.strip() for text in violators[:6]))
-    leftover = [text for _, text in found["end"] if text.strip()]
-    if leftover:
-        raise PathError(f"{where}: OpenSTA printed after its reports: {leftover[0].strip()!r}")
     read_annotation(found["annotated"], line, f"{where}, SDF annotation")
     paths = {}
     for prefix, source in (("", "SPEF"), ("sdf_", "SDF")):
