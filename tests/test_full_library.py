@@ -82,7 +82,7 @@ def test_worst_arc_of_each_class_in_both_orders(tree, errors, worst):
     text = (tree / "library.md").read_text()
     assert row(text, "| prelay | tt_025C_1v80 | cell_rise |") == \
         f"| prelay | tt_025C_1v80 | cell_rise | 2 | 0 | 4.00 | 4.00 | {worst} |"
-    assert "`make library` ran on commit abc1234." in text
+    assert "`make library` ran on commit abc1234, and its sign-offs ended on " in text
 
 
 def test_cell_missing_from_the_written_library_is_named_left_out(tree):
