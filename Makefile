@@ -25,7 +25,7 @@ export TMPDIR := /tmp
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup lib netlists extracted test pytest signoff check-map check-disable check-power \
+.PHONY: setup lib netlists extracted test pytest signoff check-map check-disable check-power energy \
         check-binding check-noise check-wire check-xtalk check-paths margins wire-model grids bench \
         library library-grids library-lib library-signoff map-gcd report-library \
         extract parasitics \
@@ -90,11 +90,15 @@ library: setup
 library-grids: setup
 	$(BIN)/prelay --jobs $(JOBS) --build $(LIBRARY_BUILD) grids $(LIBRARY_CELLS)
 
+# A cell that misses at a corner stays out of that corner's merged file; it
+# is named by its row CONFIG:liberty:CELL/CORNER/present in signoff/pending,
+# where CONFIG is library for prelay and library_hv for prelay_hv.
 library-lib: setup
 	$(BIN)/prelay --jobs $(JOBS) --build $(LIBRARY_BUILD) lib $(LIBRARY_CELLS)
 	for folder in $(LIBRARY_BUILD)/lib/*/*/; do \
 	  library=$$(basename $$(dirname $$folder)); corner=$$(basename $$folder); \
-	  $(BIN)/prelay merge $$folder $(LIBRARY_BUILD)/$${library}__$$corner.lib || exit 1; \
+	  $(BIN)/prelay merge $$folder $(LIBRARY_BUILD)/$${library}__$$corner.lib \
+	    --pending signoff/pending --config library$${library#prelay} || exit 1; \
 	done
 
 library-signoff:
@@ -127,7 +131,7 @@ parasitics: setup extract
 # ---- tests and sign-off ---------------------------------------------
 
 test: lib
-	$(MAKE) pytest check-noise check-xtalk check-paths signoff check-map check-disable check-power report
+	$(MAKE) pytest check-noise check-xtalk check-paths energy signoff check-map check-disable check-power report
 
 pytest: netlists
 	$(BIN)/pytest -q
@@ -156,6 +160,11 @@ check-xtalk: setup
 check-paths: setup
 	$(BIN)/prelay --jobs $(JOBS) check-paths
 
+# Energy per transition of repeated lines by length and supply, with the
+# hand check of half C*vdd^2, from the merged libraries of make lib.
+energy: setup
+	$(BIN)/prelay --jobs $(JOBS) energy
+
 check-noise: setup
 	$(BIN)/prelay --jobs $(JOBS) check-noise $(NOISE_CELLS) $(NOISE_OPTIONS)
 
@@ -178,6 +187,7 @@ report: setup
 	  --check build/check/noise_margins.csv
 	$(BIN)/prelay --jobs $(JOBS) noise-kit cells/calibration.yaml --output reports/noise_kit.md
 	$(BIN)/prelay report-paths build/check/paths.json reports/timed_paths.md
+	$(BIN)/prelay report-energy build/check/energy.json reports/energy.md
 	cp build/check/crosstalk.md reports/crosstalk.md
 	$(MAKE) wire-model
 

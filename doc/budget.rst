@@ -230,3 +230,17 @@ tt_025C_1v20 and tt_025C_1v80 (821 to 899, 549 to 537), and the hv cells
 at tt_025C_3v30 (prelay_buf_hv_4 128 to 121, prelay_nand2_hv_2 728 to
 705). prelay_rpt_hv_7 keeps its 7 by 7 grid at tt_025C_3v30. The cells
 that only cells/library.yaml holds keep their earlier grids.
+
+Since the grid records (design review Q4), ``make library`` refines every
+grid of cells/library.yaml whose record of netlist and method is missing
+or differs. Its runs of 2026-12-24 (one on eight cores that the machine's
+shutdown cut off, then ``make library JOBS=6`` under ``taskset -c 2-7``
+beside a two-core CI on 274022e) refined every corner of the list and
+changed 104 grid records against the committed file, none of them of a
+cell that cells/ci.yaml also holds. Their logs were lost with the machine,
+so the time of the refinement alone is not known.
+
+4 Full own library
+==================
+
+``make library`` runs outside CI.

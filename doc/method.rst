@@ -880,3 +880,65 @@ The noise tables follow the rules below when they are built.
   full-rail glitch does not flip the output, vdd is written as a lower bound
   of the flip height, the reason is documented, and playback checks that
   point one-sided.
+
+12 Line energy
+==============
+
+``make energy`` (prelay/energy.py, decks/energy.sp.j2) runs the repeated
+lines of use case 4 in one ngspice session a library: prelay_rpt_std_7 on
+the paper's wire and on met3 at tt_025C_1v80, tt_025C_1v50 and
+tt_025C_1v20, and prelay_rpt_hv_7 on the paper's wire at tt_025C_3v30,
+tt_025C_2v50 and tt_025C_1v80, each supply a point. Every line of 1, 2, 5
+and 10 mm is in the session side by side, all driven from one ideal input
+source. A line is the timed line of doc/wire.rst, section 5, at another
+length: a driver, segments of 10 pi sections each with a repeater after
+each, and a receiver, and its segment count is the least that keeps each
+segment no longer than the timed line's (1.67 mm on the paper's wire, 1 mm
+on met3), so 1, 2, 3 and 6 segments on the paper's wire and 1, 2, 5 and 10
+on met3. Every supply runs the same segment count, which is within
+max_capacitance at each of the corners, and the run checks that.
+
+The driver and the repeaters of a line draw from its own VPWR and VPB
+sources; the receiver draws from a source of its own that is not
+measured, so a line's energy holds its driver, its repeaters, its wire and
+the receiver's input, and not what the receiver spends inside. The input
+rises at 0.1 ns and falls after the rising edge's wait, each edge a linear
+ramp of 100 ps transition between the kit's slew thresholds (167 ps from
+rail to rail). Each wait is ``WINDOW_SETTLES`` (3) times the settling time
+of the slowest line, the sum of the settling times of its stages from the
+cells' grids, each for its segment's capacitance. Two operating points of
+the same circuit, with the input held low and held high, give each line's
+dc supply current in both states. Energy per transition is
+
+    E = vdd * (Q - I_start * t_1 - I_other * (t_2 - t_1) - I_start * (t_end - t_2)) / 2
+
+where Q is the charge drawn from the line's two sources from 0 to the
+window end, t_1 and t_2 the input's 50 % crossings, I_start the dc current
+of the start state and I_other that of the other state. The output must be
+within 1 % of vdd of its rail before the second edge and at the window end,
+and the delays are the input to receiver-input 50 % delays of each edge.
+
+The largest time step is the wait over 400 (at least 10 ps). The input's
+corners are breakpoints and the truncation-error control refines the
+edges. A run of every point at the timing decks' ramp step (6.7 ps), on
+2026-12-24 with the tree of 274022e and the energy files, moved no energy
+by more than 0.36 % (prelay_hv, 1 mm at 3.3 V) and no delay by more than
+10.2 ps, 0.1 % (prelay_hv, 10 mm at 1.8 V), and took 436 s against 89 s on
+two workers of a loaded machine.
+
+The hand check is half the switched capacitance times vdd^2 at 1 mm and
+the nominal supply of each library and wire (architecture, section 9). The
+capacitance is the wire's (the wire file's per-length value times the
+length) and the gate inputs of the stages of the cells that the line's
+sources drive: the input pin capacitance of the cell from the merged
+Liberty of the corner, times the sum of the stage sizes over the first
+stage's (11.1 for the sizes 1, 2.72 and 7.39), once for each of the
+segments + 1 cells. The drain junctions and gate overlap of the stages'
+outputs are left out, so the simulation lies above the hand figure by them
+and by the short-circuit share, and it must lie from 0 to 25 % above it; a
+miss fails ``make energy`` after the figures are written. In the run above
+the simulation lay 12.7 % above on the paper's wire and 10.0 % above on
+met3 for prelay_rpt_std_7 at 1.8 V (0.379 against 0.336 pJ, 0.468 against
+0.425 pJ), and 19.7 % to 20.1 % above for prelay_rpt_hv_7 at 3.3 V by the
+step used. A factor of 2 in the halving or an energy over one edge alone
+falls outside that band.

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from prelay import (bench, cells, characterise, crosstalk, disable, errors, full_library, gcd,
+from prelay import (bench, cells, characterise, crosstalk, disable, energy, errors, full_library, gcd,
                     grids, kit, liberty, library, mapping, netlist, noise, noise_kit,
                     parasitics, path, power, report, spice, tail, wire)
 
@@ -32,9 +32,16 @@ def command_netlist(arguments):
 
 
 def command_merge(arguments):
-    paths = sorted(Path(arguments.folder).glob("*.lib"))
+    if (arguments.pending is None) != (arguments.config is None):
+        raise liberty.LibertyError("merge: --pending and --config go together")
+    without = []
+    if arguments.pending is not None:
+        without = liberty.left_out(arguments.pending, arguments.config,
+                                   Path(arguments.folder).name)
+    paths = liberty.merge_paths(arguments.folder, without)
     liberty.merge(paths, arguments.output)
-    _log(f"merged {len(paths)} files into {arguments.output}")
+    left = f", leaving out {', '.join(without)}" if without else ""
+    _log(f"merged {len(paths)} files into {arguments.output}{left}")
 
 
 # ---- grids ------------------------------------------------------------
@@ -130,6 +137,15 @@ def command_check_paths(arguments):
 
 def command_report_paths(arguments):
     path.write_report(arguments.paths, arguments.output)
+    _log(f"wrote {arguments.output}")
+
+
+def command_energy(arguments):
+    energy.run(arguments.cells, arguments.build, arguments.jobs, arguments.output, log=_log)
+
+
+def command_report_energy(arguments):
+    energy.write_report(arguments.figures, arguments.output)
     _log(f"wrote {arguments.output}")
 
 
@@ -233,6 +249,12 @@ def build_parser():
     merge = commands.add_parser("merge", help="merge per-cell Liberty files")
     merge.add_argument("folder", help="folder of per-cell files of one library and corner")
     merge.add_argument("output", help="merged Liberty file to write")
+    merge.add_argument("--pending", metavar="FILE",
+                       help="leave out the cells that rows CONFIG:liberty:CELL/CORNER/present "
+                            "of this list name at the folder's corner, each of which must "
+                            "have a file there (default: none left out)")
+    merge.add_argument("--config", metavar="NAME",
+                       help="the signoff configuration whose rows --pending reads")
     merge.set_defaults(handler=command_merge)
 
     summary = commands.add_parser("report", help="calibration report from a sign-off run")
@@ -337,6 +359,20 @@ def build_parser():
     paths_report.add_argument("output", help="timed path report to write")
     paths_report.set_defaults(handler=command_report_paths)
 
+    line_energy = commands.add_parser("energy", help="energy per transition of repeated lines "
+                                      "by length and supply")
+    line_energy.add_argument("cells", nargs="?", default="cells/ci.yaml",
+                             help="own cell list of the line cells (default: cells/ci.yaml)")
+    line_energy.add_argument("--output", default="build/check/energy.json",
+                             help="figures of the run (default: build/check/energy.json)")
+    line_energy.set_defaults(handler=command_energy)
+
+    energy_report = commands.add_parser("report-energy", help="line energy report")
+    energy_report.add_argument("figures", help="figures of make energy "
+                               "(build/check/energy.json)")
+    energy_report.add_argument("output", help="energy report to write")
+    energy_report.set_defaults(handler=command_report_energy)
+
     map_gcd = commands.add_parser("map-gcd", help="map the gcd design onto an own library "
                                   "with the kit's flip-flops and time it in OpenSTA")
     map_gcd.add_argument("liberty", help="merged own library of tt_025C_1v80")
@@ -390,7 +426,8 @@ def main(argv=None):
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
             power.PowerError, parasitics.ParasiticsError, tail.TailError, noise.NoiseError,
             noise_kit.KitNoiseError, wire.WireError, crosstalk.CrosstalkError,
-            path.PathError, gcd.GcdError, full_library.LibraryReportError) as error:
+            path.PathError, gcd.GcdError, full_library.LibraryReportError,
+            energy.EnergyError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1
     return 0

@@ -93,6 +93,42 @@ def _split(path):
     return TEMPLATE.sub("", header), templates, text[start.start():end]
 
 
+def left_out(pending, config, corner):
+    """Cells that signoff/pending leaves out of one corner of a library:
+    rows CONFIG:liberty:CELL/CORNER/present, each named once."""
+    cells = []
+    for number, line in enumerate(Path(pending).read_text().splitlines(), 1):
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        parts = key.split(":")
+        if len(parts) != 3 or parts[0] != config or parts[1] != "liberty":
+            continue
+        item = parts[2].split("/")
+        if len(item) == 2 and item[1] == "present":
+            if item[0] == corner:
+                raise LibertyError(f"{pending}:{number}: {corner} is left out whole; "
+                                   f"drop its lib from the configuration instead of merging it")
+            continue
+        if len(item) != 3 or item[2] != "present" or not item[0] or not item[1]:
+            raise LibertyError(f"{pending}:{number}: liberty row {key} is not "
+                               f"{config}:liberty:CELL/CORNER/present")
+        if item[1] == corner:
+            if item[0] in cells:
+                raise LibertyError(f"{pending}:{number}: {item[0]} at {corner} listed twice")
+            cells.append(item[0])
+    return cells
+
+
+def merge_paths(folder, without=()):
+    """Per-cell files of a folder, less those of the cells named in
+    without, each of which must have a file there."""
+    paths = sorted(Path(folder).glob("*.lib"))
+    names = {path.stem for path in paths}
+    unknown = [name for name in without if name not in names]
+    if unknown:
+        raise LibertyError(f"{folder}: no file of {', '.join(unknown)} to leave out")
+    return [path for path in paths if path.stem not in set(without)]
+
+
 def merge(paths, output):
     paths = sorted(Path(path) for path in paths)
     if not paths:

@@ -82,6 +82,45 @@ def test_merge_of_nothing_or_no_cell_fails(tmp_path):
         liberty.merge([empty], tmp_path / "merged.lib")
 
 
+PENDING = """# pending
+noise:immunity                   not built yet
+library:liberty:cell_b/tt_025C_1v80/present   tool: a test row
+library:liberty:cell_a/ff_n40C_1v95/present   a test row of another corner
+library_hv:liberty:cell_c/tt_025C_1v80/present   a test row of another configuration
+"""
+
+
+def test_merge_leaves_out_the_cells_pending_names_at_its_corner(tmp_path, header):
+    for name in ("cell_a", "cell_b", "cell_c"):
+        write_cell(tmp_path, header, name)
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING)
+    without = liberty.left_out(pending, "library", "tt_025C_1v80")
+    assert without == ["cell_b"]
+    assert liberty.left_out(pending, "library", "ff_n40C_1v95") == ["cell_a"]
+    assert liberty.left_out(pending, "library_hv", "tt_025C_1v80") == ["cell_c"]
+    paths = liberty.merge_paths(tmp_path, without)
+    liberty.merge(paths, tmp_path / "merged.out")
+    cells = parse_liberty((tmp_path / "merged.out").read_text()).get_groups("cell")
+    assert sorted(str(c.args[0]).strip('"') for c in cells) == ["cell_a", "cell_c"]
+
+
+def test_merge_of_a_cell_with_no_file_or_a_garbled_row_fails(tmp_path, header):
+    write_cell(tmp_path, header, "cell_a")
+    with pytest.raises(liberty.LibertyError, match="no file of nokit_cell"):
+        liberty.merge_paths(tmp_path, ["nokit_cell"])
+    pending = tmp_path / "pending"
+    pending.write_text("library:liberty:cell_a/tt_025C_1v80   no present item\n")
+    with pytest.raises(liberty.LibertyError, match="is not library:liberty:CELL/CORNER/present"):
+        liberty.left_out(pending, "library", "tt_025C_1v80")
+    pending.write_text("library:liberty:tt_025C_1v80/present   the whole corner\n")
+    with pytest.raises(liberty.LibertyError, match="left out whole"):
+        liberty.left_out(pending, "library", "tt_025C_1v80")
+    assert liberty.left_out(pending, "library", "ff_n40C_1v95") == []
+    with pytest.raises(FileNotFoundError):
+        liberty.left_out(tmp_path / "missing", "library", "tt_025C_1v80")
+
+
 @pytest.mark.parametrize("rise_end, fall_end", [(5.2, 4.0), (4.0, 5.2)])
 def test_limits_are_the_ends_of_unequal_axes(header, rise_end, fall_end):
     data = model("cell_a", slews=(0.01, 1.0, rise_end), loads=(0.001, 0.3, 2.4))

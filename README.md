@@ -87,13 +87,26 @@ in the cache. Two runs cannot share a build folder, because their workers would
 write into the same run folders: a second `prelay` on a build folder in use
 stops with an error, and runs side by side each take their own `--build`.
 
-cells/library.yaml is the full own library. It is not built in CI, and its
-cells are written into the same prelay library as the CI sample, so it is
-best built in a build folder of its own after its grids are refined:
+cells/library.yaml is the full own library that a user ships: in each 1.8 V
+flavour (std, lvt, hvt) an inverter of unit and of four times unit size, a
+repeater of each sizing rule, two buffer sizes and two NAND2 sizes, and in
+the hv flavour an inverter, a repeater, two buffer sizes and two NAND2
+sizes, each at every corner of its library. It is built outside CI by
 
-    make grids CELLS=cells/library.yaml
-    .venv/bin/prelay --build build/user lib cells/library.yaml
-    .venv/bin/prelay merge build/user/lib/prelay/tt_025C_1v80 build/user/lib/prelay__tt_025C_1v80.lib
+    make library
+
+which refines every grid whose record of netlist and method is missing or
+differs (and rewrites cells/grids.yaml), characterises the list into
+build/library/lib/LIBRARY/CORNER/, merges build/library/LIBRARY__CORNER.lib,
+runs `signoff run` on signoff/library.toml and signoff/library_hv.toml,
+maps the gcd design of the installed flow onto
+build/library/prelay__tt_025C_1v80.lib with the kit's flip-flops and times
+it in OpenSTA (build/library/gcd/), and writes reports/library.md. A cell
+that misses at a corner is left out of that corner's merged file by its row
+in signoff/pending (`library:liberty:CELL/CORNER/present`, or
+`library_hv:...` for prelay_hv), so that the sign-off's verdict is OPEN
+rather than PASS while such a row stands. doc/budget.rst, section 4,
+records its run time.
 
 ## 2 Needed tools
 
@@ -126,15 +139,17 @@ itself. All named packages are served by PyPI.
 
 | Target      | Does                                                             |
 |-------------|------------------------------------------------------------------|
-| make grids  | refines the grids of a cell list into cells/grids.yaml (not in CI) |
+| make grids  | refines the grids of a cell list whose record of netlist and method is missing or differs into cells/grids.yaml (not in CI) |
+| make library | the full own library of cells/library.yaml, signed off, with the gcd design and reports/library.md (not in CI) |
 | make netlists | writes the subcircuits of the own cells into build/netlist |
 | make extracted | signoff extract signoff/calibration_extracted.toml: the kit cells' C-only extraction into build/extracted, which make lib characterises |
-| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries, reports/timed_paths.md from the figures of make check-paths, reports/crosstalk.md from make check-xtalk, and reports/wire_model.md (make wire-model) |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries, reports/timed_paths.md from the figures of make check-paths, reports/energy.md from the figures of make energy, reports/crosstalk.md from make check-xtalk, and reports/wire_model.md (make wire-model) |
 | make margins | the noise margins of cells/ci.yaml alone, into build/noise/margins.json |
 | make wire-model | the paper's line model (Eq. 1 and Lemma 2) and an RLC ladder in ngspice for each wire file under wires/, into reports/wire_model.md (doc/wire.rst) |
 | make check-wire | the wire file, unit reader and line model tests alone |
 | make check-xtalk | victim peaks on coupled paper lines at every receiver against its noise margin, with the flags, into build/check/crosstalk.md (which make report copies to reports/crosstalk.md), and the released victim against the charge-sharing figure (5 %) (doc/wire.rst, section 4) |
 | make check-paths | repeated lines on the paper's wire and on met3, timed in OpenSTA from the merged Liberty, written SPEF and SDF, against ngspice runs of the same lines (10 %, SDF within 1 ps), into build/check/paths.json (doc/wire.rst, section 5) |
+| make energy | energy per transition of repeated lines of 1, 2, 5 and 10 mm, the std repeater on the paper's wire and on met3 and the hv repeater on the paper's wire, at each supply of the tt corners of each library, from one ngspice session per library, with the hand check of half C*vdd^2 at 1 mm (the simulation 0 to 25 % above it), into build/check/energy.json (doc/method.rst, section 12) |
 | make check-noise | sweeps every unit stage again (0.25 mV, reltol 1e-5), measures its levels with ngspice `meas` and compares the margins formed from them with the ones the crosstalk flags read (5 mV) |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
