@@ -243,4 +243,32 @@ so the time of the refinement alone is not known.
 4 Full own library
 ==================
 
-``make library`` runs outside CI.
+``make library`` runs outside CI. The run below is ``make library JOBS=8``
+on a clean checkout of 5f17cc5 on 2026-12-24, alone on the machine (8
+cores), with a fresh .venv and build folder and every grid record of
+cells/library.yaml current, so that no grid was refined. The times are
+from the lines of its log, stamped in seconds from the start.
+
+==================================================  ===========
+Stage                                               8 cores,
+                                                    5f17cc5
+==================================================  ===========
+set-up (.venv)                                      43 s
+grid records (0 of 138 cell corners to refine)      2 s
+characterisation (``prelay lib``: 138 cell          944 s
+corners, 660 parts, 53,829 points and 54
+transfer sweeps in 18 sessions, then 348 energy
+tail points)
+merges (eight files, two cells left out at          8 s
+ff_n40C_1v95 by their pending rows)
+``signoff run`` on library.toml and                 27 s
+library_hv.toml
+gcd design (Yosys and OpenSTA) and                  6 s
+reports/library.md
+total                                               1,030 s
+==================================================  ===========
+
+The library sign-off was OPEN on the two cells left out (liberty, 374 of
+376 items) and passed its arcs (1,826 of 1,826); the prelay_hv one passed.
+The characterisation's last sixth ran on fewer than eight workers, as the
+longest sessions ended alone: 51,636 of 53,883 points were done at 708 s.

@@ -105,8 +105,17 @@ it in OpenSTA (build/library/gcd/), and writes reports/library.md. A cell
 that misses at a corner is left out of that corner's merged file by its row
 in signoff/pending (`library:liberty:CELL/CORNER/present`, or
 `library_hv:...` for prelay_hv), so that the sign-off's verdict is OPEN
-rather than PASS while such a row stands. doc/budget.rst, section 4,
-records its run time.
+rather than PASS while such a row stands. The files land in
+build/library/: the merged libraries LIBRARY__CORNER.lib (the ones a user
+ships), one file per cell under lib/LIBRARY/CORNER/, and the mapped and
+timed gcd design under gcd/; the sign-off logs are in
+build/signoff/library and build/signoff/library_hv.
+
+On eight cores, with every grid record current, `make library` on 5f17cc5
+(2026-12-24) took 1,030 s: 43 s of set-up, 944 s characterising 138 cell
+corners (53,883 points), 8 s of merges, 27 s for the two sign-offs and 6 s
+for the gcd design and the report. Refining grids whose records differ adds
+to that; doc/budget.rst, section 4, gives the run.
 
 ## 2 Needed tools
 
