@@ -239,6 +239,15 @@ def test_report_gives_energy_savings_and_the_paper_rows(tmp_path):
     assert "2 of 2 reduced-supply lines miss" in text
 
 
+def test_report_names_the_files_changed_from_the_commit(tmp_path):
+    def change(data):
+        data["changed"] = ["README.md", "prelay/energy.py"]
+    output = tmp_path / "energy.md"
+    energy.write_report(_figures(tmp_path, change), output)
+    assert ("commit 0000000, with README.md, prelay/energy.py changed from it, on"
+            in output.read_text())
+
+
 def test_report_without_the_nominal_rows_fails(tmp_path):
     def drop(data):
         data["rows"] = [row for row in data["rows"] if row["corner"] != "tt_025C_1v80"]
