@@ -481,6 +481,15 @@ def read_figures(figures_path):
     return data
 
 
+def _lines_by_length(rows):
+    """(wire, length, rows of that line by corner), by wire name and then length."""
+    for wire_name in sorted({row["wire"] for row in rows}):
+        for length in sorted({row["length_mm"] for row in rows if row["wire"] == wire_name}):
+            yield wire_name, length, {row["corner"]: row for row in rows
+                                      if row["wire"] == wire_name
+                                      and row["length_mm"] == length}
+
+
 def _corners(rows, nominal):
     """Corners of a library's rows, the nominal first, then by falling vdd."""
     found = {row["corner"]: row["vdd"] for row in rows}
@@ -532,17 +541,14 @@ def write_report(figures_path, output):
                   "| Wire | Length (mm) | Segments | "
                   + " | ".join(f"{name} pJ | pJ/mm | Saving" for name in corners) + " |",
                   "|---|--:|--:|" + "--:|--:|--:|" * len(corners)]
-        for wire_name in sorted({row["wire"] for row in rows}):
-            for length in sorted({row["length_mm"] for row in rows if row["wire"] == wire_name}):
-                group = {row["corner"]: row for row in rows
-                         if row["wire"] == wire_name and row["length_mm"] == length}
-                cells_ = []
-                for name in corners:
-                    row = group[name]
-                    cells_.append(f"{row['energy_pj']:.4f} | {row['energy_pj'] / length:.4f} | "
-                                  + ("-" if name == nominal else f"{row['saving']:+.1%}"))
-                lines.append(f"| {wire_name} | {length:g} | {group[nominal]['segments']} | "
-                             + " | ".join(cells_) + " |")
+        for wire_name, length, group in _lines_by_length(rows):
+            cells_ = []
+            for name in corners:
+                row = group[name]
+                cells_.append(f"{row['energy_pj']:.4f} | {row['energy_pj'] / length:.4f} | "
+                              + ("-" if name == nominal else f"{row['saving']:+.1%}"))
+            lines.append(f"| {wire_name} | {length:g} | {group[nominal]['segments']} | "
+                         + " | ".join(cells_) + " |")
         ratio = ["(vdd/vdd_nominal)^2 - 1", "", ""]
         for name in corners:
             ratio += ["", "", "-" if name == nominal
@@ -564,19 +570,16 @@ def write_report(figures_path, output):
         lines += [f"| {library} wire | Length (mm) | "
                   + " | ".join(f"{name} ns | Increase" for name in corners) + " |",
                   "|---|--:|" + "--:|--:|" * len(corners)]
-        for wire_name in sorted({row["wire"] for row in rows}):
-            for length in sorted({row["length_mm"] for row in rows if row["wire"] == wire_name}):
-                group = {row["corner"]: row for row in rows
-                         if row["wire"] == wire_name and row["length_mm"] == length}
-                cells_ = []
-                for name in corners:
-                    row = group[name]
-                    delay = max(row["rise_ns"], row["fall_ns"])
-                    cells_.append(f"{delay:.4f} | "
-                                  + ("-" if name == nominal else f"{row['slowdown']:+.1%}"))
-                    if name != nominal and row["slowdown"] > 0:
-                        misses.append(row)
-                lines.append(f"| {wire_name} | {length:g} | " + " | ".join(cells_) + " |")
+        for wire_name, length, group in _lines_by_length(rows):
+            cells_ = []
+            for name in corners:
+                row = group[name]
+                delay = max(row["rise_ns"], row["fall_ns"])
+                cells_.append(f"{delay:.4f} | "
+                              + ("-" if name == nominal else f"{row['slowdown']:+.1%}"))
+                if name != nominal and row["slowdown"] > 0:
+                    misses.append(row)
+            lines.append(f"| {wire_name} | {length:g} | " + " | ".join(cells_) + " |")
         lines.append("")
     total = sum(1 for row in data["rows"] if row["corner"] != data["nominal"][row["library"]])
     lines += [f"{len(misses)} of {total} reduced-supply lines miss the delay of the nominal "
