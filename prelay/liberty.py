@@ -96,8 +96,12 @@ def _split(path):
 def left_out(pending, config, corner):
     """Cells that signoff/pending leaves out of one corner of a library:
     rows CONFIG:liberty:CELL/CORNER/present, each named once."""
+    try:
+        text = Path(pending).read_text()
+    except OSError as error:
+        raise LibertyError(f"pending list {pending}: {error.strerror}") from None
     cells = []
-    for number, line in enumerate(Path(pending).read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         key = line.split()[0] if line.strip() and not line.startswith("#") else ""
         parts = key.split(":")
         if len(parts) != 3 or parts[0] != config or parts[1] != "liberty":

@@ -117,7 +117,7 @@ def test_merge_of_a_cell_with_no_file_or_a_garbled_row_fails(tmp_path, header):
     with pytest.raises(liberty.LibertyError, match="left out whole"):
         liberty.left_out(pending, "library", "tt_025C_1v80")
     assert liberty.left_out(pending, "library", "ff_n40C_1v95") == []
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(liberty.LibertyError, match="pending list .*missing: No such file"):
         liberty.left_out(tmp_path / "missing", "library", "tt_025C_1v80")
 
 
