@@ -336,17 +336,14 @@ def study_rows(plan, output):
                          "wire": Path(line.wire).stem, "length_mm": line.length_mm,
                          "segments": line.segments, "energy_pj": energy * 1e12,
                          "rise_ns": delays["rise"] * 1e9, "fall_ns": delays["fall"] * 1e9})
-    for wire_name in {row["wire"] for row in rows}:
-        for length in {row["length_mm"] for row in rows}:
-            group = {row["corner"]: row for row in rows
-                     if row["wire"] == wire_name and row["length_mm"] == length}
-            shares = savings({name: row["energy_pj"] for name, row in group.items()},
-                             study.nominal)
-            base = group[study.nominal]
-            for name, row in group.items():
-                row["saving"] = shares[name]
-                row["slowdown"] = (max(row["rise_ns"], row["fall_ns"])
-                                   / max(base["rise_ns"], base["fall_ns"]) - 1)
+    for _, _, group in _lines_by_length(rows):
+        shares = savings({name: row["energy_pj"] for name, row in group.items()},
+                         study.nominal)
+        base = group[study.nominal]
+        for name, row in group.items():
+            row["saving"] = shares[name]
+            row["slowdown"] = (max(row["rise_ns"], row["fall_ns"])
+                               / max(base["rise_ns"], base["fall_ns"]) - 1)
     return rows
 
 

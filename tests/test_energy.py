@@ -187,6 +187,45 @@ def test_savings_without_the_nominal_fail():
         energy.savings({"tt_025C_1v50": 1.5, "tt_025C_1v20": 1.0}, "tt_025C_1v80")
 
 
+def _line_values(cell, lines, vdd, charges_pc, delays_ns):
+    """Run output of one supply: line index draws charges_pc and its
+    output crosses delays_ns after each input crossing."""
+    values = {"tinfirst": 1e-9, "tinsecond": 5e-9}
+    for index, line in enumerate(lines):
+        rails = [vdd if path.output_edge(cell, line, edge) == "rise" else 0.0
+                 for edge in energy.EDGES]
+        values.update({f"qpwr{index}": -charges_pc[index] * 1e-12, f"qpb{index}": 0.0,
+                       f"istart{index}": 0.0, f"imiddle{index}": 0.0,
+                       f"vfirst{index}": rails[0], f"vlast{index}": rails[1],
+                       f"toutfirst{index}": 1e-9 + delays_ns[index] * 1e-9,
+                       f"toutsecond{index}": 5e-9 + delays_ns[index] * 1e-9})
+    return values
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_study_rows_give_savings_and_slowdowns_against_the_nominal(cell_list, reverse):
+    cell = _cell(cell_list, "prelay_rpt_std_7")
+    lines = [path.Line(wire_, length, 1, cell.name, "prelay", "tt_025C_1v80")
+             for wire_ in ("wires/paper.yaml", "wires/sky130_met3.yaml") for length in (1.0, 2.0)]
+    supplies = [("tt_025C_1v80", 1.8, [1.0, 2.0, 3.0, 4.0], [0.4, 0.8, 0.5, 1.0]),
+                ("tt_025C_1v20", 1.2, [0.5, 1.0, 1.5, 2.0], [0.8, 1.2, 1.5, 2.0])]
+    if reverse:
+        supplies.reverse()
+    corners = [type("Corner", (), {"name": name, "vdd": vdd}) for name, vdd, _, _ in supplies]
+    deck = type("Deck", (), {"points": [{"end": 9e-9}] * 2})
+    output = type("Output", (), {"values": [_line_values(cell, lines, vdd, charge, delay)
+                                            for _, vdd, charge, delay in supplies]})
+    plan = {"study": STD, "cell": cell, "corners": corners, "lines": lines, "deck": deck}
+    rows = {(row["corner"], row["wire"], row["length_mm"]): row
+            for row in energy.study_rows(plan, output)}
+    low = rows[("tt_025C_1v20", "sky130_met3", 2.0)]
+    assert low["energy_pj"] == pytest.approx(1.2 * 2.0 / 2)
+    assert low["saving"] == pytest.approx((1.2 * 2.0) / (1.8 * 4.0) - 1)
+    assert low["slowdown"] == pytest.approx(2.0 / 1.0 - 1)
+    assert rows[("tt_025C_1v20", "paper", 1.0)]["slowdown"] == pytest.approx(0.8 / 0.4 - 1)
+    assert rows[("tt_025C_1v80", "paper", 2.0)]["saving"] == 0.0
+
+
 def test_switched_capacitance_by_hand():
     line = path.Line("wires/paper.yaml", 1.0, 1, "prelay_rpt_std_7", "prelay", "tt_025C_1v80")
     found = energy.switched_capacitance(line, PAPER, 0.002, [1.0, 2.718, 7.389])
