@@ -18,7 +18,8 @@ points since the grids were refined again on 2026-12-24, 20,133 before),
 and runs each of the 140 energy tables on past its window at one point
 (doc/method.rst, section 4). The same run sweeps the transfer curves of
 every flavour at every library corner for the noise margins. It then runs
-the tests and the margin check, signs off the four configurations
+the tests, the margin check, the crosstalk flags, the timed paths and the
+line energy, signs off the four configurations
 (the prelay one with its lvt-for-hvt and nm_swap_hvt faults), maps the test design with
 Yosys onto all twelve merged libraries, plays back the disable tables of the
 calibration libraries (plain at three corners, extracted at one) and the
@@ -76,20 +77,40 @@ of doc/method.rst for about the first six minutes. The eight-core run of
 transients and an admittance test deck without a reset a point; 5b59be9
 differs from 7bf207a in comments and documents only.
 
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,     2 cores,     2 cores,     2 cores,
-                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732      4d458bd      bb98640      bcf3d50
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-set-up and extraction                  see below    53 s         51 s         38 s         35 s         44 s         45 s         43 s
-library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s      1,864 s      2,046 s      1,916 s
-tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s        255 s        270 s        289 s
-margin check (``make check-noise``)    none         none         none         none         none         55 s         61 s         58 s
-crosstalk (``make check-xtalk``)       none         none         none         none         none         none         none         48 s
-sign-off                               see below    60 s         61 s         35 s         68 s         138 s        174 s        137 s
-mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s         40 s         63 s         52 s
-energy playback                        590 s        410 s        343 s        111 s        333 s        360 s        378 s        331 s
-total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s      2,758 s      3,039 s      2,876 s
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,     2 cores,     2 cores,     2 cores,     2 cores,
+                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732      4d458bd      bb98640      bcf3d50      e7f6d5c
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+set-up and extraction                  see below    53 s         51 s         38 s         35 s         44 s         45 s         43 s         49 s
+library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s      1,864 s      2,046 s      1,916 s      2,087 s
+tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s        255 s        270 s        289 s        274 s
+margin check (``make check-noise``)    none         none         none         none         none         55 s         61 s         58 s         51 s
+crosstalk (``make check-xtalk``)       none         none         none         none         none         none         none         48 s         49 s
+timed paths (``make check-paths``)     none         none         none         none         none         none         none         none         57 s
+line energy (``make energy``)          none         none         none         none         none         none         none         none         79 s
+sign-off                               see below    60 s         61 s         35 s         68 s         138 s        174 s        137 s        266 s
+mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s         40 s         63 s         52 s         57 s
+energy playback                        590 s        410 s        343 s        111 s        333 s        360 s        378 s        331 s        363 s
+total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s      2,758 s      3,039 s      2,876 s      3,336 s
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The run of e7f6d5c (2026-12-24) adds the timed paths of ``make
+check-paths`` and the line energy of ``make energy``, and ran alone on the
+two cores (a one-cell ``make lib`` ran on two other cores for 150 s of its
+library stage). ``make check-paths`` took 57 s and ``make energy`` 79 s
+(two sessions, 12 lines, 6 points). The sign-off grew to 266 s because
+the prelay faults check, now with the spef_ff_as_pf fault, took 220 s: the
+fault's copy runs ``make check-paths`` again with one worker and none of
+the build's cache. The library stage took 2,087 s against 1,916 s for
+bcf3d50 on the same 19,963 points and 140 tails, and the energy playback
+363 s against 331 s. The whole run took 3,336 s, 55.6 minutes, which
+leaves 264 s (4.4 minutes) of the specification's 60 minutes. The run of
+274022e before it, with ``make library JOBS=6`` on the other six cores,
+took 3,271 s without the energy stage (library 1,991 s, ``pytest`` 328
+s, margin check 56 s, crosstalk 48 s; its log of the other stages was lost
+with the machine). The next cuts are those of the last paragraph of this
+section, and the cache key of issue 36, which would let a fault's copy find
+the build's sessions.
 
 The run of bcf3d50 (2026-12-24) adds the crosstalk flags and ran alone on
 the machine. ``make check-xtalk`` took 48 s (five sessions, 33 points, the

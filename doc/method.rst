@@ -941,6 +941,6 @@ the simulation lay 12.7 % above on the paper's wire and 10.0 % above on
 met3 for prelay_rpt_std_7 at 1.8 V (0.379 against 0.336 pJ, 0.468 against
 0.425 pJ), and 19.7 % to 20.1 % above for prelay_rpt_hv_7 at 3.3 V by the
 step used. A factor of 2 in the halving or an energy over one edge alone
-falls outside that band. reports/energy.md holds the run of 3d96a09 at the
-committed step, with the same hand-check figures for prelay_rpt_std_7 and
-20.1 % for prelay_rpt_hv_7.
+falls outside that band. reports/energy.md holds the run of e7f6d5c (a
+two-core CI) at the committed step, with the same hand-check figures for
+prelay_rpt_std_7 and 20.1 % for prelay_rpt_hv_7.
