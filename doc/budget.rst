@@ -264,32 +264,36 @@ so the time of the refinement alone is not known.
 4 Full own library
 ==================
 
-``make library`` runs outside CI. The run below is ``make library JOBS=8``
-on a clean checkout of 5f17cc5 on 2026-12-24, alone on the machine (8
-cores), with a fresh .venv and build folder and every grid record of
-cells/library.yaml current, so that no grid was refined. The times are
-from the lines of its log, stamped in seconds from the start.
+``make library`` runs outside CI. The runs below are ``make library
+JOBS=8`` on a clean checkout of 5f17cc5 and then of 587fec8 on 2026-12-24,
+each alone on the machine (8 cores), with a fresh .venv and build folder
+and every grid record of cells/library.yaml current, so that no grid was
+refined. 587fec8 differs from 5f17cc5 in the energy study, the error of a
+missing pending list, reports and documents; both wrote the same
+reports/library.md but for the commit. The times are from the lines of
+their logs, stamped in seconds from the start.
 
-==================================================  ===========
-Stage                                               8 cores,
-                                                    5f17cc5
-==================================================  ===========
-set-up (.venv)                                      43 s
-grid records (0 of 138 cell corners to refine)      2 s
-characterisation (``prelay lib``: 138 cell          944 s
+==================================================  ===========  ===========
+Stage                                               8 cores,     8 cores,
+                                                    5f17cc5      587fec8
+==================================================  ===========  ===========
+set-up (.venv)                                      43 s         35 s
+grid records (0 of 138 cell corners to refine)      2 s          1 s
+characterisation (``prelay lib``: 138 cell          944 s        893 s
 corners, 660 parts, 53,829 points and 54
 transfer sweeps in 18 sessions, then 348 energy
 tail points)
-merges (eight files, two cells left out at          8 s
+merges (eight files, two cells left out at          8 s          11 s
 ff_n40C_1v95 by their pending rows)
-``signoff run`` on library.toml and                 27 s
+``signoff run`` on library.toml and                 27 s         30 s
 library_hv.toml
-gcd design (Yosys and OpenSTA) and                  6 s
+gcd design (Yosys and OpenSTA) and                  6 s          7 s
 reports/library.md
-total                                               1,030 s
-==================================================  ===========
+total                                               1,030 s      977 s
+==================================================  ===========  ===========
 
-The library sign-off was OPEN on the two cells left out (liberty, 374 of
-376 items) and passed its arcs (1,826 of 1,826); the prelay_hv one passed.
-The characterisation's last sixth ran on fewer than eight workers, as the
-longest sessions ended alone: 51,636 of 53,883 points were done at 708 s.
+Both library sign-offs were OPEN on the two cells left out (liberty, 374 of
+376 items) and passed their arcs (1,826 of 1,826); both prelay_hv ones
+passed. The characterisation's last part ran on fewer than eight workers,
+as the longest sessions ended alone: in the run of 5f17cc5, 51,636 of
+53,883 points were done at 708 s of its 944 s.

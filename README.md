@@ -111,10 +111,10 @@ ships), one file per cell under lib/LIBRARY/CORNER/, and the mapped and
 timed gcd design under gcd/; the sign-off logs are in
 build/signoff/library and build/signoff/library_hv.
 
-On eight cores, with every grid record current, `make library` on 5f17cc5
-(2026-12-24) took 1,030 s: 43 s of set-up, 944 s characterising 138 cell
-corners (53,883 points), 8 s of merges, 27 s for the two sign-offs and 6 s
-for the gcd design and the report. Refining grids whose records differ adds
+On eight cores, with every grid record current, `make library` on 587fec8
+(2026-12-24) took 977 s: 35 s of set-up, 893 s characterising 138 cell
+corners (53,883 points), 11 s of merges, 30 s for the two sign-offs and 7 s
+for the gcd design and the report (1,030 s on 5f17cc5). Refining grids whose records differ adds
 to that; doc/budget.rst, section 4, gives the run.
 
 ## 2 Needed tools

@@ -5,7 +5,7 @@ do not edit.
 
 ## 1 Runs
 
-`make library` ran on commit 5f17cc5, and its sign-offs ended on 2026-12-24 (UTC). Each library file below was judged by the `signoff run` of its configuration.
+`make library` ran on commit 587fec8, and its sign-offs ended on 2026-12-24 (UTC). Each library file below was judged by the `signoff run` of its configuration.
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
