@@ -77,22 +77,22 @@ of doc/method.rst for about the first six minutes. The eight-core run of
 transients and an admittance test deck without a reset a point; 5b59be9
 differs from 7bf207a in comments and documents only.
 
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,     2 cores,     2 cores,     2 cores,     2 cores,
-                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732      4d458bd      bb98640      bcf3d50      e7f6d5c
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-set-up and extraction                  see below    53 s         51 s         38 s         35 s         44 s         45 s         43 s         49 s
-library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s      1,864 s      2,046 s      1,916 s      2,087 s
-tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s        255 s        270 s        289 s        274 s
-margin check (``make check-noise``)    none         none         none         none         none         55 s         61 s         58 s         51 s
-crosstalk (``make check-xtalk``)       none         none         none         none         none         none         none         48 s         49 s
-timed paths (``make check-paths``)     none         none         none         none         none         none         none         none         57 s
-line energy (``make energy``)          none         none         none         none         none         none         none         none         79 s
-sign-off                               see below    60 s         61 s         35 s         68 s         138 s        174 s        137 s        266 s
-mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s         40 s         63 s         52 s         57 s
-energy playback                        590 s        410 s        343 s        111 s        333 s        360 s        378 s        331 s        363 s
-total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s      2,758 s      3,039 s      2,876 s      3,336 s
-=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,     8 cores,     2 cores,     2 cores,     2 cores,     2 cores,     2 cores,     2 cores,
+                                       a36a002      06bd78c      7bf207a      5b59be9      1f89732      4d458bd      bb98640      bcf3d50      e7f6d5c      969f2a3
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+set-up and extraction                  see below    53 s         51 s         38 s         35 s         44 s         45 s         43 s         49 s         37 s
+library (``prelay lib``, merges)       2,841 s      2,460 s      1,666 s      421 s        1,691 s      1,864 s      2,046 s      1,916 s      2,087 s      2,036 s
+tests (netlists and ``pytest``)        183 s        265 s        218 s        216 s        234 s        255 s        270 s        289 s        274 s        309 s
+margin check (``make check-noise``)    none         none         none         none         none         55 s         61 s         58 s         51 s         68 s
+crosstalk (``make check-xtalk``)       none         none         none         none         none         none         none         48 s         49 s         59 s
+timed paths (``make check-paths``)     none         none         none         none         none         none         none         none         57 s         73 s
+line energy (``make energy``)          none         none         none         none         none         none         none         none         79 s         88 s
+sign-off                               see below    60 s         61 s         35 s         68 s         138 s        174 s        137 s        266 s        293 s
+mapping, disable playback, reports     see below    28 s         27 s         25 s         22 s         40 s         63 s         52 s         57 s         74 s
+energy playback                        590 s        410 s        343 s        111 s        333 s        360 s        378 s        331 s        363 s        397 s
+total                                  3,772 s      3,281 s      2,368 s      849 s        2,385 s      2,758 s      3,039 s      2,876 s      3,336 s      3,437 s
+=====================================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 The run of e7f6d5c (2026-12-24) adds the timed paths of ``make
 check-paths`` and the line energy of ``make energy``, and ran alone on the
@@ -111,6 +111,19 @@ s, margin check 56 s, crosstalk 48 s; its log of the other stages was lost
 with the machine). The next cuts are those of the last paragraph of this
 section, and the cache key of issue 36, which would let a fault's copy find
 the build's sessions.
+
+The run of 969f2a3 (2026-12-24), alone on the machine, differs from
+e7f6d5c in the energy study's code (the same figures), the error of a
+missing pending list, tests, reports and documents. Its library stage took
+2,036 s, and every later stage took 10 to 30 % longer than in the run of
+e7f6d5c with no other load seen (``top`` showed only its own two
+processes): ``pytest`` 301 s of the tests' 309 s, the prelay sign-off's
+faults check 239 s, the energy playback 397 s. The whole run took
+3,437 s, 57.3 minutes, which leaves 163 s (2.7 minutes) of the
+specification's 60 minutes. Two runs of one tree thus differ by about 100
+s, so the margin is thin: the next stage CI gains must come with the cuts
+named below (the fault copies' cache, pytest on both workers, then the
+energy playback's single runs).
 
 The run of bcf3d50 (2026-12-24) adds the crosstalk flags and ran alone on
 the machine. ``make check-xtalk`` took 48 s (five sessions, 33 points, the

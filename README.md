@@ -32,7 +32,8 @@ project.
 
 `make lib` took 1,916 s on two cores (the run of bcf3d50) and 421 s on
 eight (the run of 5b59be9), as doc/budget.rst records; `make test` runs it
-first and takes about 56 minutes on two cores in all (the run of e7f6d5c). To try one cell
+first and takes 56 to 58 minutes on two cores in all (the runs of e7f6d5c
+and 969f2a3). To try one cell
 first, copy cells/ci.yaml, keep one cell and the corners of its library,
 and name the copy alone:
 
