@@ -852,7 +852,7 @@ each unit netlist, which no build folder changes.
 The kit's CCS noise libraries (ff_n40C_1v95 and ss_n40C_1v60) describe the
 first stage of inv_1, clkinv_4 and nand2_2 by a ``dc_current`` table over
 input and output voltage (``ccsn_first_stage``, template ``ccsn_dc``, whose
-variable_1 is the input voltage). ``prelay noise-kit`` (prelay/noise_kit.py)
+variable_1 is the input voltage). ``prelay noise-kit`` (prelay/noise/kit_reference.py)
 takes the output voltage at which the current is zero at each input point
 from 0 to vdd, interpolated linearly along the output axis, as the stage's
 transfer curve, and judges it with the same unity-gain rule as the own

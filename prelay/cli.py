@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 from prelay import (bench, cells, characterise, crosstalk, disable, energy, errors, full_library, gcd,
-                    grids, kit, liberty, library, mapping, netlist, noise, noise_kit,
+                    grids, kit, liberty, library, mapping, netlist,
                     parasitics, path, power, report, spice, tail, wire)
+from prelay.noise import kit_reference, margins
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 
@@ -95,20 +96,20 @@ def command_bench(arguments):
 # ---- noise margins ------------------------------------------------------
 
 def command_margins(arguments):
-    noise.run(arguments.cells, arguments.build, arguments.jobs, arguments.flavour, log=_log)
+    margins.run(arguments.cells, arguments.build, arguments.jobs, arguments.flavour, log=_log)
 
 
 def command_check_noise(arguments):
-    noise.check(arguments.cells, arguments.build, arguments.jobs, arguments.flavour, log=_log)
+    margins.check(arguments.cells, arguments.build, arguments.jobs, arguments.flavour, log=_log)
 
 
 def command_report_noise(arguments):
-    noise.write_report(arguments.margins, arguments.output, arguments.check)
+    margins.write_report(arguments.margins, arguments.output, arguments.check)
     _log(f"wrote {arguments.output}")
 
 
 def command_noise_kit(arguments):
-    noise_kit.run(arguments.cells, arguments.build, arguments.jobs, arguments.output, log=_log)
+    kit_reference.run(arguments.cells, arguments.build, arguments.jobs, arguments.output, log=_log)
     _log(f"wrote {arguments.output}")
 
 
@@ -295,10 +296,10 @@ def build_parser():
     figures.add_argument("--run", required=True, help="how the libraries were built")
     figures.set_defaults(handler=command_cell_figures)
 
-    margins = commands.add_parser("margins", help="noise margins of own cell lists")
+    margins_command = commands.add_parser("margins", help="noise margins of own cell lists")
     check_noise = commands.add_parser("check-noise",
                                       help="noise margins against a second transfer sweep")
-    for command, handler in ((margins, command_margins), (check_noise, command_check_noise)):
+    for command, handler in ((margins_command, command_margins), (check_noise, command_check_noise)):
         command.add_argument("cells", nargs="+", help="own cell lists")
         command.add_argument("--flavour", action="append",
                              help="this flavour alone (repeatable; default: every flavour)")
@@ -424,8 +425,8 @@ def main(argv=None):
             characterise.CharacteriseError, liberty.LibertyError, report.ReportError,
             characterise.measure.MeasureError, mapping.MappingError,
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
-            power.PowerError, parasitics.ParasiticsError, tail.TailError, noise.NoiseError,
-            noise_kit.KitNoiseError, wire.WireError, crosstalk.CrosstalkError,
+            power.PowerError, parasitics.ParasiticsError, tail.TailError, margins.NoiseError,
+            kit_reference.KitNoiseError, wire.WireError, crosstalk.CrosstalkError,
             path.PathError, gcd.GcdError, full_library.LibraryReportError,
             energy.EnergyError) as error:
         print(f"prelay: {error}", file=sys.stderr)

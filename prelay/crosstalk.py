@@ -5,7 +5,8 @@ import hashlib
 from dataclasses import dataclass
 from pathlib import Path
 
-from prelay import cells, decks, grids, kit, measure, netlist, noise, spice, wire
+from prelay import cells, decks, grids, kit, measure, netlist, spice, wire
+from prelay.noise import margins
 from prelay.characterise import transient_options, window
 from prelay.decks import number
 
@@ -82,8 +83,8 @@ def receiver_margin(table, receiver, corner, state):
     """NM_L of the receiver's flavour at the corner for a victim held low,
     NM_H for one held high."""
     try:
-        return noise.margin(table, receiver.design.flavour.name, corner, state)
-    except noise.NoiseError as error:
+        return margins.margin(table, receiver.design.flavour.name, corner, state)
+    except margins.NoiseError as error:
         raise CrosstalkError(f"receiver {receiver.name}: {error}") from None
 
 
@@ -121,7 +122,7 @@ def input_level(cell, output_level):
     raise CrosstalkError(f"{cell.name}: output never reaches {output_level}")
 
 
-def case_deck(case, cell_list, line, models, grid_data, states=noise.LEVELS,
+def case_deck(case, cell_list, line, models, grid_data, states=margins.LEVELS,
               lengths=LENGTHS):
     """One session of a case: each length and victim state a point."""
     released = not case.victim_driver
@@ -231,7 +232,7 @@ def run(cell_list_path, wire_path, build, jobs, output=None, released_only=False
     planned = [case_deck(case, cell_list, line, models, grid_data) for case in chosen]
     released = case_deck(RELEASED, cell_list, line, models, grid_data, states=("low",),
                          lengths=(RELEASED_LENGTH,))
-    table = None if released_only else noise.load(Path(build) / noise.MARGINS)
+    table = None if released_only else margins.load(Path(build) / margins.MARGINS)
 
     engine = spice.Engine(Path(build), jobs, log)
     everything = [item[0] for item in planned] + [released[0]]
@@ -262,7 +263,7 @@ def run(cell_list_path, wire_path, build, jobs, output=None, released_only=False
                    .hexdigest() for item in planned + [released] for cell in item[4]}
         margins_digest = None
         if table is not None:
-            margins_digest = hashlib.sha256((Path(build) / noise.MARGINS).read_bytes()) \
+            margins_digest = hashlib.sha256((Path(build) / margins.MARGINS).read_bytes()) \
                 .hexdigest()
         write_report(output, line, rows, check, digests, margins_digest)
         log(f"wrote {output}")

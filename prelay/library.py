@@ -5,7 +5,8 @@ import json
 import time
 from pathlib import Path
 
-from prelay import cells, characterise, grids, kit, liberty, netlist, noise, spice, tail
+from prelay import cells, characterise, grids, kit, liberty, netlist, spice, tail
+from prelay.noise import margins
 
 
 def _area(cell_list, cell):
@@ -31,7 +32,7 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
         library_header = kit.kit_header(cell_list.kit)
         models = kit.models(cell_list.kit)
         if not cell_list.kit_cell:
-            sweeps += noise.margin_sessions(cell_list, models, build_folder,
+            sweeps += margins.margin_sessions(cell_list, models, build_folder,
                                             corner_name=corner_name, library=library)
         grid_data = grids.load(cells.grid_path(cell_list, grid_path))
         generator = f"make lib (prelay lib {cell_list_path}, then prelay merge)"
@@ -57,11 +58,11 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
     part_outputs, sweep_outputs = engine.run_parts_and_decks(parts,
                                                             [sweep.deck for sweep in sweeps])
     outputs = iter(part_outputs)
-    margins = {}
+    margin_table = {}
     if sweeps:
-        margins = noise.margin_records(sweeps, sweep_outputs)
-        target = Path(build_folder) / noise.MARGINS
-        noise.write(margins, target, "make lib (prelay lib "
+        margin_table = margins.margin_records(sweeps, sweep_outputs)
+        target = Path(build_folder) / margins.MARGINS
+        margins.write(margin_table, target, "make lib (prelay lib "
                     f"{' '.join(str(path) for path in cell_list_paths)})")
         log(f"noise margins of {len(sweeps)} flavour corners written to {target}")
 
@@ -77,7 +78,7 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
                                         cell_outputs)
             model["area"], model["area_note"] = _area(cell_list, cell)
             if not cell.kit_cell:
-                model["input_voltage"], model["output_voltage"] = noise.pin_groups(cell)
+                model["input_voltage"], model["output_voltage"] = margins.pin_groups(cell)
             written.append((cell, model))
             chosen = tail.chosen_points(model)
             if chosen:
@@ -93,8 +94,8 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
                                       f"records {held}; run make grids")
         voltages = None
         if not cell_list.kit_cell:
-            voltages = noise.voltage_groups(
-                margins, {cell.design.flavour.name for cell, *_ in plans}, corner)
+            voltages = margins.voltage_groups(
+                margin_table, {cell.design.flavour.name for cell, *_ in plans}, corner)
         built.append((corner, library_header, generator, where, written, cached,
                       sum(len(cell_jobs) for *_, cell_jobs in plans), voltages))
 

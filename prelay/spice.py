@@ -109,11 +109,21 @@ def ngspice_version():
     return _version
 
 
-def deck_key(text, base=Path(".")):
+ROOT_PLACEHOLDER = "{PROJECT_ROOT}"
+
+
+def deck_key(text, base=Path("."), root=None):
+    """SHA-256 of the deck, its included files and ngspice's version.
+
+    The project's root enters as a fixed placeholder, in the text and in the
+    names of included files, because a copy of the project and its build
+    (a planted fault's) must find the build's entries; every included file
+    still enters by its bytes."""
+    root = str((Path(root) if root is not None else Path.cwd()).resolve()) + os.sep
     digest = hashlib.sha256()
-    digest.update(text.encode())
+    digest.update(text.replace(root, ROOT_PLACEHOLDER + os.sep).encode())
     for path in included_files(text, base):
-        digest.update(str(path).encode())
+        digest.update(str(path).replace(root, ROOT_PLACEHOLDER + os.sep, 1).encode())
         digest.update(_file_digest(path).encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()

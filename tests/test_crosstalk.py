@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from prelay import cells, crosstalk, grids, measure, netlist, noise, wire
+from prelay import cells, crosstalk, grids, measure, netlist, wire
+from prelay.noise import margins as noise
 from prelay.spice import Engine
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from prelay import cells, kit, liberty, noise
+from prelay import cells, kit, liberty
+from prelay.noise import margins as noise
 from prelay.spice import Deck, Engine
 
 ROOT = Path(__file__).resolve().parent.parent

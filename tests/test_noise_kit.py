@@ -4,8 +4,9 @@
 import numpy as np
 import pytest
 
-from prelay import kit, noise, noise_kit
-from prelay.noise_kit import KitNoiseError, Table
+from prelay import kit
+from prelay.noise import kit_reference as noise_kit, margins as noise
+from prelay.noise.kit_reference import KitNoiseError, Table
 
 HEADER = """library (x) {
     lu_table_template ("ccsn_dc") {

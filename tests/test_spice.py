@@ -99,6 +99,21 @@ def test_key_follows_deck_and_included_file(tmp_path):
     assert spice.deck_key(changed.text) != key
 
 
+def test_key_is_the_same_under_two_project_roots_and_follows_one_byte(tmp_path):
+    first, second = tmp_path / "project", tmp_path / "copy"
+    first.mkdir()
+    second.mkdir()
+    deck = ramp_deck(first, ["0.6n"])
+    copied = ramp_deck(second, ["0.6n"])
+    assert copied.text != deck.text
+    key = spice.deck_key(deck.text, root=first)
+    assert spice.deck_key(copied.text, root=second) == key
+    assert spice.deck_key(copied.text, root=first) != key
+
+    (second / "included.sp").write_text("* emptz\n")
+    assert spice.deck_key(copied.text, root=second) != key
+
+
 def test_missing_included_file_fails(tmp_path):
     deck = ramp_deck(tmp_path, ["0.6n"])
     with pytest.raises(spice.RunError, match="does not exist"):

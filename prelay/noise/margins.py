@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# noise.py  noise margins from dc transfer sweeps
+# margins.py  noise margins from dc transfer sweeps
 # ------------------------------------------------------------------
 import csv
 import hashlib

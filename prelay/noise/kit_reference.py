@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# noise_kit.py  kit CCS noise transfer curves against own sweeps
+# kit_reference.py  kit CCS noise transfer curves against own sweeps
 # ------------------------------------------------------------------
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from prelay import cells, kit, measure, noise, spice
+from prelay import cells, kit, measure, spice
+from prelay.noise import margins
 from prelay.cells import Corner
 
 
@@ -43,8 +44,8 @@ class Row:
     corner: str
     cell: str
     pin: str
-    kit: noise.Levels
-    sweep: noise.Levels
+    kit: margins.Levels
+    sweep: margins.Levels
 
     def difference(self, name):
         """Own sweep less kit contour (V)."""
@@ -194,8 +195,8 @@ def contour(table, vdd, where):
 def kit_levels(table, vdd, where):
     vin, vout = contour(table, vdd, where)
     try:
-        return noise.levels(vin, vout, vdd, where)
-    except noise.NoiseError as error:
+        return margins.levels(vin, vout, vdd, where)
+    except margins.NoiseError as error:
         raise KitNoiseError(str(error)) from None
 
 
@@ -224,12 +225,12 @@ def corner_deck(chosen, models, corner):
     stages = []
     try:
         for cell in chosen:
-            stages += noise.stages_of(cell, cell.name.split("__")[-1])
-    except noise.NoiseError as error:
+            stages += margins.stages_of(cell, cell.name.split("__")[-1])
+    except margins.NoiseError as error:
         raise KitNoiseError(str(error)) from None
     netlists = sorted({str(cell.netlist) for cell in chosen})
-    deck = noise.sweep_deck(f"vtc kit {corner.name}", "vtc.sp.j2", stages, netlists, models,
-                            corner, noise.STEP, noise.RELTOL, noise.SWEEP_MEASURES)
+    deck = margins.sweep_deck(f"vtc kit {corner.name}", "vtc.sp.j2", stages, netlists, models,
+                              corner, margins.STEP, margins.RELTOL, margins.SWEEP_MEASURES)
     return stages, deck
 
 
@@ -237,11 +238,11 @@ def sweep_levels(stages, deck, output, corner):
     """Levels of each stage of a finished session, by the stage's (cell, pin)."""
     found = {}
     try:
-        swept = noise.curves(output.text, deck, output.values)
+        swept = margins.curves(output.text, deck, output.values)
         for stage, (vin, vout) in zip(stages, swept):
             where = f"{stage.cell} pin {stage.pin} at {corner.name}, own sweep"
-            found[stage.cell, stage.pin] = noise.levels(vin, vout, corner.vdd, where)
-    except noise.NoiseError as error:
+            found[stage.cell, stage.pin] = margins.levels(vin, vout, corner.vdd, where)
+    except margins.NoiseError as error:
         raise KitNoiseError(str(error)) from None
     return found
 
@@ -280,14 +281,14 @@ def report_lines(runs, rows):
 
     steps = " and ".join(f"{step_text(steps)} at {corner.vdd:.2f} V"
                          for corner, _, _, steps in runs)
-    reltol = f"{noise.RELTOL:g}".replace("e-0", "e-")
+    reltol = f"{margins.RELTOL:g}".replace("e-0", "e-")
     lines += ["## 2 Transfer curve levels", "",
               f"The kit's input index steps {steps} between the rails, and its contour is "
               "interpolated linearly along the output axis. The slope of the contour is a "
               "central difference over two index steps, so the kit's V_IL and V_IH are "
               "coarser than its VM. The kit's figures come from "
               "extracted netlists, while the project's sweep runs the kit's plain netlist. "
-              f"The sweep uses a {noise.STEP * 1e3:g} mV step and reltol={reltol}. Each "
+              f"The sweep uses a {margins.STEP * 1e3:g} mV step and reltol={reltol}. Each "
               "difference is the own sweep less the kit contour. The comparison is "
               "reported and never gated.", ""]
     heading = ["Cell", "Pin"]
