@@ -53,7 +53,8 @@ lib: setup extracted
 	$(BIN)/prelay --jobs $(JOBS) lib $(CELLS)
 	for folder in build/lib/*/*/; do \
 	  library=$$(basename $$(dirname $$folder)); corner=$$(basename $$folder); \
-	  $(BIN)/prelay merge $$folder build/lib/$${library}__$$corner.lib || exit 1; \
+	  $(BIN)/prelay merge $$folder build/lib/$${library}__$$corner.lib \
+	    --pending signoff/pending --config $$library || exit 1; \
 	done
 
 netlists: setup extracted
@@ -134,7 +135,7 @@ test: lib
 	$(MAKE) pytest check-noise check-xtalk check-paths energy signoff check-map check-disable check-power report
 
 pytest: netlists
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -n $(JOBS) --dist loadfile
 
 signoff:
 	status=0; \
@@ -165,8 +166,11 @@ check-paths: setup
 energy: setup
 	$(BIN)/prelay --jobs $(JOBS) energy
 
+# The margins against a second sweep, then the immunity tables that the
+# list's immunity key names against fresh glitch runs.
 check-noise: setup
 	$(BIN)/prelay --jobs $(JOBS) check-noise $(NOISE_CELLS) $(NOISE_OPTIONS)
+	$(BIN)/prelay --jobs $(JOBS) check-immunity $(NOISE_CELLS)
 
 check-disable: setup
 	$(BIN)/prelay --jobs $(JOBS) check-disable $(DISABLE_LIB) --cells $(DISABLE_CELLS)
@@ -185,6 +189,7 @@ report: setup
 	  --tails build/check/tails.csv --before reports/figures_without_geometry.json
 	$(BIN)/prelay report-noise build/noise/margins.json reports/noise_margins.md \
 	  --check build/check/noise_margins.csv
+	$(BIN)/prelay report-immunity build/check/noise_immunity.json reports/noise.md
 	$(BIN)/prelay --jobs $(JOBS) noise-kit cells/calibration.yaml --output reports/noise_kit.md
 	$(BIN)/prelay report-paths build/check/paths.json reports/timed_paths.md
 	$(BIN)/prelay report-energy build/check/energy.json reports/energy.md

@@ -16,6 +16,10 @@ corners:
     - {name: tt_025C_2v50, process: tt, vdd: 2.50, temp: 25}
     - {name: tt_025C_1v80, process: tt, vdd: 1.80, temp: 25}
 
+# Noise immunity tables are built and played back in CI for these cells.
+immunity:
+  tt_025C_1v20: [prelay_inv_hvt_1, prelay_rpt_hvt_7]
+
 cells:
   - name: prelay_rpt_std_7
     kind: rpt
@@ -37,6 +41,11 @@ cells:
     flavour: lvt
     unit: {wn_um: 1.0, wp_um: 2.0, l_um: 0.35}
     stages: {rule: zhou, first: 1, a: 2.5, epsilon: 0.1, count: 3}
+  - name: prelay_inv_hvt_1
+    kind: inv
+    flavour: hvt
+    unit: {wn_um: 0.65, wp_um: 1.0, l_um: 0.15}
+    size: 1
   - name: prelay_rpt_hvt_7
     kind: rpt
     flavour: hvt

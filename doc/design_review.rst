@@ -38,8 +38,13 @@ the part is not built yet, the cover is its row in signoff/pending.
      - high
      - Immunity bisection returns a made-up flip height where even a
        full-rail glitch does not flip the output.
-     - The top of the range is simulated first; immune points are not written.
-     - pending ``noise:immunity``
+     - The top of the range is simulated first; where it does not flip, vdd
+       is written as a documented lower bound and played back one-sided
+       (doc/method.rst, section 13).
+     - ``tests/test_immunity.py::test_bisection_returns_a_bound_where_the_top_does_not_flip``,
+       ``test_bisection_converges_within_the_step_and_tries_the_top_first``,
+       ``test_bound_points_are_played_back_one_sided``; ``make check-noise``
+       in CI (reports/noise.md)
    * - R3
      - high
      - Propagation heights share one axis for all widths; linear tables miss
@@ -94,9 +99,13 @@ the part is not built yet, the cover is its row in signoff/pending.
      - high
      - The noise budget counted one table per cell; playback re-bisects every
        point.
-     - Noise runs in CI for one cell per flavour at two corners, with 10
-       bisection steps.
-     - pending ``noise:playback``
+     - Noise tables run in CI for a fixed sample (prelay_inv_hvt_1 and
+       prelay_rpt_hvt_7 at tt_025C_1v20, design review T1), with 10
+       bisection steps; playback runs five points a table and bisects
+       inside the 30 mV bracket that its runs checked.
+     - the immunity stage of ``make lib`` and ``make check-noise`` timed in
+       doc/budget.rst; ``tests/test_immunity.py::test_playback_bisects_inside_the_bracket_that_its_runs_checked``;
+       propagation playback stands as pending ``noise:playback``
    * - R10
      - medium
      - Margins keyed by supply only, and a numerical gain of -1.5 at the rail
@@ -198,7 +207,9 @@ ngspice run of sky130_fd_sc_hd__inv_1 at tt, 1.8 V and 25 C
        1.0 V glitch of 0.1 ns gives a 0.39 V peak, which does not flip.
      - The width axis starts at the smallest load's knee, with vdd written
        as a documented one-sided bound where nothing flips.
-     - pending ``noise:immunity_width_start``
+     - ``make grids`` (the knees of cells/grids.yaml, doc/method.rst,
+       section 13.1); ``tests/test_immunity.py::test_bound_points_are_played_back_one_sided``;
+       ``make check-noise`` in CI
 
 3 Review of the corner plan
 ===========================
@@ -533,9 +544,14 @@ of signoff/pending as cover.
      - medium
      - A 2.5 % rule accepts an immunity midpoint 17 mV high at the width
        knee.
-     - Not built yet. Immunity grids are refined to 15 mV less the
-       bisection step.
-     - pending ``noise:immunity``
+     - Immunity grids are refined to 15 mV less the bisection step, each
+       axis split only where its own midpoint misses (doc/method.rst,
+       section 13.1).
+     - ``tests/test_immunity.py::test_midpoint_criterion_is_the_limit_less_the_bisection_step``,
+       ``test_a_load_midpoint_that_misses_adds_exactly_that_load``,
+       ``test_flip_height_of_width_alone_adds_no_load_point``,
+       ``test_a_centre_that_misses_alone_splits_the_width_axis``; playback
+       in ``make check-noise``
    * - N3
      - high
      - A three-stage hvt repeater has a gain of about 190 V/V at the
@@ -603,3 +619,58 @@ doc/wire.rst left signoff/pending with the covers below.
        ``tests/test_crosstalk.py`` (flags 1 mV either side of a margin, the
        hvt flag test, the worst row in both orders, a missing margin, a
        garbled output, a victim off its rail, the released victim by hand)
+
+9 Review of the noise sample, crosstalk cases and budget
+========================================================
+
+Section 6 of the project's design review records five findings on the noise
+sample of CI, the full library's noise tables and the budget. They are
+listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - A sample of two three-stage chains leaves the min-for-max fault no
+       passing propagation table to break.
+     - The sample is prelay_inv_hvt_1 (immunity, and later propagation) and
+       prelay_rpt_hvt_7 (immunity), both at tt_025C_1v20, in cells/ci.yaml
+       and signoff/prelay.toml.
+     - immunity: ``make check-noise`` in CI (reports/noise.md);
+       propagation: pending ``noise:propagation`` and
+       ``faults:glitch_min_for_max``
+   * - T2
+     - high
+     - ``make library`` would write noise tables on the strength of the
+       sample's playback alone.
+     - A noise table reaches a library only with its playback; one that
+       misses is dropped by its ``noise:immunity:CELL/CORNER/GROUP`` row.
+     - ``tests/test_liberty.py::test_merge_leaves_out_the_noise_tables_pending_names``;
+       the full library's tables stand as pending ``noise:immunity_library``
+   * - T3
+     - high
+     - The budget left out half the tables and the fault copies' runs.
+     - Both tables of every arc are built; the cache key writes the
+       project's root as a placeholder, so a fault's copy finds the
+       build's entries.
+     - ``tests/test_spice.py::test_key_is_the_same_under_two_project_roots_and_follows_one_byte``;
+       the faults check timed in doc/budget.rst
+   * - T4
+     - medium
+     - The full library's noise cost counted one table per cell-corner.
+     - The tables are to be built one library corner at a time.
+     - pending ``noise:immunity_library``
+   * - T5
+     - medium
+     - pytest-xdist's default distribution builds a module's fixtures on
+       both workers.
+     - ``make pytest`` runs ``-n JOBS --dist loadfile``; only the measured
+       saving is counted.
+     - doc/budget.rst (the tests' stage of the two-core runs)

@@ -876,10 +876,6 @@ The noise tables follow the rules below when they are built.
 * ``propagated_noise_width_high`` and ``propagated_noise_width_low`` are
   measured at half the output peak, written on the same axes as the height
   tables and played back at the same points.
-* The immunity width axis starts at the knee of the smallest load. Where a
-  full-rail glitch does not flip the output, vdd is written as a lower bound
-  of the flip height, the reason is documented, and playback checks that
-  point one-sided.
 
 12 Line energy
 ==============
@@ -944,3 +940,118 @@ step used. A factor of 2 in the halving or an energy over one edge alone
 falls outside that band. reports/energy.md holds the run of e7f6d5c (a
 two-core CI) at the committed step, with the same hand-check figures for
 prelay_rpt_std_7 and 20.1 % for prelay_rpt_hv_7.
+
+13 Noise immunity
+=================
+
+An immunity table gives, for one input of a cell resting at one rail, the
+least glitch height that flips the output, over the glitch's width and the
+output load. ``noise_immunity_low`` holds the input at 0 V with a glitch
+toward vdd, and ``noise_immunity_high`` holds it at vdd with a glitch toward
+0 V. Heights are measured from the rail that the input rests on, widths at
+half height, and both tables sit in the timing group of the arc, on a
+``noise_lut_template`` over ``input_noise_width`` and
+``total_output_net_capacitance``.
+
+decks/glitch.sp.j2 holds the other inputs at a level for which the output
+follows the glitched one (every such side state is run and the least flip
+height is written) and drives the glitched input with a triangle. The
+triangle leaves the rail at 0.1 ns, reaches its apex one width later and is
+back at the rail one width after that, so the table's width is the width at
+half height. The output drives a capacitance. The transient runs to 0.1 ns
+plus twice the width plus the cell's settling time at the load (settle_ns
+plus settle_ns_per_pf times the load, from the timing grid), with the width
+over 25 as its largest step. The stop lies half a step off the step's
+multiples, because ngspice-45 stopped with a time step too small at a stop
+that fell on one (5.288 ns at 1.6 ps, after shorter glitches in the same
+session). The deck measures the output at the glitch start, which must lie
+within 10 % of vdd of its rail, and its minimum and maximum over the run.
+The output flips when it crosses 50 % of vdd: a high output when its
+minimum falls below vdd/2, a low output when its maximum rises above it.
+
+The flip height is found by bisection between 0 and vdd. The full-rail
+glitch runs first, and ten bisection steps follow, so the written value is
+the least height known to flip and lies at most vdd/1024 (1.17 mV at 1.2 V)
+above the flip height. Every point of every table runs each step together,
+in one pool, so a table costs eleven rounds of sessions. Where a full-rail
+glitch does not flip the output, no height within the rails flips it, and
+vdd is written as a lower bound of the flip height: the table then says
+that no glitch between the rails flips the output at that width and load,
+and the Liberty group carries a comment saying so. Such a point is played
+back one-sided (section 13.2).
+
+13.1 Grids
+----------
+
+``make grids`` (prelay/noise/immunity_grid.py) places the axes of the
+tables that a cell list's ``immunity`` key names, in the ``noise_immunity``
+section of cells/grids.yaml, under the same record of netlist and method as
+the timing grids. The load axis starts as five geometric points from the
+least to the largest load of the cell's timing grid at the corner. The
+width axis starts at the knee of the smallest load, the least width at
+which a full-rail glitch flips the output into that load. It is found by
+doubling from 10 ps and then six bisection steps of the logarithm of the
+width, and rounded up to three significant figures. From there the axis
+doubles and ends at the least width at which the smallest load's flip
+height lies within the criterion below of the dc switching point of the
+cell's first stage (VM of the flavour's unit inverter from the transfer
+sweep of section 10, taken from the rail the input rests on). The end is
+taken at the smallest load because a heavy load does not approach VM at any
+width that a table can hold: a 0.62 V glitch of 320 ns, 76 mV above VM,
+moves the output of prelay_inv_hvt_1 into 143 fF at tt_025C_1v20 only to
+1.063 V (probe run of 2026-12-24 with the deck's circuit).
+
+Each refinement pass tests the midpoint of every width interval at every
+load, of every load interval at every width, and the centre of every cell
+against the linear interpolation that an STA tool reads. A midpoint is
+accepted when it lies within 15 mV less the bisection step of the
+interpolated value (13.8 mV at 1.2 V). Only the axis whose own midpoint
+misses is split, and a centre that misses while none of its four edge
+midpoints does splits the width axis. Where a corner of the interval or the
+midpoint itself is a bound, the midpoint misses only where the
+interpolated value lies more than the criterion above the flip height,
+because such a point is played back one-sided: the table may read low
+there, never high. The passes stop when no interval is split (at most
+eight, or an error).
+
+The table below gives the grids of the CI sample as ``make grids`` wrote
+them on 2026-12-24 (``prelay grids cells/ci.yaml --corner tt_025C_1v20``
+on the tree of this section).
+
+========================  =====  ======  ==================  =====  ==========================  ======
+Cell at tt_025C_1v20      Table  Widths  Width range (ns)    Loads  Load range (pF)             Passes
+========================  =====  ======  ==================  =====  ==========================  ======
+prelay_inv_hvt_1          low    22      0.0337 to 552.141   7      0.0005 to 0.143             3
+prelay_inv_hvt_1          high   14      0.164 to 1343.49    7      0.0005 to 0.143             2
+prelay_rpt_hvt_7          low    23      0.267 to 2187.26    11     0.0005 to 1.011             6
+prelay_rpt_hvt_7          high   22      0.906 to 3710.98    12     0.0005 to 1.011             6
+========================  =====  ======  ==================  =====  ==========================  ======
+
+The passes count the pass in which no interval of the table was split.
+
+13.2 Playback
+-------------
+
+``make check-noise`` runs ``prelay check-immunity`` after the margin check
+(prelay/noise/immunity_check.py). It reads each immunity table back from
+the merged Liberty of the corner, interpolates it linearly in both axes and
+runs the transistor netlist at five points: a grid point (the lower corner
+of the middle cell), the middle of the width interval above it at its
+load, the middle of the load interval above it at its width, and the
+middle of the last interval of each axis. At each point a glitch 15 mV
+below the table value must not flip the output and one 15 mV above must
+(at most vdd). A point that reads a bound is checked one-sided: a bound
+grid point runs a full-rail glitch, which must not flip, and an
+interpolated point next to a bound runs the glitch 15 mV below alone. The
+flip height at each point is then bisected again inside the bracket that
+those runs checked (30 mV wide where both passed, from the lower height to
+vdd at a one-sided point, and from 0 to vdd where the runs do not bracket
+it), to the step of a ten-step bisection over vdd, so that a passing check
+costs six rounds of sessions instead of eleven. Its difference from the
+table value is the error that reports/noise.md gives, the margin is 15 mV
+less the size of the error (less its positive part at a one-sided point),
+and the worst margin over all points is the class figure. A table that misses is left out of the merged library by a row
+``noise:immunity:CELL/CORNER/GROUP`` of signoff/pending with its measured
+error; ``prelay merge --pending`` drops the group, and the playback runs
+such a table from its cell's own file, reports it, and fails once it
+passes, so that its row is removed.

@@ -23,7 +23,7 @@ TEMP_RANGE = (-40.0, 125.0)
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 LIST_KEYS = {"kit": True, "kit_cell": True, "corners": True, "cells": True, "netlist": False,
-             "grids": False}
+             "grids": False, "immunity": False}
 DEFAULT_GRIDS = Path("cells/grids.yaml")
 EXTRACTED = Path("build/extracted")     # signoff extract writes CELL.spice here
 EXTRACT_COMMAND = "signoff extract signoff/calibration_extracted.toml"
@@ -86,6 +86,7 @@ class CellList:
     corners: list
     cells: list
     grids: Path = None
+    immunity: dict = None    # corner name -> cells with noise immunity tables there
 
     @property
     def libraries(self):
@@ -458,10 +459,37 @@ def read(path):
     corners = read_corners(data["corners"], path, sorted({cell.library for cell in cells}),
                            ratings)
     found = CellList(path, kit, data["kit_cell"], corners, cells,
-                     Path(grids) if grids is not None else None)
+                     Path(grids) if grids is not None else None,
+                     read_immunity(data.get("immunity", {}), path, corners, cells))
     if not found.kit_cell:
         for library in found.libraries:
             found.reference(library)
+    return found
+
+
+def read_immunity(data, path, corners, cells):
+    """Cells given noise immunity tables, by corner; each must be an own
+    cell of the corner's library."""
+    where = f"{path}: key 'immunity'"
+    if not isinstance(data, dict):
+        raise CellListError(f"{where} must map corner names to lists of cells")
+    by_name = {cell.name: cell for cell in cells}
+    found = {}
+    for corner_name, names in data.items():
+        matching = [corner for corner in corners if corner.name == corner_name]
+        if not matching:
+            raise CellListError(f"{where}: {corner_name} is not a corner of the list")
+        if not isinstance(names, list) or not names:
+            raise CellListError(f"{where}: {corner_name} must list cells")
+        for name in names:
+            cell = by_name.get(name)
+            if cell is None or cell.kit_cell:
+                raise CellListError(f"{where}: {name} is not an own cell of the list")
+            if not any(corner.library == cell.library for corner in matching):
+                raise CellListError(f"{where}: {name} has no corner {corner_name}")
+        if len(set(names)) != len(names):
+            raise CellListError(f"{where}: {corner_name} names a cell twice")
+        found[corner_name] = list(names)
     return found
 
 

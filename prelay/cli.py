@@ -9,7 +9,7 @@ from pathlib import Path
 from prelay import (bench, cells, characterise, crosstalk, disable, energy, errors, full_library, gcd,
                     grids, kit, liberty, library, mapping, netlist,
                     parasitics, path, power, report, spice, tail, wire)
-from prelay.noise import kit_reference, margins
+from prelay.noise import immunity, immunity_check, immunity_grid, kit_reference, margins
 
 DEFAULT_CELLS = "cells/calibration.yaml"
 
@@ -35,13 +35,16 @@ def command_netlist(arguments):
 def command_merge(arguments):
     if (arguments.pending is None) != (arguments.config is None):
         raise liberty.LibertyError("merge: --pending and --config go together")
-    without = []
+    without, tables = [], []
     if arguments.pending is not None:
-        without = liberty.left_out(arguments.pending, arguments.config,
-                                   Path(arguments.folder).name)
+        corner = Path(arguments.folder).name
+        without = liberty.left_out(arguments.pending, arguments.config, corner)
+        tables = liberty.left_out_tables(arguments.pending, corner)
     paths = liberty.merge_paths(arguments.folder, without)
-    liberty.merge(paths, arguments.output)
-    left = f", leaving out {', '.join(without)}" if without else ""
+    liberty.merge(paths, arguments.output, [table for table in tables
+                                            if table[0] not in without])
+    left = f", leaving out {', '.join(without + [' '.join(table) for table in tables])}" \
+        if without or tables else ""
     _log(f"merged {len(paths)} files into {arguments.output}{left}")
 
 
@@ -50,6 +53,8 @@ def command_merge(arguments):
 def command_grids(arguments):
     grids.run(arguments.cells, arguments.grids, arguments.build, arguments.jobs,
               arguments.corner, arguments.library, log=_log, every=arguments.all)
+    immunity_grid.run(arguments.cells, arguments.grids, arguments.build, arguments.jobs,
+                      arguments.corner, every=arguments.all, log=_log)
 
 
 # ---- report -----------------------------------------------------------
@@ -101,6 +106,16 @@ def command_margins(arguments):
 
 def command_check_noise(arguments):
     margins.check(arguments.cells, arguments.build, arguments.jobs, arguments.flavour, log=_log)
+
+
+def command_check_immunity(arguments):
+    immunity_check.run(arguments.cells, arguments.grids, arguments.build, arguments.jobs,
+                       arguments.pending, log=_log)
+
+
+def command_report_immunity(arguments):
+    immunity_check.write_report(arguments.summary, arguments.output)
+    _log(f"wrote {arguments.output}")
 
 
 def command_report_noise(arguments):
@@ -305,6 +320,21 @@ def build_parser():
                              help="this flavour alone (repeatable; default: every flavour)")
         command.set_defaults(handler=handler)
 
+    check_immunity = commands.add_parser("check-immunity",
+                                         help="noise immunity tables against fresh glitch runs")
+    check_immunity.add_argument("cells", nargs="+", help="own cell lists with an immunity key")
+    check_immunity.add_argument("--grids", help=GRIDS_HELP)
+    check_immunity.add_argument("--pending", default="signoff/pending",
+                                help="pending list whose noise:immunity rows leave tables out "
+                                "(default: signoff/pending)")
+    check_immunity.set_defaults(handler=command_check_immunity)
+
+    immunity_report = commands.add_parser("report-immunity", help="noise immunity report")
+    immunity_report.add_argument("summary", help="playback summary "
+                                 "(build/check/noise_immunity.json)")
+    immunity_report.add_argument("output", help="report to write (reports/noise.md)")
+    immunity_report.set_defaults(handler=command_report_immunity)
+
     noise_report = commands.add_parser("report-noise", help="noise margin report")
     noise_report.add_argument("margins", help="margins of the run (build/noise/margins.json)")
     noise_report.add_argument("output", help="noise margin report to write")
@@ -426,7 +456,9 @@ def main(argv=None):
             characterise.measure.MeasureError, mapping.MappingError,
             errors.ErrorsError, disable.DisableError, netlist.NetlistError,
             power.PowerError, parasitics.ParasiticsError, tail.TailError, margins.NoiseError,
-            kit_reference.KitNoiseError, wire.WireError, crosstalk.CrosstalkError,
+            kit_reference.KitNoiseError, immunity.ImmunityError,
+            immunity_grid.ImmunityGridError, immunity_check.ImmunityCheckError,
+            wire.WireError, crosstalk.CrosstalkError,
             path.PathError, gcd.GcdError, full_library.LibraryReportError,
             energy.EnergyError) as error:
         print(f"prelay: {error}", file=sys.stderr)

@@ -4,7 +4,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from prelay import cells, characterise, grids, kit, liberty, logic, measure, report, spice
+from prelay import cells, characterise, grids, kit, liberty, logic, measure, playback
 from prelay.decks import Part, number
 
 
@@ -290,10 +290,7 @@ def run(liberty_paths, cells_paths, grids_path, build, jobs, log=print):
     if isinstance(cells_paths, (str, Path)):
         cells_paths = [cells_paths]
     output = Path(build) / CSV_PATH
-
-    # Removed first, so that a run that stops early leaves no figures of an
-    # earlier run behind.
-    output.unlink(missing_ok=True)
+    playback.start(output)
 
     try:
         cell_lists = [cells.read(path) for path in cells_paths]
@@ -301,13 +298,8 @@ def run(liberty_paths, cells_paths, grids_path, build, jobs, log=print):
         raise DisableError(str(error)) from None
     planned = [plan(path, cell_lists, grids_path) for path in liberty_paths]
     plays = [job for _, _, file_plays in planned for job in file_plays]
-    engine = spice.Engine(Path(build), jobs, log)
-    log(f"disable playback of {len(planned)} libraries: {len(plays)} parts, "
-        f"{sum(len(job.part.points) for job in plays)} points")
-    try:
-        outputs = iter(engine.run_parts([job.part for job in plays]))
-    except (spice.RunError, measure.MeasureError) as error:
-        raise DisableError(str(error)) from None
+    outputs = iter(playback.run_parts([job.part for job in plays], build, jobs, DisableError,
+                                      log, f"disable playback of {len(planned)} libraries"))
 
     rows, misses = [], []
     for corner, pairs, file_plays in planned:
@@ -316,8 +308,6 @@ def run(liberty_paths, cells_paths, grids_path, build, jobs, log=print):
         rows += found
         misses += missed
 
-    report.write_rows(output, COLUMNS, rows)
-    log(f"wrote {output}")
-    if misses:
-        raise DisableError("disable table misses 5 % or 2 ps:\n  " + "\n  ".join(misses))
+    playback.finish(output, COLUMNS, rows, misses, DisableError,
+                    "disable table misses 5 % or 2 ps", log)
     return rows

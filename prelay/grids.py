@@ -58,6 +58,10 @@ HEADER = """\
 # refuses such a grid. The records of the grids refined at 3684b59 (every
 # cell of cells/ci.yaml and of the two calibration lists) were written at
 # their present netlists, which no commit since 3684b59 has changed.
+# noise_immunity holds the width and load axes of the immunity tables that
+# a list's immunity key names, each with its generator, the refinement
+# passes it took and the switching point its width axis ends at, refined
+# by prelay/noise/immunity_grid.py (METHOD) under the same record.
 """
 
 

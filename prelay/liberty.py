@@ -31,9 +31,9 @@ def placeholder(count):
     return ", ".join(str(index + 1) for index in range(count))
 
 
-def table(data, figure):
+def table(data, figure, first="slews"):
     rows = data[figure]
-    lines = [f'{INDENT}index_1 ("{", ".join(fmt(x) for x in data["slews"])}");',
+    lines = [f'{INDENT}index_1 ("{", ".join(fmt(x) for x in data[first])}");',
              f'{INDENT}index_2 ("{", ".join(fmt(x) for x in data["loads"])}");']
     quoted = ['"' + ", ".join(fmt(x) for x in row) + '"' for row in rows]
     separator = ", \\\n" + INDENT + "        "
@@ -63,13 +63,17 @@ def render(library, description, header, corner, models, generator, voltages=Non
     output_voltage groups of the library, which the models' pins name."""
     shapes = sorted({(len(arc[edge]["slews"]), len(arc[edge]["loads"]))
                      for model in models for arc in model["arcs"] for edge in ("rise", "fall")})
+    noise_shapes = sorted({(len(data["widths"]), len(data["loads"]))
+                           for model in models for arc in model["arcs"]
+                           for data in arc.get("noise", {}).values()})
     cells = []
     for model in models:
         transition, capacitance = limits(model)
         cells.append(dict(model, max_transition=transition, max_capacitance=capacitance))
     return _environment.get_template("library.lib.j2").render(
         library=library, description=description, header=header, corner=corner,
-        thresholds=kit.THRESHOLDS, shapes=shapes, cells=cells, generator=generator,
+        thresholds=kit.THRESHOLDS, shapes=shapes, noise_shapes=noise_shapes, cells=cells,
+        generator=generator,
         voltages=voltages or ([], []),
         fmt=fmt, placeholder=placeholder, table=table,
         timing_tables=TIMING_TABLES, power_tables=POWER_TABLES)
@@ -78,7 +82,8 @@ def render(library, description, header, corner, models, generator, voltages=Non
 # ---- merge ----------------------------------------------------------
 
 CELL_START = re.compile(r"^    cell \(", re.M)
-TEMPLATE = re.compile(r"^    (lu_table_template|power_lut_template) \(\"([^\"]+)\"\) \{\n"
+TEMPLATE = re.compile(r"^    (lu_table_template|power_lut_template|noise_lut_template) "
+                      r"\(\"([^\"]+)\"\) \{\n"
                       r"(?:        .*\n)*?    \}\n", re.M)
 
 
@@ -122,6 +127,48 @@ def left_out(pending, config, corner):
     return cells
 
 
+NOISE_GROUPS = ("noise_immunity_high", "noise_immunity_low")
+
+
+def left_out_tables(pending, corner):
+    """Noise tables that signoff/pending leaves out of one corner: rows
+    noise:immunity:CELL/CORNER/GROUP, as (cell, group)."""
+    try:
+        text = Path(pending).read_text()
+    except OSError as error:
+        raise LibertyError(f"pending list {pending}: {error.strerror}") from None
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
+        parts = key.split(":")
+        if len(parts) != 3 or parts[:2] != ["noise", "immunity"]:
+            continue
+        item = parts[2].split("/")
+        if len(item) != 3 or not item[0] or item[2] not in NOISE_GROUPS:
+            raise LibertyError(f"{pending}:{number}: noise row {key} is not "
+                               "noise:immunity:CELL/CORNER/GROUP")
+        if item[1] == corner:
+            if (item[0], item[2]) in found:
+                raise LibertyError(f"{pending}:{number}: {item[0]} {item[2]} at {corner} "
+                                   "listed twice")
+            found.append((item[0], item[2]))
+    return found
+
+
+def strip_group(body, cell, group):
+    """A cell body without one table group of the given name."""
+    start = re.search(rf'^    cell \("{re.escape(cell)}"\) \{{\n', body, re.M)
+    if start is None:
+        raise LibertyError(f"no cell {cell} to leave {group} out of")
+    end = re.compile(r"^    \}\n", re.M).search(body, start.end())
+    inside = body[start.end():end.start()] if end else body[start.end():]
+    pattern = re.compile(rf'^ {{16}}{group} \("[^"]+"\) \{{\n(?: {{17,}}.*\n)*? {{16}}\}}\n', re.M)
+    found = pattern.findall(inside)
+    if len(found) != 1:
+        raise LibertyError(f"{cell}: {len(found)} {group} groups to leave out, expected one")
+    return body[:start.end()] + pattern.sub("", inside) + body[start.end() + len(inside):]
+
+
 def merge_paths(folder, without=()):
     """Per-cell files of a folder, less those of the cells named in
     without, each of which must have a file there."""
@@ -133,7 +180,8 @@ def merge_paths(folder, without=()):
     return [path for path in paths if path.stem not in set(without)]
 
 
-def merge(paths, output):
+def merge(paths, output, drop=()):
+    """One library from per-cell files, less the (cell, group) tables in drop."""
     paths = sorted(Path(path) for path in paths)
     if not paths:
         raise LibertyError("no per-cell Liberty files to merge")
@@ -147,6 +195,9 @@ def merge(paths, output):
         for name, text in found.items():
             if templates.setdefault(name, text) != text:
                 raise LibertyError(f"{path}: template {name} differs from an earlier file")
+        for cell, group in drop:
+            if path.stem == cell:
+                body = strip_group(body, cell, group)
         bodies.append(body.rstrip("\n") + "\n")
     insert = base.rstrip("\n") + "\n" + "".join(templates[name] for name in sorted(templates))
     Path(output).parent.mkdir(parents=True, exist_ok=True)

@@ -6,13 +6,29 @@ import time
 from pathlib import Path
 
 from prelay import cells, characterise, grids, kit, liberty, netlist, spice, tail
-from prelay.noise import margins
+from prelay.noise import immunity, immunity_grid, margins
 
 
 def _area(cell_list, cell):
     if cell.kit_cell:
         return kit.lef_area(cell_list.kit, cell.name), ""
     return round(netlist.area(cell), 4), netlist.area_note(cell)
+
+
+def immunity_specs(corners):
+    """Immunity tables of the cells that each list names at a corner."""
+    specs = []
+    for cell_list, corner, library_header, models, grid_data, _, plans in corners:
+        for cell, _, settle, _ in plans:
+            if cell.name not in (cell_list.immunity or {}).get(corner.name, ()):
+                continue
+            try:
+                noise_grid = immunity_grid.noise_grid(grid_data, corner.name, cell)
+            except immunity_grid.ImmunityGridError as error:
+                raise grids.GridError(str(error)) from None
+            specs.append(immunity.Spec(cell, corner, models, settle, library_header.scale,
+                                       noise_grid))
+    return specs
 
 
 def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, library=None,
@@ -55,8 +71,22 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
         f"{sum(len(plans) for *_, plans in corners)} cell corners, {len(parts)} parts, "
         f"{points} points and {sweep_points} transfer sweeps in {len(sweeps)} sessions "
         f"({points + sweep_points} points in all), {engine.jobs} workers")
-    part_outputs, sweep_outputs = engine.run_parts_and_decks(parts,
-                                                            [sweep.deck for sweep in sweeps])
+    # Noise immunity runs beside the library's sessions, because its
+    # bisection goes in rounds that would leave workers idle between them.
+    specs = immunity_specs(corners)
+    beside = immunity.Beside(engine, specs, log) if specs else None
+    if beside is not None:
+        beside.start()
+    try:
+        part_outputs, sweep_outputs = engine.run_parts_and_decks(parts,
+                                                                [sweep.deck for sweep in sweeps])
+    except BaseException as error:
+        if beside is not None:
+            beside.cancel.set()
+            beside.join()
+            if beside.error is not None and "the run is stopping" in str(error):
+                raise beside.error from None
+        raise
     outputs = iter(part_outputs)
     margin_table = {}
     if sweeps:
@@ -107,6 +137,13 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
         found = tail.figures(cell, corner, library_header, job, output, model)
         for line in tail.apply(model, found):
             log(f"{where}: {line}")
+
+    if beside is not None:
+        models_of = {(corner.library, corner.name, cell.name): model
+                     for corner, _, _, _, written, *_ in built for cell, model in written}
+        for spec, result in zip(specs, beside.results()):
+            model = models_of[(spec.corner.library, spec.corner.name, spec.cell.name)]
+            immunity.attach(model, result)
 
     for corner, library_header, generator, where, written, cached, parts_here, voltages in built:
         for cell, model in written:

@@ -5,8 +5,8 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from prelay import (cells, characterise, grids, kit, liberty, logic, measure, netlist, report,
-                    spice)
+from prelay import (cells, characterise, grids, kit, liberty, logic, measure, netlist, playback,
+                    report)
 from prelay.decks import Part, number
 
 
@@ -300,11 +300,7 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
     lists from build/lib; rows of the CSV."""
     output = Path(build) / CSV_PATH
     tail_output = Path(build) / TAIL_PATH
-
-    # Removed first, so that a run that stops early leaves no figures of an
-    # earlier run behind.
-    output.unlink(missing_ok=True)
-    tail_output.unlink(missing_ok=True)
+    playback.start(output, tail_output)
 
     listed = pending_tails(pending)
 
@@ -362,13 +358,8 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
                              "of the libraries checked")
 
     # runs
-    engine = spice.Engine(Path(build), jobs, log)
-    log(f"energy playback: {len(plays)} parts, "
-        f"{sum(len(job.part.points) for job in plays)} points")
-    try:
-        outputs = engine.run_parts([job.part for job in plays])
-    except (spice.RunError, measure.MeasureError) as error:
-        raise PowerError(str(error)) from None
+    outputs = playback.run_parts([job.part for job in plays], build, jobs, PowerError, log,
+                                 "energy playback")
 
     # slowest side state per point
     states = {}
@@ -404,8 +395,6 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
             f"{worst['where']}, {failed} of {len(group)} points fail")
         rows += group
 
-    report.write_rows(output, COLUMNS, rows)
-    log(f"wrote {output}")
     report.write_rows(tail_output, TAIL_COLUMNS, tail_rows)
     log(f"wrote {tail_output}: {len(tail_rows)} energy tails, "
         f"{sum(row['status'] == 'miss' for row in tail_rows)} over their bound")
@@ -417,6 +406,5 @@ def run(cell_lists, grids_path, build, jobs, pending=PENDING, log=print):
     for key in sorted(misses):
         if key in listed:
             log(f"listed tail miss {key}: {'; '.join(misses[key])}")
-    if errors:
-        raise PowerError("energy playback failed:\n  " + "\n  ".join(errors))
+    playback.finish(output, COLUMNS, rows, errors, PowerError, "energy playback failed", log)
     return rows

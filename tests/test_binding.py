@@ -18,6 +18,7 @@ BINDING = {
     "prelay_buf_std_4":   (NFET, "sky130_fd_pr__pfet_01v8"),
     "prelay_nand2_std_2": (NFET, "sky130_fd_pr__pfet_01v8"),
     "prelay_rpt_lvt_8":   ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"),
+    "prelay_inv_hvt_1":   (NFET, "sky130_fd_pr__pfet_01v8_hvt"),
     "prelay_rpt_hvt_7":   (NFET, "sky130_fd_pr__pfet_01v8_hvt"),
     "prelay_rpt_hv_7":    ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"),
     "prelay_buf_hv_4":    ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"),

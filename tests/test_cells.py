@@ -576,3 +576,28 @@ def test_unknown_flavour_fails_naming_it(tmp_path):
     record = {**RECORD, "name": "prelay_rpt_nokit_7", "flavour": "nokit"}
     with pytest.raises(cells.CellListError, match="found 'nokit'"):
         cells.read(own_list(tmp_path, "flavour.yaml", record))
+
+
+def test_immunity_key_names_own_cells_at_corners_of_the_list(tmp_path):
+    data = own()
+    corner = data["corners"]["prelay"][0]["name"]
+    data["immunity"] = {corner: ["prelay_rpt_std_7"]}
+    assert cells.read(write(tmp_path, data)).immunity == {corner: ["prelay_rpt_std_7"]}
+    assert cells.read(write(tmp_path, own())).immunity == {}
+
+
+@pytest.mark.parametrize("immunity, words", [
+    (["prelay_rpt_std_7"], "must map corner names"),
+    ({"nokit_corner": ["prelay_rpt_std_7"]}, "nokit_corner is not a corner"),
+    ({"CORNER": []}, "must list cells"),
+    ({"CORNER": ["nokit_cell"]}, "nokit_cell is not an own cell"),
+    ({"CORNER": ["prelay_rpt_std_7", "prelay_rpt_std_7"]}, "names a cell twice")])
+def test_garbled_immunity_key_fails(tmp_path, immunity, words):
+    data = own()
+    corner = data["corners"]["prelay"][0]["name"]
+    if isinstance(immunity, dict):
+        immunity = {corner if name == "CORNER" else name: names
+                    for name, names in immunity.items()}
+    data["immunity"] = immunity
+    with pytest.raises(cells.CellListError, match=words):
+        cells.read(write(tmp_path, data))

@@ -226,13 +226,81 @@ def test_committed_own_library():
     library = parse_liberty(text)
     cells = {str(c.args[0]).strip('"'): c for c in library.get_groups("cell")}
     assert set(cells) == {"prelay_rpt_std_7", "prelay_buf_std_4", "prelay_nand2_std_2",
-                          "prelay_rpt_lvt_8", "prelay_rpt_hvt_7"}
+                          "prelay_rpt_lvt_8", "prelay_inv_hvt_1", "prelay_rpt_hvt_7"}
     functions = {name: str(pin["function"]).strip('"') for name, cell in cells.items()
                  for pin in cell.get_groups("pin") if pin["direction"] == "output"}
     assert functions == {"prelay_rpt_std_7": "!A", "prelay_buf_std_4": "A",
                          "prelay_nand2_std_2": "!(A&B)", "prelay_rpt_lvt_8": "!A",
-                         "prelay_rpt_hvt_7": "!A"}
+                         "prelay_inv_hvt_1": "!A", "prelay_rpt_hvt_7": "!A"}
     for name, cell in cells.items():
         assert len(cell.get_groups("pg_pin")) == 4
         start = text.index(f'cell ("{name}")')
         assert "area is an estimate from the device widths" in text[start:start + 400]
+
+
+# ---- noise immunity tables --------------------------------------------
+
+def noise_model(name, bounded=False):
+    found = model(name)
+    widths, loads = [0.05, 0.1, 0.4, 1.6], [0.0005, 0.002, 0.008]
+    values = [[0.9 - 0.1 * i + 0.01 * j for j in range(3)] for i in range(4)]
+    if bounded:
+        values[0][2] = 1.8
+    found["arcs"][0]["noise"] = {
+        group: {"widths": widths, "loads": loads, "values": values,
+                "bounds": [[bounded and (i, j) == (0, 2) for j in range(3)] for i in range(4)],
+                "bounded": bounded}
+        for group in ("noise_immunity_low", "noise_immunity_high")}
+    return found
+
+
+def test_immunity_tables_are_written_in_the_timing_group_and_read_back(tmp_path, header):
+    from prelay.noise import immunity_check
+    text = liberty.render("lib_test__tt_025C_1v80", "test cells", header, CORNER,
+                          [noise_model("cell_a", bounded=True)], "a test")
+    assert "a value equal to the supply is a lower bound" in text
+    library = parse_liberty(text)
+    (template,) = library.get_groups("noise_lut_template")
+    assert str(template["variable_1"]).strip('"') == "input_noise_width"
+    assert str(template["variable_2"]).strip('"') == "total_output_net_capacitance"
+    path = tmp_path / "lib.lib"
+    path.write_text(text)
+    _, tables = immunity_check.read_tables(path)
+    assert sorted(table.name for table in tables) == ["noise_immunity_high", "noise_immunity_low"]
+    assert tables[0].widths == [0.05, 0.1, 0.4, 1.6]
+    assert tables[0].values[3][1] == pytest.approx(0.61)
+    assert tables[0].values[0][2] == pytest.approx(1.8)
+
+
+def test_merge_leaves_out_the_noise_tables_pending_names(tmp_path, header):
+    from prelay.noise import immunity_check
+    folder = tmp_path / "tt_025C_1v80"
+    folder.mkdir()
+    for name in ("cell_a", "cell_b"):
+        (folder / f"{name}.lib").write_text(liberty.render(
+            "lib_test__tt_025C_1v80", "test cells", header, CORNER, [noise_model(name)],
+            "a test"))
+    pending = tmp_path / "pending"
+    pending.write_text("noise:immunity                 not built yet\n"
+                       "noise:immunity:cell_b/tt_025C_1v80/noise_immunity_high   misses\n"
+                       "noise:immunity:cell_a/ff_n40C_1v95/noise_immunity_low   another corner\n")
+    drop = liberty.left_out_tables(pending, "tt_025C_1v80")
+    assert drop == [("cell_b", "noise_immunity_high")]
+    liberty.merge(liberty.merge_paths(folder), tmp_path / "merged.lib", drop)
+    _, tables = immunity_check.read_tables(tmp_path / "merged.lib")
+    assert sorted((table.cell, table.name) for table in tables) == [
+        ("cell_a", "noise_immunity_high"), ("cell_a", "noise_immunity_low"),
+        ("cell_b", "noise_immunity_low")]
+    with pytest.raises(liberty.LibertyError, match="0 noise_immunity_high groups"):
+        liberty.merge(liberty.merge_paths(folder), tmp_path / "again.lib",
+                      [("cell_a", "noise_immunity_high")] * 2)
+
+
+def test_garbled_or_doubled_noise_row_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("noise:immunity:cell_b/tt_025C_1v80/noise_immunity_middle   garbled\n")
+    with pytest.raises(liberty.LibertyError, match="is not noise:immunity:CELL/CORNER/GROUP"):
+        liberty.left_out_tables(pending, "tt_025C_1v80")
+    pending.write_text("noise:immunity:cell_b/tt_025C_1v80/noise_immunity_low   one\n" * 2)
+    with pytest.raises(liberty.LibertyError, match="listed twice"):
+        liberty.left_out_tables(pending, "tt_025C_1v80")
