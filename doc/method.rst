@@ -34,6 +34,15 @@ them, and the measuring code fails a point that lies more than 0.001 C or
 0.1 mV from its corner, naming the deck, the part with its corner, and the
 point.
 
+Each run folder holds a ``.spiceinit`` with ``set ng_nomodcheck``, which
+ngspice reads before the deck (and in place of one in HOME). It skips the
+model parameter checks at load, which saved about 1 s of each 4.5 s model
+load of prelay_inv_hvt_1 at tt. A deck of each template (delay,
+capacitance, leakage, energy tail, energy playback, disable playback,
+transfer sweep and glitch) run with it on 2026-12-24 printed every measure
+and every curve row as the same characters as without it. Its text enters
+the cache key.
+
 The lists are quoted in the deck, because ngspice's ``set`` keeps an
 unquoted number to six significant figures, and they are set again for
 every block of 400 points, because ``set`` refuses a list of 1,000 words or
@@ -969,11 +978,15 @@ within 10 % of vdd of its rail, and its minimum and maximum over the run.
 The output flips when it crosses 50 % of vdd: a high output when its
 minimum falls below vdd/2, a low output when its maximum rises above it.
 
-The flip height is found by bisection between 0 and vdd. The full-rail
-glitch runs first, and ten bisection steps follow, so the written value is
-the least height known to flip and lies at most vdd/1024 (1.17 mV at 1.2 V)
-above the flip height. Every point of every table runs each step together,
-in one pool, so a table costs eleven rounds of sessions. Where a full-rail
+The flip height is found by bisection between 0 and vdd inside the deck:
+the full-rail glitch runs first, and ten bisection steps follow in the
+``.control`` loop of the same point, so the written value is the least
+height known to flip and lies at most vdd/1024 (1.17 mV at 1.2 V) above
+the flip height. Heights pass through ngspice ``set`` variables, which
+hold six significant figures (1 uV at 1 V). A session thus runs its points
+whole, and the immunity sessions of ``make lib`` join the pool of the
+timing sessions, where each point counts as eleven runs when sessions are
+split among the workers. Where a full-rail
 glitch does not flip the output, no height within the rails flips it, and
 vdd is written as a lower bound of the flip height: the table then says
 that no glitch between the rails flips the output at that width and load,
@@ -1046,8 +1059,8 @@ interpolated point next to a bound runs the glitch 15 mV below alone. The
 flip height at each point is then bisected again inside the bracket that
 those runs checked (30 mV wide where both passed, from the lower height to
 vdd at a one-sided point, and from 0 to vdd where the runs do not bracket
-it), to the step of a ten-step bisection over vdd, so that a passing check
-costs six rounds of sessions instead of eleven. Its difference from the
+it), to the step of a ten-step bisection over vdd, so that a passing
+point costs seven runs instead of eleven. Its difference from the
 table value is the error that reports/noise.md gives, the margin is 15 mV
 less the size of the error (less its positive part at a one-sided point),
 and the worst margin over all points is the class figure. A table that misses is left out of the merged library by a row

@@ -46,6 +46,7 @@ class Part:
     points: list
     columns: dict
     measures: tuple
+    weight: int = 1          # runs of one point, for splitting sessions
 
     def key(self):
         return self.template, json.dumps(self.circuit, sort_keys=True, default=str)

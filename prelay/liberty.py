@@ -98,17 +98,22 @@ def _split(path):
     return TEMPLATE.sub("", header), templates, text[start.start():end]
 
 
-def left_out(pending, config, corner):
-    """Cells that signoff/pending leaves out of one corner of a library:
-    rows CONFIG:liberty:CELL/CORNER/present, each named once."""
+def _pending_keys(pending):
+    """(line number, key, key split at colons) of each row of a pending list."""
     try:
         text = Path(pending).read_text()
     except OSError as error:
         raise LibertyError(f"pending list {pending}: {error.strerror}") from None
-    cells = []
     for number, line in enumerate(text.splitlines(), 1):
         key = line.split()[0] if line.strip() and not line.startswith("#") else ""
-        parts = key.split(":")
+        yield number, key, key.split(":")
+
+
+def left_out(pending, config, corner):
+    """Cells that signoff/pending leaves out of one corner of a library:
+    rows CONFIG:liberty:CELL/CORNER/present, each named once."""
+    cells = []
+    for number, key, parts in _pending_keys(pending):
         if len(parts) != 3 or parts[0] != config or parts[1] != "liberty":
             continue
         item = parts[2].split("/")
@@ -133,14 +138,8 @@ NOISE_GROUPS = ("noise_immunity_high", "noise_immunity_low")
 def left_out_tables(pending, corner):
     """Noise tables that signoff/pending leaves out of one corner: rows
     noise:immunity:CELL/CORNER/GROUP, as (cell, group)."""
-    try:
-        text = Path(pending).read_text()
-    except OSError as error:
-        raise LibertyError(f"pending list {pending}: {error.strerror}") from None
     found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        key = line.split()[0] if line.strip() and not line.startswith("#") else ""
-        parts = key.split(":")
+    for number, key, parts in _pending_keys(pending):
         if len(parts) != 3 or parts[:2] != ["noise", "immunity"]:
             continue
         item = parts[2].split("/")

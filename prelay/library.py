@@ -65,28 +65,18 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
 
     parts = [job.part for *_, plans in corners for *_, cell_jobs in plans
              for job in cell_jobs]
+    noise = immunity.Tables(immunity_specs(corners))
     points = sum(len(part.points) for part in parts)
     sweep_points = sum(len(sweep.deck.points) for sweep in sweeps)
     log(f"{', '.join(str(path) for path in cell_list_paths)}: {len(corners)} corners, "
         f"{sum(len(plans) for *_, plans in corners)} cell corners, {len(parts)} parts, "
-        f"{points} points and {sweep_points} transfer sweeps in {len(sweeps)} sessions "
-        f"({points + sweep_points} points in all), {engine.jobs} workers")
-    # Noise immunity runs beside the library's sessions, because its
-    # bisection goes in rounds that would leave workers idle between them.
-    specs = immunity_specs(corners)
-    beside = immunity.Beside(engine, specs, log) if specs else None
-    if beside is not None:
-        beside.start()
-    try:
-        part_outputs, sweep_outputs = engine.run_parts_and_decks(parts,
-                                                                [sweep.deck for sweep in sweeps])
-    except BaseException as error:
-        if beside is not None:
-            beside.cancel.set()
-            beside.join()
-            if beside.error is not None and "the run is stopping" in str(error):
-                raise beside.error from None
-        raise
+        f"{points} points, {len(noise.requests)} immunity searches and {sweep_points} "
+        f"transfer sweeps in {len(sweeps)} sessions "
+        f"({points + len(noise.requests) + sweep_points} points in all), {engine.jobs} workers")
+    part_outputs, sweep_outputs = engine.run_parts_and_decks(parts + noise.parts,
+                                                            [sweep.deck for sweep in sweeps])
+    noise_outputs = part_outputs[len(parts):]
+    part_outputs = part_outputs[:len(parts)]
     outputs = iter(part_outputs)
     margin_table = {}
     if sweeps:
@@ -138,10 +128,14 @@ def build(cell_list_paths, grid_path, build_folder, jobs, corner_name=None, libr
         for line in tail.apply(model, found):
             log(f"{where}: {line}")
 
-    if beside is not None:
+    if noise.requests:
         models_of = {(corner.library, corner.name, cell.name): model
                      for corner, _, _, _, written, *_ in built for cell, model in written}
-        for spec, result in zip(specs, beside.results()):
+        try:
+            found = noise.results(noise_outputs)
+        except immunity.ImmunityError as error:
+            raise characterise.CharacteriseError(str(error)) from None
+        for spec, result in zip(noise.specs, found):
             model = models_of[(spec.corner.library, spec.corner.name, spec.cell.name)]
             immunity.attach(model, result)
 

@@ -665,9 +665,13 @@ def change_lines(number, before_json, libraries, cell_list):
              "| Delay change |",
              "|------|--------|-----------|-------------|-------|-----------|------------"
              "|--------------|"]
+    later = []
     for cell in cell_list.cells:
+        if cell.name not in before["cells"]:
+            later.append(cell.name)
+            continue
         for corner in corners[cell.library]:
-            old = before["cells"].get(cell.name, {}).get(corner)
+            old = before["cells"][cell.name].get(corner)
             if old is None:
                 raise ReportError(f"{path}: no figures of {cell.name} at {corner}")
             key = (cell.library, corner)
@@ -700,6 +704,11 @@ def change_lines(number, before_json, libraries, cell_list):
                              f"| {table} | {point['slew_ns']:.4g} | "
                              f"{', '.join(f'{load:.4g}' for load in point['load_pf'])} | "
                              f"{', '.join(changes)} |")
+    if later:
+        lines += ["", f"{', '.join(later)} {'has' if len(later) == 1 else 'have'} no figures "
+                  f"in {path.name}, because {'it' if len(later) == 1 else 'they'} joined the "
+                  "CI sample after that build, and so {} not compared.".format(
+                      "is" if len(later) == 1 else "are")]
     return lines
 
 

@@ -111,6 +111,11 @@ def ngspice_version():
 
 ROOT_PLACEHOLDER = "{PROJECT_ROOT}"
 
+# Written as .spiceinit into every run folder, where ngspice reads it before
+# the deck. Skipping the model checks saves about 1 s of each 4.5 s model
+# load, and every measure of a deck of each template came out the same.
+INIT = "set ng_nomodcheck\n"
+
 
 def deck_key(text, base=Path("."), root=None):
     """SHA-256 of the deck, its included files and ngspice's version.
@@ -126,25 +131,31 @@ def deck_key(text, base=Path("."), root=None):
         digest.update(str(path).replace(root, ROOT_PLACEHOLDER + os.sep, 1).encode())
         digest.update(_file_digest(path).encode())
     digest.update(ngspice_version().encode())
+    digest.update(INIT.encode())
     return digest.hexdigest()
 
 
 # ---- sessions ---------------------------------------------------------
 
-def pieces(counts, workers):
+def pieces(counts, workers, weights=None):
     """(group, piece, points) of the sessions that groups of points become,
     largest first. A group holding more points than the run's total over
     the workers is split into that many near-equal pieces or more, so that
-    no one session becomes the critical path of the run."""
-    total = sum(counts.values())
+    no one session becomes the critical path of the run. weights gives the
+    runs of one point of a group (1 where not given), by which points are
+    counted."""
+    weights = weights or {}
+    total = sum(count * weights.get(name, 1) for name, count in counts.items())
     found = []
     for name, count in counts.items():
         if count < 1:
             raise RunError(f"session {name} has no points")
-        number = min(count, max(1, -(-count * workers // total)))
+        weight = weights.get(name, 1)
+        number = min(count, max(1, -(-count * weight * workers // total)))
         size, extra = divmod(count, number)
         found += [(name, index, size + (index < extra)) for index in range(number)]
-    return sorted(found, key=lambda piece: (-piece[2], piece[0], piece[1]))
+    return sorted(found, key=lambda piece: (-piece[2] * weights.get(piece[0], 1), piece[0],
+                                            piece[1]))
 
 
 def sessions(parts, workers):
@@ -178,7 +189,8 @@ def sessions(parts, workers):
         places[name] = [(index, point) for index in members
                         for point in range(len(parts[index].points))]
 
-    split = pieces({name: len(found) for name, found in places.items()}, workers)
+    split = pieces({name: len(found) for name, found in places.items()}, workers,
+                   {name: first.weight for name, first in named.items()})
     sizes = {}
     for name, index, size in split:
         sizes.setdefault(name, {})[index] = size
@@ -412,6 +424,7 @@ class Engine:
         folder = self.folders.get()
         try:
             folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text(INIT)
             (folder / "deck.sp").write_text(deck.text)
             returncode, stdout = self._simulate(deck, folder, progress)
         finally:

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------
 # test_immunity.py  glitch deck, bisection, immunity axes and playback
 # ------------------------------------------------------------------
+import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -24,41 +26,71 @@ def inverter(listing):
     return next(cell for cell in listing.cells if cell.name == "prelay_inv_hvt_1")
 
 
-# ---- bisection ------------------------------------------------------
+# ---- search in the glitch deck ----------------------------------------
 
-def run_bisection(threshold, top=VDD):
-    state = immunity.Bisection(top)
-    tried = []
-    while not state.done:
-        height = state.next()
-        tried.append(height)
-        state.record(height >= threshold)
-    return state, tried
+COMPARATOR = """* comparator standing in for prelay_inv_hvt_1
+.subckt prelay_inv_hvt_1 A VGND VNB VPB VPWR Y
+b1 Y VGND v = v(VPWR) * 0.5 * (1 - tanh((v(A) - {threshold}) / 1e-5))
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def comparator(tmp_path_factory, listing, inverter):
+    """The inverter's record on a comparator that flips where its input
+    crosses a threshold, and an empty model section, to run the deck's
+    search on a flip height known exactly."""
+    folder = tmp_path_factory.mktemp("comparator")
+    (folder / "models.lib").write_text(".lib tt\n.endl tt\n")
+    corner = next(corner for corner in listing.corners if corner.name == CORNER)
+    engine = spice.Engine(folder / "build", jobs=2)
+
+    def run(threshold, searches, level="low"):
+        netlist_path = folder / f"comparator_{threshold:g}.sp"
+        netlist_path.write_text(COMPARATOR.format(threshold=threshold))
+        cell = dataclasses.replace(inverter, netlist=netlist_path)
+        arc = glitch.arcs(cell, "A", level)[0]
+        part = glitch.part(arc, corner, folder / "models.lib", (1.0, 60.0),
+                           {"time": 1e-9, "capacitance": 1e-12}, searches)
+        (session,) = spice.sessions([part], 1)
+        output = engine.run(session.deck)
+        tried = [[float(value) for value in re.findall(r"^try = (\S+)", block, re.M)]
+                 for block in re.split(r"^point = \d+$", output.text, flags=re.M)[1:]]
+        return [glitch.found(arc, search, values, VDD, "comparator")
+                for search, values in zip(searches, output.values)], tried
+
+    return run
 
 
 @pytest.mark.parametrize("threshold", [0.0011, 0.5437, 0.7371, 1.1990])
-def test_bisection_converges_within_the_step_and_tries_the_top_first(threshold):
-    state, tried = run_bisection(threshold)
+def test_search_converges_within_the_step_and_tries_the_top_first(comparator, threshold):
+    (found,), (tried,) = comparator(threshold, [glitch.Search(0.2, 0.002, VDD)])
     assert tried[0] == VDD
-    assert len(tried) == immunity.STEPS + 1
-    assert not state.bound
-    assert threshold <= state.height <= threshold + VDD / 2 ** immunity.STEPS
+    assert found.runs == len(tried) == glitch.STEPS + 1
+    assert not found.bound
+    assert threshold - 1e-6 <= found.height <= threshold + VDD / 2 ** glitch.STEPS + 1e-6
 
 
-def test_bisection_returns_a_bound_where_the_top_does_not_flip():
-    state, tried = run_bisection(VDD + 0.001)
+def test_search_returns_a_bound_where_the_top_does_not_flip(comparator):
+    (found,), (tried,) = comparator(VDD + 0.001, [glitch.Search(0.2, 0.002, VDD)])
     assert tried == [VDD]
-    assert state.bound and state.height == VDD
+    assert found == glitch.Found(VDD, True, 1)
 
 
-def test_bisection_refuses_a_result_before_it_is_done_and_a_run_after():
-    state = immunity.Bisection(VDD)
-    state.record(True)
-    with pytest.raises(immunity.ImmunityError, match="has run 1 of 11"):
-        state.height
-    done, _ = run_bisection(0.3)
-    with pytest.raises(immunity.ImmunityError, match="is done"):
-        done.record(True)
+def test_search_from_a_known_bracket_and_a_single_run(comparator):
+    searches = [glitch.Search(0.2, 0.002, 0.815, 0.785, 5, known=True),
+                glitch.Search(0.2, 0.002, 0.79, steps=0),
+                glitch.Search(0.2, 0.002, 0.81, steps=0)]
+    found, tried = comparator(0.8, searches)
+    assert tried[0][0] == pytest.approx(0.8) and len(tried[0]) == 5
+    assert 0.8 - 1e-6 <= found[0].height <= 0.8 + 0.030 / 32 + 1e-6
+    assert found[1].bound and not found[2].bound
+    assert tried[1:] == [[0.79], [0.81]]
+
+
+def test_search_down_from_the_supply(comparator):
+    (found,), _ = comparator(0.5, [glitch.Search(0.2, 0.002, VDD)], level="high")
+    assert VDD - 0.5 - 1e-6 <= found.height <= VDD - 0.5 + VDD / 2 ** glitch.STEPS
 
 
 @pytest.mark.parametrize("heights, expected", [
@@ -68,12 +100,8 @@ def test_bisection_refuses_a_result_before_it_is_done_and_a_run_after():
     ([(0.70, False), (1.2, True)], (0.70, False)),
     ([(1.2, True), (1.2, True)], (1.2, True))])
 def test_worst_side_state_is_the_least_flip_height_in_either_order(heights, expected):
-    states = []
-    for height, bound in heights:
-        state = immunity.Bisection(VDD)
-        state.bound, state.high, state.runs = bound, height, immunity.STEPS + 1
-        states.append(state)
-    assert immunity.worst(states) == expected
+    found = [glitch.Found(height, bound, 11) for height, bound in heights]
+    assert immunity.worst(found) == expected
 
 
 # ---- glitch deck and its output --------------------------------------
@@ -81,42 +109,51 @@ def test_worst_side_state_is_the_least_flip_height_in_either_order(heights, expe
 def test_glitch_part_places_the_apex_toward_the_other_rail(listing, inverter):
     corner = next(corner for corner in listing.corners if corner.name == CORNER)
     scale = {"time": 1e-9, "capacitance": 1e-12}
-    for level, rest, apex in (("low", 0.0, 0.5), ("high", VDD, VDD - 0.5)):
+    for level, rest, toward, up in (("low", 0.0, 1.0, "0"), ("high", VDD, -1.0, "1")):
         arc = glitch.arcs(inverter, "A", level)[0]
-        part = glitch.part(arc, corner, "models.lib", (1.0, 60.0), scale, [(0.2, 0.002, 0.5)])
+        part = glitch.part(arc, corner, "models.lib", (1.0, 60.0), scale,
+                           [glitch.Search(0.2, 0.002, VDD)])
         assert float(part.columns["rests"][0]) == pytest.approx(rest)
-        assert float(part.columns["apexes"][0]) == pytest.approx(apex)
+        assert float(part.columns["towards"][0]) == toward
+        assert part.columns["ups"] == [up]
+        assert float(part.columns["levels"][0]) == pytest.approx(0.6)
         assert float(part.columns["widths"][0]) == pytest.approx(0.2e-9)
         assert float(part.columns["loads"][0]) == pytest.approx(2e-15)
         step, stop = float(part.columns["steps"][0]), float(part.columns["stops"][0])
         assert step == pytest.approx(0.2e-9 / glitch.STEPS_PER_WIDTH)
         assert stop == pytest.approx(glitch.T0 + 0.4e-9 + (1.0 + 60.0 * 0.002) * 1e-9 + step / 2)
+        assert part.weight == glitch.STEPS + 1
     with pytest.raises(glitch.GlitchError, match="outside 0 to 1.2 V"):
-        glitch.part(arc, corner, "models.lib", (1.0, 60.0), scale, [(0.2, 0.002, 1.3)])
+        glitch.part(arc, corner, "models.lib", (1.0, 60.0), scale,
+                    [glitch.Search(0.2, 0.002, 1.3)])
+    with pytest.raises(glitch.GlitchError, match="known must bisect"):
+        glitch.part(arc, corner, "models.lib", (1.0, 60.0), scale,
+                    [glitch.Search(0.2, 0.002, 1.0, 0.9, 0, known=True)])
 
 
-def test_flip_is_the_output_crossing_half_the_supply(inverter):
-    low, high = glitch.arcs(inverter, "A", "low")[0], glitch.arcs(inverter, "A", "high")[0]
-    quiet_high = {"quiet": 1.2, "highest": 1.25}
-    assert not glitch.flipped(low, dict(quiet_high, lowest=0.601), VDD, "test")
-    assert glitch.flipped(low, dict(quiet_high, lowest=0.599), VDD, "test")
-    quiet_low = {"quiet": 0.0, "lowest": -0.05}
-    assert not glitch.flipped(high, dict(quiet_low, highest=0.599), VDD, "test")
-    assert glitch.flipped(high, dict(quiet_low, highest=0.601), VDD, "test")
+def test_search_output_off_its_rail_or_unfinished_fails(inverter):
+    low = glitch.arcs(inverter, "A", "low")[0]
+    search = glitch.Search(0.2, 0.002, VDD)
+    good = {"quiet": 1.2, "height": 0.74, "bound": 0, "runs": 11}
+    assert glitch.found(low, search, good, VDD, "test") == glitch.Found(0.74, False, 11)
     with pytest.raises(glitch.GlitchError, match="rests at 1.0000 V"):
-        glitch.flipped(low, {"quiet": 1.0, "lowest": 0.0, "highest": 1.2}, VDD, "test")
+        glitch.found(low, search, dict(good, quiet=1.0), VDD, "test")
+    with pytest.raises(glitch.GlitchError, match="10 runs and bound 0"):
+        glitch.found(low, search, dict(good, runs=10), VDD, "test")
+    with pytest.raises(glitch.GlitchError, match="outside its bracket"):
+        glitch.found(low, search, dict(good, height=1.3), VDD, "test")
 
 
 def test_garbled_glitch_output_fails():
     deck = spice.Deck("glitch", "", [{"width": 0.1}], glitch.MEASURES,
                       [cells.Corner(CORNER, "tt", VDD, 25)])
-    good = ("point = 0\nquiet_0 = 1.2\nlowest_0 = 0.4\nhighest_0 = 1.25\ncelsius_0 = 25\n"
-            "supply_0 = 1.2\nprelay points done\n")
-    assert measure.parse(good, deck)[0]["lowest"] == 0.4
+    good = ("point = 0\nheight_0 = 0.74\nbound_0 = 0\nruns_0 = 11\nquiet_0 = 1.2\n"
+            "celsius_0 = 25\nsupply_0 = 1.2\nprelay points done\n")
+    assert measure.parse(good, deck)[0]["height"] == 0.74
     with pytest.raises(measure.MeasureError, match="garbled"):
-        measure.parse(good.replace("lowest_0 = 0.4", "lowest_0 = 0.4x"), deck)
-    with pytest.raises(measure.MeasureError, match="lowest"):
-        spice.measured(good.replace("lowest_0 = 0.4\n", ""), deck)
+        measure.parse(good.replace("height_0 = 0.74", "height_0 = 0.74x"), deck)
+    with pytest.raises(measure.MeasureError, match="height"):
+        spice.measured(good.replace("height_0 = 0.74\n", ""), deck)
 
 
 # ---- axis rule --------------------------------------------------------
@@ -263,56 +300,72 @@ def test_flip_height_against_a_hand_placed_pair_of_direct_runs(listing, inverter
     models = kit.models(listing.kit)
     arc = glitch.arcs(inverter, "A", "low")[0]
     settle = (1.0, 60.0)
-    engine = spice.Engine(tmp_path / "build", jobs=2)
-    request = immunity.Request(arc, corner, models, settle, header.scale, 0.2, 0.002)
-    (state,) = immunity.bisect_all(engine, [request], lambda text: None)
-    assert not state.bound and 0.6 < state.height < 1.2
+    engine = spice.Engine(tmp_path / "build", jobs=1)
+    requests = [immunity.Request(arc, corner, models, settle, header.scale, search)
+                for search in [glitch.Search(0.2, 0.002, VDD)]]
+    (found,) = immunity.search_all(engine, requests, lambda text: None)
+    assert not found.bound and 0.6 < found.height < 1.2
 
-    pair = [glitch.part(arc, corner, models, settle, header.scale,
-                        [(0.2, 0.002, state.height + offset)], f" hand {offset}")
+    pair = [immunity.Request(arc, corner, models, settle, header.scale,
+                             glitch.Search(0.2, 0.002, found.height + offset, steps=0))
             for offset in (-0.005, 0.005)]
-    below, above = engine.run_parts(pair)
-    assert not glitch.flipped(arc, below.values[0], VDD, "below")
-    assert glitch.flipped(arc, above.values[0], VDD, "above")
+    below, above = immunity.search_all(engine, pair, lambda text: None)
+    assert below.bound and not above.bound
 
 
-def test_playback_bisects_inside_the_bracket_that_its_runs_checked():
-    state = immunity_check.bracket(0.8, VDD, False, [False, True])
-    assert (state.low, state.high, state.runs, state.steps) == pytest.approx(
-        (0.785, 0.815, 1, 5))
-    assert state.next() == pytest.approx(0.8)
-    assert 2 ** -state.steps * 0.030 <= VDD / 1024
+def test_playback_searches_inside_the_bracket_that_its_runs_checked():
+    search = immunity_check.bracket(0.2, 0.002, 0.8, VDD, False, [False, True])
+    assert (search.low, search.top, search.steps, search.known) == pytest.approx(
+        (0.785, 0.815, 5, True))
+    assert 2 ** -search.steps * 0.030 <= VDD / 1024
     for runs in ([True, True], [False, False]):
-        fresh = immunity_check.bracket(0.8, VDD, False, runs)
-        assert (fresh.low, fresh.high, fresh.runs, fresh.steps) == (0.0, VDD, 0, 10)
-    one_sided = immunity_check.bracket(1.1, VDD, True, [False])
-    assert one_sided.low == pytest.approx(1.085) and one_sided.next() == VDD
-    bound = immunity_check.bracket(VDD, VDD, True, [False])
-    assert bound.done and bound.bound and bound.height == VDD
+        fresh = immunity_check.bracket(0.2, 0.002, 0.8, VDD, False, runs)
+        assert (fresh.low, fresh.top, fresh.steps, fresh.known) == (0.0, VDD, 10, False)
+    one_sided = immunity_check.bracket(0.2, 0.002, 1.1, VDD, True, [False])
+    assert one_sided.low == pytest.approx(1.085) and one_sided.top == VDD
+    assert not one_sided.known
+    assert immunity_check.bracket(0.2, 0.002, VDD, VDD, True, [False]) is None
+    assert immunity_check.bracket(0.2, 0.002, VDD, VDD, True, [True]).steps == 10
 
 
 @pytest.mark.parametrize("span, steps", [(0.0300, 5), (0.0374, 5), (0.0376, 6), (1.2, 10)])
 def test_bracket_steps_reach_the_full_bisection_step(span, steps):
-    assert immunity.steps_for(span, VDD) == steps
+    assert glitch.steps_for(span, VDD) == steps
 
 
-def test_tables_beside_other_runs_raise_their_error_and_stop_when_cancelled(inverter, listing):
-    corner = next(corner for corner in listing.corners if corner.name == CORNER)
+def test_knee_is_the_least_flipping_width_rounded_up(inverter, monkeypatch):
+    table = table_of(inverter)
 
-    class Broken:
-        def run_parts(self, parts):
-            raise spice.RunError("glitch: ngspice exited with 1")
+    def full_rail(engine, corner, models, scale, items, label):
+        return [width >= 0.0337 for _, width, _ in items]
 
-    spec = immunity.Spec(inverter, corner, "models.lib", (1.0, 60.0),
-                         {"time": 1e-9, "capacitance": 1e-12},
-                         {"A": {"low": ([0.1, 0.2], [0.001, 0.002])}})
-    beside = immunity.Beside(Broken(), [spec], lambda text: None)
-    beside.start()
-    with pytest.raises(immunity.ImmunityError, match="exited with 1"):
-        beside.results()
+    monkeypatch.setattr(immunity_grid, "full_rail", full_rail)
+    corner = cells.Corner(CORNER, "tt", VDD, 25)
+    found = immunity_grid.knees(None, corner, None, None, [table], {table: [0.0005]},
+                                lambda text: None)
+    assert 0.0337 <= found[table] <= 0.0337 * 2 ** (1 / 64) * 1.001
+    assert found[table] == float(f"{found[table]:.3g}")
 
-    cancelled = immunity.Beside(Broken(), [spec], lambda text: None)
-    cancelled.cancel.set()
-    cancelled.start()
-    with pytest.raises(immunity.ImmunityError, match="cancelled before height 1"):
-        cancelled.results()
+
+def test_width_axis_ends_where_the_smallest_load_reaches_the_switching_point(inverter):
+    low, high = table_of(inverter), immunity_grid.Table(inverter, (1.0, 60.0), "A", "high")
+    limit = immunity_grid.criterion(VDD)
+
+    def height(width, load):
+        return 0.5437 + 0.4 / width
+
+    ends = immunity_grid.width_ends(Synthetic(height), [low], {low: 0.1}, {low: [0.0005]},
+                                    {low: 0.5437}, VDD)
+    assert all(height(width, 0) > 0.5437 + limit for width in ends[low][:-1])
+    assert height(ends[low][-1], 0) <= 0.5437 + limit
+
+    # from the rail the input rests on: vdd less VM for a glitch down from vdd
+    def down(width, load):
+        return VDD - 0.5437 + 0.4 / width
+
+    ends = immunity_grid.width_ends(Synthetic(down), [high], {high: 0.1}, {high: [0.0005]},
+                                    {high: 0.5437}, VDD)
+    assert down(ends[high][-1], 0) <= VDD - 0.5437 + limit
+    with pytest.raises(immunity_grid.ImmunityGridError, match="does not come within"):
+        immunity_grid.width_ends(Synthetic(height), [low], {low: 0.1}, {low: [0.0005]},
+                                 {low: 0.5437 - limit - 0.001}, VDD)

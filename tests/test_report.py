@@ -409,6 +409,18 @@ def test_change_against_an_earlier_build_by_hand(tmp_path, monkeypatch):
     assert "| cell_fall | 0.01 | 0.0005, 0.01 | +0.0%, +0.0% |" in text
 
 
+def test_a_cell_that_joined_after_the_earlier_build_is_named_and_not_compared(tmp_path,
+                                                                             monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path, listing = own_run(tmp_path, library=timed_library(0.002, RISE, FALL))
+    (tmp_path / "none.json").write_text(json.dumps({"run": "x", "cells": {}}))
+    report.own_cells([path], listing, tmp_path / "cells.md",
+                     before_json=tmp_path / "none.json")
+    text = (tmp_path / "cells.md").read_text()
+    assert ("prelay_rpt_std_7 has no figures in none.json, because it joined the CI sample "
+            "after that build, and so is not compared.") in text
+
+
 def test_change_reads_between_points_of_a_regridded_table(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     figures_of(tmp_path, timed_library(0.002, RISE, FALL))
@@ -428,7 +440,8 @@ def test_change_without_earlier_figures_or_table_fails(tmp_path, monkeypatch):
     with pytest.raises(report.ReportError, match="does not exist"):
         report.own_cells([path], listing, tmp_path / "cells.md",
                          before_json=tmp_path / "absent.json")
-    (tmp_path / "empty.json").write_text(json.dumps({"run": "x", "cells": {}}))
+    (tmp_path / "empty.json").write_text(json.dumps({"run": "x",
+                                                     "cells": {"prelay_rpt_std_7": {}}}))
     with pytest.raises(report.ReportError, match="no figures of prelay_rpt_std_7"):
         report.own_cells([path], listing, tmp_path / "cells.md",
                          before_json=tmp_path / "empty.json")

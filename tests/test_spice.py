@@ -410,3 +410,13 @@ def test_session_output_missing_one_measure_names_the_part_and_point():
                        match=r"leakage cell_a tt: measure vout missing at "
                              r"part=cell_a leakage tt_025C_1v20, when=state1"):
         measure.parse("\n".join(lines), deck)
+
+
+def test_run_folder_holds_the_init_file_and_the_key_follows_it(tmp_path, monkeypatch):
+    engine = spice.Engine(tmp_path / "build", jobs=1)
+    deck = ramp_deck(tmp_path, ["0.6n"])
+    engine.run(deck)
+    assert (tmp_path / "build" / "runs" / "w0" / ".spiceinit").read_text() == spice.INIT
+    key = spice.deck_key(deck.text)
+    monkeypatch.setattr(spice, "INIT", spice.INIT + "set ngbehavior=hsa\n")
+    assert spice.deck_key(deck.text) != key

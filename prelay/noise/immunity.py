@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------
-# immunity.py  flip heights by bisection and immunity tables
+# immunity.py  flip heights and immunity tables
 # ------------------------------------------------------------------
-import math
-import threading
 from dataclasses import dataclass
 
 from prelay import measure, spice
@@ -13,129 +11,71 @@ class ImmunityError(Exception):
     pass
 
 
-STEPS = 10                   # bisection steps after the full-rail run
 TABLES = {"low": "noise_immunity_low", "high": "noise_immunity_high"}
-
-
-class Bisection:
-    """Least glitch height that flips the output, between low (0 unless
-    given, known not to flip) and top. The top is run first; where it does
-    not flip, the point is a bound and no height below it is run. A top
-    already run is given as top_flips."""
-
-    def __init__(self, top, steps=STEPS, low=0.0, top_flips=None):
-        self.top = top
-        self.steps = steps
-        self.low, self.high = low, top
-        self.runs = 0
-        self.bound = None
-        if top_flips is not None:
-            self.bound = not top_flips
-            self.runs = 1
-
-    @property
-    def done(self):
-        return self.bound is True or self.runs == self.steps + 1
-
-    def next(self):
-        if self.done:
-            return None
-        if self.runs == 0:
-            return self.top
-        return (self.low + self.high) / 2
-
-    def record(self, flips):
-        height = self.next()
-        if height is None:
-            raise ImmunityError("bisection is done, no further run can be recorded")
-        if self.runs == 0:
-            self.bound = not flips
-        elif flips:
-            self.high = height
-        else:
-            self.low = height
-        self.runs += 1
-
-    @property
-    def height(self):
-        """Least height known to flip, or the top where it does not."""
-        if not self.done:
-            raise ImmunityError(f"bisection has run {self.runs} of {self.steps + 1} heights")
-        return self.high
-
-
-def steps_for(span, vdd):
-    """Bisection steps that narrow a bracket of span to the step of a full
-    bisection between 0 and vdd."""
-    return max(1, math.ceil(math.log2(span / (vdd / 2 ** STEPS)) - 1e-9))
 
 
 @dataclass
 class Request:
-    """One flip height: an arc at a corner, a width and a load in library units."""
+    """One search on an arc at a corner, with the cell's settling time."""
     arc: object
     corner: object
     models: object
     settle: tuple
     scale: dict
-    width: float
-    load: float
+    search: object
 
 
-def bisect_all(engine, requests, log=print, label="immunity", states=None, cancel=None):
-    """Bisection of every request (from 0 to vdd unless states are given),
-    one ngspice round a step for all of them. A set cancel event stops it
-    before its next round."""
-    if states is None:
-        states = [Bisection(request.corner.vdd) for request in requests]
-    rounds = max((state.steps + 1 - state.runs for state in states), default=0)
-    for round_number in range(rounds):
-        waiting = [index for index, state in enumerate(states) if not state.done]
-        if not waiting:
-            break
-        if cancel is not None and cancel.is_set():
-            raise ImmunityError(f"{label}: cancelled before height {round_number + 1}")
-        groups = {}
-        for index in waiting:
+def search_parts(requests, label="immunity"):
+    """Parts of the requests, one per arc and corner, and the request
+    index of each of their points."""
+    groups = {}
+    for index, request in enumerate(requests):
+        arc = request.arc
+        key = (arc.cell.name, arc.related, arc.level, arc.side, request.corner.name)
+        groups.setdefault(key, []).append(index)
+    parts, members = [], []
+    for indices in groups.values():
+        first = requests[indices[0]]
+        parts.append(glitch.part(first.arc, first.corner, first.models, first.settle,
+                                 first.scale, [requests[index].search for index in indices],
+                                 f" {label}"))
+        members.append(indices)
+    return parts, members
+
+
+def results(requests, parts, members, outputs):
+    """glitch.Found of each request from the finished parts."""
+    found = [None] * len(requests)
+    for part, indices, output in zip(parts, members, outputs):
+        for index, point, values in zip(indices, part.points, output.values):
             request = requests[index]
-            arc = request.arc
-            key = (arc.cell.name, arc.related, arc.level, arc.side, request.corner.name)
-            groups.setdefault(key, []).append(index)
-        parts, members = [], []
-        for indices in groups.values():
-            first = requests[indices[0]]
-            arc = first.arc
-            points = [(requests[index].width, requests[index].load, states[index].next())
-                      for index in indices]
-            parts.append(glitch.part(arc, first.corner, first.models, first.settle, first.scale,
-                                     points, f" {label} step {round_number}"))
-            members.append(indices)
-        log(f"{label}: height {round_number + 1} of {rounds}, {len(waiting)} points "
-            f"in {len(parts)} parts")
-        try:
-            outputs = engine.run_parts(parts)
-        except (spice.RunError, measure.MeasureError) as error:
-            raise ImmunityError(str(error)) from None
-        for part, indices, output in zip(parts, members, outputs):
-            for index, point, found in zip(indices, part.points, output.values):
-                request = requests[index]
-                where = (f"{part.name} width {point['width']:g} load {point['load']:g} "
-                         f"height {point['height']:.6g}")
-                try:
-                    flips = glitch.flipped(request.arc, found, request.corner.vdd, where)
-                except glitch.GlitchError as error:
-                    raise ImmunityError(str(error)) from None
-                states[index].record(flips)
-    return states
+            where = f"{part.name} width {point['width']:g} load {point['load']:g}"
+            try:
+                found[index] = glitch.found(request.arc, request.search, values,
+                                            request.corner.vdd, where)
+            except glitch.GlitchError as error:
+                raise ImmunityError(str(error)) from None
+    return found
+
+
+def search_all(engine, requests, log=print, label="immunity"):
+    """Every search in one pool, each point searched inside its session."""
+    parts, members = search_parts(requests, label)
+    log(f"{label}: {len(requests)} searches in {len(parts)} parts")
+    try:
+        outputs = engine.run_parts(parts)
+    except (spice.RunError, measure.MeasureError) as error:
+        raise ImmunityError(str(error)) from None
+    return results(requests, parts, members, outputs)
 
 
 def worst(found):
     """Least flip height over side states as (height, bound); a point is a
     bound only where no side state flips."""
-    flipping = [state.height for state in found if not state.bound]
+    flipping = [item.height for item in found if not item.bound]
     if flipping:
         return min(flipping), False
-    return min(state.height for state in found), True
+    return min(item.height for item in found), True
 
 
 # ---- tables ---------------------------------------------------------
@@ -151,72 +91,48 @@ class Spec:
     grid: dict               # related pin -> level -> (widths, loads)
 
 
-def table_requests(spec):
-    requests, places = [], []
-    for related, levels in spec.grid.items():
-        for level, (widths, loads) in levels.items():
-            for arc in glitch.arcs(spec.cell, related, level):
-                for i, width in enumerate(widths):
-                    for j, load in enumerate(loads):
-                        requests.append(Request(arc, spec.corner, spec.models, spec.settle,
-                                                spec.scale, width, load))
-                        places.append((related, level, i, j))
-    return requests, places
+class Tables:
+    """The searches of the immunity tables of some specs, as parts that can
+    join another pool, and the tables from their outputs."""
 
+    def __init__(self, specs):
+        self.specs = specs
+        self.requests, self.places, self.owners = [], [], []
+        for number, spec in enumerate(specs):
+            for related, levels in spec.grid.items():
+                for level, (widths, loads) in levels.items():
+                    for arc in glitch.arcs(spec.cell, related, level):
+                        for i, width in enumerate(widths):
+                            for j, load in enumerate(loads):
+                                self.requests.append(Request(
+                                    arc, spec.corner, spec.models, spec.settle, spec.scale,
+                                    glitch.Search(width, load, spec.corner.vdd)))
+                                self.places.append((related, level, i, j))
+                                self.owners.append(number)
+        self.parts, self.members = search_parts(self.requests)
 
-def tables(engine, specs, log=print, cancel=None):
-    """Immunity tables of every spec: related -> level -> widths, loads,
-    values (V) and bounds."""
-    requests, places, owners = [], [], []
-    for number, spec in enumerate(specs):
-        found, where = table_requests(spec)
-        requests += found
-        places += where
-        owners += [number] * len(found)
-    log(f"immunity tables: {len(specs)} cell corners, {len(requests)} flip heights")
-    states = bisect_all(engine, requests, log, cancel=cancel)
-
-    collected = [{} for _ in specs]
-    for owner, (related, level, i, j), state in zip(owners, places, states):
-        collected[owner].setdefault((related, level, i, j), []).append(state)
-    results = []
-    for spec, found in zip(specs, collected):
-        result = {}
-        for related, levels in spec.grid.items():
-            for level, (widths, loads) in levels.items():
-                values = [[None] * len(loads) for _ in widths]
-                bounds = [[False] * len(loads) for _ in widths]
-                for i in range(len(widths)):
-                    for j in range(len(loads)):
-                        values[i][j], bounds[i][j] = worst(found[(related, level, i, j)])
-                result.setdefault(related, {})[level] = {
-                    "widths": list(widths), "loads": list(loads), "values": values,
-                    "bounds": bounds}
-        results.append(result)
-    return results
-
-
-class Beside(threading.Thread):
-    """Immunity tables in a thread of their own, beside other runs on the
-    same engine, whose run folders keep the workers to their number."""
-
-    def __init__(self, engine, specs, log=print):
-        super().__init__(daemon=True)
-        self.engine, self.specs, self.log = engine, specs, log
-        self.cancel = threading.Event()
-        self.result = self.error = None
-
-    def run(self):
-        try:
-            self.result = tables(self.engine, self.specs, self.log, self.cancel)
-        except BaseException as error:
-            self.error = error
-
-    def results(self):
-        self.join()
-        if self.error is not None:
-            raise self.error
-        return self.result
+    def results(self, outputs):
+        """related -> level -> widths, loads, values (V) and bounds, a dict
+        for each spec."""
+        found = results(self.requests, self.parts, self.members, outputs)
+        collected = [{} for _ in self.specs]
+        for owner, place, item in zip(self.owners, self.places, found):
+            collected[owner].setdefault(place, []).append(item)
+        tables = []
+        for spec, items in zip(self.specs, collected):
+            table = {}
+            for related, levels in spec.grid.items():
+                for level, (widths, loads) in levels.items():
+                    values = [[None] * len(loads) for _ in widths]
+                    bounds = [[False] * len(loads) for _ in widths]
+                    for i in range(len(widths)):
+                        for j in range(len(loads)):
+                            values[i][j], bounds[i][j] = worst(items[(related, level, i, j)])
+                    table.setdefault(related, {})[level] = {
+                        "widths": list(widths), "loads": list(loads), "values": values,
+                        "bounds": bounds}
+            tables.append(table)
+        return tables
 
 
 def attach(model, result):

@@ -131,24 +131,27 @@ def heights(value, vdd, bound):
     return [below, min(value + LIMIT, vdd)]
 
 
-def bracket(value, vdd, bound, runs):
-    """Bisection of the flip height at one point, started from the runs of
+def bracket(width, load, value, vdd, bound, runs):
+    """Search of the flip height at one point, started from the runs of
     heights(): between the two where the lower does not flip and the upper
     does, from the lower up to vdd where only the lower ran, and from 0 to
-    vdd where the runs do not bracket the flip."""
+    vdd where the runs do not bracket the flip. None where a bound grid
+    point's full-rail run did not flip, which leaves nothing to search."""
     heights_run = heights(value, vdd, bound)
     if len(heights_run) == 1 and heights_run[0] == vdd:
-        return immunity.Bisection(vdd, top_flips=runs[0])
+        if not runs[0]:
+            return None
+        return glitch.Search(width, load, vdd)
     below = heights_run[0]
     if runs[0] or below <= 0:
-        return immunity.Bisection(vdd)
+        return glitch.Search(width, load, vdd)
     if len(runs) == 1:
-        return immunity.Bisection(vdd, immunity.steps_for(vdd - below, vdd), low=below)
+        return glitch.Search(width, load, vdd, below, glitch.steps_for(vdd - below, vdd))
     if not runs[1]:
-        return immunity.Bisection(vdd)
+        return glitch.Search(width, load, vdd)
     above = heights_run[1]
-    return immunity.Bisection(above, immunity.steps_for(above - below, vdd), low=below,
-                              top_flips=True)
+    return glitch.Search(width, load, above, below, glitch.steps_for(above - below, vdd),
+                         known=True)
 
 
 # ---- check ----------------------------------------------------------
@@ -232,45 +235,51 @@ def run(cell_list_paths, grids_path, build, jobs, pending=PENDING, log=print):
         raise ImmunityCheckError("no immunity tables to play back: the cell lists name none")
 
     # direct runs at the table value less and plus the limit
-    parts, places = [], []
+    requests, places = [], []
     for index, (table, cell, corner, settle, where, width, load, value, bound) in \
             enumerate(planned):
-        for arc in glitch.arcs(cell, table.related, table.level):
-            points = [(width, load, height) for height in heights(value, corner.vdd, bound)]
-            parts.append(glitch.part(arc, corner, models, settle, header.scale, points,
-                                     f" playback {where}"))
-            places.append((index, arc))
+        for side, arc in enumerate(glitch.arcs(cell, table.related, table.level)):
+            for height in heights(value, corner.vdd, bound):
+                if height <= 0:
+                    raise ImmunityCheckError(f"{table.cell} {table.name} at {where}: table "
+                                             f"value {value:.4f} V leaves no height below it")
+                requests.append(immunity.Request(arc, corner, models, settle, header.scale,
+                                                 glitch.Search(width, load, height, steps=0)))
+                places.append((index, side))
+    parts, members = immunity.search_parts(requests, "playback")
     outputs = playback.run_parts(parts, build, jobs, ImmunityCheckError, log,
                                  "immunity playback")
-    flips = [[] for _ in planned]
-    for (index, arc), part, result in zip(places, parts, outputs):
-        found = []
-        for point, values in zip(part.points, result.values):
-            try:
-                found.append(glitch.flipped(arc, values, planned[index][2].vdd,
-                                            f"{part.name} height {point['height']:.6g}"))
-            except glitch.GlitchError as error:
-                raise ImmunityCheckError(str(error)) from None
-        flips[index].append(found)
-
-    # Flip heights at the same points, for the error and the margin, each
-    # bisected inside the bracket that the runs above checked.
-    requests, owners, starts = [], [], []
-    for index, (table, cell, corner, settle, where, width, load, value, bound) in \
-            enumerate(planned):
-        for arc, runs in zip(glitch.arcs(cell, table.related, table.level), flips[index]):
-            requests.append(immunity.Request(arc, corner, models, settle, header.scale, width,
-                                             load))
-            owners.append(index)
-            starts.append(bracket(value, corner.vdd, bound, runs))
     try:
-        states = immunity.bisect_all(spice.Engine(Path(build), jobs, log), requests, log,
-                                     "immunity playback heights", starts)
+        runs = immunity.results(requests, parts, members, outputs)
     except immunity.ImmunityError as error:
         raise ImmunityCheckError(str(error)) from None
-    found_heights = [[] for _ in planned]
-    for owner, state in zip(owners, states):
-        found_heights[owner].append(state)
+    flips = [{} for _ in planned]
+    for (index, side), item in zip(places, runs):
+        flips[index].setdefault(side, []).append(not item.bound)
+    flips = [[found[side] for side in sorted(found)] for found in flips]
+
+    # Flip heights at the same points, for the error and the margin, each
+    # searched inside the bracket that the runs above checked.
+    requests, owners, ready = [], [], [[] for _ in planned]
+    for index, (table, cell, corner, settle, where, width, load, value, bound) in \
+            enumerate(planned):
+        for arc, sides in zip(glitch.arcs(cell, table.related, table.level), flips[index]):
+            search = bracket(width, load, value, corner.vdd, bound, sides)
+            if search is None:
+                ready[index].append(glitch.Found(corner.vdd, True, 1))
+                continue
+            requests.append(immunity.Request(arc, corner, models, settle, header.scale, search))
+            owners.append(index)
+    parts, members = immunity.search_parts(requests, "playback heights")
+    outputs = playback.run_parts(parts, build, jobs, ImmunityCheckError, log,
+                                 "immunity playback heights")
+    try:
+        searched = immunity.results(requests, parts, members, outputs)
+    except immunity.ImmunityError as error:
+        raise ImmunityCheckError(str(error)) from None
+    for owner, item in zip(owners, searched):
+        ready[owner].append(item)
+    found_heights = ready
 
     rows, failures = [], []
     for (table, cell, corner, settle, where, width, load, value, bound), sides, states in \
@@ -317,7 +326,7 @@ def run(cell_list_paths, grids_path, build, jobs, pending=PENDING, log=print):
     summary_path.write_text(json.dumps({
         "commit": commit, "changed": changed, "ngspice": _ngspice_name(),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "limit_mv": LIMIT * 1e3, "steps": immunity.STEPS, "inputs": inputs, "tables": sizes,
+        "limit_mv": LIMIT * 1e3, "steps": glitch.STEPS, "inputs": inputs, "tables": sizes,
         "rows": rows}, indent=1) + "\n")
     log(f"wrote {summary_path}")
     playback.finish(output, COLUMNS, rows, failures, ImmunityCheckError,

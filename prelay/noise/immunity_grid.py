@@ -4,7 +4,7 @@
 import math
 from pathlib import Path
 
-from prelay import cells, grids, kit, measure, netlist, spice
+from prelay import cells, grids, kit, netlist, spice
 from prelay.noise import glitch, immunity, margins
 
 
@@ -25,7 +25,7 @@ LONGEST_AXIS = 48
 
 def criterion(vdd):
     """Midpoint acceptance: the playback limit less the bisection step."""
-    return LIMIT - vdd / 2 ** immunity.STEPS
+    return LIMIT - vdd / 2 ** glitch.STEPS
 
 
 def significant(value, digits=3, up=False):
@@ -115,38 +115,39 @@ class Heights:
             table, width, load = missing[key]
             for arc in glitch.arcs(table.cell, table.related, table.level):
                 requests.append(immunity.Request(arc, self.corner, self.models, table.settle,
-                                                 self.scale, width, load))
+                                                 self.scale,
+                                                 glitch.Search(width, load, self.corner.vdd)))
                 keys.append(key)
         if requests:
-            states = immunity.bisect_all(self.engine, requests, self.log, label)
+            try:
+                found = immunity.search_all(self.engine, requests, self.log, label)
+            except immunity.ImmunityError as error:
+                raise ImmunityGridError(str(error)) from None
             grouped = {}
-            for key, state in zip(keys, states):
-                grouped.setdefault(key, []).append(state)
-            for key, found in grouped.items():
-                self.known[key] = immunity.worst(found)
+            for key, item in zip(keys, found):
+                grouped.setdefault(key, []).append(item)
+            for key, items in grouped.items():
+                self.known[key] = immunity.worst(items)
         return {(table, width, load): self.known[(*table.key, width, load)]
                 for table, width, load in wanted}
 
 
 def full_rail(engine, corner, models, scale, items, label):
     """Whether a full-rail glitch flips the output, for (table, width, load)
-    items, in one round; a side state that flips is enough."""
-    parts, members = [], []
+    items, in one pool; a side state that flips is enough."""
+    requests, owners = [], []
     for index, (table, width, load) in enumerate(items):
         for arc in glitch.arcs(table.cell, table.related, table.level):
-            parts.append(glitch.part(arc, corner, models, table.settle, scale,
-                                     [(width, load, corner.vdd)], f" {label} {index}"))
-            members.append((index, arc))
+            requests.append(immunity.Request(arc, corner, models, table.settle, scale,
+                                             glitch.Search(width, load, corner.vdd, steps=0)))
+            owners.append(index)
     try:
-        outputs = engine.run_parts(parts)
-    except (spice.RunError, measure.MeasureError) as error:
+        found = immunity.search_all(engine, requests, lambda text: None, label)
+    except immunity.ImmunityError as error:
         raise ImmunityGridError(str(error)) from None
     flips = [False] * len(items)
-    for (index, arc), part, output in zip(members, parts, outputs):
-        try:
-            flips[index] |= glitch.flipped(arc, output.values[0], corner.vdd, part.name)
-        except glitch.GlitchError as error:
-            raise ImmunityGridError(str(error)) from None
+    for index, item in zip(owners, found):
+        flips[index] |= not item.bound
     return flips
 
 
