@@ -674,3 +674,67 @@ listed below with what was done.
      - ``make pytest`` runs ``-n JOBS --dist loadfile``; only the measured
        saving is counted.
      - doc/budget.rst (the tests' stage of the two-core runs)
+
+10 Review of the one-section model load
+=======================================
+
+A helper reviewed the plan to load one section of the kit's model library a
+session (doc/method.rst, section 1) before it landed. It was given the
+project's requirements, sections 4.1, 4.2 and 12 of the architecture and
+the proposed change, and ran ngspice-45 on its own decks: an operating
+point with and without the model checks, a transient of the six device
+kinds at tt, ss, ff, sf and fs both ways, a 150-point delay session of
+prelay_rpt_hvt_7 rendered by the project's code, and cache-key cases on a
+copy of the kit. It did not run a whole CI build both ways, a two-core CI
+timing or ``signoff``. Its findings are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - medium
+     - A byte-for-byte comparison of the two loads cannot pass, because
+       ngspice prints ``Reference value`` lines on a CPU-time timer, and
+       two runs of one deck through the whole library differ in them.
+     - ``set norefvalue`` in every run folder's ``.spiceinit``, changed
+       with the load so that every key changes once.
+     - ``tests/test_sections.py::test_kit_section_gives_the_measures_of_the_whole_library``;
+       every deck of one CI build run both ways (doc/method.rst, section 1)
+   * - M2
+     - medium
+     - A cached deck run again by hand names the frozen copy of the
+       section, so an edit to the kit does not show in it.
+     - The deck as run names the kit library and section in a comment
+       above its ``.lib`` line, and doc/method.rst (section 1) states that
+       only a run through prelay writes the copy again.
+     - ``tests/test_sections.py::test_run_folder_is_cleared_and_the_cache_keeps_what_ran``
+   * - M3
+     - low
+     - A cache folder holds no ``.spiceinit``, so a hand run reads the
+       user's own (the kit's spinit sets ``ngbehavior=hsa`` and moved one
+       delay in its seventh figure).
+     - The cache folder keeps the ``.spiceinit`` beside the deck.
+     - ``tests/test_sections.py::test_run_folder_is_cleared_and_the_cache_keeps_what_ran``
+   * - M4
+     - low
+     - ngspice looks for a relative include in its working folder first,
+       so a stray file of that name in a run folder replaces a nested kit
+       include without changing the key.
+     - Each run folder is emptied before its deck is written.
+     - ``tests/test_sections.py::test_run_folder_is_cleared_and_the_cache_keeps_what_ran``
+       (a stray file would halve the divider's output)
+
+The reviewer also left three questions. The saving that it measured with
+the model checks off was 2.8 to 3.0 CPU-s a load for an operating point and
+4.2 to 4.6 CPU-s for the 150-point session; the saving of the whole run is
+the one measured in doc/budget.rst. Concurrent writers of one copy are
+handled by a staging file and a rename. A kit placed under the project's
+root would give a copy whose header names that root, so a copy of the
+project would miss the cache; the kit here lies under PDK_ROOT outside the
+project, and this case was not tested.

@@ -18,7 +18,7 @@ before any session starts, so that one run pool serves the whole build.
 A session is one ngspice process. It serves one cell, one deck template
 (delay, released-output delay, disable, capacitance, leakage, energy
 tail, energy playback or disable playback) and one model section, and loads
-sky130.lib.spice from libs.tech/combined once with ``.lib ... PROCESS``.
+that section of sky130.lib.spice from libs.tech/combined once.
 It then loops over the points of every corner of that process in the run,
 and over the cell's arcs, edges and side states, in ``.control`` with
 ``foreach``, ``alterparam`` and ``reset``. The corners of one process
@@ -40,8 +40,35 @@ model parameter checks at load, which saved about 1 s of each 4.5 s model
 load of prelay_inv_hvt_1 at tt. A deck of each template (delay,
 capacitance, leakage, energy tail, energy playback, disable playback,
 transfer sweep and glitch) run with it on 2026-12-24 printed every measure
-and every curve row as the same characters as without it. Its text enters
-the cache key.
+and every curve row as the same characters as without it. The same file sets
+``norefvalue``, because the ``Reference value`` progress lines that ngspice
+prints on a CPU-time timer made two runs of one deck differ. Its text enters
+the cache key, and the cache keeps it beside the deck.
+
+ngspice reads and expands the includes of every section of a ``.lib`` file,
+not only those of the section named. sky130.lib.spice holds 19 sections (tt,
+sf, ff, ss, fs, ll, hh, hl, lh, their ``_mm`` variants and mc), each of
+which includes the 2 MB continuous/models_fet.spice. A deck that loads it
+with ``.lib ... tt`` and runs one nfet_01v8 operating point took 3.7 s on
+one core, against 0.18 s with a library file that holds the tt section
+alone and the same drain current (-4.75551e-04 A). The engine therefore
+writes, for each kit library and section that a deck names, a copy of that
+section (build/models/DIGEST/SECTION.lib.spice, DIGEST from the library's
+path), whose lines are the kit's own with every relative include made
+absolute against the kit's folder. The deck as run names the copy, under a
+comment that names the kit library and section, and the key is taken over
+the deck as run, so the copy and every kit file that it includes enter it by
+their bytes. A library of one section is loaded as it stands. A missing
+section, a section without its ``.endl`` or one opened inside another fails
+the run. Copies are written through a staging file and a rename, because
+several workers can write the same copy at once. ngspice looks for a
+relative include in its working folder before the folder of the file that
+holds it, so each run folder is emptied before its deck is written.
+
+A cached deck can be run again by hand from a copy of its cache folder,
+which holds the deck as run and its ``.spiceinit``. The copy of the section
+is not written again by such a run, so an edit to the kit shows only in a
+run through prelay, which writes the copy again when it differs.
 
 The lists are quoted in the deck, because ngspice's ``set`` keeps an
 unquoted number to six significant figures, and they are set again for
@@ -53,8 +80,9 @@ run with another ``--jobs`` renders other session decks and does not find
 the first run's sessions in the cache.
 
 Only ngspice's own output is cached (build/cache/KEY/output). The key is the
-SHA-256 of the rendered deck, of every file that it includes (netlist, model
-library and the library's own includes) and of ``ngspice -v``. Every measure
+SHA-256 of the deck as run, of every file that it includes (netlist, the
+copy of the model section and its includes), of ``ngspice -v`` and of the
+``.spiceinit`` text. Every measure
 is taken again from the cached output on each run. A run that exits non-zero,
 prints an error line, misses a measure or ends early raises an error that
 names the deck, the point and the measure, and nothing of it is cached.

@@ -39,7 +39,7 @@ def run(cell_list_path, grid_path, build, jobs, log=print):
         place = bare / f"d{index}"
         place.mkdir(parents=True)
         (place / ".spiceinit").write_text(spice.INIT)
-        (place / "deck.sp").write_text(decks[index].text)
+        (place / "deck.sp").write_text(engine.text(decks[index]))
         env = dict(os.environ, OMP_NUM_THREADS="1")
         subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, env=env, check=True,
                        stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)

@@ -7,6 +7,7 @@ import hashlib
 import os
 import queue
 import re
+import shutil
 import signal
 import subprocess
 import threading
@@ -109,12 +110,114 @@ def ngspice_version():
     return _version
 
 
+# ---- model sections -------------------------------------------------
+
+# ngspice expands the includes of every section of a .lib file, not only of
+# the one named: the kit's combined library holds 19 sections, each pulling
+# in the 2 MB continuous/models_fet.spice, and loads in 3.7 s where a file
+# of its one section loads in 0.18 s. A deck's .lib of a library of several
+# sections is therefore run against a copy of the section named, written
+# under the build.
+SECTION_START = re.compile(r"^[ \t]*\.lib[ \t]+(\S+)[ \t]*$", re.I)
+SECTION_END = re.compile(r"^[ \t]*\.endl\b[ \t]*(\S*)[ \t]*$", re.I)
+_sections = {}
+
+
+def library_sections(path):
+    """{section name: its lines} of a model library, read once a version of
+    the file. A section opened inside another or never closed fails."""
+    path = Path(path)
+    try:
+        stat = path.stat()
+        key = (str(path), stat.st_mtime_ns, stat.st_size)
+        if key in _sections:
+            return _sections[key]
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RunError(f"model library {path} cannot be read: {error}") from None
+    found, name, lines = {}, None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        start, end = SECTION_START.match(line), SECTION_END.match(line)
+        if start:
+            if name is not None:
+                raise RunError(f"{path}:{number}: section {start.group(1)} opens inside "
+                               f"section {name}")
+            name, lines = start.group(1), []
+        elif end:
+            if name is None or end.group(1).lower() not in ("", name.lower()):
+                raise RunError(f"{path}:{number}: .endl {end.group(1)} closes no open section")
+            if name.lower() in (other.lower() for other in found):
+                raise RunError(f"{path}: section {name} is given twice")
+            found[name], name = lines, None
+        elif name is not None:
+            lines.append(line)
+    if name is not None:
+        raise RunError(f"{path}: section {name} has no .endl")
+    _sections[key] = found
+    return found
+
+
+def section_text(path, section):
+    """One section of a model library as a library of its own: its lines as
+    they stand, with each relative include made absolute against the
+    library's folder."""
+    path = Path(path).absolute()
+    sections = library_sections(path)
+    chosen = [name for name in sections if name.lower() == section.lower()]
+    if not chosen:
+        raise RunError(f"model library {path} has no section {section}")
+    name = chosen[0]
+
+    def absolute(match):
+        target = match.group(2)
+        bare = target.strip('"')
+        if Path(os.path.expandvars(bare)).is_absolute():
+            return match.group(0)
+        resolved = str(path.parent / bare)
+        quoted = f'"{resolved}"' if target.startswith('"') else resolved
+        return match.group(0).replace(target, quoted, 1)
+
+    body = [INCLUDE.sub(absolute, line) for line in sections[name]]
+    return "\n".join([f"* Written by prelay/spice.py: section {name} of {path}", "",
+                       f".lib {name}", *body, f".endl {name}", ""])
+
+
+def one_section_deck(text, folder):
+    """The deck as run: each .lib FILE SECTION whose file holds more than
+    one section names instead a copy of that section, written once into
+    folder (build/models), which the cache key then reads by its bytes."""
+    folder = Path(folder).resolve()
+
+    def replace(match):
+        keyword, target, section = match.groups()
+        if keyword.lower() != "lib" or section is None:
+            return match.group(0)
+        path = Path(os.path.expandvars(target.strip('"')))
+        if not path.is_absolute() or not path.is_file() or len(library_sections(path)) < 2:
+            return match.group(0)
+        section = section.strip()
+        written = section_text(path, section)
+        place = folder / hashlib.sha256(str(path).encode()).hexdigest()[:16]
+        copy = place / f"{section.lower()}.lib.spice"
+        if not copy.is_file() or copy.read_text() != written:
+            place.mkdir(parents=True, exist_ok=True)
+            staging = place / f".{copy.name}.{os.getpid()}.{threading.get_ident()}"
+            staging.write_text(written)
+            staging.replace(copy)
+        return (f"* section {section} of {path}, run from the copy below\n"
+                + match.group(0).replace(target, f'"{copy}"', 1))
+
+    return INCLUDE.sub(replace, text)
+
+
 ROOT_PLACEHOLDER = "{PROJECT_ROOT}"
 
 # Written as .spiceinit into every run folder, where ngspice reads it before
 # the deck. Skipping the model checks saves about 1 s of each 4.5 s model
 # load, and every measure of a deck of each template came out the same.
-INIT = "set ng_nomodcheck\n"
+# norefvalue drops the progress lines that ngspice prints on a CPU-time
+# timer, which made two runs of one deck differ.
+INIT = "set ng_nomodcheck\nset norefvalue\n"
 
 
 def deck_key(text, base=Path("."), root=None):
@@ -407,6 +510,13 @@ class Engine:
             for process in self.running:
                 process.kill()
 
+    def text(self, deck):
+        """The deck as ngspice runs it and the cache keeps it."""
+        return one_section_deck(deck.text, self.build / "models")
+
+    def key(self, deck):
+        return deck_key(self.text(deck))
+
     def run(self, deck, progress=None):
         if len(deck.corners) != len(deck.points):
             raise RunError(f"{deck.name}: {len(deck.corners)} corners given for "
@@ -415,7 +525,8 @@ class Engine:
         if missing:
             raise RunError(f"{deck.name}: the deck does not print {', '.join(missing)}, "
                            "the temperature and supply of each point")
-        key = deck_key(deck.text)
+        text = self.text(deck)
+        key = deck_key(text)
         entry = self.cache / key
         if (entry / "output").is_file():
             text = (entry / "output").read_text()
@@ -423,9 +534,14 @@ class Engine:
 
         folder = self.folders.get()
         try:
+            # ngspice looks for a relative include in its working folder
+            # before the including file's folder, so nothing else stays there.
+            if folder.is_dir():
+                for item in folder.iterdir():
+                    shutil.rmtree(item) if item.is_dir() else item.unlink()
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text(INIT)
-            (folder / "deck.sp").write_text(deck.text)
+            (folder / "deck.sp").write_text(text)
             returncode, stdout = self._simulate(deck, folder, progress)
         finally:
             self.folders.put(folder)
@@ -439,7 +555,8 @@ class Engine:
         staging = self.cache / f".{key}.{os.getpid()}.{id(deck)}"
         staging.mkdir(parents=True, exist_ok=True)
         (staging / "output").write_text(stdout)
-        (staging / "deck.sp").write_text(deck.text)
+        (staging / "deck.sp").write_text(text)
+        (staging / ".spiceinit").write_text(INIT)
         try:
             staging.rename(entry)
         except OSError:

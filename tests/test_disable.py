@@ -102,7 +102,8 @@ def test_damaged_output_fails(playback, tmp_path, monkeypatch, damage, message):
     cache = playback[0] / "cache"
 
     def run(engine, deck, progress=None):
-        text = damage((cache / spice.deck_key(deck.text) / "output").read_text())
+        ran = spice.one_section_deck(deck.text, playback[0] / "models")
+        text = damage((cache / spice.deck_key(ran) / "output").read_text())
         return spice.Output(deck, text, False, spice.measured(text, deck))
 
     # The same worker count as the first run, so that the sessions and

@@ -321,7 +321,6 @@ def run(cell_list_path, build, jobs, output, log=print):
         libraries = [kit.liberty(cell_list.kit, f"{corner.name}_ccsnoise")
                      for corner in CORNERS]
         planned = [corner_deck(chosen, models, corner) for corner in CORNERS]
-        keys = [spice.deck_key(deck.text) for _, deck in planned]
     except (cells.CellListError, kit.KitError, spice.RunError, OSError) as error:
         raise KitNoiseError(str(error)) from None
 
@@ -348,6 +347,7 @@ def run(cell_list_path, build, jobs, output, log=print):
         f"{sum(len(deck.points) for _, deck in planned)} sweeps")
     try:
         engine = spice.Engine(Path(build), jobs, log)
+        keys = [engine.key(deck) for _, deck in planned]
         outputs = engine.run_all([deck for _, deck in planned])
     except (spice.RunError, measure.MeasureError) as error:
         raise KitNoiseError(str(error)) from None
