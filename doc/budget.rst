@@ -274,6 +274,14 @@ changed 104 grid records against the committed file, none of them of a
 cell that cells/ci.yaml also holds. Their logs were lost with the machine,
 so the time of the refinement alone is not known.
 
+The immunity grids of the CI sample (doc/method.rst, section 13.1) were
+written by ``prelay --jobs 6 grids cells/ci.yaml --corner tt_025C_1v20``
+on 2026-12-24 on the code of 361afd8, whose bisection ran one round of
+ngspice sessions a step from Python and whose sessions loaded the whole
+model library. It
+took 15 minutes 56 seconds on six workers (62 CPU-minutes) for the four
+tables, in two to six passes each.
+
 4 Full own library
 ==================
 

@@ -34,16 +34,19 @@ them, and the measuring code fails a point that lies more than 0.001 C or
 0.1 mV from its corner, naming the deck, the part with its corner, and the
 point.
 
-Each run folder holds a ``.spiceinit`` with ``set ng_nomodcheck``, which
-ngspice reads before the deck (and in place of one in HOME). It skips the
-model parameter checks at load, which saved about 1 s of each 4.5 s model
-load of prelay_inv_hvt_1 at tt. A deck of each template (delay,
-capacitance, leakage, energy tail, energy playback, disable playback,
-transfer sweep and glitch) run with it on 2026-12-24 printed every measure
-and every curve row as the same characters as without it. The same file sets
-``norefvalue``, because the ``Reference value`` progress lines that ngspice
-prints on a CPU-time timer made two runs of one deck differ. Its text enters
-the cache key, and the cache keeps it beside the deck.
+Each run folder holds a ``.spiceinit`` with ``set norefvalue``, which
+ngspice reads before the deck (and in place of one in HOME). It drops the
+``Reference value`` progress lines that ngspice prints on a CPU-time timer,
+which made two runs of one deck differ. Its text enters the cache key, and
+the cache keeps it beside the deck. ngspice's model parameter checks stay
+on, because they change parameters: at ff the check sets A2 of bin 40 of
+pfet_01v8 (1.1601) to 1 and A1 to 0, and the drain current of a w=1 um,
+l=0.15 um device at -40 C with 0.9 V on gate and drain reads 24.656 uA
+with the check and 24.431 uA without it. From 030f28d to a76d6b5 the run
+folders set ``ng_nomodcheck``, which had left every measure of one deck of
+each template unchanged, and the std transfer curves at
+ff_n40C_1v95 then gave noise margins up to 1.0 mV away from those of the
+checked models (VIH of the unit inverter 1.0212 against 1.0221 V).
 
 ngspice reads and expands the includes of every section of a ``.lib`` file,
 not only those of the section named. sky130.lib.spice holds 19 sections (tt,

@@ -213,11 +213,11 @@ def one_section_deck(text, folder):
 ROOT_PLACEHOLDER = "{PROJECT_ROOT}"
 
 # Written as .spiceinit into every run folder, where ngspice reads it before
-# the deck. Skipping the model checks saves about 1 s of each 4.5 s model
-# load, and every measure of a deck of each template came out the same.
-# norefvalue drops the progress lines that ngspice prints on a CPU-time
-# timer, which made two runs of one deck differ.
-INIT = "set ng_nomodcheck\nset norefvalue\n"
+# the deck. norefvalue drops the progress lines that ngspice prints on a
+# CPU-time timer, which made two runs of one deck differ. The model checks
+# stay on, because they change parameters: at ff, bin 40 of pfet_01v8 has
+# its A2 of 1.1601 set to 1 and A1 to 0.
+INIT = "set norefvalue\n"
 
 
 def deck_key(text, base=Path("."), root=None):

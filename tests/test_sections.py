@@ -193,3 +193,40 @@ def test_run_folder_is_cleared_and_the_cache_keeps_what_ran(tmp_path):
     ran = (entry / "deck.sp").read_text()
     assert f"* section tt of {library}, run from the copy below" in ran
     assert ran == engine.text(divider) and ran != divider.text
+
+
+PFET = """* pfet_01v8 bin whose parameters the model check changes
+.lib "{library}" ff
+.temp -40
+xp d g vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+vvpwr vpwr 0 1.95
+vg g 0 0.9
+vd d 0 0.9
+btsense tsense 0 v=temper
+.control
+echo "point = 0"
+op
+let drain = i(vd)
+let celsius = v(tsense)
+let supply = v(vpwr)
+echo "drain_0 = $&drain"
+echo "celsius_0 = $&celsius"
+echo "supply_0 = $&supply"
+echo "prelay points done"
+quit
+.endc
+.end
+"""
+
+
+def test_model_checks_run_and_change_the_figure(tmp_path, models, monkeypatch):
+    corner = cells.Corner("ff_n40C_1v95", "ff", 1.95, -40.0)
+    pfet = spice.Deck("pfet", PFET.format(library=models), [{"k": 0}],
+                      ("drain", *measure.GUARD), [corner])
+    checked = spice.Engine(tmp_path / "checked", jobs=1).run(pfet)
+    assert "A2 is set to 1 and A1 is set to 0" in checked.text
+
+    monkeypatch.setattr(spice, "INIT", spice.INIT + "set ng_nomodcheck\n")
+    unchecked = spice.Engine(tmp_path / "unchecked", jobs=1).run(pfet)
+    assert "A2 is set to 1" not in unchecked.text
+    assert unchecked.values[0]["drain"] != pytest.approx(checked.values[0]["drain"], rel=1e-4)
