@@ -192,6 +192,66 @@ the shared-session test and the review points take most of the 226 s of
 ``pytest`` in the run of 1f89732), and then the CI sample of own cells; never the grids, the
 checks or a sign-off.
 
+1.1 Immunity tables and the one-section model load
+--------------------------------------------------
+
+The runs below were timed as those above, from clean clones on two cores
+with an empty HOME. 361afd8 adds the immunity tables of the CI sample
+(doc/method.rst, section 13), prelay_inv_hvt_1 at five corners, the cache
+key with the project's root as a placeholder and pytest on both workers.
+030f28d runs each immunity point whole in its glitch deck, in the pool of
+``make lib``, and set ``ng_nomodcheck`` in the run folders. a76d6b5 loads
+one section of the kit's model library a session (doc/method.rst, section
+1), and 741ce9e turns the model checks on again, because they change the
+parameters of one pfet_01v8 bin at ff. The plan's run of 4b6b0de took
+2,647 s (architecture, section 12).
+
+=====================================  ===========  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,     2 cores,
+                                       361afd8      030f28d      a76d6b5      741ce9e
+=====================================  ===========  ===========  ===========  ===========
+set-up and extraction                  45 s         33 s         40 s         37 s
+library (``prelay lib``, merges)       2,504 s      1,706 s      1,258 s      1,149 s
+tests (netlists and ``pytest``)        291 s        175 s        51 s         52 s
+margin check                           51 s         42 s         9 s          9 s
+immunity playback                      68 s         16 s         4 s          4 s
+crosstalk (``make check-xtalk``)       50 s         28 s         19 s         22 s
+timed paths (``make check-paths``)     72 s         39 s         17 s         20 s
+line energy (``make energy``)          76 s         54 s         35 s         49 s
+sign-off                               143 s        88 s         78 s         85 s
+mapping, disable playback, reports     failed       42 s         35 s         36 s
+energy playback                        364 s        242 s        181 s        172 s
+total                                  3,686 s to   2,465 s      1,727 s      1,635 s
+                                       the failure
+=====================================  ===========  ===========  ===========  ===========
+
+The run of 361afd8 (2026-12-24) stopped in its reports, because the cells
+report lacked a figure for the new inverter; the machine's other six cores
+ran further work of the immunity tables for most of it. Its prelay faults
+check took 87 s, against 220 to 239 s in the runs of e7f6d5c and 969f2a3,
+because the nm_swap_hvt fault's copy found the build's five hvt sweep
+sessions in the cache in 1 s where it had run them in 84 s. The runs of
+030f28d, a76d6b5 and 741ce9e (2026-12-25) ran after the machine was
+restarted. For about the first 17 minutes of the run of 030f28d two
+``make lib JOBS=6`` builds ran on the other six cores; the runs of
+a76d6b5 and 741ce9e ran alone. The difference between the runs of 361afd8
+and 030f28d is not split among its causes (the glitch searches in the
+deck, the model checks, the machine's restart and the load beside it).
+
+The one-section load is the measured saving of the last two columns: the
+library stage fell from 1,706 to 1,258 s and then 1,149 s, the tests from
+175 to 52 s, and the energy playback from 242 to 181 and 172 s, against
+the run of 030f28d. With the model checks on again, the run of 741ce9e
+took 1,635 s, 27.3 minutes, which leaves 1,965 s (32.8 minutes) of the
+specification's 60 minutes and 1,665 s under the plan's 55. The cuts of
+section 12 of the plan were therefore not made. They had been weighed
+first: the tests' second simulations are each a circuit of their own and
+cannot share a session; a bisection started from the neighbouring width's
+flip height would have saved 9 % of the immunity runs on the tables of the
+run of 361afd8 (6,411 of 7,049) and serialised the widths; and no own cell
+could leave the CI sample without dropping a check (Yosys's mapping of the
+test design failed with the buffers removed).
+
 2 Engine overhead
 =================
 

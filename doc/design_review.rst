@@ -705,7 +705,8 @@ timing or ``signoff``. Its findings are listed below with what was done.
      - ``set norefvalue`` in every run folder's ``.spiceinit``, changed
        with the load so that every key changes once.
      - ``tests/test_sections.py::test_kit_section_gives_the_measures_of_the_whole_library``;
-       every deck of one CI build run both ways (doc/method.rst, section 1)
+       the 292 model-loading decks of the CI run of 741ce9e run both ways
+       (doc/method.rst, section 1)
    * - M2
      - medium
      - A cached deck run again by hand names the frozen copy of the

@@ -45,6 +45,21 @@ quit
 .end
 """
 
+OPERATING_POINT = """.control
+echo "point = 0"
+op
+let {name} = {value}
+let celsius = v(tsense)
+let supply = v(vpwr)
+echo "{name}_0 = $&{name}"
+echo "celsius_0 = $&celsius"
+echo "supply_0 = $&supply"
+echo "prelay points done"
+quit
+.endc
+.end
+"""
+
 DIVIDER = """* divider through a model section
 .lib "{library}" tt
 .temp 25
@@ -53,20 +68,7 @@ r1 a b {{top}}
 r2 b 0 1k
 vvpwr vpwr 0 1.8
 btsense tsense 0 v=temper
-.control
-echo "point = 0"
-op
-let half = v(b)
-let celsius = v(tsense)
-let supply = v(vpwr)
-echo "half_0 = $&half"
-echo "celsius_0 = $&celsius"
-echo "supply_0 = $&supply"
-echo "prelay points done"
-quit
-.endc
-.end
-"""
+""" + OPERATING_POINT.format(name="half", value="v(b)")
 CORNER = cells.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 
 
@@ -203,20 +205,7 @@ vvpwr vpwr 0 1.95
 vg g 0 0.9
 vd d 0 0.9
 btsense tsense 0 v=temper
-.control
-echo "point = 0"
-op
-let drain = i(vd)
-let celsius = v(tsense)
-let supply = v(vpwr)
-echo "drain_0 = $&drain"
-echo "celsius_0 = $&celsius"
-echo "supply_0 = $&supply"
-echo "prelay points done"
-quit
-.endc
-.end
-"""
+""" + OPERATING_POINT.format(name="drain", value="i(vd)")
 
 
 def test_model_checks_run_and_change_the_figure(tmp_path, models, monkeypatch):

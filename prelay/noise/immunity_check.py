@@ -156,6 +156,17 @@ def bracket(width, load, value, vdd, bound, runs):
 
 # ---- check ----------------------------------------------------------
 
+def searched(requests, label, build, jobs, log):
+    """Flip heights of the requests, each run whole in its glitch deck."""
+    parts, members = immunity.search_parts(requests, label)
+    outputs = playback.run_parts(parts, build, jobs, ImmunityCheckError, log,
+                                 f"immunity {label}")
+    try:
+        return immunity.results(requests, parts, members, outputs)
+    except immunity.ImmunityError as error:
+        raise ImmunityCheckError(str(error)) from None
+
+
 def _plan(cell_list, header, models, grid_data, path, table_list):
     by_name = {cell.name: cell for cell in cell_list.cells}
     corner = next((corner for corner in cell_list.corners if corner.name == table_list[0].corner),
@@ -246,13 +257,7 @@ def run(cell_list_paths, grids_path, build, jobs, pending=PENDING, log=print):
                 requests.append(immunity.Request(arc, corner, models, settle, header.scale,
                                                  glitch.Search(width, load, height, steps=0)))
                 places.append((index, side))
-    parts, members = immunity.search_parts(requests, "playback")
-    outputs = playback.run_parts(parts, build, jobs, ImmunityCheckError, log,
-                                 "immunity playback")
-    try:
-        runs = immunity.results(requests, parts, members, outputs)
-    except immunity.ImmunityError as error:
-        raise ImmunityCheckError(str(error)) from None
+    runs = searched(requests, "playback", build, jobs, log)
     flips = [{} for _ in planned]
     for (index, side), item in zip(places, runs):
         flips[index].setdefault(side, []).append(not item.bound)
@@ -270,14 +275,7 @@ def run(cell_list_paths, grids_path, build, jobs, pending=PENDING, log=print):
                 continue
             requests.append(immunity.Request(arc, corner, models, settle, header.scale, search))
             owners.append(index)
-    parts, members = immunity.search_parts(requests, "playback heights")
-    outputs = playback.run_parts(parts, build, jobs, ImmunityCheckError, log,
-                                 "immunity playback heights")
-    try:
-        searched = immunity.results(requests, parts, members, outputs)
-    except immunity.ImmunityError as error:
-        raise ImmunityCheckError(str(error)) from None
-    for owner, item in zip(owners, searched):
+    for owner, item in zip(owners, searched(requests, "playback heights", build, jobs, log)):
         ready[owner].append(item)
     found_heights = ready
 

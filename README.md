@@ -30,10 +30,9 @@ project.
     make lib     # set-up, the kit cells' extraction, then the libraries of the cell lists
     make test    # set-up, libraries, pytest, signoff run on every configuration, own checks, reports
 
-`make lib` took 1,916 s on two cores (the run of bcf3d50) and 421 s on
-eight (the run of 5b59be9), as doc/budget.rst records; `make test` runs it
-first and takes 56 to 58 minutes on two cores in all (the runs of e7f6d5c
-and 969f2a3). To try one cell
+`make lib` took 1,149 s on two cores (the run of 741ce9e), as
+doc/budget.rst records; `make test` runs it first and took 27.3 minutes on
+two cores in all (the same run). To try one cell
 first, copy cells/ci.yaml, keep one cell and the corners of its library,
 and name the copy alone:
 

@@ -9,11 +9,11 @@ The figures come from the `signoff run` of each configuration below and from the
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | a7d969833862bb8a |
-| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | b70040b3dbd1c822 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 3f77487aa235b9cb |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | c1f46e5639ec31a6 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | a35986dec7af7b01 |
+| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 7b63289b5bee5389 |
+| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 76e7d7538efcc58f |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | f0053dfd0edcf898 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | a46143953ef11d5e |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 6aaf1a43bb9d014c |
 | prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 83048cf395080a66 |
 | prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 3eb0d199b65dd3c4 |
 | prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | d4afef934102bd58 |
@@ -30,6 +30,7 @@ Sizes are multiples of the unit inverter's widths. Area is the estimate from the
 | prelay_buf_std_4 | std | geometric | 1, 4 | 2 | 7.51 |
 | prelay_nand2_std_2 | std | single stage | 2 | 1 | 6.26 |
 | prelay_rpt_lvt_8 | lvt | zhou | 1, 2.75, 8.32 | 3 | 46.68 |
+| prelay_inv_hvt_1 | hvt | single stage | 1 | 1 | 3.75 |
 | prelay_rpt_hvt_7 | hvt | geometric | 1, 2.72, 7.39 | 3 | 16.27 |
 | prelay_rpt_hv_7 | hv | geometric | 1, 2.72, 7.39 | 3 | 36.99 |
 | prelay_buf_hv_4 | hv | geometric | 1, 4 | 2 | 17.07 |
@@ -61,6 +62,11 @@ The slew axis of a library ends at one slew end per corner (max_transition of ea
 | prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.52 | 5.444 | 6.73 |
 | prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 7.15 | 2.705 | 5.94 |
 | prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.49 | 3.617 | 6.18 |
+| prelay_inv_hvt_1 | tt_025C_1v80 | 1.5 | 2.05 | 0.136 | 4.19 |
+| prelay_inv_hvt_1 | tt_025C_1v50 | 2.2 | 1.95 | 0.136 | 4.24 |
+| prelay_inv_hvt_1 | tt_025C_1v20 | 5.3 | 1.81 | 0.143 | 4.37 |
+| prelay_inv_hvt_1 | ss_100C_1v60 | 2.1 | 2.00 | 0.141 | 4.25 |
+| prelay_inv_hvt_1 | ff_n40C_1v95 | 1.5 | 2.09 | 0.145 | 4.24 |
 | prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 2.05 | 1.039 | 6.23 |
 | prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.95 | 1.010 | 6.25 |
 | prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.81 | 1.011 | 6.33 |
@@ -102,6 +108,11 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 | prelay_rpt_lvt_8 | tt_025C_1v20 | 8 | 0 | 29.98 | 2.03 |
 | prelay_rpt_lvt_8 | ss_100C_1v60 | 8 | 0 | 3.69 | 1.07 |
 | prelay_rpt_lvt_8 | ff_n40C_1v95 | 8 | 0 | 1.49 | 0.78 |
+| prelay_inv_hvt_1 | tt_025C_1v80 | 8 | 0 | 0.78 | 1.54 |
+| prelay_inv_hvt_1 | tt_025C_1v50 | 8 | 0 | 5.28 | 0.75 |
+| prelay_inv_hvt_1 | tt_025C_1v20 | 8 | 0 | 1.97 | 0.45 |
+| prelay_inv_hvt_1 | ss_100C_1v60 | 8 | 0 | 10.06 | 2.04 |
+| prelay_inv_hvt_1 | ff_n40C_1v95 | 8 | 0 | 7.75 | 2.61 |
 | prelay_rpt_hvt_7 | tt_025C_1v80 | 8 | 0 | 5.24 | 1.42 |
 | prelay_rpt_hvt_7 | tt_025C_1v50 | 8 | 0 | 16.41 | 1.83 |
 | prelay_rpt_hvt_7 | tt_025C_1v20 | 8 | 0 | 1.70 | 0.24 |
@@ -123,11 +134,11 @@ signoff re-simulates each delay and slew table at a grid point, between points a
 
 | Library | Corner | Tables | Points | Failed | Worst (fJ) | Worst (%) |
 |---------|--------|-------:|-------:|-------:|-----------:|----------:|
-| prelay | ff_n40C_1v95 | 12 | 62 | 0 | 1.000 | 9.40 |
-| prelay | ss_100C_1v60 | 12 | 60 | 0 | 1.003 | 10.60 |
-| prelay | tt_025C_1v20 | 12 | 61 | 0 | 0.279 | 0.86 |
-| prelay | tt_025C_1v50 | 12 | 60 | 0 | 0.846 | 1.41 |
-| prelay | tt_025C_1v80 | 12 | 62 | 0 | 1.192 | 4.78 |
+| prelay | ff_n40C_1v95 | 14 | 72 | 0 | 1.000 | 9.40 |
+| prelay | ss_100C_1v60 | 14 | 70 | 0 | 1.003 | 10.60 |
+| prelay | tt_025C_1v20 | 14 | 71 | 0 | 0.279 | 0.86 |
+| prelay | tt_025C_1v50 | 14 | 70 | 0 | 0.846 | 1.41 |
+| prelay | tt_025C_1v80 | 14 | 72 | 0 | 1.192 | 4.78 |
 | prelay_hv | tt_025C_1v80 | 8 | 40 | 0 | 0.454 | 2.67 |
 | prelay_hv | tt_025C_2v50 | 8 | 40 | 0 | 1.657 | 8.88 |
 | prelay_hv | tt_025C_3v30 | 8 | 41 | 0 | 2.428 | 3.12 |
@@ -145,7 +156,7 @@ The points below are those at which a review recomputed the one-sample leakage o
 
 ## 6 Energy after the window
 
-The library build runs each energy table on past its window at the table's point of least magnitude, to 10 ms at steps of at most 10 us, and takes the supply energy until the current lies within 1 % of the end state's dc current, less that dc current over the same time (build/check/tails.csv, from `make check-power`). A table passes while the tail stays under 2.5 % of its value or 1 fJ, whichever is larger, and a table that misses is left out of the library; 0 of 84 missed.
+The library build runs each energy table on past its window at the table's point of least magnitude, to 10 ms at steps of at most 10 us, and takes the supply energy until the current lies within 1 % of the end state's dc current, less that dc current over the same time (build/check/tails.csv, from `make check-power`). A table passes while the tail stays under 2.5 % of its value or 1 fJ, whichever is larger, and a table that misses is left out of the library; 0 of 94 missed.
 
 | Library | Corner | Cell | Table | Slew / load | Value (fJ) | Tail (fJ) | Settled (ms) | Bound (fJ) | Status |
 |---|---|---|---|---|---:|---:|---:|---:|---|
@@ -159,6 +170,16 @@ The library build runs each energy table on past its window at the table's point
 | prelay | tt_025C_1v20 | prelay_buf_std_4 | rise_power from A | 3.58 ns / 0.5 fF | 7.74 | 0.000 | -0 | 1.00 | pass |
 | prelay | tt_025C_1v50 | prelay_buf_std_4 | rise_power from A | 0.364 ns / 0.5 fF | 12.70 | 0.000 | -0 | 1.00 | pass |
 | prelay | tt_025C_1v80 | prelay_buf_std_4 | rise_power from A | 0.0531 ns / 0.5 fF | 19.31 | 0.000 | -0 | 1.00 | pass |
+| prelay | ff_n40C_1v95 | prelay_inv_hvt_1 | fall_power from A | 0.651 ns / 3.31 fF | 0.01 | -0.000 | 0 | 1.00 | pass |
+| prelay | ss_100C_1v60 | prelay_inv_hvt_1 | fall_power from A | 2.1 ns / 2.28 fF | -0.01 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_inv_hvt_1 | fall_power from A | 0.01 ns / 0.143 pF | -0.09 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_inv_hvt_1 | fall_power from A | 0.01 ns / 0.136 pF | -0.23 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_inv_hvt_1 | fall_power from A | 1.08 ns / 1.27 fF | -0.01 | 0.000 | -0 | 1.00 | pass |
+| prelay | ff_n40C_1v95 | prelay_inv_hvt_1 | rise_power from A | 0.0531 ns / 0.5 fF | 6.02 | 0.000 | 0 | 1.00 | pass |
+| prelay | ss_100C_1v60 | prelay_inv_hvt_1 | rise_power from A | 0.145 ns / 0.5 fF | 4.27 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v20 | prelay_inv_hvt_1 | rise_power from A | 5.3 ns / 0.5 fF | 2.12 | 0.000 | -0 | 1.00 | pass |
+| prelay | tt_025C_1v50 | prelay_inv_hvt_1 | rise_power from A | 0.364 ns / 0.5 fF | 3.50 | -0.000 | 0 | 1.00 | pass |
+| prelay | tt_025C_1v80 | prelay_inv_hvt_1 | rise_power from A | 0.0878 ns / 0.5 fF | 5.26 | 0.000 | 0 | 1.00 | pass |
 | prelay | ff_n40C_1v95 | prelay_nand2_std_2 | fall_power from A | 1.5 ns / 0.26 pF | -0.02 | 0.000 | -0 | 1.00 | pass |
 | prelay | ss_100C_1v60 | prelay_nand2_std_2 | fall_power from A | 2.1 ns / 0.254 pF | -0.08 | -0.000 | 0 | 1.00 | pass |
 | prelay | tt_025C_1v20 | prelay_nand2_std_2 | fall_power from A | 0.01 ns / 0.33 pF | -0.17 | -0.000 | 0 | 1.00 | pass |
@@ -272,3 +293,5 @@ The table below compares the judged libraries (section 1) with the build without
 | prelay_nand2_hv_2 | tt_025C_3v30 | 7.485, 7.364 | -0.1%, +0.0% | cell_fall | 0.01 | 0.0005, 0.02657 | +35.2%, +2.7% i |
 | prelay_nand2_hv_2 | tt_025C_1v80 | 6.768, 6.617 | -0.0%, -0.0% | cell_rise | 0.01 | 0.0005, 0.01078 | +36.9%, +5.3% |
 | prelay_nand2_hv_2 | tt_025C_1v80 | 6.768, 6.617 | -0.0%, -0.0% | cell_fall | 0.01 | 0.0005, 0.01078 | +25.5%, +5.6% |
+
+prelay_inv_hvt_1 has no figures in figures_without_geometry.json, because it joined the CI sample after that build, and so is not compared.

@@ -10,8 +10,8 @@ Each corner reads one kit library and runs one ngspice session that sweeps every
 
 | Corner | Process | vdd (V) | Temp (C) | Kit library | Sweep deck |
 |--------|---------|--------:|---------:|-------------|------------|
-| ff_n40C_1v95 | ff | 1.95 | -40 | sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | 5f2b2b7891d0e841 |
-| ss_n40C_1v60 | ss | 1.60 | -40 | sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | 4d1f1232e6948274 |
+| ff_n40C_1v95 | ff | 1.95 | -40 | sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib | d8f15956a8843f80 |
+| ss_n40C_1v60 | ss | 1.60 | -40 | sky130_fd_sc_hd__ss_n40C_1v60_ccsnoise.lib | 11d9601731bb03e7 |
 
 The cells are sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__clkinv_4 and sky130_fd_sc_hd__nand2_2, each input pin with the other inputs tied so that the output follows it.
 

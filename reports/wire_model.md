@@ -39,7 +39,7 @@ Eq. 1 of the paper is taken as H(s) = 1 / (b s^2 + a s + 1) with a = d^2 R C and
 
 ## 3 Ladder
 
-`decks/ladder.sp.j2` holds one line of 50 RLC sections a mm for each length, all driven by one step of 0.1 ps through the source resistance of the case, and measures each far end's first 50 % crossing from the step's own. The session's deck had the SHA-256 6fa68fcca2331ad7. The Elmore figure is the first moment of the far end with the inductance left out. The ratios are the ladder's delay over tau_oci and over the Elmore figure. The step's rise is not small against the shortest RC lines, whose figures it lengthens. This comparison is reported and never gated, because the paper's Fig. 7 is compared in trend only.
+`decks/ladder.sp.j2` holds one line of 50 RLC sections a mm for each length, all driven by one step of 0.1 ps through the source resistance of the case, and measures each far end's first 50 % crossing from the step's own. The session's deck had the SHA-256 401929ef0f3bf68f. The Elmore figure is the first moment of the far end with the inductance left out. The ratios are the ladder's delay over tau_oci and over the Elmore figure. The step's rise is not small against the shortest RC lines, whose figures it lengthens. This comparison is reported and never gated, because the paper's Fig. 7 is compared in trend only.
 
 | Wire | d (mm) | Case | Ladder (ps) | tau_oci (ps) | Elmore (ps) | Ladder / tau_oci | Ladder / Elmore |
 |------|-------:|------|------------:|-------------:|------------:|-----------------:|----------------:|
