@@ -12,18 +12,20 @@ Run budget
 CI characterises exactly what the four sign-off configurations list: the
 five calibration cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, the
 same five cells from their C-only extraction (``signoff extract``) at
-tt_025C_1v80, the five prelay cells of cells/ci.yaml at five corners and
-the three prelay_hv cells at three corners, on the committed grids (19,963
-points since the grids were refined again on 2026-12-24, 20,133 before),
-and runs each of the 140 energy tables on past its window at one point
+tt_025C_1v80, the six prelay cells of cells/ci.yaml at five corners and
+the three prelay_hv cells at three corners, on the committed grids (21,723
+points in the run of 741ce9e, 19,963 before prelay_inv_hvt_1 joined), and
+runs each of the 150 energy tables on past its window at one point
 (doc/method.rst, section 4). The same run sweeps the transfer curves of
-every flavour at every library corner for the noise margins. It then runs
-the tests, the margin check, the crosstalk flags, the timed paths and the
+every flavour at every library corner for the noise margins, and searches
+the 769 immunity points of prelay_inv_hvt_1 and prelay_rpt_hvt_7 at
+tt_025C_1v20. It then runs
+the tests, the margin check, the immunity playback, the crosstalk flags, the timed paths and the
 line energy, signs off the four configurations
 (the prelay one with its lvt-for-hvt and nm_swap_hvt faults), maps the test design with
 Yosys onto all twelve merged libraries, plays back the disable tables of the
 calibration libraries (plain at three corners, extracted at one) and the
-energy tables (706 points), and writes the reports.
+energy tables (756 points in the run of 741ce9e), and writes the reports.
 
 Since 06bd78c one ngspice session serves one cell, deck template and
 process and loops over every corner of that process in the run
@@ -34,7 +36,7 @@ edge of a point whose output is faster than its ramp is run a second time
 at the output's step, and the energy tails run as sessions of their own
 after the tables (the row added below, of the run of 1f89732). The sessions of each
 library are counted in the table below, against the decks of a36a002, which
-held at most 100 points and one corner each. No session is split at two or
+held at most 100 points and one corner each. No timing session is split at two or
 at eight workers, because the largest (prelay_nand2_std_2 delay at tt, 1,942
 points) holds less than the run's points over eight workers.
 
