@@ -71,10 +71,12 @@ holds it, so each run folder is emptied before its deck is written.
 Every deck of the two-core CI run of 741ce9e that loads the kit's models
 (292 of the 293 decks in its cache, the other being the ladder) was run
 again on 2026-12-25 with the kit's whole library on its ``.lib`` line and
-the same ``.spiceinit``, its output taken as the engine takes it (line
-buffered, warnings merged). Each printed the same output as its cached one,
-line for line, but for the date in the headers of ngspice's ``print``
-tables.
+the same ``.spiceinit``. Its standard output was compared with the cached
+output, and for the 77 decks where the two differed (ngspice writes its
+model-check warnings to its error stream), the run was repeated and taken as the engine takes it
+(line buffered, the error stream merged). Each then printed the same output
+as its cached one, line for line, but for the date in the headers of
+ngspice's ``print`` tables.
 
 A cached deck can be run again by hand from a copy of its cache folder,
 which holds the deck as run and its ``.spiceinit``. The copy of the section
