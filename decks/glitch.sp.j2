@@ -25,6 +25,11 @@ alterparam height = $next
     end
   end
   echo "try = $next flip = $flip"
+{%- if wave %}
+  echo "wave begin $k"
+  print v({{ output }})
+  echo "wave end $k"
+{%- endif %}
   destroy all
   let count = $runs + 1
   set runs = "$&count"
@@ -62,6 +67,11 @@ cload {{ output }} 0 {load}
 * variables, which hold six significant figures.
 .control
 set num_threads=1
+{%- if wave %}
+set numdgt=10
+set width=240
+set height=1000000
+{%- endif %}
 {% for block in blocks %}
 {{ points.open(block) }}
   alterparam rest = $rests[$&j]

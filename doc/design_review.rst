@@ -538,8 +538,14 @@ of signoff/pending as cover.
      - high
      - A propagation height axis from zero stops the half-peak width
        measure, and an unsigned peak writes the Miller kick.
-     - Not built yet. The deviation is signed toward the opposite rail.
-     - pending ``noise:propagation``
+     - The peak is the deviation signed toward the opposite rail
+       (prelay/noise/propagation.py), and a waveform with no deviation that
+       way has no width and fails. It serves the kit reference now; the
+       height axis is not built yet.
+     - ``tests/test_propagation.py::test_peak_is_toward_the_other_rail_whatever_the_kick_and_its_order``,
+       ``test_output_that_only_kicks_has_no_width``,
+       ``test_peak_from_the_printed_waveform_equals_a_direct_run_read_by_hand``;
+       the height axis: pending ``noise:propagation_height_axis``
    * - N2
      - medium
      - A 2.5 % rule accepts an immunity midpoint 17 mV high at the width

@@ -914,6 +914,35 @@ axis steps 97.5 mV at 1.95 V and 80 mV at 1.60 V, and its figures come from
 extracted netlists, so the comparison is reported and never gated. The
 kit's tables are read and never written into a library.
 
+The same first stage groups hold ``propagated_noise_high`` and
+``propagated_noise_low`` (template ``ccsn_pnlh`` over input_noise_height,
+input_noise_width, total_output_net_capacitance and time): seven glitches a
+pin and output level, each with the samples of the output around its
+extreme. ``prelay noise-kit`` runs each of them on the plain netlist with
+decks/glitch.sp.j2 in its single-run form (the given height alone, the
+output waveform printed). The kit does not state its glitch shape, so the
+triangle of section 13 is used, its width taken as the kit's width at half
+height and its height from the input's rail. The other inputs are held
+where the output follows the glitched one. Each run lasts the glitch plus
+the cell's settling time at the load from its timing grid at ff_n40C_1v95
+and ss_100C_1v60, because the grids hold no ss_n40C_1v60 corner, and a run
+whose output does not return to half its peak fails.
+
+The propagated peak is the greatest deviation of the output from its quiet
+rail toward the other rail, taken from the printed waveform
+(prelay/noise/propagation.py). It is signed, because a short glitch first
+kicks the output beyond its rail through the Miller capacitance: a 20 ps,
+0.9 V glitch into 2 fF kicks the resting-high output of inv_1 at
+ff_n40C_1v95 142.7 mV above vdd and then dips it 104.6 mV (a direct run
+read with ngspice's own ``meas ... MIN`` and ``MAX``). The width is the
+output pulse's width at half that peak. An output that never leaves its
+rail toward the other one has no width, and neither has a pulse that the run
+ends before it returns, and both fail. The kit's peak is vdd less the least
+sample of a ``propagated_noise_high`` waveform and the greatest sample of a
+``propagated_noise_low`` one. reports/noise_kit.md lists both peaks at every
+kit glitch with their difference and the own width, reported and never
+gated.
+
 11 Rules for parts not built yet
 ================================
 

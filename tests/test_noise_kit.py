@@ -120,3 +120,61 @@ def test_kit_inv_1_switches_near_852_mv():
     assert noise_kit.input_steps(tables["A"], 1.95) == pytest.approx([0.0975] * 20)
     found = noise_kit.kit_levels(tables["A"], 1.95, "inv_1")
     assert found.vm == pytest.approx(0.852, abs=0.001)
+
+
+# ---- propagated noise waveforms ----------------------------------
+
+def noise_text(high="0.5, 1.0, 0.6", low="0.3, 0.1, 0.2", times="1, 2, 3", extra=""):
+    def vector(values):
+        return (f'vector ("ccsn_pnlh") {{ index_1 ("0.9"); index_2 ("0.4"); '
+                f'index_3 ("0.002"); index_4 ("{times}"); values ("{values}"); {extra} }}')
+    stage = (f'ccsn_first_stage () {{ propagated_noise_high () {{ {vector(high)} }} '
+             f'propagated_noise_low () {{ {vector(low)} }} }}')
+    return (f'cell ("c") {{ pin ("Y") {{ direction : "output"; timing () {{ '
+            f'related_pin : "A"; {stage} }} }} }}')
+
+
+def test_extreme_is_the_least_of_a_high_and_the_greatest_of_a_low_waveform():
+    for high, low in (("0.5, 1.0, 0.6", "0.3, 0.1, 0.2"), ("0.6, 1.0, 0.5", "0.2, 0.1, 0.3")):
+        found = noise_kit.read_propagated(noise_text(high, low), "c", "Y", "test")["A"]
+        assert found["high"][0].extreme == 0.5 and found["low"][0].extreme == 0.3
+        assert (found["high"][0].height, found["high"][0].width,
+                found["high"][0].load) == (0.9, 0.4, 0.002)
+    assert noise_kit.kit_peak(found["high"][0], "high", 1.8) == pytest.approx(1.3)
+    assert noise_kit.kit_peak(found["low"][0], "low", 1.8) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (noise_text(high="0.5, 1.0"), "2 values for 3 index_4 points"),
+    (noise_text(times="1, 3, 2"), "index_4 does not rise"),
+    (noise_text(low="0.3, x, 0.2"), "cannot read"),
+    (noise_text().replace('index_1 ("0.9")', 'index_1 ("0.9, 1.0")', 1),
+     "index_1 holds 2 values"),
+    (noise_text().replace('index_3 ("0.002"); ', "", 1), "no single index_3"),
+    (noise_text().replace("propagated_noise_low", "propagated_noise_lox"),
+     "propagated_noise_low: 0 groups"),
+])
+def test_garbled_noise_vector_fails(text, message):
+    with pytest.raises(KitNoiseError, match=message):
+        noise_kit.read_propagated(text, "c", "Y", "test")
+
+
+def test_noise_template_must_name_its_four_axes():
+    header = """library (x) {
+    lu_table_template ("ccsn_pnlh") {
+        variable_1 : "input_noise_height";
+        variable_2 : "input_noise_width";
+        variable_3 : "total_output_net_capacitance";
+        variable_4 : "%s";
+    }
+}
+"""
+    noise_kit.check_noise_template(header % "time", "test")
+    with pytest.raises(KitNoiseError, match="not input_noise_height"):
+        noise_kit.check_noise_template(header % "input_net_transition", "test")
+
+
+def test_kit_inv_1_output_arcs_rest_where_asked(calibration):
+    inverter = next(cell for cell in calibration.cells if cell.name == noise_kit.CELLS[0])
+    assert noise_kit.output_arc(inverter, "A", "high").level == "low"
+    assert noise_kit.output_arc(inverter, "A", "low").level == "high"

@@ -93,8 +93,9 @@ def step_and_stop(width, settle_time):
     return step, T0 + 2 * width + settle_time + step / 2
 
 
-def part(arc, corner, models, settle, scale, searches, tag=""):
-    """Part of one arc at one corner, a point per search."""
+def part(arc, corner, models, settle, scale, searches, tag="", wave=False):
+    """Part of one arc at one corner, a point per search. With wave, each
+    run prints the output's waveform."""
     cell, vdd = arc.cell, corner.vdd
     quiet = arc.quiet()
     names = ("rests", "towards", "widths", "loads", "steps", "stops", "tops", "lows",
@@ -125,7 +126,7 @@ def part(arc, corner, models, settle, scale, searches, tag=""):
         columns[f"side_{pin.lower()}"] = [number(vdd * dict(arc.side)[pin])] * len(searches)
     values = dict(characterise.circuit(cell, corner, models),
                   options=characterise.transient_options(cell), t0=number(T0),
-                  related=arc.related, sides=sides)
+                  related=arc.related, sides=sides, wave=wave)
     name = f"{cell.name} {arc.related} {arc.level} {arc.state} {corner.name}{tag}"
     weight = max(1 + search.steps for search in searches)
     return Part(name, "glitch.sp.j2", values, corner, labels, columns, MEASURES, weight)

@@ -160,7 +160,7 @@ itself. All named packages are served by PyPI.
 | make library | the full own library of cells/library.yaml, signed off, with the gcd design and reports/library.md (not in CI) |
 | make netlists | writes the subcircuits of the own cells into build/netlist |
 | make extracted | signoff extract signoff/calibration_extracted.toml: the kit cells' C-only extraction into build/extracted, which make lib characterises |
-| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise.md from the immunity playback of make check-noise, reports/noise_kit.md from sweeps of the kit cells against the kit's CCS noise libraries, reports/timed_paths.md from the figures of make check-paths, reports/energy.md from the figures of make energy, reports/crosstalk.md from make check-xtalk, and reports/wire_model.md (make wire-model) |
+| make report | writes reports/calibration.md and reports/errors.md from the last calibration sign-off (plots in build/reports), reports/cells.md from the last prelay and prelay_hv sign-offs, reports/noise_margins.md from the margins of the last make lib and its check, reports/noise.md from the immunity playback of make check-noise, reports/noise_kit.md from sweeps and glitch runs of the kit cells against the kit's CCS noise libraries, reports/timed_paths.md from the figures of make check-paths, reports/energy.md from the figures of make energy, reports/crosstalk.md from make check-xtalk, and reports/wire_model.md (make wire-model) |
 | make margins | the noise margins of cells/ci.yaml alone, into build/noise/margins.json |
 | make wire-model | the paper's line model (Eq. 1 and Lemma 2) and an RLC ladder in ngspice for each wire file under wires/, into reports/wire_model.md (doc/wire.rst) |
 | make check-wire | the wire file, unit reader and line model tests alone |
