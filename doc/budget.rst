@@ -254,6 +254,17 @@ run of 361afd8 (6,411 of 7,049) and serialised the widths; and no own cell
 could leave the CI sample without dropping a check (Yosys's mapping of the
 test design failed with the buffers removed).
 
+The run of a701a40 (2026-12-25), whose other six cores ran the kit
+reference's development for most of it, took 1,808 s. The run of d5c17f2
+(2026-12-25), alone on the machine, adds the 112 kit glitches of ``prelay
+noise-kit`` (doc/method.rst, section 10), which took 8 s of the reports
+against 4 s for the kit sweeps alone in the run of 741ce9e, and 15 tests. It
+took 1,863 s, 31.1 minutes. Its library stage (1,282 s) and energy playback
+(206 s) ran the decks of the run of 741ce9e and took 12 and 20 % longer, as
+two runs of one tree differed before, and its sign-off took 109 s against
+85 s. The tests took 74 s against 52 s, with the 15 new ones. That leaves
+1,737 s (29.0 minutes) of the specification's 60 minutes.
+
 2 Engine overhead
 =================
 

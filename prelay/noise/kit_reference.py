@@ -401,7 +401,7 @@ def peak_rows(corner, planned, sessions, outputs):
     for index, (part, arc, level, items) in enumerate(planned):
         quiet = arc.quiet() * corner.vdd
         toward = -1.0 if arc.quiet() else 1.0
-        for point, (item, search) in enumerate(zip(items, part.points)):
+        for point, item in enumerate(items):
             (times, volts), values = waveforms[index, point]
             where = (f"{arc.cell.name} pin {arc.related} {level} at {corner.name}, width "
                      f"{item.width:g} load {item.load:g} height {item.height:g}")
