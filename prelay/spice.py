@@ -525,8 +525,8 @@ class Engine:
         if missing:
             raise RunError(f"{deck.name}: the deck does not print {', '.join(missing)}, "
                            "the temperature and supply of each point")
-        text = self.text(deck)
-        key = deck_key(text)
+        ran = self.text(deck)
+        key = deck_key(ran)
         entry = self.cache / key
         if (entry / "output").is_file():
             text = (entry / "output").read_text()
@@ -538,10 +538,13 @@ class Engine:
             # before the including file's folder, so nothing else stays there.
             if folder.is_dir():
                 for item in folder.iterdir():
-                    shutil.rmtree(item) if item.is_dir() else item.unlink()
+                    if item.is_dir():
+                        shutil.rmtree(item)
+                    else:
+                        item.unlink()
             folder.mkdir(parents=True, exist_ok=True)
             (folder / ".spiceinit").write_text(INIT)
-            (folder / "deck.sp").write_text(text)
+            (folder / "deck.sp").write_text(ran)
             returncode, stdout = self._simulate(deck, folder, progress)
         finally:
             self.folders.put(folder)
@@ -555,7 +558,7 @@ class Engine:
         staging = self.cache / f".{key}.{os.getpid()}.{id(deck)}"
         staging.mkdir(parents=True, exist_ok=True)
         (staging / "output").write_text(stdout)
-        (staging / "deck.sp").write_text(text)
+        (staging / "deck.sp").write_text(ran)
         (staging / ".spiceinit").write_text(INIT)
         try:
             staging.rename(entry)

@@ -38,7 +38,8 @@ def cell_text(rows=ROWS, first=INPUTS, second=OUTPUTS, stage=True):
 
 def table_of(text=None, header=FORWARD):
     transposed = noise_kit.orientation(header, "test")
-    return noise_kit.read_tables(text or cell_text(), "c", "Y", transposed, "test")["A"]
+    stages = noise_kit.first_stages(text or cell_text(), "c", "Y", "test")
+    return noise_kit.read_tables(stages, "c", transposed, "test")["A"]
 
 
 # ---- reading -----------------------------------------------------
@@ -115,8 +116,9 @@ def test_levels_of_a_contour_are_those_of_noise_levels():
 def test_kit_inv_1_switches_near_852_mv():
     path = kit.liberty("sky130_fd_sc_hd", "ff_n40C_1v95_ccsnoise")
     transposed = noise_kit.orientation(kit.header_text(path), path.name)
-    tables = noise_kit.read_tables(kit.cell_text(path, "sky130_fd_sc_hd__inv_1"),
-                                   "sky130_fd_sc_hd__inv_1", "Y", transposed, path.name)
+    stages = noise_kit.first_stages(kit.cell_text(path, "sky130_fd_sc_hd__inv_1"),
+                                    "sky130_fd_sc_hd__inv_1", "Y", path.name)
+    tables = noise_kit.read_tables(stages, "sky130_fd_sc_hd__inv_1", transposed, path.name)
     assert noise_kit.input_steps(tables["A"], 1.95) == pytest.approx([0.0975] * 20)
     found = noise_kit.kit_levels(tables["A"], 1.95, "inv_1")
     assert found.vm == pytest.approx(0.852, abs=0.001)
@@ -136,7 +138,8 @@ def noise_text(high="0.5, 1.0, 0.6", low="0.3, 0.1, 0.2", times="1, 2, 3", extra
 
 def test_extreme_is_the_least_of_a_high_and_the_greatest_of_a_low_waveform():
     for high, low in (("0.5, 1.0, 0.6", "0.3, 0.1, 0.2"), ("0.6, 1.0, 0.5", "0.2, 0.1, 0.3")):
-        found = noise_kit.read_propagated(noise_text(high, low), "c", "Y", "test")["A"]
+        stages = noise_kit.first_stages(noise_text(high, low), "c", "Y", "test")
+        found = noise_kit.read_propagated(stages, "c", "test")["A"]
         assert found["high"][0].extreme == 0.5 and found["low"][0].extreme == 0.3
         assert (found["high"][0].height, found["high"][0].width,
                 found["high"][0].load) == (0.9, 0.4, 0.002)
@@ -156,7 +159,7 @@ def test_extreme_is_the_least_of_a_high_and_the_greatest_of_a_low_waveform():
 ])
 def test_garbled_noise_vector_fails(text, message):
     with pytest.raises(KitNoiseError, match=message):
-        noise_kit.read_propagated(text, "c", "Y", "test")
+        noise_kit.read_propagated(noise_kit.first_stages(text, "c", "Y", "test"), "c", "test")
 
 
 def test_noise_template_must_name_its_four_axes():

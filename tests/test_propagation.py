@@ -18,11 +18,11 @@ def test_peak_is_toward_the_other_rail_whatever_the_kick_and_its_order():
     kick_first = [0.0, -0.1076, 0.0, 0.0587, 0.0, 0.0, 0.0]
     dip_first = [0.0, 0.0587, 0.0, -0.1076, 0.0, 0.0, 0.0]
     for volts in (kick_first, dip_first):
-        height, _ = propagation.peak(TIMES, volts, 0.0, 1.0)
+        height, _ = propagation.peak(volts, 0.0, 1.0)
         assert height == pytest.approx(0.0587)
     # an output resting high: a kick above vdd and a dip toward 0 V
     for volts in ([1.8, 1.9, 1.8, 1.75, 1.8, 1.8, 1.8], [1.8, 1.75, 1.8, 1.9, 1.8, 1.8, 1.8]):
-        height, _ = propagation.peak(TIMES, volts, 1.8, -1.0)
+        height, _ = propagation.peak(volts, 1.8, -1.0)
         assert height == pytest.approx(0.05)
 
 

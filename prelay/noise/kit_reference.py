@@ -198,11 +198,10 @@ def first_stages(text, cell, output, where):
     return stages
 
 
-def read_tables(text, cell, output, transposed, where):
-    """dc_current table of the first stage of each related pin of a cell's
-    output, from the cell's Liberty text."""
+def read_tables(stages, cell, transposed, where):
+    """dc_current table of each first stage (first_stages) of a cell."""
     tables = {}
-    for related, stage in first_stages(text, cell, output, where).items():
+    for related, stage in stages.items():
         label = f"{where}: {cell} pin {related}"
         found = [group for group in stage.get_groups("dc_current")
                  if group.args and plain(group.args[0]) == TEMPLATE]
@@ -234,10 +233,10 @@ def noise_vector(group, level, where):
                      float(found["index_3"][0]), float(extreme))
 
 
-def read_propagated(text, cell, output, where):
+def read_propagated(stages, cell, where):
     """{related pin: {level: [KitGlitch]}} of the first stages of a cell."""
     found = {}
-    for related, stage in first_stages(text, cell, output, where).items():
+    for related, stage in stages.items():
         found[related] = {}
         for level, name in PROPAGATED:
             label = f"{where}: {cell} pin {related} {name}"
@@ -367,7 +366,8 @@ def output_arc(cell, pin, level):
 
 def peak_parts(chosen, kit_glitches, corner, models, settles, scale):
     """A glitch part with printed waveforms for each cell, pin and output
-    level, a point for each kit glitch, and the planned (part, arc) pairs."""
+    level, a point for each kit glitch, as (part, arc, level, glitches,
+    searches)."""
     planned = []
     for cell in chosen:
         for pin in cell.inputs:
@@ -381,7 +381,7 @@ def peak_parts(chosen, kit_glitches, corner, models, settles, scale):
                                        searches, f" kit {level}", wave=True)
                 except glitch.GlitchError as error:
                     raise KitNoiseError(str(error)) from None
-                planned.append((part, arc, level, items))
+                planned.append((part, arc, level, items, searches))
     return planned
 
 
@@ -398,16 +398,15 @@ def peak_rows(corner, planned, sessions, outputs):
             waveforms[place] = (wave, values)
 
     rows = []
-    for index, (part, arc, level, items) in enumerate(planned):
+    for index, (_, arc, level, items, searches) in enumerate(planned):
         quiet = arc.quiet() * corner.vdd
         toward = -1.0 if arc.quiet() else 1.0
-        for point, item in enumerate(items):
+        for point, (item, search) in enumerate(zip(items, searches)):
             (times, volts), values = waveforms[index, point]
             where = (f"{arc.cell.name} pin {arc.related} {level} at {corner.name}, width "
                      f"{item.width:g} load {item.load:g} height {item.height:g}")
             try:
-                glitch.found(arc, glitch.Search(item.width, item.load, item.height, steps=0),
-                             values, corner.vdd, where)
+                glitch.found(arc, search, values, corner.vdd, where)
                 own = propagation.measure(times, volts, quiet, toward, where)
             except (glitch.GlitchError, propagation.PropagationError) as error:
                 raise KitNoiseError(str(error)) from None
@@ -555,10 +554,10 @@ def run(cell_list_path, build, jobs, output, log=print):
             check_noise_template(header_text, path.name)
             kit_glitches = {}
             for cell in chosen:
-                text = kit.cell_text(path, cell.name)
-                tables = read_tables(text, cell.name, cell.output, transposed, path.name)
-                kit_glitches[cell.name] = read_propagated(text, cell.name, cell.output,
-                                                          path.name)
+                stages = first_stages(kit.cell_text(path, cell.name), cell.name, cell.output,
+                                      path.name)
+                tables = read_tables(stages, cell.name, transposed, path.name)
+                kit_glitches[cell.name] = read_propagated(stages, cell.name, path.name)
                 for found in (tables, kit_glitches[cell.name]):
                     if set(found) != set(cell.inputs):
                         raise KitNoiseError(f"{path.name}: {cell.name} has first stages of "

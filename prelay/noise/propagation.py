@@ -64,7 +64,7 @@ def waves(text, title, count):
         except ValueError:
             raise PropagationError(f"line {number}: garbled waveform row {stripped!r} of "
                                    f"point {current}") from None
-        if rows and not time > rows[-1][0] or not np.isfinite(volts):
+        if not (np.isfinite(time) and np.isfinite(volts)) or (rows and time <= rows[-1][0]):
             raise PropagationError(f"line {number}: garbled waveform row {stripped!r} of "
                                    f"point {current}")
         rows.append((time, volts))
@@ -84,13 +84,13 @@ def deviation(volts, quiet, toward):
     return toward * (np.asarray(volts) - quiet)
 
 
-def peak(times, volts, quiet, toward):
-    """Greatest deviation toward the other rail and its time. A kick beyond
-    the rail through the Miller capacitance is not a peak, whatever its
-    size or order."""
+def peak(volts, quiet, toward):
+    """Greatest deviation toward the other rail and the index of its sample.
+    A kick beyond the rail through the Miller capacitance is not a peak,
+    whatever its size or order."""
     shifted = deviation(volts, quiet, toward)
     index = int(np.argmax(shifted))
-    return float(shifted[index]), float(times[index])
+    return float(shifted[index]), index
 
 
 def crossing(times, shifted, level, start, step):
@@ -108,12 +108,11 @@ def crossing(times, shifted, level, start, step):
 
 def measure(times, volts, quiet, toward, where):
     """Propagated peak and half-peak width of one waveform."""
-    height, _ = peak(times, volts, quiet, toward)
+    height, top = peak(volts, quiet, toward)
     if height <= 0:
         raise PropagationError(f"{where}: the output never leaves its rail toward the "
                                "other, so no width exists")
     shifted = deviation(volts, quiet, toward)
-    top = int(np.argmax(shifted))
     rise = crossing(times, shifted, height / 2, top, -1)
     fall = crossing(times, shifted, height / 2, top, 1)
     if rise is None:
