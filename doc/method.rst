@@ -329,6 +329,10 @@ window, and less ``C_load * vdd^2`` on a rising output. Both leakage figures
 are those of the leakage deck's operating points at the corner. A falling
 output of a small inverter gives a negative figure: the input driver's
 charge flows back into VPWR through the pfet's gate capacitance.
+Input pins carry no ``internal_power`` group, so the energy of an input
+edge that does not move the output (a NAND2 input toggling while the other
+input is low, or A of ebufn_2 toggling while TE_B is high) is not in the
+library.
 
 The leakage is never a sample of the transient supply current. Earlier
 libraries took the end state's leakage as one sample of that current at
