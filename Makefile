@@ -173,7 +173,10 @@ check-xtalk: setup
 # Repeated lines in OpenSTA from the merged libraries of make lib, against
 # ngspice runs of the same lines.
 check-paths: setup
-	$(BIN)/prelay --jobs $(JOBS) check-paths
+	status=0; \
+	$(BIN)/prelay --jobs $(JOBS) check-paths || status=1; \
+	$(BIN)/prelay --jobs $(JOBS) check-gate-paths || status=1; \
+	exit $$status
 
 # Energy per transition of repeated lines by length and supply, with the
 # hand check of half C*vdd^2, from the merged libraries of make lib.
@@ -213,7 +216,8 @@ report: setup
 	$(BIN)/prelay report-immunity build/check/noise_immunity.json reports/noise.md \
 	  --propagation build/check/noise_propagation.json
 	$(BIN)/prelay --jobs $(JOBS) noise-kit cells/calibration.yaml --output reports/noise_kit.md
-	$(BIN)/prelay report-paths build/check/paths.json reports/timed_paths.md
+	$(BIN)/prelay report-paths build/check/paths.json build/check/gate_paths.json \
+	  reports/timed_paths.md
 	$(BIN)/prelay report-energy build/check/energy.json reports/energy.md
 	cp build/check/crosstalk.md reports/crosstalk.md
 	$(MAKE) wire-model

@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from prelay import (bench, cells, characterise, crosstalk, disable, energy, errors, full_library, gcd,
-                    grids, kit, liberty, library, mapping, netlist,
+from prelay import (bench, cells, characterise, crosstalk, disable, energy, errors, full_library,
+                    gate_path, gcd, grids, kit, liberty, library, mapping, netlist,
                     parasitics, path, power, report, spice, tail, wire)
 from prelay.noise import (immunity, immunity_check, immunity_grid, kit_reference, margins,
                           propagation, propagation_check, propagation_grid)
@@ -167,8 +167,13 @@ def command_check_paths(arguments):
     path.run(arguments.cells, arguments.build, arguments.jobs, arguments.output, log=_log)
 
 
+def command_check_gate_paths(arguments):
+    gate_path.run(arguments.build, arguments.jobs, arguments.output, arguments.paths, log=_log)
+
+
 def command_report_paths(arguments):
-    path.write_report(arguments.paths, arguments.output)
+    path.write_report(arguments.paths, arguments.output,
+                      gate_path.report_lines(gate_path.read_figures(arguments.gate_paths)))
     _log(f"wrote {arguments.output}")
 
 
@@ -429,9 +434,20 @@ def build_parser():
                        help="figures of the run (default: build/check/paths.json)")
     paths.set_defaults(handler=command_check_paths)
 
+    gate_paths = commands.add_parser("check-gate-paths",
+                                     help="gate-loaded paths in OpenSTA against "
+                                     "transistor-level runs")
+    gate_paths.add_argument("--paths", default=str(gate_path.PATH_FILE),
+                            help="path file (default: sta/gate_paths.yaml)")
+    gate_paths.add_argument("--output", default="build/check/gate_paths.json",
+                            help="figures of the run (default: build/check/gate_paths.json)")
+    gate_paths.set_defaults(handler=command_check_gate_paths)
+
     paths_report = commands.add_parser("report-paths", help="timed path report")
     paths_report.add_argument("paths", help="figures of make check-paths "
                               "(build/check/paths.json)")
+    paths_report.add_argument("gate_paths", help="figures of make check-paths for the "
+                              "gate-loaded paths (build/check/gate_paths.json)")
     paths_report.add_argument("output", help="timed path report to write")
     paths_report.set_defaults(handler=command_report_paths)
 
@@ -506,7 +522,7 @@ def main(argv=None):
             propagation.PropagationError, propagation_grid.PropagationGridError,
             propagation_check.PropagationCheckError,
             wire.WireError, crosstalk.CrosstalkError,
-            path.PathError, gcd.GcdError, full_library.LibraryReportError,
+            path.PathError, gate_path.GatePathError, gcd.GcdError, full_library.LibraryReportError,
             energy.EnergyError) as error:
         print(f"prelay: {error}", file=sys.stderr)
         return 1

@@ -659,7 +659,7 @@ def read_figures(path):
     return data
 
 
-def write_report(figures_path, output):
+def write_report(figures_path, output, extra=()):
     data = read_figures(figures_path)
     rows = data["rows"]
     top = worst(rows)
@@ -701,5 +701,6 @@ def write_report(figures_path, output):
                      f"{row['edge']} | {row['sta_ns']:.4f} | {row['cell_ns']:.4f} | "
                      f"{row['wire_ns']:.4f} | {row['sdf_ns']:.4f} | {row['spice_ns']:.4f} | "
                      f"{row['error']:+.2%}{'' if row['pass'] else ' (missed)'} |")
+    lines += list(extra)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text("\n".join(lines) + "\n")
