@@ -204,7 +204,8 @@ check-power: setup
 
 report: setup
 	$(BIN)/prelay report build/signoff/calibration/report.json reports/calibration.md \
-	  --errors reports/errors.md --disable build/check/disable.csv --plots build/reports \
+	  --errors reports/errors.md --disable build/check/disable.csv \
+	  --three-state build/check/three_state.csv --plots build/reports \
 	  --power build/check/power.csv --tails build/check/tails.csv --cells cells/calibration.yaml \
 	  --extracted build/signoff/calibration_extracted/report.json \
 	  --extracted-cells cells/calibration_extracted.yaml --parasitics reports/parasitics.json

@@ -1,6 +1,6 @@
 * {{ title }}
 * ------------------------------------------------------------------
-* capacitance.sp.j2  input charge over swing, rise and fall
+* capacitance.sp.j2  pin charge up to a threshold, rise and fall
 * ------------------------------------------------------------------
 {% import "points.j2" as points -%}
 .lib "{{ models }}" {{ process }}
@@ -35,8 +35,12 @@ set num_threads=1
   alterparam high_{{ pin | lower }} = $high_{{ pin | lower }}[$&j]
 {% endfor %}  {{ points.reset() }}
   tran $steps[$&j] $stops[$&j] 0 $steps[$&j]
-  meas tran qrise integ i(v$pins[$&j]) from=0 to=$t1s[$&j]
-  meas tran qfall integ i(v$pins[$&j]) from=$t1s[$&j] to=$stops[$&j]
+  meas tran qrise integ i(v$pins[$&j]) from=0 to=$rise_ends[$&j]
+  meas tran qfall integ i(v$pins[$&j]) from=$t1s[$&j] to=$fall_ends[$&j]
+  meas tran qrise_all integ i(v$pins[$&j]) from=0 to=$t1s[$&j]
+  meas tran qfall_all integ i(v$pins[$&j]) from=$t1s[$&j] to=$stops[$&j]
+  meas tran orise find v({{ output }}) at=$rise_ends[$&j]
+  meas tran ofall find v({{ output }}) at=$fall_ends[$&j]
   meas tran vmid find v({{ output }}) at=$t1s[$&j]
   meas tran vend find v({{ output }}) at=$ends[$&j]
   {{ points.guard_tran("$ends[$&j]") }}

@@ -67,8 +67,8 @@ the part is not built yet, the cover is its row in signoff/pending.
        and end at a move of 10 % of vdd (doc/method.rst, section 5); enable
        arcs start at the other rail. The project plays the disable tables
        back against direct ngspice runs at five points of each table.
-     - ``make check-disable`` in CI (``tests/test_disable.py``), and the
-       enable arcs in signoff's arcs check of ``signoff/calibration.toml``
+     - ``make check-disable`` in CI (``tests/test_disable.py``), which also
+       plays back the enable arcs (doc/method.rst, section 5)
    * - R5
      - high
      - The lvt-for-hvt fault binds pfet_01v8_lvt at L = 0.15 um, where the
@@ -869,3 +869,91 @@ findings are listed below with what was done.
      - Not changed; the refinement's midpoints are the measure of the rest,
        and stand on the list (P2).
      - pending ``noise:propagation_grid:prelay_inv_hvt_1/tt_025C_1v20``
+
+12 Review of the pin capacitance and three-state load
+======================================================
+
+Timed paths through gate loads and ebufn_2 missed 10 % in OpenSTA (up to
++20.6 % and +27.3 %). Pin capacitance is now the charge up to the input
+threshold, and tables into Z are indexed with Z's own capacitance.
+
+A helper reviewed the two changes (doc/method.rst, sections 4, 5 and 7)
+after they were built and before the libraries were committed. It was given
+the two requirements and the text of those sections, and ran its own
+ngspice decks of the kit's inv_1, nand2_2 and ebufn_2 at tt, 1.8 V and
+25 C. It did not read the project's code, run its decks or checks, or run
+``signoff``. Its findings are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The rising figure is taken at one 0.1 ns ramp with 1 fF on the
+       output, and the charge of a rising input up to 50 % grows with a
+       slower input and a lighter output (inv_1 A open: 1.97 fF at 0.1 ns,
+       2.41 fF at 1 ns). inv_1 driving 16 inv_1 with open outputs from port
+       in at 0.05 ns times 18.06 % fast for a falling input in OpenSTA
+       against ngspice (0.2619 against 0.3196 ns, make check-gate-paths on
+       the libraries of this change), and 13.5 % fast with the libraries
+       before it.
+     - Not changed: one figure per pin and edge cannot hold both this case
+       and the falling inputs of the issue's paths, and the field's answer
+       (a receiver model over slew and load) is a new format. The case is
+       named in doc/method.rst, section 4, and is not a row of the path
+       check, whose rows hold.
+     - closing note of the issue
+   * - C2
+     - medium
+     - Leaving out the charge after the crossing makes the written slew of
+       the driving net 15 to 32 % fast, so a path can be fast where the
+       driver's delay is right.
+     - doc/method.rst, section 4 states it. The path rows of
+       sta/gate_paths.yaml time the receivers' inputs, the net that this
+       slew drives.
+     - ``make check-paths`` in CI
+   * - C3
+     - low
+     - The second simulation's output leg moves the result by 0.2 % and
+       0.8 % at its point, so a check without it would pass, and the row
+       did not name the transcapacitance.
+     - The row names the transcapacitance. The check also compares the
+       charge over the whole swing, 21 % above the falling figure.
+     - ``tests/test_second_simulation.py::test_capacitance_against_ac_charge_path``
+   * - C4
+     - low
+     - For an input with a floating stack node (nand2_2 B) the path
+       integral lies 3.1 % above the transient.
+     - Not changed: the check is made on inv_1, whose charge is a function
+       of its pin and output voltages alone.
+     - ``tests/test_second_simulation.py``
+   * - C5
+     - medium
+     - Z keeps the charge over the whole swing with the driver off, 5 %
+       under the load of three released ebufn_2 on one bus (142.97 ps real
+       against 135.85 ps into three times the figure).
+     - Not changed: the issue's paths have one driver a net, and its own
+       figure cancels in the index. Buses of released drivers are named in
+       the closing note.
+     - closing note of the issue
+   * - C6
+     - low
+     - Section 5 said that the rising and falling figures of an input
+       agree within 0.5 %.
+     - The sentence is gone.
+     - doc/method.rst, section 5
+   * - C7
+     - low
+     - The three-state playback subtracts the same Z figure that it
+       stands in for, and passes a Z figure wrong by up to 0.57 fF rising.
+     - The playback checks the tables against their definition, and the
+       path rows of sta/gate_paths.yaml check the definition against
+       OpenSTA. A playback that loads Z with the whole index fails.
+     - ``tests/test_disable.py::test_playback_that_takes_the_whole_index_as_load_fails``;
+       ``make check-paths`` in CI

@@ -308,12 +308,32 @@ transitions within 0.16 ps of each other.
 4 Capacitance, leakage and internal power
 =========================================
 
-Pin capacitance is the charge drawn by the pin over a full-swing ramp (0.1 ns
-slew, 1 fF load), integrated until the output has settled, divided by vdd,
-for the rising and the falling ramp. Integrated to the settled state it is
-the change of the pin's charge between two operating points, so the rising
-and falling figures agree within 0.5 % and do not depend on slew or load. The
-largest figure over the sensitising side states is written.
+The capacitance of an input pin is the load that it presents to a driving
+edge up to the timing threshold. A full-swing ramp (0.1 ns slew, 1 fF load)
+drives the pin, and the charge drawn until the pin crosses the input
+threshold (50 % of vdd) is divided by the swing up to that crossing, for
+the rising ramp as ``rise_capacitance`` and for the falling ramp as
+``fall_capacitance``. ``capacitance`` is their mean. The largest figure over
+the sensitising side states is written. The charge that flows after the
+crossing (the Miller and inversion charge of the output's move) does not
+load the driving edge before its delay is measured, and it is left out.
+One figure per pin and edge cannot follow the receiver's edge rate and
+output load: the charge of a rising input up to the threshold grows as the
+input slows and as the receiver's output is left lighter, and the charge
+left out still slows the second half of the driving edge, so the slew that
+OpenSTA passes on is fast. The case of inv_1 driving 16 inv_1 with open
+outputs from port in (0.05 ns, tt_025C_1v80) times 18 % fast in OpenSTA
+for a falling input, whose receivers rise (design review, section 12). At
+tt_025C_1v80 the rising figure of inv_1 A is 1.93 fF and the falling one
+1.61 fF, where the charge over the whole swing is 2.06 fF for both (section
+7). OpenSTA takes ``rise_capacitance`` for a rising net and
+``fall_capacitance`` for a falling one. signoff compares pin capacitance
+with the charge over the whole swing, which is a different quantity: for
+clkinv_4 A falling at tt_025C_1v80 it found 8.98 fF against the written
+6.44 fF, a factor of 1.39, in a run of signoff 1.6c on calibration with
+capacitance compared. The configurations therefore declare capacitance in
+``[models] differs``, and the figure is checked against a second
+simulation (section 7).
 
 Leakage is the power delivered by the VPWR and VPB sources at the operating
 point of each input state (``gmin=1e-15``), written as ``leakage_power``
@@ -428,8 +448,22 @@ A three-state cell (sky130_fd_sc_hd__ebufn_2) is listed with a ``three_state``
 condition beside its function. The data arcs (A to Z) are timed with the
 driver enabled. The enable arcs (``three_state_enable``, TE_B falling) start
 with Z at the other rail, set with ``.ic`` in the delay deck, and are
-measured as ordinary delay, transition and internal energy tables. signoff
-re-simulates them in the same way.
+measured as ordinary delay, transition and internal energy tables.
+
+OpenSTA counts the written capacitance of Z in the load of the net that Z
+drives, beside the pins it loads and the wire, so the tables of every arc
+into Z are indexed by that total. The deck's load capacitor is the index
+less Z's written ``rise_capacitance`` for a rising output and its
+``fall_capacitance`` for a falling one, and Z's own diffusion sits inside
+the cell, as it does on the net. For ebufn_2 at tt_025C_1v80 the index of
+a rising output therefore starts at 6.46 fF for a deck load of 3.25 fF.
+signoff re-simulates a table point with a load capacitor equal to the
+index, which is not this definition. In its runs of calibration and
+calibration_extracted (signoff 1.6c, 2026-12-25) the arcs check missed the
+data and enable tables of ebufn_2 by up to 34 % (plain) and 41 %
+(extracted) in slew, and those items stand on signoff/pending with a
+reason that starts with ``tool:``. ``make check-disable`` plays back these
+tables in its place, as below.
 
 Into a capacitive load a released output keeps its level (ebufn_2 holds Z
 near 1.87 V after TE_B rises), so a disable arc has no 50 % crossing. The
@@ -464,23 +498,32 @@ OpenSTA reads a disable arc without transition tables with a warning; the
 scalar 0 lets the other arcs into Z set its slew. The kit's own disable
 tables follow another definition and are not compared.
 
-signoff does not simulate disable tables, so ``make check-disable`` plays
-them back. The written table is read from the Liberty file, interpolated
-bilinearly and compared with a separate ngspice deck (decks/disable_check.sp.j2)
-that measures the same definition with one ``meas ... trig ... targ``. Each
-table is played back at five points: a grid point (the corner of the middle
-cell with the least delay, where the percentage limit is tightest), a point
-between grid points in slew only, in load only, in both axes, and the centre
-of the last cell. A point passes within 5 % or 2 ps. ``make check-disable``
-plays back the calibration library at each of its corners (tt_025C_1v80,
-ss_100C_1v60 and ff_n40C_1v95). The figures of a run go
-to build/check/disable.csv, which reports/errors.md reads.
+signoff does not simulate disable tables, and it takes the data and enable
+tables at another load, so ``make check-disable`` plays back every table
+of an arc into Z. The written table is read from the Liberty file,
+interpolated bilinearly and compared with a separate ngspice deck whose
+load capacitor is the point's index less Z's written capacitance of the
+table's output edge. The
+disable deck (decks/disable_check.sp.j2) measures the disable definition
+with one ``meas ... trig ... targ``. The driven deck
+(decks/three_state_check.sp.j2) measures the delay from the input threshold
+to the output threshold and the transition between the slew thresholds
+(times the library's slew derate), each with one ``meas ... trig ... targ``,
+and starts an enable arc's output at the other rail. Each table is played
+back at five points: a grid point (the corner of the middle cell with the
+least value, where the percentage limit is tightest), a point between grid
+points in slew only, in load only, in both axes, and the centre of the last
+cell. A point passes within 5 % or 2 ps. ``make check-disable`` plays back
+the calibration libraries at each of their corners (tt_025C_1v80,
+ss_100C_1v60 and ff_n40C_1v95) and the extracted one at tt_025C_1v80. The
+figures of a run go to build/check/disable.csv, which reports/errors.md
+reads, and to build/check/three_state.csv.
 
 The pin capacitance of Z is taken with the driver off (TE_B high) in both
 states of A, with Z driven by the ramp source and no load capacitor. Inside
 the released driver the stack nodes float, so the rising and falling
-figures of Z differ by about 7 %, where those of an input agree within
-0.5 %. The capacitance of TE_B is taken in both states of A.
+figures of Z differ by about 7 %. The capacitance of TE_B is taken in both
+states of A.
 
 6 Grids
 =======
@@ -525,8 +568,12 @@ kind (tests/test_second_simulation.py).
 =================  =========================================================  ======
 Figure             Second simulation                                          Limit
 =================  =========================================================  ======
-rise and fall      ac input admittance at 1 MHz over a dc sweep of the input  3 %
-capacitance        bias (5 mV steps), integrated over the swing
+rise and fall      ac at 1 MHz with the pin and the output held by sources:   3 %
+capacitance        the pin's capacitance integrated from the start state
+                   over a sweep of the pin to the threshold, then its
+                   transcapacitance to the output over a sweep of the
+                   output to the level that the transient reached at the
+                   crossing (181 steps each)
 leakage per        transient that switches the input into the state and       10 %
 ``when``           averages the supply current from 150 ns to 200 ns
 rise_power and     separate deck with the load behind an ammeter: supply      10 %
@@ -536,9 +583,16 @@ Z capacitance,     ac admittance of Z at 1 MHz over a dc sweep of Z (10 mV    5 
 driver off         steps) with TE_B high, the larger of the two states of A
 =================  =========================================================  ======
 
-The two leakage states of inv_1 differ by a factor of 12 and its rising and
-falling internal energies by more than 20 %, so a swapped ``when`` or a
-swapped edge fails the check, as does a factor of 2. The Z capacitance of
+The input charge of inv_1 is a function of its pin and output voltages
+alone, so the charge along any path between two states equals the charge
+that the transient drew between them. The rising and falling capacitances
+of inv_1 differ by 16 %, and the falling one lies 21 % under the charge
+over the whole swing (pytest of tests/test_second_simulation.py at
+tt_025C_1v80: 1.93 and 1.61 fF written, 1.94, 1.63 and 2.06 fF by the ac
+path), so a swapped edge, a charge over the whole swing and a factor of 2
+fail the check. The two leakage states of inv_1 differ by a factor of 12
+and its rising and falling internal energies by more than 20 %, so a
+swapped ``when`` or a swapped edge fails the check, as does a factor of 2. The Z capacitance of
 ebufn_2 with the driver on (TE_B low) is 2.61 fF by the same ac method,
 16 % under the 3.12 fF with the driver off, so a capacitance taken with the
 driver enabled fails the check.
@@ -1005,8 +1059,9 @@ The hand check is half the switched capacitance times vdd^2 at 1 mm and
 the nominal supply of each library and wire (architecture, section 9). The
 capacitance is the wire's (the wire file's per-length value times the
 length) and the gate inputs of the stages of the cells that the line's
-sources drive: the input pin capacitance of the cell from the merged
-Liberty of the corner, times the sum of the stage sizes over the first
+sources drive: the input charge of the cell over the whole swing over
+vdd, which ``make lib`` keeps in the cell's model (build/tables) beside the
+written pin capacitance, times the sum of the stage sizes over the first
 stage's (11.1 for the sizes 1, 2.72 and 7.39), once for each of the
 segments + 1 cells. The drain junctions and gate overlap of the stages'
 outputs are left out, so the simulation lies above the hand figure by them

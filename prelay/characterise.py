@@ -29,7 +29,8 @@ TRANSIENT_OPTIONS = f"gmin={GMIN:g} reltol=1e-4 trtol=1 method=gear"
 DELAY_MEASURES = ("tin", "tout", "tlo", "thi", "qpwr", "qpb", "vend", "tedge", "hstep",
                   *measure.GUARD)
 DISABLE_MEASURES = ("tin", "held", "tout", *measure.GUARD)
-CAP_MEASURES = ("qrise", "qfall", "vmid", "vend", *measure.GUARD)
+CAP_MEASURES = ("qrise", "qfall", "qrise_all", "qfall_all", "orise", "ofall", "vmid", "vend",
+                *measure.GUARD)
 LEAKAGE_MEASURES = ("ipwr", "ipb", "vout", *measure.GUARD)
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
@@ -374,6 +375,16 @@ def capacitance_pins(cell):
     return list(cell.inputs) + ([cell.output] if cell.three_state is not None else [])
 
 
+def capacitance_swings(cell, pin, header):
+    """Share of vdd over which the charge of a rising and a falling pin is
+    taken: up to the input threshold for an input, the full swing to the
+    settled state for a released output."""
+    if pin == cell.output:
+        return 1.0, 1.0
+    return (header.level("input_threshold", "rise", 1.0),
+            1.0 - header.level("input_threshold", "fall", 1.0))
+
+
 def capacitance_jobs(cell, corner, header, models, settle):
     share = _ramp_share(header, "rise")
     ramp = CAP_SLEW / share
@@ -386,8 +397,12 @@ def capacitance_jobs(cell, corner, header, models, settle):
         sources = list(cell.inputs) + ([pin] if pin == cell.output else [])
         states = capacitance_states(cell, pin)
         points = [{"pin": pin, "state": logic.state_name(side)} for side in states]
+        rise_swing, fall_swing = capacitance_swings(cell, pin, header)
+        ends = ((t1, stop) if pin == cell.output
+                else (T0 + ramp * rise_swing, t1 + ramp * fall_swing))
         columns = repeat({"t1s": number(t1), "stops": number(stop),
-                          "ends": number(stop - step / 2), "steps": number(step), "pins": pin},
+                          "ends": number(stop - step / 2), "steps": number(step), "pins": pin,
+                          "rise_ends": number(ends[0]), "fall_ends": number(ends[1])},
                          len(states))
         for source in sources:
             columns[f"low_{source.lower()}"] = [
@@ -470,6 +485,7 @@ def tables(cell, corner, header, grid, jobs, outputs):
     scale = header.scale
     vdd = corner.vdd
     capacitance = {pin: {"rise": [], "fall": []} for pin in capacitance_pins(cell)}
+    switched = {pin: {"rise": [], "fall": []} for pin in capacitance_pins(cell)}
     leakage = []
     dc = {}
 
@@ -484,9 +500,13 @@ def tables(cell, corner, header, grid, jobs, outputs):
                         driven = cell.drive({**side, pin: level})
                         if driven is not None:
                             _settled(vdd, values[name], driven * vdd, where)
-                figures = measure.capacitance(point, values, vdd)
+                figures = measure.capacitance(point, values, vdd,
+                                              capacitance_swings(cell, pin, header))
+                whole = measure.capacitance(point, {"qrise": values["qrise_all"],
+                                                    "qfall": values["qfall_all"]}, vdd)
                 for edge in ("rise", "fall"):
                     capacitance[pin][edge].append(figures[edge] / scale["capacitance"])
+                    switched[pin][edge].append(whole[edge] / scale["capacitance"])
         elif job.kind == "leakage":
             dc, powers = leakage_figures(cell, corner, job, output)
             leakage += [{"when": when, "value": power / scale["power"]}
@@ -514,7 +534,10 @@ def tables(cell, corner, header, grid, jobs, outputs):
 
     pins = {pin: {edge: max(values) for edge, values in capacitance[pin].items()}
             for pin in capacitance_pins(cell)}
+    whole = {pin: {edge: max(values) for edge, values in switched[pin].items()}
+             for pin in capacitance_pins(cell)}
     return {"cell": cell.name, "output": cell.output, "function": cell.function.text,
             "three_state": cell.three_state.text if cell.three_state is not None else None,
-            "inputs": cell.inputs, "pins": pins, "arcs": arcs, "leakage": leakage,
+            "inputs": cell.inputs, "pins": pins, "switched": whole, "arcs": arcs,
+            "leakage": leakage,
             "cell_leakage": float(np.mean([entry["value"] for entry in leakage]))}

@@ -77,7 +77,8 @@ def command_report(arguments):
                        arguments.tails)
     _log(f"wrote {arguments.output}")
     if arguments.errors:
-        errors.write(arguments.report, arguments.disable, arguments.errors, arguments.plots)
+        errors.write(arguments.report, arguments.disable, arguments.three_state,
+                     arguments.errors, arguments.plots)
         _log(f"wrote {arguments.errors}, plots in {arguments.plots}")
 
 
@@ -252,7 +253,7 @@ def build_parser():
     cell_list_command("bench", "engine against bare ngspice on inv_1", command_bench,
                       corner=False)
 
-    check = commands.add_parser("check-disable", help="disable tables against direct ngspice")
+    check = commands.add_parser("check-disable", help="three-state tables against direct ngspice")
     check.add_argument("liberty", nargs="+", help="merged libraries, one a corner")
     check.add_argument("--cells", nargs="+", default=[DEFAULT_CELLS],
                        help=f"cell lists whose libraries the files are (default: "
@@ -306,6 +307,9 @@ def build_parser():
     summary.add_argument("--disable", default="build/check/disable.csv",
                          help="three-state disable playback of the run (default: "
                          "build/check/disable.csv)")
+    summary.add_argument("--three-state", default="build/check/three_state.csv",
+                         help="playback of the three-state data and enable tables of the run "
+                         "(default: build/check/three_state.csv)")
     summary.add_argument("--plots", default="build/reports",
                          help="folder for the plots (default: build/reports)")
     summary.add_argument("--power", help="energy playback of the run (build/check/power.csv)")

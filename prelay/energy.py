@@ -266,6 +266,23 @@ def switched_capacitance(line, found, input_pf, sizes):
     return {"wire_f": wire_f, "gates_f": gates_f, "total_f": wire_f + gates_f}
 
 
+def switched_input(build, library, corner, cell):
+    """Input charge over the whole swing over vdd (pF) of a cell's single
+    input, the mean of both edges, from the model that make lib keeps. The
+    written pin capacitance is the charge up to the input threshold, which
+    leaves out the charge an edge draws after it."""
+    model_path = Path(build) / "tables" / library / corner / f"{cell.name}.json"
+    try:
+        figures = json.loads(model_path.read_text())["switched"][path._single_input(cell)]
+        value = (float(figures["rise"]) + float(figures["fall"])) / 2
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise EnergyError(f"{model_path}: no input charge over the whole swing ({error}); "
+                          "make lib writes it") from None
+    if not value > 0:
+        raise EnergyError(f"{model_path}: input charge over the whole swing is {value!r} pF")
+    return value
+
+
 def hand_energy(capacitance_f, vdd):
     """Half the switched capacitance times vdd squared: a rising edge draws
     C vdd^2 from the supply and a falling edge none."""
@@ -313,7 +330,7 @@ def _plan(study, cell_list, build, header, models, grid_data, lengths):
         for line in lines:
             _, capacitance = path.segment_values(line, found_wires[line.wire])
             path.check_loads(line, capacitance * 1e12, input_pf, limit_pf)
-        limits[corner.name] = input_pf
+        limits[corner.name] = switched_input(build, study.library, corner.name, cell)
         libraries[corner.name] = library_path
         settles[corner.name] = grids.cell_grid(grid_data, corner.name, cell)[1]
     deck = energy_deck(study, lines, cell, corners, found_wires, header, models, settles)
@@ -586,8 +603,10 @@ def write_report(figures_path, output):
               "Half the switched capacitance times vdd^2, since a rising edge draws C vdd^2 "
               "from the supply and a falling edge none. The capacitance is the wire's and the "
               "gate input of every stage of the driver and the repeaters and of the "
-              "receiver's first stage: the cell's input pin capacitance from the merged "
-              "Liberty of the corner, times the sum of the stage sizes over the first "
+              "receiver's first stage: the cell's input charge over the whole swing over "
+              "vdd, which make lib keeps beside the model of the corner (the written pin "
+              "capacitance is the charge up to the input threshold), times the sum of the "
+              "stage sizes over the first "
               "stage's size, once for each of the segments + 1 cells that drive. The stages' "
               "drain junctions and overlap are left out, so the simulation lies above the "
               "hand figure by them and by the short-circuit share; it must lie from 0 to "

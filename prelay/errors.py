@@ -33,6 +33,8 @@ REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "
 DISABLE_COLUMNS = ("cell", "corner", "table", "where", "slew_ns", "load_pf",
                    "table_ps", "ngspice_ps")
 DISABLE_TABLES = ("cell_rise", "cell_fall")
+DRIVEN_COLUMNS = ("cell", "corner", "related", "type", "table", "where", "slew_ns", "load_pf",
+                  "table_ps", "ngspice_ps")
 
 ARC = re.compile(r"^(?P<related>[^-~]+)-(?P<output>[^-~]+)(~(?P<sense>neg|pos))?$")
 SENSES = {"neg": "negative_unate", "pos": "positive_unate"}
@@ -202,8 +204,18 @@ def kit_errors(csv_path):
     return table
 
 
+def three_state_cells(libraries):
+    """Cells with a three-state output in any signed-off library."""
+    return {group["cell"] for _, groups in libraries.values() for group in groups
+            if group["type"] in ("three_state_enable", "three_state_disable")}
+
+
 def spice_errors(items, libraries, report_path):
+    """Delay and slew errors of signoff's arcs items, less those of
+    three-state cells, whose tables signoff runs with Z's own capacitance
+    counted twice."""
     rows = []
+    skipped = three_state_cells(libraries)
     for item in items:
         if not isinstance(item, dict) or not isinstance(item.get("name"), str):
             raise ErrorsError(f"{report_path}: an arcs item has no name: {item!r}")
@@ -214,6 +226,8 @@ def spice_errors(items, libraries, report_path):
         match = ARC_NAME.match(name)
         if not match:
             raise ErrorsError(f"{report_path}: cannot read the arcs item name {name!r}")
+        if match["cell"] in skipped:
+            continue
         for key in ("table_ps", "ngspice_ps"):
             if key not in item:
                 raise ErrorsError(f"{report_path}: arcs item {name} has no {key}")
@@ -266,6 +280,35 @@ def disable_errors(csv_path, libraries):
                       f"{row['table_ps']:.2f} / {row['ngspice_ps']:.2f}"
                       for row in table.to_dict("records")]
     return table[["class", "error_ps", "error_pct", "entry"]]
+
+
+def driven_errors(csv_path, libraries):
+    """Errors of the project's playback of the data and enable tables of
+    three-state cells."""
+    table = _read_csv(csv_path, DRIVEN_COLUMNS)
+    _numbers(table, ("slew_ns", "load_pf", "table_ps", "ngspice_ps"), csv_path)
+    for row in table.to_dict("records"):
+        name = f"{row['cell']} {row['type']} {row['table']} at {row['corner']}"
+        if row["type"] not in CLASS_TYPES or row["table"] not in TABLES:
+            raise ErrorsError(f"{csv_path}: {name} belongs to no arc class")
+        if row["corner"] not in libraries:
+            raise ErrorsError(f"{csv_path}: {name} is at no corner of the run")
+        path, groups = libraries[row["corner"]]
+        if not any(group["cell"] == row["cell"] and group["type"] == row["type"]
+                   for group in groups):
+            raise ErrorsError(f"{csv_path}: {name} has no {row['type']} arc in {path}")
+        if row["ngspice_ps"] == 0:
+            raise ErrorsError(f"{csv_path}: {name} has ngspice_ps 0")
+
+    table["class"] = [CLASS_TYPES[kind] or name
+                      for kind, name in zip(table["type"], table["table"])]
+    table["error_ps"] = (table.table_ps - table.ngspice_ps).abs()
+    table["error_pct"] = table.error_ps / table.ngspice_ps.abs() * 100
+    table["entry"] = [f"{row['cell']}/{row['corner']} {row['type']} {row['table']} "
+                      f"{row['where']} at {row['slew_ns']:g} ns, {row['load_pf']:g} pF, "
+                      f"{row['table_ps']:.2f} / {row['ngspice_ps']:.2f}"
+                      for row in table.to_dict("records")]
+    return table[["class", "corner", "error_ps", "error_pct", "entry"]]
 
 
 def split(errors, classes, source):
@@ -336,10 +379,11 @@ def _histogram_table(groups, column, edges, unit):
     return lines
 
 
-def write(report_json, disable_csv, output_md, plots_folder):
+def write(report_json, disable_csv, three_state_csv, output_md, plots_folder):
     path, report = _load_report(report_json)
     libraries = signed_libraries(report, path)
     spice = spice_errors(report["checks"]["arcs"]["items"], libraries, path)
+    spice = pd.concat([spice, driven_errors(three_state_csv, libraries)], ignore_index=True)
     if spice.empty:
         raise ErrorsError(f"{path}: the arcs check has no delay or slew items")
     corners = sorted(spice["corner"].unique())
@@ -368,7 +412,7 @@ def write(report_json, disable_csv, output_md, plots_folder):
     # Run
     lines = run_lines("Error histograms per arc class",
                       "The errors come from one `signoff run` of the configuration below and "
-                      "from the project's playback of the three-state disable tables.", report)
+                      "from the project's playback of the three-state tables.", report)
     lines.append(f"| Corners | {', '.join(corners)} |")
     for name, digest in sorted(report["inputs"].items()):
         lines.append(f"| Input | {name} (SHA-256 {str(digest)[:16]}) |")
@@ -378,6 +422,8 @@ def write(report_json, disable_csv, output_md, plots_folder):
         lines.append(f"| Kit comparison | {_shown(reference)} |")
     lines.append(f"| Disable playback | {_shown(disable_csv)} "
                  f"(SHA-256 {_digest(disable_csv)[:16]}) |")
+    lines.append(f"| Three-state data and enable playback | {_shown(three_state_csv)} "
+                 f"(SHA-256 {_digest(three_state_csv)[:16]}) |")
 
     # Classes
     lines += [
@@ -419,10 +465,14 @@ def write(report_json, disable_csv, output_md, plots_folder):
         "", "## 4 Error against fresh ngspice runs", "",
         "The error of a point is |Liberty - ngspice| in ps, and that difference over "
         "|ngspice| in %. The first five classes come from the delay and slew items of "
-        "signoff's arcs check (grid points, points between them and bends). "
-        "Three-state disable comes from the project's playback, because signoff does "
-        "not simulate it. Leakage, capacitance and energy items carry no table figures "
-        "and are not counted. The summary per class is given below.", "",
+        "signoff's arcs check (grid points, points between them and bends), except for "
+        "three-state cells. Their tables are indexed by the net capacitance with the "
+        "output's own written capacitance in it, which signoff's runs count a second "
+        "time, so their data and enable points come from the project's playback "
+        "(grid point, between points in each axis and in the last interval), as does "
+        "three-state disable, which signoff does not simulate. Leakage, capacitance and "
+        "energy items carry no table figures and are not counted. The summary per class "
+        "is given below.", "",
         "| Class | Points | Median (ps) | Median (%) | Worst (ps) | Worst (%) |",
         "|-------|-------:|------------:|-----------:|-----------:|----------:|",
     ]

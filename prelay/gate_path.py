@@ -225,7 +225,8 @@ def spice_delays(gate_path, by_name, corner, deck, output):
 def expected_pins(gate_path, by_name):
     found = [("port", "in", "")]
     for index, stage in enumerate(gate_path.stages, 1):
-        found += [("pin", f"stage{index}", PIN), ("pin", f"stage{index}", by_name[stage.cell].output)]
+        output = by_name[stage.cell].output
+        found += [("pin", f"stage{index}", PIN), ("pin", f"stage{index}", output)]
     return found + [("port", "out", "")]
 
 

@@ -71,6 +71,37 @@ def limits(model):
     return transition, capacitance
 
 
+def net_indexed(model):
+    """A three-state model whose tables are indexed by the net capacitance
+    that OpenSTA forms, the output pin's own written capacitance beside
+    the deck's load capacitor; other models as they are."""
+    if not model.get("three_state"):
+        return model
+    own = model["pins"][model["output"]]
+    arcs = []
+    for arc in model["arcs"]:
+        arc = dict(arc)
+        for edge in ("rise", "fall"):
+            arc[edge] = dict(arc[edge], loads=[load + own[edge] for load in arc[edge]["loads"]])
+        arcs.append(arc)
+    return dict(model, arcs=arcs)
+
+
+def own_capacitance(cell_group, edge, where):
+    """Written capacitance (library units) of a cell's three-state output
+    for an output edge, by which its tables' load index exceeds the deck's
+    load capacitor; 0 for a cell without one."""
+    for pin in cell_group.get_groups("pin"):
+        if pin["three_state"] is None:
+            continue
+        try:
+            return float(pin[f"{edge}_capacitance"])
+        except (TypeError, ValueError):
+            raise LibertyError(f"{where}: three-state pin {text(pin.args[0])} has no readable "
+                               f"{edge}_capacitance") from None
+    return 0.0
+
+
 def render(library, description, header, corner, models, generator, voltages=None):
     """Library text of the models. voltages holds the input_voltage and
     output_voltage groups of the library, which the models' pins name."""
@@ -82,6 +113,7 @@ def render(library, description, header, corner, models, generator, voltages=Non
     propagation_shapes = sorted({(len(data["widths"]), len(data["heights"]), len(data["loads"]))
                                  for model in models for arc in model["arcs"]
                                  for data in arc.get("propagation", {}).values()})
+    models = [net_indexed(model) for model in models]
     cells = []
     for model in models:
         transition, capacitance = limits(model)

@@ -201,9 +201,11 @@ def slowest(states):
 
 # ---- capacitance and leakage ----------------------------------------
 
-def capacitance(point, values, vdd):
-    rise = -values["qrise"] / vdd
-    fall = values["qfall"] / vdd
+def capacitance(point, values, vdd, swings=(1.0, 1.0)):
+    """Charge of the rising and the falling pin over the share of vdd that
+    it was taken over."""
+    rise = -values["qrise"] / (vdd * swings[0])
+    fall = values["qfall"] / (vdd * swings[1])
     for name, value in (("rise", rise), ("fall", fall)):
         if value <= 0:
             raise MeasureError(f"{name} capacitance is {value:.4g} F at {point}")

@@ -55,6 +55,7 @@ class Table:
     slews: list
     loads: list
     values: list
+    own: float = 0.0     # the output's written capacitance within the load index
 
 
 @dataclass
@@ -101,10 +102,12 @@ def read_tables(path, corner):
                     for group in power.get_groups(table):
                         try:
                             slews, loads, values = liberty.read_table(group, where)
+                            own = liberty.own_capacitance(cell, TABLES[table], where)
                         except liberty.LibertyError as error:
                             raise PowerError(str(error)) from None
                         found[cell_name].append(Table(name.split("__")[0], corner, cell_name,
-                                                      related, table, slews, loads, values))
+                                                      related, table, slews, loads, values,
+                                                      own))
     return name, found
 
 
@@ -176,8 +179,9 @@ def playback_jobs(cell, corner, header, models, table, settle, places=None):
     points = []
     for where, slew, load in places:
         ramp, step, stop, ramp_end = characterise.point_window(header, in_edge, settle,
-                                                               slew, load)
-        for name, value in (("ramps", ramp), ("loads", load * scale["capacitance"]),
+                                                               slew, load - table.own)
+        capacitance = (load - table.own) * scale["capacitance"]
+        for name, value in (("ramps", ramp), ("loads", capacitance),
                             ("steps", step), ("stops", stop), ("ends", stop - step / 2),
                             ("runs", characterise.run_end(stop, step))):
             columns[name].append(number(value))
@@ -274,7 +278,10 @@ def table_tails(build, library, corner, cell):
                 if tail["status"] == "miss" and "energy" in arc[edge]:
                     raise PowerError(f"{path}: {table} from {arc['related']} holds energy "
                                      "although its tail missed")
-                found[(arc["related"], table)] = tail
+                # The tail ran at the deck's load; the table's index also holds
+                # a three-state output's own written capacitance.
+                own = model["pins"][model["output"]][edge] if model.get("three_state") else 0.0
+                found[(arc["related"], table)] = dict(tail, load=tail["load"] + own)
     except (KeyError, TypeError, ValueError) as error:
         raise PowerError(f"{path}: cannot read the energy tails: {error}") from None
     return found

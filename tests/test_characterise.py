@@ -204,6 +204,21 @@ def test_released_output_capacitance_deck_has_no_load(ebufn, calibration, header
     assert decks[("Z",)].part.columns["high_te_b"] == ["1.8", "1.8"]
 
 
+def test_input_charge_ends_at_the_threshold_and_released_output_charge_settles(
+        ebufn, calibration, header, models):
+    jobs = characterise.capacitance_jobs(ebufn, calibration.corners[0], header, models,
+                                         (1.0, 10.0))
+    columns = {job.key: job.part.columns for job in jobs}
+    ramp = characterise.CAP_SLEW / characterise._ramp_share(header, "rise")
+    t1 = characterise.T0 + ramp + 1e-9
+    assert float(columns[("A",)]["rise_ends"][0]) == pytest.approx(characterise.T0 + ramp / 2)
+    assert float(columns[("A",)]["fall_ends"][0]) == pytest.approx(t1 + ramp / 2)
+    assert float(columns[("Z",)]["rise_ends"][0]) == pytest.approx(t1)
+    assert columns[("Z",)]["fall_ends"] == columns[("Z",)]["stops"]
+    assert characterise.capacitance_swings(ebufn, "TE_B", header) == (0.5, 0.5)
+    assert characterise.capacitance_swings(ebufn, "Z", header) == (1.0, 1.0)
+
+
 # ---- two transients -------------------------------------------------
 
 def test_tail_split_where_two_runs_take_fewer_points():

@@ -235,6 +235,29 @@ def test_switched_capacitance_by_hand():
         energy.switched_capacitance(line, PAPER, 0.0, [1.0])
 
 
+def test_switched_input_is_the_mean_of_both_edges_over_the_whole_swing(cell_list, tmp_path):
+    cell = _cell(cell_list, "prelay_rpt_std_7")
+    folder = tmp_path / "tables" / "prelay" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    model = folder / f"{cell.name}.json"
+    model.write_text(json.dumps({"pins": {"A": {"rise": 0.0017, "fall": 0.0015}},
+                                 "switched": {"A": {"rise": 0.0020, "fall": 0.0022}}}))
+    assert energy.switched_input(tmp_path, "prelay", "tt_025C_1v80", cell) == \
+        pytest.approx(0.0021)
+
+
+@pytest.mark.parametrize("content", [None, "{", json.dumps({"pins": {}}),
+                                     json.dumps({"switched": {"A": {"rise": 0.0, "fall": 0.0}}})])
+def test_switched_input_missing_garbled_or_zero_fails(cell_list, tmp_path, content):
+    cell = _cell(cell_list, "prelay_rpt_std_7")
+    folder = tmp_path / "tables" / "prelay" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    if content is not None:
+        (folder / f"{cell.name}.json").write_text(content)
+    with pytest.raises(energy.EnergyError, match="whole swing"):
+        energy.switched_input(tmp_path, "prelay", "tt_025C_1v80", cell)
+
+
 @pytest.mark.parametrize("share, passes", [(0.2499, True), (0.2501, False), (0.0, True),
                                            (-0.0001, False)])
 def test_hand_check_limits(share, passes):

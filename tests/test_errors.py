@@ -50,9 +50,12 @@ LIBRARY = "build/lib/small__tt.lib"
 REPORT = Path("build/signoff/small/report.json")
 REFERENCE = REPORT.parent / "models" / "reference.tt.csv"
 DISABLE = Path("build/check/disable.csv")
+THREE_STATE = Path("build/check/three_state.csv")
 REFERENCE_HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
 DISABLE_HEADER = ("cell,corner,table,where,slew_ns,load_pf,table_ps,ngspice_ps,"
                   "error_ps,error_pct,status")
+DRIVEN_HEADER = ("cell,corner,related,type,table,where,slew_ns,load_pf,table_ps,ngspice_ps,"
+                 "error_ps,error_pct,status")
 
 
 def item(cell, kind, arc, edge, table_ps, ngspice_ps):
@@ -66,29 +69,34 @@ ITEMS = [
     item("inv", "delay", "A-Y", "fall", 50, 49),
     item("inv", "slew", "A-Y", "rise", 30, 30.5),
     item("inv", "slew", "A-Y", "fall", 20, 20),
-    item("ebufn", "delay", "A-Z", "rise", 70, 72),
-    item("ebufn", "delay", "TE_B-Z~neg", "fall", 80, 84),
+    # three-state items, which the report takes from the playback instead
+    item("ebufn", "delay", "A-Z", "rise", 70, 100),
+    item("ebufn", "delay", "TE_B-Z~neg", "fall", 80, 120),
 ]
 KIT = [f"inv,A-Y,combinational,{table},0 0,101,100" for table in errors.TABLES] + \
     ["ebufn,TE_B-Z,three_state_enable,cell_fall,0 0,90,100"]
 PLAYBACK = ["ebufn,tt,cell_rise,grid,0.1,0.005,60,61,1,1.6,pass",
             "ebufn,tt,cell_fall,between,0.2,0.01,40,40.2,0.2,0.5,pass"]
+DRIVEN = ["ebufn,tt,A,combinational,cell_rise,grid,0.1,0.005,70,72,2,2.8,pass",
+          "ebufn,tt,TE_B,three_state_enable,cell_fall,grid,0.1,0.005,80,84,4,4.8,pass"]
 
 
-def make_run(tmp_path, monkeypatch, items=ITEMS, kit=KIT, playback=PLAYBACK, edit=None):
+def make_run(tmp_path, monkeypatch, items=ITEMS, kit=KIT, playback=PLAYBACK, driven=DRIVEN,
+             edit=None):
     monkeypatch.chdir(tmp_path)
     for path in (LIBRARY, REFERENCE, DISABLE):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(LIBRARY).write_text(LIBERTY)
     REFERENCE.write_text("\n".join([REFERENCE_HEADER] + kit) + "\n")
     DISABLE.write_text("\n".join([DISABLE_HEADER] + playback) + "\n")
+    THREE_STATE.write_text("\n".join([DRIVEN_HEADER] + driven) + "\n")
     report = {"version": "test", "name": "small", "verdict": "PASS",
               "inputs": {LIBRARY: hashlib.sha256(LIBERTY.encode()).hexdigest()},
               "checks": {"arcs": {"items": items}}}
     if edit:
         edit(report)
     REPORT.write_text(json.dumps(report))
-    return REPORT, DISABLE, Path("out/errors.md"), Path("out/plots")
+    return REPORT, DISABLE, THREE_STATE, Path("out/errors.md"), Path("out/plots")
 
 
 def without(table, column):
@@ -110,8 +118,9 @@ def test_small_run(tmp_path, monkeypatch):
     assert "| cell_rise | 2 | 1.50 |" in text
     assert "| three-state enable | 1 | 4.00 | 4.76 | 4.00 | 4.76 |" in text
     assert "| three-state disable | 2 | 0.60 |" in text
-    assert len(list(arguments[3].glob("errors_kit_*.png"))) == 5
-    assert len(list(arguments[3].glob("errors_ngspice_*.png"))) == 6
+    assert "| Three-state data and enable playback | build/check/three_state.csv" in text
+    assert len(list(arguments[4].glob("errors_kit_*.png"))) == 5
+    assert len(list(arguments[4].glob("errors_ngspice_*.png"))) == 6
 
 
 @pytest.mark.parametrize("values", [[9.0, 1.0, 3.0], [3.0, 1.0, 9.0]])
@@ -145,7 +154,8 @@ def test_bin_counts_by_hand(tmp_path, monkeypatch):
 # ---- failures ---------------------------------------------------------
 
 @pytest.mark.parametrize("table, column", [(REFERENCE, "kit_ps"), (DISABLE, "ngspice_ps"),
-                                           (DISABLE, "where")])
+                                           (DISABLE, "where"), (THREE_STATE, "type"),
+                                           (THREE_STATE, "ngspice_ps")])
 def test_missing_column_fails(tmp_path, monkeypatch, table, column):
     arguments = make_run(tmp_path, monkeypatch)
     without(table, column)
@@ -154,7 +164,7 @@ def test_missing_column_fails(tmp_path, monkeypatch, table, column):
 
 
 @pytest.mark.parametrize("name, change", [
-    ("three-state enable", {"items": ITEMS[:-1]}),
+    ("three-state enable", {"driven": DRIVEN[:1]}),
     ("three-state disable", {"playback": []}),
     ("fall_transition", {"kit": [line for line in KIT if "fall_transition" not in line]}),
 ])
@@ -187,13 +197,35 @@ def test_item_without_figures_fails(tmp_path, monkeypatch, key):
     ("inv/tt/delay/B-Y/rise", "no timing group of inv for B-Y"),
     ("inv/tt/delay/A-Y~pos/rise", "no timing group of inv for A-Y~pos"),
     ("nand/tt/delay/A-Y/rise", "no timing group of nand for A-Y"),
-    ("ebufn/tt/delay/TE_B-Z/fall", "three_state_disable, three_state_enable groups"),
-    ("ebufn/tt/delay/TE_B-Z~pos/fall", "is a three_state_disable arc"),
 ])
 def test_arc_not_in_liberty_fails(tmp_path, monkeypatch, name, problem):
     items = ITEMS + [dict(ITEMS[1], name=name)]
     with pytest.raises(errors.ErrorsError, match=problem):
         errors.write(*make_run(tmp_path, monkeypatch, items=items))
+
+
+def test_three_state_arc_of_two_groups_or_of_a_disable_group_fails(tmp_path, monkeypatch):
+    make_run(tmp_path, monkeypatch)
+    libraries = {"tt": (LIBRARY, errors._timing_groups(LIBRARY)[1])}
+    with pytest.raises(errors.ErrorsError, match="three_state_disable, three_state_enable"):
+        errors.arc_type(libraries, "tt", "ebufn", "TE_B-Z", "probe")
+    assert errors.arc_type(libraries, "tt", "ebufn", "TE_B-Z~pos", "probe") == \
+        "three_state_disable"
+
+
+@pytest.mark.parametrize("row, problem", [
+    ("ebufn,tt,TE_B,three_state_disable,cell_fall,grid,0.1,0.005,80,84,4,4.8,pass",
+     "belongs to no arc class"),
+    ("inv,tt,A,three_state_enable,cell_fall,grid,0.1,0.005,80,84,4,4.8,pass",
+     "has no three_state_enable arc"),
+    ("ebufn,ss,A,combinational,cell_fall,grid,0.1,0.005,80,84,4,4.8,pass",
+     "at no corner of the run"),
+    ("ebufn,tt,A,combinational,cell_fall,grid,0.1,0.005,80,0,80,inf,fail",
+     "ngspice_ps 0"),
+])
+def test_garbled_three_state_playback_row_fails(tmp_path, monkeypatch, row, problem):
+    with pytest.raises(errors.ErrorsError, match=problem):
+        errors.write(*make_run(tmp_path, monkeypatch, driven=DRIVEN + [row]))
 
 
 def test_missing_or_changed_liberty_fails(tmp_path, monkeypatch):

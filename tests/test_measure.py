@@ -196,6 +196,12 @@ def test_capacitance_by_hand():
     assert figures["fall"] == pytest.approx(3.4e-15 / 1.8)
 
 
+def test_capacitance_up_to_unequal_thresholds_by_hand():
+    figures = measure.capacitance({}, {"qrise": -0.9e-15, "qfall": 1.2e-15}, 1.8, (0.5, 0.4))
+    assert figures["rise"] == pytest.approx(0.9e-15 / 0.9)
+    assert figures["fall"] == pytest.approx(1.2e-15 / 0.72)
+
+
 def test_capacitance_of_wrong_sign_fails():
     with pytest.raises(measure.MeasureError):
         measure.capacitance({}, {"qrise": 3.6e-15, "qfall": 3.4e-15}, 1.8)

@@ -302,6 +302,17 @@ def test_table_tails_read_back_and_missing_or_inconsistent_ones_fail(tmp_path):
         power.table_tails(tmp_path, "prelay", "tt_025C_1v80", "cell_b")
 
 
+def test_three_state_tail_load_is_given_on_the_table_index(tmp_path):
+    build = tails_model(tmp_path)
+    path = build / "tables" / "prelay" / "tt_025C_1v80" / "cell_a.json"
+    built = json.loads(path.read_text())
+    built.update(output="Z", three_state="EN_B", pins={"Z": {"rise": 0.003, "fall": 0.002}})
+    path.write_text(json.dumps(built))
+    found = power.table_tails(build, "prelay", "tt_025C_1v80", "cell_a")
+    assert found[("A", "rise_power")]["load"] == pytest.approx(0.004)
+    assert found[("A", "fall_power")]["load"] == pytest.approx(0.003)
+
+
 # ---- review points against direct runs --------------------------------------
 
 @pytest.fixture(scope="module")

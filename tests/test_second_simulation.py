@@ -30,8 +30,10 @@ def setting(tmp_path_factory, calibration, header, models):
     text = liberty.render("check", "check", header, corner, [model], "test")
     library = parse_liberty(text)
     written = library.get_groups("cell")[0]
+    capacitance = [output for job, output in zip(jobs, outputs) if job.kind == "capacitance"]
     return {"cell": cell, "corner": corner, "engine": engine, "written": written,
-            "models": models, "header": header}
+            "models": models, "header": header, "capacitance": capacitance[0].values,
+            "model": model}
 
 
 def common(setting):
@@ -45,27 +47,57 @@ def pin(written, name):
     return next(p for p in written.get_groups("pin") if p.args[0] == name)
 
 
-def test_capacitance_against_ac_admittance(setting):
-    """Charge over swing equals the integral of the small-signal input
-    capacitance along the dc transfer path, Miller share included."""
-    vdd = setting["corner"].vdd
-    biases = np.linspace(0.0, vdd, 361)
+def charge_path(setting, pin_from, pin_to, output_from, output_to, count=181):
+    """Charge (C) drawn by pin A from (pin_from, output_from) to (pin_to,
+    output_to): the pin's small-signal capacitance along a sweep of the pin
+    with the output held, then its transcapacitance to the output along a
+    sweep of the output with the pin held."""
+    pins = np.linspace(pin_from, pin_to, count)
+    outputs = np.linspace(output_from, output_to, count)
+    pin_levels = list(pins) + [pin_to] * count
+    output_levels = [output_from] * count + list(outputs)
+    acs = [1] * count + [0] * count
     measures = ("cin", *measure.GUARD)
-    text = decks.render("admittance.sp.j2", title="admittance inv_1 A", **common(setting),
-                        gmin=number(characterise.GMIN), pin="A", side_pins=[], side_levels={},
-                        load=number(characterise.CAP_LOAD), frequency="1e6",
-                        biases=[number(b) for b in biases], indices=range(len(biases)),
-                        measures=measures)
-    output = setting["engine"].run(Deck("admittance", text, [{"bias": b} for b in biases], measures,
-                                        [setting["corner"]] * len(biases)))
+    text = decks.render("charge_path.sp.j2", title="charge path inv_1 A", **common(setting),
+                        gmin=number(characterise.GMIN), pin="A", frequency="1e6",
+                        pin_levels=[number(v) for v in pin_levels],
+                        output_levels=[number(v) for v in output_levels],
+                        pin_acs=acs, output_acs=[1 - ac for ac in acs],
+                        indices=range(2 * count))
+    output = setting["engine"].run(Deck("charge path", text,
+                                        [{"pin": a, "output": y}
+                                         for a, y in zip(pin_levels, output_levels)],
+                                        measures, [setting["corner"]] * (2 * count)))
     cin = np.array([point["cin"] for point in output.values])
-    second = np.trapezoid(cin, biases) / vdd / setting["header"].scale["capacitance"]
+    return np.trapezoid(cin[:count], pins) + np.trapezoid(cin[count:], outputs)
+
+
+def test_capacitance_against_ac_charge_path(setting):
+    """The charge up to the input threshold is a function of the pin and
+    output voltages alone in inv_1, so the small-signal capacitances
+    integrated from the start state to the state that the transient reached
+    at the threshold give it again."""
+    vdd = setting["corner"].vdd
+    threshold = setting["header"].level("input_threshold", "rise", vdd)
+    assert setting["header"].level("input_threshold", "fall", vdd) == threshold
+    states = setting["capacitance"]
+    assert len(states) == 1
+    figures = states[0]
+    scale = setting["header"].scale["capacitance"]
+    rise = charge_path(setting, 0.0, threshold, vdd, figures["orise"]) / threshold / scale
+    fall = -charge_path(setting, vdd, threshold, 0.0, figures["ofall"]) / (vdd - threshold) / scale
+    settled = charge_path(setting, 0.0, vdd, vdd, 0.0) / vdd / scale
 
     written = pin(setting["written"], "A")
     print(f"capacitance rise {float(written['rise_capacitance']):.5g} pF, "
-          f"fall {float(written['fall_capacitance']):.5g} pF, ac {second:.5g} pF")
-    for name in ("rise_capacitance", "fall_capacitance"):
-        assert float(written[name]) == pytest.approx(second, rel=0.03), name
+          f"fall {float(written['fall_capacitance']):.5g} pF, ac rise {rise:.5g} pF, "
+          f"ac fall {fall:.5g} pF, ac over the whole swing {settled:.5g} pF")
+    assert float(written["rise_capacitance"]) == pytest.approx(rise, rel=0.03)
+    assert float(written["fall_capacitance"]) == pytest.approx(fall, rel=0.03)
+    assert abs(rise - fall) > 2 * 0.03 * fall
+    assert abs(settled - fall) > 2 * 0.03 * fall
+    for edge in ("rise", "fall"):
+        assert setting["model"]["switched"]["A"][edge] == pytest.approx(settled, rel=0.03)
 
 
 def test_leakage_against_held_transient(setting):

@@ -143,14 +143,18 @@ looks for. `PDK_ROOT` must point at the folder holding sky130A.
 |---------|-------------------------------------------------------|
 | ngspice | every simulation (ngspice 45)                         |
 | signoff | the sign-off of every configuration in signoff/       |
-| sta     | OpenSTA, run by signoff to read every Liberty file, and by make check-paths to time repeated lines |
+| sta     | OpenSTA, run by signoff to read every Liberty file, and by make check-paths to time repeated lines and gate-loaded paths |
 | yosys   | run by signoff to read every Liberty file             |
 | magic   | make extract only (outside CI): C-only extraction of kit cells |
 
 `signoff run` of signoff/calibration.toml, signoff/calibration_extracted.toml,
 signoff/prelay.toml and signoff/prelay_hv.toml is the sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
 stands on signoff/pending, which lists every unmet figure and every part of
-the plan not built yet.
+the plan not built yet. The two calibration configurations end in SIGNOFF
+OPEN: signoff re-simulates the data and enable tables of ebufn_2 with a
+load equal to the index, where the index also holds Z's written
+capacitance, and those items stand on signoff/pending as `tool:` rows
+(doc/method.rst, section 5).
 
 ## 3 Python packages
 
@@ -173,12 +177,12 @@ itself. All named packages are served by PyPI.
 | make wire-model | the paper's line model (Eq. 1 and Lemma 2) and an RLC ladder in ngspice for each wire file under wires/, into reports/wire_model.md (doc/wire.rst) |
 | make check-wire | the wire file, unit reader and line model tests alone |
 | make check-xtalk | victim peaks on coupled paper lines at every receiver against its noise margin, with the flags, into build/check/crosstalk.md (which make report copies to reports/crosstalk.md), and the released victim against the charge-sharing figure (5 %) (doc/wire.rst, section 4) |
-| make check-paths | repeated lines on the paper's wire and on met3, timed in OpenSTA from the merged Liberty, written SPEF and SDF, against ngspice runs of the same lines (10 %, SDF within 1 ps), into build/check/paths.json (doc/wire.rst, section 5) |
+| make check-paths | repeated lines on the paper's wire and on met3, timed in OpenSTA from the merged Liberty, written SPEF and SDF, against ngspice runs of the same lines (10 %, SDF within 1 ps), into build/check/paths.json (doc/wire.rst, section 5), and the gate-loaded paths of sta/gate_paths.yaml (three-state chains and fanouts, NAND2 fanouts, no wire) the same way without SPEF, into build/check/gate_paths.json |
 | make energy | energy per transition of repeated lines of 1, 2, 5 and 10 mm, the std repeater on the paper's wire and on met3 and the hv repeater on the paper's wire, at each supply of the tt corners of each library, from one ngspice session per library, with the hand check of half C*vdd^2 at 1 mm (the simulation 0 to 25 % above it), into build/check/energy.json (doc/method.rst, section 12) |
 | make check-noise | sweeps every unit stage again (0.25 mV, reltol 1e-5), measures its levels with ngspice `meas` and compares the margins formed from them with the ones the crosstalk flags read (5 mV), then plays back the immunity tables of the merged libraries against fresh glitch runs (15 mV) and the propagation tables against a deck that measures peak and width itself (make check-propagation: 15 mV, 5 % or 2 ps) |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
 | make check-map | maps tests/cases/small.v with Yosys onto every build/lib/*.lib and fails on a cell not in the library, a warning or an error |
-| make check-disable | plays the three-state disable tables of the calibration libraries (plain at each corner, extracted at tt_025C_1v80) back against direct ngspice runs (5 % or 2 ps) |
+| make check-disable | plays every table of an arc into a three-state output (disable, data and enable delay and transition) of the calibration libraries (plain at each corner, extracted at tt_025C_1v80) back against direct ngspice runs with the deck's load less the output's written capacitance (5 % or 2 ps) |
 | make check-power | plays the rise_power and fall_power tables of every built library back against direct ammeter runs (5 % or 2 fJ), and lists the energy that each table's window leaves out (build/check/tails.csv), which `make lib` bounds |
 | make bench  | times inv_1 through prelay against bare ngspice on the same decks |
 | make extract | extracts inv_1 and nand2_2 from the kit's layout with magic/extract_c.tcl, C only, into build/extract (not in CI) |
