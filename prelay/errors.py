@@ -272,14 +272,21 @@ def disable_errors(csv_path, libraries):
         if row["ngspice_ps"] == 0:
             raise ErrorsError(f"{csv_path}: {name} has ngspice_ps 0")
 
-    table["class"] = DISABLE
+    return _playback_errors(table, [DISABLE] * len(table), "{table}")[
+        ["class", "error_ps", "error_pct", "entry"]]
+
+
+def _playback_errors(table, classes, label):
+    """Class, error and entry columns of a playback's rows; label names the
+    table of a row from its columns."""
+    table["class"] = classes
     table["error_ps"] = (table.table_ps - table.ngspice_ps).abs()
     table["error_pct"] = table.error_ps / table.ngspice_ps.abs() * 100
-    table["entry"] = [f"{row['cell']}/{row['corner']} {row['table']} {row['where']} at "
+    table["entry"] = [f"{row['cell']}/{row['corner']} {label.format(**row)} {row['where']} at "
                       f"{row['slew_ns']:g} ns, {row['load_pf']:g} pF, "
                       f"{row['table_ps']:.2f} / {row['ngspice_ps']:.2f}"
                       for row in table.to_dict("records")]
-    return table[["class", "error_ps", "error_pct", "entry"]]
+    return table
 
 
 def driven_errors(csv_path, libraries):
@@ -300,15 +307,9 @@ def driven_errors(csv_path, libraries):
         if row["ngspice_ps"] == 0:
             raise ErrorsError(f"{csv_path}: {name} has ngspice_ps 0")
 
-    table["class"] = [CLASS_TYPES[kind] or name
-                      for kind, name in zip(table["type"], table["table"])]
-    table["error_ps"] = (table.table_ps - table.ngspice_ps).abs()
-    table["error_pct"] = table.error_ps / table.ngspice_ps.abs() * 100
-    table["entry"] = [f"{row['cell']}/{row['corner']} {row['type']} {row['table']} "
-                      f"{row['where']} at {row['slew_ns']:g} ns, {row['load_pf']:g} pF, "
-                      f"{row['table_ps']:.2f} / {row['ngspice_ps']:.2f}"
-                      for row in table.to_dict("records")]
-    return table[["class", "corner", "error_ps", "error_pct", "entry"]]
+    classes = [CLASS_TYPES[kind] or name for kind, name in zip(table["type"], table["table"])]
+    return _playback_errors(table, classes, "{type} {table}")[
+        ["class", "corner", "error_ps", "error_pct", "entry"]]
 
 
 def split(errors, classes, source):

@@ -202,22 +202,9 @@ def path_deck(gate_path, by_name, corner, header, models, settles, input_pf):
 
 
 def spice_delays(gate_path, by_name, corner, deck, output):
-    """Input to output 50 % delay (ns) of each edge, after checking that the
-    output ended at the rail that its edge leads to."""
-    found = {}
-    for point, values in zip(deck.points, output.values):
-        edge = point["edge"]
-        target = corner.vdd if output_edge(gate_path, by_name, edge) == "rise" else 0.0
-        if abs(values["vend"] - target) > RAIL_SHARE * corner.vdd:
-            raise GatePathError(f"{gate_path.title}, input {edge}: the output ends at "
-                                f"{values['vend']:.4f} V, not within {RAIL_SHARE:.0%} of "
-                                f"{target:g} V")
-        delay = (values["tout"] - values["tin"]) * 1e9
-        if not delay > 0:
-            raise GatePathError(f"{gate_path.title}, input {edge}: the output crosses before "
-                                f"the input ({delay:.4f} ns)")
-        found[edge] = delay
-    return found
+    return path.edge_delays(gate_path.title, deck, output,
+                            lambda edge: output_edge(gate_path, by_name, edge), corner.vdd,
+                            GatePathError)
 
 
 # ---- OpenSTA ----------------------------------------------------------

@@ -269,23 +269,28 @@ def path_deck(line, cell, corner, found, header, models, settle):
     return spice.Deck(title, text, points, MEASURES, [corner] * len(points))
 
 
-def spice_delays(line, cell, corner, deck, output):
-    """Input to output 50 % delay (ns) of each edge, after checking that
-    the output ended at the rail that its edge leads to."""
+def edge_delays(name, deck, output, output_edge_of, vdd, error=PathError):
+    """Input to output 50 % delay (ns) of each input edge of a path session,
+    after checking that the output ended at the rail that its edge leads
+    to; output_edge_of gives the output edge of an input edge."""
     found = {}
     for point, values in zip(deck.points, output.values):
         edge = point["edge"]
-        target = corner.vdd if output_edge(cell, line, edge) == "rise" else 0.0
-        if abs(values["vend"] - target) > RAIL_SHARE * corner.vdd:
-            raise PathError(f"{line.name}, input {edge}: the output ends at "
-                            f"{values['vend']:.4f} V, not within {RAIL_SHARE:.0%} of "
-                            f"{target:g} V")
+        target = vdd if output_edge_of(edge) == "rise" else 0.0
+        if abs(values["vend"] - target) > RAIL_SHARE * vdd:
+            raise error(f"{name}, input {edge}: the output ends at {values['vend']:.4f} V, "
+                        f"not within {RAIL_SHARE:.0%} of {target:g} V")
         delay = (values["tout"] - values["tin"]) * 1e9
         if not delay > 0:
-            raise PathError(f"{line.name}, input {edge}: the output crosses before the input "
-                            f"({delay:.4f} ns)")
+            raise error(f"{name}, input {edge}: the output crosses before the input "
+                        f"({delay:.4f} ns)")
         found[edge] = delay
     return found
+
+
+def spice_delays(line, cell, corner, deck, output):
+    return edge_delays(line.name, deck, output, lambda edge: output_edge(cell, line, edge),
+                       corner.vdd)
 
 
 # ---- OpenSTA report -----------------------------------------------------
