@@ -102,17 +102,17 @@ library-lib: setup
 	  library=$$(basename $$(dirname $$folder)); corner=$$(basename $$folder); \
 	  $(BIN)/prelay merge $$folder $(LIBRARY_BUILD)/$${library}__$$corner.lib \
 	    --pending signoff/pending --config library$${library#prelay} \
-	    --noise-scope library || exit 1; \
+	    --noise-scope full_library || exit 1; \
 	done
 
 # The propagation tables of the list's propagation key played back as in
 # CI; a table that misses stays out of the merged file by its row
-# library:propagation:CELL/CORNER/GROUP. reports/noise_library.md is
+# full_library:propagation:CELL/CORNER/GROUP. reports/noise_library.md is
 # written from the playback whether or not it passes.
 library-noise: setup
 	status=0; \
 	$(BIN)/prelay --jobs $(JOBS) --build $(LIBRARY_BUILD) check-propagation $(LIBRARY_CELLS) \
-	  --libraries $(LIBRARY_BUILD) --noise-scope library || status=1; \
+	  --libraries $(LIBRARY_BUILD) --noise-scope full_library || status=1; \
 	$(BIN)/prelay report-propagation $(LIBRARY_BUILD)/check/noise_propagation.json \
 	  reports/noise_library.md || exit 1; exit $$status
 

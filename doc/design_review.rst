@@ -593,7 +593,7 @@ of signoff/pending as cover.
        library`` (doc/method.rst, section 14).
      - ``make check-noise`` in CI and ``make library`` (reports/noise.md,
        reports/noise_library.md); the rows ``noise:propagation:...`` and
-       ``library:propagation:...`` of signoff/pending
+       ``full_library:propagation:...`` of signoff/pending
    * - N4
      - high
      - The Liberty groups hold levels, so a swap of NM_H and NM_L leaves the

@@ -316,24 +316,28 @@ the rising ramp as ``rise_capacitance`` and for the falling ramp as
 ``fall_capacitance``. ``capacitance`` is their mean. The largest figure over
 the sensitising side states is written. The charge that flows after the
 crossing (the Miller and inversion charge of the output's move) does not
-load the driving edge before its delay is measured, and it is left out.
+load the driving edge before its delay is measured, and it is left out. At
+tt_025C_1v80 the rising figure of inv_1 A is 1.93 fF and the falling one
+1.61 fF, where the charge over the whole swing is 2.06 fF for both (section
+7). OpenSTA takes ``rise_capacitance`` for a rising net and
+``fall_capacitance`` for a falling one. The cell's model (build/tables)
+also keeps the charge over the whole swing, which the line energy's hand
+check takes (section 12).
+
+signoff compares pin capacitance with the charge over the whole swing,
+which is a different quantity: for clkinv_4 A falling at tt_025C_1v80 it
+found 8.98 fF against the written 6.44 fF, a factor of 1.39, in a run of
+signoff 1.6c on calibration with capacitance compared. The configurations
+therefore declare capacitance in ``[models] differs``, and the figure is
+checked against a second simulation (section 7).
+
 One figure per pin and edge cannot follow the receiver's edge rate and
-output load: the charge of a rising input up to the threshold grows as the
+output load. The charge of a rising input up to the threshold grows as the
 input slows and as the receiver's output is left lighter, and the charge
 left out still slows the second half of the driving edge, so the slew that
 OpenSTA passes on is fast. The case of inv_1 driving 16 inv_1 with open
 outputs from port in (0.05 ns, tt_025C_1v80) times 18 % fast in OpenSTA
-for a falling input, whose receivers rise (design review, section 12). At
-tt_025C_1v80 the rising figure of inv_1 A is 1.93 fF and the falling one
-1.61 fF, where the charge over the whole swing is 2.06 fF for both (section
-7). OpenSTA takes ``rise_capacitance`` for a rising net and
-``fall_capacitance`` for a falling one. signoff compares pin capacitance
-with the charge over the whole swing, which is a different quantity: for
-clkinv_4 A falling at tt_025C_1v80 it found 8.98 fF against the written
-6.44 fF, a factor of 1.39, in a run of signoff 1.6c on calibration with
-capacitance compared. The configurations therefore declare capacitance in
-``[models] differs``, and the figure is checked against a second
-simulation (section 7).
+for a falling input, whose receivers rise (design review, section 12).
 
 Leakage is the power delivered by the VPWR and VPB sources at the operating
 point of each input state (``gmin=1e-15``), written as ``leakage_power``
@@ -1352,7 +1356,7 @@ gates.
 
 A table that misses is left out of the merged library by a row
 ``noise:propagation:CELL/CORNER/GROUP`` of signoff/pending (for make
-library, ``library:propagation:...``) with its measured error and gain;
+library, ``full_library:propagation:...``) with its measured error and gain;
 ``prelay merge --pending`` drops the group, and the playback runs such a
 table from its cell's own file, reports it, and fails once it passes.
 The planted fault glitch_min_for_max (tests/faults/glitch_min_for_max.patch)

@@ -347,11 +347,11 @@ def test_propagation_rows_by_scope_and_kind(tmp_path):
         "noise:propagation_library            not built yet\n"
         "noise:propagation_grid:cell_a/tt_025C_1v20   a figure, not a table\n"
         "noise:propagation:cell_a/tt_025C_1v20/propagated_noise_height_high   misses\n"
-        "library:propagation:cell_b/tt_025C_1v20/propagated_noise_width_low   misses\n"
+        "full_library:propagation:cell_b/tt_025C_1v20/propagated_noise_width_low   misses\n"
         "noise:immunity:cell_a/tt_025C_1v20/noise_immunity_low   misses\n")
     assert liberty.left_out_tables(pending, "tt_025C_1v20", "propagation") == [
         ("cell_a", "propagated_noise_height_high")]
-    assert liberty.left_out_tables(pending, "tt_025C_1v20", "propagation", "library") == [
+    assert liberty.left_out_tables(pending, "tt_025C_1v20", "propagation", "full_library") == [
         ("cell_b", "propagated_noise_width_low")]
     assert liberty.left_out_tables(pending, "tt_025C_1v20") == [("cell_a", "noise_immunity_low")]
     pending.write_text("noise:propagation:cell_a/tt_025C_1v20/noise_immunity_low   wrong kind\n")
