@@ -5,18 +5,18 @@ do not edit.
 
 ## 1 Runs
 
-`make library` ran on commit 587fec8, and its sign-offs ended on 2026-12-24 (UTC). Each library file below was judged by the `signoff run` of its configuration.
+`make library` ran on commit 64f03d2 with reports/library.md, reports/noise_library.md as the run left them, and its sign-offs ended on 2026-12-25 (UTC). Each library file below was judged by the `signoff run` of its configuration.
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| library | 1.6c | OPEN | build/library/prelay__ff_n40C_1v95.lib | 3050af6770e502fd |
-| library | 1.6c | OPEN | build/library/prelay__ss_100C_1v60.lib | 69cd3bf7efb02178 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v20.lib | d5eb0fd590ffc143 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v50.lib | eb8beae83049c288 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v80.lib | 686f9beeb2fe84c1 |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_1v80.lib | 91dc2195d802ed07 |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_2v50.lib | 62c5fa4671021774 |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_3v30.lib | c1aa80f830fd3e66 |
+| library | 1.6c | OPEN | build/library/prelay__ff_n40C_1v95.lib | 6d919443094e04ee |
+| library | 1.6c | OPEN | build/library/prelay__ss_100C_1v60.lib | abe663679d28cc54 |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v20.lib | e6641a75bdc04ee8 |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v50.lib | b22b4c15539b7198 |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v80.lib | 6b2e31181ed946b6 |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_1v80.lib | 8ba5110ae40f0f72 |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_2v50.lib | 87b36a007d7622aa |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_3v30.lib | 7119c661f637e87d |
 
 The checks below did not pass.
 
@@ -102,7 +102,7 @@ signoff re-simulates each delay and slew table at grid points, between points an
 
 ## 4 The gcd design
 
-Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prelay__tt_025C_1v80 (SHA-256 686f9beeb2fe84c1) with the flip-flops of sky130_fd_sc_hd__tt_025C_1v80, and OpenSTA timed the mapped netlist with both libraries and the flow's constraints (Yosys 0.69+post, OpenSTA 3.1.0). Neither tool printed a warning or an error beyond the two latch warnings that synth/map_gcd.tcl expects. The cells of the 433 instances are counted below.
+Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prelay__tt_025C_1v80 (SHA-256 6b2e31181ed946b6) with the flip-flops of sky130_fd_sc_hd__tt_025C_1v80, and OpenSTA timed the mapped netlist with both libraries and the flow's constraints (Yosys 0.69+post, OpenSTA 3.1.0). Neither tool printed a warning or an error beyond the two latch warnings that synth/map_gcd.tcl expects. The cells of the 433 instances are counted below.
 
 | Cell | Library | Instances |
 |------|---------|----------:|
@@ -111,86 +111,86 @@ Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prel
 | sky130_fd_sc_hd__edfxtp_1 | sky130_fd_sc_hd__tt_025C_1v80 | 32 |
 | sky130_fd_sc_hd__dfxtp_1 | sky130_fd_sc_hd__tt_025C_1v80 | 3 |
 
-The worst max path of clock group core_clock runs from _762_ to _761_: data arrival 3.0114 ns, required 0.7240 ns and slack -2.2874 ns. The total negative slack is -93.3412 ns and the worst min slack 0.3699 ns. The flow's clock of 1.1 ns is set for the kit's hd cells. The cells of the path are given below.
+The worst max path of clock group core_clock runs from _762_ to _761_: data arrival 2.8283 ns, required 0.7240 ns and slack -2.1042 ns. The total negative slack is -82.8666 ns and the worst min slack 0.3652 ns. The flow's clock of 1.1 ns is set for the kit's hd cells. The cells of the path are given below.
 
 | Pin | Cell | Edge | Increment (ns) | Time (ns) |
 |-----|------|------|---------------:|----------:|
 | _762_/CLK | sky130_fd_sc_hd__edfxtp_1 | rise | 0.0000 | 0.0000 |
-| _762_/Q | sky130_fd_sc_hd__edfxtp_1 | fall | 0.3640 | 0.3640 |
-| _698_/A | prelay_inv_hvt_1 | fall | 0.0000 | 0.3640 |
-| _698_/Y | prelay_inv_hvt_1 | rise | 0.0838 | 0.4478 |
-| _744_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.4478 |
-| _744_/Y | prelay_nand2_hvt_1 | fall | 0.0569 | 0.5048 |
-| _350_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.5048 |
-| _350_/Y | prelay_nand2_hvt_1 | rise | 0.0665 | 0.5712 |
-| _351_/A | prelay_inv_hvt_1 | rise | 0.0000 | 0.5712 |
-| _351_/Y | prelay_inv_hvt_1 | fall | 0.0327 | 0.6040 |
-| _352_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.6040 |
-| _352_/Y | prelay_nand2_hvt_1 | rise | 0.0653 | 0.6693 |
-| _353_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.6693 |
-| _353_/Y | prelay_nand2_hvt_1 | fall | 0.0586 | 0.7278 |
-| _358_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.7278 |
-| _358_/Y | prelay_nand2_hvt_1 | rise | 0.0653 | 0.7931 |
-| _359_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.7931 |
-| _359_/Y | prelay_nand2_hvt_1 | fall | 0.0698 | 0.8629 |
-| _361_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.8629 |
-| _361_/Y | prelay_nand2_hvt_1 | rise | 0.0646 | 0.9276 |
-| _364_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.9276 |
-| _364_/Y | prelay_nand2_hvt_1 | fall | 0.0411 | 0.9686 |
-| _365_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.9686 |
-| _365_/Y | prelay_nand2_hvt_1 | rise | 0.0710 | 1.0396 |
-| _366_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.0396 |
-| _366_/Y | prelay_nand2_hvt_1 | fall | 0.0698 | 1.1094 |
-| _368_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.1094 |
-| _368_/Y | prelay_nand2_hvt_1 | rise | 0.0646 | 1.1740 |
-| _371_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.1740 |
-| _371_/Y | prelay_nand2_hvt_1 | fall | 0.0411 | 1.2151 |
-| _372_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.2151 |
-| _372_/Y | prelay_nand2_hvt_1 | rise | 0.0710 | 1.2861 |
-| _373_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.2861 |
-| _373_/Y | prelay_nand2_hvt_1 | fall | 0.0698 | 1.3559 |
-| _375_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.3559 |
-| _375_/Y | prelay_nand2_hvt_1 | rise | 0.0646 | 1.4205 |
-| _378_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.4205 |
-| _378_/Y | prelay_nand2_hvt_1 | fall | 0.0411 | 1.4616 |
-| _379_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.4616 |
-| _379_/Y | prelay_nand2_hvt_1 | rise | 0.0710 | 1.5326 |
-| _380_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.5326 |
-| _380_/Y | prelay_nand2_hvt_1 | fall | 0.0698 | 1.6024 |
-| _382_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.6024 |
-| _382_/Y | prelay_nand2_hvt_1 | rise | 0.0646 | 1.6669 |
-| _385_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.6669 |
-| _385_/Y | prelay_nand2_hvt_1 | fall | 0.0411 | 1.7080 |
-| _386_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.7080 |
-| _386_/Y | prelay_nand2_hvt_1 | rise | 0.0710 | 1.7790 |
-| _387_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.7790 |
-| _387_/Y | prelay_nand2_hvt_1 | fall | 0.0698 | 1.8488 |
-| _389_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.8488 |
-| _389_/Y | prelay_nand2_hvt_1 | rise | 0.0646 | 1.9134 |
-| _392_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.9134 |
-| _392_/Y | prelay_nand2_hvt_1 | fall | 0.0411 | 1.9544 |
-| _393_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.9544 |
-| _393_/Y | prelay_nand2_hvt_1 | rise | 0.0710 | 2.0254 |
-| _394_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.0254 |
-| _394_/Y | prelay_nand2_hvt_1 | fall | 0.0698 | 2.0952 |
-| _396_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.0952 |
-| _396_/Y | prelay_nand2_hvt_1 | rise | 0.0646 | 2.1598 |
-| _399_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.1598 |
-| _399_/Y | prelay_nand2_hvt_1 | fall | 0.0411 | 2.2009 |
-| _400_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.2009 |
-| _400_/Y | prelay_nand2_hvt_1 | rise | 0.0710 | 2.2719 |
-| _401_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.2719 |
-| _401_/Y | prelay_nand2_hvt_1 | fall | 0.0701 | 2.3420 |
-| _402_/A | prelay_inv_hvt_1 | fall | 0.0000 | 2.3420 |
-| _402_/Y | prelay_inv_hvt_1 | rise | 0.0691 | 2.4111 |
-| _513_/A | prelay_nand2_hvt_1 | rise | 0.0000 | 2.4111 |
-| _513_/Y | prelay_nand2_hvt_1 | fall | 0.0412 | 2.4523 |
-| _516_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.4523 |
-| _516_/Y | prelay_nand2_hvt_1 | rise | 0.0687 | 2.5210 |
-| _629_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.5210 |
-| _629_/Y | prelay_nand2_hvt_1 | fall | 0.0463 | 2.5673 |
-| _630_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.5673 |
-| _630_/Y | prelay_nand2_hvt_1 | rise | 0.4441 | 3.0114 |
-| _761_/DE | sky130_fd_sc_hd__edfxtp_1 | rise | 0.0000 | 3.0114 |
+| _762_/Q | sky130_fd_sc_hd__edfxtp_1 | fall | 0.3539 | 0.3539 |
+| _698_/A | prelay_inv_hvt_1 | fall | 0.0000 | 0.3539 |
+| _698_/Y | prelay_inv_hvt_1 | rise | 0.0785 | 0.4324 |
+| _744_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.4324 |
+| _744_/Y | prelay_nand2_hvt_1 | fall | 0.0512 | 0.4837 |
+| _350_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.4837 |
+| _350_/Y | prelay_nand2_hvt_1 | rise | 0.0619 | 0.5456 |
+| _351_/A | prelay_inv_hvt_1 | rise | 0.0000 | 0.5456 |
+| _351_/Y | prelay_inv_hvt_1 | fall | 0.0301 | 0.5757 |
+| _352_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.5757 |
+| _352_/Y | prelay_nand2_hvt_1 | rise | 0.0622 | 0.6379 |
+| _353_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.6379 |
+| _353_/Y | prelay_nand2_hvt_1 | fall | 0.0529 | 0.6908 |
+| _358_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.6908 |
+| _358_/Y | prelay_nand2_hvt_1 | rise | 0.0603 | 0.7511 |
+| _359_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.7511 |
+| _359_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 0.8131 |
+| _361_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.8131 |
+| _361_/Y | prelay_nand2_hvt_1 | rise | 0.0598 | 0.8729 |
+| _364_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.8729 |
+| _364_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 0.9113 |
+| _365_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.9113 |
+| _365_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 0.9785 |
+| _366_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.9785 |
+| _366_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.0404 |
+| _368_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.0404 |
+| _368_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 1.1002 |
+| _371_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.1002 |
+| _371_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 1.1386 |
+| _372_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.1386 |
+| _372_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 1.2058 |
+| _373_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.2058 |
+| _373_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.2678 |
+| _375_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.2678 |
+| _375_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 1.3275 |
+| _378_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.3275 |
+| _378_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 1.3659 |
+| _379_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.3659 |
+| _379_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 1.4331 |
+| _380_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.4331 |
+| _380_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.4950 |
+| _382_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.4950 |
+| _382_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 1.5548 |
+| _385_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.5548 |
+| _385_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 1.5931 |
+| _386_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.5931 |
+| _386_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 1.6604 |
+| _387_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.6604 |
+| _387_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.7223 |
+| _389_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.7223 |
+| _389_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 1.7820 |
+| _392_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.7820 |
+| _392_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 1.8204 |
+| _393_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.8204 |
+| _393_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 1.8876 |
+| _394_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.8876 |
+| _394_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.9496 |
+| _396_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.9496 |
+| _396_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 2.0093 |
+| _399_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.0093 |
+| _399_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 2.0477 |
+| _400_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.0477 |
+| _400_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 2.1149 |
+| _401_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.1149 |
+| _401_/Y | prelay_nand2_hvt_1 | fall | 0.0619 | 2.1768 |
+| _402_/A | prelay_inv_hvt_1 | fall | 0.0000 | 2.1768 |
+| _402_/Y | prelay_inv_hvt_1 | rise | 0.0626 | 2.2394 |
+| _513_/A | prelay_nand2_hvt_1 | rise | 0.0000 | 2.2394 |
+| _513_/Y | prelay_nand2_hvt_1 | fall | 0.0376 | 2.2770 |
+| _516_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.2770 |
+| _516_/Y | prelay_nand2_hvt_1 | rise | 0.0654 | 2.3424 |
+| _629_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.3424 |
+| _629_/Y | prelay_nand2_hvt_1 | fall | 0.0433 | 2.3857 |
+| _630_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.3857 |
+| _630_/Y | prelay_nand2_hvt_1 | rise | 0.4425 | 2.8283 |
+| _761_/DE | sky130_fd_sc_hd__edfxtp_1 | rise | 0.0000 | 2.8283 |
 
 report_check_types -max_slew -max_capacitance -violators listed no violator.
