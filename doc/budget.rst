@@ -311,6 +311,43 @@ other work beside it). The run took 2,158 s, 36.0 minutes, which leaves
 1,442 s (24.0 minutes) of the specification's 60 minutes and 1,142 s under
 the plan's 55.
 
+1.3 Gate-loaded paths and the three-state playback
+---------------------------------------------------
+
+1791e11 adds the gate-loaded paths of sta/gate_paths.yaml to ``make
+check-paths`` (ten sessions of two points and ten OpenSTA runs), plays back
+the data and enable tables of ebufn_2 beside its disable tables (160 points
+more over the four calibration libraries), and runs the capacitance decks
+to the threshold crossing. The run of 1791e11 (2026-12-25, clean clone,
+two cores, empty HOME) was green in 2,878 s. For its first 1,870 s a
+``make library JOBS=4`` ran on four of the other cores, so its library
+stage is not comparable with the run of de81af4 beside it.
+
+=====================================  ===========  ===========
+Stage                                  2 cores,     2 cores,
+                                       de81af4      1791e11
+=====================================  ===========  ===========
+set-up and extraction                  36 s         51 s
+library (``prelay lib``, merges)       1,390 s      1,876 s
+tests (netlists and ``pytest``)        62 s         83 s
+margin, immunity and propagation       20 s         27 s
+crosstalk (``make check-xtalk``)       21 s         33 s
+timed paths (``make check-paths``)     18 s         45 s
+line energy (``make energy``)          47 s         68 s
+sign-off                               327 s        424 s
+mapping, disable playback, reports     48 s         52 s
+energy playback                        188 s        213 s
+total                                  2,158 s      2,878 s
+=====================================  ===========  ===========
+
+``make check-paths`` took 45 s: 27 s for the repeated lines and 18 s for
+the gate-loaded paths after them. The sign-off grew by 97 s:
+the prelay faults check took 370 s against 283 s, because the copy of the
+spef_ff_as_pf fault runs ``make check-paths`` with the gate-loaded paths in
+it. The three-state playback ran within the 17 s of mapping and disable
+playback. The run left 722 s (12.0 minutes) of the specification's 60
+minutes under that load.
+
 2 Engine overhead
 =================
 

@@ -11,13 +11,13 @@ The figures come from one `signoff run` of the configuration below.
 |------|-------|
 | Configuration | calibration |
 | signoff version | 1.6c |
-| Verdict | PASS |
-| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 2970143ee405f2f5) |
-| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 ac1478d43414408b) |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 7c7c7a1c3445c2ab) |
-| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 2970143ee405f2f5) |
-| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 ac1478d43414408b) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 7c7c7a1c3445c2ab) |
+| Verdict | OPEN |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 796ace203537c525) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 9b664861886e1ca9) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 5dddd89f8c584f14) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 796ace203537c525) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 9b664861886e1ca9) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 5dddd89f8c584f14) |
 
 ## 2 Kit median error per corner
 
@@ -25,23 +25,23 @@ The error of a table entry is |own - kit| / |kit| against the kit's own table at
 
 | Corner | Arc class | Entries | Median (%) | Worst (%) | Median own / kit | Worst entry, own / kit (ps) |
 |--------|-----------|--------:|-----------:|----------:|-----------------:|------------|
-| tt_025C_1v80 | cell_rise | 985 | 10.5 | 273.3 | 0.941 | sky130_fd_sc_hd__buf_8 cell_rise, -28.01 / 16.17 |
-| tt_025C_1v80 | cell_fall | 1244 | 10.5 | 1351.7 | 0.896 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
-| tt_025C_1v80 | rise_transition | 985 | 11.0 | 43.6 | 0.930 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.40 / 9.57 |
-| tt_025C_1v80 | fall_transition | 1244 | 8.5 | 47.0 | 0.919 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.75 / 8.97 |
-| tt_025C_1v80 | all | 4458 | 9.7 | 1351.7 | 0.920 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
-| ss_100C_1v60 | cell_rise | 1281 | 13.2 | 128.3 | 0.912 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
-| ss_100C_1v60 | cell_fall | 1774 | 25.9 | 123.4 | 0.741 | sky130_fd_sc_hd__inv_1 cell_fall, -123.15 / 526.38 |
-| ss_100C_1v60 | rise_transition | 1281 | 14.4 | 51.4 | 0.877 | sky130_fd_sc_hd__clkinv_4 rise_transition, 7.64 / 15.73 |
-| ss_100C_1v60 | fall_transition | 1774 | 17.3 | 57.9 | 0.827 | sky130_fd_sc_hd__inv_1 fall_transition, 7.02 / 16.68 |
-| ss_100C_1v60 | all | 6110 | 18.2 | 128.3 | 0.822 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
-| ff_n40C_1v95 | cell_rise | 1304 | 14.0 | 51412.8 | 1.043 | sky130_fd_sc_hd__buf_8 cell_rise, 63.32 / -0.12 |
-| ff_n40C_1v95 | cell_fall | 1418 | 9.8 | 4099.4 | 1.001 | sky130_fd_sc_hd__nand2_2 cell_fall, 53.52 / 1.27 |
-| ff_n40C_1v95 | rise_transition | 1304 | 7.6 | 64.7 | 1.037 | sky130_fd_sc_hd__ebufn_2 rise_transition, 45.06 / 27.36 |
-| ff_n40C_1v95 | fall_transition | 1418 | 6.1 | 44.0 | 0.943 | sky130_fd_sc_hd__clkinv_4 fall_transition, 3.42 / 6.11 |
-| ff_n40C_1v95 | all | 5444 | 9.0 | 51412.8 | 0.984 | sky130_fd_sc_hd__buf_8 cell_rise, 63.32 / -0.12 |
+| tt_025C_1v80 | cell_rise | 969 | 13.2 | 273.3 | 0.901 | sky130_fd_sc_hd__buf_8 cell_rise, -28.01 / 16.17 |
+| tt_025C_1v80 | cell_fall | 1230 | 11.4 | 1351.7 | 0.886 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
+| tt_025C_1v80 | rise_transition | 969 | 11.9 | 43.6 | 0.893 | sky130_fd_sc_hd__clkinv_4 rise_transition, 5.40 / 9.57 |
+| tt_025C_1v80 | fall_transition | 1230 | 9.3 | 47.0 | 0.907 | sky130_fd_sc_hd__clkinv_4 fall_transition, 4.75 / 8.97 |
+| tt_025C_1v80 | all | 4398 | 11.1 | 1351.7 | 0.898 | sky130_fd_sc_hd__nand2_2 cell_fall, -41.93 / -2.89 |
+| ss_100C_1v60 | cell_rise | 1263 | 13.8 | 128.3 | 0.906 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
+| ss_100C_1v60 | cell_fall | 1755 | 26.4 | 123.4 | 0.736 | sky130_fd_sc_hd__inv_1 cell_fall, -123.15 / 526.38 |
+| ss_100C_1v60 | rise_transition | 1263 | 16.5 | 51.4 | 0.848 | sky130_fd_sc_hd__clkinv_4 rise_transition, 7.64 / 15.73 |
+| ss_100C_1v60 | fall_transition | 1755 | 19.1 | 57.9 | 0.809 | sky130_fd_sc_hd__inv_1 fall_transition, 7.02 / 16.68 |
+| ss_100C_1v60 | all | 6036 | 19.7 | 128.3 | 0.806 | sky130_fd_sc_hd__inv_1 cell_rise, 619.98 / 271.62 |
+| ff_n40C_1v95 | cell_rise | 1287 | 15.1 | 51412.8 | 0.990 | sky130_fd_sc_hd__buf_8 cell_rise, 63.32 / -0.12 |
+| ff_n40C_1v95 | cell_fall | 1404 | 10.2 | 4099.4 | 0.996 | sky130_fd_sc_hd__nand2_2 cell_fall, 53.52 / 1.27 |
+| ff_n40C_1v95 | rise_transition | 1287 | 6.1 | 58.2 | 1.002 | sky130_fd_sc_hd__inv_1 rise_transition, 2300.35 / 1454.46 |
+| ff_n40C_1v95 | fall_transition | 1404 | 6.4 | 44.0 | 0.936 | sky130_fd_sc_hd__clkinv_4 fall_transition, 3.42 / 6.11 |
+| ff_n40C_1v95 | all | 5382 | 9.1 | 51412.8 | 0.972 | sky130_fd_sc_hd__buf_8 cell_rise, 63.32 / -0.12 |
 
-signoff's own figure for the whole table set: 9.74% at tt_025C_1v80, 18.24% at ss_100C_1v60, 8.99% at ff_n40C_1v95. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
+signoff's own figure for the whole table set: 11.10% at tt_025C_1v80, 19.71% at ss_100C_1v60, 9.06% at ff_n40C_1v95. The largest relative errors lie where the kit's figure is a few ps (slow input, light load), so the median is the measure of fit.
 
 The median error per cell and class is given below, with the median own / kit ratio in brackets.
 
@@ -49,17 +49,17 @@ The median error per cell and class is given below, with the median own / kit ra
 |--------|------|------:|------:|------:|------:|
 | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | 15.8 (0.84) | 11.3 (0.89) | 16.0 (0.84) | 17.6 (0.82) |
 | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | 6.7 (0.93) | 11.0 (0.89) | 9.4 (0.91) | 10.3 (0.90) |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | 6.5 (0.95) | 7.3 (0.93) | 9.6 (1.10) | 5.0 (0.99) |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | 20.1 (0.80) | 13.0 (0.87) | 18.4 (0.82) | 16.6 (0.83) |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | 19.2 (1.19) | 14.4 (0.86) | 11.6 (1.06) | 6.5 (0.94) |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | 4.4 (1.01) | 9.4 (0.91) | 5.4 (0.98) | 7.1 (0.93) |
 | ss_100C_1v60 | sky130_fd_sc_hd__buf_8 | 32.5 (0.67) | 19.6 (0.80) | 25.9 (0.74) | 26.9 (0.73) |
 | ss_100C_1v60 | sky130_fd_sc_hd__clkinv_4 | 13.4 (0.87) | 15.7 (0.84) | 18.4 (0.82) | 13.8 (0.86) |
-| ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | 17.7 (0.82) | 21.9 (0.78) | 12.4 (0.92) | 18.3 (0.82) |
+| ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | 26.5 (0.73) | 25.9 (0.74) | 24.0 (0.76) | 29.7 (0.70) |
 | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | 15.6 (1.15) | 32.1 (0.68) | 12.5 (1.00) | 16.6 (0.83) |
 | ss_100C_1v60 | sky130_fd_sc_hd__nand2_2 | 7.5 (0.93) | 29.9 (0.70) | 11.0 (0.89) | 19.7 (0.80) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__buf_8 | 40.2 (0.88) | 9.1 (0.91) | 3.4 (0.98) | 15.8 (0.84) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__clkinv_4 | 10.1 (1.02) | 8.5 (0.95) | 7.6 (1.05) | 10.3 (0.90) |
-| ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | 7.6 (1.07) | 4.4 (1.00) | 19.3 (1.19) | 3.3 (1.00) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | 8.1 (0.92) | 4.8 (0.96) | 4.6 (0.95) | 12.3 (0.88) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | 24.0 (1.24) | 10.7 (1.05) | 25.0 (1.25) | 3.7 (0.96) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand2_2 | 11.6 (1.08) | 16.7 (1.02) | 15.0 (1.15) | 5.4 (0.95) |
 
@@ -69,22 +69,22 @@ signoff re-simulates each table at grid points, between points and at bends.
 
 | Corner | Arc class | Points | Failed | Worst (ps) | Worst (%) |
 |--------|-----------|-------:|-------:|-----------:|----------:|
-| tt_025C_1v80 | cell_rise | 14 | 0 | 4.30 | 1.87 |
-| tt_025C_1v80 | cell_fall | 14 | 0 | 2.55 | 2.29 |
-| tt_025C_1v80 | rise_transition | 14 | 0 | 5.53 | 1.76 |
-| tt_025C_1v80 | fall_transition | 14 | 0 | 0.82 | 2.83 |
-| ss_100C_1v60 | cell_rise | 14 | 0 | 20.93 | 2.47 |
-| ss_100C_1v60 | cell_fall | 14 | 0 | 5.40 | 1.80 |
-| ss_100C_1v60 | rise_transition | 14 | 0 | 40.11 | 3.46 |
-| ss_100C_1v60 | fall_transition | 14 | 0 | 20.16 | 1.60 |
-| ff_n40C_1v95 | cell_rise | 14 | 0 | 14.47 | 2.33 |
-| ff_n40C_1v95 | cell_fall | 14 | 0 | 12.07 | 2.50 |
-| ff_n40C_1v95 | rise_transition | 14 | 0 | 19.13 | 3.08 |
-| ff_n40C_1v95 | fall_transition | 14 | 0 | 1.63 | 1.31 |
+| tt_025C_1v80 | cell_rise | 14 | 4 | 33.26 | 16.29 |
+| tt_025C_1v80 | cell_fall | 14 | 3 | 13.37 | 8.66 |
+| tt_025C_1v80 | rise_transition | 14 | 4 | 34.44 | 33.67 |
+| tt_025C_1v80 | fall_transition | 14 | 3 | 11.22 | 32.04 |
+| ss_100C_1v60 | cell_rise | 14 | 1 | 64.29 | 14.29 |
+| ss_100C_1v60 | cell_fall | 14 | 1 | 35.71 | 8.50 |
+| ss_100C_1v60 | rise_transition | 14 | 1 | 81.19 | 25.83 |
+| ss_100C_1v60 | fall_transition | 14 | 3 | 21.47 | 32.39 |
+| ff_n40C_1v95 | cell_rise | 14 | 2 | 20.16 | 16.32 |
+| ff_n40C_1v95 | cell_fall | 14 | 1 | 12.07 | 8.80 |
+| ff_n40C_1v95 | rise_transition | 14 | 3 | 24.29 | 30.29 |
+| ff_n40C_1v95 | fall_transition | 14 | 1 | 7.45 | 22.81 |
 
 ## 4 Plain against extracted netlists
 
-The extracted run is `signoff run` of configuration calibration_extracted (signoff 1.6c, verdict PASS), which simulates the C-only extraction that `signoff extract` writes, the netlist that cells/calibration_extracted.yaml characterises; the plain figures are those of section 2. Each cell gives the median error in % and, in brackets, the median own / kit ratio.
+The extracted run is `signoff run` of configuration calibration_extracted (signoff 1.6c, verdict OPEN), which simulates the C-only extraction that `signoff extract` writes, the netlist that cells/calibration_extracted.yaml characterises; the plain figures are those of section 2. Each cell gives the median error in % and, in brackets, the median own / kit ratio.
 
 | Corner | Cell | Class | Plain | Extracted | Change (points) |
 |--------|------|-------|------:|----------:|----------------:|
@@ -98,11 +98,11 @@ The extracted run is `signoff run` of configuration calibration_extracted (signo
 | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | rise_transition | 9.4 (0.91) | 4.6 (0.95) | -4.8 |
 | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | fall_transition | 10.3 (0.90) | 3.8 (0.99) | -6.5 |
 | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | all | 9.8 (0.90) | 3.8 (0.97) | -6.0 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 6.5 (0.95) | 6.1 (1.05) | -0.4 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_fall | 7.3 (0.93) | 14.4 (1.14) | +7.1 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_transition | 9.6 (1.10) | 15.0 (1.15) | +5.5 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_transition | 5.0 (0.99) | 16.8 (1.17) | +11.8 |
-| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | all | 6.6 (0.97) | 11.2 (1.11) | +4.5 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_rise | 20.1 (0.80) | 14.1 (0.86) | -6.0 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | cell_fall | 13.0 (0.87) | 4.0 (1.04) | -9.0 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_transition | 18.4 (0.82) | 22.7 (0.77) | +4.4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_transition | 16.6 (0.83) | 11.2 (0.89) | -5.4 |
+| tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | all | 16.7 (0.83) | 13.3 (0.87) | -3.4 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_rise | 19.2 (1.19) | 25.5 (1.25) | +6.3 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | cell_fall | 14.4 (0.86) | 3.9 (0.96) | -10.5 |
 | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_transition | 11.6 (1.06) | 17.3 (1.17) | +5.7 |
@@ -113,19 +113,19 @@ The extracted run is `signoff run` of configuration calibration_extracted (signo
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | rise_transition | 5.4 (0.98) | 5.7 (1.06) | +0.3 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_transition | 7.1 (0.93) | 3.3 (0.99) | -3.8 |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | all | 6.1 (0.94) | 4.3 (1.04) | -1.8 |
-| tt_025C_1v80 | all | cell_rise | 10.5 (0.94) | 6.9 (1.06) | -3.6 |
-| tt_025C_1v80 | all | cell_fall | 10.5 (0.90) | 3.5 (0.98) | -6.9 |
-| tt_025C_1v80 | all | rise_transition | 11.0 (0.93) | 6.8 (1.03) | -4.1 |
-| tt_025C_1v80 | all | fall_transition | 8.5 (0.92) | 3.9 (0.99) | -4.6 |
-| tt_025C_1v80 | all | all | 9.7 (0.92) | 5.0 (1.01) | -4.7 |
+| tt_025C_1v80 | all | cell_rise | 13.2 (0.90) | 7.9 (1.05) | -5.3 |
+| tt_025C_1v80 | all | cell_fall | 11.4 (0.89) | 3.4 (0.98) | -8.0 |
+| tt_025C_1v80 | all | rise_transition | 11.9 (0.89) | 7.8 (1.01) | -4.1 |
+| tt_025C_1v80 | all | fall_transition | 9.3 (0.91) | 4.0 (0.98) | -5.4 |
+| tt_025C_1v80 | all | all | 11.1 (0.90) | 5.2 (0.99) | -5.9 |
 
-signoff's figure at tt_025C_1v80: 5.03% extracted; the plain run's entries give 9.74%.
+signoff's figure at tt_025C_1v80: 5.16% extracted; the plain run's entries give 11.10%.
 
 The extraction moved the medians most in these cells and classes:
 
-- sky130_fd_sc_hd__ebufn_2 fall_transition at tt_025C_1v80: +11.8 points.
 - sky130_fd_sc_hd__buf_8 fall_transition at tt_025C_1v80: -10.9 points.
 - sky130_fd_sc_hd__inv_1 cell_fall at tt_025C_1v80: -10.5 points.
+- sky130_fd_sc_hd__ebufn_2 cell_fall at tt_025C_1v80: -9.0 points.
 - sky130_fd_sc_hd__buf_8 cell_fall at tt_025C_1v80: -8.3 points.
 - sky130_fd_sc_hd__clkinv_4 cell_fall at tt_025C_1v80: -7.5 points.
 
@@ -158,18 +158,18 @@ The library build runs each energy table on past its window at the table's point
 | calibration | ff_n40C_1v95 | sky130_fd_sc_hd__clkinv_4 | rise_power from A | 0.0231 ns / 0.5 fF | 26.95 | -0.000 | 0 | 1.00 | pass |
 | calibration | ss_100C_1v60 | sky130_fd_sc_hd__clkinv_4 | rise_power from A | 0.0794 ns / 0.5 fF | 18.09 | 0.000 | -0 | 1.00 | pass |
 | calibration | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | rise_power from A | 0.0381 ns / 0.5 fF | 22.98 | -0.000 | 0 | 1.00 | pass |
-| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.122 ns / 3.34 fF | 15.13 | 0.000 | -0 | 1.00 | pass |
-| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.63 ns / 3.1 fF | 9.48 | 0.000 | 0 | 1.00 | pass |
-| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.282 ns / 3.25 fF | 12.42 | 0.000 | -0 | 1.00 | pass |
-| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.122 ns / 3.34 fF | 9.49 | 0.000 | 0 | 1.00 | pass |
-| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.63 ns / 3.1 fF | 6.33 | 0.000 | -0 | 1.00 | pass |
-| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.282 ns / 3.25 fF | 8.05 | 0.000 | -0 | 1.00 | pass |
-| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.0531 ns / 0.175 pF | 24.74 | -0.000 | 0 | 1.00 | pass |
-| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.224 ns / 95.5 fF | 16.02 | 0.000 | -0 | 1.00 | pass |
-| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.122 ns / 52.7 fF | 20.75 | 0.000 | -0 | 1.00 | pass |
-| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.0531 ns / 4.17 fF | 24.45 | 0.000 | -0 | 1.00 | pass |
-| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.224 ns / 95.5 fF | 16.01 | -0.000 | 0 | 1.00 | pass |
-| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.122 ns / 10.7 fF | 20.61 | -0.000 | 0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.122 ns / 6.29 fF | 15.13 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.63 ns / 6.2 fF | 9.48 | 0.000 | 0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.282 ns / 6.27 fF | 12.42 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.122 ns / 6.41 fF | 9.49 | 0.000 | 0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.63 ns / 6.42 fF | 6.33 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.282 ns / 6.46 fF | 8.05 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.0531 ns / 0.178 pF | 24.74 | -0.000 | 0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.224 ns / 98.6 fF | 16.02 | 0.000 | -0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.122 ns / 55.7 fF | 20.75 | 0.000 | -0 | 1.00 | pass |
+| calibration | ff_n40C_1v95 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.0531 ns / 7.24 fF | 24.45 | 0.000 | -0 | 1.00 | pass |
+| calibration | ss_100C_1v60 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.224 ns / 98.8 fF | 16.01 | -0.000 | 0 | 1.00 | pass |
+| calibration | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.122 ns / 13.9 fF | 20.61 | -0.000 | 0 | 1.00 | pass |
 | calibration | ff_n40C_1v95 | sky130_fd_sc_hd__inv_1 | fall_power from A | 1.08 ns / 9.14 fF | -0.07 | 0.000 | -0 | 1.00 | pass |
 | calibration | ss_100C_1v60 | sky130_fd_sc_hd__inv_1 | fall_power from A | 4.19 ns / 11.9 fF | 0.00 | -0.000 | 0 | 1.00 | pass |
 | calibration | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_power from A | 1.5 ns / 1.89 fF | -0.05 | 0.000 | -0 | 1.00 | pass |
@@ -192,10 +192,10 @@ The library build runs each energy table on past its window at the table's point
 | calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | rise_power from A | 0.224 ns / 0.5 fF | 40.82 | -0.000 | 0 | 1.02 | pass |
 | calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | fall_power from A | 1.5 ns / 0.5 fF | -1.65 | 0.000 | -0 | 1.00 | pass |
 | calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__clkinv_4 | rise_power from A | 0.0878 ns / 0.5 fF | 29.71 | 0.000 | 0 | 1.00 | pass |
-| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.282 ns / 3.25 fF | 18.73 | 0.000 | -0 | 1.00 | pass |
-| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.282 ns / 3.25 fF | 11.90 | -0.000 | 0 | 1.00 | pass |
-| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.282 ns / 0.128 pF | 28.05 | 0.000 | -0 | 1.00 | pass |
-| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.122 ns / 10.7 fF | 26.90 | -0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from A | 0.282 ns / 8.05 fF | 18.73 | 0.000 | -0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from A | 0.282 ns / 8.6 fF | 11.90 | -0.000 | 0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | fall_power from TE_B | 0.282 ns / 0.133 pF | 28.05 | 0.000 | -0 | 1.00 | pass |
+| calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_2 | rise_power from TE_B | 0.122 ns / 16 fF | 26.90 | -0.000 | 0 | 1.00 | pass |
 | calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | fall_power from A | 1.5 ns / 9.52 fF | -0.00 | -0.000 | 0 | 1.00 | pass |
 | calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | rise_power from A | 0.0878 ns / 0.5 fF | 6.44 | -0.000 | 0 | 1.00 | pass |
 | calibration_extracted | tt_025C_1v80 | sky130_fd_sc_hd__nand2_2 | fall_power from A | 0.863 ns / 8.18 fF | 0.01 | -0.000 | 0 | 1.00 | pass |

@@ -5,27 +5,28 @@ do not edit.
 
 ## 1 Run
 
-The errors come from one `signoff run` of the configuration below and from the project's playback of the three-state disable tables.
+The errors come from one `signoff run` of the configuration below and from the project's playback of the three-state tables.
 
 | Item | Value |
 |------|-------|
 | Configuration | calibration |
 | signoff version | 1.6c |
-| Verdict | PASS |
+| Verdict | OPEN |
 | Corners | ff_n40C_1v95, ss_100C_1v60, tt_025C_1v80 |
-| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 2970143ee405f2f5) |
-| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 ac1478d43414408b) |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 7c7c7a1c3445c2ab) |
-| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 2970143ee405f2f5) |
-| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 ac1478d43414408b) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 7c7c7a1c3445c2ab) |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 796ace203537c525) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 9b664861886e1ca9) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 5dddd89f8c584f14) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 796ace203537c525) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 9b664861886e1ca9) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 5dddd89f8c584f14) |
 | Timing types read from | build/lib/calibration__ff_n40C_1v95.lib |
 | Timing types read from | build/lib/calibration__ss_100C_1v60.lib |
 | Timing types read from | build/lib/calibration__tt_025C_1v80.lib |
 | Kit comparison | build/signoff/calibration/models/reference.ff_n40C_1v95.csv |
 | Kit comparison | build/signoff/calibration/models/reference.ss_100C_1v60.csv |
 | Kit comparison | build/signoff/calibration/models/reference.tt_025C_1v80.csv |
-| Disable playback | build/check/disable.csv (SHA-256 b7a0ffe76b643104) |
+| Disable playback | build/check/disable.csv (SHA-256 a74deb2cb56c048f) |
+| Three-state data and enable playback | build/check/three_state.csv (SHA-256 aa999aa23aad2fb3) |
 
 ## 2 Arc classes
 
@@ -46,11 +47,11 @@ The error of an entry is |own - kit| / |kit| against the kit's own table at that
 
 | Class | Entries | Median (%) | Worst (%) | Worst entry, own / kit (ps) |
 |-------|--------:|-----------:|----------:|------------|
-| cell_rise | 3257 | 13.3 | 51412.8 | sky130_fd_sc_hd__buf_8 A-X cell_rise [11 20], 63.32 / -0.12 |
-| cell_fall | 4228 | 18.5 | 4099.4 | sky130_fd_sc_hd__nand2_2 A-Y cell_fall [14 10], 53.52 / 1.27 |
-| rise_transition | 3257 | 11.3 | 64.7 | sky130_fd_sc_hd__ebufn_2 A-Z rise_transition [2 0], 45.06 / 27.36 |
-| fall_transition | 4228 | 10.5 | 57.9 | sky130_fd_sc_hd__inv_1 A-Y fall_transition [0 0], 7.02 / 16.68 |
-| three-state enable | 1042 | 10.8 | 59.4 | sky130_fd_sc_hd__ebufn_2 TE_B-Z rise_transition [0 0], 45.07 / 28.27 |
+| cell_rise | 3232 | 13.8 | 51412.8 | sky130_fd_sc_hd__buf_8 A-X cell_rise [11 20], 63.32 / -0.12 |
+| cell_fall | 4205 | 18.6 | 4099.4 | sky130_fd_sc_hd__nand2_2 A-Y cell_fall [14 10], 53.52 / 1.27 |
+| rise_transition | 3232 | 11.7 | 58.2 | sky130_fd_sc_hd__inv_1 A-Y rise_transition [6 11], 2300.35 / 1454.46 |
+| fall_transition | 4205 | 10.9 | 57.9 | sky130_fd_sc_hd__inv_1 A-Y fall_transition [0 0], 7.02 / 16.68 |
+| three-state enable | 942 | 16.8 | 46.1 | sky130_fd_sc_hd__ebufn_2 TE_B-Z cell_fall [0 0], 98.12 / 181.98 |
 | three-state disable | not compared | | | |
 
 Three-state disable tables are not compared with the kit. signoff leaves three_state_disable out of reference.csv, and the project defines the disable delay differently from the kit, so the two tables do not measure the same thing.
@@ -59,47 +60,47 @@ The entries per error bin are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable |
 |-----------|-----:|-----:|-----:|-----:|-----:|
-| 0-2 | 244 | 270 | 323 | 355 | 106 |
-| 2-5 | 417 | 412 | 421 | 608 | 131 |
-| 5-10 | 629 | 616 | 735 | 1053 | 249 |
-| 10-15 | 518 | 514 | 570 | 775 | 162 |
-| 15-25 | 682 | 916 | 760 | 923 | 279 |
-| 25-50 | 484 | 978 | 400 | 508 | 109 |
-| 50-100 | 172 | 376 | 48 | 6 | 6 |
+| 0-2 | 239 | 256 | 310 | 331 | 72 |
+| 2-5 | 392 | 412 | 420 | 567 | 78 |
+| 5-10 | 566 | 594 | 686 | 1041 | 126 |
+| 10-15 | 526 | 518 | 572 | 768 | 139 |
+| 15-25 | 666 | 917 | 759 | 919 | 279 |
+| 25-50 | 560 | 986 | 448 | 573 | 248 |
+| 50-100 | 172 | 376 | 37 | 6 | 0 |
 | over 100 | 111 | 146 | 0 | 0 | 0 |
 
 ## 4 Error against fresh ngspice runs
 
-The error of a point is |Liberty - ngspice| in ps, and that difference over |ngspice| in %. The first five classes come from the delay and slew items of signoff's arcs check (grid points, points between them and bends). Three-state disable comes from the project's playback, because signoff does not simulate it. Leakage, capacitance and energy items carry no table figures and are not counted. The summary per class is given below.
+The error of a point is |Liberty - ngspice| in ps, and that difference over |ngspice| in %. The first five classes come from the delay and slew items of signoff's arcs check (grid points, points between them and bends), except for three-state cells. Their tables are indexed by the net capacitance with the output's own written capacitance in it, which signoff's runs count a second time, so their data and enable points come from the project's playback (grid point, between points in each axis and in the last interval), as does three-state disable, which signoff does not simulate. Leakage, capacitance and energy items carry no table figures and are not counted. The summary per class is given below.
 
 | Class | Points | Median (ps) | Median (%) | Worst (ps) | Worst (%) |
 |-------|-------:|------------:|-----------:|-----------:|----------:|
-| cell_rise | 36 | 0.81 | 0.55 | 20.93 | 2.33 |
-| cell_fall | 36 | 0.40 | 0.12 | 12.07 | 1.42 |
-| rise_transition | 36 | 0.79 | 0.64 | 40.11 | 3.08 |
-| fall_transition | 36 | 0.39 | 0.20 | 20.16 | 2.83 |
-| three-state enable | 24 | 1.80 | 0.84 | 16.76 | 3.46 |
-| three-state disable | 40 | 0.14 | 0.10 | 4.90 | 1.08 |
+| cell_rise | 50 | 0.82 | 0.40 | 20.93 | 2.33 |
+| cell_fall | 50 | 0.44 | 0.23 | 12.07 | 1.47 |
+| rise_transition | 50 | 0.24 | 0.25 | 40.11 | 3.08 |
+| fall_transition | 50 | 0.31 | 0.30 | 20.16 | 1.60 |
+| three-state enable | 80 | 0.43 | 0.35 | 16.73 | 1.44 |
+| three-state disable | 40 | 0.17 | 0.13 | 4.92 | 1.08 |
 
 The worst points are named below, each with Liberty / ngspice in ps.
 
 | Class | Worst in ps | Worst in % |
 |-------|-------------|------------|
 | cell_rise | sky130_fd_sc_hd__inv_1/ss_100C_1v60/delay/A-Y/rise, 2814.83 / 2835.76 | sky130_fd_sc_hd__inv_1/ff_n40C_1v95/delay/A-Y/rise, 636.14 / 621.67 |
-| cell_fall | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.62 / 851.69 | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.62 / 851.69 |
+| cell_fall | sky130_fd_sc_hd__buf_8/ff_n40C_1v95/delay/A-X/fall/between, 839.62 / 851.69 | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 combinational cell_fall both at 0.202392 ns, 0.0227054 pF, 182.45 / 185.18 |
 | rise_transition | sky130_fd_sc_hd__inv_1/ss_100C_1v60/slew/A-Y/rise, 3889.52 / 3929.63 | sky130_fd_sc_hd__clkinv_4/ff_n40C_1v95/slew/A-Y/rise/between, 280.11 / 271.73 |
-| fall_transition | sky130_fd_sc_hd__clkinv_4/ss_100C_1v60/slew/A-Y/fall/between, 1237.72 / 1257.87 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/slew/A-Z/fall/between, 29.99 / 29.16 |
-| three-state enable | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60/delay/TE_B-Z~neg/rise/between, 2550.04 / 2566.80 | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60/slew/TE_B-Z~neg/rise, 145.68 / 150.89 |
-| three-state disable | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 cell_fall last at 1.28768 ns, 0.121417 pF, 460.18 / 455.28 | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 cell_fall last at 1.28768 ns, 0.121417 pF, 460.18 / 455.28 |
+| fall_transition | sky130_fd_sc_hd__clkinv_4/ss_100C_1v60/slew/A-Y/fall/between, 1237.72 / 1257.87 | sky130_fd_sc_hd__clkinv_4/ss_100C_1v60/slew/A-Y/fall/between, 1237.72 / 1257.87 |
+| three-state enable | sky130_fd_sc_hd__ebufn_2/ss_100C_1v60 three_state_enable rise_transition last at 4.19369 ns, 0.227126 pF, 3530.75 / 3514.02 | sky130_fd_sc_hd__ebufn_2/tt_025C_1v80 three_state_enable cell_fall both at 0.202392 ns, 0.019673 pF, 182.08 / 184.74 |
+| three-state disable | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 cell_fall last at 1.28768 ns, 0.124361 pF, 460.18 / 455.26 | sky130_fd_sc_hd__ebufn_2/ff_n40C_1v95 cell_fall last at 1.28768 ns, 0.124361 pF, 460.18 / 455.26 |
 
 The points per error bin in % are given below.
 
 | Error (%) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 17 | 27 | 17 | 27 | 9 | 32 |
-| 0.5-1 | 12 | 7 | 7 | 6 | 4 | 6 |
-| 1-2 | 4 | 2 | 4 | 2 | 7 | 2 |
-| 2-5 | 3 | 0 | 8 | 1 | 4 | 0 |
+| 0-0.5 | 26 | 34 | 34 | 35 | 53 | 31 |
+| 0.5-1 | 12 | 8 | 4 | 13 | 14 | 7 |
+| 1-2 | 9 | 8 | 4 | 2 | 13 | 2 |
+| 2-5 | 3 | 0 | 8 | 0 | 0 | 0 |
 | 5-10 | 0 | 0 | 0 | 0 | 0 | 0 |
 | over 10 | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -107,12 +108,12 @@ The points per error bin in ps are given below.
 
 | Error (ps) | cell_rise | cell_fall | rise_transition | fall_transition | three-state enable | three-state disable |
 |-----------|-----:|-----:|-----:|-----:|-----:|-----:|
-| 0-0.5 | 13 | 23 | 14 | 22 | 6 | 29 |
-| 0.5-1 | 7 | 7 | 7 | 7 | 2 | 3 |
-| 1-2 | 3 | 1 | 4 | 4 | 5 | 6 |
-| 2-5 | 6 | 4 | 1 | 2 | 6 | 2 |
-| 5-10 | 3 | 0 | 4 | 0 | 3 | 0 |
-| over 10 | 4 | 1 | 6 | 1 | 2 | 0 |
+| 0-0.5 | 19 | 28 | 31 | 31 | 41 | 28 |
+| 0.5-1 | 8 | 7 | 7 | 9 | 5 | 4 |
+| 1-2 | 7 | 3 | 4 | 7 | 14 | 6 |
+| 2-5 | 11 | 5 | 1 | 2 | 12 | 2 |
+| 5-10 | 3 | 5 | 3 | 0 | 4 | 0 |
+| over 10 | 2 | 2 | 4 | 1 | 4 | 0 |
 
 ## 5 Plots
 
