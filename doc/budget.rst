@@ -24,8 +24,8 @@ there (section 1.2). It then runs
 the tests, the margin check, the immunity and propagation playbacks, the crosstalk flags, the timed paths and the
 line energy, signs off the four configurations
 (the prelay one with its seven faults, glitch_min_for_max among them), maps the test design with
-Yosys onto all twelve merged libraries, plays back the disable tables of the
-calibration libraries (plain at three corners, extracted at one) and the
+Yosys onto all twelve merged libraries, plays back the three-state tables of
+the calibration libraries (plain at three corners, extracted at one) and the
 energy tables (756 points in the run of 741ce9e), and writes the reports.
 
 Since 06bd78c one ngspice session serves one cell, deck template and
@@ -318,35 +318,40 @@ the plan's 55.
 check-paths`` (ten sessions of two points and ten OpenSTA runs), plays back
 the data and enable tables of ebufn_2 beside its disable tables (160 points
 more over the four calibration libraries), and runs the capacitance decks
-to the threshold crossing. The run of 1791e11 (2026-12-25, clean clone,
-two cores, empty HOME) was green in 2,878 s. For its first 1,870 s a
-``make library JOBS=4`` ran on four of the other cores, so its library
-stage is not comparable with the run of de81af4 beside it.
+to the threshold crossing. Two clean-clone runs on two cores with an empty
+HOME were green on 2026-12-25. In the run of 1791e11 a ``make library
+JOBS=4`` ran on four of the other cores for its first 1,870 s. The run of
+7a6047e, which differs from 1791e11 in shared code, reports and documents,
+ran alone on the machine. The table below sets both beside the run of
+de81af4.
 
-=====================================  ===========  ===========
-Stage                                  2 cores,     2 cores,
-                                       de81af4      1791e11
-=====================================  ===========  ===========
-set-up and extraction                  36 s         51 s
-library (``prelay lib``, merges)       1,390 s      1,876 s
-tests (netlists and ``pytest``)        62 s         83 s
-margin, immunity and propagation       20 s         27 s
-crosstalk (``make check-xtalk``)       21 s         33 s
-timed paths (``make check-paths``)     18 s         45 s
-line energy (``make energy``)          47 s         68 s
-sign-off                               327 s        424 s
-mapping, disable playback, reports     48 s         52 s
-energy playback                        188 s        213 s
-total                                  2,158 s      2,878 s
-=====================================  ===========  ===========
+=====================================  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,
+                                       de81af4      1791e11      7a6047e
+=====================================  ===========  ===========  ===========
+set-up and extraction                  36 s         51 s         37 s
+library (``prelay lib``, merges)       1,390 s      1,876 s      1,755 s
+tests (netlists and ``pytest``)        62 s         83 s         66 s
+margin, immunity and propagation       20 s         27 s         23 s
+crosstalk (``make check-xtalk``)       21 s         33 s         27 s
+timed paths (``make check-paths``)     18 s         45 s         42 s
+line energy (``make energy``)          47 s         68 s         57 s
+sign-off                               327 s        424 s        378 s
+mapping, disable playback, reports     48 s         52 s         55 s
+energy playback                        188 s        213 s        225 s
+total                                  2,158 s      2,878 s      2,668 s
+=====================================  ===========  ===========  ===========
 
-``make check-paths`` took 45 s: 27 s for the repeated lines and 18 s for
-the gate-loaded paths after them. The sign-off grew by 97 s:
-the prelay faults check took 370 s against 283 s, because the copy of the
-spef_ff_as_pf fault runs ``make check-paths`` with the gate-loaded paths in
-it. The three-state playback ran within the 17 s of mapping and disable
-playback. The run left 722 s (12.0 minutes) of the specification's 60
-minutes under that load.
+In the run of 7a6047e ``make check-paths`` took 42 s, of which the
+gate-loaded paths took 18 s after the repeated lines. The sign-off grew by
+51 s against de81af4: the prelay faults check took 334 s against 283 s,
+because the copy of the spef_ff_as_pf fault runs ``make check-paths`` with
+the gate-loaded paths in it. The three-state playback (200 points) ran
+within the 18 s of mapping and disable playback. The library stage took
+1,755 s against 1,390 s for de81af4, on the same 35,314 points; its decks
+differ only in the capacitance decks' measures, and the difference was not
+traced further. The run took 2,668 s, 44.5 minutes, which leaves 932 s
+(15.5 minutes) of the specification's 60 minutes.
 
 2 Engine overhead
 =================
