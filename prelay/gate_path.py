@@ -261,6 +261,8 @@ def compare(sta_ns, spice_ns):
 def _plan(gate_path, build, lists):
     if gate_path.cells not in lists:
         lists[gate_path.cells] = cells.read(ROOT / gate_path.cells)
+        if not lists[gate_path.cells].kit_cell:
+            netlist.write_all(lists[gate_path.cells], build, log=lambda *_: None)
     cell_list = lists[gate_path.cells]
     by_name = {cell.name: cell for cell in cell_list.cells if cell.library == gate_path.library}
     wanted = [stage.cell for stage in gate_path.stages] + [gate_path.receiver]
@@ -307,8 +309,6 @@ def run(build, jobs, output, file=PATH_FILE, log=print):
     for gate_path in gate_paths:
         cell_list, by_name, corner, library_path, settles, input_pf = _plan(
             gate_path, build, lists)
-        if not cell_list.kit_cell:
-            netlist.write_all(cell_list, build, log=lambda *_: None)
         header = kit.kit_header(cell_list.kit)
         deck = path_deck(gate_path, by_name, corner, header, kit.models(cell_list.kit),
                          settles, input_pf)
@@ -367,29 +367,10 @@ SUMMARY_KEYS = ("limit", "file", "ngspice", "sta", "rows")
 
 
 def read_figures(file):
-    """Figures of a check-gate-paths run, every key present and a row for
-    both edges of every path and corner."""
-    try:
-        data = json.loads(Path(file).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise GatePathError(f"{file}: {error}; make check-paths writes it") from None
-    if not isinstance(data, dict):
-        raise GatePathError(f"{file}: not a figures file of make check-paths")
-    missing = [key for key in SUMMARY_KEYS if key not in data]
-    if missing:
-        raise GatePathError(f"{file}: no {', '.join(missing)}")
-    if not data["rows"]:
-        raise GatePathError(f"{file}: no gate paths")
-    for index, row in enumerate(data["rows"]):
-        gaps = [key for key in ROW_KEYS if key not in row]
-        if gaps:
-            raise GatePathError(f"{file}: row {index + 1} has no {', '.join(gaps)}")
-    seen = {(row["path"], row["library"], row["corner"], row["edge"]) for row in data["rows"]}
-    for key in {item[:3] for item in seen}:
-        for edge in EDGES:
-            if (*key, edge) not in seen:
-                raise GatePathError(f"{file}: {' '.join(key)} has no row for the input {edge}")
-    return data
+    """Figures of a check-gate-paths run, a row for both edges of every
+    path and corner."""
+    return path.check_figures(file, SUMMARY_KEYS, ROW_KEYS, ("path", "library", "corner"),
+                              GatePathError, "gate paths")
 
 
 def _short(name):

@@ -638,30 +638,35 @@ SUMMARY_KEYS = ("slew_ns", "sections", "limit", "sdf_limit_ns", "inputs", "ngspi
                 "rows")
 
 
-def read_figures(path):
-    """Figures of a check-paths run, every key present and a row for both
-    edges of every line."""
+def check_figures(file, summary_keys, row_keys, identity, error, nothing):
+    """Figures of a timed-path run, every key present and a row for both
+    edges of every path that the row keys of identity name."""
     try:
-        data = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise PathError(f"{path}: {error}; make check-paths writes it") from None
+        data = json.loads(Path(file).read_text())
+    except (OSError, json.JSONDecodeError) as found:
+        raise error(f"{file}: {found}; make check-paths writes it") from None
     if not isinstance(data, dict):
-        raise PathError(f"{path}: not a figures file of make check-paths")
-    missing = [key for key in SUMMARY_KEYS if key not in data]
+        raise error(f"{file}: not a figures file of make check-paths")
+    missing = [key for key in summary_keys if key not in data]
     if missing:
-        raise PathError(f"{path}: no {', '.join(missing)}")
-    for index, row in enumerate(data["rows"]):
-        gaps = [key for key in ROW_KEYS if key not in row]
-        if gaps:
-            raise PathError(f"{path}: row {index + 1} has no {', '.join(gaps)}")
-    seen = {(row["path"], row["edge"]) for row in data["rows"]}
-    for name in {row["path"] for row in data["rows"]}:
-        for edge in EDGES:
-            if (name, edge) not in seen:
-                raise PathError(f"{path}: {name} has no row for the input {edge}")
+        raise error(f"{file}: no {', '.join(missing)}")
     if not data["rows"]:
-        raise PathError(f"{path}: no timed paths")
+        raise error(f"{file}: no {nothing}")
+    for index, row in enumerate(data["rows"]):
+        gaps = [key for key in row_keys if key not in row]
+        if gaps:
+            raise error(f"{file}: row {index + 1} has no {', '.join(gaps)}")
+    seen = {(*(row[key] for key in identity), row["edge"]) for row in data["rows"]}
+    for name in {item[:-1] for item in seen}:
+        for edge in EDGES:
+            if (*name, edge) not in seen:
+                raise error(f"{file}: {' '.join(name)} has no row for the input {edge}")
     return data
+
+
+def read_figures(file):
+    """Figures of a check-paths run of the repeated lines."""
+    return check_figures(file, SUMMARY_KEYS, ROW_KEYS, ("path",), PathError, "timed paths")
 
 
 def write_report(figures_path, output, extra=()):
