@@ -25,7 +25,7 @@ EDGES = path.EDGES
 MEASURES = path.MEASURES
 PIN = "A"                # the input that every stage is driven on
 PATH_KEYS = {"name": True, "cells": True, "library": True, "corners": True, "slew_ns": True,
-             "receiver": True, "stages": True}
+             "receiver": True, "stages": True, "receiver_load_ff": False}
 TIE_NODES = {0: "vgnd", 1: "vpwr"}
 
 
@@ -44,6 +44,7 @@ class GatePath:
     slew_ns: float
     receiver: str
     stages: tuple
+    receiver_load_ff: float = 0.0   # capacitor on each load cell's output
 
     @property
     def title(self):
@@ -92,13 +93,19 @@ def read(file=PATH_FILE):
         if not isinstance(stages, list) or not stages:
             raise GatePathError(f"{where}: stages must be a list of [cell, fanout]")
         stages = tuple(_stage(item, f"{where}, stage {k}") for k, item in enumerate(stages, 1))
+        receiver_load = record.get("receiver_load_ff", 0.0)
+        if (isinstance(receiver_load, bool) or not isinstance(receiver_load, (int, float))
+                or not receiver_load >= 0):
+            raise GatePathError(f"{where}: receiver_load_ff must be a number of at least 0, "
+                                f"found {receiver_load!r}")
         for corner in corners:
             key = (name, str(record["library"]), str(corner))
             if key in names:
                 raise GatePathError(f"{where}: {name} at {key[1]} {key[2]} is given twice")
             names.add(key)
             found.append(GatePath(name, str(record["cells"]), str(record["library"]),
-                                  str(corner), float(slew), str(record["receiver"]), stages))
+                                  str(corner), float(slew), str(record["receiver"]), stages,
+                                  float(receiver_load)))
     return found
 
 
@@ -162,6 +169,16 @@ def spice_instances(gate_path, by_name):
     return lines
 
 
+def receiver_loads(gate_path):
+    """Capacitors on the load cells' outputs, the nets that no stage drives
+    on."""
+    if gate_path.receiver_load_ff == 0:
+        return []
+    value = number(gate_path.receiver_load_ff * 1e-15)
+    return [f"c{name} {target} 0 {value}" for name, _, _, target in instances(gate_path)
+            if name.startswith("load")]
+
+
 def output_edge(gate_path, by_name, edge):
     level = 1 if edge == "rise" else 0
     for stage in gate_path.stages:
@@ -195,7 +212,8 @@ def path_deck(gate_path, by_name, corner, header, models, settles, input_pf):
     circuit = {"models": str(models), "process": corner.process,
                "netlists": [str(cell.netlist) for cell in used],
                "options": transient_options(used[0]), "t0": number(T0),
-               "instances": spice_instances(gate_path, by_name), "elements": []}
+               "instances": spice_instances(gate_path, by_name),
+               "elements": receiver_loads(gate_path)}
     title = f"gate path {gate_path.title}"
     text = decks.session_text("path.sp.j2", title, circuit, columns, MEASURES)
     return spice.Deck(title, text, points, MEASURES, [corner] * len(points))
@@ -334,7 +352,8 @@ def run(build, jobs, output, file=PATH_FILE, log=print):
             rows.append({"path": gate_path.name, "library": gate_path.library,
                          "corner": gate_path.corner, "slew_ns": gate_path.slew_ns,
                          "stages": [[stage.cell, stage.fanout] for stage in gate_path.stages],
-                         "receiver": gate_path.receiver, "edge": edge,
+                         "receiver": gate_path.receiver,
+                         "receiver_load_ff": gate_path.receiver_load_ff, "edge": edge,
                          "output_edge": output_edge(gate_path, by_name, edge),
                          "sta_ns": sta_delays[edge], "spice_ns": delays[edge],
                          **compare(sta_delays[edge], delays[edge])})
@@ -361,7 +380,8 @@ def run(build, jobs, output, file=PATH_FILE, log=print):
 
 # ---- report ---------------------------------------------------------------
 
-ROW_KEYS = ("path", "library", "corner", "slew_ns", "stages", "receiver", "edge",
+ROW_KEYS = ("path", "library", "corner", "slew_ns", "stages", "receiver", "receiver_load_ff",
+            "edge",
             "output_edge", "sta_ns", "spice_ns", "error", "pass")
 SUMMARY_KEYS = ("limit", "file", "ngspice", "sta", "rows")
 
@@ -377,6 +397,10 @@ def _short(name):
     return name.removeprefix("sky130_fd_sc_hd__")
 
 
+def _loaded(load_ff):
+    return f", {load_ff:g} fF on each output" if load_ff else ""
+
+
 def report_lines(data):
     rows = data["rows"]
     top = path.worst(rows)
@@ -384,7 +408,9 @@ def report_lines(data):
     lines = ["", "## 3 Gate-loaded paths", "",
              f"The paths of {data['file']} have no wire. Each stage drives the next stage's "
              "pin A and further A pins of the same cell up to its fanout, the other inputs "
-             "tied where the output follows A, and the receivers' outputs are left open. "
+             "tied where the output follows A. The other load cells' outputs are left open or, "
+             "where the Receiver column says so, carry a capacitor each in ngspice; OpenSTA's "
+             "pin capacitance does not depend on it. "
              "OpenSTA reads the merged Liberty of the corner and the path's Verilog "
              "(sta/time_gate_path.tcl) with set_load 0 on port out, and ngspice runs the same "
              "netlists from a linear ramp of the same transition at port in. A path passes "
@@ -400,7 +426,8 @@ def report_lines(data):
     for row in rows:
         stages = ", ".join(f"{_short(cell)} x{fanout}" for cell, fanout in row["stages"])
         lines.append(f"| {row['library']} {row['corner']} | {row['path']} | {stages} | "
-                     f"{_short(row['receiver'])} | {row['slew_ns']:g} | {row['edge']} | "
+                     f"{_short(row['receiver'])}{_loaded(row['receiver_load_ff'])} | "
+                     f"{row['slew_ns']:g} | {row['edge']} | "
                      f"{row['sta_ns']:.4f} | {row['spice_ns']:.4f} | "
                      f"{row['error']:+.2%}{'' if row['pass'] else ' (missed)'} |")
     return lines

@@ -36,10 +36,12 @@ def _path(stages, receiver=EBUFN, **changes):
 
 def test_committed_path_file_reads():
     found = gate_path.read()
-    assert len(found) == 10
-    titles = {item.title for item in found}
+    assert len(found) == 18
+    titles = {item.title: item for item in found}
     assert "calibration__ff_n40C_1v95/ebufn_chain_fanout4" in titles
     assert "prelay_hv__tt_025C_3v30/buf_nand2_fanout8" in titles
+    assert titles["calibration__ss_100C_1v60/nand2_chain_fanout4"].receiver_load_ff == 0
+    assert titles["prelay__tt_025C_1v80/inv_fanout48_loaded"].receiver_load_ff == 2
 
 
 def _write(tmp_path, record):
@@ -56,6 +58,9 @@ RECORD = {"name": "probe", "cells": "cells/calibration.yaml", "library": "calibr
 @pytest.mark.parametrize("change, message", [
     ({"slew_ns": 0}, "slew_ns"),
     ({"slew_ns": True}, "slew_ns"),
+    ({"receiver_load_ff": -0.001}, "receiver_load_ff"),
+    ({"receiver_load_ff": "2"}, "receiver_load_ff"),
+    ({"receiver_load_ff": True}, "receiver_load_ff"),
     ({"stages": [[EBUFN, 0]]}, "at least 1"),
     ({"stages": [[EBUFN]]}, "stage is"),
     ({"stages": [[EBUFN, True]]}, "stage is"),
@@ -101,6 +106,15 @@ def test_every_net_carries_its_fanout(by_name):
         assert sum(source == net for _, _, source, _ in found) == 4
     assert found[0] == ("stage1", BUF, "in", "net1")
     assert sum(source == "in" for _, _, source, _ in found) == 1
+
+
+def test_receiver_load_sits_on_every_load_cells_output_and_on_no_stage():
+    chain = _path([(BUF, 1), (EBUFN, 3)])
+    assert gate_path.receiver_loads(chain) == []
+    loaded = replace(chain, receiver_load_ff=2.0)
+    assert gate_path.receiver_loads(loaded) == ["cload2_1 open2_1 0 2e-15",
+                                                "cload2_2 open2_2 0 2e-15",
+                                                "cload2_3 open2_3 0 2e-15"]
 
 
 def test_verilog_ties_and_spice_nodes(by_name):
@@ -220,7 +234,8 @@ def test_log_with_a_swapped_output_edge_fails(timed, by_name):
 
 def _row(name, edge, error=0.01, library="calibration"):
     return {"path": name, "library": library, "corner": "tt_025C_1v80", "slew_ns": 0.05,
-            "stages": [[EBUFN, 4]], "receiver": EBUFN, "edge": edge, "output_edge": edge,
+            "stages": [[EBUFN, 4]], "receiver": EBUFN, "receiver_load_ff": 0.0, "edge": edge,
+            "output_edge": edge,
             "sta_ns": 0.1 * (1 + error), "spice_ns": 0.1, "error": error,
             "pass": abs(error) <= 0.1}
 
