@@ -7,7 +7,7 @@
 .include "{{ netlist }}"
 .options {{ options }}
 .param vdd=1 t1=1e-9
-.param t0={{ t0 }} ramp={{ ramp }}
+.param t0={{ t0 }} ramp=1e-10
 {% for pin in sources %}.param low_{{ pin | lower }}=0 high_{{ pin | lower }}=0
 {% endfor %}
 * ---- supplies ----
@@ -18,8 +18,8 @@ vvnb  vnb  0 0
 {{ points.sensor() }}
 
 * ---- pin under test, held pins and load ----
-* The pin under test swings from low to high and back; a held pin has
-* equal levels.
+* The pin under test swings from low to high and back, over the ramp of
+* its point (an input's max_transition); a held pin has equal levels.
 {% for pin in sources -%}
 v{{ pin }} {{ pin }} 0 pwl(0 {low_{{ pin | lower }}} {t0} {low_{{ pin | lower }}} {t0+ramp} {high_{{ pin | lower }}} {t1} {high_{{ pin | lower }}} {t1+ramp} {low_{{ pin | lower }}})
 {% endfor -%}
@@ -31,6 +31,7 @@ set num_threads=1
 {% for block in blocks %}
 {{ points.open(block) }}
   alterparam t1 = $t1s[$&j]
+  alterparam ramp = $ramps[$&j]
 {% for pin in sources %}  alterparam low_{{ pin | lower }} = $low_{{ pin | lower }}[$&j]
   alterparam high_{{ pin | lower }} = $high_{{ pin | lower }}[$&j]
 {% endfor %}  {{ points.reset() }}

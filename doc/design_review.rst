@@ -903,12 +903,9 @@ ngspice decks of the kit's inv_1, nand2_2 and ebufn_2 at tt, 1.8 V and
        against ngspice (0.2619 against 0.3196 ns, make check-gate-paths on
        the libraries of this change), and 13.5 % fast with the libraries
        before it.
-     - Not changed: one figure per pin and edge cannot hold both this case
-       and the falling inputs of the issue's paths, and the field's answer
-       (a receiver model over slew and load) is a new format. The case is
-       named in doc/method.rst, section 4, and is not a row of the path
-       check, whose rows hold.
-     - closing note of the issue
+     - The capacitance deck's ramp is the pin's ``max_transition``
+       (row C8). The case is a row of sta/gate_paths.yaml.
+     - ``make check-paths`` in CI
    * - C2
      - medium
      - Leaving out the charge after the crossing makes the written slew of
@@ -957,3 +954,9 @@ ngspice decks of the kit's inv_1, nand2_2 and ebufn_2 at tt, 1.8 V and
        OpenSTA. A playback that loads Z with the whole index fails.
      - ``tests/test_disable.py::test_playback_that_takes_the_whole_index_as_load_fails``;
        ``make check-paths`` in CI
+   * - C8
+     - high
+     - With the 0.1 ns ramp, chains of four and port fanouts of 16 and 48
+       timed 10 to 18 % fast (issue 50).
+     - Ramp at ``max_transition``; 36 rows within 8.3 %.
+     - ``make check-paths`` in CI

@@ -309,35 +309,56 @@ transitions within 0.16 ps of each other.
 =========================================
 
 The capacitance of an input pin is the load that it presents to a driving
-edge up to the timing threshold. A full-swing ramp (0.1 ns slew, 1 fF load)
-drives the pin, and the charge drawn until the pin crosses the input
+edge up to the timing threshold. A full-swing ramp drives the pin with 1 fF
+on the output, and the charge drawn until the pin crosses the input
 threshold (50 % of vdd) is divided by the swing up to that crossing, for
 the rising ramp as ``rise_capacitance`` and for the falling ramp as
 ``fall_capacitance``. ``capacitance`` is their mean. The largest figure over
-the sensitising side states is written. The charge that flows after the
-crossing (the Miller and inversion charge of the output's move) does not
-load the driving edge before its delay is measured, and it is left out. At
-tt_025C_1v80 the rising figure of inv_1 A is 1.93 fF and the falling one
-1.61 fF, where the charge over the whole swing is 2.06 fF for both (section
-7). OpenSTA takes ``rise_capacitance`` for a rising net and
-``fall_capacitance`` for a falling one. The cell's model (build/tables)
-also keeps the charge over the whole swing, which the line energy's hand
-check takes (section 12).
+the sensitising side states is written. The ramp's 20-80 % time is the
+pin's ``max_transition``, the end of its slew axes in cells/grids.yaml:
+1.5 ns for the kit cells at tt_025C_1v80 and ff_n40C_1v95 and for the own
+cells at the two corners whose libraries are committed, 5 ns for the kit
+cells at ss_100C_1v60 and for buf_8 everywhere, and 1.5 to 5.3 ns for the
+own cells at their other corners. On so slow an edge the
+receiver's output moves before its input reaches the threshold, so the
+Miller charge of that move is drawn before the crossing and loads the
+driving edge before its delay is measured. The figure is therefore the
+largest charge before the threshold that a receiver draws on a net that the
+library allows; on a faster net the output lags and draws part of it after
+the crossing. At tt_025C_1v80 the rising figure of inv_1 A is 2.29 fF and
+the falling one 1.65 fF, where the charge over the whole swing is 2.06 fF
+for both (section 7); from a 0.1 ns ramp the rising figure is 1.93 fF. The
+charge that flows after the crossing is left out. OpenSTA takes
+``rise_capacitance`` for a rising net and ``fall_capacitance`` for a
+falling one. The cell's model (build/tables) also keeps the charge over
+the whole swing, which the line energy's hand check takes (section 12).
 
 signoff compares pin capacitance with the charge over the whole swing,
 which is a different quantity: for clkinv_4 A falling at tt_025C_1v80 it
-found 8.98 fF against the written 6.44 fF, a factor of 1.39, in a run of
-signoff 1.6c on calibration with capacitance compared. The configurations
+found 8.98 fF against the written 6.65 fF, a factor of 1.35, and passed
+every other pin of the calibration set, in a run of signoff 1.6c on
+calibration with capacitance compared (2026-12-26). The configurations
 therefore declare capacitance in ``[models] differs``, and the figure is
 checked against a second simulation (section 7).
 
-One figure per pin and edge cannot follow the receiver's edge rate and
-output load. The charge of a rising input up to the threshold grows as the
-input slows and as the receiver's output is left lighter, and the charge
-left out still slows the second half of the driving edge, so the slew that
-OpenSTA passes on is fast. The case of inv_1 driving 16 inv_1 with open
-outputs from port in (0.05 ns, tt_025C_1v80) times 18 % fast in OpenSTA
-for a falling input, whose receivers rise (design review, section 12).
+One figure per pin and edge cannot follow every receiver's edge rate and
+output load. A net faster than ``max_transition`` is timed slow, because
+its receivers draw part of the written charge after the crossing, and the
+charge left out after the crossing still slows the second half of a
+falling driving edge, so the slew that OpenSTA passes on is fast and a
+chain of gates is timed fast. The gate-loaded paths of sta/gate_paths.yaml
+hold both within 10 % (reports/timed_paths.md, section 3): nand2_2
+driving eight nand2_2 behind buf_8 at +6.87 % and the chain of four
+nand2_2 at -8.29 %, both at ss_100C_1v60, are the two ends (make
+check-gate-paths, 2026-12-26).
+Paths of the same kind outside that file, run once with a path file of
+their own (prelay check-gate-paths --paths, 2026-12-26, not in CI), miss
+10 % both ways: clkinv_4 driving 16 inv_1 from port in at 0.05 ns is timed
+10.3 % slow at tt_025C_1v80 and 13.8 % slow at ss_100C_1v60 for a falling
+input, whose receivers rise on a fast net, and the chains of four NAND2 at
+reduced supplies are timed fast, -14.7 % for prelay_nand2_hv_2 at
+tt_025C_1v80 of prelay_hv, -10.8 % at its tt_025C_2v50 and -10.6 % for
+prelay_nand2_std_2 at tt_025C_1v20.
 
 Leakage is the power delivered by the VPWR and VPB sources at the operating
 point of each input state (``gmin=1e-15``), written as ``leakage_power``
@@ -589,11 +610,15 @@ driver off         steps) with TE_B high, the larger of the two states of A
 
 The input charge of inv_1 is a function of its pin and output voltages
 alone, so the charge along any path between two states equals the charge
-that the transient drew between them. The rising and falling capacitances
-of inv_1 differ by 16 %, and the falling one lies 21 % under the charge
-over the whole swing (pytest of tests/test_second_simulation.py at
-tt_025C_1v80: 1.93 and 1.61 fF written, 1.94, 1.63 and 2.06 fF by the ac
-path), so a swapped edge, a charge over the whole swing and a factor of 2
+that the transient drew between them. The check characterises inv_1 with
+the slew axis end and settling times of cells/grids.yaml at tt_025C_1v80,
+so its capacitance deck is the one that wrote the committed library, and
+it also requires the committed figures to equal its own within 0.1 %. The
+rising capacitance of inv_1 lies 39 % above the falling one and 11 % above
+the charge over the whole swing, and the falling one 20 % under it (pytest
+of tests/test_second_simulation.py at tt_025C_1v80: 2.29 and 1.65 fF
+written, 2.29, 1.66 and 2.06 fF by the ac path), so a swapped edge, a
+charge over the whole swing and a factor of 2
 fail the check. The two leakage states of inv_1 differ by a factor of 12
 and its rising and falling internal energies by more than 20 %, so a
 swapped ``when`` or a swapped edge fails the check, as does a factor of 2. The Z capacitance of

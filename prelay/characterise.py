@@ -17,7 +17,7 @@ STEP_MIN = 1e-12
 EDGE_FLOOR = 0.1e-12     # least step of an output edge, against a garbled edge time
 STEP_LIMIT = 10e-12      # largest step, or the window over WINDOW_STEPS if longer
 WINDOW_STEPS = 400
-CAP_SLEW = 0.1e-9        # 20-80% time of the capacitance ramp
+OUTPUT_CAP_SLEW = 0.1e-9  # 20-80% time of the ramp on a released output
 CAP_LOAD = 1e-15
 GMIN = 1e-15
 R_PULL = 50e3            # disable arcs: pull to the opposite rail, ohm
@@ -385,22 +385,41 @@ def capacitance_swings(cell, pin, header):
             1.0 - header.level("input_threshold", "fall", 1.0))
 
 
-def capacitance_jobs(cell, corner, header, models, settle):
+def slew_end(grid, pin):
+    """End of the slew axes of the arcs related to a pin, the pin's
+    max_transition (library time units)."""
+    ends = [axes[0][-1] for axes in grid.get(pin, {}).values()]
+    if not ends:
+        raise CharacteriseError(f"no arc is related to pin {pin}, so it has no max_transition")
+    return max(ends)
+
+
+def capacitance_ramp(cell, pin, header, grid):
+    """20-80 % time (s) of the ramp that drives a pin in the capacitance
+    deck: the pin's max_transition for an input, the slowest edge that the
+    library lets a net carry into it, and OUTPUT_CAP_SLEW for a released
+    output, whose charge over the whole swing does not depend on it."""
+    if pin == cell.output:
+        return OUTPUT_CAP_SLEW
+    return slew_end(grid, pin) * header.scale["time"]
+
+
+def capacitance_jobs(cell, corner, header, models, settle, grid):
     share = _ramp_share(header, "rise")
-    ramp = CAP_SLEW / share
     settle_time = settle[0] * header.scale["time"]
-    t1 = T0 + ramp + settle_time
-    stop = t1 + ramp + settle_time
-    step = time_step(ramp, settle_time)
     jobs = []
     for pin in capacitance_pins(cell):
+        ramp = capacitance_ramp(cell, pin, header, grid) / share
+        t1 = T0 + ramp + settle_time
+        stop = t1 + ramp + settle_time
+        step = time_step(ramp, settle_time)
         sources = list(cell.inputs) + ([pin] if pin == cell.output else [])
         states = capacitance_states(cell, pin)
         points = [{"pin": pin, "state": logic.state_name(side)} for side in states]
         rise_swing, fall_swing = capacitance_swings(cell, pin, header)
         ends = ((t1, stop) if pin == cell.output
                 else (T0 + ramp * rise_swing, t1 + ramp * fall_swing))
-        columns = repeat({"t1s": number(t1), "stops": number(stop),
+        columns = repeat({"ramps": number(ramp), "t1s": number(t1), "stops": number(stop),
                           "ends": number(stop - step / 2), "steps": number(step), "pins": pin,
                           "rise_ends": number(ends[0]), "fall_ends": number(ends[1])},
                          len(states))
@@ -411,7 +430,7 @@ def capacitance_jobs(cell, corner, header, models, settle):
                 number(corner.vdd if source == pin else corner.vdd * side[source])
                 for side in states]
         values = dict(circuit(cell, corner, models), options=transient_options(cell),
-                      sources=sources, t0=number(T0), ramp=number(ramp),
+                      sources=sources, t0=number(T0),
                       load=None if pin == cell.output else number(CAP_LOAD))
         name = f"{cell.name} {pin} capacitance {corner.name}"
         part = Part(name, "capacitance.sp.j2", values, corner, points, columns, CAP_MEASURES)
@@ -446,7 +465,7 @@ def grid_points(grid):
 
 def jobs_for(cell, corner, header, models, grid, settle):
     return (delay_jobs(cell, corner, header, models, grid_points(grid), settle)
-            + capacitance_jobs(cell, corner, header, models, settle)
+            + capacitance_jobs(cell, corner, header, models, settle, grid)
             + [leakage_job(cell, corner, models)])
 
 

@@ -191,9 +191,17 @@ def test_three_state_decks(ebufn, calibration, header, models):
     assert high.columns["output_edges"] == ["fall"]
 
 
+# slew axes (ns) whose ends differ between the pins and between the tables
+# of one pin: A ends at 1.5 ns, TE_B at 0.9 ns
+CAP_GRID = {"A": {"cell_rise": ([0.01, 0.5, 1.5], [0.001, 0.01]),
+                  "cell_fall": ([0.01, 0.5, 1.2], [0.001, 0.01])},
+            "TE_B": {"cell_rise": ([0.01, 0.9], [0.001, 0.01]),
+                     "disable_rise": ([0.01, 0.3], [0.001, 0.01])}}
+
+
 def test_released_output_capacitance_deck_has_no_load(ebufn, calibration, header, models):
     jobs = characterise.capacitance_jobs(ebufn, calibration.corners[0], header, models,
-                                         (1.0, 10.0))
+                                         (1.0, 10.0), CAP_GRID)
     decks = {job.key: job for job in jobs}
     assert sorted(decks) == [("A",), ("TE_B",), ("Z",)]
     assert decks[("Z",)].indices == [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
@@ -207,16 +215,32 @@ def test_released_output_capacitance_deck_has_no_load(ebufn, calibration, header
 def test_input_charge_ends_at_the_threshold_and_released_output_charge_settles(
         ebufn, calibration, header, models):
     jobs = characterise.capacitance_jobs(ebufn, calibration.corners[0], header, models,
-                                         (1.0, 10.0))
+                                         (1.0, 10.0), CAP_GRID)
     columns = {job.key: job.part.columns for job in jobs}
-    ramp = characterise.CAP_SLEW / characterise._ramp_share(header, "rise")
+    share = characterise._ramp_share(header, "rise")
+    ramp = 1.5e-9 / share
     t1 = characterise.T0 + ramp + 1e-9
+    assert float(columns[("A",)]["ramps"][0]) == pytest.approx(ramp)
     assert float(columns[("A",)]["rise_ends"][0]) == pytest.approx(characterise.T0 + ramp / 2)
     assert float(columns[("A",)]["fall_ends"][0]) == pytest.approx(t1 + ramp / 2)
-    assert float(columns[("Z",)]["rise_ends"][0]) == pytest.approx(t1)
+    assert float(columns[("TE_B",)]["ramps"][0]) == pytest.approx(0.9e-9 / share)
+    output_ramp = characterise.OUTPUT_CAP_SLEW / share
+    assert float(columns[("Z",)]["ramps"][0]) == pytest.approx(output_ramp)
+    assert float(columns[("Z",)]["rise_ends"][0]) == pytest.approx(
+        characterise.T0 + output_ramp + 1e-9)
     assert columns[("Z",)]["fall_ends"] == columns[("Z",)]["stops"]
     assert characterise.capacitance_swings(ebufn, "TE_B", header) == (0.5, 0.5)
     assert characterise.capacitance_swings(ebufn, "Z", header) == (1.0, 1.0)
+
+
+def test_input_ramp_is_the_end_of_the_pins_slew_axes(ebufn, calibration, header, models):
+    assert characterise.slew_end(CAP_GRID, "A") == 1.5
+    assert characterise.slew_end({"A": {"cell_fall": CAP_GRID["A"]["cell_fall"],
+                                        "cell_rise": CAP_GRID["A"]["cell_rise"]}}, "A") == 1.5
+    assert characterise.slew_end(CAP_GRID, "TE_B") == 0.9
+    with pytest.raises(characterise.CharacteriseError, match="no arc is related to pin TE_B"):
+        characterise.capacitance_jobs(ebufn, calibration.corners[0], header, models,
+                                      (1.0, 10.0), {"A": CAP_GRID["A"]})
 
 
 # ---- two transients -------------------------------------------------

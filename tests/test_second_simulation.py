@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_second_simulation.py  inv_1 figures against other analyses
 # ------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -10,9 +12,13 @@ from prelay.decks import number
 from prelay.spice import Deck, Engine
 
 CELL = "sky130_fd_sc_hd__inv_1"
-SLEWS = [0.0531329, 0.122474]
+# The slew axis ends at 1.5 ns and the settling times are those of inv_1 at
+# tt_025C_1v80 in cells/grids.yaml, so the capacitance deck is the one that
+# wrote the committed library's figures.
+SLEWS = [0.0531329, 1.5]
 LOADS = [0.00133517, 0.00356533]
 SETTLE = (1.0, 64.0)
+COMMITTED = Path(__file__).resolve().parent.parent / "liberty" / "calibration__tt_025C_1v80.lib"
 TOLERANCE = 0.10
 
 
@@ -99,6 +105,10 @@ def test_capacitance_against_ac_charge_path(setting):
     for edge in ("rise", "fall"):
         assert setting["model"]["switched"]["A"][edge] == pytest.approx(settled, rel=0.03)
 
+    committed = next(cell for cell in liberty.parse_file(COMMITTED).get_groups("cell")
+                     if liberty.text(cell.args[0]) == CELL)
+    for name in ("rise_capacitance", "fall_capacitance"):
+        assert float(pin(committed, "A")[name]) == pytest.approx(float(written[name]), rel=1e-3)
 
 def test_leakage_against_held_transient(setting):
     vdd = setting["corner"].vdd

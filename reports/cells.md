@@ -9,14 +9,14 @@ The figures come from the `signoff run` of each configuration below and from the
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | ecf3a94df256a6d2 |
-| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 5eda0317d9c6e5a5 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 48d01ad898ac4b64 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | be92efbf6016363c |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 0222f8fe1609ede3 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 72cae788a82fa4b0 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 5a0dceec82f97315 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 04ac9e239b275192 |
+| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 4b514944aacda4ae |
+| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 57f5e151d097d378 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 380368d1ff39b426 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 132c219d4220ef15 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | d3e161d4033d28e7 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | c0ccee9e2fc32835 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 81c9351ac7fe835d |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 17649fa08ce224bc |
 
 Cell list: ci.yaml.
 
@@ -42,45 +42,45 @@ The slew axis of a library ends at one slew end per corner (max_transition of ea
 
 | Cell | Corner | Slew end (ns) | C_g (fF) | C_L (pF) | ln(C_L / C_g) |
 |------|--------|--------------:|---------:|---------:|--------------:|
-| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 1.90 | 1.347 | 6.56 |
-| prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 1.81 | 1.413 | 6.66 |
-| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.68 | 1.855 | 7.01 |
-| prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 1.83 | 1.463 | 6.68 |
-| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 1.98 | 1.514 | 6.64 |
-| prelay_buf_std_4 | tt_025C_1v80 | 1.5 | 1.91 | 0.720 | 5.93 |
-| prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 1.81 | 0.765 | 6.05 |
-| prelay_buf_std_4 | tt_025C_1v20 | 5.3 | 1.69 | 1.001 | 6.39 |
-| prelay_buf_std_4 | ss_100C_1v60 | 2.1 | 1.83 | 0.793 | 6.07 |
-| prelay_buf_std_4 | ff_n40C_1v95 | 1.5 | 1.98 | 0.823 | 6.03 |
-| prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 3.77 | 0.344 | 4.51 |
-| prelay_nand2_std_2 | tt_025C_1v50 | 2.2 | 3.53 | 0.374 | 4.66 |
-| prelay_nand2_std_2 | tt_025C_1v20 | 5.3 | 3.21 | 0.501 | 5.05 |
-| prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 3.60 | 0.382 | 4.66 |
-| prelay_nand2_std_2 | ff_n40C_1v95 | 1.5 | 3.96 | 0.391 | 4.59 |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 6.48 | 2.705 | 6.03 |
-| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 6.17 | 3.231 | 6.26 |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 5.74 | 5.444 | 6.86 |
-| prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 6.27 | 2.705 | 6.07 |
-| prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 6.70 | 3.617 | 6.29 |
-| prelay_inv_hvt_1 | tt_025C_1v80 | 1.5 | 1.77 | 0.136 | 4.34 |
-| prelay_inv_hvt_1 | tt_025C_1v50 | 2.2 | 1.64 | 0.136 | 4.42 |
-| prelay_inv_hvt_1 | tt_025C_1v20 | 5.3 | 1.49 | 0.143 | 4.57 |
-| prelay_inv_hvt_1 | ss_100C_1v60 | 2.1 | 1.69 | 0.141 | 4.42 |
-| prelay_inv_hvt_1 | ff_n40C_1v95 | 1.5 | 1.86 | 0.145 | 4.36 |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 1.76 | 1.039 | 6.38 |
-| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.66 | 1.010 | 6.41 |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.53 | 1.011 | 6.50 |
-| prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 1.70 | 1.083 | 6.46 |
-| prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 1.84 | 1.157 | 6.44 |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 1.5 | 3.04 | 0.989 | 5.79 |
-| prelay_rpt_hv_7 | tt_025C_2v50 | 2.1 | 2.88 | 0.989 | 5.84 |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 3.7 | 2.68 | 0.989 | 5.91 |
-| prelay_buf_hv_4 | tt_025C_3v30 | 1.5 | 3.04 | 0.534 | 5.17 |
-| prelay_buf_hv_4 | tt_025C_2v50 | 2.1 | 2.89 | 0.534 | 5.22 |
-| prelay_buf_hv_4 | tt_025C_1v80 | 3.7 | 2.70 | 0.534 | 5.29 |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 1.5 | 5.98 | 0.194 | 3.48 |
-| prelay_nand2_hv_2 | tt_025C_2v50 | 2.1 | 5.54 | 0.210 | 3.64 |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 3.7 | 5.01 | 0.233 | 3.84 |
+| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.01 | 1.347 | 6.51 |
+| prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 1.89 | 1.413 | 6.62 |
+| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.73 | 1.855 | 6.98 |
+| prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 1.94 | 1.463 | 6.62 |
+| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.10 | 1.514 | 6.58 |
+| prelay_buf_std_4 | tt_025C_1v80 | 1.5 | 2.00 | 0.720 | 5.88 |
+| prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 1.88 | 0.765 | 6.01 |
+| prelay_buf_std_4 | tt_025C_1v20 | 5.3 | 1.73 | 1.001 | 6.36 |
+| prelay_buf_std_4 | ss_100C_1v60 | 2.1 | 1.93 | 0.793 | 6.02 |
+| prelay_buf_std_4 | ff_n40C_1v95 | 1.5 | 2.09 | 0.823 | 5.98 |
+| prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 4.07 | 0.344 | 4.44 |
+| prelay_nand2_std_2 | tt_025C_1v50 | 2.2 | 3.79 | 0.374 | 4.59 |
+| prelay_nand2_std_2 | tt_025C_1v20 | 5.3 | 3.42 | 0.501 | 4.99 |
+| prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 3.90 | 0.382 | 4.58 |
+| prelay_nand2_std_2 | ff_n40C_1v95 | 1.5 | 4.25 | 0.391 | 4.52 |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 7.04 | 2.705 | 5.95 |
+| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 6.67 | 3.231 | 6.18 |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.20 | 5.444 | 6.78 |
+| prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 6.83 | 2.705 | 5.98 |
+| prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.24 | 3.617 | 6.21 |
+| prelay_inv_hvt_1 | tt_025C_1v80 | 1.5 | 1.95 | 0.136 | 4.24 |
+| prelay_inv_hvt_1 | tt_025C_1v50 | 2.2 | 1.75 | 0.136 | 4.35 |
+| prelay_inv_hvt_1 | tt_025C_1v20 | 5.3 | 1.57 | 0.143 | 4.51 |
+| prelay_inv_hvt_1 | ss_100C_1v60 | 2.1 | 1.83 | 0.141 | 4.34 |
+| prelay_inv_hvt_1 | ff_n40C_1v95 | 1.5 | 2.08 | 0.145 | 4.25 |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 1.88 | 1.039 | 6.32 |
+| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.73 | 1.010 | 6.37 |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.56 | 1.011 | 6.47 |
+| prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 1.79 | 1.083 | 6.40 |
+| prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 2.00 | 1.157 | 6.36 |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 1.5 | 3.34 | 0.989 | 5.69 |
+| prelay_rpt_hv_7 | tt_025C_2v50 | 2.1 | 3.14 | 0.989 | 5.75 |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.7 | 2.81 | 0.989 | 5.86 |
+| prelay_buf_hv_4 | tt_025C_3v30 | 1.5 | 3.31 | 0.534 | 5.08 |
+| prelay_buf_hv_4 | tt_025C_2v50 | 2.1 | 3.11 | 0.534 | 5.14 |
+| prelay_buf_hv_4 | tt_025C_1v80 | 3.7 | 2.80 | 0.534 | 5.25 |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 1.5 | 6.78 | 0.194 | 3.35 |
+| prelay_nand2_hv_2 | tt_025C_2v50 | 2.1 | 6.36 | 0.210 | 3.50 |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 3.7 | 5.66 | 0.233 | 3.72 |
 
 ## 4 Liberty against fresh ngspice runs
 
@@ -261,37 +261,37 @@ The table below compares the judged libraries (section 1) with the build without
 
 | Cell | Corner | C_in (fF) | C_in change | Table | Slew (ns) | Loads (pF) | Delay change |
 |------|--------|-----------|-------------|-------|-----------|------------|--------------|
-| prelay_rpt_std_7 | tt_025C_1v80 | 1.901 | -11.2% | cell_rise | 0.01 | 0.0005, 0.02592 | +7.8%, +5.7% i |
-| prelay_rpt_std_7 | tt_025C_1v80 | 1.901 | -11.2% | cell_fall | 0.01 | 0.0005, 0.02592 | +7.6%, +5.3% i |
-| prelay_rpt_std_7 | tt_025C_1v20 | 1.679 | -13.1% | cell_rise | 0.01 | 0.0005, 0.01909 | +9.1%, +7.1% i |
-| prelay_rpt_std_7 | tt_025C_1v20 | 1.679 | -13.1% | cell_fall | 0.01 | 0.0005, 0.03045 | +8.2%, +6.0% i |
-| prelay_buf_std_4 | tt_025C_1v80 | 1.908 | -10.9% | cell_rise | 0.01 | 0.0005, 0.01231 | +8.0%, +4.8% i |
-| prelay_buf_std_4 | tt_025C_1v80 | 1.908 | -10.9% | cell_fall | 0.01 | 0.0005, 0.01897 | +7.0%, +4.4% i |
-| prelay_buf_std_4 | tt_025C_1v20 | 1.687 | -12.8% | cell_rise | 0.01 | 0.0005, 0.01434 | +9.3%, +5.2% i |
-| prelay_buf_std_4 | tt_025C_1v20 | 1.687 | -12.8% | cell_fall | 0.01 | 0.0005, 0.02238 | +7.9%, +5.4% i |
-| prelay_nand2_std_2 | tt_025C_1v80 | 3.774, 3.775 | -10.7%, -9.0% | cell_rise | 0.01 | 0.0005, 0.02606 | +19.4%, +2.4% |
-| prelay_nand2_std_2 | tt_025C_1v80 | 3.774, 3.775 | -10.7%, -9.0% | cell_fall | 0.01 | 0.0005, 0.01312 | +16.8%, +3.8% |
-| prelay_nand2_std_2 | tt_025C_1v20 | 3.213, 3.245 | -15.5%, -12.4% | cell_rise | 0.01 | 0.0005, 0.02438 | +23.7%, +2.8% |
-| prelay_nand2_std_2 | tt_025C_1v20 | 3.213, 3.245 | -15.5%, -12.4% | cell_fall | 0.01 | 0.0005, 0.01582 | +18.4%, +3.7% |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 6.482 | -11.6% | cell_rise | 0.01 | 0.0005, 0.03678 | +4.3%, +3.1% |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 6.482 | -11.6% | cell_fall | 0.01 | 0.0005, 0.03678 | +4.2%, +2.9% |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.735 | -11.9% | cell_rise | 0.01 | 0.0005, 0.05229 | +5.4%, +3.4% i |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 5.735 | -11.9% | cell_fall | 0.01 | 0.0005, 0.05229 | +4.8%, +3.2% i |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.760 | -14.2% | cell_rise | 0.01 | 0.0005, 0.02274 | +8.0%, +6.0% i |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.760 | -14.2% | cell_fall | 0.01 | 0.0005, 0.01455 | +7.4%, +5.7% i |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.526 | -15.7% | cell_rise | 0.01 | 0.0005, 0.02248 | +9.6%, +7.4% |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.526 | -15.7% | cell_fall | 0.01 | 0.0005, 0.02248 | +8.0%, +6.2% |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 3.036 | -18.9% | cell_rise | 0.01 | 0.0005, 0.02224 | +5.3%, +4.2% i |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 3.036 | -18.9% | cell_fall | 0.01 | 0.0005, 0.02224 | +5.4%, +4.2% i |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 2.677 | -20.9% | cell_rise | 0.01 | 0.0005, 0.02224 | +6.8%, +5.1% i |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 2.677 | -20.9% | cell_fall | 0.01 | 0.0005, 0.02224 | +6.2%, +4.8% i |
-| prelay_buf_hv_4 | tt_025C_3v30 | 3.038 | -18.8% | cell_rise | 0.01 | 0.0005, 0.01634 | +6.5%, +4.2% |
-| prelay_buf_hv_4 | tt_025C_3v30 | 3.038 | -18.8% | cell_fall | 0.01 | 0.0005, 0.01634 | +5.9%, +3.8% |
-| prelay_buf_hv_4 | tt_025C_1v80 | 2.702 | -20.2% | cell_rise | 0.01 | 0.0005, 0.01072 | +8.7%, +5.4% |
-| prelay_buf_hv_4 | tt_025C_1v80 | 2.702 | -20.2% | cell_fall | 0.01 | 0.0005, 0.01072 | +7.1%, +5.0% |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 5.978, 6.065 | -20.2%, -17.6% | cell_rise | 0.01 | 0.0005, 0.009841 | +25.6%, +5.0% i |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 5.978, 6.065 | -20.2%, -17.6% | cell_fall | 0.01 | 0.0005, 0.02657 | +35.2%, +2.7% i |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 5.007, 5.158 | -26.0%, -22.1% | cell_rise | 0.01 | 0.0005, 0.01078 | +36.9%, +5.3% |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 5.007, 5.158 | -26.0%, -22.1% | cell_fall | 0.01 | 0.0005, 0.01078 | +25.5%, +5.6% |
+| prelay_rpt_std_7 | tt_025C_1v80 | 2.011 | -6.0% | cell_rise | 0.01 | 0.0005, 0.02592 | +7.8%, +5.7% i |
+| prelay_rpt_std_7 | tt_025C_1v80 | 2.011 | -6.0% | cell_fall | 0.01 | 0.0005, 0.02592 | +7.6%, +5.3% i |
+| prelay_rpt_std_7 | tt_025C_1v20 | 1.731 | -10.5% | cell_rise | 0.01 | 0.0005, 0.01909 | +9.1%, +7.1% i |
+| prelay_rpt_std_7 | tt_025C_1v20 | 1.731 | -10.5% | cell_fall | 0.01 | 0.0005, 0.03045 | +8.2%, +6.0% i |
+| prelay_buf_std_4 | tt_025C_1v80 | 2.002 | -6.5% | cell_rise | 0.01 | 0.0005, 0.01231 | +8.0%, +4.8% i |
+| prelay_buf_std_4 | tt_025C_1v80 | 2.002 | -6.5% | cell_fall | 0.01 | 0.0005, 0.01897 | +7.0%, +4.4% i |
+| prelay_buf_std_4 | tt_025C_1v20 | 1.728 | -10.6% | cell_rise | 0.01 | 0.0005, 0.01434 | +9.3%, +5.2% i |
+| prelay_buf_std_4 | tt_025C_1v20 | 1.728 | -10.6% | cell_fall | 0.01 | 0.0005, 0.02238 | +7.9%, +5.4% i |
+| prelay_nand2_std_2 | tt_025C_1v80 | 4.067, 4.052 | -3.8%, -2.4% | cell_rise | 0.01 | 0.0005, 0.02606 | +19.4%, +2.4% |
+| prelay_nand2_std_2 | tt_025C_1v80 | 4.067, 4.052 | -3.8%, -2.4% | cell_fall | 0.01 | 0.0005, 0.01312 | +16.8%, +3.8% |
+| prelay_nand2_std_2 | tt_025C_1v20 | 3.421, 3.391 | -10.0%, -8.4% | cell_rise | 0.01 | 0.0005, 0.02438 | +23.7%, +2.8% |
+| prelay_nand2_std_2 | tt_025C_1v20 | 3.421, 3.391 | -10.0%, -8.4% | cell_fall | 0.01 | 0.0005, 0.01582 | +18.4%, +3.7% |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 7.038 | -4.0% | cell_rise | 0.01 | 0.0005, 0.03678 | +4.3%, +3.1% |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 7.038 | -4.0% | cell_fall | 0.01 | 0.0005, 0.03678 | +4.2%, +2.9% |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.199 | -4.8% | cell_rise | 0.01 | 0.0005, 0.05229 | +5.4%, +3.4% i |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.199 | -4.8% | cell_fall | 0.01 | 0.0005, 0.05229 | +4.8%, +3.2% i |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.877 | -8.6% | cell_rise | 0.01 | 0.0005, 0.02274 | +8.0%, +6.0% i |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.877 | -8.6% | cell_fall | 0.01 | 0.0005, 0.01455 | +7.4%, +5.7% i |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.564 | -13.6% | cell_rise | 0.01 | 0.0005, 0.02248 | +9.6%, +7.4% |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.564 | -13.6% | cell_fall | 0.01 | 0.0005, 0.02248 | +8.0%, +6.2% |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 3.339 | -10.8% | cell_rise | 0.01 | 0.0005, 0.02224 | +5.3%, +4.2% i |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 3.339 | -10.8% | cell_fall | 0.01 | 0.0005, 0.02224 | +5.4%, +4.2% i |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 2.812 | -16.9% | cell_rise | 0.01 | 0.0005, 0.02224 | +6.8%, +5.1% i |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 2.812 | -16.9% | cell_fall | 0.01 | 0.0005, 0.02224 | +6.2%, +4.8% i |
+| prelay_buf_hv_4 | tt_025C_3v30 | 3.314 | -11.4% | cell_rise | 0.01 | 0.0005, 0.01634 | +6.5%, +4.2% |
+| prelay_buf_hv_4 | tt_025C_3v30 | 3.314 | -11.4% | cell_fall | 0.01 | 0.0005, 0.01634 | +5.9%, +3.8% |
+| prelay_buf_hv_4 | tt_025C_1v80 | 2.805 | -17.1% | cell_rise | 0.01 | 0.0005, 0.01072 | +8.7%, +5.4% |
+| prelay_buf_hv_4 | tt_025C_1v80 | 2.805 | -17.1% | cell_fall | 0.01 | 0.0005, 0.01072 | +7.1%, +5.0% |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 6.778, 6.880 | -9.5%, -6.5% | cell_rise | 0.01 | 0.0005, 0.009841 | +25.6%, +5.0% i |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 6.778, 6.880 | -9.5%, -6.5% | cell_fall | 0.01 | 0.0005, 0.02657 | +35.2%, +2.7% i |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 5.658, 5.644 | -16.4%, -14.8% | cell_rise | 0.01 | 0.0005, 0.01078 | +36.9%, +5.3% |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 5.658, 5.644 | -16.4%, -14.8% | cell_fall | 0.01 | 0.0005, 0.01078 | +25.5%, +5.6% |
 
 prelay_inv_hvt_1 has no figures in figures_without_geometry.json, because it joined the CI sample after that build, and so is not compared.

@@ -5,18 +5,18 @@ do not edit.
 
 ## 1 Runs
 
-`make library` ran on commit 64f03d2 with reports/library.md, reports/noise_library.md as the run left them, and its sign-offs ended on 2026-12-25 (UTC). Each library file below was judged by the `signoff run` of its configuration.
+`make library` ran on commit d3bb763 with decks/capacitance.sp.j2, doc/design_review.rst, doc/method.rst, liberty/calibration__ff_n40C_1v95.lib, liberty/calibration__ss_100C_1v60.lib, liberty/calibration__tt_025C_1v80.lib, liberty/calibration_extracted__tt_025C_1v80.lib, liberty/prelay__tt_025C_1v80.lib, liberty/prelay_hv__tt_025C_3v30.lib, prelay/characterise.py, reports/calibration.md, reports/cells.md, reports/energy.md, reports/errors.md, reports/noise.md, reports/noise_library.md, reports/timed_paths.md, signoff/calibration.toml, signoff/calibration_extracted.toml, signoff/library.toml, signoff/library_hv.toml, signoff/prelay.toml, signoff/prelay_hv.toml, tests/test_characterise.py, tests/test_path.py, tests/test_second_simulation.py as the run left them, and its sign-offs ended on 2026-12-26 (UTC). Each library file below was judged by the `signoff run` of its configuration.
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| library | 1.6c | OPEN | build/library/prelay__ff_n40C_1v95.lib | 6d919443094e04ee |
-| library | 1.6c | OPEN | build/library/prelay__ss_100C_1v60.lib | abe663679d28cc54 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v20.lib | e6641a75bdc04ee8 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v50.lib | b22b4c15539b7198 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v80.lib | 6b2e31181ed946b6 |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_1v80.lib | 8ba5110ae40f0f72 |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_2v50.lib | 87b36a007d7622aa |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_3v30.lib | 7119c661f637e87d |
+| library | 1.6c | OPEN | build/library/prelay__ff_n40C_1v95.lib | edf9cdc7819b9f7c |
+| library | 1.6c | OPEN | build/library/prelay__ss_100C_1v60.lib | 7e56f206feb50123 |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v20.lib | 506cd1dc25d61da9 |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v50.lib | ee36a2f1585e6932 |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v80.lib | ebf047b1e9b4afe3 |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_1v80.lib | b74a6d4385620184 |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_2v50.lib | ed933c367393672e |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_3v30.lib | c31c578c7e900e8e |
 
 The checks below did not pass.
 
@@ -102,7 +102,7 @@ signoff re-simulates each delay and slew table at grid points, between points an
 
 ## 4 The gcd design
 
-Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prelay__tt_025C_1v80 (SHA-256 6b2e31181ed946b6) with the flip-flops of sky130_fd_sc_hd__tt_025C_1v80, and OpenSTA timed the mapped netlist with both libraries and the flow's constraints (Yosys 0.69+post, OpenSTA 3.1.0). Neither tool printed a warning or an error beyond the two latch warnings that synth/map_gcd.tcl expects. The cells of the 433 instances are counted below.
+Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prelay__tt_025C_1v80 (SHA-256 ebf047b1e9b4afe3) with the flip-flops of sky130_fd_sc_hd__tt_025C_1v80, and OpenSTA timed the mapped netlist with both libraries and the flow's constraints (Yosys 0.69+post, OpenSTA 3.1.0). Neither tool printed a warning or an error beyond the two latch warnings that synth/map_gcd.tcl expects. The cells of the 433 instances are counted below.
 
 | Cell | Library | Instances |
 |------|---------|----------:|
@@ -111,86 +111,86 @@ Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prel
 | sky130_fd_sc_hd__edfxtp_1 | sky130_fd_sc_hd__tt_025C_1v80 | 32 |
 | sky130_fd_sc_hd__dfxtp_1 | sky130_fd_sc_hd__tt_025C_1v80 | 3 |
 
-The worst max path of clock group core_clock runs from _762_ to _761_: data arrival 2.8283 ns, required 0.7240 ns and slack -2.1042 ns. The total negative slack is -82.8666 ns and the worst min slack 0.3652 ns. The flow's clock of 1.1 ns is set for the kit's hd cells. The cells of the path are given below.
+The worst max path of clock group core_clock runs from _762_ to _761_: data arrival 2.9331 ns, required 0.7240 ns and slack -2.2091 ns. The total negative slack is -89.7951 ns and the worst min slack 0.3683 ns. The flow's clock of 1.1 ns is set for the kit's hd cells. The cells of the path are given below.
 
 | Pin | Cell | Edge | Increment (ns) | Time (ns) |
 |-----|------|------|---------------:|----------:|
 | _762_/CLK | sky130_fd_sc_hd__edfxtp_1 | rise | 0.0000 | 0.0000 |
-| _762_/Q | sky130_fd_sc_hd__edfxtp_1 | fall | 0.3539 | 0.3539 |
-| _698_/A | prelay_inv_hvt_1 | fall | 0.0000 | 0.3539 |
-| _698_/Y | prelay_inv_hvt_1 | rise | 0.0785 | 0.4324 |
-| _744_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.4324 |
-| _744_/Y | prelay_nand2_hvt_1 | fall | 0.0512 | 0.4837 |
-| _350_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.4837 |
-| _350_/Y | prelay_nand2_hvt_1 | rise | 0.0619 | 0.5456 |
-| _351_/A | prelay_inv_hvt_1 | rise | 0.0000 | 0.5456 |
-| _351_/Y | prelay_inv_hvt_1 | fall | 0.0301 | 0.5757 |
-| _352_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.5757 |
-| _352_/Y | prelay_nand2_hvt_1 | rise | 0.0622 | 0.6379 |
-| _353_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.6379 |
-| _353_/Y | prelay_nand2_hvt_1 | fall | 0.0529 | 0.6908 |
-| _358_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.6908 |
-| _358_/Y | prelay_nand2_hvt_1 | rise | 0.0603 | 0.7511 |
-| _359_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.7511 |
-| _359_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 0.8131 |
-| _361_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.8131 |
-| _361_/Y | prelay_nand2_hvt_1 | rise | 0.0598 | 0.8729 |
-| _364_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.8729 |
-| _364_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 0.9113 |
-| _365_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.9113 |
-| _365_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 0.9785 |
-| _366_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.9785 |
-| _366_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.0404 |
-| _368_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.0404 |
-| _368_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 1.1002 |
-| _371_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.1002 |
-| _371_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 1.1386 |
-| _372_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.1386 |
-| _372_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 1.2058 |
-| _373_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.2058 |
-| _373_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.2678 |
-| _375_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.2678 |
-| _375_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 1.3275 |
-| _378_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.3275 |
-| _378_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 1.3659 |
-| _379_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.3659 |
-| _379_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 1.4331 |
-| _380_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.4331 |
-| _380_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.4950 |
-| _382_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.4950 |
-| _382_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 1.5548 |
-| _385_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.5548 |
-| _385_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 1.5931 |
-| _386_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.5931 |
-| _386_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 1.6604 |
-| _387_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.6604 |
-| _387_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.7223 |
-| _389_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.7223 |
-| _389_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 1.7820 |
-| _392_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.7820 |
-| _392_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 1.8204 |
-| _393_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.8204 |
-| _393_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 1.8876 |
-| _394_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.8876 |
-| _394_/Y | prelay_nand2_hvt_1 | fall | 0.0620 | 1.9496 |
-| _396_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.9496 |
-| _396_/Y | prelay_nand2_hvt_1 | rise | 0.0597 | 2.0093 |
-| _399_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.0093 |
-| _399_/Y | prelay_nand2_hvt_1 | fall | 0.0384 | 2.0477 |
-| _400_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.0477 |
-| _400_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 2.1149 |
-| _401_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.1149 |
-| _401_/Y | prelay_nand2_hvt_1 | fall | 0.0619 | 2.1768 |
-| _402_/A | prelay_inv_hvt_1 | fall | 0.0000 | 2.1768 |
-| _402_/Y | prelay_inv_hvt_1 | rise | 0.0626 | 2.2394 |
-| _513_/A | prelay_nand2_hvt_1 | rise | 0.0000 | 2.2394 |
-| _513_/Y | prelay_nand2_hvt_1 | fall | 0.0376 | 2.2770 |
-| _516_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.2770 |
-| _516_/Y | prelay_nand2_hvt_1 | rise | 0.0654 | 2.3424 |
-| _629_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.3424 |
-| _629_/Y | prelay_nand2_hvt_1 | fall | 0.0433 | 2.3857 |
-| _630_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.3857 |
-| _630_/Y | prelay_nand2_hvt_1 | rise | 0.4425 | 2.8283 |
-| _761_/DE | sky130_fd_sc_hd__edfxtp_1 | rise | 0.0000 | 2.8283 |
+| _762_/Q | sky130_fd_sc_hd__edfxtp_1 | fall | 0.3550 | 0.3550 |
+| _698_/A | prelay_inv_hvt_1 | fall | 0.0000 | 0.3550 |
+| _698_/Y | prelay_inv_hvt_1 | rise | 0.0826 | 0.4376 |
+| _744_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.4376 |
+| _744_/Y | prelay_nand2_hvt_1 | fall | 0.0530 | 0.4906 |
+| _350_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.4906 |
+| _350_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 0.5578 |
+| _351_/A | prelay_inv_hvt_1 | rise | 0.0000 | 0.5578 |
+| _351_/Y | prelay_inv_hvt_1 | fall | 0.0314 | 0.5892 |
+| _352_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.5892 |
+| _352_/Y | prelay_nand2_hvt_1 | rise | 0.0667 | 0.6559 |
+| _353_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.6559 |
+| _353_/Y | prelay_nand2_hvt_1 | fall | 0.0548 | 0.7107 |
+| _358_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.7107 |
+| _358_/Y | prelay_nand2_hvt_1 | rise | 0.0651 | 0.7758 |
+| _359_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.7758 |
+| _359_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 0.8400 |
+| _361_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.8400 |
+| _361_/Y | prelay_nand2_hvt_1 | rise | 0.0625 | 0.9025 |
+| _364_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.9025 |
+| _364_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 0.9418 |
+| _365_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.9418 |
+| _365_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.0139 |
+| _366_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.0139 |
+| _366_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.0781 |
+| _368_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.0781 |
+| _368_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.1405 |
+| _371_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.1405 |
+| _371_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.1799 |
+| _372_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.1799 |
+| _372_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.2520 |
+| _373_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.2520 |
+| _373_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.3161 |
+| _375_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.3161 |
+| _375_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.3786 |
+| _378_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.3786 |
+| _378_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.4179 |
+| _379_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.4179 |
+| _379_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.4900 |
+| _380_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.4900 |
+| _380_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.5542 |
+| _382_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.5542 |
+| _382_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.6166 |
+| _385_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.6166 |
+| _385_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.6559 |
+| _386_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.6559 |
+| _386_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.7280 |
+| _387_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.7280 |
+| _387_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.7922 |
+| _389_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.7922 |
+| _389_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.8546 |
+| _392_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.8546 |
+| _392_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.8940 |
+| _393_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.8940 |
+| _393_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.9660 |
+| _394_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.9660 |
+| _394_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 2.0302 |
+| _396_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.0302 |
+| _396_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 2.0927 |
+| _399_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.0927 |
+| _399_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 2.1320 |
+| _400_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.1320 |
+| _400_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 2.2041 |
+| _401_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.2041 |
+| _401_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 2.2683 |
+| _402_/A | prelay_inv_hvt_1 | fall | 0.0000 | 2.2683 |
+| _402_/Y | prelay_inv_hvt_1 | rise | 0.0675 | 2.3358 |
+| _513_/A | prelay_nand2_hvt_1 | rise | 0.0000 | 2.3358 |
+| _513_/Y | prelay_nand2_hvt_1 | fall | 0.0394 | 2.3752 |
+| _516_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.3752 |
+| _516_/Y | prelay_nand2_hvt_1 | rise | 0.0698 | 2.4450 |
+| _629_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.4450 |
+| _629_/Y | prelay_nand2_hvt_1 | fall | 0.0446 | 2.4896 |
+| _630_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.4896 |
+| _630_/Y | prelay_nand2_hvt_1 | rise | 0.4435 | 2.9331 |
+| _761_/DE | sky130_fd_sc_hd__edfxtp_1 | rise | 0.0000 | 2.9331 |
 
 report_check_types -max_slew -max_capacitance -violators listed no violator.

@@ -11,10 +11,10 @@ The run read the files below, with the SHA-256 digests given.
 | File | SHA-256 |
 |------|---------|
 | paper.yaml | 8bdf98d9c84b42c0 |
-| prelay__tt_025C_1v20.lib | 48d01ad898ac4b64 |
-| prelay__tt_025C_1v80.lib | 0222f8fe1609ede3 |
-| prelay_hv__tt_025C_1v80.lib | 72cae788a82fa4b0 |
-| prelay_hv__tt_025C_3v30.lib | 04ac9e239b275192 |
+| prelay__tt_025C_1v20.lib | 380368d1ff39b426 |
+| prelay__tt_025C_1v80.lib | d3e161d4033d28e7 |
+| prelay_hv__tt_025C_1v80.lib | c0ccee9e2fc32835 |
+| prelay_hv__tt_025C_3v30.lib | 17649fa08ce224bc |
 | prelay_rpt_hv_7.sp | ed21be89a12b02f7 |
 | prelay_rpt_hvt_7.sp | 86facfd8ea0294a5 |
 | prelay_rpt_lvt_8.sp | 6d0ea36059dcc7c8 |
@@ -23,64 +23,80 @@ The run read the files below, with the SHA-256 digests given.
 
 ## 2 Paths
 
-28 of 28 paths and edges lie within the limits, the furthest at -4.62% (prelay__tt_025C_1v20/sky130_met3_prelay_rpt_lvt_8, input fall). Delays are in ns, and the STA delay is split into the cells' part and the wires' part (the increments at the repeater inputs).
+28 of 28 paths and edges lie within the limits, the furthest at -4.54% (prelay__tt_025C_1v20/sky130_met3_prelay_rpt_lvt_8, input fall). Delays are in ns, and the STA delay is split into the cells' part and the wires' part (the increments at the repeater inputs).
 
 | Library and corner | Wire | Cell | Segments | Input | STA | Cells | Wires | SDF | ngspice | Error |
 |---|---|---|--:|---|--:|--:|--:|--:|--:|--:|
-| prelay tt_025C_1v80 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | rise | 1.0643 | 1.0632 | 0.0012 | 1.0643 | 1.0782 | -1.29% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | fall | 1.1672 | 1.1661 | 0.0012 | 1.1672 | 1.1776 | -0.88% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | rise | 1.3787 | 1.3775 | 0.0012 | 1.3787 | 1.4142 | -2.51% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | fall | 1.3884 | 1.3872 | 0.0012 | 1.3884 | 1.4287 | -2.82% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | rise | 1.2380 | 1.2370 | 0.0012 | 1.2380 | 1.2612 | -1.84% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | fall | 1.4059 | 1.4048 | 0.0012 | 1.4059 | 1.4234 | -1.23% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | rise | 1.5782 | 1.4941 | 0.0841 | 1.5782 | 1.6052 | -1.68% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | fall | 1.6622 | 1.5778 | 0.0844 | 1.6622 | 1.6876 | -1.51% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | rise | 2.0629 | 1.9758 | 0.0871 | 2.0629 | 2.1277 | -3.05% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | fall | 2.0706 | 1.9831 | 0.0874 | 2.0706 | 2.1417 | -3.32% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | rise | 1.8456 | 1.7615 | 0.0841 | 1.8456 | 1.8846 | -2.07% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | fall | 1.9870 | 1.9025 | 0.0844 | 1.9870 | 2.0174 | -1.51% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | rise | 2.7440 | 2.7429 | 0.0012 | 2.7440 | 2.8516 | -3.77% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | fall | 3.2195 | 3.2183 | 0.0012 | 3.2195 | 3.3313 | -3.36% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | rise | 2.4862 | 2.4851 | 0.0012 | 2.4862 | 2.5781 | -3.56% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | fall | 2.5234 | 2.5224 | 0.0012 | 2.5234 | 2.6361 | -4.28% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | rise | 4.0329 | 4.0319 | 0.0012 | 4.0329 | 4.1887 | -3.72% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | fall | 5.1566 | 5.1556 | 0.0012 | 5.1566 | 5.3040 | -2.78% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | rise | 4.0483 | 3.9634 | 0.0849 | 4.0483 | 4.2357 | -4.42% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | fall | 4.4349 | 4.3499 | 0.0851 | 4.4349 | 4.6286 | -4.18% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | rise | 3.6852 | 3.5977 | 0.0876 | 3.6852 | 3.8438 | -4.13% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | fall | 3.7153 | 3.6276 | 0.0879 | 3.7153 | 3.8954 | -4.62% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | rise | 6.0574 | 5.9725 | 0.0849 | 6.0574 | 6.3201 | -4.16% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | fall | 6.9707 | 6.8857 | 0.0851 | 6.9707 | 7.2290 | -3.57% |
-| prelay_hv tt_025C_3v30 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | rise | 2.1407 | 2.1395 | 0.0012 | 2.1407 | 2.1616 | -0.97% |
-| prelay_hv tt_025C_3v30 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | fall | 2.1477 | 2.1466 | 0.0012 | 2.1477 | 2.1695 | -1.01% |
-| prelay_hv tt_025C_1v80 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | rise | 5.2202 | 5.2190 | 0.0012 | 5.2202 | 5.3920 | -3.19% |
-| prelay_hv tt_025C_1v80 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | fall | 5.5561 | 5.5551 | 0.0012 | 5.5561 | 5.6977 | -2.48% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | rise | 1.0647 | 1.0638 | 0.0012 | 1.0647 | 1.0782 | -1.25% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | fall | 1.1676 | 1.1665 | 0.0012 | 1.1676 | 1.1776 | -0.85% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | rise | 1.3801 | 1.3790 | 0.0012 | 1.3801 | 1.4142 | -2.41% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | fall | 1.3897 | 1.3887 | 0.0012 | 1.3897 | 1.4287 | -2.73% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | rise | 1.2385 | 1.2374 | 0.0012 | 1.2385 | 1.2612 | -1.80% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | fall | 1.4064 | 1.4053 | 0.0012 | 1.4064 | 1.4234 | -1.19% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | rise | 1.5788 | 1.4947 | 0.0841 | 1.5788 | 1.6052 | -1.64% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | fall | 1.6628 | 1.5784 | 0.0844 | 1.6628 | 1.6876 | -1.47% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | rise | 2.0652 | 1.9777 | 0.0873 | 2.0652 | 2.1277 | -2.94% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | fall | 2.0727 | 1.9848 | 0.0877 | 2.0727 | 2.1417 | -3.22% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | rise | 1.8464 | 1.7624 | 0.0841 | 1.8464 | 1.8846 | -2.02% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | fall | 1.9878 | 1.9034 | 0.0844 | 1.9878 | 2.0174 | -1.47% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | rise | 2.7444 | 2.7433 | 0.0012 | 2.7444 | 2.8516 | -3.76% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | fall | 3.2200 | 3.2188 | 0.0012 | 3.2200 | 3.3313 | -3.34% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | rise | 2.4884 | 2.4872 | 0.0012 | 2.4884 | 2.5781 | -3.48% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | fall | 2.5255 | 2.5244 | 0.0012 | 2.5255 | 2.6361 | -4.20% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | rise | 4.0335 | 4.0324 | 0.0012 | 4.0335 | 4.1887 | -3.70% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | fall | 5.1573 | 5.1562 | 0.0012 | 5.1573 | 5.3040 | -2.77% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | rise | 4.0490 | 3.9641 | 0.0849 | 4.0490 | 4.2357 | -4.41% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | fall | 4.4357 | 4.3506 | 0.0851 | 4.4357 | 4.6286 | -4.17% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | rise | 3.6886 | 3.6009 | 0.0878 | 3.6886 | 3.8438 | -4.04% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | fall | 3.7187 | 3.6305 | 0.0882 | 3.7187 | 3.8954 | -4.54% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | rise | 6.0583 | 5.9734 | 0.0849 | 6.0583 | 6.3201 | -4.14% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | fall | 6.9717 | 6.8866 | 0.0851 | 6.9717 | 7.2290 | -3.56% |
+| prelay_hv tt_025C_3v30 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | rise | 2.1425 | 2.1414 | 0.0012 | 2.1425 | 2.1616 | -0.89% |
+| prelay_hv tt_025C_3v30 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | fall | 2.1493 | 2.1482 | 0.0012 | 2.1493 | 2.1695 | -0.93% |
+| prelay_hv tt_025C_1v80 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | rise | 5.2222 | 5.2211 | 0.0012 | 5.2222 | 5.3920 | -3.15% |
+| prelay_hv tt_025C_1v80 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | fall | 5.5582 | 5.5571 | 0.0012 | 5.5582 | 5.6977 | -2.45% |
 
 ## 3 Gate-loaded paths
 
-The paths of sta/gate_paths.yaml have no wire. Each stage drives the next stage's pin A and further A pins of the same cell up to its fanout, the other inputs tied where the output follows A, and the receivers' outputs are left open. OpenSTA reads the merged Liberty of the corner and the path's Verilog (sta/time_gate_path.tcl) with set_load 0 on port out, and ngspice runs the same netlists from a linear ramp of the same transition at port in. A path passes when the STA delay lies within 10% of the transistor-level delay, from 50 % at in to 50 % at out.
+The paths of sta/gate_paths.yaml have no wire. Each stage drives the next stage's pin A and further A pins of the same cell up to its fanout, the other inputs tied where the output follows A. The other load cells' outputs are left open or, where the Receiver column says so, carry a capacitor each in ngspice; OpenSTA's pin capacitance does not depend on it. OpenSTA reads the merged Liberty of the corner and the path's Verilog (sta/time_gate_path.tcl) with set_load 0 on port out, and ngspice runs the same netlists from a linear ramp of the same transition at port in. A path passes when the STA delay lies within 10% of the transistor-level delay, from 50 % at in to 50 % at out.
 
-20 of 20 paths and edges lie within the limit, the furthest at -7.12% (prelay_hv tt_025C_3v30 nand2_fanout8, input rise). Stages are given as cell and fanout, without the sky130_fd_sc_hd__ prefix, and delays in ns.
+36 of 36 paths and edges lie within the limit, the furthest at -8.29% (calibration ss_100C_1v60 nand2_chain_fanout4, input rise). Stages are given as cell and fanout, without the sky130_fd_sc_hd__ prefix, and delays in ns.
 
 | Library and corner | Path | Stages | Receiver | Slew | Input | STA | ngspice | Error |
 |---|---|---|---|--:|---|--:|--:|--:|
-| calibration ff_n40C_1v95 | ebufn_chain_fanout4 | buf_8 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.4220 | 0.4299 | -1.84% |
-| calibration ff_n40C_1v95 | ebufn_chain_fanout4 | buf_8 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.4434 | 0.4546 | -2.46% |
-| calibration tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.1420 | 0.1428 | -0.56% |
-| calibration tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.1986 | 0.1990 | -0.21% |
-| calibration_extracted tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.2060 | 0.2068 | -0.36% |
-| calibration_extracted tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.2676 | 0.2707 | -1.14% |
-| calibration tt_025C_1v80 | ebufn_fanout4 | ebufn_2 x4 | ebufn_2 | 0.05 | rise | 0.1129 | 0.1125 | +0.32% |
-| calibration tt_025C_1v80 | ebufn_fanout4 | ebufn_2 x4 | ebufn_2 | 0.05 | fall | 0.1185 | 0.1186 | -0.06% |
-| prelay_hv tt_025C_3v30 | nand2_fanout8 | prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | rise | 0.2765 | 0.2977 | -7.12% |
-| prelay_hv tt_025C_3v30 | nand2_fanout8 | prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | fall | 0.2404 | 0.2584 | -6.95% |
-| prelay_hv tt_025C_3v30 | buf_nand2_fanout8 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | rise | 0.4585 | 0.4846 | -5.38% |
-| prelay_hv tt_025C_3v30 | buf_nand2_fanout8 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | fall | 0.4391 | 0.4626 | -5.08% |
-| calibration tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1474 | 0.1507 | -2.19% |
-| calibration tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2229 | 0.2310 | -3.50% |
-| calibration ss_100C_1v60 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.2246 | 0.2309 | -2.72% |
-| calibration ss_100C_1v60 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2971 | 0.3072 | -3.29% |
-| calibration ff_n40C_1v95 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1069 | 0.1085 | -1.44% |
-| calibration ff_n40C_1v95 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2042 | 0.2185 | -6.54% |
-| calibration_extracted tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1774 | 0.1816 | -2.30% |
-| calibration_extracted tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2629 | 0.2718 | -3.27% |
+| calibration ff_n40C_1v95 | ebufn_chain_fanout4 | buf_8 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.4471 | 0.4299 | +4.00% |
+| calibration ff_n40C_1v95 | ebufn_chain_fanout4 | buf_8 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.4448 | 0.4546 | -2.16% |
+| calibration tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.1429 | 0.1428 | +0.07% |
+| calibration tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.2056 | 0.1990 | +3.31% |
+| calibration_extracted tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.2070 | 0.2068 | +0.08% |
+| calibration_extracted tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.2756 | 0.2708 | +1.78% |
+| calibration tt_025C_1v80 | ebufn_fanout4 | ebufn_2 x4 | ebufn_2 | 0.05 | rise | 0.1171 | 0.1125 | +4.05% |
+| calibration tt_025C_1v80 | ebufn_fanout4 | ebufn_2 x4 | ebufn_2 | 0.05 | fall | 0.1189 | 0.1186 | +0.28% |
+| prelay_hv tt_025C_3v30 | nand2_fanout8 | prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | rise | 0.3047 | 0.2977 | +2.35% |
+| prelay_hv tt_025C_3v30 | nand2_fanout8 | prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | fall | 0.2677 | 0.2584 | +3.62% |
+| prelay_hv tt_025C_3v30 | buf_nand2_fanout8 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | rise | 0.4897 | 0.4846 | +1.05% |
+| prelay_hv tt_025C_3v30 | buf_nand2_fanout8 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | fall | 0.4688 | 0.4626 | +1.34% |
+| calibration tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1509 | 0.1507 | +0.13% |
+| calibration tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2440 | 0.2310 | +5.64% |
+| calibration ss_100C_1v60 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.2320 | 0.2309 | +0.48% |
+| calibration ss_100C_1v60 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.3283 | 0.3072 | +6.87% |
+| calibration ff_n40C_1v95 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1094 | 0.1085 | +0.86% |
+| calibration ff_n40C_1v95 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2275 | 0.2185 | +4.12% |
+| calibration_extracted tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1815 | 0.1816 | -0.04% |
+| calibration_extracted tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2856 | 0.2718 | +5.08% |
+| calibration tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.4489 | 0.4776 | -6.00% |
+| calibration tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.5162 | 0.5303 | -2.65% |
+| calibration ss_100C_1v60 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.6620 | 0.7218 | -8.29% |
+| calibration ss_100C_1v60 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.7235 | 0.7586 | -4.63% |
+| calibration_extracted tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.5356 | 0.5764 | -7.07% |
+| calibration_extracted tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.6050 | 0.6300 | -3.97% |
+| calibration ss_100C_1v60 | inv_chain_fanout4 | buf_8 x1, inv_1 x4, inv_1 x4, inv_1 x4, inv_1 x4 | inv_1 | 0.2 | rise | 0.5445 | 0.5701 | -4.49% |
+| calibration ss_100C_1v60 | inv_chain_fanout4 | buf_8 x1, inv_1 x4, inv_1 x4, inv_1 x4, inv_1 x4 | inv_1 | 0.2 | fall | 0.6301 | 0.6455 | -2.38% |
+| prelay_hv tt_025C_3v30 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | rise | 1.0278 | 1.1181 | -8.08% |
+| prelay_hv tt_025C_3v30 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | fall | 1.0344 | 1.0980 | -5.80% |
+| calibration tt_025C_1v80 | inv_fanout16 | inv_1 x16 | inv_1 | 0.05 | rise | 0.1098 | 0.1089 | +0.81% |
+| calibration tt_025C_1v80 | inv_fanout16 | inv_1 x16 | inv_1 | 0.05 | fall | 0.3047 | 0.3196 | -4.67% |
+| calibration tt_025C_1v80 | inv_fanout48_loaded | inv_1 x48 | inv_1, 2 fF on each output | 0.05 | rise | 0.2799 | 0.2791 | +0.27% |
+| calibration tt_025C_1v80 | inv_fanout48_loaded | inv_1 x48 | inv_1, 2 fF on each output | 0.05 | fall | 0.8448 | 0.8411 | +0.43% |
+| prelay tt_025C_1v80 | inv_fanout48_loaded | prelay_inv_hvt_1 x48 | prelay_inv_hvt_1, 2 fF on each output | 0.05 | rise | 0.2813 | 0.2806 | +0.24% |
+| prelay tt_025C_1v80 | inv_fanout48_loaded | prelay_inv_hvt_1 x48 | prelay_inv_hvt_1, 2 fF on each output | 0.05 | fall | 0.8306 | 0.8258 | +0.58% |
