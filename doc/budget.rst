@@ -353,6 +353,45 @@ differ only in the capacitance decks' measures, and the difference was not
 traced further. The run took 2,668 s, 44.5 minutes, which leaves 932 s
 (15.5 minutes) of the specification's 60 minutes.
 
+1.4 Capacitance from a ramp at max_transition
+---------------------------------------------
+
+cfebdaf drives each input of the capacitance decks from a ramp at its
+``max_transition`` (1.5 to 5.3 ns, where it was 0.1 ns; doc/method.rst,
+section 4) and adds eight gate-loaded paths to sta/gate_paths.yaml (18
+sessions of two points and 18 OpenSTA runs in all). The clean-clone run of
+cfebdaf on two cores with an empty HOME was green on 2026-12-26; a ``make
+library JOBS=4`` ran from its cache on four of the other cores for the
+run's first 114 s.
+
+=====================================  ===========  ===========
+Stage                                  2 cores,     2 cores,
+                                       7a6047e      cfebdaf
+=====================================  ===========  ===========
+set-up and extraction                  37 s         37 s
+library (``prelay lib``, merges)       1,755 s      1,582 s
+tests (netlists and ``pytest``)        66 s         81 s
+margin, immunity and propagation       23 s         25 s
+crosstalk (``make check-xtalk``)       27 s         29 s
+timed paths (``make check-paths``)     42 s         58 s
+line energy (``make energy``)          57 s         56 s
+sign-off                               378 s        355 s
+mapping, disable playback, reports     55 s         54 s
+energy playback                        225 s        213 s
+total                                  2,668 s      2,490 s
+=====================================  ===========  ===========
+
+``make check-paths`` took 58 s, of which the gate-loaded paths took 32 s
+after the repeated lines (18 s in the run of 7a6047e). The library stage
+ran the same 35,314 points in 1,582 s; the capacitance decks now run
+transients three to eight times as long, and the 173 s by which the stage was shorter
+than in the run of 7a6047e lies within the 204 s by which the whole runs of
+7a6047e and 402a879 differed (2,668 s and 2,872 s, both alone on the
+machine, 402a879 changing only documents), so it is not set down to the
+change. The run
+took 2,490 s, 41.5 minutes, which leaves 1,110 s (18.5 minutes) of the
+specification's 60 minutes.
+
 2 Engine overhead
 =================
 

@@ -350,8 +350,12 @@ chain of gates is timed fast. The gate-loaded paths of sta/gate_paths.yaml
 hold both within 10 % (reports/timed_paths.md, section 3): nand2_2
 driving eight nand2_2 behind buf_8 at +6.87 % and the chain of four
 nand2_2 at -8.29 %, both at ss_100C_1v60, are the two ends (make
-check-gate-paths, 2026-12-26).
-Paths of the same kind outside that file, run once with a path file of
+check-gate-paths, 2026-12-26). The ramp was chosen by timing those rows
+on libraries with figures from other ramps, output loads and charge
+windows in their place (the charge up to the threshold from a 0.1 ns
+ramp, over the whole swing, over the 20-80 % window and their means each
+left 2 to 12 rows outside 10 %), so the rows do not test the choice
+independently. Paths of the same kind outside that file, run once with a path file of
 their own (prelay check-gate-paths --paths, 2026-12-26, not in CI), miss
 10 % both ways: clkinv_4 driving 16 inv_1 from port in at 0.05 ns is timed
 10.3 % slow at tt_025C_1v80 and 13.8 % slow at ss_100C_1v60 for a falling

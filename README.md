@@ -30,8 +30,8 @@ project.
     make lib     # set-up, the kit cells' extraction, then the libraries of the cell lists
     make test    # set-up, libraries, pytest, signoff run on every configuration, own checks, reports
 
-`make lib` took 1,755 s on two cores (the run of 7a6047e), as
-doc/budget.rst records; `make test` runs it first and took 44.5 minutes on
+`make lib` took 1,582 s on two cores (the run of cfebdaf), as
+doc/budget.rst records; `make test` runs it first and took 41.5 minutes on
 two cores in all (the same run). To try one cell
 first, copy cells/ci.yaml, keep one cell and the corners of its library,
 and name the copy alone:

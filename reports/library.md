@@ -5,7 +5,7 @@ do not edit.
 
 ## 1 Runs
 
-`make library` ran on commit d3bb763 with decks/capacitance.sp.j2, doc/design_review.rst, doc/method.rst, liberty/calibration__ff_n40C_1v95.lib, liberty/calibration__ss_100C_1v60.lib, liberty/calibration__tt_025C_1v80.lib, liberty/calibration_extracted__tt_025C_1v80.lib, liberty/prelay__tt_025C_1v80.lib, liberty/prelay_hv__tt_025C_3v30.lib, prelay/characterise.py, reports/calibration.md, reports/cells.md, reports/energy.md, reports/errors.md, reports/noise.md, reports/noise_library.md, reports/timed_paths.md, signoff/calibration.toml, signoff/calibration_extracted.toml, signoff/library.toml, signoff/library_hv.toml, signoff/prelay.toml, signoff/prelay_hv.toml, tests/test_characterise.py, tests/test_path.py, tests/test_second_simulation.py as the run left them, and its sign-offs ended on 2026-12-26 (UTC). Each library file below was judged by the `signoff run` of its configuration.
+`make library` ran on commit cfebdaf with reports/noise_library.md as the run left them, and its sign-offs ended on 2026-12-26 (UTC). Each library file below was judged by the `signoff run` of its configuration.
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
