@@ -381,8 +381,7 @@ def run(build, jobs, output, file=PATH_FILE, log=print):
 # ---- report ---------------------------------------------------------------
 
 ROW_KEYS = ("path", "library", "corner", "slew_ns", "stages", "receiver", "receiver_load_ff",
-            "edge",
-            "output_edge", "sta_ns", "spice_ns", "error", "pass")
+            "edge", "output_edge", "sta_ns", "spice_ns", "error", "pass")
 SUMMARY_KEYS = ("limit", "file", "ngspice", "sta", "rows")
 
 

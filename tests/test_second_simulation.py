@@ -110,6 +110,7 @@ def test_capacitance_against_ac_charge_path(setting):
     for name in ("rise_capacitance", "fall_capacitance"):
         assert float(pin(committed, "A")[name]) == pytest.approx(float(written[name]), rel=1e-3)
 
+
 def test_leakage_against_held_transient(setting):
     vdd = setting["corner"].vdd
     written = {str(group["when"]).strip('"'): float(group["value"])
