@@ -36,12 +36,16 @@ def _path(stages, receiver=EBUFN, **changes):
 
 def test_committed_path_file_reads():
     found = gate_path.read()
-    assert len(found) == 18
+    assert len(found) == 28
     titles = {item.title: item for item in found}
     assert "calibration__ff_n40C_1v95/ebufn_chain_fanout4" in titles
     assert "prelay_hv__tt_025C_3v30/buf_nand2_fanout8" in titles
     assert titles["calibration__ss_100C_1v60/nand2_chain_fanout4"].receiver_load_ff == 0
     assert titles["prelay__tt_025C_1v80/inv_fanout48_loaded"].receiver_load_ff == 2
+    assert titles["calibration__tt_025C_1v80/inv_fanout16_loaded"].receiver_load_ff == 5
+    for corner in ("tt_025C_3v30", "tt_025C_2v50", "tt_025C_1v80"):
+        assert f"prelay_hv__{corner}/nand2_chain_fanout4" in titles
+    assert "prelay__tt_025C_1v20/nand2_chain_fanout4" in titles
 
 
 def _write(tmp_path, record):
