@@ -958,5 +958,12 @@ ngspice decks of the kit's inv_1, nand2_2 and ebufn_2 at tt, 1.8 V and
      - high
      - With the 0.1 ns ramp, chains of four and port fanouts of 16 and 48
        timed 10 to 18 % fast (issue 50).
-     - Ramp at ``max_transition``; 36 rows within 8.3 %.
+     - Ramp at ``max_transition`` (row C9 gives the window and bound).
+     - ``make check-paths`` in CI
+   * - C9
+     - high
+     - Fast nets into rising receivers timed 13.8 % slow, reduced-supply
+       chains 14.7 % fast (issue 53).
+     - Rising charge to 80 %; no definition holds 10 %, so gate-loaded
+       paths hold one wider bound (method, section 4).
      - ``make check-paths`` in CI

@@ -309,60 +309,83 @@ transitions within 0.16 ps of each other.
 =========================================
 
 The capacitance of an input pin is the load that it presents to a driving
-edge up to the timing threshold. A full-swing ramp drives the pin with 1 fF
-on the output, and the charge drawn until the pin crosses the input
-threshold (50 % of vdd) is divided by the swing up to that crossing, for
-the rising ramp as ``rise_capacitance`` and for the falling ramp as
-``fall_capacitance``. ``capacitance`` is their mean. The largest figure over
-the sensitising side states is written. The ramp's 20-80 % time is the
-pin's ``max_transition``, the end of its slew axes in cells/grids.yaml:
-1.5 ns for the kit cells at tt_025C_1v80 and ff_n40C_1v95 and for the own
-cells at the two corners whose libraries are committed, 5 ns for the kit
-cells at ss_100C_1v60 and for buf_8 everywhere, and 1.5 to 5.3 ns for the
-own cells at their other corners. On so slow an edge the
-receiver's output moves before its input reaches the threshold, so the
-Miller charge of that move is drawn before the crossing and loads the
-driving edge before its delay is measured. The figure is therefore the
-largest charge before the threshold that a receiver draws on a net that the
-library allows; on a faster net the output lags and draws part of it after
-the crossing. At tt_025C_1v80 the rising figure of inv_1 A is 2.29 fF and
-the falling one 1.65 fF, where the charge over the whole swing is 2.06 fF
-for both (section 7); from a 0.1 ns ramp the rising figure is 1.93 fF. The
-charge that flows after the crossing is left out. OpenSTA takes
-``rise_capacitance`` for a rising net and ``fall_capacitance`` for a
-falling one. The cell's model (build/tables) also keeps the charge over
-the whole swing, which the line energy's hand check takes (section 12).
+edge. A full-swing ramp drives the pin with 1 fF on the output. The charge
+drawn until a rising pin reaches the upper slew threshold (80 % of vdd) is
+divided by that swing and written as ``rise_capacitance``; the charge drawn
+until a falling pin crosses the input threshold (50 % of vdd) is divided by
+that swing and written as ``fall_capacitance``. ``capacitance`` is their
+mean. The largest figure over the sensitising side states is written. The
+ramp's 20-80 % time is the pin's ``max_transition``, the end of its slew
+axes in cells/grids.yaml: 1.5 ns for the kit cells at tt_025C_1v80 and
+ff_n40C_1v95 and for the own cells at the two corners whose libraries are
+committed, 5 ns for the kit cells at ss_100C_1v60 and for buf_8
+everywhere, and 1.5 to 5.3 ns for the own cells at their other corners.
+
+The inputs of these cells drive inverting stages. A rising pin draws the
+Miller charge of its falling output near the threshold: before the crossing
+on a slow net and after it on a fast one. Up to 80 % of the swing the
+figure holds that charge on both: for inv_1 A at tt_025C_1v80 it lies
+between 2.170 and 2.179 fF for ramps of 0.1 to 1.5 ns, where the charge up
+to the threshold runs from 1.93 to 2.29 fF. Over ramps from 0.1 ns to
+``max_transition`` it still moves by 14 % for nand2_2 at ss_100C_1v60 and
+by 36 % for prelay_nand2_hv_2 at tt_025C_1v80 of prelay_hv. A falling pin
+draws its output's Miller charge after the threshold at every edge rate,
+and its charge up to the threshold lies between 1.63 and 1.66 fF for inv_1
+A over the same ramps (probe decks outside the repository, copies of the
+capacitance deck with the pin current written out, 2026-12-26). That charge
+after the crossing is left out. At tt_025C_1v80 the rising figure of inv_1
+A is 2.18 fF and the falling one 1.65 fF, where the charge over the whole
+swing is 2.06 fF for both (section 7). OpenSTA takes ``rise_capacitance``
+for a rising net and ``fall_capacitance`` for a falling one. The cell's
+model (build/tables) also keeps the charge over the whole swing, which the
+line energy's hand check takes (section 12).
 
 signoff compares pin capacitance with the charge over the whole swing,
 which is a different quantity: for clkinv_4 A falling at tt_025C_1v80 it
-found 8.98 fF against the written 6.65 fF, a factor of 1.35, and passed
-every other pin of the calibration set, in a run of signoff 1.6c on
-calibration with capacitance compared (2026-12-26). The configurations
-therefore declare capacitance in ``[models] differs``, and the figure is
-checked against a second simulation (section 7).
+found 8.98 fF against the written 6.65 fF, a factor of 1.35, and it passed
+the other 20 pin items, in a run of signoff 1.6c on calibration with
+capacitance compared (``--only arcs`` on the libraries written by this
+definition, 2026-12-26). The
+configurations therefore declare capacitance in ``[models] differs``, and
+the figure is checked against a second simulation (section 7).
 
-One figure per pin and edge cannot follow every receiver's edge rate and
-output load. A net faster than ``max_transition`` is timed slow, because
-its receivers draw part of the written charge after the crossing, and the
-charge left out after the crossing still slows the second half of a
-falling driving edge, so the slew that OpenSTA passes on is fast and a
-chain of gates is timed fast. The gate-loaded paths of sta/gate_paths.yaml
-hold both within 10 % (reports/timed_paths.md, section 3): nand2_2
-driving eight nand2_2 behind buf_8 at +6.87 % and the chain of four
-nand2_2 at -8.29 %, both at ss_100C_1v60, are the two ends (make
-check-gate-paths, 2026-12-26). The ramp was chosen by timing those rows
-on libraries with figures from other ramps, output loads and charge
-windows in their place (the charge up to the threshold from a 0.1 ns
-ramp, over the whole swing, over the 20-80 % window and their means each
-left 2 to 12 rows outside 10 %), so the rows do not test the choice
-independently. Paths of the same kind outside that file, run once with a path file of
-their own (prelay check-gate-paths --paths, 2026-12-26, not in CI), miss
-10 % both ways: clkinv_4 driving 16 inv_1 from port in at 0.05 ns is timed
-10.3 % slow at tt_025C_1v80 and 13.8 % slow at ss_100C_1v60 for a falling
-input, whose receivers rise on a fast net, and the chains of four NAND2 at
-reduced supplies are timed fast, -14.7 % for prelay_nand2_hv_2 at
-tt_025C_1v80 of prelay_hv, -10.8 % at its tt_025C_2v50 and -10.6 % for
-prelay_nand2_std_2 at tt_025C_1v20.
+One figure per pin and edge cannot follow every net, so the gate-loaded
+paths of sta/gate_paths.yaml are held to 12 % of the transistor-level
+delay, one bound for the class. The specification asks 10 % of whole
+timed paths and allows, with a measured reason, one wider bound for a
+class of paths, at most twice that; the repeated lines keep 10 %
+(doc/wire.rst, section 5). The reason, from runs of 2026-12-26:
+
+* Two rows that OpenSTA times alike, inv_1 driving 16 inv_1 from port in
+  with the copies' outputs open and with 5 fF on each, take 319.6 and
+  270.4 ps in ngspice, so no figure brings both nearer than 8.3 %.
+* A chain also turns on the shape of the net. In the chain of four
+  prelay_nand2_hv_2 at tt_025C_1v80 of prelay_hv, a falling net loaded by
+  four A pins reaches 50 % within 1.2 % of OpenSTA's arrival, but its
+  20-80 % time is 0.482 ns against OpenSTA's 0.362 ns, and the next stage
+  takes 0.651 ns in the chain against 0.535 ns from a linear ramp of the
+  same 20-80 % time, the edge that the delay tables assume. A pin figure
+  makes up that shape only with charge that the pin does not draw.
+* Probe scripts outside the repository took the A figures of the row cells
+  from the charge over windows from 0 or 20 % to 50, 55, 60, 65, 70, 75,
+  80, 90 or 100 % of the swing and from ramps of 50 ps to
+  ``max_transition``, chosen apart for rise and fall. Each row's error was
+  predicted from its sensitivity to each figure, measured in OpenSTA, and
+  no pair was predicted within 10 % on every row (best 11.2 %). Timed in
+  OpenSTA, the same window for both edges left at best 14.7 % (20 pairs),
+  and the best pairs apart left 11.4 % and, for the written pair, the
+  Liberty levels of the edge's timing, 11.9 %.
+* Figures fitted to the rows of one corner reach 8.4 % at tt_025C_1v80,
+  but only inside bands as narrow as 2.15 to 2.23 fF for inv_1 A rising
+  there, and no definition of the pin's charge enters the bands of every
+  corner. A fit to the rows gives no figure to a pin that no row loads,
+  and the rows would then not test it.
+
+The bound is the whole percent above the best pair timed. ``make check-gate-paths``
+fails on any row outside it, and reports/timed_paths.md (section 3) gives
+each row's error and how many lie within 10 %. The written window was
+chosen from that scan, so the rows measure the bound rather than test the
+choice.
 
 Leakage is the power delivered by the VPWR and VPB sources at the operating
 point of each input state (``gmin=1e-15``), written as ``leakage_power``
@@ -599,10 +622,10 @@ Figure             Second simulation                                          Li
 =================  =========================================================  ======
 rise and fall      ac at 1 MHz with the pin and the output held by sources:   3 %
 capacitance        the pin's capacitance integrated from the start state
-                   over a sweep of the pin to the threshold, then its
-                   transcapacitance to the output over a sweep of the
-                   output to the level that the transient reached at the
-                   crossing (181 steps each)
+                   over a sweep of the pin to its level (80 % rising, 50 %
+                   falling), then its transcapacitance to the output over
+                   a sweep of the output to the level that the transient
+                   reached there (181 steps each)
 leakage per        transient that switches the input into the state and       10 %
 ``when``           averages the supply current from 150 ns to 200 ns
 rise_power and     separate deck with the load behind an ammeter: supply      10 %
@@ -618,12 +641,13 @@ that the transient drew between them. The check characterises inv_1 with
 the slew axis end and settling times of cells/grids.yaml at tt_025C_1v80,
 so its capacitance deck is the one that wrote the committed library, and
 it also requires the committed figures to equal its own within 0.1 %. The
-rising capacitance of inv_1 lies 39 % above the falling one and 11 % above
+rising capacitance of inv_1 lies 32 % above the falling one and 6 % above
 the charge over the whole swing, and the falling one 20 % under it (pytest
-of tests/test_second_simulation.py at tt_025C_1v80: 2.29 and 1.65 fF
-written, 2.29, 1.66 and 2.06 fF by the ac path), so a swapped edge, a
-charge over the whole swing and a factor of 2
-fail the check. The two leakage states of inv_1 differ by a factor of 12
+of tests/test_second_simulation.py at tt_025C_1v80: 2.18 and 1.65 fF
+written, 2.18, 1.66 and 2.06 fF by the ac path). The rising charge up to
+the threshold, 2.29 fF (section 4), lies 5 % above the rising figure. So a
+swapped edge, a charge over the whole swing or up to the wrong level, and a
+factor of 2 fail the check. The two leakage states of inv_1 differ by a factor of 12
 and its rising and falling internal energies by more than 20 %, so a
 swapped ``when`` or a swapped edge fails the check, as does a factor of 2. The Z capacitance of
 ebufn_2 with the driver on (TE_B low) is 2.61 fF by the same ac method,

@@ -377,11 +377,12 @@ def capacitance_pins(cell):
 
 def capacitance_swings(cell, pin, header):
     """Share of vdd over which the charge of a rising and a falling pin is
-    taken: up to the input threshold for an input, the full swing to the
-    settled state for a released output."""
+    taken: for an input, a rising pin up to the upper slew threshold and a
+    falling pin down to the input threshold (method section 4); the full
+    swing to the settled state for a released output."""
     if pin == cell.output:
         return 1.0, 1.0
-    return (header.level("input_threshold", "rise", 1.0),
+    return (header.level("slew_upper_threshold", "rise", 1.0),
             1.0 - header.level("input_threshold", "fall", 1.0))
 
 

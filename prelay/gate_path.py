@@ -18,7 +18,9 @@ class GatePathError(Exception):
 
 ROOT = Path(__file__).resolve().parent.parent
 PATH_FILE = ROOT / "sta" / "gate_paths.yaml"
-LIMIT = path.LIMIT
+# STA against ngspice over a gate-loaded path: the specification's 10 %
+# widened, by its own rule, to one bound for the class (method section 4).
+LIMIT = 0.12
 T0 = path.T0
 RAIL_SHARE = path.RAIL_SHARE
 EDGES = path.EDGES
@@ -414,8 +416,11 @@ def report_lines(data):
              "(sta/time_gate_path.tcl) with set_load 0 on port out, and ngspice runs the same "
              "netlists from a linear ramp of the same transition at port in. A path passes "
              f"when the STA delay lies within {data['limit']:.0%} of the transistor-level "
-             "delay, from 50 % at in to 50 % at out.", "",
-             f"{passed} of {len(rows)} paths and edges lie within the limit, the furthest at "
+             "delay, from 50 % at in to 50 % at out, the bound that method section 4 sets for "
+             "gate-loaded paths.", "",
+             f"{passed} of {len(rows)} paths and edges lie within the limit "
+             f"({sum(abs(row['error']) <= path.LIMIT for row in rows)} within "
+             f"{path.LIMIT:.0%}), the furthest at "
              f"{top['error']:+.2%} ({top['library']} {top['corner']} {top['path']}, input "
              f"{top['edge']}). Stages are given as cell and fanout, without the "
              "sky130_fd_sc_hd__ prefix, and delays in ns.", "",

@@ -212,7 +212,7 @@ def test_released_output_capacitance_deck_has_no_load(ebufn, calibration, header
     assert decks[("Z",)].part.columns["high_te_b"] == ["1.8", "1.8"]
 
 
-def test_input_charge_ends_at_the_threshold_and_released_output_charge_settles(
+def test_input_charge_ends_at_its_level_and_released_output_charge_settles(
         ebufn, calibration, header, models):
     jobs = characterise.capacitance_jobs(ebufn, calibration.corners[0], header, models,
                                          (1.0, 10.0), CAP_GRID)
@@ -221,7 +221,10 @@ def test_input_charge_ends_at_the_threshold_and_released_output_charge_settles(
     ramp = 1.5e-9 / share
     t1 = characterise.T0 + ramp + 1e-9
     assert float(columns[("A",)]["ramps"][0]) == pytest.approx(ramp)
-    assert float(columns[("A",)]["rise_ends"][0]) == pytest.approx(characterise.T0 + ramp / 2)
+    # a rising pin to the upper slew threshold, a falling one to the input
+    # threshold
+    assert float(columns[("A",)]["rise_ends"][0]) == pytest.approx(
+        characterise.T0 + ramp * 0.8)
     assert float(columns[("A",)]["fall_ends"][0]) == pytest.approx(t1 + ramp / 2)
     assert float(columns[("TE_B",)]["ramps"][0]) == pytest.approx(0.9e-9 / share)
     output_ramp = characterise.OUTPUT_CAP_SLEW / share
@@ -229,7 +232,7 @@ def test_input_charge_ends_at_the_threshold_and_released_output_charge_settles(
     assert float(columns[("Z",)]["rise_ends"][0]) == pytest.approx(
         characterise.T0 + output_ramp + 1e-9)
     assert columns[("Z",)]["fall_ends"] == columns[("Z",)]["stops"]
-    assert characterise.capacitance_swings(ebufn, "TE_B", header) == (0.5, 0.5)
+    assert characterise.capacitance_swings(ebufn, "TE_B", header) == (0.8, 0.5)
     assert characterise.capacitance_swings(ebufn, "Z", header) == (1.0, 1.0)
 
 

@@ -145,9 +145,10 @@ def test_output_edge_follows_the_stages(by_name, stages, receiver, rise_to):
 
 # ---- the gate ---------------------------------------------------------------------
 
-@pytest.mark.parametrize("sta, passes", [(1.0999, True), (1.1001, False), (0.9001, True),
-                                         (0.8999, False)])
-def test_sta_delay_just_inside_and_just_past_ten_percent(sta, passes):
+@pytest.mark.parametrize("sta, passes", [(1.1199, True), (1.1201, False), (0.8801, True),
+                                         (0.8799, False)])
+def test_sta_delay_just_inside_and_just_past_the_gate_path_bound(sta, passes):
+    assert gate_path.LIMIT == 0.12
     assert gate_path.compare(sta, 1.0)["pass"] is passes
 
 
@@ -241,23 +242,24 @@ def _row(name, edge, error=0.01, library="calibration"):
             "stages": [[EBUFN, 4]], "receiver": EBUFN, "receiver_load_ff": 0.0, "edge": edge,
             "output_edge": edge,
             "sta_ns": 0.1 * (1 + error), "spice_ns": 0.1, "error": error,
-            "pass": abs(error) <= 0.1}
+            "pass": abs(error) <= gate_path.LIMIT}
 
 
 def _figures(rows):
-    return {"limit": 0.1, "file": "sta/gate_paths.yaml", "ngspice": "ngspice-45",
+    return {"limit": gate_path.LIMIT, "file": "sta/gate_paths.yaml", "ngspice": "ngspice-45",
             "sta": "OpenSTA 3.1.0", "rows": rows}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_report_names_the_worst_path_in_both_orders(tmp_path, order):
-    rows = [_row("small", "rise", 0.02), _row("small", "fall", -0.01),
+    rows = [_row("small", "rise", 0.02), _row("small", "fall", -0.11),
             _row("large", "rise", -0.13), _row("large", "fall", 0.05)]
     pairs = [rows[:2], rows[2:]]
     file = tmp_path / "gate_paths.json"
     file.write_text(json.dumps(_figures(pairs[order[0]] + pairs[order[1]])))
     text = "\n".join(gate_path.report_lines(gate_path.read_figures(file)))
-    assert "3 of 4 paths and edges lie within the limit, the furthest at -13.00%" in text
+    assert ("3 of 4 paths and edges lie within the limit (2 within 10%), the furthest at "
+            "-13.00%") in text
     assert "(missed)" in text
 
 

@@ -160,7 +160,7 @@ def test_load_at_the_max_capacitance_passes():
 
 def test_pin_limits_read_the_committed_library():
     capacitance, limit = path.pin_limits(LIBRARY, "prelay_rpt_std_7")
-    assert capacitance == pytest.approx(0.0020114944) and limit == pytest.approx(1.347)
+    assert capacitance == pytest.approx(0.0020847382) and limit == pytest.approx(1.347)
 
 
 def test_pin_limits_of_a_missing_cell_fail():

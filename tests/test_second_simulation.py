@@ -79,18 +79,19 @@ def charge_path(setting, pin_from, pin_to, output_from, output_to, count=181):
 
 
 def test_capacitance_against_ac_charge_path(setting):
-    """The charge up to the input threshold is a function of the pin and
+    """The charge of a rising pin up to the upper slew threshold and of a
+    falling pin down to the input threshold is a function of the pin and
     output voltages alone in inv_1, so the small-signal capacitances
     integrated from the start state to the state that the transient reached
-    at the threshold give it again."""
+    at that level give it again."""
     vdd = setting["corner"].vdd
-    threshold = setting["header"].level("input_threshold", "rise", vdd)
-    assert setting["header"].level("input_threshold", "fall", vdd) == threshold
+    upper = setting["header"].level("slew_upper_threshold", "rise", vdd)
+    threshold = setting["header"].level("input_threshold", "fall", vdd)
     states = setting["capacitance"]
     assert len(states) == 1
     figures = states[0]
     scale = setting["header"].scale["capacitance"]
-    rise = charge_path(setting, 0.0, threshold, vdd, figures["orise"]) / threshold / scale
+    rise = charge_path(setting, 0.0, upper, vdd, figures["orise"]) / upper / scale
     fall = -charge_path(setting, vdd, threshold, 0.0, figures["ofall"]) / (vdd - threshold) / scale
     settled = charge_path(setting, 0.0, vdd, vdd, 0.0) / vdd / scale
 
