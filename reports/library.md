@@ -5,18 +5,18 @@ do not edit.
 
 ## 1 Runs
 
-`make library` ran on commit cfebdaf with reports/noise_library.md as the run left them, and its sign-offs ended on 2026-12-26 (UTC). Each library file below was judged by the `signoff run` of its configuration.
+`make library` ran on commit 5a3232c with reports/noise_library.md as the run left them, and its sign-offs ended on 2026-12-26 (UTC). Each library file below was judged by the `signoff run` of its configuration.
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| library | 1.6c | OPEN | build/library/prelay__ff_n40C_1v95.lib | edf9cdc7819b9f7c |
-| library | 1.6c | OPEN | build/library/prelay__ss_100C_1v60.lib | 7e56f206feb50123 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v20.lib | 506cd1dc25d61da9 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v50.lib | ee36a2f1585e6932 |
-| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v80.lib | ebf047b1e9b4afe3 |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_1v80.lib | b74a6d4385620184 |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_2v50.lib | ed933c367393672e |
-| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_3v30.lib | c31c578c7e900e8e |
+| library | 1.6c | OPEN | build/library/prelay__ff_n40C_1v95.lib | aa7e1f0d8ca6893a |
+| library | 1.6c | OPEN | build/library/prelay__ss_100C_1v60.lib | 6b805ef8d4b20ba1 |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v20.lib | db458c5b4160260d |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v50.lib | fc4cc63ef7a56980 |
+| library | 1.6c | OPEN | build/library/prelay__tt_025C_1v80.lib | ffa477ccbed87d0b |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_1v80.lib | a52fd22e96f5a143 |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_2v50.lib | 74c83c9e961bb05d |
+| library_hv | 1.6c | PASS | build/library/prelay_hv__tt_025C_3v30.lib | 6a13e2273514c7af |
 
 The checks below did not pass.
 
@@ -102,7 +102,7 @@ signoff re-simulates each delay and slew table at grid points, between points an
 
 ## 4 The gcd design
 
-Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prelay__tt_025C_1v80 (SHA-256 ebf047b1e9b4afe3) with the flip-flops of sky130_fd_sc_hd__tt_025C_1v80, and OpenSTA timed the mapped netlist with both libraries and the flow's constraints (Yosys 0.69+post, OpenSTA 3.1.0). Neither tool printed a warning or an error beyond the two latch warnings that synth/map_gcd.tcl expects. The cells of the 433 instances are counted below.
+Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prelay__tt_025C_1v80 (SHA-256 ffa477ccbed87d0b) with the flip-flops of sky130_fd_sc_hd__tt_025C_1v80, and OpenSTA timed the mapped netlist with both libraries and the flow's constraints (Yosys 0.69+post, OpenSTA 3.1.0). Neither tool printed a warning or an error beyond the two latch warnings that synth/map_gcd.tcl expects. The cells of the 433 instances are counted below.
 
 | Cell | Library | Instances |
 |------|---------|----------:|
@@ -111,7 +111,7 @@ Yosys mapped the gcd design of the installed flow (tests/fixtures/gcd) onto prel
 | sky130_fd_sc_hd__edfxtp_1 | sky130_fd_sc_hd__tt_025C_1v80 | 32 |
 | sky130_fd_sc_hd__dfxtp_1 | sky130_fd_sc_hd__tt_025C_1v80 | 3 |
 
-The worst max path of clock group core_clock runs from _762_ to _761_: data arrival 2.9331 ns, required 0.7240 ns and slack -2.2091 ns. The total negative slack is -89.7951 ns and the worst min slack 0.3683 ns. The flow's clock of 1.1 ns is set for the kit's hd cells. The cells of the path are given below.
+The worst max path of clock group core_clock runs from _762_ to _761_: data arrival 2.9337 ns, required 0.7240 ns and slack -2.2097 ns. The total negative slack is -89.8615 ns and the worst min slack 0.3682 ns. The flow's clock of 1.1 ns is set for the kit's hd cells. The cells of the path are given below.
 
 | Pin | Cell | Edge | Increment (ns) | Time (ns) |
 |-----|------|------|---------------:|----------:|
@@ -120,77 +120,77 @@ The worst max path of clock group core_clock runs from _762_ to _761_: data arri
 | _698_/A | prelay_inv_hvt_1 | fall | 0.0000 | 0.3550 |
 | _698_/Y | prelay_inv_hvt_1 | rise | 0.0826 | 0.4376 |
 | _744_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.4376 |
-| _744_/Y | prelay_nand2_hvt_1 | fall | 0.0530 | 0.4906 |
-| _350_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.4906 |
-| _350_/Y | prelay_nand2_hvt_1 | rise | 0.0672 | 0.5578 |
-| _351_/A | prelay_inv_hvt_1 | rise | 0.0000 | 0.5578 |
-| _351_/Y | prelay_inv_hvt_1 | fall | 0.0314 | 0.5892 |
-| _352_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.5892 |
-| _352_/Y | prelay_nand2_hvt_1 | rise | 0.0667 | 0.6559 |
-| _353_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.6559 |
-| _353_/Y | prelay_nand2_hvt_1 | fall | 0.0548 | 0.7107 |
-| _358_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.7107 |
-| _358_/Y | prelay_nand2_hvt_1 | rise | 0.0651 | 0.7758 |
-| _359_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.7758 |
-| _359_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 0.8400 |
-| _361_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.8400 |
-| _361_/Y | prelay_nand2_hvt_1 | rise | 0.0625 | 0.9025 |
-| _364_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.9025 |
-| _364_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 0.9418 |
-| _365_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.9418 |
-| _365_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.0139 |
-| _366_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.0139 |
-| _366_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.0781 |
-| _368_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.0781 |
-| _368_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.1405 |
-| _371_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.1405 |
-| _371_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.1799 |
-| _372_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.1799 |
-| _372_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.2520 |
-| _373_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.2520 |
-| _373_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.3161 |
-| _375_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.3161 |
-| _375_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.3786 |
-| _378_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.3786 |
-| _378_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.4179 |
-| _379_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.4179 |
-| _379_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.4900 |
-| _380_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.4900 |
-| _380_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.5542 |
-| _382_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.5542 |
-| _382_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.6166 |
-| _385_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.6166 |
-| _385_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.6559 |
-| _386_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.6559 |
-| _386_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.7280 |
+| _744_/Y | prelay_nand2_hvt_1 | fall | 0.0530 | 0.4905 |
+| _350_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.4905 |
+| _350_/Y | prelay_nand2_hvt_1 | rise | 0.0667 | 0.5572 |
+| _351_/A | prelay_inv_hvt_1 | rise | 0.0000 | 0.5572 |
+| _351_/Y | prelay_inv_hvt_1 | fall | 0.0312 | 0.5884 |
+| _352_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.5884 |
+| _352_/Y | prelay_nand2_hvt_1 | rise | 0.0667 | 0.6552 |
+| _353_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.6552 |
+| _353_/Y | prelay_nand2_hvt_1 | fall | 0.0548 | 0.7100 |
+| _358_/A | prelay_nand2_hvt_1 | fall | 0.0000 | 0.7100 |
+| _358_/Y | prelay_nand2_hvt_1 | rise | 0.0652 | 0.7752 |
+| _359_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.7752 |
+| _359_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 0.8394 |
+| _361_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.8394 |
+| _361_/Y | prelay_nand2_hvt_1 | rise | 0.0625 | 0.9019 |
+| _364_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 0.9019 |
+| _364_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 0.9413 |
+| _365_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 0.9413 |
+| _365_/Y | prelay_nand2_hvt_1 | rise | 0.0722 | 1.0135 |
+| _366_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.0135 |
+| _366_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.0777 |
+| _368_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.0777 |
+| _368_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.1401 |
+| _371_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.1401 |
+| _371_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.1794 |
+| _372_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.1794 |
+| _372_/Y | prelay_nand2_hvt_1 | rise | 0.0722 | 1.2517 |
+| _373_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.2517 |
+| _373_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.3159 |
+| _375_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.3159 |
+| _375_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.3783 |
+| _378_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.3783 |
+| _378_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.4176 |
+| _379_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.4176 |
+| _379_/Y | prelay_nand2_hvt_1 | rise | 0.0722 | 1.4898 |
+| _380_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.4898 |
+| _380_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.5541 |
+| _382_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.5541 |
+| _382_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.6165 |
+| _385_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.6165 |
+| _385_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.6558 |
+| _386_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.6558 |
+| _386_/Y | prelay_nand2_hvt_1 | rise | 0.0722 | 1.7280 |
 | _387_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.7280 |
 | _387_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 1.7922 |
 | _389_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.7922 |
-| _389_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.8546 |
-| _392_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.8546 |
+| _389_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 1.8547 |
+| _392_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.8547 |
 | _392_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 1.8940 |
 | _393_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 1.8940 |
-| _393_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 1.9660 |
-| _394_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.9660 |
-| _394_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 2.0302 |
-| _396_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.0302 |
-| _396_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 2.0927 |
-| _399_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.0927 |
-| _399_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 2.1320 |
-| _400_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.1320 |
-| _400_/Y | prelay_nand2_hvt_1 | rise | 0.0721 | 2.2041 |
-| _401_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.2041 |
-| _401_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 2.2683 |
-| _402_/A | prelay_inv_hvt_1 | fall | 0.0000 | 2.2683 |
-| _402_/Y | prelay_inv_hvt_1 | rise | 0.0675 | 2.3358 |
-| _513_/A | prelay_nand2_hvt_1 | rise | 0.0000 | 2.3358 |
-| _513_/Y | prelay_nand2_hvt_1 | fall | 0.0394 | 2.3752 |
-| _516_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.3752 |
-| _516_/Y | prelay_nand2_hvt_1 | rise | 0.0698 | 2.4450 |
-| _629_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.4450 |
-| _629_/Y | prelay_nand2_hvt_1 | fall | 0.0446 | 2.4896 |
-| _630_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.4896 |
-| _630_/Y | prelay_nand2_hvt_1 | rise | 0.4435 | 2.9331 |
-| _761_/DE | sky130_fd_sc_hd__edfxtp_1 | rise | 0.0000 | 2.9331 |
+| _393_/Y | prelay_nand2_hvt_1 | rise | 0.0722 | 1.9662 |
+| _394_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 1.9662 |
+| _394_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 2.0304 |
+| _396_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.0304 |
+| _396_/Y | prelay_nand2_hvt_1 | rise | 0.0624 | 2.0928 |
+| _399_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.0928 |
+| _399_/Y | prelay_nand2_hvt_1 | fall | 0.0393 | 2.1322 |
+| _400_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.1322 |
+| _400_/Y | prelay_nand2_hvt_1 | rise | 0.0722 | 2.2044 |
+| _401_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.2044 |
+| _401_/Y | prelay_nand2_hvt_1 | fall | 0.0642 | 2.2686 |
+| _402_/A | prelay_inv_hvt_1 | fall | 0.0000 | 2.2686 |
+| _402_/Y | prelay_inv_hvt_1 | rise | 0.0678 | 2.3364 |
+| _513_/A | prelay_nand2_hvt_1 | rise | 0.0000 | 2.3364 |
+| _513_/Y | prelay_nand2_hvt_1 | fall | 0.0395 | 2.3759 |
+| _516_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.3759 |
+| _516_/Y | prelay_nand2_hvt_1 | rise | 0.0697 | 2.4456 |
+| _629_/B | prelay_nand2_hvt_1 | rise | 0.0000 | 2.4456 |
+| _629_/Y | prelay_nand2_hvt_1 | fall | 0.0446 | 2.4902 |
+| _630_/B | prelay_nand2_hvt_1 | fall | 0.0000 | 2.4902 |
+| _630_/Y | prelay_nand2_hvt_1 | rise | 0.4435 | 2.9337 |
+| _761_/DE | sky130_fd_sc_hd__edfxtp_1 | rise | 0.0000 | 2.9337 |
 
 report_check_types -max_slew -max_capacitance -violators listed no violator.
