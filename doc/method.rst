@@ -365,25 +365,28 @@ class of paths, at most twice that; the repeated lines keep 10 %
   20-80 % time is 0.482 ns against OpenSTA's 0.362 ns, and the next stage
   takes 0.651 ns in the chain against 0.535 ns from a linear ramp of the
   same 20-80 % time, the edge that the delay tables assume. A pin figure
-  makes up that shape only with charge that the pin does not draw.
+  makes up that shape only by loading the net more than its delay sees:
+  as a falling figure the charge over the whole swing holds this chain
+  within 5 %, and taken for every cell it is predicted to time the fast
+  nets into falling receivers at calibration up to 21.6 % slow.
 * Probe scripts outside the repository took the A figures of the row cells
   from the charge over windows from 0 or 20 % to 50, 55, 60, 65, 70, 75,
   80, 90 or 100 % of the swing and from ramps of 50 ps to
   ``max_transition``, chosen apart for rise and fall. Each row's error was
   predicted from its sensitivity to each figure, measured in OpenSTA, and
   no pair was predicted within 10 % on every row (best 11.2 %). Timed in
-  OpenSTA, the same window for both edges left at best 14.7 % (20 pairs),
-  and the best pairs apart left 11.4 % and, for the written pair, the
-  Liberty levels of the edge's timing, 11.9 %.
+  OpenSTA, one window and ramp for both edges left at best 14.7 % over 20
+  choices; of three pairs apart, the best left 11.4 % and the written
+  pair, the Liberty levels of the edge's timing, 11.9 %.
 * Figures fitted to the rows of one corner reach 8.4 % at tt_025C_1v80,
   but only inside bands as narrow as 2.15 to 2.23 fF for inv_1 A rising
-  there, and no definition of the pin's charge enters the bands of every
+  there, and none of the scan's definitions enters the bands of every
   corner. A fit to the rows gives no figure to a pin that no row loads,
   and the rows would then not test it.
 
-The bound is the whole percent above the best pair timed. ``make check-gate-paths``
-fails on any row outside it, and reports/timed_paths.md (section 3) gives
-each row's error and how many lie within 10 %. The written window was
+The bound is the whole percent above the best pair timed. ``make
+check-gate-paths`` fails on any row outside it, and reports/timed_paths.md
+(section 3) gives each row's error and how many lie within 10 %. The written window was
 chosen from that scan, so the rows measure the bound rather than test the
 choice.
 

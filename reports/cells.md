@@ -9,14 +9,14 @@ The figures come from the `signoff run` of each configuration below and from the
 
 | Configuration | signoff version | Verdict | Library | SHA-256 |
 |---------------|-----------------|---------|---------|---------|
-| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 4b514944aacda4ae |
-| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 57f5e151d097d378 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 380368d1ff39b426 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | 132c219d4220ef15 |
-| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | d3e161d4033d28e7 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | c0ccee9e2fc32835 |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 81c9351ac7fe835d |
-| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 17649fa08ce224bc |
+| prelay | 1.6c | PASS | build/lib/prelay__ff_n40C_1v95.lib | 9a4ad352bbaeed41 |
+| prelay | 1.6c | PASS | build/lib/prelay__ss_100C_1v60.lib | 1d784a5117156fc4 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v20.lib | 49c52e27150dd86c |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v50.lib | d1d1a634a48dba45 |
+| prelay | 1.6c | PASS | build/lib/prelay__tt_025C_1v80.lib | 2a5e5558f0c4c07c |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_1v80.lib | 468e8c7aa455806e |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_2v50.lib | 227bb38bc1e252c1 |
+| prelay_hv | 1.6c | PASS | build/lib/prelay_hv__tt_025C_3v30.lib | 78dd6bf26e603648 |
 
 Cell list: ci.yaml.
 
@@ -42,45 +42,45 @@ The slew axis of a library ends at one slew end per corner (max_transition of ea
 
 | Cell | Corner | Slew end (ns) | C_g (fF) | C_L (pF) | ln(C_L / C_g) |
 |------|--------|--------------:|---------:|---------:|--------------:|
-| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.01 | 1.347 | 6.51 |
-| prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 1.89 | 1.413 | 6.62 |
-| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.73 | 1.855 | 6.98 |
-| prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 1.94 | 1.463 | 6.62 |
-| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.10 | 1.514 | 6.58 |
-| prelay_buf_std_4 | tt_025C_1v80 | 1.5 | 2.00 | 0.720 | 5.88 |
-| prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 1.88 | 0.765 | 6.01 |
-| prelay_buf_std_4 | tt_025C_1v20 | 5.3 | 1.73 | 1.001 | 6.36 |
-| prelay_buf_std_4 | ss_100C_1v60 | 2.1 | 1.93 | 0.793 | 6.02 |
-| prelay_buf_std_4 | ff_n40C_1v95 | 1.5 | 2.09 | 0.823 | 5.98 |
-| prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 4.07 | 0.344 | 4.44 |
-| prelay_nand2_std_2 | tt_025C_1v50 | 2.2 | 3.79 | 0.374 | 4.59 |
-| prelay_nand2_std_2 | tt_025C_1v20 | 5.3 | 3.42 | 0.501 | 4.99 |
-| prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 3.90 | 0.382 | 4.58 |
+| prelay_rpt_std_7 | tt_025C_1v80 | 1.5 | 2.08 | 1.347 | 6.47 |
+| prelay_rpt_std_7 | tt_025C_1v50 | 2.2 | 1.99 | 1.413 | 6.57 |
+| prelay_rpt_std_7 | tt_025C_1v20 | 5.3 | 1.85 | 1.855 | 6.91 |
+| prelay_rpt_std_7 | ss_100C_1v60 | 2.1 | 2.04 | 1.463 | 6.58 |
+| prelay_rpt_std_7 | ff_n40C_1v95 | 1.5 | 2.13 | 1.514 | 6.56 |
+| prelay_buf_std_4 | tt_025C_1v80 | 1.5 | 2.08 | 0.720 | 5.85 |
+| prelay_buf_std_4 | tt_025C_1v50 | 2.2 | 1.99 | 0.765 | 5.95 |
+| prelay_buf_std_4 | tt_025C_1v20 | 5.3 | 1.85 | 1.001 | 6.30 |
+| prelay_buf_std_4 | ss_100C_1v60 | 2.1 | 2.04 | 0.793 | 5.97 |
+| prelay_buf_std_4 | ff_n40C_1v95 | 1.5 | 2.13 | 0.823 | 5.96 |
+| prelay_nand2_std_2 | tt_025C_1v80 | 1.5 | 4.15 | 0.344 | 4.42 |
+| prelay_nand2_std_2 | tt_025C_1v50 | 2.2 | 3.94 | 0.374 | 4.55 |
+| prelay_nand2_std_2 | tt_025C_1v20 | 5.3 | 3.64 | 0.501 | 4.92 |
+| prelay_nand2_std_2 | ss_100C_1v60 | 2.1 | 4.07 | 0.382 | 4.54 |
 | prelay_nand2_std_2 | ff_n40C_1v95 | 1.5 | 4.25 | 0.391 | 4.52 |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 7.04 | 2.705 | 5.95 |
-| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 6.67 | 3.231 | 6.18 |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 1.5 | 7.05 | 2.705 | 5.95 |
+| prelay_rpt_lvt_8 | tt_025C_1v50 | 2.2 | 6.69 | 3.231 | 6.18 |
 | prelay_rpt_lvt_8 | tt_025C_1v20 | 5.3 | 6.20 | 5.444 | 6.78 |
-| prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 6.83 | 2.705 | 5.98 |
+| prelay_rpt_lvt_8 | ss_100C_1v60 | 2.1 | 6.86 | 2.705 | 5.98 |
 | prelay_rpt_lvt_8 | ff_n40C_1v95 | 1.5 | 7.24 | 3.617 | 6.21 |
-| prelay_inv_hvt_1 | tt_025C_1v80 | 1.5 | 1.95 | 0.136 | 4.24 |
-| prelay_inv_hvt_1 | tt_025C_1v50 | 2.2 | 1.75 | 0.136 | 4.35 |
-| prelay_inv_hvt_1 | tt_025C_1v20 | 5.3 | 1.57 | 0.143 | 4.51 |
-| prelay_inv_hvt_1 | ss_100C_1v60 | 2.1 | 1.83 | 0.141 | 4.34 |
-| prelay_inv_hvt_1 | ff_n40C_1v95 | 1.5 | 2.08 | 0.145 | 4.25 |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 1.88 | 1.039 | 6.32 |
-| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.73 | 1.010 | 6.37 |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.56 | 1.011 | 6.47 |
-| prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 1.79 | 1.083 | 6.40 |
-| prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 2.00 | 1.157 | 6.36 |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 1.5 | 3.34 | 0.989 | 5.69 |
-| prelay_rpt_hv_7 | tt_025C_2v50 | 2.1 | 3.14 | 0.989 | 5.75 |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 3.7 | 2.81 | 0.989 | 5.86 |
-| prelay_buf_hv_4 | tt_025C_3v30 | 1.5 | 3.31 | 0.534 | 5.08 |
-| prelay_buf_hv_4 | tt_025C_2v50 | 2.1 | 3.11 | 0.534 | 5.14 |
-| prelay_buf_hv_4 | tt_025C_1v80 | 3.7 | 2.80 | 0.534 | 5.25 |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 1.5 | 6.78 | 0.194 | 3.35 |
-| prelay_nand2_hv_2 | tt_025C_2v50 | 2.1 | 6.36 | 0.210 | 3.50 |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 3.7 | 5.66 | 0.233 | 3.72 |
+| prelay_inv_hvt_1 | tt_025C_1v80 | 1.5 | 1.92 | 0.136 | 4.26 |
+| prelay_inv_hvt_1 | tt_025C_1v50 | 2.2 | 1.81 | 0.136 | 4.32 |
+| prelay_inv_hvt_1 | tt_025C_1v20 | 5.3 | 1.68 | 0.143 | 4.44 |
+| prelay_inv_hvt_1 | ss_100C_1v60 | 2.1 | 1.87 | 0.141 | 4.32 |
+| prelay_inv_hvt_1 | ff_n40C_1v95 | 1.5 | 1.96 | 0.145 | 4.30 |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.5 | 1.91 | 1.039 | 6.30 |
+| prelay_rpt_hvt_7 | tt_025C_1v50 | 2.2 | 1.81 | 1.010 | 6.32 |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 5.3 | 1.68 | 1.011 | 6.40 |
+| prelay_rpt_hvt_7 | ss_100C_1v60 | 2.1 | 1.87 | 1.083 | 6.36 |
+| prelay_rpt_hvt_7 | ff_n40C_1v95 | 1.5 | 1.96 | 1.157 | 6.38 |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 1.5 | 3.49 | 0.989 | 5.65 |
+| prelay_rpt_hv_7 | tt_025C_2v50 | 2.1 | 3.30 | 0.989 | 5.70 |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.7 | 3.05 | 0.989 | 5.78 |
+| prelay_buf_hv_4 | tt_025C_3v30 | 1.5 | 3.49 | 0.534 | 5.03 |
+| prelay_buf_hv_4 | tt_025C_2v50 | 2.1 | 3.30 | 0.534 | 5.09 |
+| prelay_buf_hv_4 | tt_025C_1v80 | 3.7 | 3.04 | 0.534 | 5.17 |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 1.5 | 7.12 | 0.194 | 3.30 |
+| prelay_nand2_hv_2 | tt_025C_2v50 | 2.1 | 6.67 | 0.210 | 3.45 |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 3.7 | 6.13 | 0.233 | 3.64 |
 
 ## 4 Liberty against fresh ngspice runs
 
@@ -261,37 +261,37 @@ The table below compares the judged libraries (section 1) with the build without
 
 | Cell | Corner | C_in (fF) | C_in change | Table | Slew (ns) | Loads (pF) | Delay change |
 |------|--------|-----------|-------------|-------|-----------|------------|--------------|
-| prelay_rpt_std_7 | tt_025C_1v80 | 2.011 | -6.0% | cell_rise | 0.01 | 0.0005, 0.02592 | +7.8%, +5.7% i |
-| prelay_rpt_std_7 | tt_025C_1v80 | 2.011 | -6.0% | cell_fall | 0.01 | 0.0005, 0.02592 | +7.6%, +5.3% i |
-| prelay_rpt_std_7 | tt_025C_1v20 | 1.731 | -10.5% | cell_rise | 0.01 | 0.0005, 0.01909 | +9.1%, +7.1% i |
-| prelay_rpt_std_7 | tt_025C_1v20 | 1.731 | -10.5% | cell_fall | 0.01 | 0.0005, 0.03045 | +8.2%, +6.0% i |
-| prelay_buf_std_4 | tt_025C_1v80 | 2.002 | -6.5% | cell_rise | 0.01 | 0.0005, 0.01231 | +8.0%, +4.8% i |
-| prelay_buf_std_4 | tt_025C_1v80 | 2.002 | -6.5% | cell_fall | 0.01 | 0.0005, 0.01897 | +7.0%, +4.4% i |
-| prelay_buf_std_4 | tt_025C_1v20 | 1.728 | -10.6% | cell_rise | 0.01 | 0.0005, 0.01434 | +9.3%, +5.2% i |
-| prelay_buf_std_4 | tt_025C_1v20 | 1.728 | -10.6% | cell_fall | 0.01 | 0.0005, 0.02238 | +7.9%, +5.4% i |
-| prelay_nand2_std_2 | tt_025C_1v80 | 4.067, 4.052 | -3.8%, -2.4% | cell_rise | 0.01 | 0.0005, 0.02606 | +19.4%, +2.4% |
-| prelay_nand2_std_2 | tt_025C_1v80 | 4.067, 4.052 | -3.8%, -2.4% | cell_fall | 0.01 | 0.0005, 0.01312 | +16.8%, +3.8% |
-| prelay_nand2_std_2 | tt_025C_1v20 | 3.421, 3.391 | -10.0%, -8.4% | cell_rise | 0.01 | 0.0005, 0.02438 | +23.7%, +2.8% |
-| prelay_nand2_std_2 | tt_025C_1v20 | 3.421, 3.391 | -10.0%, -8.4% | cell_fall | 0.01 | 0.0005, 0.01582 | +18.4%, +3.7% |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 7.038 | -4.0% | cell_rise | 0.01 | 0.0005, 0.03678 | +4.3%, +3.1% |
-| prelay_rpt_lvt_8 | tt_025C_1v80 | 7.038 | -4.0% | cell_fall | 0.01 | 0.0005, 0.03678 | +4.2%, +2.9% |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.199 | -4.8% | cell_rise | 0.01 | 0.0005, 0.05229 | +5.4%, +3.4% i |
-| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.199 | -4.8% | cell_fall | 0.01 | 0.0005, 0.05229 | +4.8%, +3.2% i |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.877 | -8.6% | cell_rise | 0.01 | 0.0005, 0.02274 | +8.0%, +6.0% i |
-| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.877 | -8.6% | cell_fall | 0.01 | 0.0005, 0.01455 | +7.4%, +5.7% i |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.564 | -13.6% | cell_rise | 0.01 | 0.0005, 0.02248 | +9.6%, +7.4% |
-| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.564 | -13.6% | cell_fall | 0.01 | 0.0005, 0.02248 | +8.0%, +6.2% |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 3.339 | -10.8% | cell_rise | 0.01 | 0.0005, 0.02224 | +5.3%, +4.2% i |
-| prelay_rpt_hv_7 | tt_025C_3v30 | 3.339 | -10.8% | cell_fall | 0.01 | 0.0005, 0.02224 | +5.4%, +4.2% i |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 2.812 | -16.9% | cell_rise | 0.01 | 0.0005, 0.02224 | +6.8%, +5.1% i |
-| prelay_rpt_hv_7 | tt_025C_1v80 | 2.812 | -16.9% | cell_fall | 0.01 | 0.0005, 0.02224 | +6.2%, +4.8% i |
-| prelay_buf_hv_4 | tt_025C_3v30 | 3.314 | -11.4% | cell_rise | 0.01 | 0.0005, 0.01634 | +6.5%, +4.2% |
-| prelay_buf_hv_4 | tt_025C_3v30 | 3.314 | -11.4% | cell_fall | 0.01 | 0.0005, 0.01634 | +5.9%, +3.8% |
-| prelay_buf_hv_4 | tt_025C_1v80 | 2.805 | -17.1% | cell_rise | 0.01 | 0.0005, 0.01072 | +8.7%, +5.4% |
-| prelay_buf_hv_4 | tt_025C_1v80 | 2.805 | -17.1% | cell_fall | 0.01 | 0.0005, 0.01072 | +7.1%, +5.0% |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 6.778, 6.880 | -9.5%, -6.5% | cell_rise | 0.01 | 0.0005, 0.009841 | +25.6%, +5.0% i |
-| prelay_nand2_hv_2 | tt_025C_3v30 | 6.778, 6.880 | -9.5%, -6.5% | cell_fall | 0.01 | 0.0005, 0.02657 | +35.2%, +2.7% i |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 5.658, 5.644 | -16.4%, -14.8% | cell_rise | 0.01 | 0.0005, 0.01078 | +36.9%, +5.3% |
-| prelay_nand2_hv_2 | tt_025C_1v80 | 5.658, 5.644 | -16.4%, -14.8% | cell_fall | 0.01 | 0.0005, 0.01078 | +25.5%, +5.6% |
+| prelay_rpt_std_7 | tt_025C_1v80 | 2.085 | -2.6% | cell_rise | 0.01 | 0.0005, 0.02592 | +7.8%, +5.7% i |
+| prelay_rpt_std_7 | tt_025C_1v80 | 2.085 | -2.6% | cell_fall | 0.01 | 0.0005, 0.02592 | +7.6%, +5.3% i |
+| prelay_rpt_std_7 | tt_025C_1v20 | 1.847 | -4.5% | cell_rise | 0.01 | 0.0005, 0.01909 | +9.1%, +7.1% i |
+| prelay_rpt_std_7 | tt_025C_1v20 | 1.847 | -4.5% | cell_fall | 0.01 | 0.0005, 0.03045 | +8.2%, +6.0% i |
+| prelay_buf_std_4 | tt_025C_1v80 | 2.083 | -2.7% | cell_rise | 0.01 | 0.0005, 0.01231 | +8.0%, +4.8% i |
+| prelay_buf_std_4 | tt_025C_1v80 | 2.083 | -2.7% | cell_fall | 0.01 | 0.0005, 0.01897 | +7.0%, +4.4% i |
+| prelay_buf_std_4 | tt_025C_1v20 | 1.845 | -4.6% | cell_rise | 0.01 | 0.0005, 0.01434 | +9.3%, +5.2% i |
+| prelay_buf_std_4 | tt_025C_1v20 | 1.845 | -4.6% | cell_fall | 0.01 | 0.0005, 0.02238 | +7.9%, +5.4% i |
+| prelay_nand2_std_2 | tt_025C_1v80 | 4.148, 4.089 | -1.9%, -1.5% | cell_rise | 0.01 | 0.0005, 0.02606 | +19.4%, +2.4% |
+| prelay_nand2_std_2 | tt_025C_1v80 | 4.148, 4.089 | -1.9%, -1.5% | cell_fall | 0.01 | 0.0005, 0.01312 | +16.8%, +3.8% |
+| prelay_nand2_std_2 | tt_025C_1v20 | 3.639, 3.592 | -4.3%, -3.0% | cell_rise | 0.01 | 0.0005, 0.02438 | +23.7%, +2.8% |
+| prelay_nand2_std_2 | tt_025C_1v20 | 3.639, 3.592 | -4.3%, -3.0% | cell_fall | 0.01 | 0.0005, 0.01582 | +18.4%, +3.7% |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 7.048 | -3.8% | cell_rise | 0.01 | 0.0005, 0.03678 | +4.3%, +3.1% |
+| prelay_rpt_lvt_8 | tt_025C_1v80 | 7.048 | -3.8% | cell_fall | 0.01 | 0.0005, 0.03678 | +4.2%, +2.9% |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.201 | -4.8% | cell_rise | 0.01 | 0.0005, 0.05229 | +5.4%, +3.4% i |
+| prelay_rpt_lvt_8 | tt_025C_1v20 | 6.201 | -4.8% | cell_fall | 0.01 | 0.0005, 0.05229 | +4.8%, +3.2% i |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.915 | -6.7% | cell_rise | 0.01 | 0.0005, 0.02274 | +8.0%, +6.0% i |
+| prelay_rpt_hvt_7 | tt_025C_1v80 | 1.915 | -6.7% | cell_fall | 0.01 | 0.0005, 0.01455 | +7.4%, +5.7% i |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.681 | -7.1% | cell_rise | 0.01 | 0.0005, 0.02248 | +9.6%, +7.4% |
+| prelay_rpt_hvt_7 | tt_025C_1v20 | 1.681 | -7.1% | cell_fall | 0.01 | 0.0005, 0.02248 | +8.0%, +6.2% |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 3.493 | -6.7% | cell_rise | 0.01 | 0.0005, 0.02224 | +5.3%, +4.2% i |
+| prelay_rpt_hv_7 | tt_025C_3v30 | 3.493 | -6.7% | cell_fall | 0.01 | 0.0005, 0.02224 | +5.4%, +4.2% i |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.053 | -9.8% | cell_rise | 0.01 | 0.0005, 0.02224 | +6.8%, +5.1% i |
+| prelay_rpt_hv_7 | tt_025C_1v80 | 3.053 | -9.8% | cell_fall | 0.01 | 0.0005, 0.02224 | +6.2%, +4.8% i |
+| prelay_buf_hv_4 | tt_025C_3v30 | 3.486 | -6.9% | cell_rise | 0.01 | 0.0005, 0.01634 | +6.5%, +4.2% |
+| prelay_buf_hv_4 | tt_025C_3v30 | 3.486 | -6.9% | cell_fall | 0.01 | 0.0005, 0.01634 | +5.9%, +3.8% |
+| prelay_buf_hv_4 | tt_025C_1v80 | 3.041 | -10.2% | cell_rise | 0.01 | 0.0005, 0.01072 | +8.7%, +5.4% |
+| prelay_buf_hv_4 | tt_025C_1v80 | 3.041 | -10.2% | cell_fall | 0.01 | 0.0005, 0.01072 | +7.1%, +5.0% |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 7.124, 6.975 | -4.9%, -5.3% | cell_rise | 0.01 | 0.0005, 0.009841 | +25.6%, +5.0% i |
+| prelay_nand2_hv_2 | tt_025C_3v30 | 7.124, 6.975 | -4.9%, -5.3% | cell_fall | 0.01 | 0.0005, 0.02657 | +35.2%, +2.7% i |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 6.128, 6.066 | -9.5%, -8.4% | cell_rise | 0.01 | 0.0005, 0.01078 | +36.9%, +5.3% |
+| prelay_nand2_hv_2 | tt_025C_1v80 | 6.128, 6.066 | -9.5%, -8.4% | cell_fall | 0.01 | 0.0005, 0.01078 | +25.5%, +5.6% |
 
 prelay_inv_hvt_1 has no figures in figures_without_geometry.json, because it joined the CI sample after that build, and so is not compared.

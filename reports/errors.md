@@ -13,12 +13,12 @@ The errors come from one `signoff run` of the configuration below and from the p
 | signoff version | 1.6c |
 | Verdict | OPEN |
 | Corners | ff_n40C_1v95, ss_100C_1v60, tt_025C_1v80 |
-| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 1560015b4920c98e) |
-| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 7566d2dcef47c66a) |
-| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 923427dcbdbaa25f) |
-| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 1560015b4920c98e) |
-| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 7566d2dcef47c66a) |
-| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 923427dcbdbaa25f) |
+| Input | build/lib/calibration__ff_n40C_1v95.lib (SHA-256 68766427f8ef0247) |
+| Input | build/lib/calibration__ss_100C_1v60.lib (SHA-256 d41453baddd2c920) |
+| Input | build/lib/calibration__tt_025C_1v80.lib (SHA-256 b04b5c1ce38d3945) |
+| Input | liberty/calibration__ff_n40C_1v95.lib (SHA-256 68766427f8ef0247) |
+| Input | liberty/calibration__ss_100C_1v60.lib (SHA-256 d41453baddd2c920) |
+| Input | liberty/calibration__tt_025C_1v80.lib (SHA-256 b04b5c1ce38d3945) |
 | Timing types read from | build/lib/calibration__ff_n40C_1v95.lib |
 | Timing types read from | build/lib/calibration__ss_100C_1v60.lib |
 | Timing types read from | build/lib/calibration__tt_025C_1v80.lib |

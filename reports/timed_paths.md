@@ -11,10 +11,10 @@ The run read the files below, with the SHA-256 digests given.
 | File | SHA-256 |
 |------|---------|
 | paper.yaml | 8bdf98d9c84b42c0 |
-| prelay__tt_025C_1v20.lib | 380368d1ff39b426 |
-| prelay__tt_025C_1v80.lib | d3e161d4033d28e7 |
-| prelay_hv__tt_025C_1v80.lib | c0ccee9e2fc32835 |
-| prelay_hv__tt_025C_3v30.lib | 17649fa08ce224bc |
+| prelay__tt_025C_1v20.lib | 49c52e27150dd86c |
+| prelay__tt_025C_1v80.lib | 2a5e5558f0c4c07c |
+| prelay_hv__tt_025C_1v80.lib | 468e8c7aa455806e |
+| prelay_hv__tt_025C_3v30.lib | 78dd6bf26e603648 |
 | prelay_rpt_hv_7.sp | ed21be89a12b02f7 |
 | prelay_rpt_hvt_7.sp | 86facfd8ea0294a5 |
 | prelay_rpt_lvt_8.sp | 6d0ea36059dcc7c8 |
@@ -27,76 +27,96 @@ The run read the files below, with the SHA-256 digests given.
 
 | Library and corner | Wire | Cell | Segments | Input | STA | Cells | Wires | SDF | ngspice | Error |
 |---|---|---|--:|---|--:|--:|--:|--:|--:|--:|
-| prelay tt_025C_1v80 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | rise | 1.0647 | 1.0638 | 0.0012 | 1.0647 | 1.0782 | -1.25% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | fall | 1.1676 | 1.1665 | 0.0012 | 1.1676 | 1.1776 | -0.85% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | rise | 1.3801 | 1.3790 | 0.0012 | 1.3801 | 1.4142 | -2.41% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | rise | 1.0650 | 1.0640 | 0.0012 | 1.0650 | 1.0782 | -1.22% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | fall | 1.1678 | 1.1668 | 0.0012 | 1.1678 | 1.1776 | -0.83% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | rise | 1.3802 | 1.3790 | 0.0012 | 1.3802 | 1.4142 | -2.40% |
 | prelay tt_025C_1v80 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | fall | 1.3897 | 1.3887 | 0.0012 | 1.3897 | 1.4287 | -2.73% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | rise | 1.2385 | 1.2374 | 0.0012 | 1.2385 | 1.2612 | -1.80% |
-| prelay tt_025C_1v80 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | fall | 1.4064 | 1.4053 | 0.0012 | 1.4064 | 1.4234 | -1.19% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | rise | 1.5788 | 1.4947 | 0.0841 | 1.5788 | 1.6052 | -1.64% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | fall | 1.6628 | 1.5784 | 0.0844 | 1.6628 | 1.6876 | -1.47% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | rise | 1.2387 | 1.2376 | 0.0012 | 1.2387 | 1.2612 | -1.78% |
+| prelay tt_025C_1v80 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | fall | 1.4066 | 1.4054 | 0.0012 | 1.4066 | 1.4234 | -1.18% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | rise | 1.5793 | 1.4950 | 0.0841 | 1.5793 | 1.6052 | -1.61% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | fall | 1.6633 | 1.5787 | 0.0844 | 1.6633 | 1.6876 | -1.44% |
 | prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | rise | 2.0652 | 1.9777 | 0.0873 | 2.0652 | 2.1277 | -2.94% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | fall | 2.0727 | 1.9848 | 0.0877 | 2.0727 | 2.1417 | -3.22% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | rise | 1.8464 | 1.7624 | 0.0841 | 1.8464 | 1.8846 | -2.02% |
-| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | fall | 1.9878 | 1.9034 | 0.0844 | 1.9878 | 2.0174 | -1.47% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | rise | 2.7444 | 2.7433 | 0.0012 | 2.7444 | 2.8516 | -3.76% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | fall | 3.2200 | 3.2188 | 0.0012 | 3.2200 | 3.3313 | -3.34% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | fall | 2.0728 | 1.9848 | 0.0877 | 2.0728 | 2.1417 | -3.22% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | rise | 1.8467 | 1.7627 | 0.0843 | 1.8467 | 1.8846 | -2.01% |
+| prelay tt_025C_1v80 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | fall | 1.9881 | 1.9037 | 0.0847 | 1.9881 | 2.0174 | -1.45% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | rise | 2.7457 | 2.7447 | 0.0012 | 2.7457 | 2.8516 | -3.71% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_std_7 | 3 x 1.67 mm | fall | 3.2213 | 3.2203 | 0.0012 | 3.2213 | 3.3313 | -3.30% |
 | prelay tt_025C_1v20 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | rise | 2.4884 | 2.4872 | 0.0012 | 2.4884 | 2.5781 | -3.48% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | fall | 2.5255 | 2.5244 | 0.0012 | 2.5255 | 2.6361 | -4.20% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | rise | 4.0335 | 4.0324 | 0.0012 | 4.0335 | 4.1887 | -3.70% |
-| prelay tt_025C_1v20 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | fall | 5.1573 | 5.1562 | 0.0012 | 5.1573 | 5.3040 | -2.77% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | rise | 4.0490 | 3.9641 | 0.0849 | 4.0490 | 4.2357 | -4.41% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | fall | 4.4357 | 4.3506 | 0.0851 | 4.4357 | 4.6286 | -4.17% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_lvt_8 | 3 x 1.67 mm | fall | 2.5255 | 2.5245 | 0.0012 | 2.5255 | 2.6361 | -4.20% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | rise | 4.0358 | 4.0346 | 0.0012 | 4.0358 | 4.1887 | -3.65% |
+| prelay tt_025C_1v20 | paper | prelay_rpt_hvt_7 | 3 x 1.67 mm | fall | 5.1599 | 5.1588 | 0.0012 | 5.1599 | 5.3040 | -2.72% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | rise | 4.0512 | 3.9663 | 0.0849 | 4.0512 | 4.2357 | -4.36% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_std_7 | 5 x 1 mm | fall | 4.4380 | 4.3530 | 0.0851 | 4.4380 | 4.6286 | -4.12% |
 | prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | rise | 3.6886 | 3.6009 | 0.0878 | 3.6886 | 3.8438 | -4.04% |
 | prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_lvt_8 | 5 x 1 mm | fall | 3.7187 | 3.6305 | 0.0882 | 3.7187 | 3.8954 | -4.54% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | rise | 6.0583 | 5.9734 | 0.0849 | 6.0583 | 6.3201 | -4.14% |
-| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | fall | 6.9717 | 6.8866 | 0.0851 | 6.9717 | 7.2290 | -3.56% |
-| prelay_hv tt_025C_3v30 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | rise | 2.1425 | 2.1414 | 0.0012 | 2.1425 | 2.1616 | -0.89% |
-| prelay_hv tt_025C_3v30 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | fall | 2.1493 | 2.1482 | 0.0012 | 2.1493 | 2.1695 | -0.93% |
-| prelay_hv tt_025C_1v80 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | rise | 5.2222 | 5.2211 | 0.0012 | 5.2222 | 5.3920 | -3.15% |
-| prelay_hv tt_025C_1v80 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | fall | 5.5582 | 5.5571 | 0.0012 | 5.5582 | 5.6977 | -2.45% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | rise | 6.0619 | 5.9770 | 0.0849 | 6.0619 | 6.3201 | -4.09% |
+| prelay tt_025C_1v20 | sky130_met3 | prelay_rpt_hvt_7 | 5 x 1 mm | fall | 6.9756 | 6.8904 | 0.0851 | 6.9756 | 7.2290 | -3.50% |
+| prelay_hv tt_025C_3v30 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | rise | 2.1434 | 2.1423 | 0.0012 | 2.1434 | 2.1616 | -0.84% |
+| prelay_hv tt_025C_3v30 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | fall | 2.1500 | 2.1489 | 0.0012 | 2.1500 | 2.1695 | -0.90% |
+| prelay_hv tt_025C_1v80 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | rise | 5.2265 | 5.2253 | 0.0012 | 5.2265 | 5.3920 | -3.07% |
+| prelay_hv tt_025C_1v80 | paper | prelay_rpt_hv_7 | 3 x 1.67 mm | fall | 5.5620 | 5.5609 | 0.0012 | 5.5620 | 5.6977 | -2.38% |
 
 ## 3 Gate-loaded paths
 
-The paths of sta/gate_paths.yaml have no wire. Each stage drives the next stage's pin A and further A pins of the same cell up to its fanout, the other inputs tied where the output follows A. The other load cells' outputs are left open or, where the Receiver column says so, carry a capacitor each in ngspice; OpenSTA's pin capacitance does not depend on it. OpenSTA reads the merged Liberty of the corner and the path's Verilog (sta/time_gate_path.tcl) with set_load 0 on port out, and ngspice runs the same netlists from a linear ramp of the same transition at port in. A path passes when the STA delay lies within 10% of the transistor-level delay, from 50 % at in to 50 % at out.
+The paths of sta/gate_paths.yaml have no wire. Each stage drives the next stage's pin A and further A pins of the same cell up to its fanout, the other inputs tied where the output follows A. The other load cells' outputs are left open or, where the Receiver column says so, carry a capacitor each in ngspice; OpenSTA's pin capacitance does not depend on it. OpenSTA reads the merged Liberty of the corner and the path's Verilog (sta/time_gate_path.tcl) with set_load 0 on port out, and ngspice runs the same netlists from a linear ramp of the same transition at port in. A path passes when the STA delay lies within 12% of the transistor-level delay, from 50 % at in to 50 % at out, the bound that method section 4 sets for gate-loaded paths.
 
-36 of 36 paths and edges lie within the limit, the furthest at -8.29% (calibration ss_100C_1v60 nand2_chain_fanout4, input rise). Stages are given as cell and fanout, without the sky130_fd_sc_hd__ prefix, and delays in ns.
+56 of 56 paths and edges lie within the limit (52 within 10%), the furthest at +11.91% (calibration ss_100C_1v60 clkinv_nand2_fanout16, input fall). Stages are given as cell and fanout, without the sky130_fd_sc_hd__ prefix, and delays in ns.
 
 | Library and corner | Path | Stages | Receiver | Slew | Input | STA | ngspice | Error |
 |---|---|---|---|--:|---|--:|--:|--:|
-| calibration ff_n40C_1v95 | ebufn_chain_fanout4 | buf_8 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.4471 | 0.4299 | +4.00% |
+| calibration ff_n40C_1v95 | ebufn_chain_fanout4 | buf_8 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.4428 | 0.4299 | +3.00% |
 | calibration ff_n40C_1v95 | ebufn_chain_fanout4 | buf_8 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.4448 | 0.4546 | -2.16% |
 | calibration tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.1429 | 0.1428 | +0.07% |
-| calibration tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.2056 | 0.1990 | +3.31% |
+| calibration tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.2091 | 0.1990 | +5.07% |
 | calibration_extracted tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | rise | 0.2070 | 0.2068 | +0.08% |
-| calibration_extracted tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.2756 | 0.2708 | +1.78% |
-| calibration tt_025C_1v80 | ebufn_fanout4 | ebufn_2 x4 | ebufn_2 | 0.05 | rise | 0.1171 | 0.1125 | +4.05% |
+| calibration_extracted tt_025C_1v80 | inv_ebufn_fanout4 | inv_1 x1, ebufn_2 x4 | ebufn_2 | 0.2 | fall | 0.2854 | 0.2708 | +5.41% |
+| calibration tt_025C_1v80 | ebufn_fanout4 | ebufn_2 x4 | ebufn_2 | 0.05 | rise | 0.1193 | 0.1125 | +6.01% |
 | calibration tt_025C_1v80 | ebufn_fanout4 | ebufn_2 x4 | ebufn_2 | 0.05 | fall | 0.1189 | 0.1186 | +0.28% |
 | prelay_hv tt_025C_3v30 | nand2_fanout8 | prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | rise | 0.3047 | 0.2977 | +2.35% |
-| prelay_hv tt_025C_3v30 | nand2_fanout8 | prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | fall | 0.2677 | 0.2584 | +3.62% |
-| prelay_hv tt_025C_3v30 | buf_nand2_fanout8 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | rise | 0.4897 | 0.4846 | +1.05% |
-| prelay_hv tt_025C_3v30 | buf_nand2_fanout8 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | fall | 0.4688 | 0.4626 | +1.34% |
-| calibration tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1509 | 0.1507 | +0.13% |
-| calibration tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2440 | 0.2310 | +5.64% |
-| calibration ss_100C_1v60 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.2320 | 0.2309 | +0.48% |
-| calibration ss_100C_1v60 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.3283 | 0.3072 | +6.87% |
-| calibration ff_n40C_1v95 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1094 | 0.1085 | +0.86% |
-| calibration ff_n40C_1v95 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2275 | 0.2185 | +4.12% |
-| calibration_extracted tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1815 | 0.1816 | -0.04% |
-| calibration_extracted tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2856 | 0.2718 | +5.08% |
-| calibration tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.4489 | 0.4776 | -6.00% |
-| calibration tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.5162 | 0.5303 | -2.65% |
-| calibration ss_100C_1v60 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.6620 | 0.7218 | -8.29% |
-| calibration ss_100C_1v60 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.7235 | 0.7586 | -4.63% |
-| calibration_extracted tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.5356 | 0.5764 | -7.07% |
-| calibration_extracted tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.6050 | 0.6300 | -3.97% |
-| calibration ss_100C_1v60 | inv_chain_fanout4 | buf_8 x1, inv_1 x4, inv_1 x4, inv_1 x4, inv_1 x4 | inv_1 | 0.2 | rise | 0.5445 | 0.5701 | -4.49% |
-| calibration ss_100C_1v60 | inv_chain_fanout4 | buf_8 x1, inv_1 x4, inv_1 x4, inv_1 x4, inv_1 x4 | inv_1 | 0.2 | fall | 0.6301 | 0.6455 | -2.38% |
-| prelay_hv tt_025C_3v30 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | rise | 1.0278 | 1.1181 | -8.08% |
-| prelay_hv tt_025C_3v30 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | fall | 1.0344 | 1.0980 | -5.80% |
+| prelay_hv tt_025C_3v30 | nand2_fanout8 | prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | fall | 0.2884 | 0.2584 | +11.63% |
+| prelay_hv tt_025C_3v30 | buf_nand2_fanout8 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | rise | 0.4920 | 0.4846 | +1.53% |
+| prelay_hv tt_025C_3v30 | buf_nand2_fanout8 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x8 | prelay_nand2_hv_2 | 0.05 | fall | 0.4895 | 0.4626 | +5.82% |
+| calibration tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1507 | 0.1507 | -0.00% |
+| calibration tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2396 | 0.2310 | +3.73% |
+| calibration ss_100C_1v60 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.2318 | 0.2309 | +0.40% |
+| calibration ss_100C_1v60 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.3247 | 0.3072 | +5.69% |
+| calibration ff_n40C_1v95 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1088 | 0.1085 | +0.31% |
+| calibration ff_n40C_1v95 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2148 | 0.2185 | -1.69% |
+| calibration_extracted tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | rise | 0.1816 | 0.1816 | +0.01% |
+| calibration_extracted tt_025C_1v80 | buf_nand2_fanout8 | buf_8 x1, nand2_2 x8 | nand2_2 | 0.05 | fall | 0.2875 | 0.2718 | +5.78% |
+| calibration tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.4428 | 0.4776 | -7.28% |
+| calibration tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.5094 | 0.5303 | -3.93% |
+| calibration ss_100C_1v60 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.6569 | 0.7218 | -8.99% |
+| calibration ss_100C_1v60 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.7177 | 0.7586 | -5.40% |
+| calibration_extracted tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | rise | 0.5381 | 0.5764 | -6.64% |
+| calibration_extracted tt_025C_1v80 | nand2_chain_fanout4 | buf_8 x1, nand2_2 x4, nand2_2 x4, nand2_2 x4, nand2_2 x4 | nand2_2 | 0.2 | fall | 0.6078 | 0.6300 | -3.52% |
+| calibration ss_100C_1v60 | inv_chain_fanout4 | buf_8 x1, inv_1 x4, inv_1 x4, inv_1 x4, inv_1 x4 | inv_1 | 0.2 | rise | 0.5369 | 0.5701 | -5.82% |
+| calibration ss_100C_1v60 | inv_chain_fanout4 | buf_8 x1, inv_1 x4, inv_1 x4, inv_1 x4, inv_1 x4 | inv_1 | 0.2 | fall | 0.6212 | 0.6455 | -3.76% |
+| prelay_hv tt_025C_3v30 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | rise | 1.0545 | 1.1181 | -5.69% |
+| prelay_hv tt_025C_3v30 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | fall | 1.0627 | 1.0980 | -3.22% |
+| prelay_hv tt_025C_1v80 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | rise | 2.3767 | 2.6625 | -10.73% |
+| prelay_hv tt_025C_1v80 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | fall | 2.4668 | 2.6461 | -6.78% |
+| prelay_hv tt_025C_2v50 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | rise | 1.4002 | 1.5302 | -8.49% |
+| prelay_hv tt_025C_2v50 | nand2_chain_fanout4 | prelay_buf_hv_4 x1, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4, prelay_nand2_hv_2 x4 | prelay_nand2_hv_2 | 0.2 | fall | 1.4242 | 1.5017 | -5.16% |
 | calibration tt_025C_1v80 | inv_fanout16 | inv_1 x16 | inv_1 | 0.05 | rise | 0.1098 | 0.1089 | +0.81% |
-| calibration tt_025C_1v80 | inv_fanout16 | inv_1 x16 | inv_1 | 0.05 | fall | 0.3047 | 0.3196 | -4.67% |
+| calibration tt_025C_1v80 | inv_fanout16 | inv_1 x16 | inv_1 | 0.05 | fall | 0.2913 | 0.3196 | -8.86% |
 | calibration tt_025C_1v80 | inv_fanout48_loaded | inv_1 x48 | inv_1, 2 fF on each output | 0.05 | rise | 0.2799 | 0.2791 | +0.27% |
-| calibration tt_025C_1v80 | inv_fanout48_loaded | inv_1 x48 | inv_1, 2 fF on each output | 0.05 | fall | 0.8448 | 0.8411 | +0.43% |
+| calibration tt_025C_1v80 | inv_fanout48_loaded | inv_1 x48 | inv_1, 2 fF on each output | 0.05 | fall | 0.8048 | 0.8411 | -4.32% |
 | prelay tt_025C_1v80 | inv_fanout48_loaded | prelay_inv_hvt_1 x48 | prelay_inv_hvt_1, 2 fF on each output | 0.05 | rise | 0.2813 | 0.2806 | +0.24% |
-| prelay tt_025C_1v80 | inv_fanout48_loaded | prelay_inv_hvt_1 x48 | prelay_inv_hvt_1, 2 fF on each output | 0.05 | fall | 0.8306 | 0.8258 | +0.58% |
+| prelay tt_025C_1v80 | inv_fanout48_loaded | prelay_inv_hvt_1 x48 | prelay_inv_hvt_1, 2 fF on each output | 0.05 | fall | 0.8084 | 0.8258 | -2.11% |
+| calibration tt_025C_1v80 | clkinv_inv_fanout16 | clkinv_4 x16 | inv_1 | 0.05 | rise | 0.0620 | 0.0611 | +1.41% |
+| calibration tt_025C_1v80 | clkinv_inv_fanout16 | clkinv_4 x16 | inv_1 | 0.05 | fall | 0.0736 | 0.0687 | +7.06% |
+| calibration ss_100C_1v60 | clkinv_inv_fanout16 | clkinv_4 x16 | inv_1 | 0.05 | rise | 0.0932 | 0.0914 | +2.02% |
+| calibration ss_100C_1v60 | clkinv_inv_fanout16 | clkinv_4 x16 | inv_1 | 0.05 | fall | 0.0931 | 0.0835 | +11.50% |
+| calibration ff_n40C_1v95 | clkinv_inv_fanout16 | clkinv_4 x16 | inv_1 | 0.05 | rise | 0.0465 | 0.0460 | +1.17% |
+| calibration ff_n40C_1v95 | clkinv_inv_fanout16 | clkinv_4 x16 | inv_1 | 0.05 | fall | 0.0670 | 0.0660 | +1.49% |
+| calibration tt_025C_1v80 | clkinv_nand2_fanout16 | clkinv_4 x16 | nand2_2 | 0.05 | rise | 0.0967 | 0.0952 | +1.57% |
+| calibration tt_025C_1v80 | clkinv_nand2_fanout16 | clkinv_4 x16 | nand2_2 | 0.05 | fall | 0.1167 | 0.1078 | +8.28% |
+| calibration ss_100C_1v60 | clkinv_nand2_fanout16 | clkinv_4 x16 | nand2_2 | 0.05 | rise | 0.1501 | 0.1469 | +2.20% |
+| calibration ss_100C_1v60 | clkinv_nand2_fanout16 | clkinv_4 x16 | nand2_2 | 0.05 | fall | 0.1507 | 0.1347 | +11.91% |
+| calibration tt_025C_1v80 | nand2_fanout4 | nand2_2 x4 | nand2_2 | 0.05 | rise | 0.0635 | 0.0621 | +2.32% |
+| calibration tt_025C_1v80 | nand2_fanout4 | nand2_2 x4 | nand2_2 | 0.05 | fall | 0.1004 | 0.0927 | +8.30% |
+| calibration tt_025C_1v80 | inv_fanout16_loaded | inv_1 x16 | inv_1, 5 fF on each output | 0.05 | rise | 0.1098 | 0.1089 | +0.79% |
+| calibration tt_025C_1v80 | inv_fanout16_loaded | inv_1 x16 | inv_1, 5 fF on each output | 0.05 | fall | 0.2913 | 0.2704 | +7.72% |
+| prelay tt_025C_1v20 | nand2_chain_fanout4 | prelay_buf_std_4 x1, prelay_nand2_std_2 x4, prelay_nand2_std_2 x4, prelay_nand2_std_2 x4, prelay_nand2_std_2 x4 | prelay_nand2_std_2 | 0.2 | rise | 0.9802 | 1.0539 | -6.99% |
+| prelay tt_025C_1v20 | nand2_chain_fanout4 | prelay_buf_std_4 x1, prelay_nand2_std_2 x4, prelay_nand2_std_2 x4, prelay_nand2_std_2 x4, prelay_nand2_std_2 x4 | prelay_nand2_std_2 | 0.2 | fall | 1.0806 | 1.1479 | -5.86% |
