@@ -392,6 +392,46 @@ change. The run
 took 2,490 s, 41.5 minutes, which leaves 1,110 s (18.5 minutes) of the
 specification's 60 minutes.
 
+1.5 Rising capacitance to the upper slew threshold
+--------------------------------------------------
+
+5a3232c takes a rising input's capacitance up to the upper slew threshold
+(doc/method.rst, section 4), which changes no deck's length, and adds ten
+path-corners to sta/gate_paths.yaml (28 sessions of two points and 28
+OpenSTA runs in all), among them chains of four at 1.8 and 2.5 V of
+prelay_hv and at 1.2 V of prelay. The clean-clone runs on two cores with an
+empty HOME were green on 2026-12-26: that of 5a3232c beside ``make library
+JOBS=4`` on four of the other cores for its first 1,150 s, and that of
+890a849 (reports and documents only against 5a3232c) alone on the machine.
+
+=====================================  ===========  ===========  ===========
+Stage                                  2 cores,     2 cores,     2 cores,
+                                       cfebdaf      5a3232c      890a849
+=====================================  ===========  ===========  ===========
+set-up and extraction                  37 s         60 s         63 s
+library (``prelay lib``, merges)       1,582 s      2,197 s      2,188 s
+tests (netlists and ``pytest``)        81 s         94 s         107 s
+margin, immunity and propagation       25 s         35 s         34 s
+crosstalk (``make check-xtalk``)       29 s         41 s         41 s
+timed paths (``make check-paths``)     58 s         111 s        111 s
+line energy (``make energy``)          56 s         90 s         117 s
+sign-off                               355 s        445 s        531 s
+mapping, disable playback, reports     54 s         70 s         77 s
+energy playback                        213 s        299 s        313 s
+total                                  2,490 s      3,442 s      3,582 s
+=====================================  ===========  ===========  ===========
+
+The run of 890a849 took 3,582 s, 18 s inside the specification's 60
+minutes. Most of the 1,092 s over the run of cfebdaf is the machine: the
+library stage ran the same 35,314 points in 2,188 s against 1,582 s, and
+the energy playback, whose 756 points this change does not touch, took
+313 s against 213 s, 47 % longer. The change's own share is the timed-path
+stage, where the gate-loaded paths took 71 s after the repeated lines
+(32 s in the run of cfebdaf), and the copy of the spef_ff_as_pf fault,
+which runs ``make check-paths`` again inside the sign-off stage. The CI
+that landed 3945bd8, the commit before these, took 1,679 s (``issues ci``,
+2026-12-26).
+
 2 Engine overhead
 =================
 
