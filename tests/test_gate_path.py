@@ -36,7 +36,7 @@ def _path(stages, receiver=EBUFN, **changes):
 
 def test_committed_path_file_reads():
     found = gate_path.read()
-    assert len(found) == 28
+    assert len(found) == 36
     titles = {item.title: item for item in found}
     assert "calibration__ff_n40C_1v95/ebufn_chain_fanout4" in titles
     assert "prelay_hv__tt_025C_3v30/buf_nand2_fanout8" in titles
@@ -46,6 +46,11 @@ def test_committed_path_file_reads():
     for corner in ("tt_025C_3v30", "tt_025C_2v50", "tt_025C_1v80"):
         assert f"prelay_hv__{corner}/nand2_chain_fanout4" in titles
     assert "prelay__tt_025C_1v20/nand2_chain_fanout4" in titles
+    assert titles["calibration__ss_100C_1v60/clkinv_nand2_fanout4"].slew_ns == 0.01
+    assert titles["calibration_extracted__tt_025C_1v80/clkinv_nand2_fanout4"].slew_ns == 0.01
+    assert titles["calibration__ss_100C_1v60/clkinv_inv_fanout16_fast"].slew_ns == 0.02
+    assert titles["prelay_hv__tt_025C_3v30/nand2_fanout2"].stages == (
+        gate_path.Stage("prelay_nand2_hv_2", 2),)
 
 
 def _write(tmp_path, record):
