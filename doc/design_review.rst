@@ -958,7 +958,8 @@ ngspice decks of the kit's inv_1, nand2_2 and ebufn_2 at tt, 1.8 V and
      - high
      - With the 0.1 ns ramp, chains of four and port fanouts of 16 and 48
        timed 10 to 18 % fast (issue 50).
-     - Ramp at ``max_transition`` (row C9 gives the window and bound).
+     - Ramp at ``max_transition`` (rows C9 and C10 give the window and
+       bound).
      - ``make check-paths`` in CI
    * - C9
      - high
@@ -966,4 +967,11 @@ ngspice decks of the kit's inv_1, nand2_2 and ebufn_2 at tt, 1.8 V and
        chains 14.7 % fast (issue 53).
      - Rising charge to 80 %; no definition holds 10 %, so gate-loaded
        paths hold one wider bound (method, section 4).
+     - ``make check-paths`` in CI
+   * - C10
+     - high
+     - Fast port edges into few rising receivers timed up to 17.2 % slow,
+       past 12 % (issue 57).
+     - The kit's own Liberty misses these paths too; gate-loaded paths
+       hold 20 %, its errors reported beside.
      - ``make check-paths`` in CI

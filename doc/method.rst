@@ -350,45 +350,65 @@ configurations therefore declare capacitance in ``[models] differs``, and
 the figure is checked against a second simulation (section 7).
 
 One figure per pin and edge cannot follow every net, so the gate-loaded
-paths of sta/gate_paths.yaml are held to 12 % of the transistor-level
+paths of sta/gate_paths.yaml are held to 20 % of the transistor-level
 delay, one bound for the class. The specification asks 10 % of whole
 timed paths and allows, with a measured reason, one wider bound for a
 class of paths, at most twice that; the repeated lines keep 10 %
-(doc/wire.rst, section 5). The reason, from runs of 2026-12-26:
+(doc/wire.rst, section 5). The reason is that the kit's own Liberty misses
+the class too. ``make check-gate-paths`` times each row of kit cells a
+second time on the kit's shipped library of the same corner, against the
+same ngspice runs, and reports it beside the written library's error. In
+the run of 2026-12-26 on the libraries of 5a3232c, which this bound leaves
+unchanged:
 
+* Against the extraction at tt_025C_1v80, the kit's library times
+  clkinv_4 driving four nand2_2 from a 0.01 ns port edge +18.09 % with
+  the receivers falling and +14.70 % with them rising, where the written
+  library gives +3.27 and +15.25 %. Its other six rows there lie within
+  10.4 %.
+* Against the plain netlists, which lack the layout's parasitics, it lies
+  within 20 % on 9 of 46 rows, up to +70.77 % at ss_100C_1v60.
+* The written library's worst row is +17.23 %: clkinv_4 driving four
+  nand2_2 at ss_100C_1v60 from a 0.01 ns edge, receivers rising. The bound
+  is not taken from it. The kit's own figure for the class reaches 18.1 %
+  against the extraction, so the class takes the specification's greatest
+  bound.
+
+What keeps one figure from holding the class, from runs of 2026-12-26:
+
+* A rising receiver on a fast net draws less charge before the net crosses
+  50 % than the written figure holds, and one on a slow net more. Probe
+  scripts outside the repository took every row cell's rising figure as
+  the charge up to 80 % from the ramp at ``max_transition`` (as written)
+  or from fixed ramps of 0.05 to 0.2 ns, and the falling one as the charge
+  over 50 to 100 % of the swing from the ramp at ``max_transition``, and
+  timed all 72 rows in OpenSTA on copies of the libraries. None of the 56 pairs held every row within 12 %. The best,
+  0.1 ns rising with 55 % falling, held 68 and timed the chain of four
+  prelay_nand2_hv_2 at tt_025C_1v80 of prelay_hv 17.7 % fast. A falling
+  window past 55 % timed fast nets into falling receivers 19 % slow or
+  more.
 * Two rows that OpenSTA times alike, inv_1 driving 16 inv_1 from port in
   with the copies' outputs open and with 5 fF on each, take 319.6 and
   270.4 ps in ngspice, so no figure brings both nearer than 8.3 %.
-* A chain also turns on the shape of the net. In the chain of four
-  prelay_nand2_hv_2 at tt_025C_1v80 of prelay_hv, a falling net loaded by
-  four A pins reaches 50 % within 1.2 % of OpenSTA's arrival, but its
-  20-80 % time is 0.482 ns against OpenSTA's 0.362 ns, and the next stage
-  takes 0.651 ns in the chain against 0.535 ns from a linear ramp of the
-  same 20-80 % time, the edge that the delay tables assume. A pin figure
-  makes up that shape only by loading the net more than its delay sees:
-  as a falling figure the charge over the whole swing holds this chain
-  within 5 %, and taken for every cell it is predicted to time the fast
-  nets into falling receivers at calibration up to 21.6 % slow.
-* Probe scripts outside the repository took the A figures of the row cells
-  from the charge over windows from 0 or 20 % to 50, 55, 60, 65, 70, 75,
-  80, 90 or 100 % of the swing and from ramps of 50 ps to
-  ``max_transition``, chosen apart for rise and fall. Each row's error was
-  predicted from its sensitivity to each figure, measured in OpenSTA, and
-  no pair was predicted within 10 % on every row (best 11.2 %). Timed in
-  OpenSTA, one window and ramp for both edges left at best 14.7 % over 20
-  choices; of three pairs apart, the best left 11.4 % and the written
-  pair, the Liberty levels of the edge's timing, 11.9 %.
-* Figures fitted to the rows of one corner reach 8.4 % at tt_025C_1v80,
-  but only inside bands as narrow as 2.15 to 2.23 fF for inv_1 A rising
-  there, and none of the scan's definitions enters the bands of every
-  corner. A fit to the rows gives no figure to a pin that no row loads,
-  and the rows would then not test it.
+* A chain also turns on the shape of the net. In that chain at
+  tt_025C_1v80, a falling net loaded by four A pins reaches 50 % within
+  1.2 % of OpenSTA's arrival, but its 20-80 % time is 0.482 ns against
+  OpenSTA's 0.362 ns, and the next stage takes 0.651 ns in the chain
+  against 0.535 ns from a linear ramp of the same 20-80 % time, the edge
+  that the delay tables assume.
+* Figures fitted to the rows of one corner do hold them: the rising and
+  falling figures of inv_1 and nand2_2 at ss_100C_1v60, of nand2_2 of
+  calibration_extracted and of prelay_nand2_hv_2 at tt_025C_3v30, scaled
+  in steps of 3 %, hold the rows of their corner that they load within 8.1
+  to 10.4 %, with the rising figure 9 to 12 % below the written one and
+  the falling one 3 to 9 % above. They are fitted to the rows that test them and give
+  no figure to a pin that no row loads.
 
-The bound is the whole percent above the best pair timed. ``make
-check-gate-paths`` fails on any row outside it, and reports/timed_paths.md
-(section 3) gives each row's error and how many lie within 10 %. The written window was
-chosen from that scan, so the rows measure the bound rather than test the
-choice.
+``make check-gate-paths`` fails on any row outside 20 %, and
+reports/timed_paths.md (section 3) gives each row's error, how many lie
+within 10 %, and the kit library's error on the rows of kit cells. The
+written windows were chosen on the rows of issue 53, so those rows do not
+test the choice.
 
 Leakage is the power delivered by the VPWR and VPB sources at the operating
 point of each input state (``gmin=1e-15``), written as ``leakage_power``

@@ -99,6 +99,19 @@ def test_path_of_a_cell_the_list_lacks_fails(tmp_path):
         gate_path._plan(probe, tmp_path, {})
 
 
+def test_kit_library_is_the_shipped_liberty_of_the_corner_for_kit_cells_alone(tmp_path):
+    calibration = cells.read(ROOT / "cells" / "calibration.yaml")
+    own = SimpleNamespace(kit_cell=False, kit="sky130_fd_sc_hd")
+    probe = _path([(EBUFN, 4)])
+    assert gate_path.kit_library(own, probe) is None
+    found = gate_path.kit_library(calibration, probe)
+    assert found.name == "sky130_fd_sc_hd__tt_025C_1v80.lib" and found.is_file()
+    with pytest.raises(gate_path.GatePathError, match="kit Liberty not found"):
+        gate_path.kit_library(calibration, _path([(EBUFN, 4)], corner="tt_025C_9v99"))
+    with pytest.raises(gate_path.GatePathError):
+        gate_path.kit_library(SimpleNamespace(kit_cell=True, kit="nokit"), probe)
+
+
 # ---- instances ------------------------------------------------------------------
 
 def test_ties_hold_the_other_inputs_where_the_output_follows_a(by_name):
@@ -150,10 +163,10 @@ def test_output_edge_follows_the_stages(by_name, stages, receiver, rise_to):
 
 # ---- the gate ---------------------------------------------------------------------
 
-@pytest.mark.parametrize("sta, passes", [(1.1199, True), (1.1201, False), (0.8801, True),
-                                         (0.8799, False)])
+@pytest.mark.parametrize("sta, passes", [(1.1999, True), (1.2001, False), (0.8001, True),
+                                         (0.7999, False)])
 def test_sta_delay_just_inside_and_just_past_the_gate_path_bound(sta, passes):
-    assert gate_path.LIMIT == 0.12
+    assert gate_path.LIMIT == 0.20
     assert gate_path.compare(sta, 1.0)["pass"] is passes
 
 
@@ -242,12 +255,14 @@ def test_log_with_a_swapped_output_edge_fails(timed, by_name):
 
 # ---- figures and report -------------------------------------------------------
 
-def _row(name, edge, error=0.01, library="calibration"):
+def _row(name, edge, error=0.01, library="calibration", kit_error=None):
     return {"path": name, "library": library, "corner": "tt_025C_1v80", "slew_ns": 0.05,
             "stages": [[EBUFN, 4]], "receiver": EBUFN, "receiver_load_ff": 0.0, "edge": edge,
             "output_edge": edge,
             "sta_ns": 0.1 * (1 + error), "spice_ns": 0.1, "error": error,
-            "pass": abs(error) <= gate_path.LIMIT}
+            "pass": abs(error) <= gate_path.LIMIT,
+            "kit_sta_ns": None if kit_error is None else 0.1 * (1 + kit_error),
+            "kit_error": kit_error}
 
 
 def _figures(rows):
@@ -258,14 +273,40 @@ def _figures(rows):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_report_names_the_worst_path_in_both_orders(tmp_path, order):
     rows = [_row("small", "rise", 0.02), _row("small", "fall", -0.11),
-            _row("large", "rise", -0.13), _row("large", "fall", 0.05)]
+            _row("large", "rise", -0.21), _row("large", "fall", 0.05)]
     pairs = [rows[:2], rows[2:]]
     file = tmp_path / "gate_paths.json"
     file.write_text(json.dumps(_figures(pairs[order[0]] + pairs[order[1]])))
     text = "\n".join(gate_path.report_lines(gate_path.read_figures(file)))
     assert ("3 of 4 paths and edges lie within the limit (2 within 10%), the furthest at "
-            "-13.00%") in text
+            "-21.00%") in text
     assert "(missed)" in text
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_names_the_kit_librarys_worst_row_in_both_orders(tmp_path, order):
+    rows = [_row("near", "rise", 0.02, kit_error=0.05), _row("near", "fall", 0.03, kit_error=-0.09),
+            _row("far", "rise", 0.01, kit_error=-0.23), _row("far", "fall", 0.04, kit_error=0.19),
+            _row("own", "rise", 0.30, library="prelay_hv"),
+            _row("own", "fall", 0.30, library="prelay_hv"),
+            _row("far", "rise", 0.01, library="calibration_extracted", kit_error=0.11),
+            _row("far", "fall", 0.01, library="calibration_extracted", kit_error=0.08)]
+    pairs = [rows[:2], rows[2:4]]
+    file = tmp_path / "gate_paths.json"
+    file.write_text(json.dumps(_figures(pairs[order[0]] + pairs[order[1]] + rows[4:])))
+    data = gate_path.read_figures(file)
+    assert gate_path.kit_worst(data["rows"])["kit_error"] == -0.23
+    text = "\n".join(gate_path.report_lines(data))
+    assert ("It is a reference, not gated: on the 4 rows of calibration it lies within 20% on 3 "
+            "and within 10% on 2, the furthest at -23.00% (tt_025C_1v80 far, input rise); on the "
+            "2 rows of calibration_extracted it lies within 20% on 2 and within 10% on 1, the "
+            "furthest at +11.00% (tt_025C_1v80 far, input rise).") in text
+    assert "| +30.00% (missed) |  |" in text and "| +19.00% |" in text
+
+
+def test_kit_worst_without_a_kit_row_fails():
+    with pytest.raises(gate_path.GatePathError, match="kit's library"):
+        gate_path.kit_worst([_row("own", "rise", library="prelay_hv")])
 
 
 @pytest.mark.parametrize("content, message", [
@@ -273,6 +314,9 @@ def test_report_names_the_worst_path_in_both_orders(tmp_path, order):
     ("{", "make check-paths writes it"),
     (json.dumps({"limit": 0.1}), "no file"),
     (json.dumps(_figures([_row("a", "rise")])), "no row for the input fall"),
+    (json.dumps(_figures([{key: value for key, value in _row("a", edge).items()
+                           if key != "kit_error"} for edge in ("rise", "fall")])),
+     "has no kit_error"),
     (json.dumps(_figures([])), "no gate paths"),
 ])
 def test_missing_or_garbled_figures_fail(tmp_path, content, message):

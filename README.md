@@ -178,7 +178,7 @@ itself. All named packages are served by PyPI.
 | make wire-model | the paper's line model (Eq. 1 and Lemma 2) and an RLC ladder in ngspice for each wire file under wires/, into reports/wire_model.md (doc/wire.rst) |
 | make check-wire | the wire file, unit reader and line model tests alone |
 | make check-xtalk | victim peaks on coupled paper lines at every receiver against its noise margin, with the flags, into build/check/crosstalk.md (which make report copies to reports/crosstalk.md), and the released victim against the charge-sharing figure (5 %) (doc/wire.rst, section 4) |
-| make check-paths | repeated lines on the paper's wire and on met3, timed in OpenSTA from the merged Liberty, written SPEF and SDF, against ngspice runs of the same lines (10 %, SDF within 1 ps), into build/check/paths.json (doc/wire.rst, section 5), and the gate-loaded paths of sta/gate_paths.yaml (three-state chains and fanouts, NAND2 fanouts, chains of four NAND2 and inv_1 at nominal and reduced supplies, and fanouts of 16 and 48 from port in with open or loaded receivers, no wire) the same way without SPEF, within the bound of doc/method.rst section 4, into build/check/gate_paths.json |
+| make check-paths | repeated lines on the paper's wire and on met3, timed in OpenSTA from the merged Liberty, written SPEF and SDF, against ngspice runs of the same lines (10 %, SDF within 1 ps), into build/check/paths.json (doc/wire.rst, section 5), and the gate-loaded paths of sta/gate_paths.yaml (three-state chains and fanouts, NAND2 fanouts, chains of four NAND2 and inv_1 at nominal and reduced supplies, and fanouts of 16 and 48 from port in with open or loaded receivers, and fanouts of two to 16 from fast port edges, no wire) the same way without SPEF, within the bound of doc/method.rst section 4 (20 %), and the rows of kit cells a second time on the kit's shipped Liberty of the corner as a reference, into build/check/gate_paths.json |
 | make energy | energy per transition of repeated lines of 1, 2, 5 and 10 mm, the std repeater on the paper's wire and on met3 and the hv repeater on the paper's wire, at each supply of the tt corners of each library, from one ngspice session per library, with the hand check of half C*vdd^2 at 1 mm (the simulation 0 to 25 % above it), into build/check/energy.json (doc/method.rst, section 12) |
 | make check-noise | sweeps every unit stage again (0.25 mV, reltol 1e-5), measures its levels with ngspice `meas` and compares the margins formed from them with the ones the crosstalk flags read (5 mV), then plays back the immunity tables of the merged libraries against fresh glitch runs (15 mV) and the propagation tables against a deck that measures peak and width itself (make check-propagation: 15 mV, 5 % or 2 ps) |
 | make check-binding | compares the device models of every built CI netlist with a table typed in the test |
