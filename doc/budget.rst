@@ -432,6 +432,40 @@ which runs ``make check-paths`` again inside the sign-off stage. The CI
 that landed 3945bd8, the commit before these, took 1,679 s (``issues ci``,
 2026-12-26).
 
+1.6 Gate-loaded paths on the kit's library
+-----------------------------------------
+
+3a39680 adds eight path-corners to sta/gate_paths.yaml (36 sessions of two
+points in all) and times each of the 27 path-corners of kit cells a second
+time in OpenSTA on the kit's shipped Liberty; no deck of the library
+changes. Its clean-clone run on two cores with an empty HOME, alone on the
+machine, was green on 2026-12-26.
+
+=====================================  ===========  ===========
+Stage                                  2 cores,     2 cores,
+                                       890a849      3a39680
+=====================================  ===========  ===========
+set-up and extraction                  63 s         36 s
+library (``prelay lib``, merges)       2,188 s      1,550 s
+tests (netlists and ``pytest``)        107 s        71 s
+margin, immunity and propagation       34 s         22 s
+crosstalk (``make check-xtalk``)       41 s         26 s
+timed paths (``make check-paths``)     111 s        91 s
+line energy (``make energy``)          117 s        54 s
+sign-off                               531 s        349 s
+mapping, disable playback, reports     77 s         52 s
+energy playback                        313 s        223 s
+total                                  3,582 s      2,474 s
+=====================================  ===========  ===========
+
+The run of 3a39680 took 2,474 s, 41.2 minutes, 1,126 s inside the
+specification's 60. The machine ran the unchanged stages at about the
+speed of the run of cfebdaf again (library stage 1,550 s against 1,582 s
+for the same 35,314 points). In the timed-path stage the gate-loaded paths
+took 67 s after the repeated lines: 22 s to plan, 11 s for 63 OpenSTA
+runs, and 34 s for the 72 ngspice points. The copy of the spef_ff_as_pf
+fault runs ``make check-paths`` again inside the sign-off stage.
+
 2 Engine overhead
 =================
 

@@ -970,8 +970,8 @@ ngspice decks of the kit's inv_1, nand2_2 and ebufn_2 at tt, 1.8 V and
      - ``make check-paths`` in CI
    * - C10
      - high
-     - Fast port edges into few rising receivers timed up to 17.2 % slow,
-       past 12 % (issue 57).
+     - Fast port edges into few rising receivers timed up to 17.2 % slow
+       (issue 57).
      - The kit's own Liberty misses these paths too; gate-loaded paths
        hold 20 %, its errors reported beside.
      - ``make check-paths`` in CI

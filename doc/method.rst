@@ -358,8 +358,7 @@ class of paths, at most twice that; the repeated lines keep 10 %
 the class too. ``make check-gate-paths`` times each row of kit cells a
 second time on the kit's shipped library of the same corner, against the
 same ngspice runs, and reports it beside the written library's error. In
-the run of 2026-12-26 on the libraries of 5a3232c, which this bound leaves
-unchanged:
+the CI run of 3a39680 (2026-12-26), whose libraries equal those of 5a3232c:
 
 * Against the extraction at tt_025C_1v80, the kit's library times
   clkinv_4 driving four nand2_2 from a 0.01 ns port edge +18.09 % with

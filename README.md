@@ -30,9 +30,8 @@ project.
     make lib     # set-up, the kit cells' extraction, then the libraries of the cell lists
     make test    # set-up, libraries, pytest, signoff run on every configuration, own checks, reports
 
-`make lib` took 2,188 s on two cores (the run of 890a849, on a machine
-that ran the unchanged stages about 40 % slower than in the run of cfebdaf), as
-doc/budget.rst records; `make test` runs it first and took 59.6 minutes on
+`make lib` took 1,550 s on two cores (the run of 3a39680), as
+doc/budget.rst records; `make test` runs it first and took 41.2 minutes on
 two cores in all (the same run). To try one cell
 first, copy cells/ci.yaml, keep one cell and the corners of its library,
 and name the copy alone:
