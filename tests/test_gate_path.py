@@ -304,6 +304,14 @@ def test_report_names_the_kit_librarys_worst_row_in_both_orders(tmp_path, order)
     assert "| +30.00% (missed) |  |" in text and "| +19.00% |" in text
 
 
+def test_report_of_own_cells_alone_says_the_kit_library_was_not_timed(tmp_path):
+    file = tmp_path / "gate_paths.json"
+    file.write_text(json.dumps(_figures([_row("own", edge, library="prelay_hv")
+                                         for edge in ("rise", "fall")])))
+    text = "\n".join(gate_path.report_lines(gate_path.read_figures(file)))
+    assert "No row is of kit cells, so the kit's shipped Liberty was not timed." in text
+
+
 def test_kit_worst_without_a_kit_row_fails():
     with pytest.raises(gate_path.GatePathError, match="kit's library"):
         gate_path.kit_worst([_row("own", "rise", library="prelay_hv")])
