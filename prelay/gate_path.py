@@ -367,9 +367,7 @@ def run(build, jobs, output, file=PATH_FILE, log=print):
             planned, timed, outputs):
         delays = spice_delays(gate_path, by_name, corner, deck, result)
         for edge in EDGES:
-            shipped = (None if kit_delays is None
-                       else {"kit_sta_ns": kit_delays[edge],
-                             "kit_error": compare(kit_delays[edge], delays[edge])["error"]})
+            kit_sta = None if kit_delays is None else kit_delays[edge]
             rows.append({"path": gate_path.name, "library": gate_path.library,
                          "corner": gate_path.corner, "slew_ns": gate_path.slew_ns,
                          "stages": [[stage.cell, stage.fanout] for stage in gate_path.stages],
@@ -377,8 +375,9 @@ def run(build, jobs, output, file=PATH_FILE, log=print):
                          "receiver_load_ff": gate_path.receiver_load_ff, "edge": edge,
                          "output_edge": output_edge(gate_path, by_name, edge),
                          "sta_ns": sta_delays[edge], "spice_ns": delays[edge],
-                         **compare(sta_delays[edge], delays[edge]),
-                         **(shipped or {"kit_sta_ns": None, "kit_error": None})})
+                         **compare(sta_delays[edge], delays[edge]), "kit_sta_ns": kit_sta,
+                         "kit_error": (None if kit_sta is None
+                                       else compare(kit_sta, delays[edge])["error"])})
 
     summary = {"limit": LIMIT, "file": str(Path(file).relative_to(ROOT)
                                            if Path(file).is_relative_to(ROOT) else file),
